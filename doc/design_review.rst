@@ -1,0 +1,246 @@
+Design review
+=============
+
+The plan was reviewed before any design work by three reviewers who had no
+part in it. They were given only the requirements and the plan, and each
+looked for one kind of failure: ordinary operation, limits and mode changes,
+and budgets. They worked concrete cases through the plan by hand and with
+small numerical models, ran no circuit simulation, and reported only faults
+they could show with a failing case. Faults 1 to 10 below came from that
+review, and their fixes are written into the plan. Faults 11 to 15 came from a
+second review, a reading of the plan against the specification. The plan's
+text predates them, so where the two differ the fixes given here apply. No
+requirement or limit was eased.
+
+Every fault has a case that must run in the project. The status column says
+whether it does yet. "Bench written" means the bench exists and its figure is
+in the README's table, still to be confirmed there. Bench names are those of
+the signoff configuration.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The search decided on an unsettled vgm. Against an 8-cycle wait, the
+       vgm filter (time constant of at least 1.59 us) let a count see only 38%
+       of a trim step, and the first band decision saw vgm at about 40% of its
+       mid value. The search could climb to the top band and end in
+       ``cal_fail`` on a good part.
+     - serious
+     - The ``fast`` input shorts the filter resistor (under 50 ns) during
+       start-up and search and opens it at hold release, with its charge
+       injection under a quarter trim step. The start-up wait is 100 reference
+       cycles, which covers bias_start.
+     - vgm_dac settling within 8 cycles with ``fast`` high (``vgm``). Bias
+       start from ``en`` and from the supply ramp (``bias``). The vgm filter,
+       its switch and the bias start-up in the model, with lock_time at every
+       corner (``model``).
+     - ``vgm`` and ``bias``: bench written, result in the README's table.
+       ``model``: not built yet (pending).
+   * - 2
+     - phase_ok was never true at the slow corner or with the spread on. Up
+       and dn last as long as the reset path (1.1 to 1.3 ns at ss), which
+       failed a 1 ns limit at zero phase error. The MASH moves the divider
+       edge by up to 2 ns, and lock was lost 3.84 us after the spread started.
+     - serious
+     - phase_err is judged on the XOR of up and dn with a 3 ns limit. It is
+       latched, then read and cleared once a reference cycle.
+     - PFD at zero and at 3.5 ns phase error at the three corners (``pfd``).
+       Lock held with the spread on for two triangle periods without
+       lost_lock (``logic``).
+     - ``pfd``: bench written, result in the README's table. ``logic``: not
+       built yet (pending).
+   * - 3
+     - The trim residual did not fit the vctrl window. A truncating search
+       over 4% codes with a 1.56% count resolution ended up to 5.6% slow,
+       putting vctrl at 1.30 to 1.60 V at 80 MHz/V, beyond the pump's 1.35 V
+       compliance. The loop never locked and, because the code was not an end
+       code, the sequencer waited forever without ``cal_fail``.
+     - serious
+     - A 5-bit trim of about 2% a code. vctrl is held at 0.4 vdd during the
+       search because the residual is one-sided. Band steps count over 32
+       cycles, and a 400-cycle lock timeout sets ``cal_fail``.
+     - Targets swept across a band with the model at 80 MHz/V, the locked
+       vctrl within 0.45 to 1.20 V, and the lock timeout (``logic``).
+     - not built yet (pending)
+   * - 4
+     - The varactor never inverted inside the vctrl window. With its gates on
+       the tank (0.7 to 0.9 V) and vctrl on source and drain, a channel needed
+       0.69 to 0.83 V of gate drive at vctrl of 0.6 to 1.2 V, so Kvco was near
+       zero. The reference paper's own connection gives a negative gain.
+     - serious
+     - The varactor gates are AC-coupled to the tank through cap_mim_m3_1 and
+       biased from vvar through res_high_po, which puts the C-V midpoint mid
+       window with a positive Kvco.
+     - Kvco and its sign at vctrl of 0.45, 0.85 and 1.25 V at every corner
+       (``tuning``).
+     - Typical: bench written, result in the README's table. Slow and fast:
+       not built yet (pending).
+   * - 5
+     - The jitter budget understated the oscillator. At -92 dBc/Hz at 1 MHz,
+       the loop leaves 8.2 ps at 120 MHz/V and 9.7 ps at 80 MHz/V. That fails
+       the 10 ps row at low gain and the 8 ps stretch row everywhere. The pump
+       and filter resistor add about 1 ps, not 3.
+     - serious
+     - The oscillator target is -94.5 dBc/Hz at 1 MHz at the slow corner, with
+       its flicker corner below the crossover, budgeted at 80 MHz/V (7.3 ps,
+       7.6 ps in all). The 1 MHz bandwidth is the open-loop crossover, and the
+       closed-loop -3 dB bandwidth is 1.56 MHz.
+     - The jitter row at the slow corner from measured gain and noise, with
+       the oscillator's noise shown by source (``model``).
+     - not built yet (pending)
+   * - 6
+     - The tuning range sat too low. A top of 1.40 GHz at typical, less 15%
+       after extraction, gives 1.19 GHz, and the slow corner loses as much
+       again, reaching 1.01 GHz against range_high's 1.10 GHz.
+     - serious
+     - The schematic covers 0.70 to 1.60 GHz at typical. The MMD's first cell
+       must then reach 10% above the new top at each corner.
+     - The typical sweep over bands and trims (``tuning``). range_low,
+       range_high and divider_margin at every corner (``tuning``,
+       ``divider``).
+     - Typical sweep: bench written, result in the README's table. Corner
+       rows: not built yet (pending).
+   * - 7
+     - Turning the spread off pushed clk_out above 1.000 GHz. Stopping the
+       MASH froze up to 2 VCO periods of phase error, a step that raised
+       clk_out by 0.73 to 1.26% for 0.3 to 0.6 us, and stopping at the bottom
+       of the triangle stepped the ratio from 19.9 to 20.0. spread_up allows
+       0.05%, and locked stayed high throughout.
+     - serious
+     - Spread off takes effect at the top of the triangle. The MASH then stops
+       on the first cycle whose running phase error is within 1/32 of a VCO
+       period (see also 12).
+     - Spread switched off at the bottom and at the top, held to spread_up
+       (``model``).
+     - not built yet (pending)
+   * - 8
+     - Temperature drift after calibration pinned vctrl. The temperature
+       coefficient of res_high_po moves the constant-gm bias, and a part
+       calibrated at -40 C runs 4 to 8.5% slow at 125 C. vctrl pins at the
+       pump's limit, lock is lost, and every relock knocks clk_out off
+       frequency.
+     - serious
+     - vctrl_mon reports vctrl above 1.25 V or below 0.45 V. While locked, the
+       sequencer steps the trim one code at a time toward mid window, and the
+       slow vgm filter (about 16 us) keeps each step under 0.05% on clk_out
+       (see also 11).
+     - The oscillator moved from its fit at one temperature to the fit at the
+       other with the spread on, with locked high and clk_out never above
+       1.000 GHz (``model``).
+     - not built yet (pending)
+   * - 9
+     - A stopped reference left locked high. With ref_clk stopped, dn stays
+       high and vctrl falls at 1.8 V/us while the ck_ref logic freezes. When
+       the reference returns, clk_out overshoots by 1.6 to 2.5% for about
+       2 us with locked still high.
+     - moderate
+     - A watchdog in the ck_div domain drops locked and the pump's enable
+       after three cycles without a reference toggle, and vctrl holds on C1.
+       The sequencer resumes when the reference returns (see 14 for where).
+     - ref_clk stopped for 2 us while locked (``logic``).
+     - not built yet (pending)
+   * - 10
+     - clk_out carried the search trials. Calibration and every relock run
+       the core up to the top band, up to 1.6 GHz at the fast corner, and
+       clk_out passed that to a fabric timed at 1.0 GHz.
+     - serious
+     - clk_out is held low while locked is low, and the gate makes no pulse
+       shorter than 45% of a period.
+     - The gate's enable toggled at several phases of the clock (``gate``).
+     - bench written, result in the README's table
+   * - 11
+     - Tracking ran ahead of the slow vgm filter. With 50 mV of hysteresis at
+       120 MHz/V, a report clears only after a 6 MHz shift, but a 20 MHz trim
+       code arrives with a 16 us time constant and gives 0.4 MHz in the 16
+       cycles of a report. About six codes are issued before it clears, which
+       settles about 120 MHz away and pulls vctrl down by 1 V, out of the
+       monitor window and the pump's compliance. Tracking then overshoots the
+       other way, or lock is lost.
+     - serious
+     - After each tracking step the monitor is ignored for at least five vgm
+       time constants (about 4000 reference cycles), and then 16 new
+       consecutive reports are needed for the next step.
+     - A slow drift across each threshold (``logic``).
+     - not built yet (pending)
+   * - 12
+     - Turning the spread off could hang. At 20.000 the MASH input is zero, so
+       the first accumulator's residue e1 is frozen and the running phase
+       error is an integer minus e1. It comes within 1/32 of a period only if
+       e1 lies within 1/32 of 0 or 1. With the default settings a triangle
+       sums to 2097 x 640000 / 2^24 = 79.9942 periods, so e1 moves by 0.0058
+       a triangle. Turn-off completes after one to five triangles, but never
+       after 6 to 167 (after 86 triangles, 2.75 ms, e1 is 0.499).
+     - moderate
+     - While stopping, the MASH is fed a small downward fraction (2^-10)
+       until the running phase error is within 1/32 of a period. It is then
+       stopped and the fraction cleared.
+     - Spread turned off after 86 triangles (``model`` and ``logic``).
+     - not built yet (pending)
+   * - 13
+     - The ck_div logic (MASH, triangle, watchdog) would be timed at 50 MHz.
+       With the spread on the MASH selects ratio 16, a 16 ns cycle at
+       1.0 GHz, and during band search ratio 20 at 1.60 GHz gives 12.5 ns,
+       less at the fast corner. An 18 ns path through the three 24-bit
+       accumulators meets a 20 ns constraint yet captures wrong data on every
+       short cycle. The RTL bench and the d_cosim loop have no delays and
+       cannot show it.
+     - serious
+     - ck_div is constrained to its shortest period, the smaller of 16
+       periods at 1.0 GHz (spread) and 20 periods at the highest oscillator
+       frequency at the fast corner (search), with the p outputs included.
+     - The ck_div constraint with slack_slow and slack_fast (``flow``).
+     - not built yet (pending)
+   * - 14
+     - A reference pause during calibration resumed with unfinished codes.
+       With the trim search at a trial code of 24 against a correct 17, a
+       ten-cycle pause fires the watchdog, and resuming at step 4 releases the
+       hold about 14% fast. The varactor can pull only 43 MHz from vhold down
+       to 0.45 V, so the loop never locks, ``cal_fail`` is set after 400
+       cycles with no retry, and clk_out stays low with a good reference.
+     - serious
+     - The sequencer resumes at step 4 only if calibration had completed, and
+       restarts at step 1 otherwise. If lock then fails within 400 cycles of
+       a resume, one full calibration is run before ``cal_fail`` is set.
+     - A ten-cycle reference pause during the trim search (``logic``).
+     - not built yet (pending)
+   * - 15
+     - The bias start-up bench did not test the start the sequencer uses. In
+       use, vdd has been stable for milliseconds with the bias off when step 1
+       raises ``en``. bias_start measured a 10 us supply ramp instead, which a
+       start-up leg triggered by the moving supply passes even if it never
+       starts from ``en``. The model took its start-up from that bench and the
+       transistor loop starts from preset voltages, so nothing exercised the
+       enable.
+     - serious
+     - The bias is also started from ``en`` on a settled supply at every
+       corner, timing the currents, vhold and vvar. bias_start reports the
+       slower of the two starts, and the model takes the start from ``en``.
+     - Both starts at every corner (``bias``), and the start from ``en`` in
+       the model (``model``).
+     - ``bias``: bench written, result in the README's table. ``model``: not
+       built yet (pending).
+
+Readings and checks
+-------------------
+
+One sentence of the specification is a reading, not a fault. We read
+"down-spread takes the mean to 19.9" as the bottom of the triangle, so the
+ratio runs from 20.000 down to 19.900 and back, with a mean of 19.950 and the
+specification's depth of 0.5%.
+
+The plan's filter values, the power of the clk_out load, the reference-spur
+allowance against pump mismatch, the filter's MIM area and the settling of a
+1 ns phase step were checked and found sound. The review did not show that CI
+would take more than 30 minutes of CPU time, and that time will be measured in
+the first closed loop.
