@@ -25,7 +25,7 @@ signoff: setup cosim
 	@echo "== pending"; cat signoff/pending
 
 cosim: setup
-	$(MAKE) -C cosim
+	$(MAKE) -f cosim/Makefile cosim
 
 tables: setup
 	for corner in typical slow fast; do $(PYTHON) model/gmid.py --corner $$corner --out build/tables || exit 1; done

@@ -1,0 +1,169 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import mash  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SOURCES = [ROOT / "tests" / "tb" / "mash111_tb.sv", ROOT / "rtl" / "mash111.sv", ROOT / "rtl" / "sscg_loop_top.sv"]
+HALF = 1 << 23
+CYCLES = 4096
+FRACTIONS = [0, 1, 2097, HALF, mash.MODULUS - 1]
+
+
+def expected(frac, ratio, cycles, hold_from=None, hold_cycles=0):
+    """Model rows (mash output, p) for the testbench, with the enable low over a hold."""
+    if hold_from is None:
+        out = mash.mash111(frac, cycles)
+    else:
+        resumed = cycles - hold_from - hold_cycles
+        out = np.concatenate([mash.mash111(frac, hold_from), np.zeros(hold_cycles, np.int64),
+                              mash.mash111(frac, resumed)])
+    return np.column_stack([out, mash.divider_code(ratio, frac, cycles)])
+
+
+def compare_dump(path, frac, ratio, cycles, **hold):
+    rows = mash.read_dump(path)
+    assert rows.shape == (cycles, 2), f"{path}: {rows.shape[0]} rows for {cycles} cycles"
+    want = expected(frac, ratio, cycles, **hold)
+    bad = np.flatnonzero(np.any(rows != want, axis=1))
+    assert bad.size == 0, f"{path}: first mismatch at cycle {bad[:1]}: {rows[bad[:1]]} against {want[bad[:1]]}"
+    return rows
+
+
+@pytest.fixture(scope="module")
+def testbench(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
+    work = tmp_path_factory.mktemp("mash")
+    image = work / "mash111_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, SOURCES)],
+                   check=True, capture_output=True, text=True, timeout=60)
+    return work, image
+
+
+def simulate(testbench, frac, cycles=CYCLES, ratio=20, hold_from=None, hold_cycles=0):
+    work, image = testbench
+    dump = work / f"dump_{frac}_{ratio}_{hold_from}.txt"
+    args = ["vvp", "-n", str(image), f"+frac={frac}", f"+cycles={cycles}", f"+ratio={ratio}", f"+dump={dump}"]
+    if hold_from is not None:
+        args += [f"+hold_from={hold_from}", f"+hold_cycles={hold_cycles}"]
+    run = subprocess.run(args, capture_output=True, text=True, timeout=60)
+    assert run.returncode == 0 and "FATAL" not in run.stdout + run.stderr, run.stdout + run.stderr
+    return dump
+
+
+# model against hand-worked answers
+
+def test_half_repeats_by_hand():
+    assert mash.mash111(HALF, 8).tolist() == [0, 2, -1, 1, 0, 2, -1, 1]
+
+
+def test_zero_fraction_never_dithers():
+    assert not mash.mash111(0, 1000).any()
+    assert set(mash.divider_code(20, 0, 1000).tolist()) == {4}
+
+
+def test_running_sum_tracks_the_fraction():
+    # the first stage's carries count floor(n frac / M) and the shaped stages add at most
+    # one carry each, so the running phase stays within two divider steps of the ideal
+    for frac in [2097, HALF, 12345678]:
+        out = mash.mash111(frac, 20000)
+        drift = np.cumsum(out) - np.arange(1, 20001) * frac / mash.MODULUS
+        assert drift.min() > -2 and drift.max() <= 2
+
+
+def test_code_follows_output_one_cycle_late():
+    out = mash.mash111(HALF, 6)
+    assert mash.divider_code(20, HALF, 6).tolist() == [4, *(4 + out[:5]).tolist()]
+    assert mash.divider_code(19, HALF, 6).tolist() == [3, *(3 + out[:5]).tolist()]
+
+
+def test_code_is_held_to_the_divider_range():
+    assert mash.divider_code(16, HALF, 8).min() == 0
+    assert mash.divider_code(31, HALF, 8).max() == 15
+
+
+def test_fraction_out_of_range_is_refused():
+    with pytest.raises(ValueError):
+        mash.mash111(mash.MODULUS, 4)
+    with pytest.raises(ValueError):
+        mash.mash111(-1, 4)
+
+
+# RTL against the model
+
+@pytest.mark.parametrize("frac", FRACTIONS)
+def test_rtl_matches_model(testbench, frac):
+    rows = compare_dump(simulate(testbench, frac), frac, 20, CYCLES)
+    out = rows[:, 0]
+    assert out.min() >= -3 and out.max() <= 4
+    # sum of y telescopes to floor(N frac / M) plus at most two carries of the upper stages
+    assert abs(out.mean() - frac / mash.MODULUS) <= 3 / CYCLES
+
+
+def test_rtl_matches_model_below_twenty(testbench):
+    compare_dump(simulate(testbench, 5592405, ratio=19), 5592405, 19, CYCLES)
+
+
+def test_rtl_clears_while_disabled(testbench):
+    dump = simulate(testbench, 2097 * 37, cycles=600, hold_from=200, hold_cycles=50)
+    rows = compare_dump(dump, 2097 * 37, 20, 600, hold_from=200, hold_cycles=50)
+    assert not rows[200:250, 0].any()
+
+
+def test_mean_over_a_long_run_is_the_fraction():
+    for frac in FRACTIONS + [5592405, 12345678]:
+        out = mash.mash111(frac, 1 << 16)
+        assert out.min() >= -3 and out.max() <= 4
+        assert abs(out.mean() - frac / mash.MODULUS) <= 3 / (1 << 16)
+
+
+def test_full_output_range_is_reached():
+    out = mash.mash111(12345678, 1 << 14)
+    assert out.min() == -3 and out.max() == 4
+
+
+# the reader and the comparison on known and broken dumps
+
+def test_known_dump_compares():
+    compare_dump(CASES / "mash_half.txt", HALF, 20, 8)
+
+
+def test_swapped_rows_fail():
+    with pytest.raises(AssertionError):
+        compare_dump(CASES / "mash_half_swapped.txt", HALF, 20, 8)
+
+
+def test_wrong_fraction_fails():
+    with pytest.raises(AssertionError):
+        compare_dump(CASES / "mash_half.txt", HALF >> 1, 20, 8)
+
+
+def test_short_dump_fails():
+    with pytest.raises(AssertionError):
+        compare_dump(CASES / "mash_half.txt", HALF, 20, 9)
+
+
+@pytest.mark.parametrize("name", ["mash_garbled.txt", "mash_short_row.txt", "mash_empty.txt"])
+def test_broken_dump_fails(name):
+    with pytest.raises(ValueError):
+        compare_dump(CASES / name, HALF, 20, 8)
+
+
+def test_missing_dump_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        compare_dump(tmp_path / "mash_missing.txt", HALF, 20, 8)
+
+
+def test_short_runs_start_like_long_ones():
+    long = mash.mash111(HALF, 8)
+    for cycles in range(4):
+        assert mash.mash111(HALF, cycles).tolist() == long[:cycles].tolist()
+        assert mash.divider_code(20, HALF, cycles).tolist() == mash.divider_code(20, HALF, 8)[:cycles].tolist()
