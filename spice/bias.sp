@@ -1,0 +1,75 @@
+* Beta-multiplier bias with start-up, three 10 uA sinks and the vhold and vvar dividers
+.subckt bias vdd vss en i_cp i_dac i_buf vhold vvar
+
+* enable inverter
+XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* pmos mirror
+XMp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6    $ gm/ID 10.5, vsg 1.19 V: leaves 0.37 V on Mn2 at ss, 1.71 V, -40 C
+XMp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+
+* nmos pair, K = 4
+XMn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ gm/ID 6.7 at 10 uA, long for a flat mirror
+XMn2a pg ng src vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ four units of Mn1
+XMn2b pg ng src vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn2c pg ng src vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn2d pg ng src vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRs src vss vss sky130_fd_pr__res_high_po_0p35 l=11    $ 11.9 kOhm sets 10 uA at typical
+
+* start-up
+* su is high only while ng is below threshold, and Mkick then pulls pg low.
+* Once the core runs, Msen holds su within 10 mV of vss and the leg draws 0.5 uA.
+XMsup su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ weak pull-up, 0.5 uA
+XMsen su ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsdis su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMkick pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* off state
+XMoffp pg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMoffn ng enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* output sinks, one unit of Mn1 each
+XMcp i_cp ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdac i_dac ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbuf i_buf ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* divider, 25 units of 1.07 kOhm, 67 uA
+* vhold is the 10th tap from vss (0.4 vdd) and vvar the 21st (0.84 vdd, about 1.5 V).
+* The string current buys a low impedance at vhold (6.4 kOhm), so that the loop filter
+* held through the pump's hold switch settles within 1 us.
+XMtop top enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6    $ long enough to leak under 0.1 uA at ff, 125 C
+XRd1 d1 vss vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd2 d2 d1 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd3 d3 d2 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd4 d4 d3 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd5 d5 d4 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd6 d6 d5 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd7 d7 d6 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd8 d8 d7 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd9 d9 d8 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd10 vhold d9 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd11 d11 vhold vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd12 d12 d11 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd13 d13 d12 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd14 d14 d13 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd15 d15 d14 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd16 d16 d15 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd17 d17 d16 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd18 d18 d17 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd19 d19 d18 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd20 d20 d19 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd21 vtap d20 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd22 d22 vtap vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd23 d23 d22 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd24 d24 d23 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd25 top d24 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+
+* vhold filter
+XChold vhold vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70    $ 10 pF, a third of the loop filter's C1
+
+* vvar filter
+XRvar vtap vvar vss sky130_fd_pr__res_high_po_0p35 l=50    $ 51 kOhm with 5 pF: 0.3 us, so vvar is within 5% by 1.5 us
+XCvar vvar vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+.ends bias
