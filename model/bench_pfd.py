@@ -1,0 +1,143 @@
+"""PFD bench: reset pulse width, and the phase_err flag over a sweep of phase error in both signs."""
+
+import numpy as np
+
+import measure
+import spice
+
+PERIOD = 20e-9
+ZERO_CYCLES = 3      # the first settles the flip-flops
+SWEEP = tuple(round(x, 2) * 1e-9 for x in np.arange(1.5, 4.51, 0.25))   # one offset a cycle
+EDGE = 100e-12
+START = 2e-9
+CLEAR_AT = 16e-9     # clear pulse, once a reference cycle, well after the PFD pulses
+CLEAR_WIDTH = 1e-9
+STEP = 10e-12
+
+
+def divider_pwl(offsets, vdd):
+    """Divider clock whose rising edge in cycle k is OFFSETS[k] after the reference edge."""
+    points = [(0.0, 0.0)]
+    for k, offset in enumerate(offsets):
+        rise = START + k * PERIOD + offset
+        fall = rise + PERIOD / 2
+        points += [(rise, 0.0), (rise + EDGE, vdd), (fall, vdd), (fall + EDGE, 0.0)]
+    return " ".join(f"{t:.4e} {v:g}" for t, v in points)
+
+
+def deck(env, offsets):
+    """Reference and divider from 50 ohm sources with 100 ps edges through kit buffers.
+
+    A positive offset makes the divider edge late, so up is the wide pulse.
+    """
+    vdd = spice.corner(env)["vdd"]
+    text = spice.head(env, "pfd bench")
+    high = PERIOD / 2 - EDGE
+    cycles = len(offsets)
+    text += f"""
+Vdd vdd 0 {{vdd}}
+
+* reference and divider clocks
+Vref refsrc 0 pulse(0 {vdd} {START} {EDGE} {EDGE} {high} {PERIOD})
+Rref refsrc refin 50
+Xrefbuf refin 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+Vdiv divsrc 0 pwl({divider_pwl(offsets, vdd)})
+Rdiv divsrc divin 50
+Xdivbuf divin 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
+
+* clear from the logic
+Vclr clrsrc 0 pulse(0 {vdd} {CLEAR_AT} {EDGE} {EDGE} {CLEAR_WIDTH} {PERIOD})
+Rclr clrsrc clrin 50
+Xclrbuf clrin 0 0 vdd vdd clear sky130_fd_sc_hd__buf_2
+
+Xdut vdd 0 ref div up upb dn dnb clear phase_err pfd
+
+* pump switch gates
+Cup up 0 12f
+Cupb upb 0 12f
+Cdn dn 0 12f
+Cdnb dnb 0 12f
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+tran {STEP} {cycles * PERIOD}
+wrdata pfd.dat v(up) v(dn) v(phase_err) v(clear)
+.endc
+.end
+"""
+    return text
+
+
+def pulse_widths(t, v, level, after):
+    """Widths of the high pulses of V that start after AFTER."""
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    widths = []
+    for start in rises[rises > after]:
+        later = falls[falls > start]
+        if later.size:
+            widths.append(later[0] - start)
+    if not widths:
+        raise measure.MeasureError("no complete pulse")
+    return np.array(widths)
+
+
+def flags(t, flag, vdd, cycles):
+    """phase_err in each reference cycle, sampled just before that cycle's clear pulse."""
+    samples = CLEAR_AT + PERIOD * np.arange(cycles) - 0.5e-9
+    if samples[-1] > t[-1]:
+        raise measure.MeasureError("the run ends before the last sample")
+    levels = np.interp(samples, t, flag)
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise measure.MeasureError("phase_err sits between the rails")
+    return (levels > vdd / 2).astype(int)
+
+
+def threshold(offsets, set_flags):
+    """Smallest swept offset that sets the flag; every larger one must set it too."""
+    offsets = np.abs(np.asarray(offsets, float))
+    set_flags = np.asarray(set_flags)
+    if set_flags.size != offsets.size or set_flags.size == 0:
+        raise measure.MeasureError("one flag is needed for each offset")
+    if np.any(np.diff(offsets) <= 0):
+        raise measure.MeasureError("offsets must rise")
+    if not set_flags.any():
+        return float("inf")
+    first = np.nonzero(set_flags)[0][0]
+    if not np.all(set_flags[first:]):
+        raise measure.MeasureError("phase_err is not monotonic in the phase error")
+    return float(offsets[first])
+
+
+def main(env):
+    vdd = spice.corner(env)["vdd"]
+    settle = START + PERIOD
+    width_end = START + ZERO_CYCLES * PERIOD
+    thresholds, at_zero, at_2ns, at_3p5ns = [], [], [], []
+
+    for sign, name in ((1, "late"), (-1, "early")):
+        offsets = [0.0] * ZERO_CYCLES + [sign * x for x in SWEEP]
+        workdir = spice.corner(env)["dir"] / name
+        spice.run(deck(env, offsets), workdir, name)
+        t, (up, dn, flag, _) = measure.load_wrdata(workdir / "pfd.dat", 4)
+        found = flags(t, flag, vdd, len(offsets))
+
+        if name == "late":
+            zero = (t > settle) & (t < width_end)
+            widths = np.concatenate([pulse_widths(t[zero], up[zero], vdd / 2, settle),
+                                     pulse_widths(t[zero], dn[zero], vdd / 2, settle)])
+        at_zero.append(found[1:ZERO_CYCLES].max())
+        swept = found[ZERO_CYCLES:]
+        at_2ns.append(swept[np.argmin(np.abs(np.array(SWEEP) - 2.0e-9))])
+        at_3p5ns.append(swept[np.argmin(np.abs(np.array(SWEEP) - 3.5e-9))])
+        thresholds.append(threshold(SWEEP, swept))
+
+    print(f"reset_pulse_ps = {widths.mean() * 1e12:.1f}")
+    print(f"phase_err_at_zero = {max(at_zero)}")
+    print(f"phase_err_at_2ns = {max(at_2ns)}")
+    print(f"phase_err_at_3p5ns = {min(at_3p5ns)}")
+    if np.isfinite(max(thresholds)):
+        print(f"phase_err_threshold_ns = {max(thresholds) * 1e9:.2f}")
+    return 0

@@ -1,0 +1,245 @@
+"""Pump bench: reference spur from the 50 MHz ripple on vctrl, and the pump's up/dn mismatch."""
+
+import math
+
+import numpy as np
+
+import measure
+import spice
+
+F_REF = 50e6
+PERIOD = 1 / F_REF
+EDGE = 100e-12
+START = 2e-9
+CLEAR_AT = 12e-9            # mid-cycle, clear of the PFD pulses
+SETTLE_CYCLES = 6
+MEASURE_CYCLES = 8
+STEP = 10e-12               # 2000 points a reference cycle
+VCTRL_PRESET = 0.85
+MISMATCH_AT = (0.35, 0.85, 1.35)
+KVCO_DEFAULT = 120e6        # Hz/V, the loop design's gain
+HARMONICS = 10
+
+
+def fundamental(t, v, frequency, start, cycles):
+    """Amplitude of the FREQUENCY component of V over CYCLES whole periods from START.
+
+    The open-loop bench lets vctrl drift slowly, and a ramp is not orthogonal
+    to a sine over a finite window. So we fit an offset, a ramp and the first
+    ten harmonics together by least squares and keep the fundamental.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise measure.MeasureError("time and signal must be equal-length vectors")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise measure.MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("time does not rise")
+    if cycles < 1 or frequency <= 0:
+        raise measure.MeasureError("need at least one whole cycle of a positive frequency")
+    stop = start + cycles / frequency
+    if start < t[0] or stop > t[-1] * (1 + 1e-12):
+        raise measure.MeasureError(f"window {start:g} to {stop:g} s lies outside the run {t[0]:g} to {t[-1]:g} s")
+
+    points = 400 * cycles
+    grid = start + np.arange(points) * (stop - start) / points
+    samples = np.interp(grid, t, v)
+    x = (grid - start) / (stop - start)
+    angle = 2 * np.pi * frequency * (grid - start)
+    columns = [np.ones(points), x]
+    for harmonic in range(1, HARMONICS + 1):
+        columns += [np.cos(harmonic * angle), np.sin(harmonic * angle)]
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)
+    return float(np.hypot(fit[2], fit[3]))
+
+
+def spur_dbc(amplitude, kvco, f_ref):
+    """Reference sideband of narrowband FM: beta = Kvco A / f_ref, each sideband beta / 2."""
+    if not (amplitude > 0 and kvco > 0 and f_ref > 0):
+        raise measure.MeasureError("amplitude, gain and reference must be positive")
+    return 20 * math.log10(kvco * amplitude / (2 * f_ref))
+
+
+def worst_mismatch(up, dn):
+    """Largest |up - dn| as a percentage of their mean, with its sign (up high is positive)."""
+    up = np.asarray(up, float)
+    dn = np.asarray(dn, float)
+    if up.shape != dn.shape or up.size == 0:
+        raise measure.MeasureError("one up and one dn current are needed at each voltage")
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise measure.MeasureError("a pump current is zero or flows the wrong way")
+    return measure.worst(200 * (up - dn) / (up + dn))
+
+
+def bias_lines():
+    return """
+* bias, with the other sinks returned to vdd
+Xbias vdd 0 vdd i_cp i_dac i_buf vhold vvar bias
+Vdac i_dac vdd 0
+Vbuf i_buf vdd 0
+"""
+
+
+def clocks(vdd):
+    high = PERIOD / 2 - EDGE
+    return f"""
+* reference and divider, in phase
+Vref refsrc 0 pulse(0 {vdd} {START} {EDGE} {EDGE} {high} {PERIOD})
+Rref refsrc refin 50
+Xrefbuf refin 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+Vdiv divsrc 0 pulse(0 {vdd} {START} {EDGE} {EDGE} {high} {PERIOD})
+Rdiv divsrc divin 50
+Xdivbuf divin 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
+Vclr clrsrc 0 pulse(0 {vdd} {CLEAR_AT} {EDGE} {EDGE} 1n {PERIOD})
+Rclr clrsrc clrin 50
+Xclrbuf clrin 0 0 vdd vdd clear sky130_fd_sc_hd__buf_2
+Xpfd vdd 0 ref div up upb dn dnb clear phase_err pfd
+"""
+
+
+def offset_deck(env):
+    """Net pump charge a cycle at zero phase error, with vctrl held by a source."""
+    vdd = spice.corner(env)["vdd"]
+    text = spice.head(env, "pump bench, charge a cycle")
+    start = START + SETTLE_CYCLES * PERIOD - PERIOD / 4
+    stop = start + MEASURE_CYCLES * PERIOD
+    text += f"""
+Vdd vdd 0 {{vdd}}
+{bias_lines()}
+{clocks(vdd)}
+Xcp vdd 0 i_cp up upb dn dnb vdd 0 vhold vforced cp
+Vforced vforced 0 {VCTRL_PRESET}
+.options method=trap
+.control
+set num_threads=1
+tran {STEP} {stop}
+meas tran charge integ i(Vforced) from={start} to={stop}
+.endc
+.end
+"""
+    return text
+
+
+def locked_deck(env):
+    """PFD, pump and filter with reference and divider in phase, vctrl preset and settling."""
+    vdd = spice.corner(env)["vdd"]
+    text = spice.head(env, "pump bench, locked")
+    stop = (SETTLE_CYCLES + MEASURE_CYCLES) * PERIOD + START
+    text += f"""
+Vdd vdd 0 {{vdd}}
+{bias_lines()}
+{clocks(vdd)}
+Xcp vdd 0 i_cp up upb dn dnb vdd 0 vhold vctrl cp
+Xlpf vctrl 0 lpf
+
+* varactor gates of the oscillator, about 0.2 pF through their coupling
+Cvco vctrl 0 0.2p
+
+.ic v(vctrl)={VCTRL_PRESET} v(xlpf.nzero)={VCTRL_PRESET} v(xcp.dummy)={VCTRL_PRESET}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+tran {STEP} {stop}
+wrdata vctrl.dat v(vctrl)
+.endc
+.end
+"""
+    return text
+
+
+def mismatch_deck(env):
+    """DC currents of the pump with only up, or only dn, steered to a forced vctrl."""
+    text = spice.head(env, "pump bench, up and dn currents")
+    low, high = MISMATCH_AT[0], MISMATCH_AT[-1]
+    step = MISMATCH_AT[1] - MISMATCH_AT[0]
+    text += f"""
+Vdd vdd 0 {{vdd}}
+{bias_lines()}
+Xup vdd 0 i_cp vdd 0 0 vdd vdd 0 vhold vup cp
+Vup vup 0 0.85
+Xbias2 vdd 0 vdd i_cp2 i_dac2 i_buf2 vhold2 vvar2 bias
+Vdac2 i_dac2 vdd 0
+Vbuf2 i_buf2 vdd 0
+Xdn vdd 0 i_cp2 0 vdd vdd 0 vdd 0 vhold2 vdn cp
+Vdn vdn 0 0.85
+.control
+set num_threads=1
+set wr_singlescale
+dc Vup {low} {high} {step}
+let iup = i(Vup)
+wrdata up.dat iup
+dc Vdn {low} {high} {step}
+let idn = -i(Vdn)
+wrdata dn.dat idn
+.endc
+.end
+"""
+    return text
+
+
+def modes_deck(env):
+    """Operating points with the pump disabled (both switches on) and with hold set."""
+    text = spice.head(env, "pump bench, en and hold")
+    text += f"""
+Vdd vdd 0 {{vdd}}
+{bias_lines()}
+Xoff vdd 0 i_cp vdd 0 vdd 0 0 0 vhold voff cp
+Voff voff 0 {VCTRL_PRESET}
+Xbias2 vdd 0 vdd i_cp2 i_dac2 i_buf2 vhold2 vvar2 bias
+Vdac2 i_dac2 vdd 0
+Vbuf2 i_buf2 vdd 0
+Xheld vdd 0 i_cp2 vdd 0 0 vdd vdd vdd vhold2 vheld cp
+Xlpf vheld 0 lpf
+.control
+set num_threads=1
+op
+print i(Voff) v(vheld) v(vhold2)
+.endc
+.end
+"""
+    return text
+
+
+def load_dc(path, points):
+    sweep, (current,) = measure.load_wrdata(path, 1)
+    if sweep.size != points or not np.allclose(sweep, MISMATCH_AT, atol=1e-6):
+        raise measure.MeasureError(f"{path}: expected the sweep {MISMATCH_AT}, got {sweep}")
+    return current
+
+
+def main(env):
+    kvco = float(env.get("SIGNOFF_KVCO", KVCO_DEFAULT / 1e6)) * 1e6
+    workdir = spice.corner(env)["dir"]
+
+    spice.run(mismatch_deck(env), workdir / "mismatch", "mismatch")
+    up = load_dc(workdir / "mismatch" / "up.dat", len(MISMATCH_AT))
+    dn = load_dc(workdir / "mismatch" / "dn.dat", len(MISMATCH_AT))
+    mismatch = worst_mismatch(up, dn)
+    icp = (up[1] + dn[1]) / 2
+
+    log = spice.run(modes_deck(env), workdir / "modes", "modes")
+    modes = spice.measures(log, ["i(voff)", "v(vheld)", "v(vhold2)"])
+    off_current = abs(modes["i(voff)"])
+    hold_error = modes["v(vheld)"] - modes["v(vhold2)"]
+
+    log = spice.run(offset_deck(env), workdir / "offset", "offset")
+    # current into the source is charge taken from the pump, so up shows positive
+    charge = spice.measures(log, ["charge"])["charge"] / MEASURE_CYCLES
+
+    spice.run(locked_deck(env), workdir / "locked", "locked")
+    t, (vctrl,) = measure.load_wrdata(workdir / "locked" / "vctrl.dat", 1)
+    start = START + SETTLE_CYCLES * PERIOD - PERIOD / 4
+    amplitude = fundamental(t, vctrl, F_REF, start, MEASURE_CYCLES)
+    window = (t >= start) & (t <= start + MEASURE_CYCLES * PERIOD)
+
+    print(f"icp_ua = {icp * 1e6:.2f}")
+    print(f"mismatch_pct = {mismatch:.2f}")
+    print(f"off_current_na = {off_current * 1e9:.3f}")
+    print(f"hold_error_mv = {hold_error * 1e3:.3f}")
+    print(f"static_offset_ps = {charge / icp * 1e12:.1f}")
+    print(f"ripple_mv = {amplitude * 1e3:.3f}")
+    print(f"vctrl_v = {vctrl[window].mean():.4f}")
+    print(f"spur_dbc = {spur_dbc(amplitude, kvco, F_REF):.2f}")
+    return 0

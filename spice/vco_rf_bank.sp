@@ -1,0 +1,24 @@
+* Feedback resistor of one gyrator side: fixed leg and three binary switched legs
+
+.subckt vco_rf_bank vdd vss a b band2 band1 band0
+
+* fixed leg, 1.48 kOhm: lowest band
+XR0 a b vss sky130_fd_pr__res_high_po_1p41 l=5.2
+
+* switched legs, each 2^k x 0.185 mS with its switch's on-resistance included
+XR2 a s2 vss sky130_fd_pr__res_high_po_1p41 l=3.63
+XS2 s2 bandb2 b vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
+XR1 a s1 vss sky130_fd_pr__res_high_po_1p41 l=8.46
+XS1 s1 bandb1 b vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+XR0b a s0 vss sky130_fd_pr__res_high_po_1p41 l=18.13
+XS0 s0 bandb0 b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* switch drivers
+XI2p bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2n bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI1p bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1n bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI0p bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI0n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+.ends vco_rf_bank
