@@ -55,33 +55,7 @@ Note that vgm sees 148 unit gates (about 2.5 pF) and no DC load.
 Changes from the 0.13 um reference
 ----------------------------------
 
-**The OTA cutoff frequency is lower.** From the gm/ID tables, the nfet_01v8 at L 0.15 has
-fT 28.6 GHz at the OTA's current density (8.5 uA/um, gm/ID 14), and nfet_01v8_lvt has
-35 GHz. The OTA loaded only by the next OTA cuts off at 7.9 GHz (6.1 GHz with nfet_01v8),
-and with Cb at 2.2 GHz. The core tops out at 1.74 GHz at typical, against the 3.72 GHz that
-the reference reaches, so our whole range sits about a factor of two lower. We also replaced
-the reference's feedforward-regulated OTA with a plain resistor-loaded pair, since at 1 GHz
-the pair has enough bandwidth and its loads set the common mode without a feedback loop.
-
-**nfet_01v8_lvt is used where speed needs it.** Only the OTA input pairs are lvt. They set
-the gyrator's speed (fT 35 against 28.6 GHz at the same bias), and their 0.1 V lower
-threshold leaves the tail room at the slow corner. With the standard device the tail fell
-into triode above mid trim there, and the trim stopped raising the frequency. The
-cross-coupled pair, the tails and the varactors are nfet_01v8.
-
-**A switched res_high_po feedback bank gives the coarse bands.** The reference tunes Rf
-continuously with a MOS in parallel. Here each side of Rf is a fixed 1.48 kOhm leg in
-parallel with three legs of 0.185, 0.37 and 0.74 mS, each through a pfet_01v8 switch whose
-on-resistance is counted in the leg. The gyrator nodes sit near 1.3 V, where a pfet switch
-has 1.3 V of drive and an nfet switch would barely turn on. A longer Rf raises the
-inductance (the reference's equation 13), so band 0 is the slowest. The bands crowd together
-at the top (3% apart in bands 5 to 7, against 12% at the bottom), because the stronger pair
-of the high bands pulls the frequency down.
-
-**A Vgm transconductance trim sets the fine bands.** Frequency moves with the OTA gm, and gm
-spreads over corners, so the 5-bit trim DAC moves the OTA tail current by about +-30% and
-the search picks the code at each part. Near 1.0 GHz a trim code moves the frequency by
-1.3%, and by up to 2.3% in band 0.
+The four changes from the 0.13 um reference and their reasons are in :doc:`design_notes`.
 
 Varactors
 ---------

@@ -22,10 +22,34 @@ XMnsnk3 nsrcn ngate vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=4 ad=4.06 as=6.0
 XMnsnk4 nsrcn ngate vss vss sky130_fd_pr__nfet_01v8 w=28 l=4 nf=4 ad=4.06 as=6.09 pd=1.16 ps=29.74
 
 * steering switches
-XMpout vctrl upb nsrcp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: a pfet near 1 V threshold needs the width for headroom at 1.35 V
-XMpdum dummy up nsrcp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMnout vctrl dn nsrcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop for the 0.35 V end of the range
-XMndum dummy dnb nsrcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpout vctrl upsw nsrcp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um: a pfet near 1 V threshold needs the width for headroom at 1.35 V
+XMpdum dummy updum nsrcp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnout vctrl dnsw nsrcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low drop for the 0.35 V end of the range
+XMndum dummy dndum nsrcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* switch drive, gated by run
+* Stopping the pump steers both currents into the dummy and leaves the mirrors
+* running. Shutting the mirrors instead pulled i_cp to vdd, and the 10 uA
+* from the bias then took 300 ns to bring their 3.5 pF of gates back, with
+* a charge kick onto vctrl on the way (see doc/failures/cp-enable-restart.rst).
+* Every switch gate sees one gate: the output switches turn on through the
+* NAND's series nfets before the dummies turn off through the NOR's series pfets.
+XMupsw_p1 upsw up vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand2(up, run)
+XMupsw_p2 upsw run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMupsw_n1 upsw up upsw_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMupsw_n2 upsw_x run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMupdum_p1 updum_x upb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor2(upb, runb)
+XMupdum_p2 updum runb updum_x vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMupdum_n1 updum upb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMupdum_n2 updum runb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdnsw_p1 dnsw_x dnb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ nor2(dnb, runb); narrow: static offset -33 ps at typical, -107 ps at w=4 (pump bench)
+XMdnsw_p2 dnsw runb dnsw_x vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdnsw_n1 dnsw dnb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdnsw_n2 dnsw runb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMdndum_p1 dndum dn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nand2(dn, run)
+XMdndum_p2 dndum run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdndum_n1 dndum dn dndum_x vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdndum_n2 dndum_x run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dummy follower
 * nfet and pfet input pairs in parallel cover 0.35 to 1.35 V between them.
@@ -52,10 +76,6 @@ XMirunp runb run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMirunn runb run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMihp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMihn holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* pump off
-XMpoff i_cp run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnoff ngate runb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold switch
 XMholdn vctrl hold vhold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
