@@ -23,7 +23,7 @@ Blocks
      - 5-bit current DAC of pfet units into one nfet_01v8 W=2 L=1 reference, then a
        5.6 MOhm and 2.5 pF filter shorted by a transmission gate while ``fast`` is high
    * - ``vco_core``, ``vco_ota``, ``vco_rf_bank``, ``vco_varactor``
-     - the gyrator-C oscillator (see :doc:`oscillator`)
+     - the gyrator-C oscillator (see ``doc/oscillator.rst``)
    * - ``cml2cmos``
      - AC-coupled self-biased inverters, an antiphase latch, and a two-flop gate for
        clk_out on the falling edge
@@ -79,7 +79,89 @@ by 1.3% (``tuning``, typical).
 Closing the loop
 ----------------
 
-LOOP_SECTION
+We closed the loop in three steps, each on the same filter of kit devices.
+
+1. **Behavioural loop** (``bench/loop_behavioural.sp``, bench ``loop_behavioural``). The
+   oscillator is a phase integrator at the planned 120 MHz/V, the divider a phase
+   comparator at ratio 20, the PFD XSPICE flip-flops with a 250 ps reset and the pump a
+   50 uA source, with the ``lpf`` cell of res_high_po and cap_mim_m3_1. A 1 ns reference
+   shift settles to 3 to 6 ps after 4 us at every corner, and vctrl comes back to the
+   preset 0.85 V. This confirms the loop numbers and stays as the fallback deck.
+2. **Settling run** (bench ``loop``, run ``settle``). The reference buffer, bias, PFD,
+   pump, filter, vctrl monitor and the logic on Icarus are transistors and RTL; the
+   oscillator and divider are behavioural, with the oscillator's frequency against vctrl
+   fitted (a parabola through 0.45, 0.85 and 1.25 V) to the tuning bench at the codes
+   that the bench finds at that corner. The divider reads the ratio from the logic's p
+   outputs. The run lasts 3 us from a preset vctrl and a phase error of 1 to 3 ns, and
+   gives lock_phase_ps.
+3. **Ten cycles on transistors** (bench ``loop``, run ``cycles``). Every block is a
+   transistor circuit, with the logic on Icarus through d_cosim. A short run with the
+   pump off finds the first divider edge after a 60 ns warm-up, and the real run places
+   the reference 1 ns after it and enables the pump half a cycle before. It shows the
+   divider count (20 oscillator cycles in every reference cycle) and the sign of the
+   first correction (vctrl falls when the reference is late), and gives power_mw.
+
+The whole loop on transistors runs at about 1.8 s of CPU for each nanosecond of
+simulated time (8 min for the 275 ns of the ``cycles`` run at typical), so a 3 us settling
+run would take about 90 minutes a corner, well over the plan's 20 minutes and over the
+30 minutes after which the specification lets two runs serve in its place. The behavioural
+oscillator and divider of the settling run are what make it fit: it takes about 5 minutes.
+The whole ``loop`` bench took 17.6 minutes of CPU at typical.
+
+.. list-table:: Closed loop, bench ``loop`` (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Codes found (band, trim)
+     - 0, 21
+     - 2, 14
+     - 0, 20
+   * - Fitted gain at 0.85 V (MHz/V)
+     - 152.3
+     - 146.8
+     - 152.0
+   * - Residual phase error, last ten cycles of ``settle`` (ps)
+     - 30.4
+     - 25.8
+     - 42.7
+   * - Locked vctrl, ``settle`` (V)
+     - 0.834
+     - 0.837
+     - 0.822
+   * - Oscillator cycles a reference cycle, ``cycles``
+     - 20
+     - 20
+     - 20
+   * - Fall of vctrl 10 ns after a 1 ns late reference, ``cycles`` (mV)
+     - 20.0
+     - 20.5
+     - 17.3
+   * - Analog power in lock, ``cycles`` (mW)
+     - 7.72
+     - 7.06
+     - 8.04
+
+What each step changed:
+
+- From the behavioural loop to the settling run, the residual error grew from 3 to 6 ps
+  to 26 to 43 ps. That is the pump's static offset, -33 ps at typical and slow and -46 ps
+  at fast (``pump``), which the behavioural pump does not have. The locked vctrl moved
+  from the planned 0.85 V to the fitted lock voltage (0.82 to 0.84 V).
+- The first settling run ran the wrong way for ten cycles, because the pump took 300 ns
+  to restart after ``en`` (``doc/failures/cp-enable-restart.rst``). The pump now keeps its
+  mirrors running and steers both currents into the dummy when stopped.
+- The first loop decks put the bench's tie cell on the wrong pins, which left ``hold``
+  high, so vctrl sat on vhold. The tie cell now has its kit pin order.
+- With the whole loop on transistors, the operating point could take the beta
+  multiplier's zero-current state, and the start-up leg then spent about 150 ns in the
+  run. The loop decks now preset the bias nodes from an operating point of the bias
+  alone, as the specification allows a start from preset voltages.
+
+The swaps were made in these two groups (the blocks around the pump, then the oscillator
+and divider), not one block at a time.
 
 Design failures
 ---------------

@@ -13,8 +13,8 @@ text predates them, so where the two differ the fixes given here apply. No
 requirement or limit was eased.
 
 Every fault has a case that must run in the project. The status column says
-whether it does yet. "Bench written" means the bench exists and its figure is
-in the README's table, still to be confirmed there. Bench names are those of
+whether it does yet, and a case not built yet stands in the pending list under
+``design_review_N``. Bench names are those of
 the signoff configuration.
 
 Faults
@@ -45,8 +45,8 @@ Faults
        start from ``en`` and from the supply ramp (``bias``). The vgm filter,
        its switch and the bias start-up in the model, with lock_time at every
        corner (``model``).
-     - ``vgm`` and ``bias``: bench written, result in the README's table.
-       ``model``: not built yet (pending).
+     - ``vgm`` (row vgm_settle) and ``bias`` (bias_start) run at every
+       corner. ``model``: not built yet (pending).
    * - 2
      - phase_ok was never true at the slow corner or with the spread on. Up
        and dn last as long as the reset path (1.1 to 1.3 ns at ss), which
@@ -58,7 +58,8 @@ Faults
      - PFD at zero and at 3.5 ns phase error at the three corners (``pfd``).
        Lock held with the spread on for two triangle periods without
        lost_lock (``logic``).
-     - ``pfd``: bench written, result in the README's table. ``logic``: not
+     - ``pfd`` (rows pfd_clear_at_zero, pfd_set_at_3p5ns and
+       pfd_clear_at_2ns) runs at every corner. ``logic``: not
        built yet (pending).
    * - 3
      - The trim residual did not fit the vctrl window. A truncating search
@@ -84,8 +85,9 @@ Faults
        window with a positive Kvco.
      - Kvco and its sign at vctrl of 0.45, 0.85 and 1.25 V at every corner
        (``tuning``).
-     - Typical: bench written, result in the README's table. Slow and fast:
-       not built yet (pending).
+     - ``tuning`` (rows kvco_045, kvco_085 and kvco_125) runs at every
+       corner. The gain is positive everywhere, and the fast corner misses the
+       plan's 80 to 160 MHz/V at 1.25 V (pending).
    * - 5
      - The jitter budget understated the oscillator. At -92 dBc/Hz at 1 MHz,
        the loop leaves 8.2 ps at 120 MHz/V and 9.7 ps at 80 MHz/V. That fails
@@ -109,8 +111,9 @@ Faults
      - The typical sweep over bands and trims (``tuning``). range_low,
        range_high and divider_margin at every corner (``tuning``,
        ``divider``).
-     - Typical sweep: bench written, result in the README's table. Corner
-       rows: not built yet (pending).
+     - ``tuning`` (range_low, range_high, and the sweep at typical) and
+       ``divider`` (divider_margin against the maximum it measures) run at
+       every corner.
    * - 7
      - Turning the spread off pushed clk_out above 1.000 GHz. Stopping the
        MASH froze up to 2 VCO periods of phase error, a step that raised
@@ -158,7 +161,8 @@ Faults
      - clk_out is held low while locked is low, and the gate makes no pulse
        shorter than 45% of a period.
      - The gate's enable toggled at several phases of the clock (``gate``).
-     - bench written, result in the README's table
+     - ``gate`` (row gate_pulse) runs at every corner, and the planted fault
+       gate_wrong_edge must fail it.
    * - 11
      - Tracking ran ahead of the slow vgm filter. With 50 mV of hysteresis at
        120 MHz/V, a report clears only after a 6 MHz shift, but a 20 MHz trim
@@ -228,7 +232,7 @@ Faults
        slower of the two starts, and the model takes the start from ``en``.
      - Both starts at every corner (``bias``), and the start from ``en`` in
        the model (``model``).
-     - ``bias``: bench written, result in the README's table. ``model``: not
+     - ``bias`` runs both starts at every corner. ``model``: not
        built yet (pending).
 
 Readings and checks
@@ -242,5 +246,7 @@ specification's depth of 0.5%.
 The plan's filter values, the power of the clk_out load, the reference-spur
 allowance against pump mismatch, the filter's MIM area and the settling of a
 1 ns phase step were checked and found sound. The review did not show that CI
-would take more than 30 minutes of CPU time, and that time will be measured in
-the first closed loop.
+would take more than 30 minutes of CPU time. The first closed loop measured it:
+the whole loop on transistors runs at about 1.8 s of CPU a simulated nanosecond,
+so the settling run uses a behavioural oscillator and divider, as the
+specification allows (see the design notes).
