@@ -85,8 +85,8 @@ We closed the loop in three steps, each on the same filter of kit devices.
    oscillator is a phase integrator at the planned 120 MHz/V, the divider a phase
    comparator at ratio 20, the PFD XSPICE flip-flops with a 250 ps reset and the pump a
    50 uA source, with the ``lpf`` cell of res_high_po and cap_mim_m3_1. A 1 ns reference
-   shift settles to 3 to 6 ps after 4 us at every corner, and vctrl comes back to the
-   preset 0.85 V. This confirms the loop numbers and stays as the fallback deck.
+   shift settles to 3 ps at typical, 9 ps at slow and 1 ps at fast after 4 us, and vctrl
+   comes back to the preset 0.85 V. This confirms the loop numbers and stays as the fallback deck.
 2. **Settling run** (bench ``loop``, run ``settle``). The reference buffer, bias, PFD,
    pump, filter, vctrl monitor and the logic on Icarus are transistors and RTL; the
    oscillator and divider are behavioural, with the oscillator's frequency against vctrl
@@ -146,7 +146,7 @@ The whole ``loop`` bench took 17.6 minutes of CPU at typical.
 
 What each step changed:
 
-- From the behavioural loop to the settling run, the residual error grew from 3 to 6 ps
+- From the behavioural loop to the settling run, the residual error grew from 1 to 9 ps
   to 26 to 43 ps. That is the pump's static offset, -33 ps at typical and slow and -46 ps
   at fast (``pump``), which the behavioural pump does not have. The locked vctrl moved
   from the planned 0.85 V to the fitted lock voltage (0.82 to 0.84 V).

@@ -148,9 +148,3 @@ def main(env):
     print(f"off_ua = {1e6 * off:.4g}")
     print(f"power_uw = {1e6 * power:.4g}")
     return 0
-
-
-if __name__ == "__main__":
-    import os
-    import sys
-    sys.exit(main(os.environ))

@@ -327,9 +327,3 @@ def main(env):
     print(f"core_ma = {core.current[(band, trim, VCTRL_MID)] * 1e3:.3f}")
     print(f"tuning_points = {len(core.known)}")
     return 0
-
-
-if __name__ == "__main__":
-    import os
-    import sys
-    sys.exit(main(os.environ))

@@ -137,9 +137,3 @@ def main(env):
     for name, value in figures(*read(where / "vgm.dat")).items():
         print(f"{name} = {value:.4g}")
     return 0
-
-
-if __name__ == "__main__":
-    import os
-    import sys
-    sys.exit(main(os.environ))

@@ -15,9 +15,8 @@ sscg is a charge-pump PLL on SKY130 at 1.8 V that makes the 1.0 GHz fabric clock
 
 ## Results
 
-Every figure below comes from a `signoff sim` run of the named bench on this commit, at the
-corners named, and is a schematic figure (transistor circuits with junction areas and
-estimated wire loads, not yet a layout). The loop rows come from the two runs of the
+Every figure below is a schematic figure (transistor circuits with junction areas and
+estimated wire loads, not yet a layout) from the named bench at the corner named. The loop rows come from the two runs of the
 `loop` bench described in `doc/design_notes.rst`: the settling run has a behavioural
 oscillator and divider fitted to the tuning bench at that corner, and the ten-cycle run
 has every block on transistors. Rows that are not met or not built stand in
@@ -28,7 +27,7 @@ has every block on transistors. Rows that are not met or not built stand in
 | range_low (GHz) | at most 0.85 | 0.689 | 0.650 | 0.570 | `tuning` |
 | range_high (GHz) | at least 1.10 | 1.791 | 1.400 | 1.897 | `tuning` |
 | band_overlap (%) | at least 1.0 | 7.39 | 8.75 | 7.54 | `tuning` |
-| divider_margin (%) | at least 10 | 50 (lower bound) | DIV_SLOW | DIV_FAST | `divider`, against the oscillator maximum it measures |
+| divider_margin (%) | at least 10 | 50 | 50 | 50 | `divider`, against the oscillator maximum it measures (1.79, 1.41, 1.90 GHz); 50% is the top of its grid, so a lower bound |
 | bias_start (us) | at most 2 | 1.15 | 1.47 | 0.91 | `bias`, slower of supply ramp and `en` |
 | spur (dBc) | at most -35 | -70.3 | -69.5 | -67.8 | `pump`, with 120 MHz/V |
 | lock_typical, lock_corners (ps) | at most 100 | 30.4 | 25.8 | 42.7 | `loop`, settling run |
@@ -46,10 +45,13 @@ The project's own rows, from the plan and the design review:
 | vgm settling after a 4-code step, `fast` high (cycles) | at most 8 | 4.6 | 6.6 | 3.3 | `vgm` |
 | phase_err at zero / at 3.5 ns | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | `pfd` |
 | Shortest clk_out pulse with `en` toggling (% of period) | at least 45 | 49.3 | 49.0 | 48.3 | `gate` |
-| Residual error, behavioural loop (ps) | at most 100 | BEH_TYP | 6 | BEH_FAST | `loop_behavioural` (model) |
+| Oscillator cycles in each reference cycle | exactly 20 | 20 | 20 | 20 | `loop`, ten cycles on transistors |
+| Fall of vctrl 10 ns after a 1 ns late reference (mV) | at least 1 | 20.0 | 20.5 | 17.3 | `loop`, ten cycles on transistors |
+| Residual error, behavioural loop (ps) | at most 100 | 3 | 9 | 1 | `loop_behavioural` (model, with the kit filter) |
 
-The slow and fast figures of `vgm`, `pfd`, `gate` and `bias` were read from runs made
-while the blocks were designed; the CI run repeats every one of them.
+The figures were read from a whole `signoff run` of this configuration on a clean clone,
+which took 26 minutes on 8 cores. Its verdict is SIGNOFF OPEN: everything that fails is on
+the pending list, so nothing here is signed off yet.
 
 ## Using it
 
