@@ -1,7 +1,8 @@
 """Closed loop: the settling run and ten reference cycles on transistors.
 
-The whole loop on transistors runs at about 4 s of CPU a nanosecond, so a settling run
-of 3 us would take hours. As the specification allows, two runs serve instead:
+The whole loop on transistors runs at about 1.8 s of CPU a nanosecond, so a settling run
+of 3 us would take about 90 minutes a corner. As the specification allows, two runs
+serve instead:
 
 * settle: reference buffer, bias, PFD, pump, filter, monitor and logic on transistors,
   with the oscillator and divider behavioural and fitted to the tuning bench at this
