@@ -21,6 +21,7 @@ STEP = 10e-12           # 50 steps a cycle at 2 GHz
 KICK = 0.3              # differential start kick on the tank, V
 MIN_SWING = 0.1         # differential peak below this is no oscillation, V
 LOAD = 20e-15           # cml2cmos input, each side, until its netlist is there
+RUNS = 4                # ngspice runs side by side for a long list of points
 
 WINDOW = (0.85e9, 1.10e9)
 BAND_PINS = ("band2", "band1", "band0")
@@ -166,8 +167,9 @@ class Core:
         todo = [p for p in dict.fromkeys(points) if p not in self.known]
         if todo:
             self.settle(trim for _, trim, _ in todo)
-            # long batches go to two ngspice runs side by side
-            batches = [todo] if len(todo) < 8 else [todo[: len(todo) // 2], todo[len(todo) // 2:]]
+            # long lists go to up to RUNS ngspice runs side by side, at least 8 points each
+            count = max(1, min(RUNS, len(todo) // 8))
+            batches = [todo[k::count] for k in range(count)]
             names = [f"tuning{self.runs + k}" for k in range(len(batches))]
             self.runs += len(batches)
             with ThreadPoolExecutor(max_workers=len(batches)) as pool:
