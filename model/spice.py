@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,8 +17,28 @@ FATAL = re.compile(
 )
 
 
+# read by ngspice from the run folder; the kit's cells need the hs and a compatibility modes
+INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+# what ngspice prints once it has read INIT
+MODES = "Compatibility modes selected: hs a"
+
+
 class SpiceError(RuntimeError):
     pass
+
+
+def write_init(workdir):
+    """Put INIT into WORKDIR/.spiceinit by an atomic rename.
+
+    Runs side by side share a folder: a file rewritten in place can be read empty by an
+    ngspice that starts at that moment, which then runs without the compatibility modes.
+    """
+    init = Path(workdir) / ".spiceinit"
+    if init.exists() and init.read_text() == INIT:
+        return
+    spare = init.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    spare.write_text(INIT)
+    os.replace(spare, init)
 
 
 def corner(env=os.environ):
@@ -49,7 +70,8 @@ def head(env, title, parents=()):
 def run(deck, workdir, name, max_steps=None):
     """Write DECK to WORKDIR/NAME.sp, run ngspice in batch mode and return the log.
 
-    Any error line in the log, a non-zero exit or a missing .end fails the run.
+    Any error line in the log, a non-zero exit, a missing .end or a run that did not read
+    INIT fails.
     """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -57,7 +79,7 @@ def run(deck, workdir, name, max_steps=None):
         raise SpiceError(f"{name}: deck has no .end")
     path = workdir / f"{name}.sp"
     path.write_text(deck)
-    (workdir / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    write_init(workdir)
     log = workdir / f"{name}.log"
     proc = subprocess.run(["ngspice", "-b", "-o", str(log), path.name], cwd=workdir,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
@@ -67,6 +89,8 @@ def run(deck, workdir, name, max_steps=None):
     if proc.returncode != 0 or bad:
         where = bad.group(0).strip() if bad else f"exit {proc.returncode}"
         raise SpiceError(f"{name}: ngspice failed ({where}); see {log}")
+    if MODES not in text:
+        raise SpiceError(f"{name}: ngspice ran without the settings of .spiceinit; see {log}")
     return text
 
 

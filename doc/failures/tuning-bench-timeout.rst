@@ -24,9 +24,12 @@ Fix
 
 A long list of points is now split into four ngspice runs side by side, each
 with one thread, and the points are dealt out in turn so that the runs are of
-equal length. The figures do not change, because each point is its own
-transient from the same initial condition: the slow corner alone printed the
-same figures as before, in 10.0 minutes of wall time and 34 minutes of CPU.
+equal length. Each point is its own transient from the same initial condition,
+so the split alone does not change a figure: run alone, the slow corner
+printed the same figures as before, in 10.0 minutes of wall time and 34
+minutes of CPU. The four runs did, however, expose a race on the run folder's
+``.spiceinit``, which changed figures; it has its own note, "Parallel ngspice
+runs lost their settings".
 The time-outs of the ``tuning`` and ``divider`` benches are now 45 minutes and
 that of the ``loop`` bench 90 minutes. This leaves room for a loaded machine.
 The CPU cost of the tuning bench is not reduced: each point would have to
