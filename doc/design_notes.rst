@@ -23,7 +23,7 @@ Blocks
      - 5-bit current DAC of pfet units into one nfet_01v8 W=2 L=1 reference, then a
        5.6 MOhm and 2.5 pF filter shorted by a transmission gate while ``fast`` is high
    * - ``vco_core``, ``vco_ota``, ``vco_rf_bank``, ``vco_varactor``
-     - the gyrator-C oscillator (see ``doc/oscillator.rst``)
+     - the gyrator-C oscillator (see the note "Oscillator core")
    * - ``cml2cmos``
      - AC-coupled self-biased inverters, an antiphase latch, and a two-flop gate for
        clk_out on the falling edge
@@ -151,7 +151,7 @@ What each step changed:
   at fast (``pump``), which the behavioural pump does not have. The locked vctrl moved
   from the planned 0.85 V to the fitted lock voltage (0.82 to 0.84 V).
 - The first settling run ran the wrong way for ten cycles, because the pump took 300 ns
-  to restart after ``en`` (``doc/failures/cp-enable-restart.rst``). The pump now keeps its
+  to restart after ``en`` (design failure "Pump restart after en"). The pump now keeps its
   mirrors running and steers both currents into the dummy when stopped.
 - The first loop decks put the bench's tie cell on the wrong pins, which left ``hold``
   high, so vctrl sat on vhold. The tie cell now has its kit pin order.

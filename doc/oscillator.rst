@@ -55,7 +55,7 @@ Note that vgm sees 148 unit gates (about 2.5 pF) and no DC load.
 Changes from the 0.13 um reference
 ----------------------------------
 
-The four changes from the 0.13 um reference and their reasons are in ``doc/design_notes.rst``.
+The four changes from the 0.13 um reference and their reasons are in the design notes, section "Changes from the 0.13 um reference".
 
 Varactors
 ---------

@@ -7,7 +7,7 @@ What failed
 With the reference and divider in phase and vctrl held at 0.85 V, the
 pump removed 7 fC a cycle from vctrl at typical. In a closed loop that
 is a static phase offset of about 150 ps, which alone exceeds the 100 ps
-lock row. After a longer reset delay (see pfd-reset-width.rst) it was
+lock row. After a longer reset delay (see "PFD reset pulse too short at the fast corner") it was
 still 5 fC, or -103 ps at typical and -121 ps at slow.
 
 Cause

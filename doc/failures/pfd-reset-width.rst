@@ -20,5 +20,5 @@ Fix
 ---
 
 dlygate4sd3_1 in the reset path. With the final drivers (see
-cp-static-offset.rst) the pulses are 375, 548 and 605 ps wide at the
+"Pump charge at zero phase error") the pulses are 375, 548 and 605 ps wide at the
 fast, typical and slow corners.

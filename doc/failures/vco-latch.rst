@@ -21,4 +21,4 @@ Fix
 The pair is weaker than the OTAs (W=40, about 0.45 mA) and has its own 1.5 kOhm loads, so
 the tank keeps nearly the same common mode as the OTA outputs. At typical the core then
 started from kicks of 20 mV to 1.5 V with the shortest and a long Rf. The fast corner later
-needed a pair that grows with the band (see vco-fast-latch.rst).
+needed a pair that grows with the band (see "Oscillator: band 0 latched at the fast corner").

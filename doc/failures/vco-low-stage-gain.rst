@@ -22,5 +22,5 @@ Fix
 
 The input pair is W=80 L=0.15 (8.5 uA/um, gm/ID 14 from the tables), which gives a stage
 gain of about 8 for the same 0.6 V load drop. The pair later became nfet_01v8_lvt for the
-slow corner (see vco-slow-headroom.rst). An explicit MIM capacitor across the OTA1
+slow corner (see "Oscillator: trim stopped at the slow corner"). An explicit MIM capacitor across the OTA1
 outputs then sets the inductance.

@@ -17,7 +17,7 @@ sscg is a charge-pump PLL on SKY130 at 1.8 V that makes the 1.0 GHz fabric clock
 
 Every figure below is a schematic figure (transistor circuits with junction areas and
 estimated wire loads, not yet a layout) from the named bench at the corner named. The loop rows come from the two runs of the
-`loop` bench described in `doc/design_notes.rst`: the settling run has a behavioural
+`loop` bench described in the design notes, section "Closing the loop": the settling run has a behavioural
 oscillator and divider fitted to the tuning bench at that corner, and the ten-cycle run
 has every block on transistors. Rows that are not met or not built stand in
 `signoff/pending`.
@@ -49,9 +49,13 @@ The project's own rows, from the plan and the design review:
 | Fall of vctrl 10 ns after a 1 ns late reference (mV) | at least 1 | 20.0 | 20.5 | 17.3 | `loop`, ten cycles on transistors |
 | Residual error, behavioural loop (ps) | at most 100 | 3 | 9 | 1 | `loop_behavioural` (model, with the kit filter) |
 
-The figures were read from a whole `signoff run` of this configuration on a clean clone,
-which took 26 minutes on 8 cores. Its verdict is SIGNOFF OPEN: everything that fails is on
-the pending list, so nothing here is signed off yet.
+The figures were read from a whole `make test` on a clean clone, with an empty HOME,
+made after the ngspice runner was fixed to write its `.spiceinit` atomically (design
+failure "Parallel ngspice runs lost their settings"). It took 41 minutes on 8 cores, of
+which the spec check took 40.7, and none of the ngspice logs of its spec check says that
+it ran without the kit's compatibility modes. Its verdict is
+SIGNOFF OPEN: everything that fails is on the pending list, so nothing here is signed off
+yet.
 
 ## Using it
 
