@@ -72,7 +72,7 @@ neighbour below it. vvar should sit near 1.5 V for this.
 Results
 -------
 
-The figures come from the tuning bench (``python3 model/sscg.py tuning``) on the schematic
+The figures come from the tuning bench (``python3 bench/sscg.py tuning``) on the schematic
 with estimated wire loads and a 20 fF load on each output. The bench gets vgm and vvar from
 an operating point of the bias and the trim DAC at each code and applies them to the core,
 because the DAC's 170 devices make each transient ten times slower and both nodes are

@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-import measure
-import spice
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import measure  # noqa: E402
+import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sscg.limits.toml"

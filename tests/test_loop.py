@@ -1,12 +1,9 @@
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import bench_loop  # noqa: E402
-import measure  # noqa: E402
+import bench_loop
+import measure
 
 
 def test_counts_twenty_cycles_a_period():

@@ -1,14 +1,13 @@
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import mash
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "model"))
-import mash  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SOURCES = [ROOT / "tests" / "tb" / "mash111_tb.sv", ROOT / "rtl" / "mash111.sv", ROOT / "rtl" / "sscg_loop_top.sv"]

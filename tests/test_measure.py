@@ -1,11 +1,9 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import measure  # noqa: E402
+import measure
 
 CASES = Path(__file__).resolve().parent / "cases"
 

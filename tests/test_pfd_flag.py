@@ -1,12 +1,9 @@
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import bench_pfd  # noqa: E402
-import measure  # noqa: E402
+import bench_pfd
+import measure
 
 VDD = 1.8
 STEP = 10e-12

@@ -1,13 +1,11 @@
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import bench_pump  # noqa: E402
-import measure  # noqa: E402
+import bench_pump
+import measure
 
 CASES = Path(__file__).resolve().parent / "cases"
 F_REF = 50e6

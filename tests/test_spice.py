@@ -1,13 +1,10 @@
 """ngspice runner: the run folder's settings reach every run, side by side too."""
 
-import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import spice  # noqa: E402
+import spice
 
 DIVIDER = """* divider with a known answer
 V1 a 0 1.8

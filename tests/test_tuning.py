@@ -1,12 +1,10 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import bench_tuning as tuning  # noqa: E402
-import measure  # noqa: E402
+import bench_tuning as tuning
+import measure
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -1,13 +1,11 @@
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-import bench_vgm  # noqa: E402
-import measure  # noqa: E402
-import spice  # noqa: E402
+import bench_vgm
+import measure
+import spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Command benches of the sscg IP: python3 model/sscg.py BENCH."""
+"""Command benches of the sscg IP: python3 bench/sscg.py BENCH."""
 
 import importlib
 import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+HERE = Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE), str(HERE.parent / "model")]
 
 BENCHES = ("tuning", "vgm", "bias", "divider", "gate", "pfd", "pump", "loop")
 

@@ -77,8 +77,8 @@ The other tools come with the machine: ngspice 45, Icarus Verilog 13 and the SKY
 | `spice/` | one hand-written subcircuit a file; `mmd` and `sscg_analog` only wire leaf blocks together |
 | `rtl/` | synthesisable SystemVerilog |
 | `cosim/` | the Icarus image of the loop logic for ngspice's d_cosim |
-| `model/` | the command benches (`python3 model/sscg.py BENCH`), measurements, sizing tables and models |
-| `bench/` | plain ngspice decks |
+| `bench/` | the command benches (`python3 bench/sscg.py BENCH`), their measurements and ngspice runner, and the plain ngspice decks |
+| `model/` | the loop model, the MASH model and the sizing tables |
 | `tests/` | unit tests; our own inputs in `tests/cases/` |
 | `doc/` | design notes, the design review and one note for each design failure in `doc/failures/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
