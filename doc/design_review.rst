@@ -235,6 +235,183 @@ Faults
      - ``bias`` runs both starts at every corner. ``model``: not
        built yet (pending).
 
+Review of the first loop
+------------------------
+
+The first transistor loop was read again as a design review, in three
+readings side by side (the analog circuits, the benches and figures, the logic
+and the CPU cost of the loop), each with short single-bench runs outside
+signoff, and then one reading of the plan's changes. Findings R1 to R12 concern
+circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The frequency left the window at the crossings. The bias current ran
+       from 5.7 uA (ff, -40 C, 1.89 V, high R and C) to 20.1 uA (ss, 125 C,
+       1.71 V, low R and C), 3.5 to 1 against a trim of about 30% either way.
+       The lowest setting ran at 1.147 GHz hot and the top reached only 1.016
+       GHz cold, where band 0, trim 0 did not start.
+     - serious
+     - gm tracks a constant-gm reference, so the frequency goes as 1/(R C),
+       and extra range goes into the band bank or a switched gyrator
+       capacitor.
+     - range_low, range_high and bias_start at the crossings hot and cold
+       (crossings configuration), and the crossings make target.
+     - not built yet (pending as review_R1)
+   * - R2
+     - Trim codes folded back at the slow corner. Trim 31 ran slower than
+       trim 24 in several bands because the OTA2 tail had left saturation,
+       and the overlap and range figures counted the fold as coverage.
+     - serious
+     - Tail headroom with 50 mV to spare at the top code, and range figures
+       taken as extremes over every simulated point.
+     - A tuning row counting the trim codes that do not raise the frequency,
+       at every corner, and the tails' Vds margin printed (``tuning``).
+     - not built yet (pending as review_R2)
+   * - R3
+     - Extraction will take most of the top margin. 30 fF a side on cp/cn
+       cost 6.5% at slow, and a moderate extraction took range_high from
+       1.400 to 1.264 GHz. The schematic carried 5 fF on cp/cn.
+     - serious
+     - The Rf bank sits against OTA2's drains, the schematic carries wire
+       loads estimated from that floorplan, and its top is 1.27 GHz or more.
+     - core_range_high on the extracted core, and range_high with the layout
+       in the loop.
+     - not built yet (pending as review_R3)
+   * - R4
+     - The output duty cycle had no margin at the fast corner: 48.2% with no
+       mismatch and 47.05% at the worst of twelve samples, from a single-
+       ended chain of four stages.
+     - serious
+     - clk_out takes one edge from each side of the tank, through a latch set
+       by one side and reset by the other.
+     - duty and duty_mismatch from the buffer bench driven by the extracted
+       core.
+     - not built yet (pending as review_R4)
+   * - R5
+     - The hold bench's stand-in load halved its figure. With the real pump
+       and filter the hold settled in 1.97 us at typical and 2.87 us at slow,
+       against the row's 2 us.
+     - serious
+     - Every bench loads its block with the next stage, and the hold path is
+       mended.
+     - bias_hold with the real ``cp`` and ``lpf`` (``bias``).
+     - not built yet (pending as review_R5)
+   * - R6
+     - Own rows would pass a broken block. A pump at a twentieth of its
+       current passed the 1 mV correction row, nothing held the pump current,
+       the vgm time constant or the monitor thresholds, and the PFD reset row
+       took the mean of up and dn.
+     - moderate
+     - Rows on the pump current, the vgm time constant and the thresholds,
+       the reset pulse as the shorter of up and dn, and the first correction
+       against the fall that the measured current predicts.
+     - Those rows (``pump``, ``vgm``, ``vctrl_mon``, ``pfd``, ``loop``) and
+       the circuit fault that moves a model row.
+     - not built yet (pending as review_R6)
+   * - R7
+     - The spur used the plan's 120 MHz/V, not the oscillator's 147 to 171
+       MHz/V, about 2 to 3 dB optimistic.
+     - moderate
+     - The pump bench measures Kvco itself.
+     - spur and spur_stretch at every corner (``pump``).
+     - not built yet (pending as review_R7)
+   * - R8
+     - CI took 37 to 41 minutes against 30. Sixteen ngspice processes ran on
+       8 cores, the loop bench's runs went one after another, and the d_cosim
+       devices forced trtol to 1.
+     - serious
+     - The CPU budget of the plan, side-by-side runs capped at the free
+       cores, and xtrtol with KLU in the transient loop decks.
+     - The measured time of a clean-clone CI run, in the README.
+     - not built yet (pending as review_R8)
+   * - R9
+     - The MASH missed the shortest ck_div period. Three chained 24-bit adds
+       took 12.15 to 23.4 ns at the slow corner, against 11.1 ns.
+     - serious
+     - A pipelined MASH, one adder a stage, with the Python model following
+       it bit for bit.
+     - The MASH test against the model, and the flow's ck_div constraint (see
+       13).
+     - not built yet (pending as review_R9)
+   * - R10
+     - The logic had no reset or crossing synchronisers, although locked
+       ck_ref and ck_div edges coincide, and the MASH had no running phase
+       error for the stop rule.
+     - serious
+     - A reset synchroniser in each domain and two-flop synchronisers on
+       every crossing.
+     - The Icarus reset test and the cases of the logic bench (``logic``).
+     - not built yet (pending as review_R10)
+   * - R11
+     - The loop gain spread past the plan. The pump current followed the bias
+       (28 to 100 uA over the crossings) and Kvco spanned 80 to 171 MHz/V,
+       which put the crossover at 0.44 to 2.42 MHz.
+     - moderate
+     - The model's rows at every corner and crossing decide whether the pump
+       current needs a trim of its own.
+     - Phase margin of at least 45 degrees and crossover within 0.5 to 2 MHz
+       (``model``).
+     - not built yet (pending as review_R11)
+   * - R12
+     - Noise on vgm is the second jitter source. vgm moves the frequency by
+       2.16 GHz/V, 13 times Kvco.
+     - moderate
+     - A second pole or a larger capacitor in the vgm filter if the estimate
+       asks for it.
+     - Jitter at slow by source (``model``).
+     - not built yet (pending as review_R12)
+   * - P1
+     - The reference watchdog fired with the reference present. A toggle on
+       every ck_ref edge, sampled on ck_div edges that the MASH moves by
+       about 2 ns either way, was missed three times in a row thousands of
+       times in 200,000 cycles.
+     - serious
+     - The toggle flips on every second ck_ref edge, and the watchdog fires
+       after six quiet ck_div cycles.
+     - ck_div edges carrying the MASH phase error with the clock-tree offset
+       swept over 2 ns either way (``logic``).
+     - not built yet (pending as review_P1)
+   * - P2
+     - The added crossings would have pushed CI further past 30 minutes. A
+       full tuning scan at two more corners adds 40 to 70 CPU minutes.
+     - serious
+     - A short tuning mode of about 20 points at the crossings, and the CPU
+       budget of the plan.
+     - The measured CI time.
+     - not built yet (pending as review_P2)
+   * - P3
+     - A wider trim cannot add range at the slow corner, because the tail has
+       no headroom for 1.6 times the mid current at 125 C.
+     - serious
+     - Extra range goes into the band bank or a switched gyrator capacitor,
+       never the trim.
+     - The tails' Vds margin printed by the tuning bench at slow.
+     - not built yet (pending as review_P3)
+   * - P4
+     - A ratio crossing bit by bit shows wrong ratios. A write from 19 to 20
+       can show 16 or 23 for one ck_div cycle.
+     - moderate
+     - The ratio crosses with the spread settings' request and acknowledge.
+     - A ratio written while locked (``logic``).
+     - not built yet (pending as review_P4)
+   * - P5
+     - The spread stop can take up to 19 us with the 2^-10 fraction, 400
+       cycles on average over 200 triangles.
+     - note
+     - Accepted. The turn-off case allows for it.
+     - The turn-off case after 86 triangles with its wait printed (see 12).
+     - not built yet (pending as review_P5)
+
 Readings and checks
 -------------------
 
