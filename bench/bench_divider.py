@@ -7,7 +7,7 @@ import spice
 from bench_tuning import VCTRL_HIGH, Core
 
 # SSCG_DIVIDER_REFINE sets the bisection steps for a finer fmax outside CI.
-TOP_CODES = ((7, 31), (7, 24), (6, 31))   # the top trims of the top bands, where the maximum lies
+TOP_CODES = ((15, 31), (15, 24), (14, 31))   # the top trims of the top bands, where the maximum lies
 
 BAR = 1.10                            # the first cell must work 10% above the VCO
 GRID = (BAR, 1.50)                    # coarse steps over the VCO maximum

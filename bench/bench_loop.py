@@ -28,7 +28,7 @@ WARMUP = 60e-9           # oscillator and divider start with the pump off
 CYCLES = 10
 STEP_MAX = 20e-12        # 50 points a VCO cycle
 
-CELL_PORTS = "band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0"
+CELL_PORTS = "band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0"
 
 
 def sources(vdd, reference_delay, pump_on, fast_off):

@@ -12,7 +12,7 @@ MID_TRIM = 16
 VCTRL_MID = 0.85
 VCTRL_LOW = 0.45
 VCTRL_HIGH = 1.25
-BANDS = range(8)
+BANDS = range(16)
 TRIMS = range(32)
 
 STOP = 30e-9
@@ -24,7 +24,7 @@ LOAD = 20e-15           # cml2cmos input, each side, until its netlist is there
 RUNS = 4                # ngspice runs side by side for a long list of points
 
 WINDOW = (0.85e9, 1.10e9)
-BAND_PINS = ("band2", "band1", "band0")
+BAND_PINS = ("band3", "band2", "band1", "band0")
 TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 SWEEP_TRIMS = (0, 8, 16, 24, 31)
 
@@ -82,7 +82,7 @@ Vgm vgm 0 0.9
 Vvar vvar 0 1.3
 Vctrl vctrl 0 0.85
 
-Xcore vdd 0 vctrl vgm vvar band2 band1 band0 outp outn vco_core
+Xcore vdd 0 vctrl vgm vvar band3 band2 band1 band0 outp outn vco_core
 """
     if has_cell(env, "cml2cmos"):
         text += """Vddbuf vddbuf 0 {vdd}
@@ -109,7 +109,7 @@ set num_threads=1
 set wr_singlescale
 """
     for index, (band, vgm, vvar, vctrl) in enumerate(points):
-        for name, level in zip(BAND_PINS, bits(band, 3)):
+        for name, level in zip(BAND_PINS, bits(band, len(BAND_PINS))):
             text += f"alter V{name} dc = {vdd * level:.3f}\n"
         text += f"alter Vgm dc = {vgm:.5f}\nalter Vvar dc = {vvar:.5f}\nalter Vctrl dc = {vctrl:.3f}\n"
         text += f"tran {STEP:.3g} {STOP:.3g} 0 {STEP:.3g}\n"
@@ -226,7 +226,7 @@ def find_codes(env, workdir, target_hz=1.0e9, core=None):
     Returns band, trim, frequency in Hz and Kvco in Hz/V there.
     """
     core = core or Core(env, workdir)
-    band = search(lambda code: core.frequency(code, MID_TRIM, VCTRL_MID), 3, target_hz)
+    band = search(lambda code: core.frequency(code, MID_TRIM, VCTRL_MID), len(BAND_PINS), target_hz)
     trim = search(lambda code: core.frequency(band, code, VCTRL_MID), 5, target_hz)
     return band, trim, core.frequency(band, trim, VCTRL_MID), kvco(core, band, trim, VCTRL_MID)
 

@@ -1,6 +1,6 @@
 * Loop logic on Icarus through d_cosim, behind kit buffers
 
-.subckt loop_logic vdd vss ck_div rst_n band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0
+.subckt loop_logic vdd vss ck_div rst_n band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0
 + band=4 trim=16 ratio=20 frac=0
 
 * clock tree root of the logic, the MMD's real load
@@ -8,6 +8,7 @@ xck ck_div vss vss vdd vdd ck_logic sky130_fd_sc_hd__buf_2
 Cck ck_logic vss 5f $ wire load estimate
 
 * preset codes as logic constants, one 0/1 source a bit
+Vband3 band_set3 0 {floor(band/8) - 2*floor(band/16)}
 Vband2 band_set2 0 {floor(band/4) - 2*floor(band/8)}
 Vband1 band_set1 0 {floor(band/2) - 2*floor(band/4)}
 Vband0 band_set0 0 {floor(band/1) - 2*floor(band/2)}
@@ -49,40 +50,41 @@ Vfrac0 frac_set0 0 {floor(frac/1) - 2*floor(frac/2)}
 * bridges and the RTL
 Aclock [ck_logic rst_n] [ck_d rst_d] logic_in
 Apreset [
-+ band_set2 band_set1 band_set0
++ band_set3 band_set2 band_set1 band_set0
 + trim_set4 trim_set3 trim_set2 trim_set1 trim_set0
 + ratio_set4 ratio_set3 ratio_set2 ratio_set1 ratio_set0
 + frac_set23 frac_set22 frac_set21 frac_set20 frac_set19 frac_set18 frac_set17 frac_set16 frac_set15 frac_set14 frac_set13 frac_set12
 + frac_set11 frac_set10 frac_set9 frac_set8 frac_set7 frac_set6 frac_set5 frac_set4 frac_set3 frac_set2 frac_set1 frac_set0
 + ] [
-+ band_d2 band_d1 band_d0
++ band_d3 band_d2 band_d1 band_d0
 + trim_d4 trim_d3 trim_d2 trim_d1 trim_d0
 + ratio_d4 ratio_d3 ratio_d2 ratio_d1 ratio_d0
 + frac_d23 frac_d22 frac_d21 frac_d20 frac_d19 frac_d18 frac_d17 frac_d16 frac_d15 frac_d14 frac_d13 frac_d12
 + frac_d11 frac_d10 frac_d9 frac_d8 frac_d7 frac_d6 frac_d5 frac_d4 frac_d3 frac_d2 frac_d1 frac_d0
 + ] preset_in
 Alogic [ck_d rst_d
-+ band_d2 band_d1 band_d0
++ band_d3 band_d2 band_d1 band_d0
 + trim_d4 trim_d3 trim_d2 trim_d1 trim_d0
 + ratio_d4 ratio_d3 ratio_d2 ratio_d1 ratio_d0
 + frac_d23 frac_d22 frac_d21 frac_d20 frac_d19 frac_d18 frac_d17 frac_d16 frac_d15 frac_d14 frac_d13 frac_d12
 + frac_d11 frac_d10 frac_d9 frac_d8 frac_d7 frac_d6 frac_d5 frac_d4 frac_d3 frac_d2 frac_d1 frac_d0
 + ] [
-+ band2_d band1_d band0_d
++ band3_d band2_d band1_d band0_d
 + trim4_d trim3_d trim2_d trim1_d trim0_d
 + p3_d p2_d p1_d p0_d
 + ] loop_logic_rtl
 Aout [
-+ band2_d band1_d band0_d
++ band3_d band2_d band1_d band0_d
 + trim4_d trim3_d trim2_d trim1_d trim0_d
 + p3_d p2_d p1_d p0_d
 + ] [
-+ band2_drive band1_drive band0_drive
++ band3_drive band2_drive band1_drive band0_drive
 + trim4_drive trim3_drive trim2_drive trim1_drive trim0_drive
 + p3_drive p2_drive p1_drive p0_drive
 + ] logic_out
 
 * output drivers
+xband3 band3_drive vss vss vdd vdd band3 sky130_fd_sc_hd__buf_2
 xband2 band2_drive vss vss vdd vdd band2 sky130_fd_sc_hd__buf_2
 xband1 band1_drive vss vss vdd vdd band1 sky130_fd_sc_hd__buf_2
 xband0 band0_drive vss vss vdd vdd band0 sky130_fd_sc_hd__buf_2
@@ -96,6 +98,7 @@ xp2 p2_drive vss vss vdd vdd p2 sky130_fd_sc_hd__buf_2
 xp1 p1_drive vss vss vdd vdd p1 sky130_fd_sc_hd__buf_2
 xp0 p0_drive vss vss vdd vdd p0 sky130_fd_sc_hd__buf_2
 
+Cband3 band3 vss 10f $ wire load estimate
 Cband2 band2 vss 10f $ wire load estimate
 Cband1 band1 vss 10f $ wire load estimate
 Cband0 band0 vss 10f $ wire load estimate

@@ -9,9 +9,10 @@ Vck ck_src 0 pulse(0 {vdd} 5n {tedge} {tedge} {0.5/fref-tedge} {1/fref})
 Rck ck_src ck_div 50
 Vrst rst_n 0 pwl(0 0 30n 0 30.1n {vdd})
 
-* frac = 2^23, so the MASH repeats 0 2 -1 1 and p repeats 4 6 3 5; no preset
-* reads the same MSB first and LSB first, so a reversed bus shows
-xlogic vdd 0 ck_div rst_n band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0 loop_logic
+* frac = 2^23, so the MASH repeats 0 2 -1 1 and p repeats 4 6 3 5. Trim 19 reads
+* differently LSB first, so a reversed trim bus shows; band 6 (0110) reads the same
+* both ways and checks only the band's weights.
+xlogic vdd 0 ck_div rst_n band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0 loop_logic
 + band=6 trim=19 ratio=20 frac=8388608
 
 * MMD select inputs
@@ -25,7 +26,7 @@ set num_threads=1
 tran 20p 1.03u 0 20p
 
 let pcode = (8*v(p3) + 4*v(p2) + 2*v(p1) + v(p0))/vdd
-let bcode = (4*v(band2) + 2*v(band1) + v(band0))/vdd
+let bcode = (8*v(band3) + 4*v(band2) + 2*v(band1) + v(band0))/vdd
 let tcode = (16*v(trim4) + 8*v(trim3) + 4*v(trim2) + 2*v(trim1) + v(trim0))/vdd
 meas tran band_code find bcode at=1u
 meas tran trim_code find tcode at=1u

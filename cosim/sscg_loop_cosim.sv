@@ -4,11 +4,11 @@
 module sscg_loop_cosim (
     input  logic        ck_div,
     input  logic        rst_n,
-    input  logic [2:0]  band_preset,
+    input  logic [3:0]  band_preset,
     input  logic [4:0]  trim_preset,
     input  logic [4:0]  ratio,
     input  logic [23:0] frac,
-    output logic [2:0]  band,
+    output logic [3:0]  band,
     output logic [4:0]  trim,
     output logic [3:0]  p
 );

@@ -1,6 +1,6 @@
 * sscg analog top: wiring of the leaf blocks only
 .subckt sscg_analog vdd vss ref_clk en fast hold cp_en clk_en clear
-+ band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0
++ band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0
 + clk_out ck_div phase_err vmon_high vmon_low vctrl
 
 * reference buffer
@@ -9,7 +9,7 @@ xref_buffer ref_clk vss vss vdd vdd ref sky130_fd_sc_hd__buf_2
 * bias and oscillator
 xbias vdd vss en i_cp i_dac i_buf vhold vvar bias
 xvgm vdd vss i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vgm_dac
-xvco vdd vss vctrl vgm vvar band2 band1 band0 outp outn vco_core
+xvco vdd vss vctrl vgm vvar band3 band2 band1 band0 outp outn vco_core
 xbuffer vdd vss i_buf outp outn clk_en clk_out clk_fb cml2cmos
 
 * feedback divider

@@ -1,11 +1,13 @@
-* Feedback resistor of one gyrator side: fixed leg and three binary switched legs
+* Feedback resistor of one gyrator side: fixed leg and four binary switched legs
 
-.subckt vco_rf_bank vdd vss a b band2 band1 band0
+.subckt vco_rf_bank vdd vss a b band3 band2 band1 band0
 
 * fixed leg, 1.48 kOhm: lowest band
 XR0 a b vss sky130_fd_pr__res_high_po_1p41 l=5.2
 
 * switched legs, each 2^k x 0.185 mS with its switch's on-resistance included
+XR3 a s3 vss sky130_fd_pr__res_high_po_1p41 l=1.45
+XS3 s3 bandb3 b vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=18.56 as=18.56 pd=132.6 ps=132.6
 XR2 a s2 vss sky130_fd_pr__res_high_po_1p41 l=3.63
 XS2 s2 bandb2 b vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=66.3 ps=66.3
 XR1 a s1 vss sky130_fd_pr__res_high_po_1p41 l=8.46
@@ -14,6 +16,8 @@ XR0b a s0 vss sky130_fd_pr__res_high_po_1p41 l=18.13
 XS0 s0 bandb0 b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * switch drivers
+XI3p bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XI3n bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI2p bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI2n bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XI1p bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

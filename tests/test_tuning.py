@@ -82,6 +82,7 @@ def test_search_stops_at_the_end_codes():
 
 def test_bits_are_msb_first():
     assert tuning.bits(6, 3) == [1, 1, 0]
+    assert tuning.bits(9, 4) == [1, 0, 0, 1]
     assert tuning.bits(1, 5) == [0, 0, 0, 0, 1]
 
 

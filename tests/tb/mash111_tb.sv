@@ -9,7 +9,7 @@ module mash111_tb;
     logic [23:0] frac;
     logic [4:0]  ratio;
     logic signed [3:0] mash_out;
-    logic [2:0]  band;
+    logic [3:0]  band;
     logic [4:0]  trim;
     logic [3:0]  p;
 
@@ -27,7 +27,7 @@ module mash111_tb;
     sscg_loop_top top (
         .ck_div      (clk),
         .rst_n       (rst_n),
-        .band_preset (3'd5),
+        .band_preset (4'd5),
         .trim_preset (5'd16),
         .ratio       (ratio),
         .frac        (frac),
@@ -59,7 +59,7 @@ module mash111_tb;
 
         // reset values
         #1;
-        if (mash_out !== 4'sd0 || p !== 4'd4 || band !== 3'd5 || trim !== 5'd16)
+        if (mash_out !== 4'sd0 || p !== 4'd4 || band !== 4'd5 || trim !== 5'd16)
             $fatal(1, "reset values wrong: mash %0d p %0d", mash_out, p);
 
         @(negedge clk);
