@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.setup
 
-.PHONY: all loop test unit signoff cosim tables setup clean
+.PHONY: all loop test unit signoff cosim tables crossings setup clean
 
 all: loop
 
@@ -23,6 +23,10 @@ signoff: setup cosim
 		signoff run $$config || exit 1; \
 	done
 	@echo "== pending"; cat signoff/pending
+
+# each block's shortest bench at the corner crossings outside CI, recorded in doc/crossings.rst
+crossings: setup cosim
+	$(PYTHON) scripts/crossings.py -j 2
 
 cosim: setup
 	$(MAKE) -f cosim/Makefile cosim

@@ -1,4 +1,4 @@
-"""Oscillator tuning bench: band and trim search, Kvco, range and trim-curve overlap."""
+"""Oscillator tuning bench: band and trim search, Kvco, range, trim folds, coverage and overlap."""
 
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,18 +15,21 @@ VCTRL_HIGH = 1.25
 BANDS = range(16)
 TRIMS = range(32)
 
-STOP = 30e-9
-SETTLE = 12e-9          # start-up and kick die out before the count
+STOP = 18e-9
+SETTLE = 7e-9           # start-up and kick die out before the count
 STEP = 10e-12           # 50 steps a cycle at 2 GHz
 KICK = 0.3              # differential start kick on the tank, V
 MIN_SWING = 0.1         # differential peak below this is no oscillation, V
 LOAD = 20e-15           # cml2cmos input, each side, until its netlist is there
-RUNS = 4                # ngspice runs side by side for a long list of points
+RUNS = 2                # ngspice runs side by side for a long list of points
 
 WINDOW = (0.85e9, 1.10e9)
+COVERAGE_STEP = 10e6    # coverage targets across WINDOW
+SHORT_STEP = 50e6       # the same in the short mode
 BAND_PINS = ("band3", "band2", "band1", "band0")
 TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
-SWEEP_TRIMS = (0, 8, 16, 24, 31)
+FOLD_TRIM = 24          # every band also runs here at the top of the window, where folds began
+TAILS = (("ota1", "xota1.xmt"), ("ota2", "xota2.xmt"), ("pair", "xmxt"))
 
 
 def bits(code, width):
@@ -51,7 +54,7 @@ Vfast fast 0 {vdd}
 Xbias vdd 0 en i_cp i_dac i_buf vhold vvar bias
 Xcpload i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbufload i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vgm_dac
+Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
 """
     for name in TRIM_PINS:
         text += f"V{name} {name} 0 0\n"
@@ -59,17 +62,17 @@ Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vgm_dac
     for trim in trims:
         for name, level in zip(TRIM_PINS, bits(trim, 5)):
             text += f"alter V{name} dc = {vdd * level:.3f}\n"
-        text += f"op\nlet vgm{trim} = v(vgm)\nlet vvar{trim} = v(vvar)\n"
-        text += f"echo \"vgm{trim} = $&vgm{trim}\"\necho \"vvar{trim} = $&vvar{trim}\"\n"
+        text += f"op\nlet vgm{trim} = v(vgm)\nlet vpair{trim} = v(vpair)\nlet vvar{trim} = v(vvar)\n"
+        text += f"echo \"vgm{trim} = $&vgm{trim}\"\necho \"vpair{trim} = $&vpair{trim}\"\necho \"vvar{trim} = $&vvar{trim}\"\n"
     text += ".endc\n.end\n"
     return text
 
 
 def deck(env, points, title, prefix="point"):
-    """One ngspice run over POINTS, a list of (band, vgm, vvar, vctrl), one data file each.
+    """One ngspice run over POINTS, a list of (band, vgm, vpair, vvar, vctrl), one data file each.
 
-    The band bits come from 50 ohm sources through kit buffers. vgm and vvar are the levels
-    that the bias and the trim DAC settle to at the trim code: both are filtered to DC
+    The band bits come from 50 ohm sources through kit buffers. vgm, vpair and vvar are the
+    levels that the bias and the trim DAC settle to at the trim code: all are filtered to DC
     nodes, and the DAC's 170 devices would make each transient ten times slower.
     """
     vdd = spice.corner(env)["vdd"]
@@ -79,10 +82,11 @@ def deck(env, points, title, prefix="point"):
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vgm vgm 0 0.9
+Vpair vpair 0 0.9
 Vvar vvar 0 1.3
 Vctrl vctrl 0 0.85
 
-Xcore vdd 0 vctrl vgm vvar band3 band2 band1 band0 outp outn vco_core
+Xcore vdd 0 vctrl vgm vpair vvar band3 band2 band1 band0 outp outn vco_core
 """
     if has_cell(env, "cml2cmos"):
         text += """Vddbuf vddbuf 0 {vdd}
@@ -108,10 +112,11 @@ Cln outn 0 {LOAD}
 set num_threads=1
 set wr_singlescale
 """
-    for index, (band, vgm, vvar, vctrl) in enumerate(points):
+    for index, (band, vgm, vpair, vvar, vctrl) in enumerate(points):
         for name, level in zip(BAND_PINS, bits(band, len(BAND_PINS))):
             text += f"alter V{name} dc = {vdd * level:.3f}\n"
-        text += f"alter Vgm dc = {vgm:.5f}\nalter Vvar dc = {vvar:.5f}\nalter Vctrl dc = {vctrl:.3f}\n"
+        text += f"alter Vgm dc = {vgm:.5f}\nalter Vpair dc = {vpair:.5f}\nalter Vvar dc = {vvar:.5f}\n"
+        text += f"alter Vctrl dc = {vctrl:.3f}\n"
         text += f"tran {STEP:.3g} {STOP:.3g} 0 {STEP:.3g}\n"
         text += f"wrdata {prefix}{index}.dat v(outp) v(outn) i(Vdd)\n"
     text += ".endc\n.end\n"
@@ -153,15 +158,15 @@ class Core:
         self.runs = 0
 
     def settle(self, trims):
-        """vgm and vvar from the bias and the DAC, for every code once any of TRIMS is new."""
+        """vgm, vpair and vvar from the bias and the DAC, for every code once any of TRIMS is new."""
         if set(trims) <= set(self.levels):
             return
         todo = list(TRIMS)
         log = spice.run(bias_deck(self.env, todo), self.workdir, "tuning_levels")
-        names = [f"{kind}{trim}" for trim in todo for kind in ("vgm", "vvar")]
+        names = [f"{kind}{trim}" for trim in todo for kind in ("vgm", "vpair", "vvar")]
         found = spice.measures(log, names)
         for trim in todo:
-            self.levels[trim] = (found[f"vgm{trim}"], found[f"vvar{trim}"])
+            self.levels[trim] = (found[f"vgm{trim}"], found[f"vpair{trim}"], found[f"vvar{trim}"])
 
     def frequencies(self, points):
         todo = [p for p in dict.fromkeys(points) if p not in self.known]
@@ -195,21 +200,33 @@ class Core:
         return self.frequencies([(band, trim, vctrl)])[0]
 
 
-def search(measure_code, width, target):
-    """Successive approximation from the top bit, then the nearer of the last slow and fast codes.
+def search_codes(measure_codes, width, targets):
+    """Successive approximation from the top bit for several targets side by side, then the
+    nearer of the last slow and fast codes.
 
-    MEASURE_CODE(code) gives a frequency that rises with the code.
+    MEASURE_CODES takes a list of (target index, code) and gives their frequencies, which rise
+    with the code. Returns one code for each of TARGETS.
     """
-    code = 0
+    codes = [0] * len(targets)
     for bit in range(width - 1, -1, -1):
-        trial = code | (1 << bit)
-        if measure_code(trial) <= target:
-            code = trial
-    below = measure_code(code)
-    if below > target or code == (1 << width) - 1:
-        return code
-    above = measure_code(code + 1)
-    return code + 1 if above - target < target - below else code
+        trials = [code | (1 << bit) for code in codes]
+        found = measure_codes(list(enumerate(trials)))
+        codes = [trial if f <= target else code for code, trial, f, target in zip(codes, trials, found, targets)]
+    below = measure_codes(list(enumerate(codes)))
+    top = (1 << width) - 1
+    asks = [(index, code + 1) for index, (code, f, target) in enumerate(zip(codes, below, targets))
+            if f <= target and code != top]
+    above = dict(zip((index for index, _ in asks), measure_codes(asks))) if asks else {}
+    result = []
+    for index, (code, f, target) in enumerate(zip(codes, below, targets)):
+        nearer_above = index in above and above[index] - target < target - f
+        result.append(code + 1 if nearer_above else code)
+    return result
+
+
+def search(measure_code, width, target):
+    """search_codes for one target; MEASURE_CODE(code) gives a frequency that rises with the code."""
+    return search_codes(lambda asks: [measure_code(code) for _, code in asks], width, [target])[0]
 
 
 def kvco(core, band, trim, vctrl, span=0.1):
@@ -220,22 +237,38 @@ def kvco(core, band, trim, vctrl, span=0.1):
     return (f_high - f_low) / (high - low)
 
 
+def band_search(core, targets, bands=BANDS):
+    """Band of each target from the search at mid trim and vctrl 0.85 V."""
+    def measure_codes(asks):
+        return core.frequencies([(code, MID_TRIM, VCTRL_MID) for _, code in asks])
+    return search_codes(measure_codes, len(BAND_PINS), targets)
+
+
+def trim_search(core, targets, bands):
+    """Trim of each target in its band from BANDS, at vctrl 0.85 V."""
+    def measure_codes(asks):
+        return core.frequencies([(bands[index], code, VCTRL_MID) for index, code in asks])
+    return search_codes(measure_codes, len(TRIM_PINS), targets)
+
+
 def find_codes(env, workdir, target_hz=1.0e9, core=None):
     """Band at mid trim, then trim, nearest TARGET_HZ at vctrl 0.85 V.
 
     Returns band, trim, frequency in Hz and Kvco in Hz/V there.
     """
     core = core or Core(env, workdir)
-    band = search(lambda code: core.frequency(code, MID_TRIM, VCTRL_MID), len(BAND_PINS), target_hz)
-    trim = search(lambda code: core.frequency(band, code, VCTRL_MID), 5, target_hz)
+    band = band_search(core, [target_hz])[0]
+    trim = trim_search(core, [target_hz], [band])[0]
     return band, trim, core.frequency(band, trim, VCTRL_MID), kvco(core, band, trim, VCTRL_MID)
 
 
 def overlap_pct(curves, window=WINDOW):
     """Least overlap, in percent, of adjacent trim curves that reach WINDOW.
 
-    CURVES maps trim code to (f at vctrl low, f at vctrl high), rising with the code.
-    Overlap is how far curve k reaches above the start of curve k+1, as a share of that start.
+    CURVES maps trim code to (f at vctrl low, f at vctrl high). Overlap is how far curve k
+    reaches above the start of curve k+1, as a share of that start. A curve k+1 that does not
+    lie above curve k at both ends is a fold, not an overlap: the pair then counts with the
+    share by which k+1 falls short of k, which is zero or less.
     """
     codes = sorted(curves)
     if len(codes) < 2:
@@ -244,86 +277,172 @@ def overlap_pct(curves, window=WINDOW):
     for lower, upper in zip(codes[:-1], codes[1:]):
         if upper != lower + 1:
             raise measure.MeasureError(f"trim codes {lower} and {upper} are not adjacent")
-        top = curves[lower][1]
-        start = curves[upper][0]
+        (start_low, top), (start, top_up) = curves[lower], curves[upper]
         if top < window[0] or start > window[1]:
             continue
-        share = 100.0 * (top - start) / start
+        if start <= start_low or top_up <= top:
+            share = 100.0 * min(start / start_low - 1, top_up / top - 1)
+        else:
+            share = 100.0 * (top - start) / start
         least = share if least is None else min(least, share)
     if least is None:
         raise measure.MeasureError("no adjacent trim curves reach the window")
     return least
 
 
-def window_trims(low, high, window=WINDOW, margin=2):
-    """Trim codes whose curves may reach WINDOW, from a coarse sweep.
+def trim_folds(known):
+    """Number of trim codes that do not raise the frequency.
 
-    LOW and HIGH map a few trim codes to the frequency at the two ends of the vctrl window.
-    Between the swept codes the curves are interpolated, and MARGIN codes are added on each
-    side. A sweep that does not rise with the code gives every code.
+    KNOWN maps (band, trim, vctrl) to frequency. In each band at each vctrl the simulated codes
+    are taken in order, and each code whose frequency is not above the code below it counts.
     """
-    codes = sorted(low)
-    if len(codes) < 2 or sorted(high) != codes:
-        raise measure.MeasureError("coarse sweep needs the same two or more codes at both ends")
-    f_low = np.array([low[c] for c in codes])
-    f_high = np.array([high[c] for c in codes])
-    if np.any(np.diff(f_low) <= 0) or np.any(np.diff(f_high) <= 0):
-        return list(TRIMS)
-    every = np.arange(codes[0], codes[-1] + 1)
-    reach = (np.interp(every, codes, f_high) >= window[0]) & (np.interp(every, codes, f_low) <= window[1])
-    if not reach.any():
-        return []
-    first, last = every[reach][0], every[reach][-1]
-    return list(range(max(first - margin, codes[0]), min(last + margin, codes[-1]) + 1))
+    rows = {}
+    for key, f in known.items():
+        if len(key) != 3 or not all(np.isfinite(np.asarray(key, float))) or not np.isfinite(f):
+            raise measure.MeasureError(f"bad tuning point {key}: {f}")
+        band, trim, vctrl = key
+        if int(trim) != trim or not 0 <= trim <= max(TRIMS):
+            raise measure.MeasureError(f"trim code {trim} out of range")
+        rows.setdefault((band, vctrl), {})[int(trim)] = f
+    folds = 0
+    for row in rows.values():
+        codes = sorted(row)
+        folds += sum(row[upper] <= row[lower] for lower, upper in zip(codes[:-1], codes[1:]))
+    return folds
 
 
-def main(env):
+def coverage_pct(targets, codes, curves):
+    """Share of TARGETS, in percent, that the vctrl window reaches at the searched codes.
+
+    CODES gives (band, trim) for each target and CURVES maps (band, trim) to (f at vctrl low,
+    f at vctrl high).
+    """
+    if not targets or len(codes) != len(targets):
+        raise measure.MeasureError("coverage needs one searched code for each target")
+    reached = 0
+    for target, code in zip(targets, codes):
+        low, high = curves[code]
+        if not (np.isfinite(low) and np.isfinite(high)) or high <= low:
+            raise measure.MeasureError(f"curve at {code} does not rise with vctrl: {low:.4g}, {high:.4g}")
+        reached += low <= target <= high
+    return 100.0 * reached / len(targets)
+
+
+def extremes(known):
+    """Lowest and highest frequency over every simulated point."""
+    values = np.asarray(list(known.values()), float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise measure.MeasureError("no valid tuning points")
+    return values.min(), values.max()
+
+
+def margin_deck(env, trim, levels):
+    """Operating point of the core at TRIM in every band, with each tail's Vds less its Vdsat."""
+    vdd = spice.corner(env)["vdd"]
+    vgm, vpair, vvar = levels
+    parents = () if has_cell(env, "vco_core") else ("vco_core",)
+    text = spice.head(env, f"vco_core tails at trim {trim}", parents)
+    text += f"""
+Vdd vdd 0 {{vdd}}
+Vgm vgm 0 {vgm:.5f}
+Vpair vpair 0 {vpair:.5f}
+Vvar vvar 0 {vvar:.5f}
+Vctrl vctrl 0 {VCTRL_MID}
+Xcore vdd 0 vctrl vgm vpair vvar band3 band2 band1 band0 outp outn vco_core
+"""
+    for name in BAND_PINS:
+        text += f"V{name} {name} 0 0\n"
+    text += ".control\nset num_threads=1\n"
+    for band in BANDS:
+        for name, level in zip(BAND_PINS, bits(band, len(BAND_PINS))):
+            text += f"alter V{name} dc = {vdd * level:.3f}\n"
+        text += "op\n"
+        for label, device in TAILS:
+            vector = f"@m.xcore.{device}.msky130_fd_pr__nfet_01v8"
+            text += f"let {label}{band} = {vector}[vds] - {vector}[vdsat]\n"
+            text += f"echo \"margin_{label}{band} = $&{label}{band}\"\n"
+    text += ".endc\n.end\n"
+    return text
+
+
+def margin_from_log(log):
+    """Least of the tails' margins that margin_deck prints; a missing one raises."""
+    names = [f"margin_{label}{band}" for band in BANDS for label, _ in TAILS]
+    found = spice.measures(log, names)
+    if not all(np.isfinite(v) for v in found.values()):
+        raise measure.MeasureError("a tail margin is not finite")
+    return min(found.values())
+
+
+def tail_margin(core, trim=max(TRIMS)):
+    """Least Vds margin over saturation, in V, of the OTA and pair tails at TRIM in every band."""
+    core.settle([trim])
+    return margin_from_log(spice.run(margin_deck(core.env, trim, core.levels[trim]), core.workdir, "tuning_tails"))
+
+
+def main(env, short=False):
+    """Full scan at a main corner; SHORT runs the search path and the end settings only."""
     where = spice.corner(env)["dir"]
     core = Core(env, where)
 
+    # end settings of every band, or of the bank in the short mode
+    ends = [(min(BANDS), min(TRIMS), VCTRL_LOW), (max(BANDS), max(TRIMS), VCTRL_HIGH),
+            (max(BANDS), FOLD_TRIM, VCTRL_HIGH)]
+    if not short:
+        ends = [(b, t, v) for b in BANDS for t, v in ((min(TRIMS), VCTRL_LOW), (FOLD_TRIM, VCTRL_HIGH),
+                                                      (max(TRIMS), VCTRL_HIGH))]
+        core.frequencies([(b, MID_TRIM, VCTRL_MID) for b in BANDS] + ends)
+    sweep = core.frequencies(ends)
+
+    # search for 1.0 GHz and the gain there
     band, trim, f_lock, k_mid = find_codes(env, where, core=core)
     print(f"lock_band = {band}")
     print(f"lock_trim = {trim}")
     print(f"lock_freq_ghz = {f_lock / 1e9:.4f}")
-    for vctrl, name in ((VCTRL_LOW, "045"), (VCTRL_MID, "085"), (VCTRL_HIGH, "125")):
-        slope = k_mid if vctrl == VCTRL_MID else kvco(core, band, trim, vctrl)
-        print(f"kvco_{name}_mhz_per_v = {slope / 1e6:.2f}")
+    if not short:
+        for vctrl, name in ((VCTRL_LOW, "045"), (VCTRL_MID, "085"), (VCTRL_HIGH, "125")):
+            slope = k_mid if vctrl == VCTRL_MID else kvco(core, band, trim, vctrl)
+            print(f"kvco_{name}_mhz_per_v = {slope / 1e6:.2f}")
 
-    for code in BANDS:
-        print(f"band{code}_ghz = {core.frequency(code, MID_TRIM, VCTRL_MID) / 1e9:.4f}")
+    # targets across the window, each through the search and then the vctrl window
+    step = SHORT_STEP if short else COVERAGE_STEP
+    targets = list(np.arange(WINDOW[0], WINDOW[1] + step / 2, step))
+    bands = band_search(core, targets)
+    trims = trim_search(core, targets, bands)
+    codes = list(zip(bands, trims))
+    core.frequencies([(b, t, v) for b, t in set(codes) for v in (VCTRL_LOW, VCTRL_HIGH)])
+    curves = {code: (core.known[(*code, VCTRL_LOW)], core.known[(*code, VCTRL_HIGH)]) for code in set(codes)}
+    print(f"coverage_pct = {coverage_pct(targets, codes, curves):.1f}")
 
-    # reach of the search: lowest band and trim at the low end, highest at the high end
-    low = core.frequency(min(BANDS), min(TRIMS), VCTRL_LOW)
-    high = core.frequency(max(BANDS), max(TRIMS), VCTRL_HIGH)
+    # overlap of each searched code with its neighbours
+    if not short:
+        pairs = {(b, t + d) for b, t in codes for d in (-1, 1) if min(TRIMS) <= t + d <= max(TRIMS)}
+        core.frequencies([(b, t, v) for b, t in pairs for v in (VCTRL_LOW, VCTRL_HIGH)])
+        overlaps = []
+        for searched in sorted(set(bands)):
+            known = sorted(t for b, t in pairs | set(codes) if b == searched)
+            curves = {t: (core.known[(searched, t, VCTRL_LOW)], core.known[(searched, t, VCTRL_HIGH)])
+                      for t in known}
+            runs = np.split(np.array(known), np.nonzero(np.diff(known) != 1)[0] + 1)
+            for run in runs:
+                if run.size > 1:
+                    try:
+                        overlaps.append(overlap_pct({int(t): curves[int(t)] for t in run}))
+                    except measure.MeasureError:
+                        continue
+        if not overlaps:
+            raise measure.MeasureError("no searched band reaches the overlap window")
+        print(f"band_overlap_pct = {min(overlaps):.2f}")
+        print(f"overlap_bands = {len(set(bands))}")
+
+    low, high = extremes(core.known)
     print(f"range_low_ghz = {low / 1e9:.4f}")
     print(f"range_high_ghz = {high / 1e9:.4f}")
-
-    # coarse sweep over every band at five trims, both ends of the vctrl window
-    ends = (VCTRL_LOW, VCTRL_HIGH)
-    sweep = core.frequencies([(b, t, v) for b in BANDS for t in SWEEP_TRIMS for v in ends])
-    print(f"sweep_low_ghz = {min(sweep) / 1e9:.4f}")
-    print(f"sweep_high_ghz = {max(sweep) / 1e9:.4f}")
-
-    # overlap of adjacent trim curves, in every band, where they reach the window
-    chosen = {}
-    for b in BANDS:
-        low = {t: core.known[(b, t, VCTRL_LOW)] for t in SWEEP_TRIMS}
-        high = {t: core.known[(b, t, VCTRL_HIGH)] for t in SWEEP_TRIMS}
-        chosen[b] = window_trims(low, high)
-    core.frequencies([(b, t, v) for b in BANDS for t in chosen[b] for v in ends])
-    overlaps = []
-    for b in BANDS:
-        if len(chosen[b]) < 2:
-            continue
-        curves = {t: (core.known[(b, t, VCTRL_LOW)], core.known[(b, t, VCTRL_HIGH)]) for t in chosen[b]}
-        try:
-            overlaps.append(overlap_pct(curves))
-        except measure.MeasureError:
-            continue
-    if not overlaps:
-        raise measure.MeasureError("no band reaches the overlap window")
-    print(f"band_overlap_pct = {min(overlaps):.2f}")
-    print(f"overlap_bands = {len(overlaps)}")
+    if not short:
+        print(f"sweep_low_ghz = {min(sweep) / 1e9:.4f}")
+        print(f"sweep_high_ghz = {max(sweep) / 1e9:.4f}")
+    print(f"trim_folds = {trim_folds(core.known)}")
+    print(f"tail_margin_mv = {tail_margin(core) * 1e3:.1f}")
     print(f"swing_min_mv = {min(core.swing.values()) * 1e3:.1f}")
     print(f"swing_lock_mv = {core.swing[(band, trim, VCTRL_MID)] * 1e3:.1f}")
     print(f"core_ma = {core.current[(band, trim, VCTRL_MID)] * 1e3:.3f}")

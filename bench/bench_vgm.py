@@ -7,7 +7,6 @@ import spice
 
 REFERENCE = 20e-9
 EDGE = 100e-12
-TAIL_UNITS = 20      # OTA tail units of the oscillator on vgm
 
 # code schedule, fast high until FAST_OFF
 SCHEDULE = [(0.0, 14), (1e-6, 18), (2e-6, 16), (2.5e-6, 15), (3e-6, 16), (4e-6, 20)]
@@ -53,13 +52,13 @@ Xbufload i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=
 Rfast srcf inf 50
 Xfbuf inf 0 0 vdd vdd fast sky130_fd_sc_hd__buf_1
 
-Xdut vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vgm_dac
+Xdut vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
 
-* oscillator tail gates
+* oscillator tail gates: both OTA tails on vgm, the pair's tail in band 15 on vpair
+Xtail1 vdd vgm 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=70 ad=101.5 as=101.5 pd=740.6 ps=740.6
+Xtail2 vdd vgm 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=70 ad=101.5 as=101.5 pd=740.6 ps=740.6
+Xpair vdd vpair 0 0 sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=35 ad=81.2 as=81.2 pd=580.3 ps=580.3
 """
-    for unit in range(TAIL_UNITS):
-        text += (f"Xtail{unit + 1} vdd vgm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
-                 "ad=0.58 as=0.58 pd=4.58 ps=4.58\n")
     text += f"""
 .options method=trap
 .control

@@ -13,12 +13,13 @@ BENCHES = ("tuning", "vgm", "bias", "divider", "gate", "pfd", "pump", "loop")
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: sscg.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+    short = argv[2:] == ["--short"]
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES or (len(argv) == 3 and not short):
+        print(f"usage: sscg.py {{{'|'.join(BENCHES)}}} [--short]", file=sys.stderr)
         return 2
     bench = importlib.import_module(f"bench_{argv[1]}")
     try:
-        return bench.main(os.environ)
+        return bench.main(os.environ, short=True) if short else bench.main(os.environ)
     except Exception as error:  # any failure voids the run and prints no figure
         print(f"{argv[1]}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

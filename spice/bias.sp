@@ -1,4 +1,4 @@
-* Beta-multiplier bias with start-up, three 10 uA sinks and the vhold and vvar dividers
+* Constant-gm beta-multiplier bias with start-up, three current sinks and the vhold and vvar dividers
 .subckt bias vdd vss en i_cp i_dac i_buf vhold vvar
 
 * enable inverter
@@ -6,33 +6,47 @@ XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XMenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pmos mirror
-XMp1 ng pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6    $ gm/ID 10.5, vsg 1.19 V: leaves 0.37 V on Mn2 at ss, 1.71 V, -40 C
-XMp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMp1 ncg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=7 ad=8.12 as=8.12 pd=60.1 ps=60.1    $ 17.5 uA, seven 4 um fingers
+XMp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 nf=7 ad=8.12 as=8.12 pd=60.1 ps=60.1
+XMp3 nm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3    $ four fingers: 10 uA at typical to the outputs, 7.1 to 15.6 uA over the CI corners
 
-* nmos pair, K = 4
-XMn1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ gm/ID 6.7 at 10 uA, long for a flat mirror
-XMn2a pg ng src vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ four units of Mn1
-XMn2b pg ng src vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn2c pg ng src vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMn2d pg ng src vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRs src vss vss sky130_fd_pr__res_high_po_0p35 l=11    $ 11.9 kOhm sets 10 uA at typical
+* constant-gm pair, K = 4
+* Mn1 is the OTA input device (lvt, L=0.15, 2 um) at the pairs' density at mid trim
+* (17.5 uA, 8.75 uA/um), so it has their gm/ID, and their gm is 40 times its gm, set by Rs.
+XMn1 ng ng vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn2a cas ng src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn2b cas ng src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn2c cas ng src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMn2d cas ng src vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRs src vss vss sky130_fd_pr__res_high_po_0p35 l=2.4
+
+* cascodes
+* Rs drops only about 45 mV, so the short devices' DIBL must not see different drains.
+* The cascodes hold the drain of Mn2 within the Rs drop of ng.
+XMc1 ncg ncg ng vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+XMc2 pg ncg cas vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=2 ad=2.9 as=2.9 pd=21.2 ps=21.2
+
+* output mirror diode
+XMnm nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ gm/ID 6.7 at 10 uA, long for a flat mirror
 
 * start-up
 * su is high only while ng is below threshold, and Mkick then pulls pg low.
 * Once the core runs, Msen holds su within 10 mV of vss and the leg draws 0.5 uA.
 XMsup su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ weak pull-up, 0.5 uA
-XMsen su ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsen su ng vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ lvt, since ng sits at an lvt threshold
 XMsdis su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMkick pg su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * off state
 XMoffp pg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMoffn ng enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMoffc ncg enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMoffm nm enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* output sinks, one unit of Mn1 each
-XMcp i_cp ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdac i_dac ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbuf i_buf ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output sinks, one unit of Mnm each
+XMcp i_cp nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdac i_dac nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbuf i_buf nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * divider, 25 units of 1.07 kOhm, 67 uA
 * vhold is the 10th tap from vss (0.4 vdd) and vvar the 21st (0.84 vdd, about 1.5 V).

@@ -8,8 +8,8 @@ xref_buffer ref_clk vss vss vdd vdd ref sky130_fd_sc_hd__buf_2
 
 * bias and oscillator
 xbias vdd vss en i_cp i_dac i_buf vhold vvar bias
-xvgm vdd vss i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vgm_dac
-xvco vdd vss vctrl vgm vvar band3 band2 band1 band0 outp outn vco_core
+xvgm vdd vss i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
+xvco vdd vss vctrl vgm vpair vvar band3 band2 band1 band0 outp outn vco_core
 xbuffer vdd vss i_buf outp outn clk_en clk_out clk_fb cml2cmos
 
 * feedback divider

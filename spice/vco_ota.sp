@@ -2,15 +2,18 @@
 
 .subckt vco_ota vdd vss vgm inp inn outp outn
 
-* input pair, 0.68 mA a side: gm/ID 17, fT 35 GHz; lvt leaves the tail 0.1 V more at the slow corner
+* input pair, 0.70 mA a side at mid trim (8.75 uA/um, gm/ID 17 at typical)
+* The bias's gm-setting device is the same lvt L=0.15 device (2 um) at this density, so the
+* pair's gm follows 1/R of the bias resistor. lvt leaves the tail 0.1 V more at the slow corner.
 XMa outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
 XMb outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
 
-* tail, 70 fingers of the W=2 L=1 vgm unit: 1.4 mA at mid trim
-XMt tail vgm vss vss sky130_fd_pr__nfet_01v8 w=140 l=1 nf=70 ad=40.6 as=40.6 pd=320.6 ps=320.6
+* tail, 70 fingers of the W=5 L=0.5 vgm unit: 1.4 mA at mid trim
+* W/L = 10 keeps Vdsat near 0.18 V at the slow corner, where the load drop grows about 30%.
+XMt tail vgm vss vss sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=70 ad=101.5 as=101.5 pd=740.6 ps=740.6
 
-* loads, 762 ohm: 0.52 V drop keeps the next tail in saturation up to the top trim code at the slow corner
-XRa vdd outp vss sky130_fd_pr__res_high_po_1p41 l=2.1
-XRb vdd outn vss sky130_fd_pr__res_high_po_1p41 l=2.1
+* loads, 610 ohm: 0.43 V drop at typical, 0.77 V at the top trim code at the slow corner
+XRa vdd outp vss sky130_fd_pr__res_high_po_1p41 l=1.65
+XRb vdd outn vss sky130_fd_pr__res_high_po_1p41 l=1.65
 
 .ends vco_ota

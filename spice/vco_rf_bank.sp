@@ -2,8 +2,8 @@
 
 .subckt vco_rf_bank vdd vss a b band3 band2 band1 band0
 
-* fixed leg, 1.48 kOhm: lowest band
-XR0 a b vss sky130_fd_pr__res_high_po_1p41 l=5.2
+* fixed leg, 2.0 kOhm: band 0 at 0.85 GHz or lower at the fast corner
+XR0 a b vss sky130_fd_pr__res_high_po_1p41 l=7.1
 
 * switched legs, each 2^k x 0.185 mS with its switch's on-resistance included
 XR3 a s3 vss sky130_fd_pr__res_high_po_1p41 l=1.45

@@ -1,9 +1,9 @@
-* Vgm trim DAC: binary pmos mirror into one W=2 L=1 diode, then the switched vgm filter
-.subckt vgm_dac vdd vss i_dac trim4 trim3 trim2 trim1 trim0 fast vgm
+* Vgm trim DAC: binary pmos mirror into one tail-unit diode, then the switched vgm filter
+.subckt vgm_dac vdd vss i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair
 
-* reference diode, 26 units for the 10 uA of i_dac
-* Every mirror device is the same long unit (W=2 L=8, gm/ID 8.7 at 0.385 uA) for low
-* flicker noise and exact ratios. Code 16 gives 36 + 16 = 52 units, 20 uA in the diode.
+* reference diode, 32 units for the 10 uA of i_dac
+* Every mirror device is the same long unit (W=2 L=8, 0.31 uA) for low flicker noise and
+* exact ratios. Code 16 gives 48 + 16 = 64 units, 20 uA in the diode.
 XMref1 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMref2 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMref3 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -30,8 +30,15 @@ XMref23 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4
 XMref24 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMref25 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMref26 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref27 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref28 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref29 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref30 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref31 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMref32 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* fixed part, 36 units (0.69 of the mid-code current)
+* fixed part, 48 units (0.75 of the mid-code current)
+* Code 31 is then 1.23 times mid, which leaves the OTA tails 50 mV at the slow corner.
 XMfix1 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfix2 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfix3 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -68,6 +75,18 @@ XMfix33 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.
 XMfix34 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfix35 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfix36 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfix37 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfix38 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfix39 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfix40 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfix41 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfix42 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfix43 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfix44 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfix45 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfix46 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfix47 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMfix48 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * trim4, 16 units
 XMb4u1 bit4 i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -133,8 +152,8 @@ XMi0p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.2
 XMi0n trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * vgm reference device and the dump for unused bits
-XMgm vgmr vgmr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ one OTA tail unit, gm/ID 6.7 at 20 uA
-XMdump dump dump vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ a quarter of XMgm: at about 5 uA it sits at vgmr, so a bit node hardly moves when it toggles
+XMgm vgmr vgmr vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ one OTA tail unit at 20 uA
+XMdump dump dump vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ a quarter of XMgm: at about 5 uA it sits at vgmr, so a bit node hardly moves when it toggles
 
 * vgm filter, 5.6 MOhm and 2.5 pF, tau 16 us
 * With fast high, vgm settles with 1/gm of XMgm (7.5 kOhm) times this cap. 2.5 pF keeps that
@@ -157,5 +176,12 @@ XMfn fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XMsn vgmr fast vgm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ at W=2 its on-resistance cost 2 cycles of settling at the slow corner
 XMsp vgmr fastb vgm vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMdummy vgm fastb vgm vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* pair bias, untrimmed: 32 units (10 uA) into half a pair unit, so vpair is a pair unit's gate
+* at the mid-trim unit current; filtered at 0.4 us because noise on the pair's tail moves the frequency
+XMpair vpr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 nf=32 ad=18.6 as=18.6 pd=146.6 ps=146.6
+XMpd vpr vpr vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRp vpr vpair vss sky130_fd_pr__res_high_po_0p35 l=215
+XCp vpair vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .ends vgm_dac

@@ -5,6 +5,7 @@ import pytest
 
 import bench_tuning as tuning
 import measure
+import spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -147,31 +148,110 @@ def test_kvco_stays_inside_the_window(vctrl):
     assert min(seen) >= 0.45 and max(seen) <= 1.25
 
 
-# trims that reach the overlap window
+# folds, coverage, range and tail margin
 
-def test_window_trims_from_a_linear_sweep():
-    low = {t: 0.70e9 + 0.02e9 * t for t in (0, 8, 16, 24, 31)}
-    high = {t: f + 0.08e9 for t, f in low.items()}
-    # curves reach 0.85 GHz from code 4 (0.86 to 0.94) and start above 1.10 GHz from code 21
-    assert tuning.window_trims(low, high, margin=0) == list(range(4, 21))
-    assert tuning.window_trims(low, high, margin=2) == list(range(2, 23))
+def test_a_fold_is_not_overlap():
+    curves = {0: (0.95e9, 1.05e9), 1: (0.94e9, 1.04e9)}
+    assert tuning.overlap_pct(curves) == pytest.approx(100 * (0.94 / 0.95 - 1))
 
 
-def test_window_trims_of_a_band_that_misses_the_window():
-    low = {0: 1.3e9, 31: 1.9e9}
-    high = {0: 1.4e9, 31: 2.0e9}
-    assert tuning.window_trims(low, high) == []
+def rising(codes, band=0, vctrl=0.85, start=0.9e9, step=0.01e9):
+    return {(band, code, vctrl): start + step * code for code in codes}
 
 
-def test_window_trims_take_every_code_when_the_sweep_falls():
-    low = {0: 0.9e9, 16: 1.0e9, 31: 0.95e9}
-    high = {0: 1.0e9, 16: 1.1e9, 31: 1.05e9}
-    assert tuning.window_trims(low, high) == list(range(32))
+def test_no_folds_on_rising_codes():
+    known = rising(range(32))
+    known.update(rising(range(0, 32, 8), band=3, vctrl=0.45))
+    assert tuning.trim_folds(known) == 0
 
 
-def test_window_trims_need_matching_sweeps():
+def test_a_fold_is_counted_once_in_either_order():
+    known = rising(range(32))
+    known[(0, 31, 0.85)] = known[(0, 24, 0.85)] - 1e6
+    assert tuning.trim_folds(known) == 1
+    known = rising(range(32))
+    known[(0, 1, 0.85)] = known[(0, 0, 0.85)] - 1e6
+    assert tuning.trim_folds(known) == 1
+
+
+def test_equal_codes_count_as_a_fold():
+    known = rising((8, 16))
+    known[(0, 16, 0.85)] = known[(0, 8, 0.85)]
+    assert tuning.trim_folds(known) == 1
+
+
+def test_folds_keep_bands_and_vctrl_apart():
+    # a lower band above a higher one is no trim fold
+    known = rising((0, 31), band=0, start=1.2e9)
+    known.update(rising((0, 31), band=1, start=0.8e9))
+    known.update(rising((0, 31), band=0, vctrl=0.45, start=0.5e9))
+    assert tuning.trim_folds(known) == 0
+
+
+@pytest.mark.parametrize("bad", [{(0, 40, 0.85): 1e9}, {(0, 3, 0.85): float("nan")}, {(0, 2.5, 0.85): 1e9},
+                                 {(0, 3): 1e9}])
+def test_garbled_points_fail_the_fold_count(bad):
     with pytest.raises(measure.MeasureError):
-        tuning.window_trims({0: 0.9e9, 31: 1.5e9}, {0: 1.0e9})
+        tuning.trim_folds(bad)
+
+
+def test_coverage_known_share():
+    targets = [0.90e9, 1.00e9, 1.10e9, 1.20e9]
+    codes = [(2, 10), (2, 14), (3, 9), (3, 9)]
+    curves = {(2, 10): (0.85e9, 0.95e9), (2, 14): (0.96e9, 1.05e9), (3, 9): (1.05e9, 1.15e9)}
+    assert tuning.coverage_pct(targets, codes, curves) == pytest.approx(75.0)
+
+
+def test_coverage_needs_the_target_inside_the_window():
+    curves = {(0, 0): (1.01e9, 1.10e9)}
+    assert tuning.coverage_pct([1.00e9], [(0, 0)], curves) == 0.0
+    assert tuning.coverage_pct([1.01e9], [(0, 0)], curves) == 100.0
+
+
+@pytest.mark.parametrize("codes, curves", [([], {}), ([(0, 0)], {(0, 0): (1.1e9, 1.0e9)}),
+                                           ([(0, 0)], {(0, 0): (float("nan"), 1.0e9)})])
+def test_garbled_coverage_fails(codes, curves):
+    with pytest.raises(measure.MeasureError):
+        tuning.coverage_pct([1.0e9] if codes else [], codes, curves)
+
+
+def test_range_takes_the_extremes_of_every_point():
+    known = {(0, 0, 0.45): 0.61e9, (7, 31, 1.25): 1.38e9, (7, 24, 1.25): 1.41e9, (0, 5, 0.45): 0.60e9}
+    assert tuning.extremes(known) == (pytest.approx(0.60e9), pytest.approx(1.41e9))
+
+
+@pytest.mark.parametrize("known", [{}, {(0, 0, 0.45): float("nan")}, {(0, 0, 0.45): 0.0}])
+def test_garbled_range_fails(known):
+    with pytest.raises(measure.MeasureError):
+        tuning.extremes(known)
+
+
+def margin_log(values):
+    names = [f"margin_{label}{band}" for band in tuning.BANDS for label, _ in tuning.TAILS]
+    return "\n".join(f"{name} = {value:.6e}" for name, value in zip(names, values))
+
+
+def test_tail_margin_takes_the_least_in_either_order():
+    count = len(tuning.BANDS) * len(tuning.TAILS)
+    values = [0.2] * count
+    values[5] = 0.061
+    assert tuning.margin_from_log(margin_log(values)) == pytest.approx(0.061)
+    values = [0.2] * count
+    values[-1] = -0.03
+    assert tuning.margin_from_log(margin_log(values)) == pytest.approx(-0.03)
+
+
+def test_a_missing_tail_margin_fails():
+    count = len(tuning.BANDS) * len(tuning.TAILS)
+    log = margin_log([0.2] * count).rsplit("\n", 1)[0]
+    with pytest.raises(spice.SpiceError, match="missing"):
+        tuning.margin_from_log(log)
+
+
+def test_search_side_by_side_matches_one_at_a_time():
+    targets = [0.85e9, 1.009e9, 1.011e9, 5.0e9]
+    codes = tuning.search_codes(lambda asks: [line(code) for _, code in asks], 5, targets)
+    assert codes == [tuning.search(line, 5, target) for target in targets] == [2, 10, 11, 31]
 
 
 def test_a_ring_that_dies_late_is_no_oscillation():

@@ -7,8 +7,7 @@ What failed
 At ss, 1.71 V, 125 C with the resistors and caps at their low corner, the
 first ``vgm_dac`` was not monotonic: code 16 gave a lower vgm than code 15.
 With wider bit switches it is monotonic over the bench's codes, but the step
-from 15 to 16 is 9.7 mV against 1.5 to 3.7 mV for the other steps measured. This
-case is still open.
+from 15 to 16 was 9.7 mV against 1.5 to 3.7 mV for the other steps measured.
 
 Cause
 -----
@@ -24,7 +23,9 @@ carry shows that the mirror still runs short of headroom there.
 Fix
 ---
 
-Open. The signoff corners move resistors and transistors together, and there
-the bias stays within 9.4 to 10.9 uA. A fix for this crossing belongs in the
-bias, for example a resistor whose spread partly cancels the transistors', or
-a trim of the bias current.
+The bias is now a constant-gm beta multiplier whose gm-setting device matches the OTA input
+pairs, so its current moves with gm/ID rather than with 1/R squared. Over the three corners,
+the two CI crossings and ss, 1.71 V, 125 C with low R and C it stays within 7.1 to 15.6 uA
+(schematic, operating point of the bias with its three loads). At ss, 1.71 V, 125 C with low R and C every code now raises
+vgm, by 1.44 to 1.92 mV a code, and the major carry (15 to 16) by 1.63 mV (operating points
+of the bias and the DAC at all 32 codes, explore runs outside signoff).
