@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.setup
 
-.PHONY: all loop test unit signoff cosim tables setup clean
+.PHONY: all loop test unit signoff cosim tables setup clean lint
 
 all: loop
 
@@ -23,6 +23,14 @@ signoff: setup cosim
 		signoff run $$config || exit 1; \
 	done
 	@echo "== pending"; cat signoff/pending
+
+# control logic: Verilator lint and a generic synthesis that must hold no latch
+LOGIC_RTL := $(addprefix rtl/,$(shell cat rtl/sscg_logic.f))
+
+lint:
+	verilator --lint-only -Wall --top-module sscg_logic $(LOGIC_RTL)
+	@mkdir -p build
+	yosys -q -p "read_slang $(LOGIC_RTL) --top sscg_logic; script rtl/sscg_logic_synth.ys"
 
 cosim: setup
 	$(MAKE) -f cosim/Makefile cosim

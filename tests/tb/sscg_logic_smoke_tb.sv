@@ -1,0 +1,130 @@
+`timescale 1ns / 1ps
+
+// Calibration, lock, watchdog, tracking and register smoke run of sscg_logic on a crude
+// plant: ck_div runs at f(band, trim) / (16 + p) until the pump is on, then at the
+// reference's rate, and phase_err is set for the first 2 us after the hold release.
+module sscg_logic_smoke_tb;
+
+    logic        ref_clk = 1'b0;
+    logic        ck_div = 1'b0;
+    logic        rst_n = 1'b0;
+    logic [2:0]  reg_addr = 3'd1;
+    logic [15:0] reg_wdata = 16'd0;
+    logic        reg_we = 1'b0;
+    logic        phase_err = 1'b0;
+    logic        vctrl_high = 1'b0;
+    logic        vctrl_low = 1'b0;
+    logic        ref_running = 1'b1;
+
+    logic [15:0] reg_rdata;
+    logic        bias_en, fast, hold, cp_en, pfd_clear, locked;
+    logic [3:0]  band, p;
+    logic [4:0]  trim;
+
+    integer failures = 0;
+    real    release_time = -1.0, lock_time, drop_time, step_time;
+
+    sscg_logic dut (.*);
+
+    // reference
+    always #10 if (ref_running) ref_clk = ~ref_clk;
+
+    // oscillator and divider: 5% a band, 2% a trim code, 1.0 GHz between (4, 17) and (4, 18)
+    function automatic real frequency(input logic [3:0] b, input logic [4:0] t);
+        return 0.8 * (1.05 ** b) * (1.02 ** (real'(t) - 16.0));
+    endfunction
+
+    // in lock the oscillator holds the reference's rate, with or without the reference
+    always begin
+        if (cp_en && !hold && release_time > 0)
+            #10 ck_div = ~ck_div;
+        else
+            #((16.0 + p) / frequency(band, trim) / 2.0) ck_div = ~ck_div;
+    end
+
+    always @(negedge hold) release_time = $realtime;
+    always @(posedge ref_clk) phase_err <= release_time > 0 && $realtime - release_time < 2000.0;
+
+    task automatic check(input string what, input logic condition);
+        if (!condition) begin
+            failures++;
+            $display("FAIL at %0t: %s", $time, what);
+        end
+    endtask
+
+    task automatic write(input logic [2:0] address, input logic [15:0] data);
+        @(negedge ref_clk);
+        reg_addr = address;
+        reg_wdata = data;
+        reg_we = 1'b1;
+        @(negedge ref_clk);
+        reg_we = 1'b0;
+        reg_addr = 3'd1;
+    endtask
+
+    initial begin
+        #33 rst_n = 1'b1;
+
+        // calibration from reset
+        wait (locked === 1'b1);
+        lock_time = $realtime;
+        $display("locked at %0.2f us, band %0d trim %0d, released at %0.2f us",
+                 lock_time / 1000.0, band, trim, release_time / 1000.0);
+        check("band 4 after search", band == 4'd4);
+        check("trim 17 after search", trim == 5'd17);
+        check("status locked and cal_done", reg_rdata[1:0] == 2'b11);
+        check("lock within 20 us", lock_time < 20000.0);
+
+        // reference stopped for 2 us
+        #1000;
+        @(negedge ref_clk);
+        ref_running = 1'b0;
+        drop_time = $realtime;
+        wait (locked === 1'b0);
+        $display("locked dropped %0.1f ns after the reference stopped", ($realtime - drop_time));
+        check("locked drops within 200 ns", $realtime - drop_time < 200.0);
+        check("pump off with locked", cp_en === 1'b0);
+        #2000;
+        ref_running = 1'b1;
+        wait (locked === 1'b1);
+        $display("relocked %0.2f us after the reference returned", ($realtime - drop_time - 2000.0) / 1000.0);
+        check("codes kept over the pause", band == 4'd4 && trim == 5'd17);
+        check("relock without a new search", $realtime - drop_time - 2000.0 < 4000.0);
+        check("no lost_lock over the pause", reg_rdata[3] == 1'b0);
+
+        // tracking: one step after 16 reports, then 4000 cycles ignored
+        @(negedge ref_clk);
+        vctrl_high = 1'b1;
+        wait (trim == 5'd18);
+        step_time = $realtime;
+        wait (trim == 5'd19);
+        $display("tracking steps %0.0f cycles apart", ($realtime - step_time) / 20.0);
+        check("hold-off of 4000 cycles and 16 reports", ($realtime - step_time) / 20.0 > 4015.0
+               && ($realtime - step_time) / 20.0 < 4020.0);
+        vctrl_high = 1'b0;
+
+        // ratio through the handshake
+        write(3'd3, 16'd19);
+        repeat (10) @(posedge ck_div);
+        check("p follows RATIO 19", p == 4'd3);
+
+        // manual codes
+        write(3'd2, {7'd0, 4'd9, 5'd3});
+        write(3'd0, 16'h000D);
+        #5;
+        reg_addr = 3'd2;
+        #1;
+        check("manual codes in use", band == 4'd9 && trim == 5'd3 && reg_rdata == {7'd0, 4'd9, 5'd3});
+
+        $display("smoke_failures = %0d", failures);
+        $finish;
+    end
+
+    initial begin
+        #200000;
+        $display("FAIL: time-out");
+        $display("smoke_failures = %0d", failures + 1);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,96 @@
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+import pytest
+
+import logic_reset
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+SMOKE = ROOT / "tests" / "tb" / "sscg_logic_smoke_tb.sv"
+
+
+def tool(name):
+    if shutil.which(name) is None:
+        pytest.fail(f"{name} is not on PATH")
+    return name
+
+
+def synthesise(files):
+    reads = " ".join(map(str, files))
+    return subprocess.run([tool("yosys"), "-q", "-p",
+                           f"read_slang {reads} --top sscg_logic; script rtl/sscg_logic_synth.ys"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def patched(tmp_path, name, old, new):
+    """A copy of the RTL with one line changed."""
+    rtl = tmp_path / "rtl"
+    shutil.copytree(logic_reset.RTL, rtl)
+    path = rtl / name
+    text = path.read_text()
+    assert text.count(old) == 1, f"{old!r} not found once in {name}"
+    path.write_text(text.replace(old, new))
+    return rtl
+
+
+# lint and synthesis
+
+def test_lint_is_clean():
+    run = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "sscg_logic",
+                          *map(str, logic_reset.sources())], capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+
+
+def test_synthesis_holds_no_latch():
+    (ROOT / "build").mkdir(exist_ok=True)
+    run = synthesise(logic_reset.sources())
+    assert run.returncode == 0, run.stdout + run.stderr
+    cells = re.search(r"^\s+(\d+) cells$", (ROOT / "build" / "logic_synth.txt").read_text(), re.MULTILINE)
+    assert cells and int(cells.group(1)) > 500
+
+
+def test_synthesis_refuses_a_latch():
+    run = synthesise([CASES / "logic_latch.sv"])
+    assert run.returncode != 0 and "selection is not empty" in run.stdout + run.stderr
+
+
+# reset test
+
+def test_reset_leaves_no_unknown_output():
+    assert logic_reset.unknowns() == 0
+
+
+@pytest.mark.parametrize("name, old, new, least", [
+    ("sscg_divider.sv", "p <= P_NOMINAL;", "p <= p;", 4),
+    ("sscg_sequencer.sv", "trim_code     <= TRIM_MID;\n            start_edges", "start_edges", 5),
+])
+def test_reset_finds_a_register_left_unreset(tmp_path, name, old, new, least):
+    assert logic_reset.unknowns(patched(tmp_path, name, old, new)) >= least
+
+
+def test_reset_figure_is_the_sum_of_its_phases():
+    assert logic_reset.parse((CASES / "logic_reset_good.txt").read_text()) == 5
+
+
+@pytest.mark.parametrize("name", ["logic_reset_short.txt", "logic_reset_mismatch.txt", "measure_garbled.txt"])
+def test_broken_reset_output_fails(name):
+    with pytest.raises(logic_reset.LogicError):
+        logic_reset.parse((CASES / name).read_text())
+
+
+def test_missing_rtl_fails(tmp_path):
+    with pytest.raises(logic_reset.LogicError):
+        logic_reset.sources(tmp_path)
+
+
+# calibration, lock, watchdog, tracking and registers on a crude plant
+
+def test_smoke_run_passes():
+    with tempfile.TemporaryDirectory() as scratch:
+        text = logic_reset.icarus(SMOKE, logic_reset.sources(), scratch)
+    failures = re.findall(r"^smoke_failures = (\d+)$", text, re.MULTILINE)
+    assert failures == ["0"], text
