@@ -1,4 +1,5 @@
-"""MASH 1-1-1 delta-sigma modulator, bit-exact with rtl/mash111.sv and rtl/sscg_loop_top.sv."""
+"""MASH 1-1-1 delta-sigma modulator, bit-exact with the pipelined rtl/sscg_mash.sv and its
+divider code in rtl/sscg_divider.sv."""
 
 from pathlib import Path
 
@@ -6,18 +7,10 @@ import numpy as np
 
 WIDTH = 24
 MODULUS = 1 << WIDTH
+LATENCY = 3     # edges from a fraction code to its first effect on the output
 
 
-def mash111(frac, cycles=None, width=WIDTH):
-    """Output of the modulator after each rising clock edge, starting from cleared accumulators.
-
-    frac is one 24-bit code or one code a cycle. Each stage k keeps the running sum S_k of
-    its input modulo 2^width and carries c_k[n] = floor(S_k[n] / M) - floor(S_k[n-1] / M),
-    the residue of stage 1 feeds stage 2 and that of stage 2 feeds stage 3, and
-
-        y = c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3.
-    """
-    modulus = 1 << width
+def _codes(frac, cycles, modulus):
     frac = np.asarray(frac, dtype=np.int64)
     if frac.ndim == 0:
         if cycles is None:
@@ -25,31 +18,68 @@ def mash111(frac, cycles=None, width=WIDTH):
         frac = np.full(cycles, int(frac), dtype=np.int64)
     if np.any(frac < 0) or np.any(frac >= modulus):
         raise ValueError(f"fraction codes must lie in 0..{modulus - 1}")
+    return frac
 
+
+def _delayed(x, n):
+    return np.concatenate([np.zeros(n, dtype=x.dtype), x])[:x.size]
+
+
+def _unpipelined(frac, width):
+    """Output y and running phase error times 2^width of the modulator without its pipeline.
+
+    Each stage k keeps the running sum S_k of its input modulo 2^width and carries
+    c_k[n] = floor(S_k[n] / M) - floor(S_k[n-1] / M); the residue of stage 1 feeds stage 2
+    and that of stage 2 feeds stage 3, and
+
+        y = c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3.
+    """
+    modulus = 1 << width
     carries = []
     stage_in = frac
     for _ in range(3):
         running = np.cumsum(stage_in)
-        wraps = running // modulus
-        carries.append(np.diff(wraps, prepend=0))
+        carries.append(np.diff(running // modulus, prepend=0))
         stage_in = running % modulus
     c1, c2, c3 = carries
+    y = c1 + (c2 - _delayed(c2, 1)) + (c3 - 2 * _delayed(c3, 1) + _delayed(c3, 2))
+    phase = modulus * np.cumsum(y) - np.cumsum(frac)
+    return y.astype(np.int64), phase.astype(np.int64)
 
-    def delayed(x, n):
-        return np.concatenate([np.zeros(n, dtype=x.dtype), x])[:x.size]
 
-    y = c1 + (c2 - delayed(c2, 1)) + (c3 - 2 * delayed(c3, 1) + delayed(c3, 2))
-    return y.astype(np.int64)
+def mash111(frac, cycles=None, width=WIDTH):
+    """Output of the pipelined modulator after each rising clock edge, from cleared registers.
+
+    frac is one code or one code a cycle (the value before each edge). The output is the
+    plain MASH 1-1-1 delayed by LATENCY edges, with zeros before.
+    """
+    y, _ = _unpipelined(_codes(frac, cycles, 1 << width), width)
+    return _delayed(y, LATENCY)
+
+
+def phase_error(frac, cycles=None, width=WIDTH):
+    """Running phase error after each edge, in units of 2^-width divider steps.
+
+    It is the running sum of the output less the running sum of the fraction, lined up
+    with mash111(), and lies within +-2 divider steps.
+    """
+    _, phase = _unpipelined(_codes(frac, cycles, 1 << width), width)
+    return _delayed(phase, LATENCY)
+
+
+def divider_code_from(ratio, out):
+    """The MMD code p after each rising edge of ck_div for a given MASH output sequence.
+
+    p is ratio + out - 16 of the edge before, held to 0..15; before the first edge after
+    reset it holds 4 (ratio 20).
+    """
+    out = np.asarray(out, dtype=np.int64)
+    return np.clip(ratio - 16 + _delayed(out, 1), 0, 15).astype(np.int64)
 
 
 def divider_code(ratio, frac, cycles=None):
-    """The MMD code p after each rising edge of ck_div: ratio + y - 16 one cycle late, held to 0..15.
-
-    Before the first edge after reset p holds 4 (ratio 20).
-    """
-    y = mash111(frac, cycles)
-    previous = np.concatenate([[0], y])[:y.size]
-    return np.clip(ratio - 16 + previous, 0, 15).astype(np.int64)
+    """The MMD code p after each rising edge of ck_div, from cleared registers."""
+    return divider_code_from(ratio, mash111(frac, cycles))
 
 
 def read_dump(path, columns=2):

@@ -10,27 +10,34 @@ import mash
 ROOT = Path(__file__).resolve().parent.parent
 
 CASES = ROOT / "tests" / "cases"
-SOURCES = [ROOT / "tests" / "tb" / "mash111_tb.sv", ROOT / "rtl" / "mash111.sv", ROOT / "rtl" / "sscg_loop_top.sv"]
+SOURCES = [ROOT / "tests" / "tb" / "sscg_mash_tb.sv", ROOT / "rtl" / "sscg_divider.sv", ROOT / "rtl" / "sscg_mash.sv"]
 HALF = 1 << 23
+THIRD = 0x555555
 CYCLES = 4096
-FRACTIONS = [0, 1, 2097, HALF, mash.MODULUS - 1]
+FRACTIONS = [0, 1, 2097, HALF, THIRD, mash.MODULUS - 1]
 
 
-def expected(frac, ratio, cycles, hold_from=None, hold_cycles=0):
-    """Model rows (mash output, p) for the testbench, with the enable low over a hold."""
+def fractions(frac, cycles, step=0):
+    return (frac + step * np.arange(cycles, dtype=np.int64)) % mash.MODULUS
+
+
+def expected(frac, ratio, cycles, step=0, hold_from=None, hold_cycles=0):
+    """Model rows (mash output, phase error, p) for the testbench, with the enable low over a hold."""
+    codes = fractions(frac, cycles, step)
     if hold_from is None:
-        out = mash.mash111(frac, cycles)
+        out, phase = mash.mash111(codes), mash.phase_error(codes)
     else:
-        resumed = cycles - hold_from - hold_cycles
-        out = np.concatenate([mash.mash111(frac, hold_from), np.zeros(hold_cycles, np.int64),
-                              mash.mash111(frac, resumed)])
-    return np.column_stack([out, mash.divider_code(ratio, frac, cycles)])
+        resumed = slice(hold_from + hold_cycles, cycles)
+        gap = np.zeros(hold_cycles, np.int64)
+        out = np.concatenate([mash.mash111(codes[:hold_from]), gap, mash.mash111(codes[resumed])])
+        phase = np.concatenate([mash.phase_error(codes[:hold_from]), gap, mash.phase_error(codes[resumed])])
+    return np.column_stack([out, phase, mash.divider_code_from(ratio, out)])
 
 
-def compare_dump(path, frac, ratio, cycles, **hold):
-    rows = mash.read_dump(path)
-    assert rows.shape == (cycles, 2), f"{path}: {rows.shape[0]} rows for {cycles} cycles"
-    want = expected(frac, ratio, cycles, **hold)
+def compare_dump(path, frac, ratio, cycles, **options):
+    rows = mash.read_dump(path, columns=3)
+    assert rows.shape == (cycles, 3), f"{path}: {rows.shape[0]} rows for {cycles} cycles"
+    want = expected(frac, ratio, cycles, **options)
     bad = np.flatnonzero(np.any(rows != want, axis=1))
     assert bad.size == 0, f"{path}: first mismatch at cycle {bad[:1]}: {rows[bad[:1]]} against {want[bad[:1]]}"
     return rows
@@ -41,16 +48,17 @@ def testbench(tmp_path_factory):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
     work = tmp_path_factory.mktemp("mash")
-    image = work / "mash111_tb.vvp"
+    image = work / "sscg_mash_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, SOURCES)],
                    check=True, capture_output=True, text=True, timeout=60)
     return work, image
 
 
-def simulate(testbench, frac, cycles=CYCLES, ratio=20, hold_from=None, hold_cycles=0):
+def simulate(testbench, frac, cycles=CYCLES, ratio=20, step=0, hold_from=None, hold_cycles=0):
     work, image = testbench
-    dump = work / f"dump_{frac}_{ratio}_{hold_from}.txt"
-    args = ["vvp", "-n", str(image), f"+frac={frac}", f"+cycles={cycles}", f"+ratio={ratio}", f"+dump={dump}"]
+    dump = work / f"dump_{frac}_{ratio}_{step}_{hold_from}.txt"
+    args = ["vvp", "-n", str(image), f"+frac={frac}", f"+cycles={cycles}", f"+ratio={ratio}",
+            f"+step={step}", f"+dump={dump}"]
     if hold_from is not None:
         args += [f"+hold_from={hold_from}", f"+hold_cycles={hold_cycles}"]
     run = subprocess.run(args, capture_output=True, text=True, timeout=60)
@@ -61,39 +69,51 @@ def simulate(testbench, frac, cycles=CYCLES, ratio=20, hold_from=None, hold_cycl
 # model against hand-worked answers
 
 def test_half_repeats_by_hand():
-    assert mash.mash111(HALF, 8).tolist() == [0, 2, -1, 1, 0, 2, -1, 1]
+    assert mash.mash111(HALF, 12).tolist() == [0, 0, 0, 0, 2, -1, 1, 0, 2, -1, 1, 0]
+    assert (mash.phase_error(HALF, 8) / mash.MODULUS).tolist() == [0, 0, 0, -0.5, 1, -0.5, 0, -0.5]
 
 
 def test_zero_fraction_never_dithers():
     assert not mash.mash111(0, 1000).any()
+    assert not mash.phase_error(0, 1000).any()
     assert set(mash.divider_code(20, 0, 1000).tolist()) == {4}
 
 
-def test_running_sum_tracks_the_fraction():
-    # the first stage's carries count floor(n frac / M) and the shaped stages add at most
-    # one carry each, so the running phase stays within two divider steps of the ideal
+def test_phase_error_is_the_running_sum():
+    # the output's running sum less the fraction's, both taken LATENCY edges late
     for frac in [2097, HALF, 12345678]:
         out = mash.mash111(frac, 20000)
-        drift = np.cumsum(out) - np.arange(1, 20001) * frac / mash.MODULUS
-        assert drift.min() > -2 and drift.max() <= 2
+        phase = mash.phase_error(frac, 20000)
+        fed = np.maximum(np.arange(1, 20001) - mash.LATENCY, 0) * frac
+        assert np.array_equal(phase, mash.MODULUS * np.cumsum(out) - fed)
+        assert np.abs(phase).max() < 2 * mash.MODULUS
+
+
+def test_changing_fraction_reaches_the_output_three_edges_late():
+    codes = np.zeros(64, np.int64)
+    codes[20:] = HALF
+    out = mash.mash111(codes)
+    assert not out[:23].any() and out[23:27].tolist() == [0, 2, -1, 1]
 
 
 def test_code_follows_output_one_cycle_late():
-    out = mash.mash111(HALF, 6)
-    assert mash.divider_code(20, HALF, 6).tolist() == [4, *(4 + out[:5]).tolist()]
-    assert mash.divider_code(19, HALF, 6).tolist() == [3, *(3 + out[:5]).tolist()]
+    out = mash.mash111(HALF, 10)
+    assert mash.divider_code(20, HALF, 10).tolist() == [4, *(4 + out[:9]).tolist()]
+    assert mash.divider_code(19, HALF, 10).tolist() == [3, *(3 + out[:9]).tolist()]
 
 
 def test_code_is_held_to_the_divider_range():
-    assert mash.divider_code(16, HALF, 8).min() == 0
-    assert mash.divider_code(31, HALF, 8).max() == 15
+    assert mash.divider_code(16, HALF, 12).min() == 0
+    assert mash.divider_code(31, HALF, 12).max() == 15
 
 
 def test_fraction_out_of_range_is_refused():
     with pytest.raises(ValueError):
         mash.mash111(mash.MODULUS, 4)
     with pytest.raises(ValueError):
-        mash.mash111(-1, 4)
+        mash.phase_error(-1, 4)
+    with pytest.raises(ValueError):
+        mash.mash111(HALF)
 
 
 # RTL against the model
@@ -103,25 +123,31 @@ def test_rtl_matches_model(testbench, frac):
     rows = compare_dump(simulate(testbench, frac), frac, 20, CYCLES)
     out = rows[:, 0]
     assert out.min() >= -3 and out.max() <= 4
+    assert np.abs(rows[:, 1]).max() < 2 * mash.MODULUS
     # sum of y telescopes to floor(N frac / M) plus at most two carries of the upper stages
-    assert abs(out.mean() - frac / mash.MODULUS) <= 3 / CYCLES
+    assert abs(out.mean() - frac / mash.MODULUS) <= (3 + mash.LATENCY) / CYCLES
 
 
 def test_rtl_matches_model_below_twenty(testbench):
-    compare_dump(simulate(testbench, 5592405, ratio=19), 5592405, 19, CYCLES)
+    compare_dump(simulate(testbench, THIRD, ratio=19), THIRD, 19, CYCLES)
+
+
+def test_rtl_matches_model_with_a_ramping_fraction(testbench):
+    # a new code every cycle, as the triangle profile will give
+    compare_dump(simulate(testbench, 1234567, step=2097), 1234567, 20, CYCLES, step=2097)
 
 
 def test_rtl_clears_while_disabled(testbench):
     dump = simulate(testbench, 2097 * 37, cycles=600, hold_from=200, hold_cycles=50)
     rows = compare_dump(dump, 2097 * 37, 20, 600, hold_from=200, hold_cycles=50)
-    assert not rows[200:250, 0].any()
+    assert not rows[200:250, :2].any()
 
 
 def test_mean_over_a_long_run_is_the_fraction():
-    for frac in FRACTIONS + [5592405, 12345678]:
+    for frac in FRACTIONS + [12345678]:
         out = mash.mash111(frac, 1 << 16)
         assert out.min() >= -3 and out.max() <= 4
-        assert abs(out.mean() - frac / mash.MODULUS) <= 3 / (1 << 16)
+        assert abs(out.mean() - frac / mash.MODULUS) <= (3 + mash.LATENCY) / (1 << 16)
 
 
 def test_full_output_range_is_reached():
@@ -163,6 +189,6 @@ def test_missing_dump_fails(tmp_path):
 
 def test_short_runs_start_like_long_ones():
     long = mash.mash111(HALF, 8)
-    for cycles in range(4):
+    for cycles in range(6):
         assert mash.mash111(HALF, cycles).tolist() == long[:cycles].tolist()
         assert mash.divider_code(20, HALF, cycles).tolist() == mash.divider_code(20, HALF, 8)[:cycles].tolist()

@@ -1,39 +1,27 @@
 `timescale 1ns / 1ps
 
-// Dumps the MASH output and the loop top's p code after every clock edge
-module mash111_tb;
+// Dumps the MASH output, its phase error and the divider code p after every clock edge
+module sscg_mash_tb;
 
     logic        clk = 1'b0;
     logic        rst_n;
     logic        enable = 1'b0;
     logic [23:0] frac;
     logic [4:0]  ratio;
-    logic signed [3:0] mash_out;
-    logic [2:0]  band;
-    logic [4:0]  trim;
     logic [3:0]  p;
+    logic signed [26:0] phase;
 
-    integer frac_code, ratio_code, cycles, hold_from, hold_cycles, cycle, dump;
+    integer frac_code, ratio_code, step, cycles, hold_from, hold_cycles, cycle, dump;
     string  dump_name;
 
-    mash111 #(.WIDTH(24)) dut (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .enable (enable),
-        .frac   (frac),
-        .out    (mash_out)
-    );
-
-    sscg_loop_top top (
+    sscg_divider dut (
         .ck_div      (clk),
         .rst_n       (rst_n),
-        .band_preset (3'd5),
-        .trim_preset (5'd16),
         .ratio       (ratio),
-        .frac        (frac),
-        .band        (band),
-        .trim        (trim),
-        .p           (p)
+        .fraction    (frac),
+        .mash_enable (enable),
+        .p           (p),
+        .phase       (phase)
     );
 
     always #10 clk = ~clk;
@@ -44,6 +32,8 @@ module mash111_tb;
             $fatal(1, "needs +frac=N +cycles=N +dump=FILE");
         if (!$value$plusargs("ratio=%d", ratio_code))
             ratio_code = 20;
+        if (!$value$plusargs("step=%d", step))
+            step = 0;
         if (!$value$plusargs("hold_from=%d", hold_from))
             hold_from = -1;
         if (!$value$plusargs("hold_cycles=%d", hold_cycles))
@@ -55,20 +45,21 @@ module mash111_tb;
         dump = $fopen(dump_name, "w");
         if (dump == 0)
             $fatal(1, "cannot write %s", dump_name);
-        $fdisplay(dump, "# frac %0d ratio %0d cycles %0d", frac_code, ratio_code, cycles);
+        $fdisplay(dump, "# frac %0d step %0d ratio %0d cycles %0d", frac_code, step, ratio_code, cycles);
 
         // reset values
         #1;
-        if (mash_out !== 4'sd0 || p !== 4'd4 || band !== 3'd5 || trim !== 5'd16)
-            $fatal(1, "reset values wrong: mash %0d p %0d", mash_out, p);
+        if (dut.mash.out !== 4'sd0 || phase !== 27'sd0 || p !== 4'd4)
+            $fatal(1, "reset values wrong: mash %0d phase %0d p %0d", dut.mash.out, phase, p);
 
         @(negedge clk);
         rst_n = 1'b1;
         for (cycle = 0; cycle < cycles; cycle = cycle + 1) begin
             enable = !(cycle >= hold_from && cycle < hold_from + hold_cycles);
+            frac = 24'(frac_code + cycle * step);
             @(posedge clk);
             #1;
-            $fdisplay(dump, "%0d %0d", mash_out, p);
+            $fdisplay(dump, "%0d %0d %0d", dut.mash.out, phase, p);
         end
         $fclose(dump);
         $finish;
