@@ -27,7 +27,9 @@ module sscg_mash #(
         logic signed [WIDTH+2:0] phase;
     } pipeline_t;
 
-    pipeline_t        now, next;
+    pipeline_t               now, next;
+    logic signed [3:0]       next_out;
+    logic signed [WIDTH+2:0] next_phase;
     logic [WIDTH-1:0] sum1, sum2, sum3;
     logic             wrap1, wrap2, wrap3;
 
@@ -36,26 +38,21 @@ module sscg_mash #(
     assign {wrap2, sum2} = {1'b0, now.acc2} + {1'b0, now.acc1};
     assign {wrap3, sum3} = {1'b0, now.acc3} + {1'b0, now.acc2};
 
-    always_comb begin
-        next.acc1   = sum1;
-        next.acc2   = sum2;
-        next.acc3   = sum3;
-        next.acc2_d = now.acc2;
-        next.carry1 = {now.carry1[1:0], wrap1};
-        next.carry2 = {now.carry2[1:0], wrap2};
-        next.carry3 = {now.carry3[1:0], wrap3};
-        next.step   = $signed({1'b0, now.acc2_d}) - $signed({1'b0, now.acc2});
+    // carries lined up two cycles behind stage 1
+    assign next_out = 4'(now.carry1[2])
+                    + 4'(now.carry2[1]) - 4'(now.carry2[2])
+                    + 4'(now.carry3[0]) - 4'({now.carry3[1], 1'b0}) + 4'(now.carry3[2]);
 
-        // carries lined up two cycles behind stage 1
-        next.out = 4'(now.carry1[2])
-                 + 4'(now.carry2[1]) - 4'(now.carry2[2])
-                 + 4'(now.carry3[0]) - 4'({now.carry3[1], 1'b0}) + 4'(now.carry3[2]);
+    // running phase error: the fall of stage 2 plus the first difference of stage 3
+    assign next_phase = (WIDTH+3)'(now.step)
+                      + (WIDTH+3)'($signed({2'b00, now.carry3[0], {WIDTH{1'b0}}}))
+                      - (WIDTH+3)'($signed({2'b00, now.carry3[1], {WIDTH{1'b0}}}));
 
-        // running phase error: the fall of stage 2 plus the first difference of stage 3
-        next.phase = (WIDTH+3)'(now.step)
-                   + (WIDTH+3)'($signed({2'b00, now.carry3[0], {WIDTH{1'b0}}}))
-                   - (WIDTH+3)'($signed({2'b00, now.carry3[1], {WIDTH{1'b0}}}));
-    end
+    // fields in the order of pipeline_t
+    assign next = {sum1, sum2, sum3, now.acc2,
+                   now.carry1[1:0], wrap1, now.carry2[1:0], wrap2, now.carry3[1:0], wrap3,
+                   $signed({1'b0, now.acc2_d}) - $signed({1'b0, now.acc2}),
+                   next_out, next_phase};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

@@ -94,3 +94,29 @@ def test_smoke_run_passes():
         text = logic_reset.icarus(SMOKE, logic_reset.sources(), scratch)
     failures = re.findall(r"^smoke_failures = (\d+)$", text, re.MULTILINE)
     assert failures == ["0"], text
+
+
+# reference watchdog against ck_div edges moved by the MASH phase error
+
+WATCHDOG = [ROOT / "tests" / "tb" / "sscg_watchdog_tb.sv", ROOT / "rtl" / "sscg_mash.sv",
+            ROOT / "rtl" / "sscg_ref_watchdog.sv", ROOT / "rtl" / "sscg_sync.sv"]
+
+
+def watchdog(*plusargs):
+    with tempfile.TemporaryDirectory() as scratch:
+        text = logic_reset.icarus(WATCHDOG[0], WATCHDOG[1:], scratch, plusargs)
+    alarms = re.findall(r"^offset -?\d+ ps: alarms (\d+) in \d+ cycles$", text, re.MULTILINE)
+    assert len(alarms) == 1, text
+    return int(alarms[0]), text
+
+
+@pytest.mark.parametrize("offset_ps", [-2000, -1000, 0, 1000, 2000])
+def test_watchdog_quiet_with_the_reference_running(offset_ps):
+    alarms, _ = watchdog("+cycles=50000", f"+offset_ps={offset_ps}")
+    assert alarms == 0
+
+
+def test_watchdog_fires_when_the_reference_stops():
+    alarms, text = watchdog("+cycles=2000", "+offset_ps=0", "+stop_at=1000")
+    delay = re.findall(r"^alarm (\d+) ck_div cycles after the reference stopped$", text, re.MULTILINE)
+    assert alarms == 1 and len(delay) == 1 and 6 <= int(delay[0]) <= 9, text

@@ -103,9 +103,14 @@ module sscg_logic_smoke_tb;
                && ($realtime - step_time) / 20.0 < 4020.0);
         vctrl_high = 1'b0;
 
-        // ratio through the handshake
-        write(3'd3, 16'd19);
-        repeat (10) @(posedge ck_div);
+        // ratio through the handshake, with no other code on the way
+        fork
+            write(3'd3, 16'd19);
+            repeat (12) begin
+                @(posedge ck_div);
+                #1 check("p only 4 or 3 while RATIO moves from 20 to 19", p == 4'd4 || p == 4'd3);
+            end
+        join
         check("p follows RATIO 19", p == 4'd3);
 
         // manual codes
