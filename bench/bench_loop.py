@@ -64,7 +64,7 @@ Rrst rst_source rst_n 50
 
 
 def logic(band, trim):
-    return f"""xlogic vdd_logic 0 ck_div rst_n {CELL_PORTS} loop_logic
+    return f"""xlogic vdd_logic 0 ref_clk ck_div rst_n {CELL_PORTS} loop_logic
 + band={band} trim={trim} ratio={RATIO} frac=0
 """
 

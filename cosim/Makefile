@@ -2,7 +2,7 @@
 
 ROOT  := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 BUILD := $(ROOT)/build/cosim
-RTL   := $(ROOT)/rtl/sscg_loop_top.sv $(ROOT)/rtl/mash111.sv
+RTL   := $(addprefix $(ROOT)/rtl/,$(shell cat $(ROOT)/rtl/sscg_logic.f))
 TOP   := $(ROOT)/cosim/sscg_loop_cosim.sv
 
 .PHONY: cosim clean
@@ -10,7 +10,7 @@ TOP   := $(ROOT)/cosim/sscg_loop_cosim.sv
 cosim: $(BUILD)/sscg_loop_cosim.vvp
 
 # d_cosim takes the top module's ports in order, inputs first, each bus MSB first
-$(BUILD)/sscg_loop_cosim.vvp: $(TOP) $(RTL)
+$(BUILD)/sscg_loop_cosim.vvp: $(TOP) $(RTL) $(ROOT)/rtl/sscg_logic.f
 	@mkdir -p $(BUILD)
 	iverilog -g2012 -Wall -s sscg_loop_cosim -o $@ $(TOP) $(RTL)
 

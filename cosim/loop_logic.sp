@@ -1,11 +1,13 @@
 * Loop logic on Icarus through d_cosim, behind kit buffers
 
-.subckt loop_logic vdd vss ck_div rst_n band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0
+.subckt loop_logic vdd vss ref_clk ck_div rst_n band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0
 + band=4 trim=16 ratio=20 frac=0
 
-* clock tree root of the logic, the MMD's real load
+* clock tree roots of the logic, the MMD's and the reference's real loads
 xck ck_div vss vss vdd vdd ck_logic sky130_fd_sc_hd__buf_2
 Cck ck_logic vss 5f $ wire load estimate
+xref ref_clk vss vss vdd vdd ref_logic sky130_fd_sc_hd__buf_2
+Cref ref_logic vss 5f $ wire load estimate
 
 * preset codes as logic constants, one 0/1 source a bit
 Vband3 band_set3 0 {floor(band/8) - 2*floor(band/16)}
@@ -48,7 +50,7 @@ Vfrac1 frac_set1 0 {floor(frac/2) - 2*floor(frac/4)}
 Vfrac0 frac_set0 0 {floor(frac/1) - 2*floor(frac/2)}
 
 * bridges and the RTL
-Aclock [ck_logic rst_n] [ck_d rst_d] logic_in
+Aclock [ref_logic ck_logic rst_n] [ref_d ck_d rst_d] logic_in
 Apreset [
 + band_set3 band_set2 band_set1 band_set0
 + trim_set4 trim_set3 trim_set2 trim_set1 trim_set0
@@ -62,7 +64,7 @@ Apreset [
 + frac_d23 frac_d22 frac_d21 frac_d20 frac_d19 frac_d18 frac_d17 frac_d16 frac_d15 frac_d14 frac_d13 frac_d12
 + frac_d11 frac_d10 frac_d9 frac_d8 frac_d7 frac_d6 frac_d5 frac_d4 frac_d3 frac_d2 frac_d1 frac_d0
 + ] preset_in
-Alogic [ck_d rst_d
+Alogic [ref_d ck_d rst_d
 + band_d3 band_d2 band_d1 band_d0
 + trim_d4 trim_d3 trim_d2 trim_d1 trim_d0
 + ratio_d4 ratio_d3 ratio_d2 ratio_d1 ratio_d0

@@ -4,15 +4,18 @@
 
 Vdd vdd 0 {vdd}
 
-* ck_div through 50 ohm with 100 ps edges, reset released after two cycles
+* ck_div and the reference through 50 ohm with 100 ps edges
 Vck ck_src 0 pulse(0 {vdd} 5n {tedge} {tedge} {0.5/fref-tedge} {1/fref})
 Rck ck_src ck_div 50
-Vrst rst_n 0 pwl(0 0 30n 0 30.1n {vdd})
+Vref ref_src 0 pulse(0 {vdd} 12n {tedge} {tedge} {0.5/fref-tedge} {1/fref})
+Rref ref_src ref_clk 50
 
-* frac = 2^23, so the MASH repeats 0 2 -1 1 and p repeats 4 6 3 5. Trim 19 reads
-* differently LSB first, so a reversed trim bus shows; band 6 (0110) reads the same
-* both ways and checks only the band's weights.
-xlogic vdd 0 ck_div rst_n band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0 loop_logic
+* Reset released 15 ns before a ck_div edge. The fraction is 2^23, so the MASH repeats
+* 0 2 -1 1 and p repeats 4 6 3 5. Trim 19 reads differently LSB first, so a reversed
+* trim bus shows; band 6 (0110) reads the same both ways and checks only the band's
+* weights.
+Vrst rst_n 0 pwl(0 0 30n 0 30.1n {vdd})
+xlogic vdd 0 ref_clk ck_div rst_n band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0 loop_logic
 + band=6 trim=19 ratio=20 frac=8388608
 
 * MMD select inputs
@@ -32,20 +35,17 @@ meas tran band_code find bcode at=1u
 meas tran trim_code find tcode at=1u
 meas tran p_reset find pcode at=24n
 
-* sample p 1 ns before every rising edge after reset; the first edge loads 4
-compose pattern values 4 6 3 5
+* Sample p 1 ns before every rising edge from the reset's release. Two codes of reset
+* come first, then the pipelined MASH's codes as model/mash.py gives them
+* (divider_code at ratio 20); a unit test holds these lists to the model.
+compose want_half values 4 4 4 4 4 4 4 6 3 5 4 6 3 5 4 6 3 5 4 6 3 5 4 6 3 5 4 6 3 5 4 6 3 5 4 6 3 5 4 6 3 5 4 6 3 5 4 6
 let mismatch = 0
 let k = 0
 while k < 48
   let t = 64n + k*20n
   let pk = -1
   meas tran pk find pcode at=$&t
-  if k = 0
-    let want = 4
-  else
-    let want = pattern[k - 1 - 4*floor((k - 1)/4)]
-  end
-  if abs(pk - want) > 0.1
+  if abs(pk - want_half[k]) > 0.1
     let mismatch = mismatch + 1
   end
   let k = k + 1
