@@ -1,7 +1,7 @@
 * Loop logic on Icarus through d_cosim, behind kit buffers
 
 .subckt loop_logic vdd vss ref_clk ck_div rst_n band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0
-+ band=4 trim=16 ratio=20 frac=0
++ band=4 trim=16 ratio=20 frac=0 frac2=0 frac2_at=1
 
 * clock tree roots of the logic, the MMD's and the reference's real loads
 xck ck_div vss vss vdd vdd ck_logic sky130_fd_sc_hd__buf_2
@@ -9,7 +9,8 @@ Cck ck_logic vss 5f $ wire load estimate
 xref ref_clk vss vss vdd vdd ref_logic sky130_fd_sc_hd__buf_2
 Cref ref_logic vss 5f $ wire load estimate
 
-* preset codes as logic constants, one 0/1 source a bit
+* preset codes as logic constants, one 0/1 source a bit; the fraction changes from frac
+* to frac2 at frac2_at, which only the check deck uses
 Vband3 band_set3 0 {floor(band/8) - 2*floor(band/16)}
 Vband2 band_set2 0 {floor(band/4) - 2*floor(band/8)}
 Vband1 band_set1 0 {floor(band/2) - 2*floor(band/4)}
@@ -24,30 +25,54 @@ Vratio3 ratio_set3 0 {floor(ratio/8) - 2*floor(ratio/16)}
 Vratio2 ratio_set2 0 {floor(ratio/4) - 2*floor(ratio/8)}
 Vratio1 ratio_set1 0 {floor(ratio/2) - 2*floor(ratio/4)}
 Vratio0 ratio_set0 0 {floor(ratio/1) - 2*floor(ratio/2)}
-Vfrac23 frac_set23 0 {floor(frac/8388608) - 2*floor(frac/16777216)}
-Vfrac22 frac_set22 0 {floor(frac/4194304) - 2*floor(frac/8388608)}
-Vfrac21 frac_set21 0 {floor(frac/2097152) - 2*floor(frac/4194304)}
-Vfrac20 frac_set20 0 {floor(frac/1048576) - 2*floor(frac/2097152)}
-Vfrac19 frac_set19 0 {floor(frac/524288) - 2*floor(frac/1048576)}
-Vfrac18 frac_set18 0 {floor(frac/262144) - 2*floor(frac/524288)}
-Vfrac17 frac_set17 0 {floor(frac/131072) - 2*floor(frac/262144)}
-Vfrac16 frac_set16 0 {floor(frac/65536) - 2*floor(frac/131072)}
-Vfrac15 frac_set15 0 {floor(frac/32768) - 2*floor(frac/65536)}
-Vfrac14 frac_set14 0 {floor(frac/16384) - 2*floor(frac/32768)}
-Vfrac13 frac_set13 0 {floor(frac/8192) - 2*floor(frac/16384)}
-Vfrac12 frac_set12 0 {floor(frac/4096) - 2*floor(frac/8192)}
-Vfrac11 frac_set11 0 {floor(frac/2048) - 2*floor(frac/4096)}
-Vfrac10 frac_set10 0 {floor(frac/1024) - 2*floor(frac/2048)}
-Vfrac9 frac_set9 0 {floor(frac/512) - 2*floor(frac/1024)}
-Vfrac8 frac_set8 0 {floor(frac/256) - 2*floor(frac/512)}
-Vfrac7 frac_set7 0 {floor(frac/128) - 2*floor(frac/256)}
-Vfrac6 frac_set6 0 {floor(frac/64) - 2*floor(frac/128)}
-Vfrac5 frac_set5 0 {floor(frac/32) - 2*floor(frac/64)}
-Vfrac4 frac_set4 0 {floor(frac/16) - 2*floor(frac/32)}
-Vfrac3 frac_set3 0 {floor(frac/8) - 2*floor(frac/16)}
-Vfrac2 frac_set2 0 {floor(frac/4) - 2*floor(frac/8)}
-Vfrac1 frac_set1 0 {floor(frac/2) - 2*floor(frac/4)}
-Vfrac0 frac_set0 0 {floor(frac/1) - 2*floor(frac/2)}
+Vfrac23 frac_set23 0 pwl(0 {floor(frac/8388608) - 2*floor(frac/16777216)} {frac2_at} {floor(frac/8388608) - 2*floor(frac/16777216)}
++ {frac2_at + 1n} {floor(frac2/8388608) - 2*floor(frac2/16777216)})
+Vfrac22 frac_set22 0 pwl(0 {floor(frac/4194304) - 2*floor(frac/8388608)} {frac2_at} {floor(frac/4194304) - 2*floor(frac/8388608)}
++ {frac2_at + 1n} {floor(frac2/4194304) - 2*floor(frac2/8388608)})
+Vfrac21 frac_set21 0 pwl(0 {floor(frac/2097152) - 2*floor(frac/4194304)} {frac2_at} {floor(frac/2097152) - 2*floor(frac/4194304)}
++ {frac2_at + 1n} {floor(frac2/2097152) - 2*floor(frac2/4194304)})
+Vfrac20 frac_set20 0 pwl(0 {floor(frac/1048576) - 2*floor(frac/2097152)} {frac2_at} {floor(frac/1048576) - 2*floor(frac/2097152)}
++ {frac2_at + 1n} {floor(frac2/1048576) - 2*floor(frac2/2097152)})
+Vfrac19 frac_set19 0 pwl(0 {floor(frac/524288) - 2*floor(frac/1048576)} {frac2_at} {floor(frac/524288) - 2*floor(frac/1048576)}
++ {frac2_at + 1n} {floor(frac2/524288) - 2*floor(frac2/1048576)})
+Vfrac18 frac_set18 0 pwl(0 {floor(frac/262144) - 2*floor(frac/524288)} {frac2_at} {floor(frac/262144) - 2*floor(frac/524288)}
++ {frac2_at + 1n} {floor(frac2/262144) - 2*floor(frac2/524288)})
+Vfrac17 frac_set17 0 pwl(0 {floor(frac/131072) - 2*floor(frac/262144)} {frac2_at} {floor(frac/131072) - 2*floor(frac/262144)}
++ {frac2_at + 1n} {floor(frac2/131072) - 2*floor(frac2/262144)})
+Vfrac16 frac_set16 0 pwl(0 {floor(frac/65536) - 2*floor(frac/131072)} {frac2_at} {floor(frac/65536) - 2*floor(frac/131072)}
++ {frac2_at + 1n} {floor(frac2/65536) - 2*floor(frac2/131072)})
+Vfrac15 frac_set15 0 pwl(0 {floor(frac/32768) - 2*floor(frac/65536)} {frac2_at} {floor(frac/32768) - 2*floor(frac/65536)}
++ {frac2_at + 1n} {floor(frac2/32768) - 2*floor(frac2/65536)})
+Vfrac14 frac_set14 0 pwl(0 {floor(frac/16384) - 2*floor(frac/32768)} {frac2_at} {floor(frac/16384) - 2*floor(frac/32768)}
++ {frac2_at + 1n} {floor(frac2/16384) - 2*floor(frac2/32768)})
+Vfrac13 frac_set13 0 pwl(0 {floor(frac/8192) - 2*floor(frac/16384)} {frac2_at} {floor(frac/8192) - 2*floor(frac/16384)}
++ {frac2_at + 1n} {floor(frac2/8192) - 2*floor(frac2/16384)})
+Vfrac12 frac_set12 0 pwl(0 {floor(frac/4096) - 2*floor(frac/8192)} {frac2_at} {floor(frac/4096) - 2*floor(frac/8192)}
++ {frac2_at + 1n} {floor(frac2/4096) - 2*floor(frac2/8192)})
+Vfrac11 frac_set11 0 pwl(0 {floor(frac/2048) - 2*floor(frac/4096)} {frac2_at} {floor(frac/2048) - 2*floor(frac/4096)}
++ {frac2_at + 1n} {floor(frac2/2048) - 2*floor(frac2/4096)})
+Vfrac10 frac_set10 0 pwl(0 {floor(frac/1024) - 2*floor(frac/2048)} {frac2_at} {floor(frac/1024) - 2*floor(frac/2048)}
++ {frac2_at + 1n} {floor(frac2/1024) - 2*floor(frac2/2048)})
+Vfrac9 frac_set9 0 pwl(0 {floor(frac/512) - 2*floor(frac/1024)} {frac2_at} {floor(frac/512) - 2*floor(frac/1024)}
++ {frac2_at + 1n} {floor(frac2/512) - 2*floor(frac2/1024)})
+Vfrac8 frac_set8 0 pwl(0 {floor(frac/256) - 2*floor(frac/512)} {frac2_at} {floor(frac/256) - 2*floor(frac/512)}
++ {frac2_at + 1n} {floor(frac2/256) - 2*floor(frac2/512)})
+Vfrac7 frac_set7 0 pwl(0 {floor(frac/128) - 2*floor(frac/256)} {frac2_at} {floor(frac/128) - 2*floor(frac/256)}
++ {frac2_at + 1n} {floor(frac2/128) - 2*floor(frac2/256)})
+Vfrac6 frac_set6 0 pwl(0 {floor(frac/64) - 2*floor(frac/128)} {frac2_at} {floor(frac/64) - 2*floor(frac/128)}
++ {frac2_at + 1n} {floor(frac2/64) - 2*floor(frac2/128)})
+Vfrac5 frac_set5 0 pwl(0 {floor(frac/32) - 2*floor(frac/64)} {frac2_at} {floor(frac/32) - 2*floor(frac/64)}
++ {frac2_at + 1n} {floor(frac2/32) - 2*floor(frac2/64)})
+Vfrac4 frac_set4 0 pwl(0 {floor(frac/16) - 2*floor(frac/32)} {frac2_at} {floor(frac/16) - 2*floor(frac/32)}
++ {frac2_at + 1n} {floor(frac2/16) - 2*floor(frac2/32)})
+Vfrac3 frac_set3 0 pwl(0 {floor(frac/8) - 2*floor(frac/16)} {frac2_at} {floor(frac/8) - 2*floor(frac/16)}
++ {frac2_at + 1n} {floor(frac2/8) - 2*floor(frac2/16)})
+Vfrac2 frac_set2 0 pwl(0 {floor(frac/4) - 2*floor(frac/8)} {frac2_at} {floor(frac/4) - 2*floor(frac/8)}
++ {frac2_at + 1n} {floor(frac2/4) - 2*floor(frac2/8)})
+Vfrac1 frac_set1 0 pwl(0 {floor(frac/2) - 2*floor(frac/4)} {frac2_at} {floor(frac/2) - 2*floor(frac/4)}
++ {frac2_at + 1n} {floor(frac2/2) - 2*floor(frac2/4)})
+Vfrac0 frac_set0 0 pwl(0 {floor(frac/1) - 2*floor(frac/2)} {frac2_at} {floor(frac/1) - 2*floor(frac/2)}
++ {frac2_at + 1n} {floor(frac2/1) - 2*floor(frac2/2)})
 
 * bridges and the RTL
 Aclock [ref_logic ck_logic rst_n] [ref_d ck_d rst_d] logic_in
@@ -116,7 +141,7 @@ Cp0 p0 vss 10f $ wire load estimate
 
 * Bridges and d_cosim default to 1 ns, so every delay is set here. The 300 ps of the
 * RTL stands for a kit flip-flop's clock-to-q, and the preset bridge is near zero
-* because the presets never move.
+* because the presets move at most once, under reset.
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 .model preset_in adc_bridge in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=100p t_fall=100p
