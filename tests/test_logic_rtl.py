@@ -39,15 +39,11 @@ def patched(tmp_path, name, old, new):
 
 # lint and synthesis
 
-def test_lint_is_clean():
-    run = subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "sscg_logic",
-                          *map(str, logic_reset.sources())], capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-
-
-def test_synthesis_holds_no_latch():
-    (ROOT / "build").mkdir(exist_ok=True)
-    run = synthesise(logic_reset.sources())
+def test_make_lint_passes():
+    # Verilator -Wall and a generic yosys synthesis that must hold no latch
+    for name in ("make", "verilator", "yosys"):
+        tool(name)
+    run = subprocess.run(["make", "-s", "lint"], cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
     cells = re.search(r"^\s+(\d+) cells$", (ROOT / "build" / "logic_synth.txt").read_text(), re.MULTILINE)
     assert cells and int(cells.group(1)) > 500
@@ -87,13 +83,20 @@ def test_missing_rtl_fails(tmp_path):
         logic_reset.sources(tmp_path)
 
 
-# calibration, lock, watchdog, tracking and registers on a crude plant
+# sequencer runs on a crude plant
 
-def test_smoke_run_passes():
+@pytest.mark.parametrize("scenario", ["normal", "unreachable", "no_lock", "lost"])
+def test_smoke_run_passes(scenario):
     with tempfile.TemporaryDirectory() as scratch:
-        text = logic_reset.icarus(SMOKE, logic_reset.sources(), scratch)
+        text = logic_reset.icarus(SMOKE, logic_reset.sources(), scratch, [f"+scenario={scenario}"])
     failures = re.findall(r"^smoke_failures = (\d+)$", text, re.MULTILINE)
     assert failures == ["0"], text
+
+
+def test_smoke_run_refuses_an_unknown_scenario():
+    with tempfile.TemporaryDirectory() as scratch:
+        with pytest.raises(logic_reset.LogicError):
+            logic_reset.icarus(SMOKE, logic_reset.sources(), scratch, ["+scenario=bogus"])
 
 
 # reference watchdog against ck_div edges moved by the MASH phase error

@@ -1,8 +1,10 @@
 `timescale 1ns / 1ps
 
-// Calibration, lock, watchdog, tracking and register smoke run of sscg_logic on a crude
-// plant: ck_div runs at f(band, trim) / (16 + p) until the pump is on, then at the
-// reference's rate, and phase_err is set for the first 2 us after the hold release.
+// Smoke runs of sscg_logic on a crude plant: ck_div runs at f(band, trim) / (16 + p)
+// until the pump is on, then at the reference's rate, and phase_err is set for the first
+// 2 us after each hold release. +scenario= picks the run: normal (calibration, lock,
+// watchdog, tracking, registers), unreachable (every code slow), no_lock (phase_err
+// never clears) or lost (phase_err held while locked).
 module sscg_logic_smoke_tb;
 
     logic        ref_clk = 1'b0;
@@ -22,7 +24,9 @@ module sscg_logic_smoke_tb;
     logic [4:0]  trim;
 
     integer failures = 0;
-    real    release_time = -1.0, lock_time, drop_time, step_time;
+    real    release_time = -1.0, lock_time, drop_time, step_time, scale = 1.0;
+    logic   stuck_err = 1'b0;
+    string  scenario;
 
     sscg_logic dut (.*);
 
@@ -31,7 +35,7 @@ module sscg_logic_smoke_tb;
 
     // oscillator and divider: 5% a band, 2% a trim code, 1.0 GHz between (4, 17) and (4, 18)
     function automatic real frequency(input logic [3:0] b, input logic [4:0] t);
-        return 0.8 * (1.05 ** b) * (1.02 ** (real'(t) - 16.0));
+        return scale * 0.8 * (1.05 ** b) * (1.02 ** (real'(t) - 16.0));
     endfunction
 
     // in lock the oscillator holds the reference's rate, with or without the reference
@@ -43,7 +47,8 @@ module sscg_logic_smoke_tb;
     end
 
     always @(negedge hold) release_time = $realtime;
-    always @(posedge ref_clk) phase_err <= release_time > 0 && $realtime - release_time < 2000.0;
+    always @(posedge ref_clk)
+        phase_err <= stuck_err || (release_time > 0 && $realtime - release_time < 2000.0);
 
     task automatic check(input string what, input logic condition);
         if (!condition) begin
@@ -62,9 +67,7 @@ module sscg_logic_smoke_tb;
         reg_addr = 3'd1;
     endtask
 
-    initial begin
-        #33 rst_n = 1'b1;
-
+    task automatic normal();
         // calibration from reset
         wait (locked === 1'b1);
         lock_time = $realtime;
@@ -121,6 +124,64 @@ module sscg_logic_smoke_tb;
         #1;
         check("manual codes in use", band == 4'd9 && trim == 5'd3 && reg_rdata == {7'd0, 4'd9, 5'd3});
 
+    endtask
+
+    task automatic unreachable();
+        wait (reg_rdata[2] === 1'b1);
+        $display("cal_fail at %0.2f us, band %0d trim %0d", $realtime / 1000.0, band, trim);
+        check("search ends on the top codes", band == 4'd15 && trim == 5'd31);
+        check("hold kept, pump off, not locked", hold && !cp_en && !locked && reg_rdata[1:0] == 2'b00);
+        #2000;
+        check("still held 2 us later", hold && !cp_en && !locked);
+    endtask
+
+    task automatic no_lock();
+        stuck_err = 1'b1;
+        wait (hold === 1'b0);
+        drop_time = $realtime;
+        wait (reg_rdata[2] === 1'b1);
+        $display("cal_fail %0.0f cycles after the hold release", ($realtime - drop_time) / 20.0);
+        check("lock timeout after 400 cycles", ($realtime - drop_time) / 20.0 > 399.0
+              && ($realtime - drop_time) / 20.0 < 403.0);
+        check("never locked", !locked && reg_rdata[0] == 1'b0);
+    endtask
+
+    task automatic lost();
+        wait (locked === 1'b1);
+        #1000;
+        @(negedge ref_clk);
+        stuck_err = 1'b1;
+        drop_time = $realtime;
+        wait (locked === 1'b0);
+        $display("lock lost %0.0f cycles after phase_err stuck", ($realtime - drop_time) / 20.0);
+        check("three windows to lose lock", ($realtime - drop_time) / 20.0 > 128.0
+              && ($realtime - drop_time) / 20.0 < 200.0);
+        #40;
+        check("lost_lock set and restart from step 1", reg_rdata[3] == 1'b1 && hold && fast && !cp_en);
+        stuck_err = 1'b0;
+        wait (locked === 1'b1);
+        check("relocked with lost_lock still set", reg_rdata[3] == 1'b1);
+        write(3'd1, 16'h0008);
+        #1;
+        check("lost_lock cleared by writing 1", reg_rdata[3] == 1'b0);
+    endtask
+
+    initial begin
+        if (!$value$plusargs("scenario=%s", scenario))
+            scenario = "normal";
+        if (scenario == "unreachable")
+            scale = 0.3;
+        #33 rst_n = 1'b1;
+        if (scenario == "normal")
+            normal();
+        else if (scenario == "unreachable")
+            unreachable();
+        else if (scenario == "no_lock")
+            no_lock();
+        else if (scenario == "lost")
+            lost();
+        else
+            $fatal(1, "no scenario %s", scenario);
         $display("smoke_failures = %0d", failures);
         $finish;
     end
