@@ -66,3 +66,27 @@ def test_fraction_bus_crosses_msb_first():
 def test_half_case_repeats_with_period_four():
     codes = np.array(listed("want_half")[8:])
     assert np.array_equal(codes[:-4], codes[4:])
+
+
+def subcircuit_ports():
+    header = re.search(r"^\.subckt loop_logic ([^\n]+)$", SUBCIRCUIT, re.MULTILINE)
+    return header.group(1).split()
+
+
+def instance_nodes(text):
+    line = re.search(r"^xlogic ([^\n]+) loop_logic$", text, re.MULTILINE)
+    assert line, text
+    return line.group(1).split()
+
+
+def test_loop_bench_instance_matches_the_subcircuit():
+    import bench_loop
+    nodes = instance_nodes(bench_loop.logic(6, 19))
+    assert len(nodes) == len(subcircuit_ports())
+    assert nodes[2:5] == ["ref_clk", "ck_div", "rst_n"]
+
+
+def test_check_deck_instance_matches_the_subcircuit():
+    # the deck's ground is node 0, the subcircuit's vss
+    nodes = ["vss" if node == "0" else node for node in instance_nodes(DECK)]
+    assert nodes == subcircuit_ports()
