@@ -5,8 +5,8 @@
 // WIDTH-bit adder, and the carries are delayed to line up again before the (1 - z^-1)
 // and (1 - z^-1)^2 recombination. The output is the unpipelined modulator delayed by
 // three cycles. phase is the running sum of out less the running sum of the fraction,
-// in units of 2^-WIDTH divider steps, with the same latency as out; the spread stop rule
-// compares it with 1/32. While enable is low every register is cleared.
+// in units of 2^-WIDTH divider steps, with the same latency as out, for the spread's stop
+// rule (within 1/32 of a VCO period). While enable is low every register is cleared.
 
 module sscg_mash #(
     parameter int WIDTH = 24
