@@ -62,16 +62,319 @@ class LoopFilter:
     def vctrl(self):
         return self.v2
 
+    def _after(self, current, duration):
+        """v1 and v2 after DURATION seconds (scalar or array) at CURRENT amps, state unchanged."""
+        total = self.c1 + self.c2
+        tau = self.r * self.c1 * self.c2 / total
+        mean = (self.c1 * self.v1 + self.c2 * self.v2) / total + current * np.asarray(duration, float) / total
+        # the difference v2 - v1 relaxes to I R C1 / (C1 + C2) with time constant tau
+        final = current * self.r * self.c1 / total
+        diff = final + (self.v2 - self.v1 - final) * np.exp(-np.asarray(duration, float) / tau)
+        return mean - self.c2 * diff / total, mean + self.c1 * diff / total
+
+    def voltage(self, current, duration):
+        """vctrl after DURATION (scalar or array) at CURRENT, without moving the state."""
+        return self._after(current, duration)[1]
+
     def step(self, current, duration):
         """Advance by DURATION seconds with CURRENT amps into the vctrl node."""
         if duration <= 0:
             return self.v2
-        total = self.c1 + self.c2
-        tau = self.r * self.c1 * self.c2 / total
-        mean = (self.c1 * self.v1 + self.c2 * self.v2) / total + current * duration / total
-        # the difference v2 - v1 relaxes to I R C1 / (C1 + C2) with time constant tau
-        final = current * self.r * self.c1 / total
-        diff = final + (self.v2 - self.v1 - final) * math.exp(-duration / tau)
-        self.v1 = mean - self.c2 * diff / total
-        self.v2 = mean + self.c1 * diff / total
+        v1, v2 = self._after(current, duration)
+        self.v1, self.v2 = float(v1), float(v2)
         return self.v2
+
+    def hold(self, voltage):
+        """Both capacitors tied to VOLTAGE, as the pump's hold switch does."""
+        self.v1 = self.v2 = voltage
+
+
+# Gauss-Legendre nodes on [0, 1] for the phase integral
+_NODES, _WEIGHTS = np.polynomial.legendre.leggauss(8)
+_NODES = (_NODES + 1) / 2
+_WEIGHTS = _WEIGHTS / 2
+PIECE = 5e-9            # longest stretch integrated with one set of nodes, s
+
+
+class Oscillator:
+    """The core as its fitted frequency, with the vgm filter as a first-order lag on the trim.
+
+    The phase is counted in oscillator cycles. vctrl may be a number or a function of the time
+    since the start of the step (taking arrays). `level` is the trim code that vgm has reached:
+    it follows `trim` with fit.fast_tau_s while `fast` is high and fit.vgm_tau_s otherwise.
+    The core is silent until `running` is set, as before the bias has started.
+    """
+
+    def __init__(self, fit, band=0, trim=16, running=True):
+        self.fit = fit
+        self.band = band
+        self.trim = trim
+        self.level = float(trim)
+        self.fast = True
+        self.running = running
+        self.phase = 0.0
+
+    @property
+    def tau(self):
+        return self.fit.fast_tau_s if self.fast else self.fit.vgm_tau_s
+
+    def start(self):
+        """The bias is up: the core runs, and vgm rises from zero through its filter."""
+        self.running = True
+        self.level = float(self.fit.vgm_zero_code)
+
+    def set_fast(self, fast):
+        """Switch the vgm filter; opening the switch kicks vgm by its charge injection."""
+        if self.fast and not fast:
+            self.level += self.fit.fast_injection_codes
+        self.fast = fast
+
+    def level_after(self, duration):
+        return self.trim + (self.level - self.trim) * np.exp(-np.asarray(duration, float) / self.tau)
+
+    def frequency(self, vctrl, duration=0.0):
+        """Frequency in Hz DURATION into the step, at VCTRL volts."""
+        if not self.running:
+            return np.zeros_like(np.asarray(duration, float))
+        return self.fit.frequency(self.band, self.level_after(duration), vctrl)
+
+    def _rate(self, vctrl, times):
+        volts = vctrl(times) if callable(vctrl) else np.full_like(times, vctrl)
+        return self.frequency(volts, times)
+
+    def cycles(self, duration, vctrl):
+        """Oscillator cycles over the next DURATION seconds, without moving the state."""
+        if duration <= 0 or not self.running:
+            return 0.0
+        pieces = max(1, math.ceil(duration / PIECE))
+        edges = np.linspace(0.0, duration, pieces + 1)
+        width = duration / pieces
+        times = (edges[:-1, None] + width * _NODES[None, :]).ravel()
+        return float(width * np.sum(self._rate(vctrl, times).reshape(pieces, -1) * _WEIGHTS))
+
+    def advance(self, duration, vctrl):
+        """Move the phase and the vgm lag on by DURATION; returns the cycles gained."""
+        gained = self.cycles(duration, vctrl)
+        self.phase += gained
+        self.level = float(self.level_after(max(duration, 0.0)))
+        return gained
+
+    def time_to(self, cycles, vctrl, limit):
+        """Seconds until the phase has gained CYCLES, or None if that takes longer than LIMIT."""
+        if cycles <= 0:
+            return 0.0
+        if not self.running or self.cycles(limit, vctrl) < cycles:
+            return None
+        low, high = 0.0, limit
+        guess = min(limit, cycles / max(float(self._rate(vctrl, np.zeros(1))[0]), 1.0))
+        for _ in range(40):
+            if not low <= guess <= high:
+                guess = (low + high) / 2
+            error = self.cycles(guess, vctrl) - cycles
+            if abs(error) < 1e-7:
+                return guess
+            if error > 0:
+                high = guess
+            else:
+                low = guess
+            rate = float(self._rate(vctrl, np.array([guess]))[0])
+            guess = guess - error / rate if rate > 0 else (low + high) / 2
+        return (low + high) / 2
+
+
+class Loop:
+    """Reference, tri-state PFD, pump, filter, oscillator and divider, run from edge to edge.
+
+    Between two events the pump current is constant, so the filter moves exactly and the
+    oscillator's phase is the integral of its frequency over that vctrl. The events are the
+    reference and divider edges, the end of the PFD's reset pulse, the moment a lone up or dn
+    pulse outlives the phase_err threshold, and the start of the oscillator when the bias is up.
+    CLEAR_HALF holds phase_err cleared over the second half of every reference cycle.
+    """
+
+    def __init__(self, fit, oscillator, vctrl, ref_hz=50e6, ref_delay=0.0, divider_phase=0.0,
+                 ratios=None, start_at=0.0, clear_half=True):
+        self.fit = fit
+        self.osc = oscillator
+        self.lpf = LoopFilter(fit.r_ohm, fit.c1_f, fit.c2_f, vctrl)
+        self.period = 1 / ref_hz
+        self.t = 0.0
+        self.next_ref = ref_delay
+        self.ratios = ratios if ratios is not None else iter(lambda: 20, None)
+        self.edge_phase = oscillator.phase + next(self.ratios) * (1 - divider_phase)
+        self.start_at = start_at if not oscillator.running else None
+        self.hold = False
+        self.pump = True
+        self.up = self.dn = False
+        self.first_at = None
+        self.reset_at = None
+        self.phase_err = False
+        self.clear_half = clear_half
+        self.ref_edges = []
+        self.div_edges = []
+
+    @property
+    def vctrl(self):
+        return self.lpf.vctrl
+
+    def set_hold(self, hold):
+        self.hold = hold
+        if hold:
+            self.lpf.hold(self.fit.vhold_v)
+
+    def current(self):
+        if self.hold or not self.pump:
+            return 0.0
+        return self.fit.icp_up_a * self.up - self.fit.icp_dn_a * self.dn
+
+    def _vctrl(self, current):
+        if self.hold:
+            return self.fit.vhold_v
+        return lambda tau: self.lpf.voltage(current, tau)
+
+    def _advance(self, duration, current):
+        if duration > 0:
+            self.osc.advance(duration, self._vctrl(current))
+            if not self.hold:
+                self.lpf.step(current, duration)
+            self.t += duration
+
+    def _pfd_edge(self, which):
+        if self.reset_at is not None:
+            return
+        if which == "up":
+            self.up = True
+        else:
+            self.dn = True
+        if self.up and self.dn:
+            self.reset_at = self.t + self.fit.pfd_reset_s
+            self.first_at = None
+        else:
+            self.first_at = self.t
+
+    def _flag_at(self):
+        """When a lone up or dn pulse sets phase_err, or None.
+
+        The logic holds pfd_clear over the second half of each reference cycle, so the PFD's
+        timer counts a lone pulse only from the rising reference edge on, and only up to the
+        falling one.
+        """
+        if self.first_at is None or self.phase_err:
+            return None
+        if not self.clear_half:
+            return self.first_at + self.fit.phase_err_threshold_s
+        if not self.ref_edges:
+            return None
+        opens = self.ref_edges[-1]
+        when = max(self.first_at, opens) + self.fit.phase_err_threshold_s
+        return when if when <= opens + self.period / 2 else None
+
+    def run_cycle(self):
+        """Run through the next reference edge; returns its time."""
+        while True:
+            events = [(self.next_ref, "ref")]
+            if self.reset_at is not None:
+                events.append((self.reset_at, "reset"))
+            flag_at = self._flag_at()
+            if flag_at is not None:
+                events.append((flag_at, "flag"))
+            if self.start_at is not None:
+                events.append((self.start_at, "start"))
+            when, what = min(events)
+            current = self.current()
+            to_edge = self.osc.time_to(self.edge_phase - self.osc.phase, self._vctrl(current), when - self.t)
+            if to_edge is not None and self.t + to_edge < when:
+                self._advance(to_edge, current)
+                self.osc.phase = self.edge_phase
+                self.edge_phase += next(self.ratios)
+                self.div_edges.append(self.t)
+                self._pfd_edge("dn")
+                continue
+            self._advance(when - self.t, current)
+            if what == "ref":
+                self.ref_edges.append(self.t)
+                self.next_ref += self.period
+                self._pfd_edge("up")
+                return self.t
+            if what == "reset":
+                self.up = self.dn = False
+                self.reset_at = None
+            elif what == "flag":
+                self.phase_err = True
+            else:
+                self.osc.start()
+                self.start_at = None
+
+    def read_phase_err(self):
+        """phase_err as the logic reads it, cleared on reading."""
+        flag, self.phase_err = self.phase_err, False
+        return flag
+
+    def count(self, start, stop):
+        """Divider edges after START up to STOP."""
+        edges = np.asarray(self.div_edges)
+        return int(np.count_nonzero((edges > start) & (edges <= stop)))
+
+
+def phase_errors(ref_edges, div_edges, period):
+    """t_div - t_ref for each divider edge against its nearest reference edge (late is positive)."""
+    ref = np.asarray(ref_edges, float)
+    div = np.asarray(div_edges, float)
+    if ref.size < 1 or div.size < 1:
+        raise ValueError("no edges to pair")
+    nearest = np.clip(np.searchsorted(ref, div), 1, max(ref.size - 1, 1))
+    left = ref[np.minimum(nearest - 1, ref.size - 1)]
+    right = ref[np.minimum(nearest, ref.size - 1)]
+    pair = np.where(np.abs(div - left) <= np.abs(div - right), left, right)
+    error = div - pair
+    if np.any(np.abs(error) > period / 2 * (1 + 1e-9)):
+        raise ValueError("a divider edge lies more than half a period from every reference edge")
+    return error
+
+
+def step_response(fit, vctrl, shift=1e-9, cycles=150, divider_phase=1.0, band=0, trim=16, ref_hz=50e6):
+    """Phase error of the loop after the reference moves SHIFT late, sampled once a reference cycle.
+
+    The loop starts with vctrl and the zero's node at VCTRL, the PFD cleared, the pump on and
+    the first reference edge at SHIFT. DIVIDER_PHASE is the share of a divider period already
+    run at time zero: 1 puts the first divider edge at zero, so the PFD first sees a clean step
+    of SHIFT, and 0 puts it a whole period later, after the first reference edge. Returns the
+    time of each reference edge and the error of the divider edge nearest it (t_div - t_ref,
+    late positive).
+    """
+    osc = Oscillator(fit, band=band, trim=trim)
+    osc.fast = False
+    osc.level = float(trim)
+    loop = Loop(fit, osc, vctrl, ref_hz=ref_hz, ref_delay=shift, divider_phase=divider_phase)
+    for _ in range(cycles + 1):
+        loop.run_cycle()
+    ref = np.asarray(loop.ref_edges[:cycles])
+    div = np.asarray(loop.div_edges)
+    if div.size == 0:
+        raise ValueError("the divider never ran")
+    nearest = div[np.argmin(np.abs(div[None, :] - ref[:, None]), axis=1)]
+    keep = np.abs(nearest - ref) <= loop.period / 2
+    return ref[keep], (nearest - ref)[keep]
+
+
+def agreement_pct(run_times, run_errors, model_times, model_errors, step):
+    """Largest difference of two sampled phase-error responses, as a share of STEP in percent.
+
+    Samples are paired by time, each run sample with the model sample nearest it; a run sample
+    with no model sample within a quarter of the median spacing fails, as does an empty run.
+    """
+    run_times = np.asarray(run_times, float)
+    run_errors = np.asarray(run_errors, float)
+    model_times = np.asarray(model_times, float)
+    model_errors = np.asarray(model_errors, float)
+    if run_times.size < 2 or model_times.size < 2:
+        raise ValueError("need two or more samples on each side")
+    if run_times.shape != run_errors.shape or model_times.shape != model_errors.shape:
+        raise ValueError("times and errors differ in length")
+    if not (np.all(np.isfinite(run_errors)) and np.all(np.isfinite(model_errors))) or step <= 0:
+        raise ValueError("errors must be finite and the step positive")
+    spacing = np.median(np.diff(model_times))
+    nearest = np.argmin(np.abs(model_times[None, :] - run_times[:, None]), axis=1)
+    if np.any(np.abs(model_times[nearest] - run_times) > spacing / 4):
+        raise ValueError("a run sample has no model sample near it")
+    return float(100 * np.max(np.abs(model_errors[nearest] - run_errors)) / step)

@@ -49,3 +49,124 @@ def test_no_crossing_raises():
     with pytest.raises(ValueError):
         crossover(LoopParams(icp=50e-6, kvco=120e6), low=1e8, high=1e9)
     assert math.isfinite(abs(open_loop(1e6, LoopParams(icp=1e-6, kvco=1e6))))
+
+
+# oscillator, closed loop and step response, on the hand-written fit of tests/cases
+
+from pathlib import Path  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+import fits  # noqa: E402
+from loop import Loop, Oscillator, agreement_pct, phase_errors, step_response  # noqa: E402
+
+TABLE = Path(__file__).parent / "cases" / "fits_table.toml"
+
+
+@pytest.fixture
+def fit():
+    return fits.load("typical", TABLE)
+
+
+def test_oscillator_counts_cycles_at_a_fixed_vctrl(fit):
+    osc = Oscillator(fit, band=7, trim=16)
+    assert osc.cycles(20e-9, 0.85) == pytest.approx(0.99e9 * 20e-9, rel=1e-9)
+    assert osc.cycles(40e-9, 0.85) == pytest.approx(2 * osc.cycles(20e-9, 0.85), rel=1e-9)
+
+
+def test_oscillator_integrates_a_moving_vctrl(fit):
+    # vctrl ramps 0.45 to 1.25 V over 100 ns on a straight 125 MHz/V curve: the mean is the 0.85 V point
+    osc = Oscillator(fit, band=7, trim=16)
+    ramp = lambda tau: 0.45 + 0.8 * np.asarray(tau) / 100e-9  # noqa: E731
+    assert osc.cycles(100e-9, ramp) == pytest.approx(0.99e9 * 100e-9, rel=1e-9)
+    late = osc.time_to(50.0, ramp, 200e-9)
+    assert osc.cycles(late, ramp) == pytest.approx(50.0, abs=1e-6)
+    assert osc.time_to(500.0, ramp, 100e-9) is None
+
+
+def test_vgm_lag_follows_the_trim(fit):
+    osc = Oscillator(fit, band=7, trim=16)
+    osc.set_fast(False)
+    assert osc.level == pytest.approx(16.12)
+    osc.level = 16.0
+    osc.trim = 20
+    osc.advance(fit.vgm_tau_s, 0.85)
+    assert osc.level == pytest.approx(16 + 4 * (1 - np.exp(-1)), rel=1e-9)
+    fast = Oscillator(fit, band=7, trim=20)
+    fast.level = 16.0
+    fast.advance(fit.fast_tau_s, 0.85)
+    assert fast.level == pytest.approx(16 + 4 * (1 - np.exp(-1)), rel=1e-9)
+
+
+def test_core_is_silent_before_the_bias_starts(fit):
+    osc = Oscillator(fit, band=7, trim=16, running=False)
+    assert osc.cycles(1e-6, 0.85) == 0.0
+    assert osc.time_to(1.0, 0.85, 1e-6) is None
+    osc.start()
+    assert osc.level == fit.vgm_zero_code
+    assert osc.cycles(10e-9, 0.85) == 0.0
+
+
+def test_loop_divides_by_twenty(fit):
+    osc = Oscillator(fit, band=7, trim=16)
+    loop = Loop(fit, osc, 0.85)
+    loop.set_hold(True)
+    for _ in range(11):
+        loop.run_cycle()
+    spacing = np.diff(loop.div_edges)
+    assert spacing == pytest.approx(np.full(spacing.size, 20 / fit.frequency(7, 16, fit.vhold_v)), rel=1e-9)
+
+
+def test_late_divider_pumps_vctrl_up(fit):
+    # both start with a divider edge on the first reference edge
+    slow = Oscillator(fit, band=7, trim=14)
+    loop = Loop(fit, slow, 0.85, divider_phase=1.0)
+    for _ in range(3):
+        loop.run_cycle()
+    assert loop.vctrl > 0.85 + 0.01
+    fast = Oscillator(fit, band=7, trim=18)
+    loop = Loop(fit, fast, 0.85, divider_phase=1.0)
+    for _ in range(3):
+        loop.run_cycle()
+    assert loop.vctrl < 0.85 - 0.01
+
+
+def test_phase_err_is_set_by_a_long_lone_pulse_only(fit):
+    osc = Oscillator(fit, band=7, trim=16)
+    loop = Loop(fit, osc, 0.85, divider_phase=1.0)
+    loop.pump = False
+    # at 0.99 GHz the divider falls about 200 ps further behind each cycle; the flag read at
+    # reference edge k + 1 is that of the pulse which edge k started
+    flags = []
+    for _ in range(30):
+        loop.run_cycle()
+        flags.append(loop.read_phase_err())
+    errors = phase_errors(loop.ref_edges, loop.div_edges, loop.period)
+    first = np.nonzero(flags)[0][0]
+    assert errors[first - 1] > fit.phase_err_threshold_s
+    assert errors[first - 2] < fit.phase_err_threshold_s
+    assert all(flags[first:])
+
+
+def test_step_response_settles_from_minus_the_step(fit):
+    vlock = 0.85 + (1e9 - 0.99e9) / 125e6
+    times, errors = step_response(fit, vlock, shift=1e-9, cycles=200, band=7)
+    assert times[0] == pytest.approx(1e-9)
+    assert errors[0] == pytest.approx(-1e-9, abs=2e-12)
+    assert abs(errors[-1]) < 10e-12
+    # type II loop near 60 degrees: one overshoot of the other sign, well under the step
+    assert 0 < errors.max() < 0.4e-9
+
+
+def test_agreement_known_answers():
+    t = np.arange(10) * 20e-9
+    e = np.linspace(-1e-9, 0, 10)
+    assert agreement_pct(t, e, t, e, 1e-9) == 0.0
+    assert agreement_pct(t, e + 0.1e-9, t, e, 1e-9) == pytest.approx(10.0)
+    assert agreement_pct(t + 1e-9, e, t, e - 0.2e-9, 1e-9) == pytest.approx(20.0)
+    with pytest.raises(ValueError):
+        agreement_pct(t + 8e-9, e, t, e, 1e-9)
+    with pytest.raises(ValueError):
+        agreement_pct(t[:1], e[:1], t, e, 1e-9)
+    with pytest.raises(ValueError):
+        agreement_pct(t, np.full(10, np.nan), t, e, 1e-9)

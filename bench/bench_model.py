@@ -1,0 +1,295 @@
+"""Model bench: block fits measured at this corner, then the loop model from reset to lock."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+from scipy.optimize import least_squares
+
+import bench_bias
+import bench_pfd
+import bench_pump
+import bench_tuning
+import bench_vgm
+import fits
+import loop
+import measure
+import sequencer
+import spice
+from bench_tuning import MID_TRIM, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core
+
+TARGET_HZ = 1.0e9
+TRIM_SWEEP = (0, 8, 16, 24, 31)
+BATCH = 15              # tuning points a run, so that a run is one ngspice process
+
+# filter impedance probe
+AC_LOW = 1e3
+AC_HIGH = 1e9
+AC_POINTS = 10          # a decade
+AC_TOLERANCE = 0.03     # fitted against measured |Z|
+
+# PFD: three cycles at zero, then the divider late by each offset
+PFD_ZERO = 3
+PFD_SWEEP = (2.5e-9, 2.75e-9, 3.0e-9, 3.25e-9, 3.5e-9)
+
+
+def core_points(core, points):
+    """Frequencies of POINTS, at most BATCH to an ngspice run."""
+    found = []
+    for start in range(0, len(points), BATCH):
+        found += core.frequencies(points[start:start + BATCH])
+    return found
+
+
+def nearest_code(codes, frequencies, target):
+    """Highest code at or below TARGET, or the lowest code when all run fast."""
+    below = [c for c, f in zip(codes, frequencies) if f <= target]
+    return max(below) if below else min(codes)
+
+
+def measure_core(env, workdir):
+    """Every band at mid trim, a trim sweep in the band nearest the target, and vctrl there."""
+    core = Core(env, workdir)
+    bands = list(bench_tuning.BANDS)
+    band_hz = core_points(core, [(b, MID_TRIM, VCTRL_MID) for b in bands])
+    band = nearest_code(bands, band_hz, TARGET_HZ)
+
+    trim_hz = core_points(core, [(band, t, VCTRL_MID) for t in TRIM_SWEEP])
+    curve = np.polynomial.polynomial.polyfit(TRIM_SWEEP, trim_hz, 2)
+    every = np.polynomial.polynomial.polyval(np.arange(32), curve)
+    trim = nearest_code(list(range(32)), every, TARGET_HZ)
+
+    volts = (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)
+    vctrl_hz = core_points(core, [(band, trim, v) for v in volts])
+    return {
+        "band_codes": bands, "band_hz": band_hz,
+        "trim_band": band, "trim_codes": list(TRIM_SWEEP), "trim_hz": trim_hz,
+        "kvco_band": band, "kvco_trim": trim, "vctrl_v": list(volts), "vctrl_hz": vctrl_hz,
+    }
+
+
+def pump_currents(env, workdir):
+    """Up and dn current of the pump at vctrl 0.85 V, from its DC deck."""
+    spice.run(bench_pump.mismatch_deck(env), workdir, "mismatch")
+    points = len(bench_pump.MISMATCH_AT)
+    up = bench_pump.load_dc(workdir / "up.dat", points)
+    dn = bench_pump.load_dc(workdir / "dn.dat", points)
+    middle = bench_pump.MISMATCH_AT.index(VCTRL_MID)
+    if up[middle] <= 0 or dn[middle] <= 0:
+        raise measure.MeasureError("a pump current is zero or flows the wrong way")
+    return {"icp_up_a": float(up[middle]), "icp_dn_a": float(dn[middle])}
+
+
+def filter_deck(env):
+    text = spice.head(env, "loop filter impedance")
+    text += f"""
+Iprobe 0 vctrl dc 0 ac 1
+* a DC path for the operating point, far above the filter's impedance
+Rdc vctrl 0 1e12
+Xlpf vctrl 0 lpf
+.control
+set num_threads=1
+set wr_singlescale
+ac dec {AC_POINTS} {AC_LOW:g} {AC_HIGH:g}
+let zr = real(v(vctrl))
+let zi = imag(v(vctrl))
+wrdata lpf.dat zr zi
+.endc
+.end
+"""
+    return text
+
+
+def filter_impedance(f, r, c1, c2):
+    s = 2j * np.pi * np.asarray(f, float)
+    return 1 / (s * c2 + 1 / (r + 1 / (s * c1)))
+
+
+def filter_values(f, z):
+    """R, C1 and C2 from the filter's impedance Z over frequencies F (rising, a few decades).
+
+    The admittance is s C2 + 1 / (R + 1 / (s C1)): its real part tends to 1/R at the top of
+    the sweep, its imaginary part to w C2 there and to w (C1 + C2) at the bottom.
+    """
+    f = np.asarray(f, float)
+    z = np.asarray(z, complex)
+    if f.size < 10 or f.shape != z.shape or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(z)):
+        raise measure.MeasureError("the filter sweep is short, garbled or not finite")
+    y = 1 / z
+    w = 2 * np.pi * f
+    if y[-1].real <= 0:
+        raise measure.MeasureError("the filter shows no resistor at the top of the sweep")
+    r = 1 / y[-1].real
+    c2 = y[-1].imag / w[-1]
+    c1 = y[0].imag / w[0] - c2
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise measure.MeasureError(f"the filter does not look like R C1 C2: R {r:g}, C1 {c1:g}, C2 {c2:g}")
+    # refine on the whole sweep, in log magnitude and phase
+    def misfit(x):
+        ratio = filter_impedance(f, *np.exp(x)) / z
+        return np.concatenate([np.log(np.abs(ratio)), np.angle(ratio)])
+
+    r, c1, c2 = np.exp(least_squares(misfit, np.log([r, c1, c2])).x)
+    error = np.abs(filter_impedance(f, r, c1, c2) / z - 1)
+    if np.max(error) > AC_TOLERANCE:
+        raise measure.MeasureError(f"R C1 C2 fit misses the filter's impedance by {100 * np.max(error):.1f}%")
+    return {"r_ohm": float(r), "c1_f": float(c1), "c2_f": float(c2)}
+
+
+def measure_filter(env, workdir):
+    spice.run(filter_deck(env), workdir, "lpf")
+    f, (real, imag) = measure.load_wrdata(workdir / "lpf.dat", 2)
+    return filter_values(f, real + 1j * imag)
+
+
+def vgm_figures(t, vgm, vgmr):
+    """Slow and fast time constants of the vgm filter, the jump when fast falls and the place of
+    vgm = 0, both in trim codes."""
+    found = bench_vgm.figures(t, vgm, vgmr)
+    step_end = bench_vgm.SCHEDULE[2][0]
+    fast = bench_vgm.time_constant(t, vgm, bench_vgm.level_at(t, vgm, step_end), bench_vgm.STEP_AT)
+    return {
+        "vgm_tau_s": found["vgm_tau_us"] * 1e-6,
+        "fast_tau_s": fast,
+        "fast_injection_codes": found["vgm_injection_mv"] / found["vgm_step_mv"],
+        "vgm_zero_code": MID_TRIM - 1e3 * found["vgm_mid_v"] / found["vgm_step_mv"],
+    }
+
+
+def measure_vgm(env, workdir):
+    spice.run(bench_vgm.deck(env), workdir, "vgm")
+    return vgm_figures(*bench_vgm.read(workdir / "vgm.dat"))
+
+
+def measure_bias(env, workdir):
+    """Start of every bias output from en on a settled supply, and vhold."""
+    spice.run(bench_bias.deck(env, "en"), workdir, "bias_en")
+    t, signals = bench_bias.read(workdir / "bias_en.dat")
+    names = bench_bias.OUTPUTS + bench_bias.VOLTAGES
+    start = bench_bias.start_time(t, {k: signals[k] for k in names}, bench_bias.EN_AT)
+    vhold = measure.average(t, signals["vhold"], t[-1] - 100e-9, t[-1])
+    return {"bias_start_s": start, "vhold_v": vhold}
+
+
+def pfd_figures(t, up, dn, flag, vdd):
+    """Reset pulse as the shorter of the mean up and mean dn widths at zero phase error, and
+    the least divider delay of the sweep that sets phase_err."""
+    settle = bench_pfd.START + bench_pfd.PERIOD
+    zero = (t > settle) & (t < bench_pfd.START + PFD_ZERO * bench_pfd.PERIOD)
+    up_width = bench_pfd.pulse_widths(t[zero], up[zero], vdd / 2, settle).mean()
+    dn_width = bench_pfd.pulse_widths(t[zero], dn[zero], vdd / 2, settle).mean()
+    flags = bench_pfd.flags(t, flag, vdd, PFD_ZERO + len(PFD_SWEEP))
+    if flags[1:PFD_ZERO].any():
+        raise measure.MeasureError("phase_err is set at zero phase error")
+    threshold = bench_pfd.threshold(PFD_SWEEP, flags[PFD_ZERO:])
+    if not np.isfinite(threshold):
+        raise measure.MeasureError(f"phase_err never set up to {PFD_SWEEP[-1] * 1e9:.2f} ns")
+    return {"pfd_reset_s": float(min(up_width, dn_width)), "phase_err_threshold_s": threshold}
+
+
+def measure_pfd(env, workdir):
+    offsets = [0.0] * PFD_ZERO + list(PFD_SWEEP)
+    spice.run(bench_pfd.deck(env, offsets), workdir, "pfd")
+    t, (up, dn, flag, _) = measure.load_wrdata(workdir / "pfd.dat", 4)
+    return pfd_figures(t, up, dn, flag, spice.corner(env)["vdd"])
+
+
+def measure_blocks(env):
+    """Every figure of the fit table at this corner, from two ngspice runs at a time."""
+    where = spice.corner(env)["dir"]
+    figures = {}
+
+    def others():
+        for job in (pump_currents, measure_filter, measure_vgm, measure_bias, measure_pfd):
+            figures.update(job(env, where / job.__name__))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(measure_core, env, where / "tuning"), pool.submit(others)]
+        figures.update(jobs[0].result())
+        jobs[1].result()
+    return figures
+
+
+def write_figures(path, corner, figures):
+    """The figures as one TOML table, the form of the fit table."""
+    lines = [f"[{corner}]"]
+    for key in sorted(figures):
+        value = figures[key]
+        if isinstance(value, (list, tuple, np.ndarray)):
+            text = "[" + ", ".join(repr(float(v)) if isinstance(v, float) or isinstance(v, np.floating)
+                                   else str(int(v)) for v in value) + "]"
+        elif isinstance(value, (int, np.integer)):
+            text = str(int(value))
+        else:
+            text = repr(float(value))
+        lines.append(f"{key} = {text}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def loop_figures(fit):
+    """Least phase margin and the crossover's span over the vctrl window at the measured codes."""
+    found = [loop.crossover(fit.loop_params(v)) for v in (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)]
+    return {
+        "phase_margin_deg": min(margin for _, margin in found),
+        "crossover_low_mhz": min(f for f, _ in found) / 1e6,
+        "crossover_high_mhz": max(f for f, _ in found) / 1e6,
+    }
+
+
+def slowest(outcomes):
+    """Latest lock of a set of runs, or None if any run failed to lock."""
+    if not outcomes or not all(o.locked for o in outcomes):
+        return None
+    return max(o.lock_s for o in outcomes)
+
+
+def main(env):
+    c = spice.corner(env)
+    figures = measure_blocks(env)
+    write_figures(c["dir"] / "fit.toml", c["name"], figures)
+    fit = fits.Fit(c["name"], figures)
+
+    print(f"icp_ua = {fit.icp_a * 1e6:.3f}")
+    print(f"icp_mismatch_pct = {200 * (fit.icp_up_a - fit.icp_dn_a) / (fit.icp_up_a + fit.icp_dn_a):.2f}")
+    print(f"r_kohm = {fit.r_ohm / 1e3:.3f}")
+    print(f"c1_pf = {fit.c1_f * 1e12:.3f}")
+    print(f"c2_pf = {fit.c2_f * 1e12:.3f}")
+    print(f"vgm_tau_us = {fit.vgm_tau_s * 1e6:.3f}")
+    print(f"fast_tau_ns = {fit.fast_tau_s * 1e9:.2f}")
+    print(f"bias_start_us = {fit.bias_start_s * 1e6:.3f}")
+    print(f"pfd_reset_ps = {fit.pfd_reset_s * 1e12:.1f}")
+    print(f"phase_err_threshold_ns = {fit.phase_err_threshold_s * 1e9:.2f}")
+    for v, name in ((VCTRL_LOW, "045"), (VCTRL_MID, "085"), (VCTRL_HIGH, "125")):
+        print(f"kvco_{name}_mhz_per_v = {fit.kvco(fit.kvco_band, fit.kvco_trim, v) / 1e6:.2f}")
+
+    for name, value in loop_figures(fit).items():
+        print(f"{name} = {value:.3f}")
+
+    # lock from reset, the slowest of four starting phases of the divider
+    outcomes = sequencer.lock_from_reset(fit)
+    lock = slowest(outcomes)
+    worst = max(outcomes, key=lambda o: o.lock_s)
+    print(f"lock_band = {worst.band}")
+    print(f"lock_trim = {worst.trim}")
+    print(f"lock_vctrl_v = {worst.vctrl:.4f}")
+    print(f"crossover_mhz = {loop.crossover(fit.loop_params(worst.vctrl))[0] / 1e6:.3f}")
+    failed = sum(not o.locked for o in outcomes)
+    print(f"lock_failures = {failed}")
+    if lock is None:
+        print(f"model: {failed} of {len(outcomes)} starts did not lock", file=sys.stderr)
+        return 0
+    print(f"lock_us = {lock * 1e6:.3f}")
+
+    # the same with the bias started at once, and with vgm following the trim at once
+    for piece, name in (("bias", "lock_instant_bias_us"), ("vgm", "lock_instant_vgm_us")):
+        other = slowest(sequencer.lock_from_reset(sequencer.without(fit, piece)))
+        if other is None:
+            print(f"{name[:-3]}_fails = 1")
+        else:
+            print(f"{name} = {other * 1e6:.3f}")
+    open_switch = slowest(sequencer.lock_from_reset(sequencer.without(fit, "fast")))
+    if open_switch is None:
+        print("lock_without_fast_fails = 1")
+    else:
+        print(f"lock_without_fast_us = {open_switch * 1e6:.3f}")
+    return 0

@@ -1,0 +1,183 @@
+"""Block fits of the loop at each corner, from the generated table beside this file.
+
+The oscillator's frequency is taken as a product of three measured curves:
+
+    f(band, trim, vctrl) = F[band] * T(trim) * V(vctrl)
+    T(trim)  = 1 + s1 (trim - 16) + s2 (trim - 16)^2
+    V(vctrl) = 1 + k1 (vctrl - VFIT) + k2 (vctrl - VFIT)^2
+
+F[band] is the frequency at mid trim and VFIT (0.85 V) for each of the 16 bands. Bands that
+were not measured are interpolated in log f over the code, and extrapolated with the slope of
+the nearest two measured bands. T is a least-squares parabola through a trim sweep in one band,
+normalised to mid trim, and V the parabola through three vctrl points at the chosen codes,
+normalised at VFIT. So Kvco scales with the frequency of the codes, and a fractional trim (vgm
+on its way between codes) gives a frequency between theirs. vgm_zero_code is where vgm = 0 lies
+on the trim scale, the level from which vgm rises when the bias starts. Below code 0 the fit has
+no data, and the core is taken as stopped there.
+"""
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from loop import LoopParams
+
+TABLE = Path(__file__).resolve().parent / "fits_table.toml"
+CORNERS = ("typical", "slow", "fast", "hot", "cold")
+BANDS = 16
+TRIMS = 32
+MID_TRIM = 16
+VFIT = 0.85
+
+# figures of the table, with their units
+SCALARS = ("icp_up_a", "icp_dn_a", "r_ohm", "c1_f", "c2_f", "vgm_tau_s", "fast_tau_s",
+           "fast_injection_codes", "vgm_zero_code", "bias_start_s", "pfd_reset_s", "phase_err_threshold_s",
+           "vhold_v")
+SIGNED = ("fast_injection_codes", "vgm_zero_code")
+LISTS = ("band_codes", "band_hz", "trim_codes", "trim_hz", "vctrl_v", "vctrl_hz")
+CODES = ("trim_band", "kvco_band", "kvco_trim")
+
+
+class FitError(ValueError):
+    pass
+
+
+def _curve(x, y, degree):
+    """Least-squares polynomial, lowest order first."""
+    return np.polynomial.polynomial.polyfit(np.asarray(x, float), np.asarray(y, float), degree)
+
+
+@dataclass
+class Fit:
+    corner: str
+    figures: dict
+    band_hz: np.ndarray = field(init=False)
+    trim_curve: np.ndarray = field(init=False)
+    vctrl_curve: np.ndarray = field(init=False)
+
+    def __post_init__(self):
+        f = self.figures
+        missing = [k for k in SCALARS + LISTS + CODES if k not in f]
+        if missing:
+            raise FitError(f"{self.corner}: missing " + ", ".join(missing))
+        for name in SCALARS:
+            if not (isinstance(f[name], (int, float)) and math.isfinite(f[name])):
+                raise FitError(f"{self.corner}: {name} is not a finite number")
+        for name in SCALARS:
+            if name not in SIGNED and f[name] <= 0:
+                raise FitError(f"{self.corner}: {name} must be positive, got {f[name]}")
+        for name in LISTS:
+            values = np.asarray(f[name], float)
+            if values.ndim != 1 or not np.all(np.isfinite(values)):
+                raise FitError(f"{self.corner}: {name} is not a list of numbers")
+        if len(f["band_codes"]) != len(f["band_hz"]) or len(f["band_codes"]) < 2:
+            raise FitError(f"{self.corner}: need two or more bands, one frequency each")
+        if len(f["trim_codes"]) != len(f["trim_hz"]) or len(f["trim_codes"]) < 3:
+            raise FitError(f"{self.corner}: need three or more trim points")
+        if len(f["vctrl_v"]) != len(f["vctrl_hz"]) or len(f["vctrl_v"]) < 3:
+            raise FitError(f"{self.corner}: need three or more vctrl points")
+        for name in ("band_hz", "trim_hz", "vctrl_hz"):
+            if np.any(np.asarray(f[name], float) <= 0):
+                raise FitError(f"{self.corner}: {name} holds a frequency that is not positive")
+
+        # bands: log-linear between and beyond the measured codes
+        codes = np.asarray(f["band_codes"], float)
+        order = np.argsort(codes)
+        codes, logs = codes[order], np.log(np.asarray(f["band_hz"], float)[order])
+        if np.any(np.diff(codes) <= 0):
+            raise FitError(f"{self.corner}: a band is measured twice")
+        every = np.arange(BANDS, dtype=float)
+        inside = np.interp(every, codes, logs)
+        low_slope = (logs[1] - logs[0]) / (codes[1] - codes[0])
+        high_slope = (logs[-1] - logs[-2]) / (codes[-1] - codes[-2])
+        inside = np.where(every < codes[0], logs[0] + low_slope * (every - codes[0]), inside)
+        inside = np.where(every > codes[-1], logs[-1] + high_slope * (every - codes[-1]), inside)
+        self.band_hz = np.exp(inside)
+
+        # trim: parabola normalised to mid trim
+        trims = np.asarray(f["trim_codes"], float) - MID_TRIM
+        curve = _curve(trims, f["trim_hz"], 2)
+        self.trim_curve = curve / curve[0]
+
+        # vctrl: parabola normalised at VFIT
+        curve = _curve(np.asarray(f["vctrl_v"], float) - VFIT, f["vctrl_hz"], 2)
+        self.vctrl_curve = curve / curve[0]
+
+    def __getattr__(self, name):
+        figures = self.__dict__.get("figures", {})
+        if name in SCALARS or name in CODES:
+            return figures[name]
+        raise AttributeError(name)
+
+    def trim_factor(self, trim):
+        x = np.asarray(trim, float) - MID_TRIM
+        return self.trim_curve[0] + self.trim_curve[1] * x + self.trim_curve[2] * x * x
+
+    def vctrl_factor(self, vctrl):
+        x = np.asarray(vctrl, float) - VFIT
+        return self.vctrl_curve[0] + self.vctrl_curve[1] * x + self.vctrl_curve[2] * x * x
+
+    def frequency(self, band, trim, vctrl):
+        """Oscillator frequency in Hz; TRIM may be fractional (vgm between codes)."""
+        f = self.band_hz[np.asarray(band, int)] * self.trim_factor(trim) * self.vctrl_factor(vctrl)
+        return np.where(np.asarray(trim, float) < 0, 0.0, f)
+
+    def kvco(self, band, trim, vctrl):
+        """df/dvctrl in Hz/V."""
+        slope = self.vctrl_curve[1] + 2 * self.vctrl_curve[2] * (np.asarray(vctrl, float) - VFIT)
+        return self.band_hz[np.asarray(band, int)] * self.trim_factor(trim) * slope
+
+    @property
+    def icp_a(self):
+        return (self.icp_up_a + self.icp_dn_a) / 2
+
+    @property
+    def params(self):
+        """Loop parameters at the chosen codes and VFIT, with this corner's pump and filter."""
+        return LoopParams(icp=self.icp_a, kvco=float(self.kvco(self.kvco_band, self.kvco_trim, VFIT)),
+                          r=self.r_ohm, c1=self.c1_f, c2=self.c2_f)
+
+    def loop_params(self, vctrl):
+        """The same at another vctrl."""
+        return LoopParams(icp=self.icp_a, kvco=float(self.kvco(self.kvco_band, self.kvco_trim, vctrl)),
+                          r=self.r_ohm, c1=self.c1_f, c2=self.c2_f)
+
+
+def read_table(path=TABLE):
+    """Corner name to its figures; a missing or unreadable table raises."""
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"{path}: no such table")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise FitError(f"{path}: {error}") from None
+
+
+def load(corner, path=TABLE):
+    """The fit of CORNER (typical, slow, fast, hot or cold)."""
+    table = read_table(path)
+    if corner not in table:
+        raise FitError(f"{path}: no corner {corner!r}; it holds {', '.join(table) or 'none'}")
+    return Fit(corner, dict(table[corner]))
+
+
+def from_curve(corner, coefficients, vmid, blocks):
+    """A fit of one band and trim: f = f0 + k1 (v - VMID) + k2 (v - VMID)^2 from COEFFICIENTS,
+    as the loop bench fits its behavioural oscillator, with the pump, filter and PFD figures of
+    BLOCKS. The vgm filter and the bias play no part in it."""
+    f0, k1, k2 = coefficients
+    volts = [vmid - 0.4, vmid, vmid + 0.4]
+    figures = {
+        "band_codes": [0, BANDS - 1], "band_hz": [f0, f0],
+        "trim_band": 0, "trim_codes": [0, MID_TRIM, TRIMS - 1], "trim_hz": [f0, f0, f0],
+        "kvco_band": 0, "kvco_trim": MID_TRIM, "vctrl_v": volts,
+        "vctrl_hz": [f0 + k1 * (v - vmid) + k2 * (v - vmid) ** 2 for v in volts],
+        "vgm_tau_s": 1.0, "fast_tau_s": 1.0, "fast_injection_codes": 0.0, "vgm_zero_code": float(MID_TRIM),
+        "bias_start_s": 1e-12, "vhold_v": vmid,
+    }
+    figures.update(blocks)
+    return Fit(corner, figures)

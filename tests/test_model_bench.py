@@ -1,0 +1,157 @@
+import math
+
+import numpy as np
+import pytest
+
+import bench_model
+import bench_pfd
+import bench_vgm
+import fits
+import measure
+from sequencer import Outcome
+
+
+# loop filter impedance
+
+def sweep():
+    return np.logspace(3, 9, 61)
+
+
+def test_filter_values_known_answer():
+    f = sweep()
+    found = bench_model.filter_values(f, bench_model.filter_impedance(f, 22.6e3, 26e-12, 2.0e-12))
+    assert found["r_ohm"] == pytest.approx(22.6e3, rel=1e-3)
+    assert found["c1_f"] == pytest.approx(26e-12, rel=1e-3)
+    assert found["c2_f"] == pytest.approx(2.0e-12, rel=1e-3)
+
+
+def test_filter_values_see_a_tenth_of_the_resistor_and_swapped_caps():
+    f = sweep()
+    found = bench_model.filter_values(f, bench_model.filter_impedance(f, 2.26e3, 26e-12, 2.0e-12))
+    assert found["r_ohm"] == pytest.approx(2.26e3, rel=1e-3)
+    found = bench_model.filter_values(f, bench_model.filter_impedance(f, 22.6e3, 2.0e-12, 26e-12))
+    assert found["c1_f"] == pytest.approx(2.0e-12, rel=1e-3)
+    assert found["c2_f"] == pytest.approx(26e-12, rel=1e-3)
+
+
+def test_filter_values_fail_on_garbled_or_foreign_data():
+    f = sweep()
+    z = bench_model.filter_impedance(f, 22.6e3, 26e-12, 2.0e-12)
+    with pytest.raises(measure.MeasureError):
+        bench_model.filter_values(f[:5], z[:5])
+    with pytest.raises(measure.MeasureError):
+        bench_model.filter_values(f, np.where(f > 1e6, np.nan, z))
+    with pytest.raises(measure.MeasureError):
+        bench_model.filter_values(f[::-1], z)
+    # a lone capacitor has no resistor to find
+    with pytest.raises(measure.MeasureError):
+        bench_model.filter_values(f, 1 / (2j * np.pi * f * 28e-12))
+
+
+# code choice
+
+def test_nearest_code_takes_the_highest_slow_code_in_either_order():
+    assert bench_model.nearest_code([0, 1, 2, 3], [0.8e9, 0.95e9, 1.05e9, 1.2e9], 1e9) == 1
+    assert bench_model.nearest_code([3, 2, 1, 0], [1.2e9, 1.05e9, 0.95e9, 0.8e9], 1e9) == 1
+    assert bench_model.nearest_code([0, 1], [1.1e9, 1.2e9], 1e9) == 0
+
+
+# vgm filter
+
+def vgm_waves(tau_fast=22e-9, tau_slow=15.8e-6, jump=0.35e-3, mid=0.87, step=2.86e-3):
+    t = np.linspace(0, bench_vgm.STOP, 44001)
+    codes = np.zeros_like(t)
+    for start, code in bench_vgm.SCHEDULE:
+        codes[t >= start] = code
+    target = mid + step * (codes - 16)
+    vgm = np.empty_like(t)
+    vgm[0] = target[0]
+    for n in range(1, t.size):
+        tau = tau_fast if t[n] < bench_vgm.FAST_OFF else tau_slow
+        previous = vgm[n - 1] + (jump if t[n - 1] < bench_vgm.FAST_OFF <= t[n] else 0.0)
+        vgm[n] = target[n] + (previous - target[n]) * math.exp(-(t[n] - t[n - 1]) / tau)
+    return t, vgm, target
+
+
+def test_vgm_figures_known_answers():
+    found = bench_model.vgm_figures(*vgm_waves())
+    assert found["fast_tau_s"] == pytest.approx(22e-9, rel=0.05)
+    assert found["vgm_tau_s"] == pytest.approx(15.8e-6, rel=0.03)
+    assert found["fast_injection_codes"] == pytest.approx(0.35 / 2.86, rel=0.05)
+    assert found["vgm_zero_code"] == pytest.approx(16 - 870 / 2.86, rel=1e-3)
+
+
+def test_vgm_figures_sign_of_the_injection():
+    assert bench_model.vgm_figures(*vgm_waves(jump=-0.35e-3))["fast_injection_codes"] < 0
+
+
+def test_vgm_figures_fail_on_a_dead_dac():
+    t, vgm, target = vgm_waves()
+    with pytest.raises(measure.MeasureError):
+        bench_model.vgm_figures(t, np.full_like(vgm, 0.87), target)
+
+
+# PFD
+
+def pfd_waves(up_width, dn_width, threshold=3.0e-9, vdd=1.8):
+    cycles = bench_model.PFD_ZERO + len(bench_model.PFD_SWEEP)
+    offsets = [0.0] * bench_model.PFD_ZERO + list(bench_model.PFD_SWEEP)
+    t = np.arange(0, cycles * bench_pfd.PERIOD, 5e-12)
+    up = np.zeros_like(t)
+    dn = np.zeros_like(t)
+    flag = np.zeros_like(t)
+    for k, offset in enumerate(offsets):
+        edge = bench_pfd.START + k * bench_pfd.PERIOD
+        up[(t >= edge) & (t < edge + offset + up_width)] = vdd
+        dn[(t >= edge + offset) & (t < edge + offset + dn_width)] = vdd
+        clear = bench_pfd.CLEAR_AT + k * bench_pfd.PERIOD
+        if offset >= threshold:
+            flag[(t >= edge + threshold) & (t < clear)] = vdd
+    return t, up, dn, flag, vdd
+
+
+def test_pfd_reset_is_the_shorter_pulse_in_either_order():
+    found = bench_model.pfd_figures(*pfd_waves(400e-12, 150e-12))
+    assert found["pfd_reset_s"] == pytest.approx(150e-12, abs=10e-12)
+    found = bench_model.pfd_figures(*pfd_waves(150e-12, 400e-12))
+    assert found["pfd_reset_s"] == pytest.approx(150e-12, abs=10e-12)
+
+
+def test_pfd_threshold_known_answer():
+    assert bench_model.pfd_figures(*pfd_waves(300e-12, 300e-12, 3.25e-9))["phase_err_threshold_s"] == 3.25e-9
+
+
+def test_pfd_flag_that_never_sets_fails():
+    with pytest.raises(measure.MeasureError):
+        bench_model.pfd_figures(*pfd_waves(300e-12, 300e-12, threshold=9e-9))
+
+
+# figures, loop rows and the lock figure
+
+def test_written_figures_load_as_a_fit(tmp_path):
+    table = fits.read_table(fits.Path(__file__).parent / "cases" / "fits_table.toml")["typical"]
+    path = tmp_path / "fit.toml"
+    bench_model.write_figures(path, "typical", table)
+    again = fits.load("typical", path)
+    assert again.frequency(7, 16, 0.85) == pytest.approx(0.99e9)
+    assert again.kvco_band == 7
+
+
+def test_loop_figures_known_answer_and_a_small_resistor():
+    fit = fits.load("typical", fits.Path(__file__).parent / "cases" / "fits_table.toml")
+    rows = bench_model.loop_figures(fit)
+    assert 55 < rows["phase_margin_deg"] < 62
+    assert 0.9 < rows["crossover_low_mhz"] <= rows["crossover_high_mhz"] < 1.3
+    small = fits.Fit("typical", {**fit.figures, "r_ohm": 2.26e3})
+    assert bench_model.loop_figures(small)["phase_margin_deg"] < 45
+
+
+def outcome(locked, lock_s):
+    return Outcome(locked, not locked, lock_s, 7, 16, 12.4e-6, 0.8, 700)
+
+
+def test_slowest_takes_the_latest_lock_in_either_order():
+    assert bench_model.slowest([outcome(True, 14e-6), outcome(True, 15e-6)]) == 15e-6
+    assert bench_model.slowest([outcome(True, 15e-6), outcome(True, 14e-6)]) == 15e-6
+    assert bench_model.slowest([outcome(True, 14e-6), outcome(False, 20e-6)]) is None
+    assert bench_model.slowest([]) is None
