@@ -28,9 +28,9 @@ AC_HIGH = 1e9
 AC_POINTS = 10          # a decade
 AC_TOLERANCE = 0.03     # fitted against measured |Z|
 
-# PFD: three cycles at zero, then the divider late by each offset
+# PFD: three cycles at zero, then the divider late by each offset, in steps of 0.25 ns
 PFD_ZERO = 3
-PFD_SWEEP = (2.5e-9, 2.75e-9, 3.0e-9, 3.25e-9, 3.5e-9)
+PFD_SWEEP = (2.0e-9, 2.25e-9, 2.5e-9, 2.75e-9, 3.0e-9, 3.25e-9, 3.5e-9)
 
 
 def core_points(core, points):
@@ -173,7 +173,8 @@ def measure_bias(env, workdir):
 
 def pfd_figures(t, up, dn, flag, vdd):
     """Reset pulse as the shorter of the mean up and mean dn widths at zero phase error, and
-    the least divider delay of the sweep that sets phase_err."""
+    the phase_err threshold, halfway between the last divider delay of the sweep that leaves it
+    clear and the first that sets it."""
     settle = bench_pfd.START + bench_pfd.PERIOD
     zero = (t > settle) & (t < bench_pfd.START + PFD_ZERO * bench_pfd.PERIOD)
     up_width = bench_pfd.pulse_widths(t[zero], up[zero], vdd / 2, settle).mean()
@@ -181,9 +182,13 @@ def pfd_figures(t, up, dn, flag, vdd):
     flags = bench_pfd.flags(t, flag, vdd, PFD_ZERO + len(PFD_SWEEP))
     if flags[1:PFD_ZERO].any():
         raise measure.MeasureError("phase_err is set at zero phase error")
-    threshold = bench_pfd.threshold(PFD_SWEEP, flags[PFD_ZERO:])
-    if not np.isfinite(threshold):
+    first = bench_pfd.threshold(PFD_SWEEP, flags[PFD_ZERO:])
+    if not np.isfinite(first):
         raise measure.MeasureError(f"phase_err never set up to {PFD_SWEEP[-1] * 1e9:.2f} ns")
+    if first == PFD_SWEEP[0]:
+        raise measure.MeasureError(f"phase_err already set at {first * 1e9:.2f} ns, the bottom of the sweep")
+    # halfway between the last offset that left it clear and the first that set it
+    threshold = first - (PFD_SWEEP[1] - PFD_SWEEP[0]) / 2
     return {"pfd_reset_s": float(min(up_width, dn_width)), "phase_err_threshold_s": threshold}
 
 

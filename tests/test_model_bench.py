@@ -118,12 +118,17 @@ def test_pfd_reset_is_the_shorter_pulse_in_either_order():
 
 
 def test_pfd_threshold_known_answer():
-    assert bench_model.pfd_figures(*pfd_waves(300e-12, 300e-12, 3.25e-9))["phase_err_threshold_s"] == 3.25e-9
+    found = bench_model.pfd_figures(*pfd_waves(300e-12, 300e-12, 3.25e-9))
+    assert found["phase_err_threshold_s"] == pytest.approx(3.125e-9)
+    found = bench_model.pfd_figures(*pfd_waves(300e-12, 300e-12, 2.5e-9))
+    assert found["phase_err_threshold_s"] == pytest.approx(2.375e-9)
 
 
-def test_pfd_flag_that_never_sets_fails():
+def test_pfd_flag_that_never_sets_or_always_sets_fails():
     with pytest.raises(measure.MeasureError):
         bench_model.pfd_figures(*pfd_waves(300e-12, 300e-12, threshold=9e-9))
+    with pytest.raises(measure.MeasureError):
+        bench_model.pfd_figures(*pfd_waves(300e-12, 300e-12, threshold=1.5e-9))
 
 
 # figures, loop rows and the lock figure
