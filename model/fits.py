@@ -112,6 +112,11 @@ class Fit:
             return figures[name]
         raise AttributeError(name)
 
+    @property
+    def source(self):
+        """The command that measured these figures, as the table records it."""
+        return self.figures.get("source", "source not recorded")
+
     def trim_factor(self, trim):
         x = np.asarray(trim, float) - MID_TRIM
         return self.trim_curve[0] + self.trim_curve[1] * x + self.trim_curve[2] * x * x

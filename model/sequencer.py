@@ -67,11 +67,13 @@ class Sequencer:
         self.loop.pump = False
         self.cycles = 0
         self.flags = []
+        self.trace = []         # time, vctrl, band, vgm's trim level and running, at each edge
 
     def tick(self):
         self.loop.run_cycle()
         self.flags.append(self.loop.read_phase_err())
         self.cycles += 1
+        self.trace.append((self.loop.t, self.loop.vctrl, self.osc.band, self.osc.level, self.osc.running))
         return self.loop.t
 
     def wait(self, cycles):
