@@ -278,6 +278,7 @@ def main(env):
     print(f"lock_trim = {worst.trim}")
     print(f"lock_vctrl_v = {worst.vctrl:.4f}")
     print(f"crossover_mhz = {loop.crossover(fit.loop_params(worst.vctrl))[0] / 1e6:.3f}")
+    print(f"vctrl_peak_v = {max(o.vctrl_peak for o in outcomes):.4f}")
     failed = sum(not o.locked for o in outcomes)
     print(f"lock_failures = {failed}")
     if lock is None:

@@ -40,6 +40,7 @@ class Outcome:
     release_s: float       # hold released
     vctrl: float
     cycles: int
+    vctrl_peak: float      # highest vctrl after the release
 
 
 class Sequencer:
@@ -144,7 +145,9 @@ class Sequencer:
         return self.outcome(False, True, band, trim, release)
 
     def outcome(self, locked, cal_fail, band, trim, release):
-        return Outcome(locked, cal_fail, self.loop.t, band, trim, release, self.loop.vctrl, self.cycles)
+        after = [v for t, v, *_ in self.trace if t > release]
+        peak = max(after) if after else float("nan")
+        return Outcome(locked, cal_fail, self.loop.t, band, trim, release, self.loop.vctrl, self.cycles, peak)
 
 
 PHASES = (0.0, 0.25, 0.5, 0.75)

@@ -152,7 +152,7 @@ def test_loop_figures_known_answer_and_a_small_resistor():
 
 
 def outcome(locked, lock_s):
-    return Outcome(locked, not locked, lock_s, 7, 16, 12.4e-6, 0.8, 700)
+    return Outcome(locked, not locked, lock_s, 7, 16, 12.4e-6, 0.8, 700, 1.0)
 
 
 def test_slowest_takes_the_latest_lock_in_either_order():

@@ -26,6 +26,7 @@ def test_steps_take_their_cycle_counts(fit):
     assert done.locked and not done.cal_fail
     assert done.lock_s >= done.release_s + 64 * PERIOD - 1e-12
     assert done.lock_s < 20e-6
+    assert done.vctrl_peak >= done.vctrl > fit.vhold_v
 
 
 def test_search_ends_on_the_last_slow_code(fit):
