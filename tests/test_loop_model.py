@@ -170,3 +170,23 @@ def test_agreement_known_answers():
         agreement_pct(t[:1], e[:1], t, e, 1e-9)
     with pytest.raises(ValueError):
         agreement_pct(t, np.full(10, np.nan), t, e, 1e-9)
+
+
+def test_step_response_follows_the_continuous_loop(fit):
+    # with the crossover fifty times below the reference, the sampled loop stays within a few
+    # percent of the continuous type II loop 1 / (1 + L) at every sample
+    from scipy import signal
+
+    vlock = 0.85 + (1e9 - 0.99e9) / 125e6
+    times, errors = step_response(fit, vlock, shift=1e-9, cycles=150, band=7)
+    p = fit.params
+    gain = p.icp * p.kvco / (p.ratio * (p.c1 + p.c2))
+    zero = p.r * p.c1
+    pole = p.r * p.c1 * p.c2 / (p.c1 + p.c2)
+    error_transfer = signal.lti([pole, 1, 0, 0], [pole, 1, gain * zero, gain])
+    _, continuous = signal.step(error_transfer, T=times - times[0])
+    assert np.max(np.abs(errors + 1e-9 * continuous)) < 0.08e-9
+    # a loop with twice the gain is told apart
+    doubled = fits.Fit("typical", {**fit.figures, "icp_up_a": 100e-6, "icp_dn_a": 100e-6})
+    _, faster = step_response(doubled, vlock, shift=1e-9, cycles=150, band=7)
+    assert np.max(np.abs(faster + 1e-9 * continuous)) > 0.1e-9
