@@ -42,16 +42,40 @@ def core_points(core, points):
 
 
 def nearest_code(codes, frequencies, target):
-    """Highest code at or below TARGET, or the lowest code when all run fast."""
-    below = [c for c, f in zip(codes, frequencies) if f <= target]
-    return max(below) if below else min(codes)
+    """Highest running code at or below TARGET, or the lowest running code when all run fast."""
+    running = [(c, f) for c, f in zip(codes, frequencies) if f > 0]
+    if not running:
+        raise measure.MeasureError("no code runs")
+    below = [c for c, f in running if f <= target]
+    return max(below) if below else min(c for c, _ in running)
+
+
+def band_frequencies(core, bands):
+    """Each band at mid trim and 0.85 V; a band whose tank does not oscillate reads 0 Hz.
+
+    The core measures a run's points in order and stops at the first that does not
+    oscillate, so the points after it are run again without it.
+    """
+    found = {}
+    todo = list(bands)
+    while todo:
+        try:
+            found.update(zip(todo, core_points(core, [(b, MID_TRIM, VCTRL_MID) for b in todo])))
+            todo = []
+        except measure.MeasureError:
+            done = [b for b in todo if (b, MID_TRIM, VCTRL_MID) in core.known]
+            found.update((b, core.known[(b, MID_TRIM, VCTRL_MID)]) for b in done)
+            rest = [b for b in todo if b not in done]
+            found[rest[0]] = 0.0
+            todo = rest[1:]
+    return [found[b] for b in bands]
 
 
 def measure_core(env, workdir):
     """Every band at mid trim, a trim sweep in the band nearest the target, and vctrl there."""
     core = Core(env, workdir)
     bands = list(bench_tuning.BANDS)
-    band_hz = core_points(core, [(b, MID_TRIM, VCTRL_MID) for b in bands])
+    band_hz = band_frequencies(core, bands)
     band = nearest_code(bands, band_hz, TARGET_HZ)
 
     trim_hz = core_points(core, [(band, t, VCTRL_MID) for t in TRIM_SWEEP])

@@ -8,7 +8,7 @@ The oscillator's frequency is taken as a product of three measured curves:
 
 F[band] is the frequency at mid trim and VFIT (0.85 V) for each of the 16 bands. Bands that
 were not measured are interpolated in log f over the code, and extrapolated with the slope of
-the nearest two measured bands. T is a least-squares parabola through a trim sweep in one band,
+the nearest two measured bands. A band measured at 0 Hz does not oscillate and stays at 0 Hz. T is a least-squares parabola through a trim sweep in one band,
 normalised to mid trim, and V the parabola through three vctrl points at the chosen codes,
 normalised at VFIT. So Kvco scales with the frequency of the codes, and a fractional trim (vgm
 on its way between codes) gives a frequency between theirs. vgm_zero_code is where vgm = 0 lies
@@ -79,16 +79,23 @@ class Fit:
             raise FitError(f"{self.corner}: need three or more trim points")
         if len(f["vctrl_v"]) != len(f["vctrl_hz"]) or len(f["vctrl_v"]) < 3:
             raise FitError(f"{self.corner}: need three or more vctrl points")
-        for name in ("band_hz", "trim_hz", "vctrl_hz"):
+        for name in ("trim_hz", "vctrl_hz"):
             if np.any(np.asarray(f[name], float) <= 0):
                 raise FitError(f"{self.corner}: {name} holds a frequency that is not positive")
+        if np.any(np.asarray(f["band_hz"], float) < 0):
+            raise FitError(f"{self.corner}: band_hz holds a negative frequency")
 
-        # bands: log-linear between and beyond the measured codes
+        # bands: log-linear between and beyond the running ones; a band measured at 0 Hz stays stopped
         codes = np.asarray(f["band_codes"], float)
-        order = np.argsort(codes)
-        codes, logs = codes[order], np.log(np.asarray(f["band_hz"], float)[order])
-        if np.any(np.diff(codes) <= 0):
+        if np.any(np.diff(np.sort(codes)) <= 0):
             raise FitError(f"{self.corner}: a band is measured twice")
+        measured = np.asarray(f["band_hz"], float)
+        stopped = codes[measured == 0].astype(int)
+        codes, measured = codes[measured > 0], measured[measured > 0]
+        if codes.size < 2:
+            raise FitError(f"{self.corner}: fewer than two bands run")
+        order = np.argsort(codes)
+        codes, logs = codes[order], np.log(measured[order])
         every = np.arange(BANDS, dtype=float)
         inside = np.interp(every, codes, logs)
         low_slope = (logs[1] - logs[0]) / (codes[1] - codes[0])
@@ -96,6 +103,7 @@ class Fit:
         inside = np.where(every < codes[0], logs[0] + low_slope * (every - codes[0]), inside)
         inside = np.where(every > codes[-1], logs[-1] + high_slope * (every - codes[-1]), inside)
         self.band_hz = np.exp(inside)
+        self.band_hz[stopped] = 0.0
 
         # trim: parabola normalised to mid trim
         trims = np.asarray(f["trim_codes"], float) - MID_TRIM

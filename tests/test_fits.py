@@ -91,7 +91,9 @@ def test_negative_or_garbled_figures_fail():
     with pytest.raises(fits.FitError):
         fits.Fit("typical", {**figures, "vctrl_hz": [1e9, 1e9]})
     with pytest.raises(fits.FitError):
-        fits.Fit("typical", {**figures, "band_hz": [1e9, 0.0] + [1e9] * 14})
+        fits.Fit("typical", {**figures, "band_hz": [1e9, -1e9] + [1e9] * 14})
+    with pytest.raises(fits.FitError):
+        fits.Fit("typical", {**figures, "band_hz": [1e9] + [0.0] * 15})
     with pytest.raises(fits.FitError):
         fits.Fit("typical", {**figures, "bias_start_s": float("nan")})
 
@@ -132,3 +134,11 @@ def test_generator_without_a_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(make_fits, "ROOT", tmp_path)
     with pytest.raises(RuntimeError, match="no fit table"):
         make_fits.measure("typical", "signoff/sscg.toml", run=False)
+
+
+def test_a_band_measured_at_zero_stays_stopped():
+    figures = dict(fits.read_table(TABLE)["typical"])
+    figures["band_hz"] = figures["band_hz"][:11] + [0.0] * 5
+    fit = fits.Fit("typical", figures)
+    assert fit.frequency(12, 16, 0.85) == 0.0
+    assert fit.frequency(10, 16, 0.85) == pytest.approx(1.11e9 * 0.99 / 0.99, rel=1e-9)

@@ -54,6 +54,37 @@ def test_nearest_code_takes_the_highest_slow_code_in_either_order():
     assert bench_model.nearest_code([0, 1, 2, 3], [0.8e9, 0.95e9, 1.05e9, 1.2e9], 1e9) == 1
     assert bench_model.nearest_code([3, 2, 1, 0], [1.2e9, 1.05e9, 0.95e9, 0.8e9], 1e9) == 1
     assert bench_model.nearest_code([0, 1], [1.1e9, 1.2e9], 1e9) == 0
+    # a band that does not run is never chosen
+    assert bench_model.nearest_code([0, 1, 2, 3], [0.8e9, 0.95e9, 0.0, 0.0], 1e9) == 1
+    assert bench_model.nearest_code([0, 1, 2], [0.0, 1.1e9, 1.2e9], 1e9) == 1
+    with pytest.raises(measure.MeasureError):
+        bench_model.nearest_code([0, 1], [0.0, 0.0], 1e9)
+
+
+class DeadBands:
+    """A core whose bands in DEAD do not oscillate, measured in order as bench_tuning.Core does."""
+
+    def __init__(self, dead):
+        self.dead = dead
+        self.known = {}
+        self.runs = 0
+
+    def frequencies(self, points):
+        self.runs += 1
+        for point in points:
+            if point[0] in self.dead:
+                raise measure.MeasureError(f"band {point[0]}: no oscillation")
+            self.known[point] = 0.8e9 + 0.05e9 * point[0]
+        return [self.known[p] for p in points]
+
+
+def test_band_frequencies_mark_dead_bands_and_keep_the_rest():
+    core = DeadBands({3, 14, 15})
+    found = bench_model.band_frequencies(core, range(16))
+    assert found[3] == 0.0 and found[14] == 0.0 and found[15] == 0.0
+    assert found[4] == pytest.approx(1.0e9)
+    assert sum(f > 0 for f in found) == 13
+    assert bench_model.band_frequencies(DeadBands(set()), range(4)) == pytest.approx([0.8e9, 0.85e9, 0.9e9, 0.95e9])
 
 
 # vgm filter
