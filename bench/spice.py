@@ -1,9 +1,13 @@
 """ngspice runs for the command benches."""
 
+import fcntl
 import os
+import queue
 import re
 import subprocess
+import tempfile
 import threading
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -80,6 +84,7 @@ def run(deck, workdir, name, max_steps=None):
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     write_init(workdir)
+    hold_own_core()
     log = workdir / f"{name}.log"
     proc = subprocess.run(["ngspice", "-b", "-o", str(log), path.name], cwd=workdir,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
@@ -103,3 +108,107 @@ def measures(log, names):
             raise SpiceError(f"measure {name} missing from the log")
         found[name] = float(m.group(1))
     return found
+
+
+# Runs side by side
+#
+# signoff runs each bench at each corner as one job, as many jobs at once as it has cores
+# (-j, every core by default), starts the next job as soon as one ends, and hands a job
+# nothing but OMP_NUM_THREADS=1. A bench may therefore count on one core only. A run that
+# it starts beside its first one takes a core that another job may hold, so each one waits
+# for a core that no bench holds. The cores are lock files in the machine's temporary
+# folder: a bench holds one for as long as its process lives, and one more for each run
+# beside its first. ngspice runs of deck benches hold none, but they are short.
+CORES_DIR = Path(tempfile.gettempdir()) / "sscg-cores"
+POLL_S = 2.0
+_own = []
+_own_lock = threading.Lock()
+
+
+def cores(env=os.environ):
+    """Cores that the runs of every bench share: this process's, or fewer by SSCG_CORES."""
+    count = len(os.sched_getaffinity(0))
+    limit = env.get("SSCG_CORES")
+    if limit:
+        if not limit.isdigit() or int(limit) < 1:
+            raise SpiceError(f"SSCG_CORES must be a whole number of at least 1, not {limit!r}")
+        count = min(count, int(limit))
+    return count
+
+
+def take_core():
+    """Lock one free core of the pool, or return None when every one is held."""
+    CORES_DIR.mkdir(parents=True, exist_ok=True)
+    for index in range(cores()):
+        handle = open(CORES_DIR / f"core{index}", "a")
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.close()
+            continue
+        return handle
+    return None
+
+
+def hold_own_core():
+    """Hold the core that signoff gave this bench, once, for the life of the process."""
+    with _own_lock:
+        if not _own:
+            _own.append(take_core())
+
+
+def side_by_side(tasks):
+    """Call TASKS, functions of no arguments, and return what each returned, in order.
+
+    The first task runs on the bench's own core. Every other task starts there once that
+    is free, or earlier on a core that no bench holds. The first error stops new starts,
+    and is raised once the running tasks have ended.
+    """
+    hold_own_core()
+    tasks = list(tasks)
+    results = [None] * len(tasks)
+    done = queue.Queue()
+    waiting = list(range(len(tasks)))
+    running = 0
+    own_free = True
+    failure = None
+
+    def start(index, lock):
+        def body():
+            try:
+                done.put((index, lock, tasks[index](), None))
+            except BaseException as error:
+                done.put((index, lock, None, error))
+        threading.Thread(target=body, daemon=True).start()
+
+    while running or (waiting and failure is None):
+        if failure is None:
+            if own_free and waiting:
+                start(waiting.pop(0), None)
+                own_free, running = False, running + 1
+            while waiting:
+                lock = take_core()
+                if lock is None:
+                    break
+                start(waiting.pop(0), lock)
+                running += 1
+        try:
+            index, lock, result, error = done.get(timeout=POLL_S if waiting else None)
+        except queue.Empty:
+            continue
+        running -= 1
+        if lock is None:
+            own_free = True
+        else:
+            lock.close()
+        if error is not None:
+            failure = failure or error
+        results[index] = result
+    if failure is not None:
+        raise failure
+    return results
+
+
+def run_many(jobs):
+    """Run JOBS, each (deck, workdir, name), side by side as cores allow; logs in order."""
+    return side_by_side([lambda job=job: run(*job) for job in jobs])

@@ -1,5 +1,8 @@
 """ngspice runner: the run folder's settings reach every run, side by side too."""
 
+import fcntl
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -48,3 +51,102 @@ def test_runs_side_by_side_all_read_init(tmp_path):
 def test_deck_without_end_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="no .end"):
         spice.run(DIVIDER.replace(".end\n", ""), tmp_path, "divider")
+
+
+@pytest.fixture
+def pool(tmp_path, monkeypatch):
+    """A core pool of its own, with three cores and a short poll."""
+    monkeypatch.setattr(spice, "CORES_DIR", tmp_path / "cores")
+    monkeypatch.setattr(spice, "_own", [])
+    monkeypatch.setattr(spice, "POLL_S", 0.05)
+    monkeypatch.setenv("SSCG_CORES", "3")
+    return tmp_path / "cores"
+
+
+class Load:
+    """Tasks that note how many of them run at once."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.now = 0
+        self.most = 0
+        self.started = []
+
+    def task(self, value, seconds=0.2, fail=False):
+        def body():
+            with self.lock:
+                self.started.append(value)
+                self.now += 1
+                self.most = max(self.most, self.now)
+            time.sleep(seconds)
+            with self.lock:
+                self.now -= 1
+            if fail:
+                raise spice.SpiceError(f"task {value} failed")
+            return value
+        return body
+
+
+def hold(pool, count, first=0):
+    """Hold COUNT cores of the pool from FIRST on, as other benches would."""
+    pool.mkdir(parents=True, exist_ok=True)
+    held = []
+    for index in range(first, first + count):
+        handle = open(pool / f"core{index}", "a")
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        held.append(handle)
+    return held
+
+
+def test_side_by_side_keeps_order_and_uses_every_free_core(pool):
+    load = Load()
+    results = spice.side_by_side([load.task(k, seconds=0.3 - 0.05 * k) for k in range(6)])
+    assert results == list(range(6))
+    assert load.most == 3
+
+
+def test_side_by_side_leaves_cores_held_by_other_benches(pool):
+    held = hold(pool, 2)
+    load = Load()
+    assert spice.side_by_side([load.task(k) for k in range(4)]) == [0, 1, 2, 3]
+    assert load.most == 1
+    for handle in held:
+        handle.close()
+
+
+def test_side_by_side_takes_a_core_once_it_is_freed(pool):
+    held = hold(pool, 3)
+    load = Load()
+    threading.Timer(0.3, held[2].close).start()
+    spice.side_by_side([load.task(k, seconds=0.6) for k in range(3)])
+    assert load.most == 2
+
+
+def test_side_by_side_error_stops_new_starts(pool, monkeypatch):
+    monkeypatch.setenv("SSCG_CORES", "1")
+    load = Load()
+    with pytest.raises(spice.SpiceError, match="task 1 failed"):
+        spice.side_by_side([load.task(0), load.task(1, fail=True), load.task(2)])
+    assert load.started == [0, 1]
+
+
+def test_side_by_side_releases_its_spare_cores(pool):
+    load = Load()
+    spice.side_by_side([load.task(k) for k in range(3)])
+    assert spice._own[0] is not None
+    held = hold(pool, 2, first=1)      # core0 stays with this process
+    assert len(held) == 2
+
+
+def test_garbled_core_count_fails(pool, monkeypatch):
+    monkeypatch.setenv("SSCG_CORES", "two")
+    with pytest.raises(spice.SpiceError, match="SSCG_CORES"):
+        spice.cores()
+
+
+def test_run_many_gives_each_log_in_order(pool, tmp_path):
+    decks = [(DIVIDER.replace("1.8", str(volts)), tmp_path / "runs", f"divider{k}")
+             for k, volts in enumerate((0.4, 1.2, 2.0))]
+    logs = spice.run_many(decks)
+    found = [spice.measures(log, ["vb"])["vb"] for log in logs]
+    assert found == pytest.approx([0.1, 0.3, 0.5], rel=1e-6)
