@@ -25,7 +25,7 @@ def vco_max_hz(env, workdir):
     return max(core.frequencies([(band, trim, VCTRL_HIGH) for band, trim in TOP_CODES]))
 
 
-def deck(env, f_in):
+def deck(env, f_in, data="mmd.dat"):
     """The MMD with its next stage as load and a kit counter on ck_div setting p.
 
     The counter steps p through 0 to 15 once an output cycle, right after
@@ -79,7 +79,7 @@ Xb0 q0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_1
 set num_threads=1
 set wr_singlescale
 tran {period / STEPS_PER_CYCLE:.4g} {stop:.6g}
-wrdata mmd.dat v(fin) v(ckdiv) v(p3) v(p2) v(p1) v(p0)
+wrdata {data} v(fin) v(ckdiv) v(p3) v(p2) v(p1) v(p0)
 meas tran idd avg i(Vmmd) from={stop / 2:.6g} to={stop:.6g}
 .endc
 .end
@@ -129,10 +129,9 @@ def trial(env, f_in, workdir):
     Returns True if every ratio divides, and the MMD's own power.
     """
     name = f"mmd_{f_in / 1e6:.0f}mhz"
-    log = spice.run(deck(env, f_in), workdir, name)
+    log = spice.run(deck(env, f_in, f"{name}.dat"), workdir, name)
     vdd = spice.corner(env)["vdd"]
-    t, (fin, ckdiv, *bits) = measure.load_wrdata(workdir / "mmd.dat", 6)
-    (workdir / "mmd.dat").rename(workdir / f"{name}.dat")
+    t, (fin, ckdiv, *bits) = measure.load_wrdata(workdir / f"{name}.dat", 6)
     power = -spice.measures(log, ["idd"])["idd"] * vdd
 
     # a divider that stops or garbles ck_div fails this frequency only
@@ -148,38 +147,59 @@ def trial(env, f_in, workdir):
     return ok, power
 
 
-def main(env):
-    corner = spice.corner(env)
-    workdir = corner["dir"]
-    vco_max = vco_max_hz(env, workdir)
-    print(f"vco_max_ghz = {vco_max / 1e9:.4f}")
-    refine = int(env.get("SSCG_DIVIDER_REFINE", REFINE))
+def search(passes_at, grid=GRID, refine=REFINE, low=0.5):
+    """Highest passing share of the oscillator maximum: the grid, then bisection.
 
-    # coarse grid, then bisection between the last pass and the first failure
-    passed, failed, power = None, None, None
-    for factor in GRID:
-        ok, watts = trial(env, factor * vco_max, workdir)
-        power = watts if power is None else power
+    PASSES_AT(factors) tells for each factor whether the divider works there, and is given
+    the whole grid at once so that its trials can run side by side. A grid step past the
+    first failure does not count. Returns the last factor that passed and the first that
+    failed, which is None when every grid step passed (the result is then a lower bound).
+    """
+    def check(factors):
+        results = list(passes_at(list(factors)))
+        if len(results) != len(factors):
+            raise measure.MeasureError(f"{len(results)} results for {len(factors)} trials")
+        return results
+
+    passed, failed = None, None
+    for factor, ok in zip(grid, check(grid)):
         if not ok:
             failed = factor
             break
         passed = factor
     if passed is None:
-        low, high = 0.5, GRID[0]
-        if not trial(env, low * vco_max, workdir)[0]:
-            raise spice.SpiceError(f"the divider fails even at {low * vco_max / 1e9:.2f} GHz")
-        passed, failed = low, high
-    if failed is None:
-        print("# every grid step passed, so fmax is a lower bound")
-    else:
+        if not check([low])[0]:
+            raise spice.SpiceError(f"the divider fails even at {low:.2f} of the oscillator maximum")
+        passed = low
+    if failed is not None:
         for _ in range(refine):
             middle = (passed + failed) / 2
-            if trial(env, middle * vco_max, workdir)[0]:
+            if check([middle])[0]:
                 passed = middle
             else:
                 failed = middle
+    return passed, failed
 
+
+def main(env):
+    corner = spice.corner(env)
+    workdir = corner["dir"]
+    vco_max = vco_max_hz(env, workdir)
+    refine = int(env.get("SSCG_DIVIDER_REFINE", REFINE))
+
+    powers = {}
+
+    def passes_at(factors):
+        results = spice.side_by_side([lambda f=f: trial(env, f * vco_max, workdir) for f in factors])
+        for factor, (_, watts) in zip(factors, results):
+            powers[factor] = watts
+        return [ok for ok, _ in results]
+
+    passed, failed = search(passes_at, refine=refine)
+    if failed is None:
+        print("# every grid step passed, so fmax is a lower bound")
+    print(f"vco_max_ghz = {vco_max / 1e9:.4f}")
     print(f"fmax_ghz = {passed * vco_max / 1e9:.4f}")
     print(f"margin_pct = {(passed - 1) * 100:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"power_mw = {powers[GRID[0]] * 1e3:.3f}")
     return 0

@@ -12,6 +12,8 @@ serve instead:
   correction, and gives power_mw.
 """
 
+from pathlib import Path
+
 import numpy as np
 
 import cosim
@@ -27,6 +29,10 @@ SETTLE_STOP = 3.0e-6
 WARMUP = 60e-9           # oscillator and divider start with the pump off
 CYCLES = 10
 STEP_MAX = 20e-12        # 50 points a VCO cycle
+
+FILTER_HZ = (270e3, 1e9)  # near the zero, where R shows, and where C2 alone does
+SETTLED_CYCLES = 10       # reference cycles at the end of the settling run that lock_phase_ps takes
+CORRECTION_AFTER = 10e-9  # after the first divider edge, before the next one
 
 CELL_PORTS = "band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0"
 
@@ -86,15 +92,16 @@ def lock_voltage(coefficients, target):
     return float(inside[np.argmin(np.abs(inside - VCTRL_MID))])
 
 
-def bias_levels(env, workdir):
-    """Operating point of the bias with en high, to preset the loop decks.
+def operating_point(env, workdir, vlock):
+    """Bias levels to preset the loop decks, the pump's dn current and the filter, in one run.
 
     The loop decks start from preset voltages: found by the whole deck, the operating point
     can take the beta multiplier's zero-current state, and the start-up leg then spends
-    some 150 ns in the run.
+    some 150 ns in the run. The pump has a bias of its own and steers dn into a source at
+    the lock voltage. The filter's admittance at FILTER_HZ gives its R, C1 and C2.
     """
     vdd = spice.corner(env)["vdd"]
-    text = spice.head(env, "bias operating point for the loop decks")
+    text = spice.head(env, "bias, pump current and filter for the loop decks")
     text += f"""
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -102,6 +109,17 @@ xbias vdd 0 en i_cp i_dac i_buf vhold vvar bias
 xcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdac_load i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbuf_load i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pump with dn held on, into vctrl at the lock voltage
+xbias_pump vdd 0 en i_cp_pump i_dac_pump i_buf_pump vhold_pump vvar_pump bias
+xdac_load_pump i_dac_pump i_dac_pump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuf_load_pump i_buf_pump i_buf_pump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcp vdd 0 i_cp_pump 0 vdd vdd 0 vdd 0 vhold_pump vctrl_pump cp
+Vctrl_pump vctrl_pump 0 {vlock:.4f}
+
+* filter behind a source, for its admittance
+xlpf vfilter 0 lpf
+Vfilter vfilter 0 dc {vlock:.4f} ac 1
 .control
 set num_threads=1
 op
@@ -109,18 +127,63 @@ let bias_ng = v(xbias.ng)
 let bias_pg = v(xbias.pg)
 let bias_vhold = v(vhold)
 let bias_vvar = v(vvar)
+let pump_dn = -i(Vctrl_pump)
 echo "bias_ng = $&bias_ng"
 echo "bias_pg = $&bias_pg"
 echo "bias_vhold = $&bias_vhold"
 echo "bias_vvar = $&bias_vvar"
-.endc
-.end
+echo "pump_dn = $&pump_dn"
 """
-    log = spice.run(text, workdir, "bias_levels")
-    levels = spice.measures(log, ["bias_ng", "bias_pg", "bias_vhold", "bias_vvar"])
+    for index, hertz in enumerate(FILTER_HZ):
+        text += f"""ac lin 1 {hertz:.6e} {hertz:.6e}
+let y_re{index} = -real(i(Vfilter))
+let y_im{index} = -imag(i(Vfilter))
+echo "y_re{index} = $&y_re{index}"
+echo "y_im{index} = $&y_im{index}"
+"""
+    text += ".endc\n.end\n"
+    log = spice.run(text, workdir, "operating_point")
+    names = ["bias_ng", "bias_pg", "bias_vhold", "bias_vvar", "pump_dn"]
+    names += [f"y_{part}{k}" for k in range(len(FILTER_HZ)) for part in ("re", "im")]
+    levels = spice.measures(log, names)
     if not 0.3 < levels["bias_ng"] < vdd - 0.3:
         raise measure.MeasureError(f"bias has not started: ng at {levels['bias_ng']:.3f} V")
     return levels
+
+
+def filter_values(levels):
+    """R, C1 and C2 of the loop filter from its admittance at the two FILTER_HZ.
+
+    At the high frequency C2 alone is seen. At the low one, the admittance less C2's is
+    that of R in series with C1.
+    """
+    (f_low, f_high) = FILTER_HZ
+    y_low = complex(levels["y_re0"], levels["y_im0"])
+    y_high = complex(levels["y_re1"], levels["y_im1"])
+    c2 = y_high.imag / (2 * np.pi * f_high)
+    branch = y_low - 2j * np.pi * f_low * c2
+    if c2 <= 0 or abs(branch) == 0:
+        raise measure.MeasureError(f"filter admittance {y_low:.3e}, {y_high:.3e} S is not that of R, C1 and C2")
+    series = 1 / branch
+    r, c1 = series.real, -1 / (2 * np.pi * f_low * series.imag)
+    if r <= 0 or c1 <= 0:
+        raise measure.MeasureError(f"filter gives R {r:.3g} ohm and C1 {c1:.3g} F")
+    return r, c1, c2
+
+
+def step_response(r, c1, c2, times):
+    """vctrl per unit of charge-pump current, a time after a current step into the filter."""
+    total = c1 + c2
+    tau = r * c1 * c2 / total
+    times = np.maximum(np.asarray(times, float), 0.0)
+    return times / total + r * (c1 / total) ** 2 * (1 - np.exp(-times / tau))
+
+
+def predicted_fall(current, width, after, r, c1, c2):
+    """Fall of vctrl AFTER the start of a dn pulse of WIDTH at CURRENT into the filter."""
+    if current <= 0 or width <= 0 or after < width:
+        raise measure.MeasureError(f"no prediction for {current:g} A over {width:g} s, {after:g} s after it")
+    return current * (step_response(r, c1, c2, after) - step_response(r, c1, c2, after - width))
 
 
 def presets(levels, prefix):
@@ -172,7 +235,7 @@ wrdata settle.txt v(ref) v(ck_div) v(vctrl) i(Vdd)
     return text
 
 
-def cycles_deck(env, band, trim, vgm, vlock, levels, reference_delay, pump_on, stop):
+def cycles_deck(env, band, trim, vgm, vlock, levels, reference_delay, pump_on, stop, data):
     c = spice.corner(env)
     vdd = c["vdd"]
     text = spice.head(env, "sscg ten reference cycles, every block on transistors",
@@ -195,21 +258,48 @@ set num_threads=1
 set wr_singlescale
 save v(xip.ref) v(ck_div) v(vctrl) v(xip.clk_fb) i(Vdd)
 tran 1p {stop:.6e} 0 {STEP_MAX:.3e}
-wrdata cycles.txt v(xip.ref) v(ck_div) v(vctrl) v(xip.clk_fb) i(Vdd)
+wrdata {data} v(xip.ref) v(ck_div) v(vctrl) v(xip.clk_fb) i(Vdd)
 .endc
 .end
 """
     return text
 
 
-def settling(workdir, vdd):
-    """Phase error at every divider edge of the settling run, and the locked vctrl."""
-    t, (ref, div, vctrl, _) = measure.load_wrdata(workdir / "settle.txt", 4)
-    errors = measure.phase_errors(measure.crossings(t, ref, vdd / 2, "rise"),
-                                  measure.crossings(t, div, vdd / 2, "rise")[1:])
-    if errors.size < 100:
+def phase_error_samples(t, ref, div, vdd, least=100):
+    """Phase error at each divider rising edge, once a reference cycle: times and errors.
+
+    The error is t_div - t_ref against the nearest reference edge, so a divider edge that
+    comes late is positive. The divider's first edge is its start from reset and is left out.
+    """
+    level = vdd / 2
+    div_edges = measure.crossings(t, div, level, "rise")[1:]
+    errors = measure.phase_errors(measure.crossings(t, ref, level, "rise"), div_edges)
+    if errors.size < least:
         raise measure.MeasureError(f"settling run compared only {errors.size} cycles")
-    return errors, float(np.mean(vctrl[t > t[-1] - 200e-9]))
+    return div_edges, errors
+
+
+def settling(workdir, vdd):
+    """Phase-error samples of the settling run (times, errors) and the locked vctrl."""
+    t, (ref, div, vctrl, _) = measure.load_wrdata(Path(workdir) / "settle.txt", 4)
+    times, errors = phase_error_samples(t, ref, div, vdd)
+    return times, errors, float(np.mean(vctrl[t > t[-1] - 200e-9]))
+
+
+def lock_phase(errors, cycles=SETTLED_CYCLES):
+    """Residual phase error: the worst of the last CYCLES samples, as a magnitude."""
+    errors = np.asarray(errors, float)
+    if errors.size < cycles:
+        raise measure.MeasureError(f"{errors.size} samples, fewer than the {cycles} to judge")
+    return abs(measure.worst(errors[-cycles:]))
+
+
+def settle_cycle(errors, bound):
+    """First sample from which every error stays within BOUND, or None if the last does not."""
+    outside = np.nonzero(np.abs(np.asarray(errors, float)) > bound)[0]
+    if outside.size == 0:
+        return 0
+    return None if outside[-1] == len(errors) - 1 else int(outside[-1]) + 1
 
 
 def counts(fast_edges, div_edges):
@@ -218,12 +308,23 @@ def counts(fast_edges, div_edges):
                      for a, b in zip(div_edges[:-1], div_edges[1:])])
 
 
+def first_edge(workdir, vdd):
+    """First divider edge after the warm-up of the run with the pump off."""
+    t, (_, div, _, _, _) = measure.load_wrdata(workdir / "free.txt", 5)
+    edges = measure.crossings(t, div, vdd / 2, "rise")
+    edges = edges[edges > WARMUP]
+    if edges.size < 1:
+        raise measure.MeasureError("no divider edge after the warm-up: oscillator or divider does not run")
+    return float(edges[0])
+
+
 def main(env):
     c = spice.corner(env)
     vdd = c["vdd"]
     workdir = c["dir"] / "loop"
     workdir.mkdir(parents=True, exist_ok=True)
     target = RATIO * REFERENCE_HZ
+    period = 1 / REFERENCE_HZ
 
     core = Core(env, workdir / "tuning")
     band, trim, _, gain = find_codes(env, workdir / "tuning", target_hz=target, core=core)
@@ -232,36 +333,28 @@ def main(env):
     coefficients = fit(core, band, trim)
     vlock = lock_voltage(coefficients, target)
     vgm = core.levels[trim][0]
-    print(f"band = {band}")
-    print(f"trim = {trim}")
-    print(f"kvco_mhz_per_v = {coefficients[1] / 1e6:.1f}")
-    print(f"vctrl_preset_v = {vlock:.4f}")
+    levels = operating_point(env, workdir, vlock)
+    r, c1, c2 = filter_values(levels)
 
-    levels = bias_levels(env, workdir)
+    # settling run beside the two transistor runs, which go one after the other
+    def transistor_runs():
+        free_stop = WARMUP + 30e-9
+        spice.run(cycles_deck(env, band, trim, vgm, vlock, levels, 2 * free_stop, 2 * free_stop, free_stop,
+                              "free.txt"), workdir, "free")
+        first = first_edge(workdir, vdd)
+        stop = first + (CYCLES + 0.25) * period
+        spice.run(cycles_deck(env, band, trim, vgm, vlock, levels, (first + SHIFT) % period, first - period / 2,
+                              stop, "cycles.txt"), workdir, "cycles")
+        return first
 
-    # settling run
-    spice.run(settle_deck(env, band, trim, coefficients, vlock, levels), workdir, "settle")
-    errors, vctrl_end = settling(workdir, vdd)
-    np.savetxt(workdir / "settle_phase_error.txt", errors)
-    print(f"settle_first_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"vctrl_locked_v = {vctrl_end:.4f}")
-    print(f"lock_phase_ps = {abs(measure.worst(errors[-10:])) * 1e12:.2f}")
+    settle_run = lambda: spice.run(settle_deck(env, band, trim, coefficients, vlock, levels), workdir, "settle")
+    _, first = spice.side_by_side([settle_run, transistor_runs])
 
-    # transistors, pump off: where does the first divider edge after the warm-up fall?
-    free_stop = WARMUP + 30e-9
-    spice.run(cycles_deck(env, band, trim, vgm, vlock, levels, 2 * free_stop, 2 * free_stop, free_stop), workdir, "free")
-    t, (_, div, _, _, _) = measure.load_wrdata(workdir / "cycles.txt", 5)
-    edges = measure.crossings(t, div, vdd / 2, "rise")
-    edges = edges[edges > WARMUP]
-    if edges.size < 1:
-        raise measure.MeasureError("no divider edge after the warm-up: oscillator or divider does not run")
-    first = edges[0]
+    # settling run: phase error once a reference cycle
+    settle_times, settle_errors, vctrl_end = settling(workdir, vdd)
+    np.savetxt(workdir / "settle_phase_error.txt", np.column_stack([settle_times, settle_errors]))
 
-    # transistors, started in lock with the reference 1 ns late
-    period = 1 / REFERENCE_HZ
-    stop = first + (CYCLES + 0.25) * period
-    spice.run(cycles_deck(env, band, trim, vgm, vlock, levels, (first + SHIFT) % period, first - period / 2, stop),
-              workdir, "cycles")
+    # ten cycles on transistors, started in lock with the reference 1 ns late
     t, (ref, div, vctrl, fast, supply) = measure.load_wrdata(workdir / "cycles.txt", 5)
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
     div_edges = div_edges[div_edges > first - 1e-9]
@@ -270,12 +363,29 @@ def main(env):
     errors = measure.phase_errors(ref_edges, div_edges)
     if cycle_counts.size < CYCLES - 1:
         raise measure.MeasureError(f"only {cycle_counts.size} divider periods in the transistor run")
-    before = np.interp(first - 1e-9, t, vctrl)
-    after = np.interp(first + period / 2, t, vctrl)
+    fall = np.interp(first - 1e-9, t, vctrl) - np.interp(first + CORRECTION_AFTER, t, vctrl)
+    predicted = predicted_fall(levels["pump_dn"], -errors[0], first + CORRECTION_AFTER - div_edges[0], r, c1, c2)
+
+    print(f"band = {band}")
+    print(f"trim = {trim}")
+    print(f"kvco_mhz_per_v = {coefficients[1] / 1e6:.1f}")
+    print(f"vctrl_preset_v = {vlock:.4f}")
+    print(f"settle_first_error_ps = {settle_errors[0] * 1e12:.1f}")
+    print(f"vctrl_locked_v = {vctrl_end:.4f}")
+    print(f"lock_phase_ps = {lock_phase(settle_errors) * 1e12:.2f}")
+    settled = settle_cycle(settle_errors, 100e-12)
+    if settled is not None:
+        print(f"settle_cycles_100ps = {settled}")
     print(f"cycles_first_error_ps = {errors[0] * 1e12:.1f}")
     print(f"cycles_last_error_ps = {errors[-1] * 1e12:.1f}")
     print(f"count_min = {cycle_counts.min()}")
     print(f"count_max = {cycle_counts.max()}")
-    print(f"correction_down_mv = {(before - after) * 1e3:.3f}")
+    print(f"pump_dn_ua = {levels['pump_dn'] * 1e6:.2f}")
+    print(f"filter_r_kohm = {r / 1e3:.2f}")
+    print(f"filter_c1_pf = {c1 * 1e12:.2f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.3f}")
+    print(f"correction_down_mv = {fall * 1e3:.3f}")
+    print(f"correction_predicted_mv = {predicted * 1e3:.3f}")
+    print(f"correction_ratio = {fall / predicted:.3f}")
     print(f"power_mw = {measure.supply_power(t, supply, vdd, t[-1] - 100e-9, t[-1]) * 1e3:.3f}")
     return 0

@@ -5,6 +5,7 @@ import pytest
 
 import bench_divider
 import measure
+import spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.8
@@ -122,3 +123,51 @@ def test_empty_judgement_raises():
 def test_garbled_waveform_file_raises():
     with pytest.raises(measure.MeasureError):
         measure.load_wrdata(CASES / "divider_garbled.dat", 6)
+
+
+# search grid
+
+class Divider:
+    """Trials of a divider that works below LIMIT, as shares of the oscillator maximum."""
+
+    def __init__(self, limit):
+        self.limit = limit
+        self.calls = []
+
+    def __call__(self, factors):
+        self.calls.append(list(factors))
+        return [f < self.limit for f in factors]
+
+
+def test_search_bisects_between_the_grid_steps():
+    divider = Divider(1.37)
+    assert bench_divider.search(divider, grid=(1.1, 1.5), refine=1) == (pytest.approx(1.3), 1.5)
+    assert divider.calls[0] == [1.1, 1.5]          # the grid at once, side by side
+    assert bench_divider.search(Divider(1.37), grid=(1.1, 1.5), refine=3) == (pytest.approx(1.35),
+                                                                           pytest.approx(1.4))
+
+
+def test_search_every_step_passing_is_a_lower_bound():
+    assert bench_divider.search(Divider(9.0), grid=(1.1, 1.5), refine=1) == (1.5, None)
+
+
+def test_search_ignores_a_pass_past_the_first_failure():
+    def odd(factors):
+        return [f != 1.1 for f in factors]
+    passed, failed = bench_divider.search(odd, grid=(1.1, 1.5), refine=1)
+    assert (passed, failed) == (pytest.approx(0.8), 1.1)
+
+
+def test_search_below_the_grid_falls_back_to_half():
+    passed, failed = bench_divider.search(Divider(0.9), grid=(1.1, 1.5), refine=2)
+    assert (passed, failed) == (pytest.approx(0.8), pytest.approx(0.95))
+
+
+def test_search_fails_when_even_half_fails():
+    with pytest.raises(spice.SpiceError):
+        bench_divider.search(Divider(0.4), grid=(1.1, 1.5), refine=1)
+
+
+def test_search_garbled_trials_fail():
+    with pytest.raises(measure.MeasureError):
+        bench_divider.search(lambda factors: [True], grid=(1.1, 1.5), refine=1)

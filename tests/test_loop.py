@@ -1,9 +1,13 @@
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import bench_loop
 import measure
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_counts_twenty_cycles_a_period():
@@ -33,3 +37,164 @@ def test_lock_voltage_sign_of_gain():
 def test_lock_voltage_out_of_reach_fails():
     with pytest.raises(measure.MeasureError):
         bench_loop.lock_voltage((1.0e9, 120e6, 0.0), 1.2e9)
+
+
+# settling run
+
+VDD = 1.8
+PERIOD = 20e-9
+EDGE = 100e-12
+STEP = 20e-12
+
+
+def clock(edges, stop):
+    """A 50% clock with linear EDGE-long ramps whose rising edges cross VDD/2 at EDGES."""
+    corners_t, corners_v = [0.0], [0.0]
+    for edge in edges:
+        for at, level in ((edge - EDGE / 2, 0.0), (edge + EDGE / 2, VDD),
+                          (edge + PERIOD / 2 - EDGE / 2, VDD), (edge + PERIOD / 2 + EDGE / 2, 0.0)):
+            corners_t.append(at)
+            corners_v.append(level)
+    corners_t.append(stop)
+    corners_v.append(0.0)
+    t = np.arange(0, stop, STEP)
+    return t, np.interp(t, corners_t, corners_v)
+
+
+def settling_waves(cycles=120, start_error=-1e-9):
+    """Reference and divider whose error decays from START_ERROR by a tenth each cycle."""
+    ref_edges = 5e-9 + PERIOD * np.arange(cycles)
+    errors = start_error * 0.9 ** np.arange(cycles)
+    div_edges = np.concatenate(([1e-9], ref_edges[1:] + errors[1:]))
+    stop = ref_edges[-1] + PERIOD
+    t, ref = clock(ref_edges, stop)
+    _, div = clock(div_edges, stop)
+    return t, ref, div, div_edges[1:], errors[1:]
+
+
+def test_phase_error_samples_known_answer():
+    t, ref, div, edges, errors = settling_waves()
+    times, found = bench_loop.phase_error_samples(t, ref, div, VDD)
+    assert found == pytest.approx(errors, abs=0.5e-12)
+    assert times == pytest.approx(edges, abs=0.5e-12)
+    assert found[0] < 0          # divider early
+
+
+def test_phase_error_samples_late_divider_is_positive():
+    t, ref, div, _, errors = settling_waves(start_error=0.8e-9)
+    _, found = bench_loop.phase_error_samples(t, ref, div, VDD)
+    assert found[0] == pytest.approx(0.8e-9 * 0.9, abs=0.5e-12)
+
+
+def test_phase_error_samples_swapped_inputs_flip_the_sign():
+    t, ref, div, _, errors = settling_waves()
+    _, found = bench_loop.phase_error_samples(t, div, ref, VDD)
+    assert found == pytest.approx(-errors, abs=0.5e-12)
+
+
+def test_phase_error_samples_too_few_cycles_fail():
+    t, ref, div, _, _ = settling_waves(cycles=50)
+    with pytest.raises(measure.MeasureError, match="only"):
+        bench_loop.phase_error_samples(t, ref, div, VDD)
+
+
+def test_settling_reads_the_run(tmp_path):
+    t, ref, div, _, errors = settling_waves()
+    vctrl = np.full_like(t, 0.9)
+    np.savetxt(tmp_path / "settle.txt", np.column_stack([t, ref, div, vctrl, -np.ones_like(t) * 4e-3]))
+    times, found, locked = bench_loop.settling(tmp_path, VDD)
+    assert found == pytest.approx(errors, abs=0.5e-12)
+    assert locked == pytest.approx(0.9)
+
+
+def test_settling_missing_run_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        bench_loop.settling(tmp_path, VDD)
+
+
+def test_settling_garbled_run_fails(tmp_path):
+    (tmp_path / "settle.txt").write_text((CASES / "settle_garbled.txt").read_text())
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        bench_loop.settling(tmp_path, VDD)
+
+
+def test_lock_phase_takes_the_worst_of_the_last_cycles():
+    early = [-900e-12] * 5
+    assert bench_loop.lock_phase(early + [10e-12] * 8 + [-50e-12, 40e-12], 10) == pytest.approx(50e-12)
+    assert bench_loop.lock_phase(early + [10e-12] * 8 + [50e-12, -40e-12], 10) == pytest.approx(50e-12)
+    assert bench_loop.lock_phase(early + [10e-12] * 8 + [-40e-12, 50e-12], 10) == pytest.approx(50e-12)
+
+
+def test_lock_phase_needs_enough_samples():
+    with pytest.raises(measure.MeasureError):
+        bench_loop.lock_phase([1e-12] * 9, 10)
+    with pytest.raises(measure.MeasureError):
+        bench_loop.lock_phase([1e-12] * 9 + [np.nan], 10)
+
+
+def test_settle_cycle_known_answers():
+    errors = -1e-9 * 0.9 ** np.arange(60)
+    # 0.9^22 = 0.098, the first within 100 ps
+    assert bench_loop.settle_cycle(errors, 100e-12) == 22
+    assert bench_loop.settle_cycle(-errors, 100e-12) == 22
+    assert bench_loop.settle_cycle(np.append(errors, 200e-12), 100e-12) is None
+    assert bench_loop.settle_cycle(np.zeros(5), 100e-12) == 0
+
+
+# first correction
+
+R, C1, C2 = 22.6e3, 26e-12, 2e-12
+
+
+def admittance(hertz, r=R, c1=C1, c2=C2):
+    w = 2 * np.pi * hertz
+    return 1j * w * c2 + 1 / (r + 1 / (1j * w * c1))
+
+
+def filter_levels(**values):
+    y_low, y_high = (admittance(f, **values) for f in bench_loop.FILTER_HZ)
+    return {"y_re0": y_low.real, "y_im0": y_low.imag, "y_re1": y_high.real, "y_im1": y_high.imag}
+
+
+def test_filter_values_known_answer():
+    r, c1, c2 = bench_loop.filter_values(filter_levels())
+    assert r == pytest.approx(R, rel=1e-3)
+    assert c1 == pytest.approx(C1, rel=1e-3)
+    assert c2 == pytest.approx(C2, rel=1e-3)
+    r, c1, c2 = bench_loop.filter_values(filter_levels(r=2 * R, c1=C1 / 2, c2=2 * C2))
+    assert (r, c1, c2) == pytest.approx((2 * R, C1 / 2, 2 * C2), rel=1e-3)
+
+
+def test_filter_values_of_a_sign_swapped_probe_fail():
+    swapped = {name: -value for name, value in filter_levels().items()}
+    with pytest.raises(measure.MeasureError):
+        bench_loop.filter_values(swapped)
+
+
+def pulse_by_steps(current, width, after, step=1e-12):
+    """vctrl fall after a current pulse, integrating the filter's two nodes."""
+    vctrl = vzero = 0.0
+    for k in range(int(round(after / step))):
+        into = current if k * step < width else 0.0
+        branch = (vctrl - vzero) / R
+        vctrl += (into - branch) / C2 * step
+        vzero += branch / C1 * step
+    return vctrl
+
+
+def test_predicted_fall_against_the_filter_integrated():
+    expected = pulse_by_steps(50e-6, 1e-9, 10e-9)
+    assert bench_loop.predicted_fall(50e-6, 1e-9, 10e-9, R, C1, C2) == pytest.approx(expected, rel=2e-3)
+    # most of the charge is still on C2 after 10 ns: about 20 mV, not the 1.8 mV on C1 + C2
+    assert 18e-3 < expected < 23e-3
+    full = bench_loop.predicted_fall(50e-6, 1e-9, 10e-9, R, C1, C2)
+    assert bench_loop.predicted_fall(25e-6, 1e-9, 10e-9, R, C1, C2) == pytest.approx(full / 2, rel=1e-9)
+
+
+def test_predicted_fall_rejects_a_wrong_pulse():
+    with pytest.raises(measure.MeasureError):
+        bench_loop.predicted_fall(50e-6, -1e-9, 10e-9, R, C1, C2)
+    with pytest.raises(measure.MeasureError):
+        bench_loop.predicted_fall(-50e-6, 1e-9, 10e-9, R, C1, C2)
+    with pytest.raises(measure.MeasureError):
+        bench_loop.predicted_fall(50e-6, 1e-9, 0.5e-9, R, C1, C2)
