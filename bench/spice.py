@@ -86,10 +86,17 @@ def run(deck, workdir, name, max_steps=None):
     write_init(workdir)
     hold_own_core()
     log = workdir / f"{name}.log"
-    proc = subprocess.run(["ngspice", "-b", "-o", str(log), path.name], cwd=workdir,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    console = workdir / f"{name}.console"
+    start = time.monotonic()
+    with open(console, "w") as out:
+        proc = subprocess.Popen(["ngspice", "-b", "-o", str(log), path.name], cwd=workdir,
+                                stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    print(f"# ngspice {name}: {usage.ru_utime + usage.ru_stime:.1f} s CPU, "
+          f"{time.monotonic() - start:.1f} s wall", flush=True)
     text = log.read_text(errors="replace") if log.exists() else ""
-    text += proc.stdout + proc.stderr
+    text += console.read_text(errors="replace")
     bad = FATAL.search(text)
     if proc.returncode != 0 or bad:
         where = bad.group(0).strip() if bad else f"exit {proc.returncode}"

@@ -150,3 +150,8 @@ def test_run_many_gives_each_log_in_order(pool, tmp_path):
     logs = spice.run_many(decks)
     found = [spice.measures(log, ["vb"])["vb"] for log in logs]
     assert found == pytest.approx([0.1, 0.3, 0.5], rel=1e-6)
+
+
+def test_broken_deck_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
+        spice.run(DIVIDER.replace("R2 b 0 1k", "X2 b 0 nosuchcell"), tmp_path, "divider")
