@@ -30,6 +30,12 @@ WARMUP = 60e-9           # oscillator and divider start with the pump off
 CYCLES = 10
 STEP_MAX = 20e-12        # 50 points a VCO cycle
 
+# The d_cosim devices make ngspice drop trtol to 1, and the loop decks crawl at 1.2 to
+# 1.8 s of CPU a ns. trtol 7 with KLU runs at 0.71 s/ns, with the same edges within 5 ps
+# over 40 ns. KLU stays out of .noise decks, which it breaks, and bypass or a coarser step
+# limit moved the oscillator's period by 0.25 to 0.43%.
+XTRTOL = 7
+
 FILTER_HZ = (270e3, 1e9)  # near the zero, where R shows, and where C2 alone does
 SETTLED_CYCLES = 10       # reference cycles at the end of the settling run that lock_phase_ps takes
 CORRECTION_AFTER = 10e-9  # after the first divider edge, before the next one
@@ -222,9 +228,10 @@ xdivider_buffer divider_in 0 0 vdd vdd ck_div sky130_fd_sc_hd__buf_2
 
 .ic v(vctrl)={vlock:.4f} v(xcp.dummy)={vlock:.4f} v(divider_phase)=0
 .ic {presets(levels, "")}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
+set xtrtol={XTRTOL}
 set wr_singlescale
 save v(ref) v(ck_div) v(vctrl) i(Vdd)
 tran 10p {SETTLE_STOP:.6e} 0 50p
@@ -252,9 +259,10 @@ Cclk_out clk_out 0 100f
 .ic v(vctrl)={vlock:.4f} v(xip.xcp.dummy)={vlock:.4f} v(xip.vgm)={vgm:.4f}
 .ic v(xip.outp)={vdd * 0.6:.3f} v(xip.outn)={vdd * 0.4:.3f}
 .ic {presets(levels, "xip.")}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
+set xtrtol={XTRTOL}
 set wr_singlescale
 save v(xip.ref) v(ck_div) v(vctrl) v(xip.clk_fb) i(Vdd)
 tran 1p {stop:.6e} 0 {STEP_MAX:.3e}
