@@ -40,7 +40,7 @@ FILTER_HZ = (270e3, 1e9)  # near the zero, where R shows, and where C2 alone doe
 SETTLED_CYCLES = 10       # reference cycles at the end of the settling run that lock_phase_ps takes
 CORRECTION_AFTER = 10e-9  # after the first divider edge, before the next one
 
-CELL_PORTS = "band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0"
+CELL_PORTS = "band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0"
 
 
 def sources(vdd, reference_delay, pump_on, fast_off):
