@@ -1,6 +1,5 @@
 """Oscillator tuning bench: band and trim search, Kvco, range, trim folds, coverage and overlap."""
 
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -25,7 +24,7 @@ RUNS = 2                # ngspice runs side by side for a long list of points
 
 WINDOW = (0.85e9, 1.10e9)
 COVERAGE_STEP = 10e6    # coverage targets across WINDOW
-SHORT_STEP = 50e6       # the same in the short mode
+SHORT_STEP = 125e6      # the same in the short mode: both ends and the middle
 BAND_PINS = ("band3", "band2", "band1", "band0")
 TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 FOLD_TRIM = 24          # every band also runs here at the top of the window, where folds began
@@ -172,17 +171,14 @@ class Core:
         todo = [p for p in dict.fromkeys(points) if p not in self.known]
         if todo:
             self.settle(trim for _, trim, _ in todo)
-            # long lists go to up to RUNS ngspice runs side by side, at least 8 points each
+            # long lists go to up to RUNS ngspice runs, side by side where cores are free, 8 points or more each
             count = max(1, min(RUNS, len(todo) // 8))
             batches = [todo[k::count] for k in range(count)]
             names = [f"tuning{self.runs + k}" for k in range(len(batches))]
             self.runs += len(batches)
-            with ThreadPoolExecutor(max_workers=len(batches)) as pool:
-                jobs = [pool.submit(spice.run, deck(self.env, [(b, *self.levels[t], v) for b, t, v in batch],
-                                                    f"vco_core tuning, {name}", f"{name}_"), self.workdir, name)
-                        for batch, name in zip(batches, names)]
-                for job in jobs:
-                    job.result()
+            spice.run_many([(deck(self.env, [(b, *self.levels[t], v) for b, t, v in batch],
+                                  f"vco_core tuning, {name}", f"{name}_"), self.workdir, name)
+                            for batch, name in zip(batches, names)])
             for batch, name in zip(batches, names):
                 for index, point in enumerate(batch):
                     data = self.workdir / f"{name}_{index}.dat"

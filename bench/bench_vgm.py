@@ -57,7 +57,7 @@ Xdut vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
 * oscillator tail gates: both OTA tails on vgm, the pair's tail in band 15 on vpair
 Xtail1 vdd vgm 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=70 ad=101.5 as=101.5 pd=740.6 ps=740.6
 Xtail2 vdd vgm 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=70 ad=101.5 as=101.5 pd=740.6 ps=740.6
-Xpair vdd vpair 0 0 sky130_fd_pr__nfet_01v8 w=280 l=0.5 nf=35 ad=81.2 as=81.2 pd=580.3 ps=580.3
+Xpair vdd vpair 0 0 sky130_fd_pr__nfet_01v8 w=310 l=0.5 nf=38 ad=89.9 as=89.9 pd=642 ps=642
 """
     text += f"""
 .options method=trap

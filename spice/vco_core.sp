@@ -9,8 +9,48 @@ Xota2 vdd vss vgm bp bn cn cp vco_ota
 Xrfp vdd vss cp outp band3 band2 band1 band0 vco_rf_bank
 Xrfn vdd vss cn outn band3 band2 band1 band0 vco_rf_bank
 
-* gyrator capacitor, 0.26 pF across the OTA1 outputs: sets the inductance
-XCb bp bn sky130_fd_pr__cap_mim_m3_1 w=11.3 l=11.3
+* gyrator capacitor, 0.22 pF across the OTA1 outputs, and a switched part to vss
+* Each band bit takes 2^k units of 21 fF a side off bp and bn, so band 0 has 0.38 pF and band
+* 15 0.22 pF. The bits move the Cb and Rf in step, so the band code stays monotonic. The large
+* Cb in the low bands keeps the gyrator's Q up there, because with 0.26 pF the low bands at
+* the fast corner lost their response to the tank below vctrl 0.65 V.
+XCb bp bn sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+XCs3p bp cs3p sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+XCs3n bn cs3n sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+XSs3p cs3p bandb3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.45 ps=11.45
+XSs3n cs3n bandb3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.45 ps=11.45
+XCs2p bp cs2p sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XCs2n bn cs2n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XSs2p cs2p bandb2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSs2n cs2n bandb2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCs1p bp cs1p sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCs1n bn cs1n sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XSs1p cs1p bandb1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XSs1n cs1n bandb1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XCs0p bp cs0p sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XCs0n bn cs0n sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XSs0p cs0p bandb0 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XSs0n cs0n bandb0 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+
+* DC paths of the switched caps' bottom plates while their switches are off
+XRs3p cs3p vss vss sky130_fd_pr__res_high_po_0p35 l=20
+XRs3n cs3n vss vss sky130_fd_pr__res_high_po_0p35 l=20
+XRs2p cs2p vss vss sky130_fd_pr__res_high_po_0p35 l=20
+XRs2n cs2n vss vss sky130_fd_pr__res_high_po_0p35 l=20
+XRs1p cs1p vss vss sky130_fd_pr__res_high_po_0p35 l=20
+XRs1n cs1n vss vss sky130_fd_pr__res_high_po_0p35 l=20
+XRs0p cs0p vss vss sky130_fd_pr__res_high_po_0p35 l=20
+XRs0n cs0n vss vss sky130_fd_pr__res_high_po_0p35 l=20
+
+* band bit inverters for the cap switches
+XI3p bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI3n bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI2p bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI2n bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI1p bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI1n bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XI0p bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI0n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * cross-coupled pair; its 1.5 kOhm loads hold the tank near the OTA2 outputs, so little DC
 * flows in the Rf bank
@@ -19,20 +59,20 @@ XMxb outp outn xtail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.
 XRxa vdd outp vss sky130_fd_pr__res_high_po_1p41 l=5.3
 XRxb vdd outn vss sky130_fd_pr__res_high_po_1p41 l=5.3
 
-* pair tail: 20 units on vpair and four legs that follow the band, 0.40 mA in band 0 and
-* 0.70 mA in band 15 at typical
+* pair tail: 20 units on vpair and four legs of 1.25, 2.5, 5 and 10 units that follow the band,
+* 0.40 mA in band 0 and 0.78 mA in band 15 at typical
 * vpair is the mid-trim unit current without the trim, so the pair's gm tracks the OTAs' over
 * the corners. The pair's strength sets the frequency as much as the gyrator does, so a pair
 * on vgm cancelled the trim. Each unit is W=8 L=0.5, for 0.13 V of Vdsat at the slow corner.
 XMxt xtail vpair vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
 XSx3 xtail band3 xd3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
-XMx3 xd3 vpair vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+XMx3 xd3 vpair vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8
 XSx2 xtail band2 xd2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-XMx2 xd2 vpair vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XMx2 xd2 vpair vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9
 XSx1 xtail band1 xd1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMx1 xd1 vpair vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMx1 xd1 vpair vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XSx0 xtail band0 xd0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMx0 xd0 vpair vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMx0 xd0 vpair vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * varactors in three groups whose C-V midpoints fall at vctrl 0.45, 0.85 and 1.15 V,
 * because one group alone turns over in 0.35 V and leaves the ends of the window flat
