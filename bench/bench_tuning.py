@@ -23,7 +23,7 @@ LOAD = 20e-15           # cml2cmos input, each side, until its netlist is there
 RUNS = 2                # ngspice runs side by side for a long list of points
 
 WINDOW = (0.85e9, 1.10e9)
-COVERAGE_STEP = 10e6    # coverage targets across WINDOW
+COVERAGE_STEP = 25e6    # coverage targets across WINDOW, both ends included
 SHORT_STEP = 125e6      # the same in the short mode: both ends and the middle
 BAND_PINS = ("band3", "band2", "band1", "band0")
 TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
@@ -402,7 +402,7 @@ def main(env, short=False):
 
     # targets across the window, each through the search and then the vctrl window
     step = SHORT_STEP if short else COVERAGE_STEP
-    targets = list(np.arange(WINDOW[0], WINDOW[1] + step / 2, step))
+    targets = list(np.linspace(*WINDOW, round((WINDOW[1] - WINDOW[0]) / step) + 1))
     bands = band_search(core, targets)
     trims = trim_search(core, targets, bands)
     codes = list(zip(bands, trims))

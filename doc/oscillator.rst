@@ -98,7 +98,107 @@ neighbour below it. vvar should sit near 1.5 V for this.
 Results
 -------
 
-RESULTS
+The figures come from the tuning bench (``python3 bench/sscg.py tuning``, and ``--short`` at
+the crossings) run by ``signoff sim`` on the schematic with estimated wire loads, the output
+buffer as the load and the kit buffers driving the band bits, at commit 8d67ffd. The bench
+gets vgm, vpair and vvar from an operating point of the bias and the trim DAC at each code,
+because the DAC's 170 devices make each transient ten times slower and all three nodes are
+filtered to DC. Frequencies are counted from 7 to 18 ns of a transient started with a 0.3 V
+kick. The crossings run the short mode: the search path for 1.0 GHz, the end settings, and
+the search for 0.85, 0.975 and 1.10 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - hot
+     - cold
+   * - Codes nearest 1.0 GHz at vctrl 0.85 V (band, trim)
+     - 3, 19
+     - 9, 17
+     - 1, 18
+     - 1, 21
+     - 6, 17
+   * - Kvco at vctrl 0.45, 0.85, 1.25 V (MHz/V)
+     - 121, 134, 115
+     - 141, 137, 75
+     - 63, 125, 135
+     - not run
+     - not run
+   * - Lowest and highest frequency over every point (GHz)
+     - 0.401 to 1.911
+     - 0.295 to 1.360
+     - 0.500 to 2.485
+     - 0.546 to 2.274
+     - 0.305 to 1.713
+   * - Least overlap of adjacent trim curves at the searched codes (%)
+     - 9.29
+     - 8.58
+     - 8.49
+     - not run
+     - not run
+   * - Coverage of the targets by the search and the vctrl window (%)
+     - 100
+     - 100
+     - 100
+     - 100
+     - 100
+   * - Trim codes that do not raise the frequency
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Least tail Vds over Vdsat at trim 31 (mV)
+     - 286
+     - 51
+     - 517
+     - 87
+     - 556
+   * - Least differential swing over all runs, at the locking codes (mV)
+     - 164, 280
+     - 284, 378
+     - 114, 198
+     - 236, 293
+     - 159, 194
+   * - Core current at the locking codes (mA)
+     - 3.63
+     - 3.98
+     - 3.32
+     - 5.19
+     - 2.49
+   * - Points simulated, CPU minutes of the bench
+     - 160, 18.9
+     - 206, 23.3
+     - 144, 11.0
+     - 31, 2.6
+     - 37, 3.0
+
+The typical, slow and fast columns took coverage targets every 10 MHz. The bench now takes
+them every 25 MHz to cut the points of the coverage search. The CPU minutes were measured on
+a machine shared with other runs, where the same points cost 4.6 s each at the fast corner and
+7 s at the slow one.
+
+Known limits
+------------
+
+- Kvco at vctrl 0.45 V is 63 MHz/V at the fast corner, under the 80 MHz/V that the loop
+  design assumes. The low bands at ff follow the tank weakly below vctrl 0.65 V. The switched
+  Cb raised the figure from 6 MHz/V, and a larger Cb in the low bands is the next step.
+- Kvco at vctrl 1.25 V is 75 MHz/V at the slow corner (band 9, trim 17), where the high
+  varactor group, biased from the 1.71 V supply, has turned over by then.
+- The least swing, 114 mV at the fast corner in the top bands at low trim codes, is under the
+  200 mV that the output converter was designed for. The swing at the locking codes is 194 to
+  293 mV.
+- The top reaches 2.49 GHz at the fast corner. The divider bench (``signoff sim``, fast and
+  slow, commit 8d67ffd) measured its own maximum of 2.485 and 1.360 GHz and passed its top
+  grid step, 1.5 times that, at both, so its margin is 50% or more.
+- The figures are schematic figures. The extracted core will run slower; the slow corner's
+  top of 1.360 GHz leaves 7% over the 1.27 GHz that the plan asks of the schematic.
+- Phase noise is estimated by the noise bench, not here.
 
 Changes from the 0.13 um reference
 ----------------------------------
