@@ -51,11 +51,12 @@ the res_high_po resistor, and every current that reaches the OTAs and the pair i
 mirror ratio of it, so all three pairs' gm goes as 1/R. The resistor drops only about 45 mV,
 so both short devices of the multiplier sit under lvt cascodes that hold their drains within
 that drop of each other. Over the three corners and the two CI crossings, gm times the
-resistor's corner factor stays within 4%, while the current runs from 7.1 uA (cold) to
-15.6 uA (ss, 1.71 V, 125 C, low R and C) because gm/ID falls with temperature.
+resistor's corner factor stays within 6% (operating points of the bias with its three loads,
+schematic, runs outside signoff), while the current runs from 7.1 uA (cold) to 15.6 uA
+(ss, 1.71 V, 125 C, low R and C) because gm/ID falls with temperature.
 
 The cross-coupled pair matters as much as the OTAs. The gyrator is lossy (OTA1's load and
-Cb put a pole near 650 MHz), so a weaker pair runs faster. Its tail is therefore made of
+Cb put a pole near the oscillation frequency), so a weaker pair runs faster. Its tail is therefore made of
 units on vpair, the mid-trim unit current without the trim, and grows with the band. A pair
 on vgm cancelled the trim. Each unit is W=8 L=0.5.
 
@@ -178,9 +179,15 @@ the search for 0.85, 0.975 and 1.10 GHz.
      - 37, 3.0
 
 The typical, slow and fast columns took coverage targets every 10 MHz. The bench now takes
-them every 25 MHz to cut the points of the coverage search. The CPU minutes were measured on
+them every 25 MHz; at commit d987f2a the typical run then took 152 points and 16.1 CPU
+minutes, with the same figures but an overlap of 9.30%. The CPU minutes were measured on
 a machine shared with other runs, where the same points cost 4.6 s each at the fast corner and
 7 s at the slow one.
+
+The other crossings of the specification (slow and cold, fast and hot at 1.71 V, and the
+passives against the transistors at both temperatures) are recorded in the corner crossings
+table, made by ``make crossings``. Every tuning row holds there except the tails' margin at
+ss, 1.71 V, 125 C with low R and C, 16.2 mV.
 
 Known limits
 ------------
@@ -198,6 +205,8 @@ Known limits
   grid step, 1.5 times that, at both, so its margin is 50% or more.
 - The figures are schematic figures. The extracted core will run slower; the slow corner's
   top of 1.360 GHz leaves 7% over the 1.27 GHz that the plan asks of the schematic.
+- The tails' margin at trim 31 is 16.2 mV at ss, 1.71 V, 125 C with low R and C, where the
+  bias current is highest and the thresholds high. It is 51 mV at the slow corner.
 - Phase noise is estimated by the noise bench, not here.
 
 Changes from the 0.13 um reference

@@ -81,7 +81,17 @@ def config():
     return text
 
 
-def rst(values):
+def commit():
+    """Short hash of the checked-out commit, marked when the tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if head.returncode or dirty.returncode:
+        raise RuntimeError("git cannot name the commit of the run")
+    return head.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
+
+
+def rst(values, run_commit):
     """The recorded table, one line a row and a column a corner."""
     corners = [name for name, *_ in CORNERS]
     found = {}
@@ -93,8 +103,9 @@ def rst(values):
             "   crossings sweep; do not edit.\n\n")
     text += "Corner crossings\n================\n\n"
     text += ("Each block's shortest bench at the crossings that the sign-off corners leave out, on the\n"
-             "schematic with estimated wire loads. A figure that misses its limit is marked with an\n"
-             "asterisk, and an empty cell is a run that failed.\n\n")
+             "schematic with estimated wire loads, run by signoff sim at commit " + run_commit + ".\n"
+             "A figure that misses its limit is marked with an asterisk, and an empty cell is a run\n"
+             "that failed.\n\n")
     text += ".. list-table::\n   :header-rows: 1\n\n   * - Corner\n     - Process\n     - Supply (V)\n"
     text += "     - Temperature (C)\n     - R and C\n"
     for name, process, vdd, temp, passives in CORNERS:
@@ -135,14 +146,18 @@ def main(argv):
         if check.returncode:
             return check.returncode
         # a failing row is recorded, not fatal; a bench that cannot run leaves its cells empty
+        OUT.mkdir(parents=True, exist_ok=True)
+        (OUT.parent / "crossings_sweep.commit").write_text(commit())
         subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), *(args.bench or BENCHES), "-j", str(args.j),
                         "--out", str(OUT.relative_to(ROOT))], cwd=ROOT)
     values = OUT / "spec" / "values.csv"
     if not values.exists():
         print(f"no results in {values}", file=sys.stderr)
         return 1
+    recorded = OUT.parent / "crossings_sweep.commit"
+    run_commit = recorded.read_text().strip() if recorded.exists() else "unknown"
     with open(values, newline="") as file:
-        TABLE.write_text(rst(list(csv.DictReader(file))))
+        TABLE.write_text(rst(list(csv.DictReader(file)), run_commit))
     print(f"wrote {TABLE.relative_to(ROOT)}")
     return 0
 

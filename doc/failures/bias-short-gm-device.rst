@@ -26,4 +26,4 @@ The four-unit device has an lvt cascode whose gate comes from a matching cascode
 on the one-unit diode, so both drains sit within the resistor's drop of each other; the pmos
 mirror is lvt and wide enough for the stack at ss, 1.71 V, -40 C. The bias current now moves
 by 2% from 1.71 to 1.89 V at typical, and gm times the resistor's corner factor stays within
-4% over the three corners and the two CI crossings.
+6% over the three corners and the two CI crossings (operating points, schematic).
