@@ -20,6 +20,8 @@ from bench_tuning import MID_TRIM, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core
 
 TARGET_HZ = 1.0e9
 TRIM_SWEEP = (0, 8, 16, 24, 31)
+COARSE_BANDS = (0, 5, 10, 15)
+NEAR = 0.12             # bands this close to the target are measured, not interpolated
 BATCH = 15              # tuning points a run, so that a run is one ngspice process
 
 # filter impedance probe
@@ -71,11 +73,33 @@ def band_frequencies(core, bands):
     return [found[b] for b in bands]
 
 
+def near_bands(codes, frequencies, bands, target, share=NEAR):
+    """Bands whose frequency, interpolated in log f from the running CODES, lies within SHARE
+    of TARGET, with the two bands either side of it; every band if fewer than two run."""
+    running = [(c, f) for c, f in zip(codes, frequencies) if f > 0]
+    if len(running) < 2:
+        return list(bands)
+    known, values = zip(*sorted(running))
+    logs = np.interp(bands, known, np.log(values))
+    near = {b for b, log in zip(bands, logs) if abs(log - np.log(target)) <= np.log(1 + share)}
+    below = [b for b, log in zip(bands, logs) if log <= np.log(target)]
+    above = [b for b, log in zip(bands, logs) if log > np.log(target)]
+    near |= {max(below)} if below else set()
+    near |= {min(above)} if above else set()
+    return sorted(near)
+
+
 def measure_core(env, workdir):
-    """Every band at mid trim, a trim sweep in the band nearest the target, and vctrl there."""
+    """A few bands at mid trim, then those near the target, a trim sweep in the band nearest
+    the target, and vctrl there."""
     core = Core(env, workdir)
     bands = list(bench_tuning.BANDS)
-    band_hz = band_frequencies(core, bands)
+    coarse = [b for b in COARSE_BANDS if b in bands]
+    found = dict(zip(coarse, band_frequencies(core, coarse)))
+    near = [b for b in near_bands(coarse, [found[b] for b in coarse], bands, TARGET_HZ) if b not in found]
+    found.update(zip(near, band_frequencies(core, near)))
+    bands = sorted(found)
+    band_hz = [found[b] for b in bands]
     band = nearest_code(bands, band_hz, TARGET_HZ)
 
     trim_hz = core_points(core, [(band, t, VCTRL_MID) for t in TRIM_SWEEP])
@@ -302,7 +326,9 @@ def main(env):
     print(f"lock_trim = {worst.trim}")
     print(f"lock_vctrl_v = {worst.vctrl:.4f}")
     print(f"crossover_mhz = {loop.crossover(fit.loop_params(worst.vctrl))[0] / 1e6:.3f}")
-    print(f"vctrl_peak_v = {max(o.vctrl_peak for o in outcomes):.4f}")
+    peaks = [o.vctrl_peak for o in outcomes if np.isfinite(o.vctrl_peak)]
+    if peaks:
+        print(f"vctrl_peak_v = {max(peaks):.4f}")
     failed = sum(not o.locked for o in outcomes)
     print(f"lock_failures = {failed}")
     if lock is None:

@@ -61,6 +61,21 @@ def test_nearest_code_takes_the_highest_slow_code_in_either_order():
         bench_model.nearest_code([0, 1], [0.0, 0.0], 1e9)
 
 
+def test_near_bands_bracket_the_target():
+    # 0.7 GHz at band 0 to 1.6 GHz at band 15, log-linear: 1.0 GHz lies at band 6.5
+    codes = [0, 5, 10, 15]
+    values = [0.7e9 * (1.6 / 0.7) ** (c / 15) for c in codes]
+    near = bench_model.near_bands(codes, values, range(16), 1.0e9)
+    assert 6 in near and 7 in near
+    assert all(abs(np.log(0.7e9 * (1.6 / 0.7) ** (b / 15) / 1e9)) <= np.log(1.12) + 1e-9 or b in (6, 7)
+               for b in near)
+    assert 0 not in near and 15 not in near
+    # the target above every band: the top band is kept
+    assert bench_model.near_bands(codes, values, range(16), 3e9) == [15]
+    # too few bands run to interpolate: all are measured
+    assert bench_model.near_bands(codes, [0.0, 0.0, 1e9, 0.0], range(16), 1e9) == list(range(16))
+
+
 class DeadBands:
     """A core whose bands in DEAD do not oscillate, measured in order as bench_tuning.Core does."""
 
