@@ -1,7 +1,6 @@
 """Model bench: block fits measured at this corner, then the loop model from reset to lock."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -248,7 +247,7 @@ def measure_pfd(env, workdir):
 
 
 def measure_blocks(env):
-    """Every figure of the fit table at this corner, from two ngspice runs at a time."""
+    """Every figure of the fit table at this corner: the core's runs beside the other blocks'."""
     where = spice.corner(env)["dir"]
     figures = {}
 
@@ -256,10 +255,8 @@ def measure_blocks(env):
         for job in (pump_currents, measure_filter, measure_vgm, measure_bias, measure_pfd):
             figures.update(job(env, where / job.__name__))
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(measure_core, env, where / "tuning"), pool.submit(others)]
-        figures.update(jobs[0].result())
-        jobs[1].result()
+    core, _ = spice.side_by_side([lambda: measure_core(env, where / "tuning"), others])
+    figures.update(core)
     return figures
 
 
