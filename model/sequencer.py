@@ -19,6 +19,7 @@ LOCK_CYCLES = 64
 LOCK_SLACK = 1          # count within one of the window
 END_SLACK = 2           # an end code further off than this is cal_fail
 TIMEOUT = 400
+SYNC_CYCLES = 2         # phase_err through the logic's synchroniser
 
 
 def divider_ratios(ratio=RATIO, fraction=0, cycles=4096):
@@ -52,16 +53,20 @@ class Sequencer:
     3. the same for the trim over TRIM_COUNT cycles; an end code whose count is more than
        END_SLACK off is cal_fail, with the hold kept on (code 0, never counted by the search,
        is counted once more);
-    4. fast cleared, hold released, pump on;
-    5. locked after LOCK_CYCLES cycles in a row with phase_err clear and the count of the
-       window within LOCK_SLACK; cal_fail if that has not come within TIMEOUT cycles.
+    4. fast cleared, hold released, pump on, one cycle after the last decision;
+    5. locked at the end of a window of LOCK_CYCLES readings with phase_err clear whose
+       divider count lies within LOCK_SLACK of LOCK_CYCLES; a set phase_err, or a window
+       that counts wrong, starts a new window; cal_fail if lock has not come within TIMEOUT
+       cycles of the release.
 
-    phase_err is read once a reference cycle and cleared over the second half of the cycle.
+    The band starts at its top bit, as the logic's does. phase_err is read once a reference
+    cycle, cleared over the second half of the cycle, and reaches the decisions SYNC_CYCLES
+    later through the synchroniser.
     """
 
     def __init__(self, fit, divider_phase=0.0, ref_hz=REFERENCE_HZ):
         self.fit = fit
-        self.osc = Oscillator(fit, band=0, trim=MID_TRIM, running=False)
+        self.osc = Oscillator(fit, band=1 << (BAND_BITS - 1), trim=MID_TRIM, running=False)
         self.loop = Loop(fit, self.osc, fit.vhold_v, ref_hz=ref_hz, divider_phase=divider_phase,
                          ratios=divider_ratios(), start_at=fit.bias_start_s)
         self.loop.set_hold(True)
@@ -126,23 +131,32 @@ class Sequencer:
             if abs(counted - TRIM_COUNT) > END_SLACK:
                 return self.outcome(False, True, band, trim, float("nan"))
 
+        # the decision edge moves the state to the release, whose outputs change one edge later
+        self.tick()
         self.osc.set_fast(False)
         self.loop.set_hold(False)
         self.loop.pump = True
         release = self.loop.t
 
-        clean = 0
+        # windows of LOCK_CYCLES readings; a set phase_err or a window that counts wrong starts anew
+        window = 0
+        start = release
         for _ in range(TIMEOUT):
             self.tick()
-            if self.flags[-1]:
-                clean = 0
-                continue
-            clean += 1
-            if clean >= LOCK_CYCLES:
-                start = self.loop.ref_edges[-LOCK_CYCLES - 1]
+            flag = self.phase_err()
+            if not flag and window == LOCK_CYCLES - 1:
                 if abs(self.loop.count(start, self.loop.t) - LOCK_CYCLES) <= LOCK_SLACK:
                     return self.outcome(True, False, band, trim, release)
+            if flag or window == LOCK_CYCLES - 1:
+                window = 0
+                start = self.loop.t
+            else:
+                window += 1
         return self.outcome(False, True, band, trim, release)
+
+    def phase_err(self):
+        """phase_err as the sequencer sees it, SYNC_CYCLES reference cycles after the PFD."""
+        return self.flags[-1 - SYNC_CYCLES] if len(self.flags) > SYNC_CYCLES else False
 
     def outcome(self, locked, cal_fail, band, trim, release):
         after = [v for t, v, *_ in self.trace if t > release]

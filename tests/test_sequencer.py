@@ -21,8 +21,9 @@ def changed(fit, **figures):
 
 def test_steps_take_their_cycle_counts(fit):
     done = sequencer.Sequencer(fit).run()
-    # reset edge, 100-cycle start, 4 band trials of 8 + 32, 5 trim trials of 8 + 64
-    assert done.release_s == pytest.approx((100 + 4 * 40 + 5 * 72) * PERIOD)
+    # reset edge, 100-cycle start, 4 band trials of 8 + 32, 5 trim trials of 8 + 64, one
+    # cycle in the release state
+    assert done.release_s == pytest.approx((100 + 4 * 40 + 5 * 72 + 1) * PERIOD)
     assert done.locked and not done.cal_fail
     assert done.lock_s >= done.release_s + 64 * PERIOD - 1e-12
     assert done.lock_s < 20e-6
