@@ -16,7 +16,10 @@ from pathlib import Path
 
 import numpy as np
 
+import bench_model
 import cosim
+import fits
+import loop as loop_model
 import measure
 import spice
 from bench_tuning import VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core, find_codes
@@ -362,6 +365,16 @@ def main(env):
     settle_times, settle_errors, vctrl_end = settling(workdir, vdd)
     np.savetxt(workdir / "settle_phase_error.txt", np.column_stack([settle_times, settle_errors]))
 
+    # the model's response to the same step, from this corner's pump, filter, PFD and oscillator
+    blocks = {"r_ohm": r, "c1_f": c1, "c2_f": c2}
+    blocks.update(bench_model.pump_currents(env, workdir / "model_pump"))
+    blocks.update(bench_model.measure_pfd(env, workdir / "model_pfd"))
+    model = fits.from_curve(c["name"], coefficients, VCTRL_MID, blocks)
+    model_times, model_errors = loop_model.step_response(model, vlock, SHIFT, round(SETTLE_STOP * REFERENCE_HZ),
+                                                         divider_phase=0.0)
+    step_error = loop_model.agreement_pct(settle_times - settle_errors, settle_errors, model_times, model_errors,
+                                          SHIFT)
+
     # ten cycles on transistors, started in lock with the reference 1 ns late
     t, (ref, div, vctrl, fast, supply) = measure.load_wrdata(workdir / "cycles.txt", 5)
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
@@ -381,6 +394,7 @@ def main(env):
     print(f"settle_first_error_ps = {settle_errors[0] * 1e12:.1f}")
     print(f"vctrl_locked_v = {vctrl_end:.4f}")
     print(f"lock_phase_ps = {lock_phase(settle_errors) * 1e12:.2f}")
+    print(f"step_error_pct = {step_error:.2f}")
     settled = settle_cycle(settle_errors, 100e-12)
     if settled is not None:
         print(f"settle_cycles_100ps = {settled}")
