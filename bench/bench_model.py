@@ -20,6 +20,7 @@ from bench_tuning import MID_TRIM, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core
 TARGET_HZ = 1.0e9
 TRIM_SWEEP = (0, 8, 16, 24, 31)
 COARSE_BANDS = (0, 5, 10, 15)
+PUMP_SWEEP = (0.05, 1.75, 0.1)   # vctrl from, to and step, V
 NEAR = 0.12             # bands this close to the target are measured, not interpolated
 BATCH = 15              # tuning points a run, so that a run is one ngspice process
 
@@ -115,16 +116,30 @@ def measure_core(env, workdir):
     }
 
 
-def pump_currents(env, workdir):
-    """Up and dn current of the pump at vctrl 0.85 V, from its DC deck."""
-    spice.run(bench_pump.mismatch_deck(env), workdir, "mismatch")
-    points = len(bench_pump.MISMATCH_AT)
-    up = bench_pump.load_dc(workdir / "up.dat", points)
-    dn = bench_pump.load_dc(workdir / "dn.dat", points)
-    middle = bench_pump.MISMATCH_AT.index(VCTRL_MID)
-    if up[middle] <= 0 or dn[middle] <= 0:
+def pump_curve(volts, up, dn):
+    """Up and dn current against vctrl, with the values at VCTRL_MID; both must flow their way there."""
+    volts, up, dn = (np.asarray(x, float) for x in (volts, up, dn))
+    if volts.size < 3 or volts.shape != up.shape or volts.shape != dn.shape or np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("the pump sweep is short, garbled or does not rise")
+    if not (volts[0] <= VCTRL_MID <= volts[-1]) or not np.all(np.isfinite(up) & np.isfinite(dn)):
+        raise measure.MeasureError("the pump sweep misses the middle of the window or is not finite")
+    up_mid, dn_mid = np.interp(VCTRL_MID, volts, up), np.interp(VCTRL_MID, volts, dn)
+    if up_mid <= 0 or dn_mid <= 0:
         raise measure.MeasureError("a pump current is zero or flows the wrong way")
-    return {"icp_up_a": float(up[middle]), "icp_dn_a": float(dn[middle])}
+    return {"icp_up_a": float(up_mid), "icp_dn_a": float(dn_mid), "pump_v": [float(v) for v in volts],
+            "pump_up_a": [float(max(i, 0.0)) for i in up], "pump_dn_a": [float(max(i, 0.0)) for i in dn]}
+
+
+def pump_currents(env, workdir):
+    """Up and dn current of the pump over vctrl, from a DC deck."""
+    spice.run(bench_pump.mismatch_deck(env, PUMP_SWEEP), workdir, "pump")
+    volts, (up,) = measure.load_wrdata(workdir / "up.dat", 1)
+    again, (dn,) = measure.load_wrdata(workdir / "dn.dat", 1)
+    low, high, step = PUMP_SWEEP
+    points = int(round((high - low) / step)) + 1
+    if volts.size != points or again.size != points or not np.allclose(volts, again):
+        raise measure.MeasureError(f"the pump sweep has {volts.size} and {again.size} points, expected {points}")
+    return pump_curve(volts, up, dn)
 
 
 def filter_deck(env):

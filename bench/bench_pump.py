@@ -149,11 +149,16 @@ wrdata vctrl.dat v(vctrl)
     return text
 
 
-def mismatch_deck(env):
-    """DC currents of the pump with only up, or only dn, steered to a forced vctrl."""
+def mismatch_deck(env, sweep=None):
+    """DC currents of the pump with only up, or only dn, steered to a forced vctrl.
+
+    SWEEP is (from, to, step) of vctrl; the default covers MISMATCH_AT.
+    """
     text = spice.head(env, "pump bench, up and dn currents")
     low, high = MISMATCH_AT[0], MISMATCH_AT[-1]
     step = MISMATCH_AT[1] - MISMATCH_AT[0]
+    if sweep is not None:
+        low, high, step = sweep
     text += f"""
 Vdd vdd 0 {{vdd}}
 {bias_lines()}

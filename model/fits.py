@@ -14,6 +14,9 @@ normalised at VFIT. So Kvco scales with the frequency of the codes, and a fracti
 on its way between codes) gives a frequency between theirs. vgm_zero_code is where vgm = 0 lies
 on the trim scale, the level from which vgm rises when the bias starts. Below code 0 the fit has
 no data, and the core is taken as stopped there.
+
+The pump's up and dn currents are measured over vctrl, so that they fall where the pump runs
+out of compliance; icp_up_a and icp_dn_a are their values at VFIT.
 """
 
 import math
@@ -39,6 +42,7 @@ SCALARS = ("icp_up_a", "icp_dn_a", "r_ohm", "c1_f", "c2_f", "vgm_tau_s", "fast_t
 SIGNED = ("fast_injection_codes", "vgm_zero_code")
 LISTS = ("band_codes", "band_hz", "trim_codes", "trim_hz", "vctrl_v", "vctrl_hz")
 CODES = ("trim_band", "kvco_band", "kvco_trim")
+PUMP = ("pump_v", "pump_up_a", "pump_dn_a")     # optional: without them the pump is ideal
 
 
 class FitError(ValueError):
@@ -73,6 +77,15 @@ class Fit:
             values = np.asarray(f[name], float)
             if values.ndim != 1 or not np.all(np.isfinite(values)):
                 raise FitError(f"{self.corner}: {name} is not a list of numbers")
+        present = [k for k in PUMP if k in f]
+        if present and len(present) != len(PUMP):
+            raise FitError(f"{self.corner}: the pump curve needs all of " + ", ".join(PUMP))
+        if present:
+            volts, up, dn = (np.asarray(f[k], float) for k in PUMP)
+            if (volts.ndim != 1 or volts.size < 2 or up.shape != volts.shape or dn.shape != volts.shape
+                    or np.any(np.diff(volts) <= 0) or not np.all(np.isfinite(up) & np.isfinite(dn))
+                    or np.any(up < 0) or np.any(dn < 0)):
+                raise FitError(f"{self.corner}: the pump curve is garbled")
         if len(f["band_codes"]) != len(f["band_hz"]) or len(f["band_codes"]) < 2:
             raise FitError(f"{self.corner}: need two or more bands, one frequency each")
         if len(f["trim_codes"]) != len(f["trim_hz"]) or len(f["trim_codes"]) < 3:
@@ -142,6 +155,15 @@ class Fit:
         """df/dvctrl in Hz/V."""
         slope = self.vctrl_curve[1] + 2 * self.vctrl_curve[2] * (np.asarray(vctrl, float) - VFIT)
         return self.band_hz[np.asarray(band, int)] * self.trim_factor(trim) * slope
+
+    def pump(self, vctrl):
+        """Up and dn current at VCTRL: the measured curve, held at its ends, or the fixed
+        currents where none was measured."""
+        if "pump_v" not in self.figures:
+            return self.icp_up_a, self.icp_dn_a
+        volts = self.figures["pump_v"]
+        return (float(np.interp(vctrl, volts, self.figures["pump_up_a"])),
+                float(np.interp(vctrl, volts, self.figures["pump_dn_a"])))
 
     @property
     def icp_a(self):

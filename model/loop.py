@@ -94,6 +94,7 @@ _NODES, _WEIGHTS = np.polynomial.legendre.leggauss(8)
 _NODES = (_NODES + 1) / 2
 _WEIGHTS = _WEIGHTS / 2
 PIECE = 5e-9            # longest stretch integrated with one set of nodes, s
+PUMP_STEP = 0.5e-9      # the pump current follows vctrl in steps this long while it runs
 
 
 class Oscillator:
@@ -189,6 +190,7 @@ class Loop:
     oscillator's phase is the integral of its frequency over that vctrl. The events are the
     reference and divider edges, the end of the PFD's reset pulse, the moment a lone up or dn
     pulse outlives the phase_err threshold, and the start of the oscillator when the bias is up.
+    While the pump runs its current is taken again every PUMP_STEP, at the vctrl reached.
     CLEAR_HALF holds phase_err cleared over the second half of every reference cycle.
     """
 
@@ -223,9 +225,11 @@ class Loop:
             self.lpf.hold(self.fit.vhold_v)
 
     def current(self):
-        if self.hold or not self.pump:
+        """Pump current into vctrl, held over the step at its value at the step's start."""
+        if self.hold or not self.pump or not (self.up or self.dn):
             return 0.0
-        return self.fit.icp_up_a * self.up - self.fit.icp_dn_a * self.dn
+        up, dn = self.fit.pump(self.lpf.vctrl)
+        return up * self.up - dn * self.dn
 
     def _vctrl(self, current):
         if self.hold:
@@ -280,6 +284,8 @@ class Loop:
                 events.append((flag_at, "flag"))
             if self.start_at is not None:
                 events.append((self.start_at, "start"))
+            if self.pump and not self.hold and (self.up or self.dn):
+                events.append((self.t + PUMP_STEP, "pump"))
             when, what = min(events)
             current = self.current()
             to_edge = self.osc.time_to(self.edge_phase - self.osc.phase, self._vctrl(current), when - self.t)
@@ -301,6 +307,8 @@ class Loop:
                 self.reset_at = None
             elif what == "flag":
                 self.phase_err = True
+            elif what == "pump":
+                pass
             else:
                 self.osc.start()
                 self.start_at = None

@@ -142,3 +142,20 @@ def test_a_band_measured_at_zero_stays_stopped():
     fit = fits.Fit("typical", figures)
     assert fit.frequency(12, 16, 0.85) == 0.0
     assert fit.frequency(10, 16, 0.85) == pytest.approx(1.11e9 * 0.99 / 0.99, rel=1e-9)
+
+
+def test_pump_curve_is_interpolated_and_optional():
+    figures = dict(fits.read_table(TABLE)["typical"])
+    ideal = fits.Fit("typical", figures)
+    assert ideal.pump(1.6) == (50e-6, 50e-6)
+    curve = {"pump_v": [0.1, 0.85, 1.6], "pump_up_a": [52e-6, 50e-6, 0.0], "pump_dn_a": [0.0, 50e-6, 51e-6]}
+    fit = fits.Fit("typical", {**figures, **curve})
+    assert fit.pump(0.85) == pytest.approx((50e-6, 50e-6))
+    assert fit.pump(1.225) == pytest.approx((25e-6, 50.5e-6))
+    assert fit.pump(1.7) == pytest.approx((0.0, 51e-6))
+    with pytest.raises(fits.FitError):
+        fits.Fit("typical", {**figures, "pump_v": curve["pump_v"]})
+    with pytest.raises(fits.FitError):
+        fits.Fit("typical", {**figures, **curve, "pump_up_a": [52e-6, -1e-6, 0.0]})
+    with pytest.raises(fits.FitError):
+        fits.Fit("typical", {**figures, **curve, "pump_v": [0.1, 1.6, 0.85]})

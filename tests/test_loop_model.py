@@ -190,3 +190,18 @@ def test_step_response_follows_the_continuous_loop(fit):
     doubled = fits.Fit("typical", {**fit.figures, "icp_up_a": 100e-6, "icp_dn_a": 100e-6})
     _, faster = step_response(doubled, vlock, shift=1e-9, cycles=150, band=7)
     assert np.max(np.abs(faster + 1e-9 * continuous)) > 0.1e-9
+
+
+def test_pump_out_of_compliance_stops_vctrl(fit):
+    # up current falls to nothing from 1.1 to 1.3 V; a core far too slow keeps pumping up
+    curve = {"pump_v": [0.1, 1.1, 1.3, 1.7], "pump_up_a": [50e-6, 50e-6, 0.0, 0.0],
+             "pump_dn_a": [0.0, 50e-6, 50e-6, 50e-6]}
+    limited = fits.Fit("typical", {**fit.figures, **curve})
+    loop = Loop(limited, Oscillator(limited, band=0, trim=0), 0.85)
+    for _ in range(100):
+        loop.run_cycle()
+    assert 1.1 < loop.vctrl < 1.3
+    ideal = Loop(fit, Oscillator(fit, band=0, trim=0), 0.85)
+    for _ in range(100):
+        ideal.run_cycle()
+    assert ideal.vctrl > 1.5

@@ -206,3 +206,21 @@ def test_slowest_takes_the_latest_lock_in_either_order():
     assert bench_model.slowest([outcome(True, 15e-6), outcome(True, 14e-6)]) == 15e-6
     assert bench_model.slowest([outcome(True, 14e-6), outcome(False, 20e-6)]) is None
     assert bench_model.slowest([]) is None
+
+
+def test_pump_curve_known_answers_and_garbled_input():
+    volts = np.arange(0.05, 1.76, 0.1)
+    up = np.where(volts < 1.4, 50e-6, 10e-6)
+    dn = np.where(volts > 0.3, 49e-6, 5e-6)
+    found = bench_model.pump_curve(volts, up, dn)
+    assert found["icp_up_a"] == pytest.approx(50e-6)
+    assert found["icp_dn_a"] == pytest.approx(49e-6)
+    assert found["pump_up_a"][-1] == pytest.approx(10e-6)
+    with pytest.raises(measure.MeasureError):
+        bench_model.pump_curve(volts, -up, dn)
+    with pytest.raises(measure.MeasureError):
+        bench_model.pump_curve(volts[::-1], up, dn)
+    with pytest.raises(measure.MeasureError):
+        bench_model.pump_curve(volts[:2], up[:2], dn[:2])
+    with pytest.raises(measure.MeasureError):
+        bench_model.pump_curve(volts, np.where(volts > 1, np.nan, up), dn)
