@@ -11,7 +11,7 @@ SETTLE = 6e-6        # run after the start, five filter time constants and more
 EN_AT = 2e-6
 BAND = 0.05
 HOLD_AT = 1e-6
-FILTER_CAP = 26e-12  # C1 of the loop filter
+VARACTOR_LOAD = 0.2e-12   # oscillator's varactor gates on vctrl, through their coupling
 VCTRL_START = 1.2
 HOLD_BAND = 0.025    # 18 mV at vhold, about 2 MHz of the oscillator
 OUTPUTS = ("i_cp", "i_dac", "i_buf")
@@ -22,7 +22,8 @@ def deck(env, case):
     """Deck of one CASE.
 
     "ramp": supply ramp with en high. "en": stable supply, en rises at EN_AT.
-    "hold": running bias, the loop filter at VCTRL_START is switched onto vhold at HOLD_AT.
+    "hold": running bias, the pump's hold rises at HOLD_AT and ties the loop filter,
+    at VCTRL_START, to vhold.
     """
     vdd = spice.corner(env)["vdd"]
     text = spice.head(env, f"bias bench, start from {case}")
@@ -35,15 +36,14 @@ def deck(env, case):
         text += "Vdd vdd 0 {vdd}\n"
         text += f"Vensrc ensrc 0 {vdd}\n"
         text += f"""
-* loop filter held at vhold from {VCTRL_START} V through the pump's hold switch
+* pump with hold from the logic, and the loop filter at {VCTRL_START} V
 Vholdsrc holdsrc 0 pwl(0 0 {HOLD_AT} 0 {HOLD_AT + EDGE} {vdd})
 Rholdsrc holdsrc holdin 50
 Xholdbuf holdin 0 0 vdd vdd hold sky130_fd_sc_hd__buf_1
-Xholdinv holdin 0 0 vdd vdd holdb sky130_fd_sc_hd__inv_1
-Xholdn vctrl hold vhold 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xholdp vctrl holdb vhold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cfilter vctrl 0 {FILTER_CAP}
-.ic v(vctrl)={VCTRL_START}
+Xcp vdd 0 i_cp_in 0 vdd 0 vdd en hold vhold vctrl cp
+Xlpf vctrl 0 lpf
+Cvco vctrl 0 {VARACTOR_LOAD}
+.ic v(vctrl)={VCTRL_START} v(xlpf.nzero)={VCTRL_START}
 """
     elif case == "en":
         stop = EN_AT + SETTLE
@@ -56,10 +56,12 @@ Xenbuf enin 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 
 Xdut vdd 0 en i_cp i_dac i_buf vhold vvar bias
 
-* receiving diodes of the pump, DAC and buffer
+* receiving diodes of the pump, DAC and buffer, or the pump itself
 """
     for name in OUTPUTS:
         text += f"V{name} {name}_in {name} 0\n"
+        if case == "hold" and name == "i_cp":
+            continue
         text += (f"X{name}_load {name}_in {name}_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 "
                  "ad=1.16 as=1.16 pd=8.58 ps=8.58\n")
     text += f"""

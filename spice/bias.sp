@@ -34,10 +34,8 @@ XMcp i_cp ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 XMdac i_dac ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbuf i_buf ng vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* divider, 25 units of 1.07 kOhm, 67 uA
-* vhold is the 10th tap from vss (0.4 vdd) and vvar the 21st (0.84 vdd, about 1.5 V).
-* The string current buys a low impedance at vhold (6.4 kOhm), so that the loop filter
-* held through the pump's hold switch settles within 1 us.
+* vvar divider, 25 units of 1.18 kOhm, 60 uA
+* vvar is the 21st tap from vss (0.84 vdd, about 1.5 V).
 XMtop top enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 ad=5.8 as=5.8 pd=40.6 ps=40.6    $ long enough to leak under 0.1 uA at ff, 125 C
 XRd1 d1 vss vss sky130_fd_pr__res_high_po_1p41 l=3.9
 XRd2 d2 d1 vss sky130_fd_pr__res_high_po_1p41 l=3.9
@@ -48,8 +46,8 @@ XRd6 d6 d5 vss sky130_fd_pr__res_high_po_1p41 l=3.9
 XRd7 d7 d6 vss sky130_fd_pr__res_high_po_1p41 l=3.9
 XRd8 d8 d7 vss sky130_fd_pr__res_high_po_1p41 l=3.9
 XRd9 d9 d8 vss sky130_fd_pr__res_high_po_1p41 l=3.9
-XRd10 vhold d9 vss sky130_fd_pr__res_high_po_1p41 l=3.9
-XRd11 d11 vhold vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd10 d10 d9 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRd11 d11 d10 vss sky130_fd_pr__res_high_po_1p41 l=3.9
 XRd12 d12 d11 vss sky130_fd_pr__res_high_po_1p41 l=3.9
 XRd13 d13 d12 vss sky130_fd_pr__res_high_po_1p41 l=3.9
 XRd14 d14 d13 vss sky130_fd_pr__res_high_po_1p41 l=3.9
@@ -65,8 +63,23 @@ XRd23 d23 d22 vss sky130_fd_pr__res_high_po_1p41 l=3.9
 XRd24 d24 d23 vss sky130_fd_pr__res_high_po_1p41 l=3.9
 XRd25 top d24 vss sky130_fd_pr__res_high_po_1p41 l=3.9
 
-* vhold filter
-XChold vhold vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70    $ 10 pF, a third of the loop filter's C1
+* vhold divider, 10 units of 1.18 kOhm, 150 uA
+* vhold is the 4th tap from vss (0.4 vdd). The held loop filter's C1 discharges
+* through R1 into this tap, and vctrl sits above vhold by that current times the
+* tap's 2.8 kOhm and the hold switch. A 6.4 kOhm tap shared with vvar took 2.9 us
+* at the slow corner to bring vctrl within 2.5% of vhold.
+XMhtop htop enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6
+XRh1 h1 vss vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRh2 h2 h1 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRh3 h3 h2 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRh4 vhold h3 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRh5 h5 vhold vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRh6 h6 h5 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRh7 h7 h6 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRh8 h8 h7 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRh9 h9 h8 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XRh10 htop h9 vss sky130_fd_pr__res_high_po_1p41 l=3.9
+XChold vhold vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70    $ 10 pF
 
 * vvar filter
 XRvar vtap vvar vss sky130_fd_pr__res_high_po_0p35 l=50    $ 51 kOhm with 5 pF: 0.3 us, so vvar is within 5% by 1.5 us

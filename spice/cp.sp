@@ -78,6 +78,8 @@ XMihp holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XMihn holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold switch
-XMholdn vctrl hold vhold vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The held filter's C1 discharges through it, so its resistance adds to vhold's
+* source. At 1 um (5.8 kOhm) the hold took 2.1 us at the slow corner even from the 2.8 kOhm vhold.
+XMholdn vctrl hold vhold vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.7 kOhm
 XMholdp vctrl holdb vhold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends cp
