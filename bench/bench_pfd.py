@@ -84,6 +84,11 @@ def pulse_widths(t, v, level, after):
     return np.array(widths)
 
 
+def reset_pulse(t, up, dn, level, after):
+    """Shorter of the up and dn pulses after AFTER: the one that may leave a dead zone."""
+    return float(min(pulse_widths(t, up, level, after).min(), pulse_widths(t, dn, level, after).min()))
+
+
 def flags(t, flag, vdd, cycles):
     """phase_err in each reference cycle, sampled just before that cycle's clear pulse."""
     samples = CLEAR_AT + PERIOD * np.arange(cycles) - 0.5e-9
@@ -126,15 +131,14 @@ def main(env):
 
         if name == "late":
             zero = (t > settle) & (t < width_end)
-            widths = np.concatenate([pulse_widths(t[zero], up[zero], vdd / 2, settle),
-                                     pulse_widths(t[zero], dn[zero], vdd / 2, settle)])
+            width = reset_pulse(t[zero], up[zero], dn[zero], vdd / 2, settle)
         at_zero.append(found[1:ZERO_CYCLES].max())
         swept = found[ZERO_CYCLES:]
         at_2ns.append(swept[np.argmin(np.abs(np.array(SWEEP) - 2.0e-9))])
         at_3p5ns.append(swept[np.argmin(np.abs(np.array(SWEEP) - 3.5e-9))])
         thresholds.append(threshold(SWEEP, swept))
 
-    print(f"reset_pulse_ps = {widths.mean() * 1e12:.1f}")
+    print(f"reset_pulse_ps = {width * 1e12:.1f}")
     print(f"phase_err_at_zero = {max(at_zero)}")
     print(f"phase_err_at_2ns = {max(at_2ns)}")
     print(f"phase_err_at_3p5ns = {min(at_3p5ns)}")

@@ -150,33 +150,48 @@ wrdata vctrl.dat v(vctrl)
 
 
 def mismatch_deck(env):
-    """DC currents of the pump with only up, or only dn, steered to a forced vctrl."""
+    """DC currents of one pump with only up, then only dn, steered to a forced vctrl.
+
+    One pump and one bias serve both sweeps, so that a mismatch sample compares the
+    up and dn sources of the same devices.
+    """
+    vdd = spice.corner(env)["vdd"]
     text = spice.head(env, "pump bench, up and dn currents")
     low, high = MISMATCH_AT[0], MISMATCH_AT[-1]
     step = MISMATCH_AT[1] - MISMATCH_AT[0]
     text += f"""
 Vdd vdd 0 {{vdd}}
 {bias_lines()}
-Xup vdd 0 i_cp vdd 0 0 vdd vdd 0 vhold vup cp
-Vup vup 0 0.85
-Xbias2 vdd 0 vdd i_cp2 i_dac2 i_buf2 vhold2 vvar2 bias
-Vdac2 i_dac2 vdd 0
-Vbuf2 i_buf2 vdd 0
-Xdn vdd 0 i_cp2 0 vdd vdd 0 vdd 0 vhold2 vdn cp
-Vdn vdn 0 0.85
+Vup up 0 {vdd}
+Vupb upb 0 0
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Xcp vdd 0 i_cp up upb dn dnb vdd 0 vhold vout cp
+Vout vout 0 {VCTRL_PRESET}
 .control
 set num_threads=1
 set wr_singlescale
-dc Vup {low} {high} {step}
-let iup = i(Vup)
+dc Vout {low} {high} {step}
+let iup = i(Vout)
 wrdata up.dat iup
-dc Vdn {low} {high} {step}
-let idn = -i(Vdn)
+alter Vup dc=0
+alter Vupb dc={vdd}
+alter Vdn dc={vdd}
+alter Vdnb dc=0
+dc Vout {low} {high} {step}
+let idn = -i(Vout)
 wrdata dn.dat idn
 .endc
 .end
 """
     return text
+
+
+def currents(env, workdir):
+    """Up and dn currents at MISMATCH_AT."""
+    spice.run(mismatch_deck(env), workdir, "mismatch")
+    return (load_dc(workdir / "up.dat", len(MISMATCH_AT)),
+            load_dc(workdir / "dn.dat", len(MISMATCH_AT)))
 
 
 def modes_deck(env):
@@ -213,9 +228,7 @@ def main(env):
     kvco = float(env.get("SIGNOFF_KVCO", KVCO_DEFAULT / 1e6)) * 1e6
     workdir = spice.corner(env)["dir"]
 
-    spice.run(mismatch_deck(env), workdir / "mismatch", "mismatch")
-    up = load_dc(workdir / "mismatch" / "up.dat", len(MISMATCH_AT))
-    dn = load_dc(workdir / "mismatch" / "dn.dat", len(MISMATCH_AT))
+    up, dn = currents(env, workdir / "mismatch")
     mismatch = worst_mismatch(up, dn)
     icp = (up[1] + dn[1]) / 2
 

@@ -115,12 +115,14 @@ def figures(t, vgm, vgmr):
     injection = level_at(t, vgm, FAST_OFF + 300e-9) - level_at(t, vgm, FAST_OFF)
     target = level_at(t, vgmr, STOP)
     tau = time_constant(t, vgm, target, SLOW_AT)
+    tau_fast = time_constant(t, vgm, level_at(t, vgm, SCHEDULE[2][0]), STEP_AT)
     return {
         "vgm_settle_cycles": settle / REFERENCE,
         "vgm_step_mv": 1e3 * code_step,
         "vgm_injection_mv": 1e3 * injection,
         "vgm_injection_steps": abs(injection) / code_step,
         "vgm_tau_us": 1e6 * tau,
+        "vgm_tau_fast_ns": 1e9 * tau_fast,
         "vgm_mid_v": level_at(t, vgm, FAST_OFF),
     }
 

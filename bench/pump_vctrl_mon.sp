@@ -16,9 +16,13 @@ meas tran high_off_v find v(vctrl) when v(high)={vdd/2} fall=1
 meas tran low_off_v find v(vctrl) when v(low)={vdd/2} fall=1
 meas tran low_on_v find v(vctrl) when v(low)={vdd/2} rise=1
 meas tran supply_a avg i(Vdd) from=1u to=40u
+meas tran supply_v avg v(vdd) from=1u to=40u
 let high_hyst_mv = 1000*(high_on_v - high_off_v)
 let low_hyst_mv = 1000*(low_off_v - low_on_v)
 let current_ua = 1e6*supply_a
-print high_hyst_mv low_hyst_mv current_ua
+* both ladders follow vdd, so the thresholds are referred to 1.8 V
+let high_at_1v8 = high_on_v*1.8/supply_v
+let low_at_1v8 = low_on_v*1.8/supply_v
+print high_hyst_mv low_hyst_mv current_ua high_at_1v8 low_at_1v8
 .endc
 .end

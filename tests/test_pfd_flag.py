@@ -63,3 +63,32 @@ def test_no_pulse_fails():
     t = np.arange(0, 60e-9, STEP)
     with pytest.raises(measure.MeasureError):
         bench_pfd.pulse_widths(t, np.zeros_like(t), VDD / 2, 0.0)
+
+
+def pulses(width, delay=0.0):
+    t = np.arange(0, 60e-9, STEP / 10)
+    phase = t % 20e-9 - 2e-9 - delay
+    return t, np.where((phase > 0) & (phase < width), VDD, 0.0)
+
+
+@pytest.mark.parametrize("up_width, dn_width", [(400e-12, 150e-12), (150e-12, 400e-12)])
+def test_reset_pulse_is_the_shorter_side(up_width, dn_width):
+    t, up = pulses(up_width)
+    _, dn = pulses(dn_width, delay=30e-12)
+    width = bench_pfd.reset_pulse(t, up, dn, VDD / 2, 10e-9)
+    assert width == pytest.approx(150e-12, abs=2e-12)
+    assert width < 250e-12
+
+
+def test_reset_pulse_of_equal_sides():
+    t, up = pulses(370e-12)
+    _, dn = pulses(370e-12)
+    assert bench_pfd.reset_pulse(t, up, dn, VDD / 2, 10e-9) == pytest.approx(370e-12, abs=2e-12)
+
+
+def test_reset_pulse_with_one_side_missing_fails():
+    t, up = pulses(400e-12)
+    with pytest.raises(measure.MeasureError):
+        bench_pfd.reset_pulse(t, up, np.zeros_like(t), VDD / 2, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        bench_pfd.reset_pulse(t, np.zeros_like(t), up, VDD / 2, 10e-9)

@@ -85,3 +85,24 @@ def test_mismatch_rejects_a_dead_or_reversed_current():
         bench_pump.worst_mismatch([50e-6, 0.0], [50e-6, 50e-6])
     with pytest.raises(measure.MeasureError):
         bench_pump.worst_mismatch([50e-6], [50e-6, 50e-6])
+
+
+ENV = {"SIGNOFF_DIR": "/nonexistent", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+       "SIGNOFF_CORNER": "typical", "SIGNOFF_VDD": "1.8"}
+
+
+def test_mismatch_deck_compares_one_pump():
+    deck = bench_pump.mismatch_deck(ENV)
+    pumps = [line for line in deck.splitlines() if line.split() and line.split()[-1] == "cp"]
+    biases = [line for line in deck.splitlines() if line.split() and line.split()[-1] == "bias"]
+    assert len(pumps) == 1 and len(biases) == 1
+    assert deck.count("\ndc Vout ") == 2
+
+
+def test_match_benches_outside_signoff_fail():
+    import bench_pfd_match
+    import bench_pump_match
+    import spice
+    for bench in (bench_pump_match, bench_pfd_match):
+        with pytest.raises(spice.SpiceError):
+            bench.main({})

@@ -15,7 +15,7 @@ SLOW_TAU = 16e-6
 INJECTION = 0.3e-3
 
 
-def waveform(sign=+1, injection=INJECTION):
+def waveform(sign=+1, injection=INJECTION, fast_tau=FAST_TAU, slow_tau=SLOW_TAU):
     """vgm and vgmr over the bench schedule: first-order settling, a jump when fast falls."""
     t = np.concatenate([np.arange(0, 5e-6, 1e-9), np.linspace(5e-6, bench_vgm.STOP, 3901)])
     vgmr = np.full(t.size, 0.85 + sign * STEP * bench_vgm.SCHEDULE[0][1])
@@ -25,12 +25,12 @@ def waveform(sign=+1, injection=INJECTION):
         target = 0.85 + sign * STEP * code
         origin = 0.85 + sign * STEP * previous
         vgmr[after] = target
-        tau = FAST_TAU if start < bench_vgm.FAST_OFF else SLOW_TAU
+        tau = fast_tau if start < bench_vgm.FAST_OFF else slow_tau
         vgm[after] = target + (origin - target) * np.exp(-(t[after] - start) / tau)
     jump = (t >= bench_vgm.FAST_OFF) & (t < bench_vgm.SLOW_AT)
     vgm[jump] += injection
     after = t >= bench_vgm.SLOW_AT
-    vgm[after] += injection * np.exp(-(t[after] - bench_vgm.SLOW_AT) / SLOW_TAU)
+    vgm[after] += injection * np.exp(-(t[after] - bench_vgm.SLOW_AT) / slow_tau)
     return t, vgm, vgmr
 
 
@@ -41,6 +41,14 @@ def test_known_waveform_gives_its_figures():
     assert figures["vgm_injection_mv"] == pytest.approx(0.3, rel=0.02)
     assert figures["vgm_injection_steps"] == pytest.approx(0.12, rel=0.02)
     assert figures["vgm_tau_us"] == pytest.approx(16, rel=0.03)
+    assert figures["vgm_tau_fast_ns"] == pytest.approx(30, rel=0.03)
+
+
+@pytest.mark.parametrize("fast, slow", [(60e-9, 16e-6), (30e-9, 8e-6)])
+def test_time_constants_follow_the_filter(fast, slow):
+    figures = bench_vgm.figures(*waveform(fast_tau=fast, slow_tau=slow))
+    assert figures["vgm_tau_fast_ns"] == pytest.approx(1e9 * fast, rel=0.03)
+    assert figures["vgm_tau_us"] == pytest.approx(1e6 * slow, rel=0.03)
 
 
 def test_injection_keeps_its_sign():
