@@ -1,9 +1,11 @@
-"""Pump bench: reference spur from the 50 MHz ripple on vctrl, and the pump's up/dn mismatch."""
+"""Pump bench: reference spur from the 50 MHz ripple on vctrl at the oscillator's own gain, pump current, mismatch and offset."""
 
 import math
 
 import numpy as np
 
+import bench_tuning
+import loop
 import measure
 import spice
 
@@ -12,12 +14,14 @@ PERIOD = 1 / F_REF
 EDGE = 100e-12
 START = 2e-9
 CLEAR_AT = 12e-9            # mid-cycle, clear of the PFD pulses
-SETTLE_CYCLES = 6
-MEASURE_CYCLES = 8
+SETTLE_CYCLES = 3           # 6 and 8 cost twice the CPU for 0.4% of ripple and 0.5 ps of offset
+MEASURE_CYCLES = 4
 STEP = 10e-12               # 2000 points a reference cycle
 VCTRL_PRESET = 0.85
 MISMATCH_AT = (0.35, 0.85, 1.35)
-KVCO_DEFAULT = 120e6        # Hz/V, the loop design's gain
+KVCO_RANGE = (80e6, 160e6)  # Hz/V, the oscillator's allowed gain
+MARGIN_MIN = 45             # degrees
+CROSSOVER_RANGE = (0.5e6, 2e6)
 HARMONICS = 10
 
 
@@ -72,6 +76,51 @@ def worst_mismatch(up, dn):
     return measure.worst(200 * (up - dn) / (up + dn))
 
 
+def loop_holds(icp, kvco_range=KVCO_RANGE):
+    """True if the model's margin and crossover rows hold at ICP over KVCO_RANGE.
+
+    The crossover rises with the gain and the margin peaks between the two ends,
+    so the ends of the range are the worst cases.
+    """
+    for kvco in kvco_range:
+        f, margin = loop.crossover(loop.LoopParams(icp=icp, kvco=kvco))
+        if margin < MARGIN_MIN or not CROSSOVER_RANGE[0] <= f <= CROSSOVER_RANGE[1]:
+            return False
+    return True
+
+
+def current_bounds(kvco_range=KVCO_RANGE, guess=50e-6):
+    """Lowest and highest pump current at which the loop model's rows hold, by bisection.
+
+    With the plan's filter, the crossover's floor at 80 MHz/V sets the lowest
+    current (33.2 uA) and its ceiling at 160 MHz/V the highest (83.9 uA); the
+    margin stays above 54 degrees between them.
+    """
+    if not loop_holds(guess, kvco_range):
+        raise measure.MeasureError(f"the loop rows fail at {guess * 1e6:g} uA already")
+    bounds = []
+    for far in (guess / 100, guess * 100):
+        good, bad = guess, far
+        for _ in range(60):
+            middle = (good + bad) / 2
+            if loop_holds(middle, kvco_range):
+                good = middle
+            else:
+                bad = middle
+        bounds.append(good)
+    return tuple(bounds)
+
+
+def static_offset(t, current, icp, start, cycles):
+    """Net charge into vctrl a reference cycle over the pump current, in seconds.
+
+    CURRENT flows into vctrl, so an up side that delivers more gives a positive offset.
+    """
+    if not icp > 0:
+        raise measure.MeasureError("the pump current must be positive")
+    return measure.average(t, current, start, start + cycles * PERIOD) * PERIOD / icp
+
+
 def bias_lines():
     return """
 * bias, with the other sinks returned to vdd
@@ -98,31 +147,11 @@ Xpfd vdd 0 ref div up upb dn dnb clear phase_err pfd
 """
 
 
-def offset_deck(env):
-    """Net pump charge a cycle at zero phase error, with vctrl held by a source."""
-    vdd = spice.corner(env)["vdd"]
-    text = spice.head(env, "pump bench, charge a cycle")
-    start = START + SETTLE_CYCLES * PERIOD - PERIOD / 4
-    stop = start + MEASURE_CYCLES * PERIOD
-    text += f"""
-Vdd vdd 0 {{vdd}}
-{bias_lines()}
-{clocks(vdd)}
-Xcp vdd 0 i_cp up upb dn dnb vdd 0 vhold vforced cp
-Vforced vforced 0 {VCTRL_PRESET}
-.options method=trap
-.control
-set num_threads=1
-tran {STEP} {stop}
-meas tran charge integ i(Vforced) from={start} to={stop}
-.endc
-.end
-"""
-    return text
-
-
 def locked_deck(env):
-    """PFD, pump and filter with reference and divider in phase, vctrl preset and settling."""
+    """PFD, pump and filter with reference and divider in phase, vctrl preset and settling.
+
+    A zero-volt source between pump and filter gives the pump's net charge a cycle.
+    """
     vdd = spice.corner(env)["vdd"]
     text = spice.head(env, "pump bench, locked")
     stop = (SETTLE_CYCLES + MEASURE_CYCLES) * PERIOD + START
@@ -130,19 +159,20 @@ def locked_deck(env):
 Vdd vdd 0 {{vdd}}
 {bias_lines()}
 {clocks(vdd)}
-Xcp vdd 0 i_cp up upb dn dnb vdd 0 vhold vctrl cp
+Xcp vdd 0 i_cp up upb dn dnb vdd 0 vhold vpump cp
+Vsense vpump vctrl 0
 Xlpf vctrl 0 lpf
 
 * varactor gates of the oscillator, about 0.2 pF through their coupling
 Cvco vctrl 0 0.2p
 
-.ic v(vctrl)={VCTRL_PRESET} v(xlpf.nzero)={VCTRL_PRESET} v(xcp.dummy)={VCTRL_PRESET}
+.ic v(vctrl)={VCTRL_PRESET} v(vpump)={VCTRL_PRESET} v(xlpf.nzero)={VCTRL_PRESET} v(xcp.dummy)={VCTRL_PRESET}
 .options method=trap
 .control
 set num_threads=1
 set wr_singlescale
 tran {STEP} {stop}
-wrdata vctrl.dat v(vctrl)
+wrdata vctrl.dat v(vctrl) i(Vsense)
 .endc
 .end
 """
@@ -225,8 +255,9 @@ def load_dc(path, points):
 
 
 def main(env):
-    kvco = float(env.get("SIGNOFF_KVCO", KVCO_DEFAULT / 1e6)) * 1e6
     workdir = spice.corner(env)["dir"]
+
+    band, trim, frequency, kvco = bench_tuning.find_codes(env, workdir / "kvco")
 
     up, dn = currents(env, workdir / "mismatch")
     mismatch = worst_mismatch(up, dn)
@@ -237,21 +268,22 @@ def main(env):
     off_current = abs(modes["i(voff)"])
     hold_error = modes["v(vheld)"] - modes["v(vhold2)"]
 
-    log = spice.run(offset_deck(env), workdir / "offset", "offset")
-    # current into the source is charge taken from the pump, so up shows positive
-    charge = spice.measures(log, ["charge"])["charge"] / MEASURE_CYCLES
-
     spice.run(locked_deck(env), workdir / "locked", "locked")
-    t, (vctrl,) = measure.load_wrdata(workdir / "locked" / "vctrl.dat", 1)
+    t, (vctrl, into_filter) = measure.load_wrdata(workdir / "locked" / "vctrl.dat", 2)
     start = START + SETTLE_CYCLES * PERIOD - PERIOD / 4
+    offset = static_offset(t, into_filter, icp, start, MEASURE_CYCLES)
     amplitude = fundamental(t, vctrl, F_REF, start, MEASURE_CYCLES)
     window = (t >= start) & (t <= start + MEASURE_CYCLES * PERIOD)
 
+    print(f"kvco_band = {band}")
+    print(f"kvco_trim = {trim}")
+    print(f"kvco_freq_ghz = {frequency / 1e9:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"icp_ua = {icp * 1e6:.2f}")
     print(f"mismatch_pct = {mismatch:.2f}")
     print(f"off_current_na = {off_current * 1e9:.3f}")
     print(f"hold_error_mv = {hold_error * 1e3:.3f}")
-    print(f"static_offset_ps = {charge / icp * 1e12:.1f}")
+    print(f"static_offset_ps = {offset * 1e12:.1f}")
     print(f"ripple_mv = {amplitude * 1e3:.3f}")
     print(f"vctrl_v = {vctrl[window].mean():.4f}")
     print(f"spur_dbc = {spur_dbc(amplitude, kvco, F_REF):.2f}")
