@@ -10,8 +10,8 @@ ZERO_CYCLES = 3      # the first settles the flip-flops
 SWEEP = tuple(round(x, 2) * 1e-9 for x in np.arange(1.5, 4.51, 0.25))   # one offset a cycle
 EDGE = 100e-12
 START = 2e-9
-CLEAR_AT = 16e-9     # clear pulse, once a reference cycle, well after the PFD pulses
-CLEAR_WIDTH = 1e-9
+CLEAR_AT = START + PERIOD / 2       # clear as the logic drives it, over the second half of each cycle
+CLEAR_WIDTH = PERIOD / 2 - 2 * EDGE  # falls as the next reference edge rises
 STEP = 10e-12
 
 
