@@ -42,6 +42,7 @@ slow      2.87 us             1.26 us
 fast      1.29 us             0.55 us
 ========  ==================  =============
 
-Figures from the ``bias`` bench on the schematic. The new string alone, with
-the 1 um switch, still took 2.12 us at slow, and the 8 um switch with the
-shared tap 2.24 us.
+The figures are from the hold case on the schematic: after the fix from the
+``bias`` bench, before it from the same deck run on the previous ``bias`` and
+``cp``. The new string alone, with the 1 um switch, still took 2.12 us at
+slow, and the 8 um switch with the shared tap 2.24 us.
