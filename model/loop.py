@@ -191,11 +191,12 @@ class Loop:
     reference and divider edges, the end of the PFD's reset pulse, the moment a lone up or dn
     pulse outlives the phase_err threshold, and the start of the oscillator when the bias is up.
     While the pump runs its current is taken again every PUMP_STEP, at the vctrl reached.
-    CLEAR_HALF holds phase_err cleared over the second half of every reference cycle.
+    The logic samples phase_err at each falling reference edge, where the PFD's one-shot
+    clear then empties its timer and the flag.
     """
 
     def __init__(self, fit, oscillator, vctrl, ref_hz=50e6, ref_delay=0.0, divider_phase=0.0,
-                 ratios=None, start_at=0.0, clear_half=True):
+                 ratios=None, start_at=0.0):
         self.fit = fit
         self.osc = oscillator
         self.lpf = LoopFilter(fit.r_ohm, fit.c1_f, fit.c2_f, vctrl)
@@ -211,7 +212,9 @@ class Loop:
         self.first_at = None
         self.reset_at = None
         self.phase_err = False
-        self.clear_half = clear_half
+        self.sample = False
+        self.next_clear = ref_delay + self.period / 2
+        self.cleared_at = -math.inf
         self.ref_edges = []
         self.div_edges = []
 
@@ -257,21 +260,10 @@ class Loop:
             self.first_at = self.t
 
     def _flag_at(self):
-        """When a lone up or dn pulse sets phase_err, or None.
-
-        The logic holds pfd_clear over the second half of each reference cycle, so the PFD's
-        timer counts a lone pulse only from the rising reference edge on, and only up to the
-        falling one.
-        """
+        """When a lone up or dn pulse sets phase_err, or None; the last clear empties the timer."""
         if self.first_at is None or self.phase_err:
             return None
-        if not self.clear_half:
-            return self.first_at + self.fit.phase_err_threshold_s
-        if not self.ref_edges:
-            return None
-        opens = self.ref_edges[-1]
-        when = max(self.first_at, opens) + self.fit.phase_err_threshold_s
-        return when if when <= opens + self.period / 2 else None
+        return max(self.first_at, self.cleared_at) + self.fit.phase_err_threshold_s
 
     def run_cycle(self):
         """Run through the next reference edge; returns its time."""
@@ -284,6 +276,7 @@ class Loop:
                 events.append((flag_at, "flag"))
             if self.start_at is not None:
                 events.append((self.start_at, "start"))
+            events.append((self.next_clear, "clear"))
             if self.pump and not self.hold and (self.up or self.dn):
                 events.append((self.t + PUMP_STEP, "pump"))
             when, what = min(events)
@@ -307,6 +300,10 @@ class Loop:
                 self.reset_at = None
             elif what == "flag":
                 self.phase_err = True
+            elif what == "clear":
+                self.sample, self.phase_err = self.phase_err, False
+                self.cleared_at = self.t
+                self.next_clear += self.period
             elif what == "pump":
                 pass
             else:
@@ -314,9 +311,8 @@ class Loop:
                 self.start_at = None
 
     def read_phase_err(self):
-        """phase_err as the logic reads it, cleared on reading."""
-        flag, self.phase_err = self.phase_err, False
-        return flag
+        """phase_err as the logic last sampled it, at the falling reference edge."""
+        return self.sample
 
     def count(self, start, stop):
         """Divider edges after START up to STOP."""

@@ -59,9 +59,9 @@ class Sequencer:
        that counts wrong, starts a new window; cal_fail if lock has not come within TIMEOUT
        cycles of the release.
 
-    The band starts at its top bit, as the logic's does. phase_err is read once a reference
-    cycle, cleared over the second half of the cycle, and reaches the decisions SYNC_CYCLES
-    later through the synchroniser.
+    The band starts at its top bit, as the logic's does. phase_err is sampled and cleared at
+    each falling reference edge, and reaches the decisions SYNC_CYCLES later through the
+    synchroniser.
     """
 
     def __init__(self, fit, divider_phase=0.0, ref_hz=REFERENCE_HZ):

@@ -205,3 +205,19 @@ def test_pump_out_of_compliance_stops_vctrl(fit):
     for _ in range(100):
         ideal.run_cycle()
     assert ideal.vctrl > 1.5
+
+
+def test_phase_err_is_set_by_a_leading_divider_too(fit):
+    # the PFD's one-shot clear at the falling reference edge leaves the timer free before the
+    # rising edge, so a divider that leads by more than the threshold sets the flag
+    osc = Oscillator(fit, band=7, trim=18)
+    loop = Loop(fit, osc, 0.85, divider_phase=1.0)
+    loop.pump = False
+    flags = []
+    for _ in range(20):
+        loop.run_cycle()
+        flags.append(loop.read_phase_err())
+    errors = phase_errors(loop.ref_edges, loop.div_edges, loop.period)
+    first = np.nonzero(flags)[0][0]
+    assert errors[first - 1] < -fit.phase_err_threshold_s
+    assert errors[first - 2] > -fit.phase_err_threshold_s
