@@ -57,7 +57,7 @@ module sscg_sequencer (
     localparam logic [4:0]  TRIM_MID      = 5'b10000;
 
     typedef enum logic [3:0] {
-        IDLE, START, BAND, TRIM, CONFIRM, RELEASE, DETECT, LOCKED, LOST, FAIL, PAUSE
+        IDLE, START, BAND, TRIM, CONFIRM, FINAL, RELEASE, DETECT, LOCKED, LOST, FAIL, PAUSE
     } state_t;
 
     state_t     state;
@@ -217,10 +217,17 @@ module sscg_sequencer (
                                     state    <= FAIL;
                                     cal_fail <= 1'b1;
                                 end else begin
-                                    state <= RELEASE;
+                                    state <= FINAL;
                                 end
                             end
                         end
+                    end
+
+                    // The final code differs from the last trial when that counted fast, so it
+                    // gets the same settling time with fast high before the filter slows.
+                    FINAL: begin
+                        if (timer == SETTLE_LAST)
+                            state <= RELEASE;
                     end
 
                     // step 4: release the hold and start the pump

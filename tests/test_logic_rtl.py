@@ -85,7 +85,7 @@ def test_missing_rtl_fails(tmp_path):
 
 # sequencer runs on a crude plant
 
-@pytest.mark.parametrize("scenario", ["normal", "unreachable", "no_lock", "lost"])
+@pytest.mark.parametrize("scenario", ["normal", "settle", "unreachable", "no_lock", "lost"])
 def test_smoke_run_passes(scenario):
     with tempfile.TemporaryDirectory() as scratch:
         text = logic_reset.icarus(SMOKE, logic_reset.sources(), scratch, [f"+scenario={scenario}"])

@@ -3,8 +3,8 @@
 // Smoke runs of sscg_logic on a crude plant: ck_div runs at f(band, trim) / (16 + p)
 // until the pump is on, then at the reference's rate, and phase_err is set for the first
 // 2 us after each hold release. +scenario= picks the run: normal (calibration, lock,
-// watchdog, tracking, registers), unreachable (every code slow), no_lock (phase_err
-// never clears) or lost (phase_err held while locked).
+// watchdog, tracking, registers), settle (the last trim trial counts fast), unreachable
+// (every code slow), no_lock (phase_err never clears) or lost (phase_err held while locked).
 module sscg_logic_smoke_tb;
 
     logic        ref_clk = 1'b0;
@@ -25,6 +25,7 @@ module sscg_logic_smoke_tb;
 
     integer failures = 0;
     real    release_time = -1.0, lock_time, drop_time, step_time, scale = 1.0;
+    real    trim_time = 0.0, fast_settle = -1.0;
     logic   stuck_err = 1'b0;
     string  scenario;
 
@@ -47,6 +48,8 @@ module sscg_logic_smoke_tb;
     end
 
     always @(negedge hold) release_time = $realtime;
+    always @(trim) trim_time = $realtime;
+    always @(negedge fast) fast_settle = $realtime - trim_time;
     always @(posedge ref_clk)
         phase_err <= stuck_err || (release_time > 0 && $realtime - release_time < 2000.0);
 
@@ -126,6 +129,13 @@ module sscg_logic_smoke_tb;
 
     endtask
 
+    task automatic settle();
+        wait (hold === 1'b0);
+        $display("fast opened %0.0f cycles after the last trim change, band %0d trim %0d", fast_settle / 20.0, band, trim);
+        check("final code below the last trial (even)", trim[0] == 1'b0);
+        check("final code settles 8 cycles with fast high", fast_settle >= 160.0);
+    endtask
+
     task automatic unreachable();
         wait (reg_rdata[2] === 1'b1);
         $display("cal_fail at %0.2f us, band %0d trim %0d", $realtime / 1000.0, band, trim);
@@ -171,9 +181,13 @@ module sscg_logic_smoke_tb;
             scenario = "normal";
         if (scenario == "unreachable")
             scale = 0.3;
+        else if (scenario == "settle")
+            scale = 1.015;
         #33 rst_n = 1'b1;
         if (scenario == "normal")
             normal();
+        else if (scenario == "settle")
+            settle();
         else if (scenario == "unreachable")
             unreachable();
         else if (scenario == "no_lock")
