@@ -1,0 +1,769 @@
+"""Random jitter estimate: the core's ISF from charge kicks, device noise from .noise, loop shaping.
+
+Every figure here is an estimate from simulated sensitivities and device noise. ngspice has no
+periodic noise analysis and its devices are silent in transient, so nothing below is a noisy run.
+"""
+
+import importlib.util
+import math
+import re
+import resource
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+import bench_pfd
+import bench_pump
+import bench_tuning as tuning
+import bench_vgm
+import measure
+import spice
+
+
+def _shaping():
+    """model/noise.py, which shares this module's name on the path."""
+    path = Path(__file__).resolve().parent.parent / "model" / "noise.py"
+    spec = importlib.util.spec_from_file_location("noise_shaping", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+noise_model = _shaping()
+
+TARGET_HZ = 1.0e9
+RUNS = 2                 # ngspice runs side by side
+
+# kicks into outp through a kit capacitor from a 50 ohm staircase source
+KICKS = 32
+CHECK_KICKS = 8          # kicks of the linearity run, twice the size
+KICK_STEP_V = 0.1
+KICK_EDGE = 10e-12
+KICK_GAP_CYCLES = 5      # cycles between kicks, for the amplitude to settle
+SLIP = (math.sqrt(5) - 1) / 2
+START = 20e-9            # first kick, after start-up
+STEP = 5e-12             # 200 steps a cycle
+LOOK = 2                 # cycles averaged just before the next kick
+SETTLED = 0.01           # swing drift allowed over the unkicked run
+
+BIAS_POINTS = 8
+VGM_STEP = 0.01          # V, for df/dvgm
+HOLD_HENRY = 1e9         # DC hold of an inner node that is open from 1 kHz up
+NOISE_PER_DECADE = 6
+NOISE_FREQS = 10 ** (4 + np.arange(4 * NOISE_PER_DECADE + 1) / NOISE_PER_DECADE)   # 10 kHz to 100 MHz
+PUMP_WHITE_HZ = 100e6     # well above the pump's flicker corner
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+# netlist flattening
+
+@dataclass
+class Element:
+    name: str            # flat instance name
+    letter: str
+    nodes: list
+    model: str           # subcircuit or value
+    params: list
+    path: str            # where it sits in the core, for the table
+    terminals: dict = field(default_factory=dict)
+
+    def line(self):
+        return " ".join([self.name, *self.nodes, self.model, *self.params])
+
+
+def logical_lines(text):
+    """Netlist lines with comments dropped and continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise NoiseError("netlist starts with a continuation line")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subcircuits(text):
+    """Name to (ports, body lines) of every .subckt; a repeated name must repeat the body."""
+    found = {}
+    current = None
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if current is not None:
+                raise NoiseError(f"nested .subckt {words[1]}")
+            current = (words[1].lower(), [w.lower() for w in words[2:] if "=" not in w], [])
+        elif head == ".ends":
+            if current is None:
+                raise NoiseError(".ends without .subckt")
+            name, ports, body = current
+            if name in found and found[name] != (ports, body):
+                raise NoiseError(f"subcircuit {name} defined twice, differently")
+            found[name] = (ports, body)
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise NoiseError(f"subcircuit {current[0]} has no .ends")
+    return found
+
+
+FET = re.compile(r"^sky130_fd_pr__[np]fet_")
+
+
+def flatten(cells, cell, portmap, prefix="c", path=()):
+    """Elements of CELL at the top level, its ports named by PORTMAP and inner nets PREFIX_...
+
+    Own subcircuits are expanded; kit devices and plain R, C and L stay as they are.
+    """
+    if cell not in cells:
+        raise NoiseError(f"no subcircuit {cell} in the netlist")
+    ports, body = cells[cell]
+    if sorted(portmap) != sorted(ports):
+        raise NoiseError(f"{cell} has ports {ports}, the bench wires {sorted(portmap)}")
+    inner = "_".join([prefix, *path])
+
+    def net(node):
+        node = node.lower()
+        if node in portmap:
+            return portmap[node]
+        if node in ("0", "gnd"):
+            return "0"
+        return f"{inner}_{node}"
+
+    elements = []
+    for line in body:
+        words = line.split()
+        letter = words[0][0].lower()
+        params = [w for w in words[1:] if "=" in w]
+        plain = [w for w in words[1:] if "=" not in w]
+        if letter == "x":
+            if len(plain) < 2:
+                raise NoiseError(f"garbled instance {line!r}")
+            nodes, model = plain[:-1], plain[-1].lower()
+            if model in cells and not model.startswith("sky130_"):
+                child_ports = cells[model][0]
+                if len(child_ports) != len(nodes):
+                    raise NoiseError(f"{words[0]} gives {len(nodes)} nets to {model}")
+                elements += flatten(cells, model, {p: net(n) for p, n in zip(child_ports, nodes)},
+                                    prefix, path + (words[0].lower(),))
+                continue
+        elif letter in "rcl":
+            if len(plain) < 3:
+                raise NoiseError(f"garbled element {line!r}")
+            nodes, model = plain[:2], " ".join(plain[2:])
+        else:
+            raise NoiseError(f"element {words[0]} of {cell}: only subcircuits, R, C and L are flattened")
+        name = words[0][0] + "_".join([prefix, *path, words[0]])
+        element = Element(name, letter, [net(n) for n in nodes], model, params,
+                          ".".join([*path, words[0]]).lower())
+        if letter == "x" and FET.match(model):
+            if len(nodes) != 4:
+                raise NoiseError(f"{words[0]}: a kit FET has four terminals")
+            element.terminals = dict(zip("dgsb", element.nodes))
+        elements.append(element)
+    return elements
+
+
+@dataclass
+class Core:
+    elements: list
+    ports: dict
+    tails: list          # FETs whose gate is on vgm, each on its own net here
+    inner: list          # nets that are no port
+
+
+def core_from(netlist_text, band_pins):
+    cells = subcircuits(netlist_text)
+    if "vco_core" not in cells:
+        raise NoiseError("no vco_core in the netlist")
+    ports = cells["vco_core"][0]
+    known = {"vdd", "vss", "vctrl", "vgm", "vvar", "outp", "outn", *band_pins}
+    if set(ports) != known:
+        raise NoiseError(f"vco_core ports {ports} differ from {sorted(known)}")
+    portmap = {p: p for p in ports}
+    portmap["vss"] = "0"
+    elements = flatten(cells, "vco_core", portmap)
+
+    # split the tails' gates so that each has its own source
+    tails = []
+    for element in elements:
+        if element.terminals.get("g") == "vgm":
+            gate = f"vgm_t{len(tails)}"
+            element.nodes[1] = gate
+            element.terminals["g"] = gate
+            tails.append(element)
+    if not tails:
+        raise NoiseError("no FET gate on vgm in vco_core")
+    inner = sorted({n for e in elements for n in e.nodes if n.startswith("c_")})
+    return Core(elements, portmap, tails, inner)
+
+
+# decks
+
+def levels(env, workdir, trim):
+    """vgm and vvar that the bias and the trim DAC settle to at TRIM."""
+    core = tuning.Core(env, workdir)
+    core.settle([trim])
+    return core.levels[trim]
+
+
+def core_lines(core, vdd, band, vgm, vvar, vctrl, band_pins, tail_vgm=None):
+    tail_vgm = tail_vgm or [vgm] * len(core.tails)
+    text = f"Vdd vdd 0 {vdd}\nVgm vgm 0 {vgm:.6f}\nVvar vvar 0 {vvar:.6f}\nVctrl vctrl 0 {vctrl:.6f}\n"
+    for index, level in enumerate(tail_vgm):
+        text += f"Vgm_t{index} vgm_t{index} 0 {level:.6f}\n"
+    for name, level in zip(band_pins, tuning.bits(band, len(band_pins))):
+        text += f"V{name} {name} 0 {vdd * level:.3f}\n"
+    text += "\n".join(e.line() for e in core.elements) + "\n"
+    return text
+
+
+def load_lines(env):
+    """The output converter as the tank's load, or its input capacitance where it is missing."""
+    if tuning.has_cell(env, "cml2cmos"):
+        return """Ven en 0 {vdd}
+Ibuf i_buf 0 10u
+Xbuf vdd 0 i_buf outp outn en clk_out clk_fb cml2cmos
+Cout clk_out 0 100f
+Cfb clk_fb 0 10f
+"""
+    return f"Clp outp 0 {tuning.LOAD}\nCln outn 0 {tuning.LOAD}\n"
+
+
+def kick_times(period, count=KICKS):
+    """Kick instants KICK_GAP_CYCLES and a golden-ratio fraction of a cycle apart.
+
+    The fraction spreads the kicks over the cycle even when the frequency under the kicks is a
+    percent or so off PERIOD, where an even 1/KICKS slip would stall at one phase.
+    """
+    gap = (KICK_GAP_CYCLES + SLIP) * period
+    return START + gap * np.arange(count), gap
+
+
+def staircase(times, step):
+    points = [(0.0, 0.0)]
+    for k, at in enumerate(times):
+        points += [(at - KICK_EDGE / 2, k * step), (at + KICK_EDGE / 2, (k + 1) * step)]
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+def fixture(env, core, band, vgm, vvar, vctrl, band_pins, kicks):
+    """The core with its load and a kick capacitor on each side, started with a kick of its own.
+
+    KICKS is the PWL of the outp side's 50 ohm source; the outn side's capacitor sits on a quiet
+    50 ohm, so the two sides stay alike.
+    """
+    vdd = spice.corner(env)["vdd"]
+    common = vdd / 2 + 0.35
+    return core_lines(core, vdd, band, vgm, vvar, vctrl, band_pins) + load_lines(env) + f"""
+* kicks: 50 ohm source into outp through 4 um2 of MIM, and the same on outn at rest
+Vkick ksrc 0 pwl({kicks})
+Rkick ksrc kin 50
+XCkick outp kin sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Rkickn kinn 0 50
+XCkickn outn kinn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+.ic v(outp)={common + tuning.KICK / 2:.3f} v(outn)={common - tuning.KICK / 2:.3f}
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+"""
+
+
+def isf_deck(env, core, band, vgm, vvar, vctrl, band_pins, times, stop, step_v, save):
+    text = spice.head(env, f"vco_core ISF, kicks of {step_v} V through a kit capacitor")
+    text += fixture(env, core, band, vgm, vvar, vctrl, band_pins, staircase(times, step_v))
+    text += f"tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}\nwrdata kick.dat v(outp) v(outn) i(Vkick)\n"
+    if save:
+        text += "wrdata nodes.dat " + " ".join(f"v({n})" for n in save) + "\n"
+    return text + ".endc\n.end\n"
+
+
+def frequency_deck(env, core, band, vgm, vvar, vctrl, band_pins, cases):
+    """Short runs at the vgm offsets of CASES, one list of tail offsets a run."""
+    text = spice.head(env, "vco_core, frequency against vgm of each tail")
+    text += fixture(env, core, band, vgm, vvar, vctrl, band_pins, "0 0 1 0")
+    for index, offsets in enumerate(cases):
+        for tail, offset in enumerate(offsets):
+            text += f"alter Vgm_t{tail} dc = {vgm + offset:.6f}\n"
+        text += f"tran {tuning.STEP:.3g} {tuning.STOP:.3g} 0 {tuning.STEP:.3g}\n"
+        text += f"wrdata freq{index}.dat v(outp) v(outn)\n"
+    return text + ".endc\n.end\n"
+
+
+def sensitivity_cases(tails):
+    """No offset, every tail up by VGM_STEP, then each tail alone."""
+    cases = [[0.0] * tails, [VGM_STEP] * tails]
+    return cases + [[VGM_STEP if k == j else 0.0 for k in range(tails)] for j in range(tails)]
+
+
+def noise_sweep(output, source, name, sweep):
+    """One .noise run onto OUTPUT, its density curves written to NAME.raw.
+
+    Clearing the plots after each run makes the next run's curves noise1 again.
+    """
+    return f"noise v({output}) {source} {sweep} 1\nsetplot noise1\nwrite {name}.raw\ndestroy all\n"
+
+
+def offset_sweep():
+    return f"dec {NOISE_PER_DECADE} {NOISE_FREQS[0]:.6g} {NOISE_FREQS[-1]:.6g}"
+
+
+NOISE_START = ".control\nset num_threads=1\nset sqrnoise\nset filetype=ascii\n"
+
+
+def core_noise_deck(env, core, band, vgm, vvar, vctrl, band_pins, point, f0):
+    """The core frozen at one bias point of the cycle: tank held and sensed, inner nets held at DC only.
+
+    The sense sources short the tank, so each source gives its noise current into the tank.
+    Each inner net is held by a source behind 1 GH, so it sits where the transient had it and
+    is free at every analysed frequency.
+    """
+    vdd = spice.corner(env)["vdd"]
+    text = spice.head(env, "vco_core frozen at a bias point of the cycle, noise into the tank")
+    text += core_lines(core, vdd, band, vgm, vvar, vctrl, band_pins)
+    text += f"Vsp outp 0 dc {point['outp']:.6f} ac 1\nVsn outn 0 {point['outn']:.6f}\n"
+    text += "Hdm dm 0 poly(2) Vsp Vsn 0 0.5 -0.5\nHcm cm 0 poly(2) Vsp Vsn 0 0.5 0.5\n"
+    for index, net in enumerate(core.inner):
+        text += f"Vh{index} h{index} 0 {point[net]:.6f}\nLh{index} h{index} {net} {HOLD_HENRY:g}\n"
+    text += NOISE_START
+    for mode in ("dm", "cm"):
+        text += noise_sweep(mode, "Vsp", f"{mode}_low", offset_sweep())
+        text += noise_sweep(mode, "Vsp", f"{mode}_carrier", f"lin 1 {f0:.6g} {f0:.6g}")
+    text += ".endc\n.end\n"
+    return text
+
+
+def tail_noise_deck(env, core, point, vgm):
+    """Each tail device alone, at the cycle's mean bias, its noise referred to its gate."""
+    text = spice.head(env, "vco_core tails, gate-referred noise")
+    text += f"Vdd vdd 0 {spice.corner(env)['vdd']}\n"
+    control = NOISE_START
+    for index, tail in enumerate(core.tails):
+        nets = {}
+        for pin in "dsb":
+            net = tail.terminals[pin]
+            if net == "0":
+                nets[pin] = "0"
+            elif net == "vdd":
+                nets[pin] = "vdd"
+            else:
+                nets[pin] = f"t{index}{pin}"
+                text += f"Vt{index}{pin} t{index}{pin} 0 {point[net]:.6f}\n"
+        text += f"Vg{index} g{index} 0 dc {vgm:.6f} ac 1\n"
+        if nets["d"] in ("0", "vdd"):
+            raise NoiseError(f"tail {tail.path} has its drain on a supply")
+        text += f"Ht{index} sense{index} 0 Vt{index}d 1\n"
+        text += " ".join([f"X{index}tail", nets["d"], f"g{index}", nets["s"], nets["b"], tail.model,
+                          *tail.params]) + "\n"
+        control += noise_sweep(f"sense{index}", f"Vg{index}", f"tail{index}", offset_sweep())
+    return text + control + ".endc\n.end\n"
+
+
+def vgm_noise_deck(env, trim):
+    """Bias and trim DAC with the filter in (fast low), the tails' gates on vgm: noise on vgm."""
+    vdd = spice.corner(env)["vdd"]
+    text = spice.head(env, "vgm path noise")
+    text += f"""
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vfast fast 0 dc 0 ac 1
+Xbias vdd 0 en i_cp i_dac i_buf vhold vvar bias
+Xcpload i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbufload i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vgm_dac
+"""
+    for name, level in zip(tuning.TRIM_PINS, tuning.bits(trim, 5)):
+        text += f"V{name} {name} 0 {vdd * level:.3f}\n"
+    for unit in range(bench_vgm.TAIL_UNITS):
+        text += (f"Xtail{unit + 1} vdd vgm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
+                 "ad=0.58 as=0.58 pd=4.58 ps=4.58\n")
+    return text + NOISE_START + noise_sweep("vgm", "Vfast", "vgm", offset_sweep()) + ".endc\n.end\n"
+
+
+def pump_noise_deck(env, vctrl, on):
+    """Bias, pump and filter with vctrl held and sensed; both currents steered to vctrl or both away."""
+    vdd = spice.corner(env)["vdd"]
+    up, upb, dn, dnb = (vdd, 0, vdd, 0) if on else (0, vdd, 0, vdd)
+    text = spice.head(env, "pump and filter noise into vctrl")
+    text += f"""
+Vdd vdd 0 {{vdd}}
+{bench_pump.bias_lines()}
+Vup up 0 {up}
+Vupb upb 0 {upb}
+Vdn dn 0 {dn}
+Vdnb dnb 0 {dnb}
+Xcp vdd 0 i_cp up upb dn dnb vdd 0 vhold vctrl cp
+Xlpf vctrl 0 lpf
+Vsense vctrl 0 dc {vctrl:.6f} ac 1
+Hsense sense 0 Vsense 1
+"""
+    high = f"lin 1 {PUMP_WHITE_HZ:.6g} {PUMP_WHITE_HZ:.6g}"
+    return (text + NOISE_START + noise_sweep("sense", "Vsense", "pump", offset_sweep())
+            + noise_sweep("sense", "Vsense", "pump_high", high) + ".endc\n.end\n")
+
+
+# reading ngspice's results
+
+def read_raw(path):
+    """Vectors of an ASCII rawfile written by ngspice's `write`: name to real array."""
+    path = Path(path)
+    if not path.exists():
+        raise NoiseError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        plot = next(l for l in lines if l.startswith("Plotname:"))
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise NoiseError(f"{path}: not an ASCII rawfile")
+    numbers = []
+    for line in lines[values_at:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers.append(float(fields[-1]))
+        except ValueError:
+            raise NoiseError(f"{path}: not a number in {line!r}")
+    if "Noise Spectral Density" not in plot:
+        raise NoiseError(f"{path}: holds {plot.split(':', 1)[1].strip()}, not noise densities")
+    if len(numbers) != count * points or points < 1:
+        raise NoiseError(f"{path}: {len(numbers)} values for {count} vectors of {points} points")
+    data = np.array(numbers).reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: a value is not finite")
+    return {name.lower(): data[:, k] for k, name in enumerate(names)}
+
+
+GENERATOR = (
+    re.compile(r"^onoise\.m\.(.+)\.msky130_fd_pr__\w+$"),       # kit FET, all its sources
+    re.compile(r"^onoise_r\.(.+)\.x\d+\.r[a-z]+$"),               # kit resistor, body and heads
+    re.compile(r"^onoise_(?!r\.)([\w.]+)$"),                       # plain element
+)
+
+
+def by_device(vectors):
+    """Output noise of each device, summing its parts; frequency and the total come along."""
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise NoiseError("noise results without frequency or onoise_spectrum")
+    devices = {}
+    for name, values in vectors.items():
+        if name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+            continue
+        if name.endswith(("_1overf", "_thermal")):
+            continue
+        for pattern in GENERATOR:
+            match = pattern.match(name)
+            if match:
+                device = match.group(1)
+                devices[device] = devices.get(device, 0) + values
+                break
+    if not devices:
+        raise NoiseError("no device noise in the results")
+    total = sum(devices.values())
+    spectrum = vectors["onoise_spectrum"]
+    if not np.allclose(total, spectrum, rtol=0.02, atol=1e-40):
+        raise NoiseError("device noise does not add up to the output noise")
+    return vectors["frequency"], devices
+
+
+def offset_devices(path):
+    """Device noise of a sweep that must lie on NOISE_FREQS."""
+    frequency, devices = by_device(read_raw(path))
+    if frequency.shape != NOISE_FREQS.shape or not np.allclose(frequency, NOISE_FREQS, rtol=1e-6):
+        raise NoiseError(f"{path}: the sweep is not on the offset grid")
+    return devices
+
+
+def carrier_devices(path):
+    """Device noise at the one frequency of a sweep."""
+    frequency, devices = by_device(read_raw(path))
+    if frequency.size != 1:
+        raise NoiseError(f"{path}: {frequency.size} frequencies, expected one")
+    return {device: float(value[0]) for device, value in devices.items()}
+
+
+# measurements on the kicked runs
+
+def zero_crossings(t, outp, outn):
+    """Both edges of outp - outn, in time order."""
+    diff = np.asarray(outp, float) - np.asarray(outn, float)
+    return np.sort(np.concatenate([measure.crossings(t, diff, 0.0, "rise"),
+                                   measure.crossings(t, diff, 0.0, "fall")]))
+
+
+def phase_steps(ref_edges, kicked_edges, times, frequency, look=LOOK):
+    """Phase step of each kick, in rad: advance of the kicked edges over the reference edges.
+
+    Both runs are the same deck until the first kick, so their edges pair by count. The shift
+    is read over LOOK cycles just before the next kick (or the run's end), and the step of a
+    kick is its shift less the one before it.
+    """
+    ref_edges = np.asarray(ref_edges, float)
+    kicked_edges = np.asarray(kicked_edges, float)
+    period = 1 / frequency
+    count = min(ref_edges.size, kicked_edges.size)
+    if count < 4:
+        raise measure.MeasureError("too few zero crossings")
+    ref_edges, delay = ref_edges[:count], kicked_edges[:count] - ref_edges[:count]
+    before = ref_edges < times[0] - period / 4
+    if not before.any() or np.max(np.abs(delay[before])) > 1e-3 * period:
+        raise measure.MeasureError("the runs differ before the first kick")
+
+    def shift(stop):
+        window = (ref_edges > stop - look * period) & (ref_edges <= stop)
+        if window.sum() < 2:
+            raise measure.MeasureError(f"no zero crossings before {stop:g} s")
+        return float(np.mean(delay[window]))
+
+    times = np.asarray(times, float)
+    ends = list(times[1:] - period / 4) + [ref_edges[-1]]
+    shifts = [shift(times[0] - period / 4)] + [shift(end) for end in ends]
+    steps = np.diff(shifts)
+    if np.any(np.abs(steps) > period / 4):
+        raise measure.MeasureError("a kick moved the phase by more than a quarter cycle")
+    return -2 * math.pi * frequency * steps
+
+
+def kick_phases(ref_edges, times, frequency):
+    """Phase of each kick in the cycle, 0 to 2 pi from a rising zero crossing of outp - outn."""
+    rises = np.asarray(ref_edges, float)
+    phases = []
+    for at in times:
+        earlier = rises[rises <= at]
+        if earlier.size == 0:
+            raise measure.MeasureError(f"no rising crossing before the kick at {at:g} s")
+        phases.append(2 * math.pi * ((at - earlier[-1]) * frequency % 1.0))
+    return np.array(phases)
+
+
+def kick_charges(t, ref_current, kicked_current, times, period):
+    """Charge each kick put into the tank, C: the extra source current over one cycle about it.
+
+    Over a whole cycle the tank's own displacement current through the kick capacitor sums to
+    nothing in either run, so a phase shift between the runs does not leak into the charge.
+    """
+    t = np.asarray(t, float)
+    extra = np.asarray(kicked_current, float) - np.interp(t, *ref_current)
+    charges = []
+    for at in times:
+        charges.append(-measure.average(t, extra, at - period / 2, at + period / 2) * period)
+    return np.array(charges)
+
+
+def run_kicks(env, core, workdir, band, vgm, vvar, vctrl, band_pins, frequency, save):
+    period = 1 / frequency
+    times, gap = kick_times(period)
+    stop = times[-1] + gap
+    check_times = times[:CHECK_KICKS]
+    check_stop = check_times[-1] + gap
+    jobs = [("isf_ref", 0.0, times, stop, save), ("isf_kick", KICK_STEP_V, times, stop, None),
+            ("isf_check", 2 * KICK_STEP_V, check_times, check_stop, None)]
+    with ThreadPoolExecutor(max_workers=RUNS) as pool:
+        futures = [pool.submit(spice.run, isf_deck(env, core, band, vgm, vvar, vctrl, band_pins, kicks, end,
+                                                   step, keep), workdir / name, name)
+                   for name, step, kicks, end, keep in jobs]
+        for future in futures:
+            future.result()
+    runs = {name: measure.load_wrdata(workdir / name / "kick.dat", 3) for name, *_ in jobs}
+    t_ref, (outp, outn, current) = runs["isf_ref"]
+    ref_edges = zero_crossings(t_ref, outp, outn)
+    diff = outp - outn
+    rises = measure.crossings(t_ref, diff, 0.0, "rise")
+    settled = rises[(rises > times[0] - 6 * period) & (rises < times[0])]
+    f_ref = (settled.size - 1) / (settled[-1] - settled[0])
+
+    early = measure.average(t_ref, np.abs(diff), settled[-4], settled[-1])
+    late = measure.average(t_ref, np.abs(diff), rises[-4], rises[-1])
+    if abs(late - early) > SETTLED * late:
+        raise measure.MeasureError(f"the swing moves from {early:.4f} to {late:.4f} V: not settled before the kicks")
+    result = {"frequency": f_ref, "rises": rises, "times": times}
+    for name, kicks in (("isf_kick", times), ("isf_check", check_times)):
+        t, (kp, kn, kc) = runs[name]
+        steps = phase_steps(ref_edges, zero_crossings(t, kp, kn), kicks, f_ref)
+        charges = kick_charges(t, (t_ref, current), kc, kicks, 1 / f_ref)
+        result[name] = (kick_phases(rises, kicks, f_ref), steps, charges)
+
+    if save:
+        result["nodes"] = measure.load_wrdata(workdir / "isf_ref" / "nodes.dat", len(save))
+    return result
+
+
+def bias_points(t, columns, names, rises, before, count=BIAS_POINTS):
+    """Node voltages at COUNT even phases of the last whole cycle before BEFORE."""
+    rises = np.asarray(rises, float)
+    cycle = rises[rises < before][-2:]
+    if cycle.size < 2:
+        raise measure.MeasureError("no whole cycle before the first kick")
+    instants = cycle[0] + (cycle[1] - cycle[0]) * np.arange(count) / count
+    points = []
+    for at in instants:
+        points.append({name: float(np.interp(at, t, column)) for name, column in zip(names, columns)})
+    mean = {name: measure.average(t, column, cycle[0], cycle[1]) for name, column in zip(names, columns)}
+    return points, mean
+
+
+def frequencies(workdir, count):
+    """Tank frequency of each run of a frequency deck."""
+    found = []
+    for index in range(count):
+        t, (outp, outn) = measure.load_wrdata(workdir / f"freq{index}.dat", 2)
+        found.append(tuning.tank_frequency(t, outp, outn))
+    return found
+
+
+def vgm_sensitivity(freqs, tails):
+    """df/dvgm of every tail together, and of each tail alone, in Hz/V, from the runs of
+    sensitivity_cases."""
+    if len(freqs) != 2 + tails:
+        raise measure.MeasureError(f"{len(freqs)} runs for {tails} tails")
+    base = freqs[0]
+    together = (freqs[1] - base) / VGM_STEP
+    each = [(f - base) / VGM_STEP for f in freqs[2:]]
+    if together <= 0:
+        raise measure.MeasureError("the frequency does not rise with vgm")
+    return together, each
+
+
+def pulse_on_time(env, workdir):
+    """Width of up and dn at zero phase error: the share of a reference cycle the pump is on."""
+    offsets = [0.0] * bench_pfd.ZERO_CYCLES
+    spice.run(bench_pfd.deck(env, offsets), workdir, "pfd")
+    vdd = spice.corner(env)["vdd"]
+    t, (up, dn, _, _) = measure.load_wrdata(workdir / "pfd.dat", 4)
+    settle = bench_pfd.START + bench_pfd.PERIOD
+    widths = np.concatenate([bench_pfd.pulse_widths(t, up, vdd / 2, settle),
+                             bench_pfd.pulse_widths(t, dn, vdd / 2, settle)])
+    return float(widths.mean())
+
+
+def estimate(env, band, trim, params):
+    """Integer-mode random jitter at the corner of ENV at codes BAND and TRIM, as an estimate.
+
+    PARAMS is the loop's LoopParams (pump current and Kvco). Returns a dict of figures.
+    """
+    started = cpu_seconds()
+    workdir = spice.corner(env)["dir"] / "noise"
+    band_pins = tuning.BAND_PINS
+    core = core_from(Path(spice.corner(env)["netlist"]).read_text(), band_pins)
+
+    # vctrl at lock, from the frequency at mid vctrl and the loop's Kvco
+    vgm, vvar = levels(env, workdir, trim)
+    no_offset = [[0.0] * len(core.tails)]
+    spice.run(frequency_deck(env, core, band, vgm, vvar, tuning.VCTRL_MID, band_pins, no_offset),
+              workdir / "mid", "mid")
+    f_mid = frequencies(workdir / "mid", 1)[0]
+    vctrl = float(np.clip(tuning.VCTRL_MID + (TARGET_HZ - f_mid) / params.kvco,
+                          tuning.VCTRL_LOW, tuning.VCTRL_HIGH))
+
+    # kicks, and the bias points of the unkicked cycle
+    save = ["outp", "outn", *core.inner]
+    kicks = run_kicks(env, core, workdir, band, vgm, vvar, vctrl, band_pins, f_mid, save)
+    f0 = kicks["frequency"]
+    phases, steps, charges = kicks["isf_kick"]
+    h = steps / charges
+    _, check_steps, check_charges = kicks["isf_check"]
+    linearity = noise_model.linearity(h[:CHECK_KICKS], check_steps / check_charges)
+    t, columns = kicks["nodes"]
+    points, mean = bias_points(t, columns, save, kicks["rises"], kicks["times"][0])
+
+    # df/dvgm, then .noise at each bias point, the tails, the vgm path and the pump
+    cases = sensitivity_cases(len(core.tails))
+    deck = frequency_deck(env, core, band, vgm, vvar, vctrl, band_pins, cases)
+    on_time = None
+    with ThreadPoolExecutor(max_workers=RUNS) as pool:
+        freq_job = pool.submit(spice.run, deck, workdir / "freq", "freq")
+        noise_jobs = [pool.submit(spice.run, core_noise_deck(env, core, band, vgm, vvar, vctrl, band_pins,
+                                                             point, f0), workdir / f"bias{k}", f"bias{k}")
+                      for k, point in enumerate(points)]
+        other = [pool.submit(spice.run, tail_noise_deck(env, core, mean, vgm), workdir / "tails", "tails"),
+                 pool.submit(spice.run, vgm_noise_deck(env, trim), workdir / "vgm", "vgm"),
+                 pool.submit(spice.run, pump_noise_deck(env, vctrl, True), workdir / "pump_on", "pump_on"),
+                 pool.submit(spice.run, pump_noise_deck(env, vctrl, False), workdir / "pump_off", "pump_off")]
+        on_job = pool.submit(pulse_on_time, env, workdir / "pfd")
+        for job in [freq_job, *noise_jobs, *other]:
+            job.result()
+        on_time = on_job.result()
+    k_vgm, k_tails = vgm_sensitivity(frequencies(workdir / "freq", len(cases)), len(core.tails))
+
+    # oscillator: noise into the tank at each bias point, differential and common
+    tails = {e.name.lower() for e in core.tails}
+    offsets = NOISE_FREQS
+    low = {"dm": [], "cm": []}
+    carrier = {"dm": [], "cm": []}
+    for k in range(len(points)):
+        for mode in ("dm", "cm"):
+            low[mode].append(offset_devices(workdir / f"bias{k}" / f"{mode}_low.raw"))
+            carrier[mode].append(carrier_devices(workdir / f"bias{k}" / f"{mode}_carrier.raw"))
+    isf = noise_model.Isf(phases, h)
+    oscillator = noise_model.oscillator_phase_noise(isf, low, carrier, offsets, f0, exclude_low=tails)
+
+    # vgm path: the DAC and filter through df/dvgm, each tail through its own
+    vgm_devices = offset_devices(workdir / "vgm" / "vgm.raw")
+    vgm_noise = {d: noise_model.frequency_to_phase(k_vgm, s, offsets) for d, s in vgm_devices.items()}
+    for index, (tail, k_tail) in enumerate(zip(core.tails, k_tails)):
+        offset_devices(workdir / "tails" / f"tail{index}.raw")
+        density = read_raw(workdir / "tails" / f"tail{index}.raw")["inoise_spectrum"]
+        vgm_noise[tail.path] = noise_model.frequency_to_phase(k_tail, density, offsets)
+
+    # pump and filter resistor, on for the reset pulse of each cycle
+    share = on_time * params.ref_hz
+    on = offset_devices(workdir / "pump_on" / "pump.raw")
+    on_high = carrier_devices(workdir / "pump_on" / "pump_high.raw")
+    off = offset_devices(workdir / "pump_off" / "pump.raw")
+    off_high = carrier_devices(workdir / "pump_off" / "pump_high.raw")
+    if set(on) != set(off):
+        raise NoiseError("the pump's two states list different devices")
+    pump = {d: noise_model.gated_current(share, on[d], on_high[d], off[d], off_high[d]) for d in on}
+
+    names = {e.name.lower(): e.path for e in core.elements}
+    groups = {
+        "oscillator": {f"core {names.get(d, d)}": v for d, v in oscillator.items()},
+        "vgm": {(f"tail {d}" if d in {t.path for t in core.tails} else f"vgm {d}"): v for d, v in vgm_noise.items()},
+        "pump": {f"pump {d}": v for d, v in pump.items()},
+    }
+    result = noise_model.jitter(params, offsets, groups)
+    at_1mhz = int(np.argmin(np.abs(offsets - 1e6)))
+    for group in ("oscillator", "vgm"):
+        free = sum(groups[group].values())
+        result["spectra"][f"{group}_free"] = free
+        result[f"{group}_free_dbc_1mhz"] = 10 * math.log10(free[at_1mhz] / 2)
+    result.update({
+        "f0_ghz": f0 / 1e9,
+        "vctrl_v": vctrl,
+        "kvgm_ghz_per_v": k_vgm / 1e9,
+        "kvgm_tails_ghz_per_v": [k / 1e9 for k in k_tails],
+        "isf_rms_rad_per_fc": isf.rms * 1e-15,
+        "isf_dc_rad_per_fc": isf.dc * 1e-15,
+        "isf_linearity_pct": linearity,
+        "kick_charge_fc": float(np.mean(charges)) * 1e15,
+        "pump_on_ps": on_time * 1e12,
+        "kicks": len(h),
+        "bias_points": len(points),
+        "cpu_s": cpu_seconds() - started,
+    })
+    return result
+
+
+def cpu_seconds():
+    """CPU of this process and of the ngspice runs it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime

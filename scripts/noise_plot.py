@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Phase noise by source from the noise bench's noise_spectra.csv: python3 scripts/noise_plot.py CSV PNG."""
+
+import csv
+import math
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt   # noqa: E402
+
+LABELS = {
+    "oscillator": "oscillator, in loop",
+    "vgm": "vgm path, in loop",
+    "pump": "pump and filter R, in loop",
+    "oscillator_free": "oscillator, free running",
+    "vgm_free": "vgm path, free running",
+}
+
+
+def read(path):
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if len(rows) < 3 or rows[0][0] != "offset_hz":
+        raise SystemExit(f"{path}: not a noise spectra file")
+    names = rows[0][1:]
+    try:
+        data = [[float(x) for x in row] for row in rows[1:]]
+    except ValueError as error:
+        raise SystemExit(f"{path}: {error}")
+    if any(len(row) != len(names) + 1 for row in data):
+        raise SystemExit(f"{path}: a row has the wrong number of columns")
+    offsets = [row[0] for row in data]
+    return offsets, {name: [row[k + 1] for row in data] for k, name in enumerate(names)}
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__, file=sys.stderr)
+        return 2
+    offsets, spectra = read(argv[1])
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for name, values in spectra.items():
+        style = "--" if name.endswith("_free") else "-"
+        dbc = [10 * math.log10(v / 2) if v > 0 else float("nan") for v in values]
+        axes.semilogx(offsets, dbc, style, label=LABELS.get(name, name))
+    axes.axvspan(10e3, 25e6, color="0.93", zorder=0)
+    axes.set_xlabel("offset from 1.0 GHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title("Phase noise by source, slow corner (estimate)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(argv[2])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,171 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import measure
+import noise
+
+CASES = Path(__file__).resolve().parent / "cases"
+F0 = 1.0e9
+T0 = 1 / F0
+
+
+# flattening the core
+
+NETLIST = """
+* a two-level cell
+.subckt leaf vdd vss g d
+XM1 d g vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+XR1 vdd d vss sky130_fd_pr__res_high_po_1p41 l=2.1
+.ends leaf
+.subckt vco_core vdd vss vctrl vgm vvar band1 band0 outp outn
+Xa vdd vss vgm outp leaf
+Xb vdd vss outp inner leaf
+Cw inner vss 5f
++ $ wire load
+.ends vco_core
+.subckt leaf vdd vss g d
+XM1 d g vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
+XR1 vdd d vss sky130_fd_pr__res_high_po_1p41 l=2.1
+.ends leaf
+"""
+
+
+def test_flatten_names_nets_and_finds_the_tail():
+    core = noise.core_from(NETLIST, ("band1", "band0"))
+    lines = [e.line() for e in core.elements]
+    assert "Xc_xa_XM1 outp vgm_t0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
+    assert "Xc_xb_XM1 c_inner outp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
+    assert "Cc_Cw c_inner 0 5f" in lines
+    assert [t.path for t in core.tails] == ["xa.xm1"]
+    assert core.inner == ["c_inner"]
+
+
+def test_flatten_rejects_a_changed_port_list():
+    with pytest.raises(noise.NoiseError):
+        noise.core_from(NETLIST, ("band2", "band1", "band0"))
+
+
+def test_flatten_rejects_unknown_elements_and_broken_cells():
+    with pytest.raises(noise.NoiseError):
+        noise.core_from(NETLIST.replace("Cw inner vss 5f", "Bw inner vss v=1"), ("band1", "band0"))
+    with pytest.raises(noise.NoiseError):
+        noise.core_from(NETLIST.replace(".ends vco_core", ""), ("band1", "band0"))
+    with pytest.raises(noise.NoiseError):
+        noise.subcircuits(NETLIST + NETLIST.replace("l=2.1", "l=3").split(".ends vco_core")[1])
+    with pytest.raises(noise.NoiseError):
+        noise.core_from(NETLIST.replace("Xa vdd vss vgm outp leaf", "Xa vdd vss outp outp leaf"),
+                        ("band1", "band0"))
+
+
+# ngspice noise results
+
+def test_raw_file_by_device():
+    frequency, devices = noise.by_device(noise.read_raw(CASES / "noise_good.raw"))
+    assert np.allclose(frequency, [1e3, 1e9])
+    assert sorted(devices) == ["xm1", "xr1"]
+    assert np.allclose(devices["xm1"], [4.0e-22, 1.0e-24])
+    assert np.allclose(devices["xr1"], [3.0e-24, 3.0e-24])
+
+
+@pytest.mark.parametrize("name", ["noise_garbled.raw", "noise_short.raw", "no_such.raw"])
+def test_raw_file_garbled_or_missing(name):
+    with pytest.raises(noise.NoiseError):
+        noise.read_raw(CASES / name)
+
+
+def test_devices_must_add_up():
+    vectors = noise.read_raw(CASES / "noise_good.raw")
+    vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 2
+    with pytest.raises(noise.NoiseError):
+        noise.by_device(vectors)
+
+
+# kicks
+
+def edges(count, shifts=()):
+    """Both zero crossings a cycle; after each (time, shift) the edges move by shift."""
+    t = np.arange(count) * T0 / 2 + 0.1 * T0
+    for at, shift in shifts:
+        t[t > at] += shift
+    return t
+
+
+def test_phase_step_sign_and_size():
+    times = [20e-9, 30e-9]
+    ref = edges(100)
+    kicked = edges(100, [(20e-9, -2e-12), (30e-9, 1e-12)])    # first kick advances, second retards
+    steps = noise.phase_steps(ref, kicked, times, F0)
+    assert steps[0] == pytest.approx(2 * math.pi * F0 * 2e-12, rel=1e-6)
+    assert steps[1] == pytest.approx(-2 * math.pi * F0 * 1e-12, rel=1e-6)
+
+
+def test_phase_step_needs_equal_starts():
+    ref = edges(100)
+    kicked = edges(100, [(1e-9, -5e-12)])
+    with pytest.raises(measure.MeasureError):
+        noise.phase_steps(ref, kicked, [20e-9], F0)
+
+
+def test_kick_phase_from_the_rising_crossing():
+    rises = np.arange(40) * T0
+    phases = noise.kick_phases(rises, [10.25 * T0, 20.75 * T0], F0)
+    assert phases == pytest.approx([math.pi / 2, 3 * math.pi / 2])
+    with pytest.raises(measure.MeasureError):
+        noise.kick_phases(rises + 5 * T0, [2 * T0], F0)
+
+
+def test_kick_charge_ignores_a_shifted_tank_current():
+    t = np.arange(0, 30e-9, 1e-12)
+    tank = 17e-6 * np.sin(2 * math.pi * F0 * t)
+    kicked = 17e-6 * np.sin(2 * math.pi * F0 * (t + 3e-12))
+    # 1 fC into the tank at 10 ns and 2 fC at 20 ns: the source current is negative
+    for at, q in ((10e-9, 1e-15), (20e-9, 2e-15)):
+        kicked = kicked - q / 5e-12 * ((t >= at) & (t < at + 5e-12))
+    charges = noise.kick_charges(t, (t, tank), kicked, [10e-9, 20e-9], T0)
+    assert charges == pytest.approx([1e-15, 2e-15], rel=0.03)
+
+
+def test_kicks_cover_the_cycle_off_frequency():
+    for error in (1.0, 0.99, 1.01):
+        times, _ = noise.kick_times(T0)
+        phases = np.sort(2 * math.pi * (((times - times[0]) * F0 * error) % 1))
+        assert np.max(np.diff(np.append(phases, phases[0] + 2 * math.pi))) < 2 * math.pi / 7
+
+
+# bias points and sensitivity
+
+def test_bias_points_at_even_phases():
+    t = np.arange(0, 10e-9, 1e-12)
+    node = 0.9 + 0.2 * np.sin(2 * math.pi * F0 * t)
+    rises = np.arange(10) * T0
+    points, mean = noise.bias_points(t, [node], ["n"], rises, 8.5e-9, count=4)
+    assert [p["n"] for p in points] == pytest.approx([0.9, 1.1, 0.9, 0.7], abs=1e-4)
+    assert mean["n"] == pytest.approx(0.9, abs=1e-4)
+
+
+def write_tank(path, freq):
+    t = np.arange(0, 30e-9, 10e-12)
+    diff = 0.3 * np.sin(2 * math.pi * freq * t)
+    rows = np.column_stack([t, 1.25 + diff / 2, 1.25 - diff / 2])
+    path.write_text("\n".join(" ".join(f"{x: .9e}" for x in row) for row in rows) + "\n")
+
+
+def test_vgm_sensitivity_of_each_tail(tmp_path):
+    for index, freq in enumerate([1.00e9, 1.02e9, 1.008e9, 0.996e9]):
+        write_tank(tmp_path / f"freq{index}.dat", freq)
+    together, each = noise.vgm_sensitivity(noise.frequencies(tmp_path, 4), 2)
+    assert together == pytest.approx(0.02e9 / noise.VGM_STEP, rel=1e-2)
+    assert each == pytest.approx([0.008e9 / noise.VGM_STEP, -0.004e9 / noise.VGM_STEP], rel=2e-2)
+
+
+def test_vgm_sensitivity_needs_every_run_and_a_rising_frequency(tmp_path):
+    write_tank(tmp_path / "freq0.dat", 1e9)
+    with pytest.raises(measure.MeasureError):
+        noise.frequencies(tmp_path, 2)
+    with pytest.raises(measure.MeasureError):
+        noise.vgm_sensitivity([1e9, 1.01e9, 1.005e9], 2)
+    with pytest.raises(measure.MeasureError):
+        noise.vgm_sensitivity([1e9, 0.99e9, 1e9], 1)
