@@ -740,6 +740,10 @@ def estimate(env, band, trim, params):
         "pump": {f"pump {d}": v for d, v in pump.items()},
     }
     result = noise_model.jitter(params, offsets, groups)
+    tails_share = sum(share for group, device, share in result["sources"]
+                      if group == "vgm" and device.startswith("tail "))
+    result["share_vgm_tails_pct"] = tails_share
+    result["share_vgm_dac_pct"] = result["share_vgm_pct"] - tails_share
     at_1mhz = int(np.argmin(np.abs(offsets - 1e6)))
     for group in ("oscillator", "vgm"):
         free = sum(groups[group].values())
