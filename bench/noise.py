@@ -654,6 +654,16 @@ def pulse_on_time(env, workdir):
     return float(widths.mean())
 
 
+def isf_harmonics(phases, most=noise_model.HARMONICS):
+    """Harmonics the kicks can pin down: none shorter than twice the widest gap between them."""
+    phases = np.sort(np.mod(np.asarray(phases, float), 2 * math.pi))
+    gap = np.max(np.diff(np.append(phases, phases[0] + 2 * math.pi)))
+    harmonics = min(most, int(math.pi / gap))
+    if harmonics < 3:
+        raise measure.MeasureError(f"the kicks leave a gap of {gap:.2f} rad in the cycle")
+    return harmonics
+
+
 def estimate(env, band, trim, params):
     """Integer-mode random jitter at the corner of ENV at codes BAND and TRIM, as an estimate.
 
@@ -675,7 +685,8 @@ def estimate(env, band, trim, params):
 
     # kicks, and the bias points of the unkicked cycle
     save = ["outp", "outn", *core.inner]
-    kicks = run_kicks(env, core, workdir, band, vgm, vvar, vctrl, band_pins, f_mid, save)
+    f_lock = f_mid + params.kvco * (vctrl - tuning.VCTRL_MID)
+    kicks = run_kicks(env, core, workdir, band, vgm, vvar, vctrl, band_pins, f_lock, save)
     f0 = kicks["frequency"]
     phases, steps, charges = kicks["isf_kick"]
     h = steps / charges
@@ -712,7 +723,7 @@ def estimate(env, band, trim, params):
         for mode in ("dm", "cm"):
             low[mode].append(offset_devices(workdir / f"bias{k}" / f"{mode}_low.raw"))
             carrier[mode].append(carrier_devices(workdir / f"bias{k}" / f"{mode}_carrier.raw"))
-    isf = noise_model.Isf(phases, h)
+    isf = noise_model.Isf(phases, h, harmonics=isf_harmonics(phases))
     oscillator = noise_model.oscillator_phase_noise(isf, low, carrier, offsets, f0, exclude_low=tails)
 
     # vgm path: the DAC and filter through df/dvgm, each tail through its own

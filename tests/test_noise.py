@@ -135,6 +135,15 @@ def test_kicks_cover_the_cycle_off_frequency():
         assert np.max(np.diff(np.append(phases, phases[0] + 2 * math.pi))) < 2 * math.pi / 7
 
 
+def test_isf_harmonics_follow_the_widest_gap():
+    even = np.linspace(0, 2 * math.pi, 32, endpoint=False)
+    assert noise.isf_harmonics(even) == 8
+    clustered = np.concatenate([np.linspace(0, 0.4, 8), np.linspace(1.2, 1.6, 8), np.linspace(2.4, 5.9, 16)])
+    assert noise.isf_harmonics(clustered) == 3
+    with pytest.raises(measure.MeasureError):
+        noise.isf_harmonics(np.linspace(0, 1.0, 16))
+
+
 # bias points and sensitivity
 
 def test_bias_points_at_even_phases():
