@@ -4,7 +4,6 @@ Every figure here is an estimate from simulated sensitivities and device noise. 
 periodic noise analysis and its devices are silent in transient, so nothing below is a noisy run.
 """
 
-import importlib.util
 import math
 import re
 import resource
@@ -19,19 +18,8 @@ import bench_pump
 import bench_tuning as tuning
 import bench_vgm
 import measure
+import phase_noise
 import spice
-
-
-def _shaping():
-    """model/noise.py, which shares this module's name on the path."""
-    path = Path(__file__).resolve().parent.parent / "model" / "noise.py"
-    spec = importlib.util.spec_from_file_location("noise_shaping", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-noise_model = _shaping()
 
 TARGET_HZ = 1.0e9
 RUNS = 2                 # ngspice runs side by side
@@ -654,7 +642,7 @@ def pulse_on_time(env, workdir):
     return float(widths.mean())
 
 
-def isf_harmonics(phases, most=noise_model.HARMONICS):
+def isf_harmonics(phases, most=phase_noise.HARMONICS):
     """Harmonics the kicks can pin down: none shorter than twice the widest gap between them."""
     phases = np.sort(np.mod(np.asarray(phases, float), 2 * math.pi))
     gap = np.max(np.diff(np.append(phases, phases[0] + 2 * math.pi)))
@@ -691,7 +679,7 @@ def estimate(env, band, trim, params):
     phases, steps, charges = kicks["isf_kick"]
     h = steps / charges
     _, check_steps, check_charges = kicks["isf_check"]
-    linearity = noise_model.linearity(h[:CHECK_KICKS], check_steps / check_charges)
+    linearity = phase_noise.linearity(h[:CHECK_KICKS], check_steps / check_charges)
     t, columns = kicks["nodes"]
     points, mean = bias_points(t, columns, save, kicks["rises"], kicks["times"][0])
 
@@ -723,16 +711,16 @@ def estimate(env, band, trim, params):
         for mode in ("dm", "cm"):
             low[mode].append(offset_devices(workdir / f"bias{k}" / f"{mode}_low.raw"))
             carrier[mode].append(carrier_devices(workdir / f"bias{k}" / f"{mode}_carrier.raw"))
-    isf = noise_model.Isf(phases, h, harmonics=isf_harmonics(phases))
-    oscillator = noise_model.oscillator_phase_noise(isf, low, carrier, offsets, f0, exclude_low=tails)
+    isf = phase_noise.Isf(phases, h, harmonics=isf_harmonics(phases))
+    oscillator = phase_noise.oscillator_phase_noise(isf, low, carrier, offsets, f0, exclude_low=tails)
 
     # vgm path: the DAC and filter through df/dvgm, each tail through its own
     vgm_devices = offset_devices(workdir / "vgm" / "vgm.raw")
-    vgm_noise = {d: noise_model.frequency_to_phase(k_vgm, s, offsets) for d, s in vgm_devices.items()}
+    vgm_noise = {d: phase_noise.frequency_to_phase(k_vgm, s, offsets) for d, s in vgm_devices.items()}
     for index, (tail, k_tail) in enumerate(zip(core.tails, k_tails)):
         offset_devices(workdir / "tails" / f"tail{index}.raw")
         density = read_raw(workdir / "tails" / f"tail{index}.raw")["inoise_spectrum"]
-        vgm_noise[tail.path] = noise_model.frequency_to_phase(k_tail, density, offsets)
+        vgm_noise[tail.path] = phase_noise.frequency_to_phase(k_tail, density, offsets)
 
     # pump and filter resistor, on for the reset pulse of each cycle
     share = on_time * params.ref_hz
@@ -742,7 +730,7 @@ def estimate(env, band, trim, params):
     off_high = carrier_devices(workdir / "pump_off" / "pump_high.raw")
     if set(on) != set(off):
         raise NoiseError("the pump's two states list different devices")
-    pump = {d: noise_model.gated_current(share, on[d], on_high[d], off[d], off_high[d]) for d in on}
+    pump = {d: phase_noise.gated_current(share, on[d], on_high[d], off[d], off_high[d]) for d in on}
 
     names = {e.name.lower(): e.path for e in core.elements}
     groups = {
@@ -750,7 +738,7 @@ def estimate(env, band, trim, params):
         "vgm": {(f"tail {d}" if d in {t.path for t in core.tails} else f"vgm {d}"): v for d, v in vgm_noise.items()},
         "pump": {f"pump {d}": v for d, v in pump.items()},
     }
-    result = noise_model.jitter(params, offsets, groups)
+    result = phase_noise.jitter(params, offsets, groups)
     tails_share = sum(share for group, device, share in result["sources"]
                       if group == "vgm" and device.startswith("tail "))
     result["share_vgm_tails_pct"] = tails_share

@@ -12,10 +12,10 @@ import matplotlib.pyplot as plt   # noqa: E402
 
 LABELS = {
     "oscillator": "oscillator, in loop",
-    "vgm": "vgm path, in loop",
+    "vgm": "vgm path and tails, in loop",
     "pump": "pump and filter R, in loop",
     "oscillator_free": "oscillator, free running",
-    "vgm_free": "vgm path, free running",
+    "vgm_free": "vgm path and tails, free running",
 }
 
 

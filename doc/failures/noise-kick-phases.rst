@@ -29,10 +29,16 @@ Fix
 ---
 
 The kicks are now spaced by five cycles and a golden-ratio fraction of a cycle
-(0.618), so a frequency error of a percent or two still spreads them over the
-cycle (unit test ``test_kicks_cover_the_cycle_off_frequency``). The outn side
-gets the same capacitor on a quiet 50 ohm, and the lock vctrl comes from a run
-of the same fixture. The charge is integrated over exactly one cycle around each
-kick, where the tank's displacement current sums to nothing in both runs
-(unit test ``test_kick_charge_ignores_a_shifted_tank_current``). The charge now
-reads 1.13 fC for every kick.
+(0.618), so a frequency error of up to a percent still spreads them over the cycle
+(unit test ``test_kicks_cover_the_cycle_off_frequency``). The spacing is taken
+from the predicted lock frequency rather than the one at 0.85 V. With the latter,
+a 1.2% error once put the slip near 2/3 of a cycle and left the kicks in three
+clusters with 1 rad gaps between them. The ISF fit now keeps only harmonics whose
+half period is longer than the widest gap, and a gap that leaves fewer than three
+fails the run. The outn side gets the same capacitor on a quiet 50 ohm, and the
+lock vctrl comes from a run of the same fixture.
+
+The charge is integrated over exactly one cycle around each kick, where the
+tank's displacement current sums to nothing in both runs (unit test
+``test_kick_charge_ignores_a_shifted_tank_current``). It now reads 1.12 to
+1.14 fC for every kick.

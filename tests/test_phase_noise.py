@@ -3,10 +3,8 @@ import math
 import numpy as np
 import pytest
 
-import noise
+import phase_noise as shaping
 from loop import LoopParams
-
-shaping = noise.noise_model
 OFFSETS = np.logspace(4, math.log10(25e6), 19)
 
 

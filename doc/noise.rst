@@ -1,0 +1,212 @@
+Random jitter estimate
+======================
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient,
+so the integer-mode random jitter of the locked loop is an estimate. We measure how
+sensitive the oscillator's phase is to charge on its tank, take every device's noise
+from ``.noise`` runs at bias points of the cycle, refer the noise of the vgm path to
+frequency through the measured vgm sensitivity, and shape each source by the closed
+loop. ``bench/noise.py`` runs the decks (``estimate(env, band, trim, params)``), and
+``model/phase_noise.py`` holds the equations. Every figure on this page is a model
+estimate from schematic sensitivities and device noise, not a noisy simulation.
+
+Oscillator
+----------
+
+Impulse sensitivity
+~~~~~~~~~~~~~~~~~~~
+
+The core is flattened out of the netlist that signoff hands over, so every inner
+node can be saved and later held, and it runs at the locking codes with its
+output converter as load. vctrl is set where the core runs at 1.0 GHz, from a
+short run at 0.85 V and the loop's Kvco. A 50 ohm staircase source drives outp
+through a 4 um2 MIM capacitor (the outn side has the same capacitor on a quiet
+50 ohm, so the two sides stay alike). Each step of 0.1 V with a 10 ps edge puts
+1.12 to 1.14 fC into the tank, about 1% of its charge swing.
+
+One transient carries 32 kicks, 5.6 cycles apart after 20 ns of start-up, and a
+second, identical run without kicks is the reference. The two runs share their
+zero crossings of outp - outn until the first kick, and each kick's phase step is
+the change in the mean crossing delay, read over the two cycles just before the
+next kick. The kick spacing includes a golden-ratio fraction of a cycle, so the
+kicks fall all over the cycle, and the charge of each kick is the extra source
+current integrated over one whole cycle. A third run repeats the first eight kicks
+with twice the charge, and the two readings must agree (linearity below).
+
+A Fourier series of up to eight harmonics is fitted to the 32 readings of
+rad per coulomb. Half a cycle apart the two sides are alike, so the ISF of outn is
+that of outp shifted by pi. A differential current (i into outp, -i into outn) then
+sees the difference of the two, odd harmonics only, and a common current sees their
+sum, even harmonics and DC only.
+
+Device noise
+~~~~~~~~~~~~
+
+The reference run gives every node's voltage at eight even phases of the last
+cycle before the first kick. For each bias point the core is frozen there in a
+``.noise`` deck. Sense sources hold outp and outn at their voltages, so each
+device's noise arrives as a current into the tank, and current-controlled sources
+read its differential and common parts. Every inner node is held at its voltage by
+a source behind 1 GH, which fixes the bias point and leaves the node free at every
+analysed frequency. The decks use the default solver, because KLU breaks
+``.noise``. Each bias point gives each device's density over the offsets (10 kHz to
+100 MHz, six points a decade) and at the carrier.
+
+Hajimiri's rule combines the two. With ``h`` the ISF of the mode and ``S(theta, f)``
+the device's current density at bias point ``theta``, the weighted ISF is
+``w = h(theta) sqrt(S(theta))``, and the rate of phase drift has the density
+
+``S_phidot(f) = mean(h sqrt(S(f)))^2 + [mean(w^2) - mean(w)^2] at the carrier``
+
+The first term is the slow noise at the offset, upconverted through the DC of the
+weighted ISF (this is how flicker noise enters), and the second is the noise near
+the carrier and its harmonics, taken as flat there, through the rest of the ISF.
+The free-running phase noise is ``S_phidot / (2 pi f)^2``. The tails (every FET whose
+gate is on vgm) keep only their carrier term here, since their slow noise moves
+the frequency through the tail current and is counted in the vgm path.
+
+vgm path and tails
+------------------
+
+Five short runs of the same fixture measure df/dvgm: no offset, every tail's gate
+10 mV up, and each tail alone 10 mV up. The tails' gates are split onto their own
+sources for this. At the slow corner the three single-tail slopes add up to 6% more
+than the joint one, a measure of how far the slopes are from linear over 10 mV.
+
+The bias and the trim DAC, with the filter in (``fast`` low) and the oscillator's
+tail gates as load, give the noise voltage on vgm from ``.noise``. It reaches the
+phase through the joint slope, ``S_phi = (df/dvgm)^2 S_vgm / f^2``. Each tail device,
+alone at its mean bias over the cycle, gives its gate-referred noise, which reaches
+the phase through its own slope.
+
+Pump and filter resistor
+------------------------
+
+The bias, pump and loop filter run two ``.noise`` decks with vctrl held and sensed:
+one with up and dn both steered to vctrl, as during the reset pulse in lock, and one
+with both steered to the dummy. The reset pulse at zero phase error comes from the
+PFD deck of the ``pfd`` bench, and it sets the share ``d`` of each reference cycle
+that the pump is on. White noise (read at 100 MHz) passes the gating as ``d``, and
+the slow rest as ``d^2``, since it is averaged rather than folded. The filter
+resistor's noise, with vctrl held, is a current into vctrl, so it goes the pump's
+way.
+
+Loop shaping
+------------
+
+With ``L`` from ``model.loop.open_loop`` at the measured pump current and Kvco, and
+``Kpd = Icp / 2 pi``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Transfer to the output phase (power)
+   * - oscillator, vgm path, tails
+     - ``|1 / (1 + L)|^2``
+   * - pump and filter resistor (A^2/Hz)
+     - ``|N L / (1 + L) / Kpd|^2``
+
+Each shaped density is integrated from 10 kHz to 25 MHz, piecewise as a power law
+between the points, and the rms jitter is ``sqrt(sum) / (2 pi f_out)`` with
+``f_out = N f_ref``. The reference, divider, PFD, output buffer and supply are not
+included.
+
+Results at the slow corner
+--------------------------
+
+The figures below come from ``signoff sim signoff/sscg.toml noise --corner slow`` on
+the schematic with the 4-bit band core as first merged (ss, 1.71 V, 125 C, high R
+and C). The bench found its own codes and measured its own pump current and Kvco.
+They are model estimates from schematic sensitivities and device noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Codes, lock vctrl
+     - band 3, trim 21, 0.908 V (0.9998 GHz under the kicks)
+   * - Pump current, Kvco at 0.85 V
+     - 54.8 uA, 131 MHz/V
+   * - ISF rms and DC (outp)
+     - 10.7 and -0.85 mrad/fC
+   * - Linearity, twice the charge
+     - 0.74% of the ISF rms
+   * - df/dvgm, all tails (OTA1, OTA2, pair tail alone)
+     - 1.14 GHz/V (0.38, 1.65, -0.82)
+   * - Pump on-time in lock
+     - 605 ps a cycle
+   * - Oscillator alone, free running, at 1 MHz
+     - -93.7 dBc/Hz
+   * - vgm path and tails, free running, at 1 MHz
+     - -98.2 dBc/Hz
+   * - **Random jitter, 10 kHz to 25 MHz**
+     - **7.36 ps rms** (limit 10, stretch 8)
+   * - CPU of the estimate
+     - 210 s (3.5 min), plus about 1 min for the bench's own search and pump current
+
+.. list-table:: By source
+   :header-rows: 1
+
+   * - Source
+     - ps rms
+     - Share of the jitter power
+   * - Oscillator devices through the ISF
+     - 6.24
+     - 71.9%
+   * - Tails' slow noise through df/dvgm
+     - 3.50
+     - 22.6%
+   * - Bias, trim DAC and vgm filter
+     - 1.46
+     - 3.9%
+   * - Pump, its bias and the filter resistor
+     - 0.94
+     - 1.6%
+   * - Sum of squares
+     - 7.36
+     - 100%
+
+The largest single sources are the pair tail's slow noise (15.3%), OTA1's tail at
+the carrier (8.8%), OTA2's tail through df/dvgm (6.9%) and the cross-coupled pair
+(6.8% and 6.7%). The plot shows each group's phase noise, free running and in the
+loop.
+
+.. image:: noise.png
+
+Checks
+~~~~~~
+
+A run of the same estimate with half the time step (2.5 ps) and kicks eight cycles
+apart, made once outside the bench before the kick spacing took the predicted lock
+frequency, gave an ISF rms of 10.70 against 10.76 mrad/fC and 7.35 against 7.38 ps. The unit tests (``tests/test_noise.py``,
+``tests/test_phase_noise.py``) hold the equations to known cases: the ISF of a
+sinusoid, white noise through the ISF rms and flicker through its DC with the
+factor of the differential and common split, power-law integrals, the loop's
+transfers well inside and outside its band, phase steps of both signs, kick
+charges with a phase-shifted tank current, and garbled or missing results, which
+fail.
+
+Limits of the estimate
+~~~~~~~~~~~~~~~~~~~~~~
+
+The carrier term uses the size of each device's noise over the cycle but not its
+sign. For the tails, whose noise changes sign in the differential current from one
+half cycle to the other, this moves power from the weighted ISF's DC into its
+harmonics, so their carrier term (21.4% together) is on the high side. Noise at the
+harmonics is taken equal to noise at the carrier. The bias is shared by the pump
+and the DAC and is counted in each as if independent.
+
+What would lower it
+-------------------
+
+The figure meets the 10 ps row but not the 8 ps stretch row at this corner. The vgm
+filter is not the issue: the DAC, bias and filter give 3.9% of the jitter power, so
+a second pole there (the fix the design review held in reserve) would save under
+0.15 ps. The tails' own slow noise is 22.6%, and most of it comes from the pair tail
+``XMxt`` (W=16 L=1), whose frequency slope is opposite to the OTA tails'. Four times
+its gate area at the same W/L would cut its flicker power by four and, by the
+arithmetic of the table (not simulated), bring the total to about 6.9 ps. The
+oscillator's own devices are the rest, spread over the tails, the cross-coupled
+pair and the OTA input pairs.
