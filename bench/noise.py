@@ -16,7 +16,6 @@ import numpy as np
 import bench_pfd
 import bench_pump
 import bench_tuning as tuning
-import bench_vgm
 import measure
 import phase_noise
 import spice
@@ -361,8 +360,8 @@ def tail_noise_deck(env, core, point, vgm):
     return text + control + ".endc\n.end\n"
 
 
-def vgm_noise_deck(env, trim):
-    """Bias and trim DAC with the filter in (fast low), the tails' gates on vgm: noise on vgm."""
+def vgm_noise_deck(env, trim, core):
+    """Bias and trim DAC with the filter in (fast low), loaded by copies of the core's tails: noise on vgm."""
     vdd = spice.corner(env)["vdd"]
     text = spice.head(env, "vgm path noise")
     text += f"""
@@ -376,9 +375,8 @@ Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vgm_dac
 """
     for name, level in zip(tuning.TRIM_PINS, tuning.bits(trim, 5)):
         text += f"V{name} {name} 0 {vdd * level:.3f}\n"
-    for unit in range(bench_vgm.TAIL_UNITS):
-        text += (f"Xtail{unit + 1} vdd vgm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 "
-                 "ad=0.58 as=0.58 pd=4.58 ps=4.58\n")
+    for index, tail in enumerate(core.tails):
+        text += " ".join([f"Xload{index}", "vdd", "vgm", "0", "0", tail.model, *tail.params]) + "\n"
     return text + NOISE_START + noise_sweep("vgm", "Vfast", "vgm", offset_sweep()) + ".endc\n.end\n"
 
 
@@ -693,7 +691,7 @@ def estimate(env, band, trim, params):
                                                              point, f0), workdir / f"bias{k}", f"bias{k}")
                       for k, point in enumerate(points)]
         other = [pool.submit(spice.run, tail_noise_deck(env, core, mean, vgm), workdir / "tails", "tails"),
-                 pool.submit(spice.run, vgm_noise_deck(env, trim), workdir / "vgm", "vgm"),
+                 pool.submit(spice.run, vgm_noise_deck(env, trim, core), workdir / "vgm", "vgm"),
                  pool.submit(spice.run, pump_noise_deck(env, vctrl, True), workdir / "pump_on", "pump_on"),
                  pool.submit(spice.run, pump_noise_deck(env, vctrl, False), workdir / "pump_off", "pump_off")]
         on_job = pool.submit(pulse_on_time, env, workdir / "pfd")

@@ -198,15 +198,15 @@ harmonics, so their carrier term (21.4% together) is on the high side. Noise at 
 harmonics is taken equal to noise at the carrier. The bias is shared by the pump
 and the DAC and is counted in each as if independent.
 
-What would lower it
--------------------
+Margin and what would lower it
+------------------------------
 
-The figure meets the 10 ps row but not the 8 ps stretch row at this corner. The vgm
-filter is not the issue: the DAC, bias and filter give 3.9% of the jitter power, so
-a second pole there (the fix the design review held in reserve) would save under
-0.15 ps. The tails' own slow noise is 22.6%, and most of it comes from the pair tail
-``XMxt`` (W=16 L=1), whose frequency slope is opposite to the OTA tails'. Four times
-its gate area at the same W/L would cut its flicker power by four and, by the
-arithmetic of the table (not simulated), bring the total to about 6.9 ps. The
-oscillator's own devices are the rest, spread over the tails, the cross-coupled
-pair and the OTA input pairs.
+The estimate meets the 10 ps row and the 8 ps stretch row at this corner, with
+0.64 ps to spare against the stretch. The vgm filter is not where the noise comes
+from: the DAC, bias and filter give 3.9% of the jitter power, so a second pole there
+(the fix the design review held in reserve) would save under 0.15 ps. The tails' own
+slow noise is 22.6%, and most of it comes from the pair tail ``XMxt`` (W=16 L=1),
+whose frequency slope is opposite to the OTA tails'. Four times its gate area at the
+same W/L would cut its flicker power by four and, by the arithmetic of the table (not
+simulated), bring the total to about 6.9 ps. The oscillator's own devices are the
+rest, spread over the tails, the cross-coupled pair and the OTA input pairs.
