@@ -4,6 +4,7 @@ Every figure here is an estimate from simulated sensitivities and device noise. 
 periodic noise analysis and its devices are silent in transient, so nothing below is a noisy run.
 """
 
+import dataclasses
 import math
 import re
 import resource
@@ -199,6 +200,18 @@ def core_from(netlist_text, band_pins):
 
 # decks
 
+@dataclass(frozen=True)
+class Setting:
+    """Where the core runs: codes, levels, vctrl and the tank's common mode to start from."""
+    core: Core
+    band: int
+    vgm: float
+    vvar: float
+    vctrl: float
+    band_pins: tuple
+    common: float
+
+
 def levels(env, workdir, trim):
     """vgm and vvar that the bias and the trim DAC settle to at TRIM."""
     core = tuning.Core(env, workdir)
@@ -206,14 +219,13 @@ def levels(env, workdir, trim):
     return core.levels[trim]
 
 
-def core_lines(core, vdd, band, vgm, vvar, vctrl, band_pins, tail_vgm=None):
-    tail_vgm = tail_vgm or [vgm] * len(core.tails)
-    text = f"Vdd vdd 0 {vdd}\nVgm vgm 0 {vgm:.6f}\nVvar vvar 0 {vvar:.6f}\nVctrl vctrl 0 {vctrl:.6f}\n"
-    for index, level in enumerate(tail_vgm):
-        text += f"Vgm_t{index} vgm_t{index} 0 {level:.6f}\n"
-    for name, level in zip(band_pins, tuning.bits(band, len(band_pins))):
+def core_lines(at, vdd):
+    text = f"Vdd vdd 0 {vdd}\nVgm vgm 0 {at.vgm:.6f}\nVvar vvar 0 {at.vvar:.6f}\nVctrl vctrl 0 {at.vctrl:.6f}\n"
+    for index in range(len(at.core.tails)):
+        text += f"Vgm_t{index} vgm_t{index} 0 {at.vgm:.6f}\n"
+    for name, level in zip(at.band_pins, tuning.bits(at.band, len(at.band_pins))):
         text += f"V{name} {name} 0 {vdd * level:.3f}\n"
-    text += "\n".join(e.line() for e in core.elements) + "\n"
+    text += "\n".join(e.line() for e in at.core.elements) + "\n"
     return text
 
 
@@ -246,15 +258,15 @@ def staircase(times, step):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def fixture(env, core, band, vgm, vvar, vctrl, band_pins, kicks):
+def fixture(env, at, kicks):
     """The core with its load and a kick capacitor on each side, started with a kick of its own.
 
     KICKS is the PWL of the outp side's 50 ohm source; the outn side's capacitor sits on a quiet
     50 ohm, so the two sides stay alike.
     """
     vdd = spice.corner(env)["vdd"]
-    common = vdd / 2 + 0.35
-    return core_lines(core, vdd, band, vgm, vvar, vctrl, band_pins) + load_lines(env) + f"""
+    common = at.common
+    return core_lines(at, vdd) + load_lines(env) + f"""
 * kicks: 50 ohm source into outp through 4 um2 of MIM, and the same on outn at rest
 Vkick ksrc 0 pwl({kicks})
 Rkick ksrc kin 50
@@ -270,22 +282,22 @@ set wr_singlescale
 """
 
 
-def isf_deck(env, core, band, vgm, vvar, vctrl, band_pins, times, stop, step_v, save):
+def isf_deck(env, at, times, stop, step_v, save):
     text = spice.head(env, f"vco_core ISF, kicks of {step_v} V through a kit capacitor")
-    text += fixture(env, core, band, vgm, vvar, vctrl, band_pins, staircase(times, step_v))
+    text += fixture(env, at, staircase(times, step_v))
     text += f"tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}\nwrdata kick.dat v(outp) v(outn) i(Vkick)\n"
     if save:
         text += "wrdata nodes.dat " + " ".join(f"v({n})" for n in save) + "\n"
     return text + ".endc\n.end\n"
 
 
-def frequency_deck(env, core, band, vgm, vvar, vctrl, band_pins, cases):
+def frequency_deck(env, at, cases):
     """Short runs at the vgm offsets of CASES, one list of tail offsets a run."""
     text = spice.head(env, "vco_core, frequency against vgm of each tail")
-    text += fixture(env, core, band, vgm, vvar, vctrl, band_pins, "0 0 1 0")
+    text += fixture(env, at, "0 0 1 0")
     for index, offsets in enumerate(cases):
         for tail, offset in enumerate(offsets):
-            text += f"alter Vgm_t{tail} dc = {vgm + offset:.6f}\n"
+            text += f"alter Vgm_t{tail} dc = {at.vgm + offset:.6f}\n"
         text += f"tran {tuning.STEP:.3g} {tuning.STOP:.3g} 0 {tuning.STEP:.3g}\n"
         text += f"wrdata freq{index}.dat v(outp) v(outn)\n"
     return text + ".endc\n.end\n"
@@ -312,7 +324,7 @@ def offset_sweep():
 NOISE_START = ".control\nset num_threads=1\nset sqrnoise\nset filetype=ascii\n"
 
 
-def core_noise_deck(env, core, band, vgm, vvar, vctrl, band_pins, point, f0):
+def core_noise_deck(env, at, point, f0):
     """The core frozen at one bias point of the cycle: tank held and sensed, inner nets held at DC only.
 
     The sense sources short the tank, so each source gives its noise current into the tank.
@@ -321,10 +333,10 @@ def core_noise_deck(env, core, band, vgm, vvar, vctrl, band_pins, point, f0):
     """
     vdd = spice.corner(env)["vdd"]
     text = spice.head(env, "vco_core frozen at a bias point of the cycle, noise into the tank")
-    text += core_lines(core, vdd, band, vgm, vvar, vctrl, band_pins)
+    text += core_lines(at, vdd)
     text += f"Vsp outp 0 dc {point['outp']:.6f} ac 1\nVsn outn 0 {point['outn']:.6f}\n"
     text += "Hdm dm 0 poly(2) Vsp Vsn 0 0.5 -0.5\nHcm cm 0 poly(2) Vsp Vsn 0 0.5 0.5\n"
-    for index, net in enumerate(core.inner):
+    for index, net in enumerate(at.core.inner):
         text += f"Vh{index} h{index} 0 {point[net]:.6f}\nLh{index} h{index} {net} {HOLD_HENRY:g}\n"
     text += NOISE_START
     for mode in ("dm", "cm"):
@@ -554,7 +566,7 @@ def kick_charges(t, ref_current, kicked_current, times, period):
     return np.array(charges)
 
 
-def run_kicks(env, core, workdir, band, vgm, vvar, vctrl, band_pins, frequency, save):
+def run_kicks(env, at, workdir, frequency, save):
     period = 1 / frequency
     times, gap = kick_times(period)
     stop = times[-1] + gap
@@ -563,8 +575,7 @@ def run_kicks(env, core, workdir, band, vgm, vvar, vctrl, band_pins, frequency, 
     jobs = [("isf_ref", 0.0, times, stop, save), ("isf_kick", KICK_STEP_V, times, stop, None),
             ("isf_check", 2 * KICK_STEP_V, check_times, check_stop, None)]
     with ThreadPoolExecutor(max_workers=RUNS) as pool:
-        futures = [pool.submit(spice.run, isf_deck(env, core, band, vgm, vvar, vctrl, band_pins, kicks, end,
-                                                   step, keep), workdir / name, name)
+        futures = [pool.submit(spice.run, isf_deck(env, at, kicks, end, step, keep), workdir / name, name)
                    for name, step, kicks, end, keep in jobs]
         for future in futures:
             future.result()
@@ -604,6 +615,12 @@ def bias_points(t, columns, names, rises, before, count=BIAS_POINTS):
         points.append({name: float(np.interp(at, t, column)) for name, column in zip(names, columns)})
     mean = {name: measure.average(t, column, cycle[0], cycle[1]) for name, column in zip(names, columns)}
     return points, mean
+
+
+def common_mode(workdir, span=5e-9):
+    """Mean of outp and outn over the last SPAN of the first run of a frequency deck."""
+    t, (outp, outn) = measure.load_wrdata(workdir / "freq0.dat", 2)
+    return measure.average(t, (outp + outn) / 2, t[-1] - span, t[-1])
 
 
 def frequencies(workdir, count):
@@ -662,17 +679,18 @@ def estimate(env, band, trim, params):
 
     # vctrl at lock, from the frequency at mid vctrl and the loop's Kvco
     vgm, vvar = levels(env, workdir, trim)
-    no_offset = [[0.0] * len(core.tails)]
-    spice.run(frequency_deck(env, core, band, vgm, vvar, tuning.VCTRL_MID, band_pins, no_offset),
-              workdir / "mid", "mid")
+    vdd = spice.corner(env)["vdd"]
+    at = Setting(core, band, vgm, vvar, tuning.VCTRL_MID, band_pins, vdd / 2 + 0.35)
+    spice.run(frequency_deck(env, at, [[0.0] * len(core.tails)]), workdir / "mid", "mid")
     f_mid = frequencies(workdir / "mid", 1)[0]
     vctrl = float(np.clip(tuning.VCTRL_MID + (TARGET_HZ - f_mid) / params.kvco,
                           tuning.VCTRL_LOW, tuning.VCTRL_HIGH))
+    at = dataclasses.replace(at, vctrl=vctrl, common=common_mode(workdir / "mid"))
 
     # kicks, and the bias points of the unkicked cycle
     save = ["outp", "outn", *core.inner]
     f_lock = f_mid + params.kvco * (vctrl - tuning.VCTRL_MID)
-    kicks = run_kicks(env, core, workdir, band, vgm, vvar, vctrl, band_pins, f_lock, save)
+    kicks = run_kicks(env, at, workdir, f_lock, save)
     f0 = kicks["frequency"]
     phases, steps, charges = kicks["isf_kick"]
     h = steps / charges
@@ -683,19 +701,16 @@ def estimate(env, band, trim, params):
 
     # df/dvgm, then .noise at each bias point, the tails, the vgm path and the pump
     cases = sensitivity_cases(len(core.tails))
-    deck = frequency_deck(env, core, band, vgm, vvar, vctrl, band_pins, cases)
-    on_time = None
     with ThreadPoolExecutor(max_workers=RUNS) as pool:
-        freq_job = pool.submit(spice.run, deck, workdir / "freq", "freq")
-        noise_jobs = [pool.submit(spice.run, core_noise_deck(env, core, band, vgm, vvar, vctrl, band_pins,
-                                                             point, f0), workdir / f"bias{k}", f"bias{k}")
-                      for k, point in enumerate(points)]
-        other = [pool.submit(spice.run, tail_noise_deck(env, core, mean, vgm), workdir / "tails", "tails"),
+        jobs = [pool.submit(spice.run, frequency_deck(env, at, cases), workdir / "freq", "freq")]
+        jobs += [pool.submit(spice.run, core_noise_deck(env, at, point, f0), workdir / f"bias{k}", f"bias{k}")
+                 for k, point in enumerate(points)]
+        jobs += [pool.submit(spice.run, tail_noise_deck(env, core, mean, vgm), workdir / "tails", "tails"),
                  pool.submit(spice.run, vgm_noise_deck(env, trim, core), workdir / "vgm", "vgm"),
                  pool.submit(spice.run, pump_noise_deck(env, vctrl, True), workdir / "pump_on", "pump_on"),
                  pool.submit(spice.run, pump_noise_deck(env, vctrl, False), workdir / "pump_off", "pump_off")]
         on_job = pool.submit(pulse_on_time, env, workdir / "pfd")
-        for job in [freq_job, *noise_jobs, *other]:
+        for job in jobs:
             job.result()
         on_time = on_job.result()
     k_vgm, k_tails = vgm_sensitivity(frequencies(workdir / "freq", len(cases)), len(core.tails))

@@ -170,6 +170,13 @@ def test_vgm_sensitivity_of_each_tail(tmp_path):
     assert each == pytest.approx([0.008e9 / noise.VGM_STEP, -0.004e9 / noise.VGM_STEP], rel=2e-2)
 
 
+def test_common_mode_of_the_tank(tmp_path):
+    write_tank(tmp_path / "freq0.dat", 1e9)
+    assert noise.common_mode(tmp_path) == pytest.approx(1.25, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        noise.common_mode(tmp_path / "nothing")
+
+
 def test_vgm_sensitivity_needs_every_run_and_a_rising_frequency(tmp_path):
     write_tank(tmp_path / "freq0.dat", 1e9)
     with pytest.raises(measure.MeasureError):
