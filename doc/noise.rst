@@ -115,10 +115,12 @@ included.
 Results at the slow corner
 --------------------------
 
-The figures below come from ``signoff sim signoff/sscg.toml noise --corner slow`` on
-the schematic with the 4-bit band core as first merged (ss, 1.71 V, 125 C, high R
-and C). The bench found its own codes and measured its own pump current and Kvco.
-They are model estimates from schematic sensitivities and device noise.
+The figures below come from ``signoff sim signoff/sscg.toml noise --corner slow`` at
+commit 91630b9, on the schematic with the 4-bit band core as first merged (ss,
+1.71 V, 125 C, high R and C). The bench found its own codes and measured its own
+pump current and Kvco. They are model estimates from schematic sensitivities and
+device noise. The jitter row itself reads ``model.jitter_ps``, which the model bench
+computes with the same estimate from its own block fits.
 
 .. list-table::
    :header-rows: 1
@@ -140,11 +142,11 @@ They are model estimates from schematic sensitivities and device noise.
    * - Oscillator alone, free running, at 1 MHz
      - -93.7 dBc/Hz
    * - vgm path and tails, free running, at 1 MHz
-     - -98.2 dBc/Hz
+     - -98.4 dBc/Hz
    * - **Random jitter, 10 kHz to 25 MHz**
-     - **7.36 ps rms** (limit 10, stretch 8)
+     - **7.28 ps rms** (limit 10, stretch 8)
    * - CPU of the estimate
-     - 210 s (3.5 min), plus about 1 min for the bench's own search and pump current
+     - 209 s (3.5 min), plus about 1 min for the bench's own search and pump current
 
 .. list-table:: By source
    :header-rows: 1
@@ -154,26 +156,75 @@ They are model estimates from schematic sensitivities and device noise.
      - Share of the jitter power
    * - Oscillator devices through the ISF
      - 6.24
-     - 71.9%
+     - 73.5%
    * - Tails' slow noise through df/dvgm
      - 3.50
-     - 22.6%
+     - 23.1%
    * - Bias, trim DAC and vgm filter
-     - 1.46
-     - 3.9%
+     - 0.98
+     - 1.8%
    * - Pump, its bias and the filter resistor
      - 0.94
-     - 1.6%
+     - 1.7%
    * - Sum of squares
-     - 7.36
+     - 7.28
      - 100%
 
-The largest single sources are the pair tail's slow noise (15.3%), OTA1's tail at
-the carrier (8.8%), OTA2's tail through df/dvgm (6.9%) and the cross-coupled pair
-(6.8% and 6.7%). The plot shows each group's phase noise, free running and in the
+The largest single sources are the pair tail's slow noise (15.6%), OTA1's tail at
+the carrier (9.0%), OTA2's tail through df/dvgm (7.1%) and the cross-coupled pair
+(7.0% and 6.8%). The plot shows each group's phase noise, free running and in the
 loop.
 
 .. image:: noise.png
+
+Other corners
+~~~~~~~~~~~~~
+
+The specification holds the jitter at the slow corner only, but the same bench at
+the other two corners gives more, because the vgm sensitivity at the locking codes
+grows fourfold to sixfold there. These are estimates of the same kind, from
+``signoff sim signoff/sscg.toml noise`` at commit 91630b9:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - df/dvgm (GHz/V)
+     - Jitter (ps)
+     - Oscillator
+     - Tails' slow noise
+     - DAC, bias, filter
+     - Pump
+   * - slow
+     - band 3, trim 21
+     - 1.14
+     - 7.28
+     - 73.5%
+     - 23.1%
+     - 1.8%
+     - 1.7%
+   * - typical
+     - band 2, trim 14
+     - 4.29
+     - 11.5
+     - 54.1%
+     - 33.9%
+     - 11.5%
+     - 0.6%
+   * - fast
+     - band 1, trim 18
+     - 7.14
+     - 15.4
+     - 34.9%
+     - 45.4%
+     - 19.5%
+     - 0.2%
+
+At the fast corner the tails of the pair (``XMxt``, 21.4%) and of OTA2 (20.1%) lead.
+A lower vgm sensitivity at the low bands (tails with a lower gm/ID, so that a trim
+step takes a larger vgm step), tails with more gate area, and a second pole in the
+vgm filter would each help there, the last by up to 1.6 ps at fast.
 
 Checks
 ~~~~~~
@@ -194,7 +245,7 @@ Limits of the estimate
 The carrier term uses the size of each device's noise over the cycle but not its
 sign. For the tails, whose noise changes sign in the differential current from one
 half cycle to the other, this moves power from the weighted ISF's DC into its
-harmonics, so their carrier term (21.4% together) is on the high side. Noise at the
+harmonics, so their carrier term (21.9% together) is on the high side. Noise at the
 harmonics is taken equal to noise at the carrier. The bias is shared by the pump
 and the DAC and is counted in each as if independent.
 
@@ -202,11 +253,11 @@ Margin and what would lower it
 ------------------------------
 
 The estimate meets the 10 ps row and the 8 ps stretch row at this corner, with
-0.64 ps to spare against the stretch. The vgm filter is not where the noise comes
-from: the DAC, bias and filter give 3.9% of the jitter power, so a second pole there
-(the fix the design review held in reserve) would save under 0.15 ps. The tails' own
-slow noise is 22.6%, and most of it comes from the pair tail ``XMxt`` (W=16 L=1),
+0.72 ps to spare against the stretch. The vgm filter is not where the noise comes
+from: the DAC, bias and filter give 1.8% of the jitter power, so a second pole there
+(the fix the design review held in reserve) would save under 0.07 ps. The tails' own
+slow noise is 23.1%, and most of it comes from the pair tail ``XMxt`` (W=16 L=1),
 whose frequency slope is opposite to the OTA tails'. Four times its gate area at the
 same W/L would cut its flicker power by four and, by the arithmetic of the table (not
-simulated), bring the total to about 6.9 ps. The oscillator's own devices are the
+simulated), bring the total to about 6.8 ps. The oscillator's own devices are the
 rest, spread over the tails, the cross-coupled pair and the OTA input pairs.
