@@ -8,7 +8,6 @@ import dataclasses
 import math
 import re
 import resource
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,7 +21,6 @@ import phase_noise
 import spice
 
 TARGET_HZ = 1.0e9
-RUNS = 2                 # ngspice runs side by side
 
 # kicks into outp through a kit capacitor from a 50 ohm staircase source
 KICKS = 32
@@ -574,11 +572,8 @@ def run_kicks(env, at, workdir, frequency, save):
     check_stop = check_times[-1] + gap
     jobs = [("isf_ref", 0.0, times, stop, save), ("isf_kick", KICK_STEP_V, times, stop, None),
             ("isf_check", 2 * KICK_STEP_V, check_times, check_stop, None)]
-    with ThreadPoolExecutor(max_workers=RUNS) as pool:
-        futures = [pool.submit(spice.run, isf_deck(env, at, kicks, end, step, keep), workdir / name, name)
-                   for name, step, kicks, end, keep in jobs]
-        for future in futures:
-            future.result()
+    spice.run_many([(isf_deck(env, at, kicks, end, step, keep), workdir / name, name)
+                    for name, step, kicks, end, keep in jobs])
     runs = {name: measure.load_wrdata(workdir / name / "kick.dat", 3) for name, *_ in jobs}
     t_ref, (outp, outn, current) = runs["isf_ref"]
     ref_edges = zero_crossings(t_ref, outp, outn)
@@ -701,18 +696,14 @@ def estimate(env, band, trim, params):
 
     # df/dvgm, then .noise at each bias point, the tails, the vgm path and the pump
     cases = sensitivity_cases(len(core.tails))
-    with ThreadPoolExecutor(max_workers=RUNS) as pool:
-        jobs = [pool.submit(spice.run, frequency_deck(env, at, cases), workdir / "freq", "freq")]
-        jobs += [pool.submit(spice.run, core_noise_deck(env, at, point, f0), workdir / f"bias{k}", f"bias{k}")
-                 for k, point in enumerate(points)]
-        jobs += [pool.submit(spice.run, tail_noise_deck(env, core, mean, vgm), workdir / "tails", "tails"),
-                 pool.submit(spice.run, vgm_noise_deck(env, trim, core), workdir / "vgm", "vgm"),
-                 pool.submit(spice.run, pump_noise_deck(env, vctrl, True), workdir / "pump_on", "pump_on"),
-                 pool.submit(spice.run, pump_noise_deck(env, vctrl, False), workdir / "pump_off", "pump_off")]
-        on_job = pool.submit(pulse_on_time, env, workdir / "pfd")
-        for job in jobs:
-            job.result()
-        on_time = on_job.result()
+    jobs = [(frequency_deck(env, at, cases), workdir / "freq", "freq")]
+    jobs += [(core_noise_deck(env, at, point, f0), workdir / f"bias{k}", f"bias{k}") for k, point in enumerate(points)]
+    jobs += [(tail_noise_deck(env, core, mean, vgm), workdir / "tails", "tails"),
+             (vgm_noise_deck(env, trim, core), workdir / "vgm", "vgm"),
+             (pump_noise_deck(env, vctrl, True), workdir / "pump_on", "pump_on"),
+             (pump_noise_deck(env, vctrl, False), workdir / "pump_off", "pump_off")]
+    tasks = [lambda job=job: spice.run(*job) for job in jobs]
+    on_time = spice.side_by_side(tasks + [lambda: pulse_on_time(env, workdir / "pfd")])[-1]
     k_vgm, k_tails = vgm_sensitivity(frequencies(workdir / "freq", len(cases)), len(core.tails))
 
     # oscillator: noise into the tank at each bias point, differential and common
