@@ -175,7 +175,10 @@ the carrier (9.0%), OTA2's tail through df/dvgm (7.1%) and the cross-coupled pai
 (7.0% and 6.8%). The plot shows each group's phase noise, free running and in the
 loop.
 
-.. image:: noise.png
+.. figure:: figures/phase_noise_by_source.png
+
+   Phase noise by source at the slow corner (model estimate from the run above, drawn by
+   ``doc/figures/phase_noise_by_source.py`` from the bench's ``noise_spectra.csv``).
 
 Other corners
 ~~~~~~~~~~~~~

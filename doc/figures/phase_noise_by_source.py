@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase noise by source from the noise bench's noise_spectra.csv: python3 scripts/noise_plot.py CSV PNG."""
+"""Draws phase_noise_by_source.png from a noise bench run's noise_spectra.csv: phase_noise_by_source.py CSV PNG."""
 
 import csv
 import math
