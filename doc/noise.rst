@@ -116,7 +116,7 @@ Results at the slow corner
 --------------------------
 
 The figures below come from ``signoff sim signoff/sscg.toml noise --corner slow`` at
-commit 91630b9, on the schematic with the 4-bit band core as first merged (ss,
+commit 962fd45, on the schematic with the 4-bit band core as first merged (ss,
 1.71 V, 125 C, high R and C). The bench found its own codes and measured its own
 pump current and Kvco. They are model estimates from schematic sensitivities and
 device noise. The jitter row itself reads ``model.jitter_ps``, which the model bench
@@ -146,7 +146,7 @@ computes with the same estimate from its own block fits.
    * - **Random jitter, 10 kHz to 25 MHz**
      - **7.28 ps rms** (limit 10, stretch 8)
    * - CPU of the estimate
-     - 209 s (3.5 min), plus about 1 min for the bench's own search and pump current
+     - 205 s (3.4 min), plus about 1 min for the bench's own search and pump current
 
 .. list-table:: By source
    :header-rows: 1

@@ -48,7 +48,7 @@ def main(argv):
     axes.axvspan(10e3, 25e6, color="0.93", zorder=0)
     axes.set_xlabel("offset from 1.0 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title("Phase noise by source, slow corner (estimate)")
+    axes.set_title("Phase noise by source (estimate)")
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
