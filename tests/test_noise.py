@@ -185,3 +185,43 @@ def test_vgm_sensitivity_needs_every_run_and_a_rising_frequency(tmp_path):
         noise.vgm_sensitivity([1e9, 1.01e9, 1.005e9], 2)
     with pytest.raises(measure.MeasureError):
         noise.vgm_sensitivity([1e9, 0.99e9, 1e9], 1)
+
+
+# decks
+
+ENV = {"SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+       "SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "1.71"}
+
+
+def setting():
+    core = noise.core_from(NETLIST, ("band1", "band0"))
+    return noise.Setting(core, 2, 0.85, 1.5, 0.9, ("band1", "band0"), 1.2)
+
+
+def test_frozen_core_deck_holds_every_inner_net_and_senses_the_tank():
+    at = setting()
+    point = {"outp": 1.3, "outn": 1.1, "c_inner": 0.7}
+    deck = noise.core_noise_deck(ENV, at, point, 1e9)
+    assert "Vsp outp 0 dc 1.300000 ac 1" in deck and "Vsn outn 0 1.100000" in deck
+    assert "Vh0 h0 0 0.700000" in deck and f"Lh0 h0 c_inner {noise.HOLD_HENRY:g}" in deck
+    assert "Vband1 band1 0 1.710" in deck and "Vband0 band0 0 0.000" in deck
+    for mode in ("dm", "cm"):
+        assert f"noise v({mode}) Vsp dec {noise.NOISE_PER_DECADE}" in deck
+        assert f"write {mode}_carrier.raw" in deck
+
+
+def test_noise_decks_never_use_klu():
+    at = setting()
+    decks = [noise.core_noise_deck(ENV, at, {"outp": 1.3, "outn": 1.1, "c_inner": 0.7}, 1e9),
+             noise.tail_noise_deck(ENV, at.core, {"outp": 1.3, "c_inner": 0.7}, 0.85),
+             noise.vgm_noise_deck(ENV, 16, at.core),
+             noise.pump_noise_deck(ENV, 0.9, True), noise.pump_noise_deck(ENV, 0.9, False)]
+    for deck in decks:
+        assert "klu" not in deck.lower()
+        assert "set num_threads=1" in deck
+
+
+def test_staircase_steps_once_a_kick():
+    text = noise.staircase([20e-9, 30e-9], 0.1).split()
+    values = [float(v) for v in text[1::2]]
+    assert values == pytest.approx([0, 0, 0.1, 0.1, 0.2])
