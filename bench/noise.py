@@ -256,20 +256,23 @@ def staircase(times, step):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def fixture(env, at, kicks):
+QUIET = "0 0 1 0"
+
+
+def fixture(env, at, kicks_p=QUIET, kicks_n=QUIET):
     """The core with its load and a kick capacitor on each side, started with a kick of its own.
 
-    KICKS is the PWL of the outp side's 50 ohm source; the outn side's capacitor sits on a quiet
-    50 ohm, so the two sides stay alike.
+    KICKS_P and KICKS_N are the PWLs of the two sides' 50 ohm sources.
     """
     vdd = spice.corner(env)["vdd"]
     common = at.common
     return core_lines(at, vdd) + load_lines(env) + f"""
-* kicks: 50 ohm source into outp through 4 um2 of MIM, and the same on outn at rest
-Vkick ksrc 0 pwl({kicks})
+* kicks: a 50 ohm source into each side through 4 um2 of MIM
+Vkick ksrc 0 pwl({kicks_p})
 Rkick ksrc kin 50
 XCkick outp kin sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-Rkickn kinn 0 50
+Vkickn ksrcn 0 pwl({kicks_n})
+Rkickn ksrcn kinn 50
 XCkickn outn kinn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .ic v(outp)={common + tuning.KICK / 2:.3f} v(outn)={common - tuning.KICK / 2:.3f}
@@ -280,10 +283,11 @@ set wr_singlescale
 """
 
 
-def isf_deck(env, at, times, stop, step_v, save):
-    text = spice.head(env, f"vco_core ISF, kicks of {step_v} V through a kit capacitor")
-    text += fixture(env, at, staircase(times, step_v))
-    text += f"tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}\nwrdata kick.dat v(outp) v(outn) i(Vkick)\n"
+def isf_deck(env, at, times, stop, step_v, save, side="outp"):
+    text = spice.head(env, f"vco_core ISF, kicks of {step_v} V into {side} through a kit capacitor")
+    stairs = staircase(times, step_v)
+    text += fixture(env, at, stairs, QUIET) if side == "outp" else fixture(env, at, QUIET, stairs)
+    text += f"tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}\nwrdata kick.dat v(outp) v(outn) i(Vkick) i(Vkickn)\n"
     if save:
         text += "wrdata nodes.dat " + " ".join(f"v({n})" for n in save) + "\n"
     return text + ".endc\n.end\n"
@@ -292,7 +296,7 @@ def isf_deck(env, at, times, stop, step_v, save):
 def frequency_deck(env, at, cases):
     """Short runs at the vgm offsets of CASES, one list of tail offsets a run."""
     text = spice.head(env, "vco_core, frequency against vgm of each tail")
-    text += fixture(env, at, "0 0 1 0")
+    text += fixture(env, at)
     for index, offsets in enumerate(cases):
         for tail, offset in enumerate(offsets):
             text += f"alter Vgm_t{tail} dc = {at.vgm + offset:.6f}\n"
@@ -570,12 +574,13 @@ def run_kicks(env, at, workdir, frequency, save):
     stop = times[-1] + gap
     check_times = times[:CHECK_KICKS]
     check_stop = check_times[-1] + gap
-    jobs = [("isf_ref", 0.0, times, stop, save), ("isf_kick", KICK_STEP_V, times, stop, None),
-            ("isf_check", 2 * KICK_STEP_V, check_times, check_stop, None)]
-    spice.run_many([(isf_deck(env, at, kicks, end, step, keep), workdir / name, name)
-                    for name, step, kicks, end, keep in jobs])
-    runs = {name: measure.load_wrdata(workdir / name / "kick.dat", 3) for name, *_ in jobs}
-    t_ref, (outp, outn, current) = runs["isf_ref"]
+    jobs = [("isf_ref", 0.0, times, stop, save, "outp"), ("isf_kick", KICK_STEP_V, times, stop, None, "outp"),
+            ("isf_check", 2 * KICK_STEP_V, check_times, check_stop, None, "outp"),
+            ("isf_mirror", KICK_STEP_V, check_times, check_stop, None, "outn")]
+    spice.run_many([(isf_deck(env, at, kicks, end, step, keep, side), workdir / name, name)
+                    for name, step, kicks, end, keep, side in jobs])
+    runs = {name: measure.load_wrdata(workdir / name / "kick.dat", 4) for name, *_ in jobs}
+    t_ref, (outp, outn, current_p, current_n) = runs["isf_ref"]
     ref_edges = zero_crossings(t_ref, outp, outn)
     diff = outp - outn
     rises = measure.crossings(t_ref, diff, 0.0, "rise")
@@ -587,10 +592,13 @@ def run_kicks(env, at, workdir, frequency, save):
     if abs(late - early) > SETTLED * late:
         raise measure.MeasureError(f"the swing moves from {early:.4f} to {late:.4f} V: not settled before the kicks")
     result = {"frequency": f_ref, "rises": rises, "times": times}
-    for name, kicks in (("isf_kick", times), ("isf_check", check_times)):
-        t, (kp, kn, kc) = runs[name]
+    for name, kicks in (("isf_kick", times), ("isf_check", check_times), ("isf_mirror", check_times)):
+        t, (kp, kn, kc_p, kc_n) = runs[name]
         steps = phase_steps(ref_edges, zero_crossings(t, kp, kn), kicks, f_ref)
-        charges = kick_charges(t, (t_ref, current), kc, kicks, 1 / f_ref)
+        if name == "isf_mirror":
+            charges = kick_charges(t, (t_ref, current_n), kc_n, kicks, 1 / f_ref)
+        else:
+            charges = kick_charges(t, (t_ref, current_p), kc_p, kicks, 1 / f_ref)
         result[name] = (kick_phases(rises, kicks, f_ref), steps, charges)
 
     if save:
@@ -716,6 +724,8 @@ def estimate(env, band, trim, params):
             low[mode].append(offset_devices(workdir / f"bias{k}" / f"{mode}_low.raw"))
             carrier[mode].append(carrier_devices(workdir / f"bias{k}" / f"{mode}_carrier.raw"))
     isf = phase_noise.Isf(phases, h, harmonics=isf_harmonics(phases))
+    mirror_phases, mirror_steps, mirror_charges = kicks["isf_mirror"]
+    symmetry = phase_noise.mirror_error(isf, mirror_phases, mirror_steps / mirror_charges)
     oscillator = phase_noise.oscillator_phase_noise(isf, low, carrier, offsets, f0, exclude_low=tails)
 
     # vgm path: the DAC and filter through df/dvgm, each tail through its own
@@ -760,6 +770,7 @@ def estimate(env, band, trim, params):
         "isf_rms_rad_per_fc": isf.rms * 1e-15,
         "isf_dc_rad_per_fc": isf.dc * 1e-15,
         "isf_linearity_pct": linearity,
+        "isf_symmetry_pct": symmetry,
         "kick_charge_fc": float(np.mean(charges)) * 1e15,
         "pump_on_ps": on_time * 1e12,
         "kicks": len(h),

@@ -58,6 +58,15 @@ def modes(isf, theta):
     return {"dm": isf(theta) - isf(theta + math.pi), "cm": isf(theta) + isf(theta + math.pi)}
 
 
+def mirror_error(isf, phases, values):
+    """Largest difference of outn kicks from the outp ISF half a cycle on, in % of its rms."""
+    phases = np.asarray(phases, float)
+    values = np.asarray(values, float)
+    if phases.shape != values.shape or phases.size == 0:
+        raise ValueError("one outn reading is needed for each phase")
+    return float(100 * np.max(np.abs(values - isf(phases + math.pi))) / isf.rms)
+
+
 def periodic(values, theta):
     """Values at even phases of a cycle, linearly interpolated at THETA."""
     values = np.asarray(values, float)

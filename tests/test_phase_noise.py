@@ -41,6 +41,17 @@ def test_modes_split_odd_and_even_harmonics():
     assert np.allclose(even["cm"], 2 + 2 * np.cos(2 * theta)) and np.allclose(even["dm"], 0, atol=1e-12)
 
 
+def test_mirror_error_of_a_symmetric_and_a_lopsided_tank():
+    phases = np.linspace(0, 2 * math.pi, 32, endpoint=False)
+    isf = shaping.Isf(phases, np.cos(phases))
+    kicked = np.array([0.3, 1.7, 4.0])
+    assert shaping.mirror_error(isf, kicked, -np.cos(kicked)) == pytest.approx(0, abs=1e-9)
+    # the same shape, not shifted: off by up to twice the peak
+    assert shaping.mirror_error(isf, kicked, np.cos(kicked)) > 100
+    with pytest.raises(ValueError):
+        shaping.mirror_error(isf, kicked, [1.0])
+
+
 # Hajimiri's rule
 
 def flat(points, value, offsets=OFFSETS):
