@@ -31,7 +31,9 @@ the change in the mean crossing delay, read over the two cycles just before the
 next kick. The kick spacing includes a golden-ratio fraction of a cycle, so the
 kicks fall all over the cycle, and the charge of each kick is the extra source
 current integrated over one whole cycle. A third run repeats the first eight kicks
-with twice the charge, and the two readings must agree (linearity below).
+with twice the charge, and the two readings must agree (linearity below). A fourth
+run puts the same eight kicks into outn, to check the symmetry that the next
+paragraph relies on.
 
 A Fourier series of up to eight harmonics is fitted to the 32 readings of
 rad per coulomb. Half a cycle apart the two sides are alike, so the ISF of outn is
@@ -116,7 +118,7 @@ Results at the slow corner
 --------------------------
 
 The figures below come from ``signoff sim signoff/sscg.toml noise --corner slow`` at
-commit 962fd45, on the schematic with the 4-bit band core as first merged (ss,
+commit 4cff126, on the schematic with the 4-bit band core as first merged (ss,
 1.71 V, 125 C, high R and C). The bench found its own codes and measured its own
 pump current and Kvco. They are model estimates from schematic sensitivities and
 device noise. The jitter row itself reads ``model.jitter_ps``, which the model bench
@@ -134,7 +136,9 @@ computes with the same estimate from its own block fits.
    * - ISF rms and DC (outp)
      - 10.7 and -0.85 mrad/fC
    * - Linearity, twice the charge
-     - 0.74% of the ISF rms
+     - 0.75% of the ISF rms
+   * - outn kicks against the outp ISF half a cycle on
+     - 2.8% of the ISF rms
    * - df/dvgm, all tails (OTA1, OTA2, pair tail alone)
      - 1.14 GHz/V (0.38, 1.65, -0.82)
    * - Pump on-time in lock
@@ -146,7 +150,7 @@ computes with the same estimate from its own block fits.
    * - **Random jitter, 10 kHz to 25 MHz**
      - **7.28 ps rms** (limit 10, stretch 8)
    * - CPU of the estimate
-     - 205 s (3.4 min), plus about 1 min for the bench's own search and pump current
+     - 226 s (3.8 min), plus about 1 min for the bench's own search and pump current
 
 .. list-table:: By source
    :header-rows: 1
