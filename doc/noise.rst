@@ -20,8 +20,9 @@ The core is flattened out of the netlist that signoff hands over, so every inner
 node can be saved and later held, and it runs at the locking codes with its
 output converter as load. vctrl is set where the core runs at 1.0 GHz, from a
 short run at 0.85 V and the loop's Kvco. A 50 ohm staircase source drives outp
-through a 4 um2 MIM capacitor (the outn side has the same capacitor on a quiet
-50 ohm, so the two sides stay alike). Each step of 0.1 V with a 10 ps edge puts
+through a 4 um2 MIM capacitor. The outn side has the same capacitor behind its own
+50 ohm source, which stays quiet except in the symmetry run, so the two sides stay
+alike. Each step of 0.1 V with a 10 ps edge puts
 1.12 to 1.14 fC into the tank, about 1% of its charge swing.
 
 One transient carries 32 kicks, 5.6 cycles apart after 20 ns of start-up, and a
