@@ -13,9 +13,7 @@ TOP = 12                 # sources listed
 
 def pump_current(env, workdir):
     """Mean of the up and dn currents at vctrl 0.85 V."""
-    spice.run(bench_pump.mismatch_deck(env), workdir, "mismatch")
-    up = bench_pump.load_dc(workdir / "up.dat", len(bench_pump.MISMATCH_AT))
-    dn = bench_pump.load_dc(workdir / "dn.dat", len(bench_pump.MISMATCH_AT))
+    up, dn = bench_pump.currents(env, workdir)
     return (up[1] + dn[1]) / 2
 
 
