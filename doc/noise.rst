@@ -152,7 +152,7 @@ computes with the same estimate from its own block fits.
      - **7.28 ps rms** (limit 10, stretch 8)
    * - CPU of the estimate
      - 226 s (3.8 min), plus about 1 min for the bench's own search and pump current;
-       205 to 367 s over five runs at slow, as the machine's load varied
+       169 to 367 s over eight runs at slow, as the machine's load varied
 
 .. list-table:: By source
    :header-rows: 1
