@@ -255,10 +255,10 @@ The carrier term uses the size of each device's noise over the cycle but not its
 sign. For the tails, whose noise changes sign in the differential current from one
 half cycle to the other, this moves power from the weighted ISF's DC into its
 harmonics, so their carrier term (21.9% together) is on the high side. If both the
-ISF and the tail's transfer followed a sine over the cycle, the signed sum would keep
-a third of it, and the total would fall to about 6.7 ps (arithmetic, not simulated). Noise at the
-harmonics is taken equal to noise at the carrier. The bias is shared by the pump
-and the DAC and is counted in each as if independent.
+ISF and the tail's transfer followed a sine over the cycle, the signed sum would
+keep a third of it, and the total would fall to about 6.7 ps (arithmetic, not
+simulated). Noise at the harmonics is taken equal to noise at the carrier. The bias
+is shared by the pump and the DAC and is counted in each as if independent.
 
 Margin and what would lower it
 ------------------------------
