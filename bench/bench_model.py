@@ -1,5 +1,6 @@
 """Model bench: block fits measured at this corner, then the loop model from reset to lock."""
 
+import csv
 import sys
 
 import numpy as np
@@ -13,6 +14,7 @@ import bench_vgm
 import fits
 import loop
 import measure
+import noise
 import sequencer
 import spice
 from bench_tuning import MID_TRIM, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core
@@ -21,6 +23,8 @@ TARGET_HZ = 1.0e9
 TRIM_SWEEP = (0, 8, 16, 24, 31)
 COARSE_BANDS = (0, 5, 10, 15)
 PUMP_SWEEP = (0.05, 1.75, 0.1)   # vctrl from, to and step, V
+SOURCES = 12            # noise sources listed
+JITTER_CORNER = "slow"  # the specification's jitter corner
 NEAR = 0.12             # bands this close to the target are measured, not interpolated
 BATCH = 15              # tuning points a run, so that a run is one ngspice process
 
@@ -32,7 +36,7 @@ AC_TOLERANCE = 0.03     # fitted against measured |Z|
 
 # PFD: three cycles at zero, then the divider late by each offset, in steps of 0.25 ns
 PFD_ZERO = 3
-PFD_SWEEP = (2.0e-9, 2.25e-9, 2.5e-9, 2.75e-9, 3.0e-9, 3.25e-9, 3.5e-9)
+PFD_SWEEP = tuple(k * 0.25e-9 for k in range(8, 19))     # 2.0 to 4.5 ns
 
 
 def core_points(core, points):
@@ -291,6 +295,28 @@ def write_figures(path, corner, figures):
     path.write_text("\n".join(lines) + "\n")
 
 
+def write_spectra(path, spectra):
+    groups = [name for name in spectra if name != "offsets"]
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["offset_hz", *groups])
+        for k, f in enumerate(spectra["offsets"]):
+            out.writerow([f"{f:.6e}", *(f"{spectra[g][k]:.6e}" for g in groups)])
+
+
+def print_jitter(where, figures, top=SOURCES):
+    """The noise estimate's figures, its spectra to a file and its leading sources as comments."""
+    write_spectra(where / "noise_spectra.csv", figures.pop("spectra"))
+    print("# random jitter estimate from simulated sensitivities and device noise (schematic), not a noisy run")
+    for group, device, share in figures.pop("sources")[:top]:
+        print(f"# {device}: {share:.1f}% of the jitter power ({group})")
+    for name, value in figures.items():
+        if isinstance(value, list):
+            print(f"# {name} = {', '.join(f'{v:.4g}' for v in value)}")
+        else:
+            print(f"{name} = {value:.4g}")
+
+
 def loop_figures(fit):
     """Least phase margin and the crossover's span over the vctrl window at the measured codes."""
     found = [loop.crossover(fit.loop_params(v)) for v in (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)]
@@ -313,6 +339,10 @@ def main(env):
     figures = measure_blocks(env)
     write_figures(c["dir"] / "fit.toml", c["name"], figures)
     fit = fits.Fit(c["name"], figures)
+
+    # random jitter at the measured codes, an estimate that runs its own simulations
+    if c["name"] == JITTER_CORNER:
+        print_jitter(c["dir"], noise.estimate(env, fit.kvco_band, fit.kvco_trim, fit.params))
 
     print(f"icp_ua = {fit.icp_a * 1e6:.3f}")
     print(f"icp_mismatch_pct = {200 * (fit.icp_up_a - fit.icp_dn_a) / (fit.icp_up_a + fit.icp_dn_a):.2f}")

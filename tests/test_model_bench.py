@@ -224,3 +224,18 @@ def test_pump_curve_known_answers_and_garbled_input():
         bench_model.pump_curve(volts[:2], up[:2], dn[:2])
     with pytest.raises(measure.MeasureError):
         bench_model.pump_curve(volts, np.where(volts > 1, np.nan, up), dn)
+
+
+def test_print_jitter_lists_figures_and_writes_spectra(tmp_path, capsys):
+    figures = {"jitter_ps": 7.28, "share_oscillator_pct": 73.5, "corners_hz": [1e4, 2.5e7],
+               "spectra": {"offsets": [1e4, 1e5], "oscillator": [1e-30, 2e-31]},
+               "sources": [("oscillator", "xmxt", 60.0), ("tails", "xmt", 20.0)]}
+    bench_model.print_jitter(tmp_path, figures, top=1)
+    out = capsys.readouterr().out.splitlines()
+    assert "jitter_ps = 7.28" in out
+    assert "share_oscillator_pct = 73.5" in out
+    assert any(line.startswith("# xmxt: 60.0%") for line in out)
+    assert not any("xmt:" in line for line in out)
+    assert all(line.startswith("#") for line in out if "corners_hz" in line)
+    rows = (tmp_path / "noise_spectra.csv").read_text().splitlines()
+    assert rows[0] == "offset_hz,oscillator" and len(rows) == 3
