@@ -9,7 +9,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE), str(HERE.parent / "model")]
 
-BENCHES = ("tuning", "vgm", "bias", "divider", "gate", "pfd", "pump", "loop")
+BENCHES = ("tuning", "vgm", "bias", "divider", "gate", "pfd", "pump", "loop", "logic")
 
 
 def main(argv):

@@ -1,0 +1,513 @@
+"""Cases of the logic bench; a failed check is counted and the case runs on."""
+
+import bisect
+import os
+
+import cocotb
+from cocotb.simtime import get_sim_time
+
+import models
+from harness import Checks, Harness
+from mash import mash111
+from plant import Plant
+
+RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.json")
+CHECKS = Checks()
+
+NS = 1000
+US = 1000 * NS
+CYCLE = 20 * NS
+TARGET_HZ = 1.0e9
+
+# status bits
+LOCKED, CAL_DONE, CAL_FAIL, LOST_LOCK = 0, 1, 2, 3
+CTRL, STATUS, CODES, RATIO, SPREAD_STEP, SPREAD_HALF = range(6)
+
+LOCK_LIMIT = 20 * US           # lock from reset, band search included
+CAL_LIMIT = 30 * US
+WINDOW = (0.45, 1.20)          # locked vctrl after calibration at 80 MHz/V
+COMPLIANCE = (0.35, 1.35)      # pump
+
+
+def now_ps():
+    return round(get_sim_time("ps"))
+
+
+async def start(dut, case, fit, oscillator=None):
+    """A fresh plant from the present time, and the logic reset against it."""
+    CHECKS.log = dut._log
+    plant = Plant(fit, oscillator or models.oscillator(fit), start=now_ps())
+    h = Harness(dut, plant, CHECKS, case)
+    watch(h)
+    await h.reset()
+    h.released = plant.now
+    return h
+
+
+def watch(h):
+    """Checks that hold in every case, at every change of the outputs concerned."""
+    h.frequency_check = True
+    h.ratio = 20
+    last = {}
+
+    def outputs(h):
+        state = {name: h.outputs.get(name, 0) for name in ("hold", "cp_en", "fast", "locked")}
+        if state == last or not h.bus["rst_n"]:
+            return
+        last.update(state)
+        h.check("hold_never_with_cp_en", not (state["hold"] and state["cp_en"]),
+                f"hold and cp_en both high at {h.plant.now} ps")
+        h.check("fast_low_while_pumping", not (state["cp_en"] and state["fast"]),
+                f"fast high with cp_en at {h.plant.now} ps")
+        h.check("locked_only_with_pump", not state["locked"] or state["cp_en"],
+                f"locked without cp_en at {h.plant.now} ps")
+
+    seen = [0]
+
+    def frequency(plant, changed):
+        edges = plant.ref_edges
+        if len(edges) == seen[0]:
+            return
+        seen[0] = len(edges)
+        if len(edges) < 2 or not h.frequency_check or not h.locked:
+            return
+        (t0, c0), (t1, c1) = edges[-2], edges[-1]
+        f = (c1 - c0) / ((t1 - t0) * 1e-12)
+        target = h.ratio * 50e6
+        h.check("locked_frequency_within_1pct", abs(f / target - 1) <= 0.01,
+                f"{f / 1e9:.4f} GHz over the reference cycle ending {t1} ps, locked high")
+
+    h.observers.append(outputs)
+    h.plant.listeners.append(frequency)
+
+
+async def cold_start(h, limit=LOCK_LIMIT):
+    """Run from reset until locked, cal_fail or LIMIT; returns the lock time or None."""
+    return await h.run_until(lambda h: h.locked or h.status_bit(CAL_FAIL), limit)
+
+
+async def locked_vctrl(h, settle=2 * US, cycles=50):
+    """vctrl averaged over CYCLES reference cycles, SETTLE after now."""
+    await h.run_for(settle)
+    total = 0.0
+    for _ in range(cycles):
+        await h.ref_cycles(1)
+        total += h.plant.vctrl
+    h.note("locked_vctrl_v", round(total / cycles, 3))
+    return total / cycles
+
+
+def mean_frequency(plant, cycles):
+    """Oscillator frequency over the last CYCLES reference cycles."""
+    (t0, c0), (t1, c1) = plant.ref_edges[-cycles - 1], plant.ref_edges[-1]
+    return (c1 - c0) / ((t1 - t0) * 1e-12)
+
+
+def phase_errors(plant, start):
+    """ck_div's rising edge less the nearest reference edge at the PFD, for edges after START."""
+    refs = [t for t, _ in plant.ref_edges]
+    errors = []
+    for t in plant.div_rises:
+        if t <= start:
+            continue
+        k = bisect.bisect_left(refs, t)
+        near = [t - refs[j] for j in (k - 1, k) if 0 <= j < len(refs)]
+        if near:
+            errors.append(min(near, key=abs))
+    return errors or [0]
+
+
+def changes(h, name, start, stop=None):
+    return [(t, v) for t, v in h.history[name] if t > start and (stop is None or t <= stop)]
+
+
+def finish(h):
+    h.finish()
+    CHECKS.finish_case(h.case, RESULTS)
+
+
+async def lock_at(dut, case, fit, oscillator=None):
+    """Cold start to lock, with the checks of an ordinary start; returns the harness."""
+    h = await start(dut, case, fit, oscillator)
+    t = await cold_start(h)
+    h.check("locks_within_20us", t is not None and h.locked,
+            f"not locked {LOCK_LIMIT / US:.0f} us after reset, status {h.status:#06x}")
+    h.lock_time = t
+    if t is not None:
+        h.note("lock_us", round((t - h.released) / US, 2))
+    return h
+
+
+async def locked_start(dut, case, fit, oscillator=None):
+    """lock_at, or None once the case is closed because lock never came."""
+    h = await lock_at(dut, case, fit, oscillator)
+    if h.lock_time is None:
+        finish(h)
+        return None
+    return h
+
+
+# cold start at each corner's fit
+async def cold_start_case(dut, corner):
+    fit = models.load_fit(corner)
+    case = f"cold_start_{corner}"
+    h = await start(dut, case, fit)
+    released = h.released
+
+    # step 1, right after reset
+    await h.ref_cycles(4)
+    first = {name: h.outputs.get(name) for name in ("bias_en", "fast", "hold", "cp_en", "trim")}
+    h.check("startup_outputs", first == dict(bias_en=1, fast=1, hold=1, cp_en=0, trim=16),
+            f"after reset: {first}")
+
+    t = await cold_start(h)
+    h.check("locks_within_20us", t is not None and h.locked,
+            f"not locked {LOCK_LIMIT / US:.0f} us after reset, status {h.status:#06x}")
+    if t is not None:
+        h.note("lock_us", round((t - released) / US, 2))
+    search = changes(h, "band", released) + changes(h, "trim", released)
+    first_trial = min((t for t, _ in search), default=None)
+    h.check("startup_wait_100_cycles", first_trial is None or first_trial - released >= 100 * CYCLE,
+            f"first code change {(first_trial - released) / CYCLE:.1f} cycles after reset")
+    release = h.first_change("cp_en", 1, released)
+    h.check("hold_until_release", h.first_change("hold", 0, released) == release,
+            "hold fell at another time than cp_en rose")
+    h.check("status_after_lock", h.status_bit(CAL_DONE) and not h.status_bit(CAL_FAIL),
+            f"status {h.status:#06x}")
+    if t is None:
+        finish(h)
+        return
+
+    v = await locked_vctrl(h)
+    h.check("locked_vctrl_in_window", WINDOW[0] <= v <= WINDOW[1], f"vctrl {v:.3f} V")
+    f = mean_frequency(h.plant, 64)
+    h.check("locked_at_1ghz", abs(f / TARGET_HZ - 1) < 1e-3, f"{f / 1e9:.5f} GHz")
+
+    # lock holds
+    stay = h.plant.now
+    await h.ref_cycles(200)
+    h.check("lock_held", not changes(h, "locked", stay) and not h.status_bit(LOST_LOCK),
+            f"locked changed {changes(h, 'locked', stay)}, status {h.status:#06x}")
+    finish(h)
+
+
+@cocotb.test()
+async def cold_start_typical(dut):
+    await cold_start_case(dut, "typical")
+
+
+@cocotb.test()
+async def cold_start_slow(dut):
+    await cold_start_case(dut, "slow")
+
+
+@cocotb.test()
+async def cold_start_fast(dut):
+    await cold_start_case(dut, "fast")
+
+
+@cocotb.test()
+async def cold_start_crossings(dut):
+    for corner in models.corners():
+        if corner in ("hot", "cold"):
+            await cold_start_case(dut, corner)
+
+
+@cocotb.test()
+async def register_reset_values(dut):
+    h = await start(dut, "register_reset_values", models.load_fit("typical"))
+    expected = {CTRL: 0x0005, RATIO: 20, SPREAD_STEP: 2097, SPREAD_HALF: 800}
+    for addr, value in expected.items():
+        read = await h.read(addr)
+        h.check(f"reset_value_{addr}", read == value, f"register {addr} reads {read:#06x}, not {value:#06x}")
+    finish(h)
+
+
+# calibration that cannot succeed: the oscillator's range misses 1.0 GHz
+async def cal_fail_case(dut, case, scale, end_band):
+    fit = models.Scaled(models.load_fit("typical"), scale=scale)
+    h = await start(dut, case, fit)
+    t = await h.run_until(lambda h: h.status_bit(CAL_FAIL), CAL_LIMIT)
+    h.check("cal_fail_set", t is not None, f"no cal_fail within {CAL_LIMIT / US:.0f} us")
+    h.check("never_locked", not h.first_change("locked", 1, h.released), "locked rose")
+    h.check("search_ends_at_end_band", h.outputs["band"] == end_band,
+            f"band {h.outputs['band']}, expected {end_band}")
+    after = h.plant.now
+    await h.ref_cycles(100)
+    h.check("hold_kept_after_cal_fail", h.outputs["hold"] == 1 and not changes(h, "hold", after),
+            f"hold {h.outputs['hold']}")
+    h.check("pump_off_after_cal_fail", h.outputs["cp_en"] == 0, "cp_en high")
+    h.check("cal_fail_stays", h.status_bit(CAL_FAIL) and not h.status_bit(LOCKED), f"status {h.status:#06x}")
+    finish(h)
+
+
+@cocotb.test()
+async def cal_fail_too_slow(dut):
+    await cal_fail_case(dut, "cal_fail_too_slow", 0.45, 15)
+
+
+@cocotb.test()
+async def cal_fail_too_fast(dut):
+    await cal_fail_case(dut, "cal_fail_too_fast", 2.5, 0)
+
+
+# design review 3: targets across a band at 80 MHz/V, and the lock timeout
+@cocotb.test()
+async def dr3_target_sweep(dut):
+    fit = models.load_fit("typical")
+    vhold = getattr(fit, "vhold_v", models.VHOLD)
+    band = min(range(16), key=lambda b: abs(fit.frequency(b, 16, vhold) - TARGET_HZ))
+    lower, upper = fit.frequency(band, 16, vhold), fit.frequency(min(band + 1, 15), 16, vhold)
+    points = 12
+    for k in range(points):
+        # the target moves from this band's mid code to the next band's
+        scale = TARGET_HZ / lower * (lower / upper) ** (k / points)
+        oscillator_fit = models.Scaled(fit, scale=scale, gain=80e6)
+        h = await lock_at(dut, "dr3_target_sweep", oscillator_fit)
+        if h.lock_time is None:
+            finish(h)
+            continue
+        v = await locked_vctrl(h)
+        h.check("locked_vctrl_in_window", WINDOW[0] <= v <= WINDOW[1],
+                f"point {k} (scale {scale:.4f}): vctrl {v:.3f} V at band {h.outputs['band']} "
+                f"trim {h.outputs['trim']}")
+        finish(h)
+
+
+@cocotb.test()
+async def dr3_lock_timeout(dut):
+    # 1.0 GHz halfway between two rungs and no tuning gain: the loop can never lock
+    fit = models.Ladder.between_rungs(models.load_fit("typical"), TARGET_HZ, 0.5, 0.0)
+    h = await start(dut, "dr3_lock_timeout", fit)
+    t = await h.run_until(lambda h: h.status_bit(CAL_FAIL), CAL_LIMIT)
+    release = h.first_change("cp_en", 1, h.released)
+    h.check("search_ends_inside", release is not None, "the hold was never released")
+    h.check("cal_fail_set", t is not None, f"no cal_fail within {CAL_LIMIT / US:.0f} us")
+    if release is not None and t is not None:
+        cycles = (t - release) / CYCLE
+        h.check("cal_fail_after_400_cycles", 400 <= cycles <= 410, f"cal_fail {cycles:.1f} cycles after release")
+    h.check("never_locked", not h.first_change("locked", 1, h.released), "locked rose")
+    finish(h)
+
+
+# design review 9: the reference stops for 2 us while locked
+@cocotb.test()
+async def dr9_reference_stop(dut):
+    h = await locked_start(dut, "dr9_reference_stop", models.load_fit("typical"))
+    if h is None:
+        return
+    await h.ref_cycles(100)
+    codes = (h.outputs["band"], h.outputs["trim"])
+    plant = h.plant
+    last_edge = plant.next_ref
+    plant.reference.pause(last_edge + 1, last_edge + 1 + 2 * US)
+    await h.run_until(lambda h: h.plant.now > last_edge, US)
+    v_stop = plant.vctrl
+
+    dropped = await h.run_until(lambda h: not h.locked, US)
+    late = [t for t in plant.div_rises if last_edge < t <= (dropped or plant.now)]
+    h.note("div_cycles_to_drop", len(late))
+    # two synchroniser cycles, and one reference cycle for a toggle on every second edge
+    h.check("drop_within_6_div_cycles_of_last_toggle", dropped is not None and len(late) - 3 <= 6,
+            f"locked fell {len(late)} ck_div cycles after the last reference edge")
+    cp_off = h.first_change("cp_en", 0, last_edge)
+    h.check("cp_en_drops_with_locked", cp_off is not None and dropped is not None and abs(cp_off - dropped) < NS,
+            f"cp_en fell at {cp_off} ps, locked at {dropped} ps")
+    lpf = plant.node.filter
+    held = (lpf.c1 * lpf.v1 + lpf.c2 * lpf.v2) / (lpf.c1 + lpf.c2)
+    h.note("vctrl_fall_before_drop_mv", round(1000 * (v_stop - plant.vctrl), 1))
+
+    # with the pump off, vctrl settles to the filter's charge at the drop and stays there
+    await h.run_until(lambda h: h.plant.now >= last_edge + 2 * US, 3 * US)
+    h.check("vctrl_held_after_drop", abs(plant.vctrl - held) < 0.005,
+            f"vctrl {plant.vctrl:.3f} V at the end of the stop, {held:.3f} V of charge at the drop")
+    h.note("vctrl_change_over_stop_mv", round(1000 * (plant.vctrl - v_stop), 1))
+    h.check("locked_low_while_stopped", not changes(h, "locked", dropped or last_edge, plant.now), "locked rose")
+    back = plant.now
+    t = await h.run_until(lambda h: h.locked, 400 * CYCLE)
+    h.check("relocks_within_400_cycles", t is not None, "no relock within 400 cycles")
+    h.check("resumes_at_step_4", not changes(h, "hold", back) and (h.outputs["band"], h.outputs["trim"]) == codes,
+            f"hold {changes(h, 'hold', back)}, codes {codes} -> {(h.outputs['band'], h.outputs['trim'])}")
+    h.check("no_cal_fail", not h.status_bit(CAL_FAIL), f"status {h.status:#06x}")
+    await h.ref_cycles(100)
+    finish(h)
+
+
+# P1: ck_div carries the MASH phase error, clock-tree offset swept over +-2 ns
+@cocotb.test()
+async def p1_watchdog_offset(dut):
+    h = await locked_start(dut, "p1_watchdog_offset", models.load_fit("typical"))
+    if h is None:
+        return
+    cycles = 1000
+    offsets = [-2000, -1500, -1000, -500, 0, 500, 1000, 1500, 2000]
+    # divide by 19 + y, y from a MASH 1-1-1 at 0.95: a mean of 19.95 and up to 2 ns of phase error
+    dither = mash111(round(0.95 * (1 << 24)), cycles=cycles * (len(offsets) + 1)) - 1
+    h.plant.divider.dither = iter(int(y) for y in dither)
+    await h.ref_cycles(200)
+    for offset in offsets:
+        h.plant.reference.skew = offset
+        begin = h.plant.now
+        await h.ref_cycles(cycles)
+        quiet = not changes(h, "locked", begin) and not changes(h, "cp_en", begin)
+        errors = phase_errors(h.plant, begin)
+        h.note("pfd_phase_error_ns", [offset / NS, round(min(errors) / NS, 2), round(max(errors) / NS, 2)])
+        h.check("no_false_watchdog", quiet and h.locked and not h.status_bit(LOST_LOCK),
+                f"offset {offset} ps: locked {changes(h, 'locked', begin)}, cp_en {changes(h, 'cp_en', begin)}")
+    finish(h)
+
+
+# P4: ratio written while locked in integer mode
+@cocotb.test()
+async def p4_ratio_write(dut):
+    h = await locked_start(dut, "p4_ratio_write", models.load_fit("typical"))
+    if h is None:
+        return
+    h.frequency_check = False
+    for old, new in ((20, 19), (19, 20)):
+        begin = h.plant.now
+        start_loads = len(h.plant.divider.loads)
+        await h.write(RATIO, new)
+        await h.ref_cycles(300)
+        loads = [16 + p for _, p in h.plant.divider.loads[start_loads:]]
+        for ratio in loads:
+            h.check("mmd_sees_old_or_new_ratio", ratio in (old, new), f"ratio {ratio} after writing {old} -> {new}")
+        seen = [16 + v for _, v in changes(h, "p", begin)]
+        h.check("p_only_old_or_new", all(r in (old, new) for r in seen), f"p showed {seen}")
+        h.check("new_ratio_within_10_div_cycles", new in loads[:10], f"first loads {loads[:12]}")
+    finish(h)
+
+
+# design review 11: slow drift across each monitor threshold
+APPROACH_RATE = 1e-2 / 250     # a ref cycle, until 0.1 V from the threshold
+DRIFT_RATE = 1e-2 / 1600       # a ref cycle, 1% in 32 us: back past the threshold within the hold-off
+HOLDOFF = 4000
+REPORTS = 16
+
+
+async def drift_case(dut, case, sign):
+    """SIGN +1 slows the oscillator (vctrl rises to 1.25 V), -1 speeds it up (to 0.45 V)."""
+    fit = models.Scaled(models.load_fit("typical"))
+    h = await locked_start(dut, case, fit)
+    if h is None:
+        return
+    plant = h.plant
+    pin = "vctrl_high" if sign > 0 else "vctrl_low"
+    reports = []
+    extremes = [plant.vctrl, plant.vctrl]
+
+    def monitor(plant, changed):
+        if pin in changed:
+            reports.append((plant.now, changed[pin]))
+        extremes[0] = min(extremes[0], plant.vctrl)
+        extremes[1] = max(extremes[1], plant.vctrl)
+
+    plant.listeners.append(monitor)
+    await h.ref_cycles(100)
+    near = 1.15 if sign > 0 else 0.55
+    for _ in range(4000):
+        if (plant.vctrl - near) * sign >= 0:
+            break
+        fit.drift *= 1 - sign * APPROACH_RATE
+        await h.ref_cycles(1)
+    h.check("drift_reaches_threshold", (plant.vctrl - near) * sign >= 0, f"vctrl {plant.vctrl:.3f} V")
+
+    async def drift_until(predicate, cycles):
+        for _ in range(cycles):
+            fit.drift *= 1 - sign * DRIFT_RATE
+            await h.ref_cycles(1)
+            if predicate():
+                return True
+        return False
+
+    begin = plant.now
+    trim = h.outputs["trim"]
+    await drift_until(lambda: h.outputs["trim"] != trim, 6000)
+    steps = changes(h, "trim", begin)
+    h.check("first_step", len(steps) == 1, f"trim changes {steps}")
+    if not steps:
+        finish(h)
+        return
+    first, code = steps[0]
+    h.check("step_toward_middle", code == trim + sign, f"trim {trim} -> {code} with vctrl {plant.vctrl:.3f} V")
+    rise = max((t for t, v in reports if v and t <= first), default=None)
+    cycles = (first - rise) / CYCLE if rise is not None else None
+    h.note("step_cycles_after_report", cycles)
+    h.check("step_after_16_reports", cycles is not None and REPORTS <= cycles <= REPORTS + 6,
+            f"step {cycles} cycles after the report began")
+
+    await drift_until(lambda: plant.now > first + HOLDOFF * CYCLE, HOLDOFF + 10)
+    early = changes(h, "trim", first, first + HOLDOFF * CYCLE)
+    h.check("holdoff_4000_cycles", not early, f"trim stepped again {[(t - first) / CYCLE for t, _ in early]} cycles after")
+    reporting = [t for t, v in reports if v and first < t < first + (HOLDOFF - 2 * REPORTS) * CYCLE]
+    h.check("report_during_holdoff", bool(reporting), "the monitor never reported again within the hold-off")
+
+    await drift_until(lambda: len(changes(h, "trim", first)) > 0, 200)
+    second = changes(h, "trim", first)
+    late = (second[0][0] - first) / CYCLE if second else None
+    h.note("second_step_cycles_after_first", late)
+    h.check("second_step_after_holdoff", late is not None and HOLDOFF + REPORTS <= late <= HOLDOFF + REPORTS + 40,
+            f"second step {late} cycles after the first")
+
+    await h.ref_cycles(500)
+    h.check("lock_held_through_tracking", not changes(h, "locked", h.lock_time) and not h.status_bit(LOST_LOCK),
+            f"locked {changes(h, 'locked', h.lock_time)}, status {h.status:#06x}")
+    h.check("vctrl_within_compliance", COMPLIANCE[0] <= extremes[0] and extremes[1] <= COMPLIANCE[1],
+            f"vctrl {extremes[0]:.3f} to {extremes[1]:.3f} V")
+    finish(h)
+
+
+@cocotb.test()
+async def dr11_drift_high(dut):
+    await drift_case(dut, "dr11_drift_high", +1)
+
+
+@cocotb.test()
+async def dr11_drift_low(dut):
+    await drift_case(dut, "dr11_drift_low", -1)
+
+
+# design review 14: a ten-cycle reference pause in the trim search
+@cocotb.test()
+async def dr14_pause_in_trim_search(dut):
+    h = await start(dut, "dr14_pause_in_trim_search", models.load_fit("typical"))
+    plant = h.plant
+    t = await h.run_until(lambda h: h.first_change("trim", after=h.released) is not None, 15 * US)
+    h.check("trim_search_reached", t is not None, "trim never left its mid code")
+    await h.ref_cycles(30)
+    code = h.outputs["trim"]
+    edge = plant.next_ref
+    plant.reference.pause(edge, edge + 10 * CYCLE)
+    back = edge + 10 * CYCLE
+    await h.run_until(lambda h: h.plant.now >= back, 2 * US)
+
+    t = await h.run_until(lambda h: h.locked or h.status_bit(CAL_FAIL), 25 * US)
+    h.check("locks_after_pause", t is not None and h.locked, f"status {h.status:#06x}")
+    release = h.first_change("cp_en", 1, edge)
+    h.check("restarts_at_step_1", release is not None and release - back >= 100 * CYCLE,
+            f"hold released {None if release is None else (release - back) / CYCLE} cycles after the pause, "
+            f"trial code was {code}")
+    h.check("trim_back_to_mid", any(v == 16 for _, v in changes(h, "trim", edge, release)),
+            "the trim did not restart from its mid code")
+    h.check("no_cal_fail", not h.status_bit(CAL_FAIL), f"status {h.status:#06x}")
+    if t is not None:
+        v = await locked_vctrl(h)
+        h.check("locked_vctrl_in_window", WINDOW[0] <= v <= WINDOW[1], f"vctrl {v:.3f} V")
+    finish(h)
+
+
+# design review 2, logic part: lock held with the spread on for two triangle periods
+@cocotb.test()
+async def dr2_spread_held(dut):
+    h = await locked_start(dut, "dr2_spread_held", models.load_fit("typical"))
+    if h is None:
+        return
+    await h.ref_cycles(100)
+    begin = h.plant.now
+    await h.write(CTRL, 0x0007)
+    await h.ref_cycles(2 * 1600)
+    codes = {v for _, v in changes(h, "p", begin)}
+    h.check("spread_active", len(codes) >= 3, f"p took {sorted(codes)} with spread_en set")
+    h.check("lock_held_with_spread", not changes(h, "locked", begin) and not h.status_bit(LOST_LOCK),
+            f"locked {changes(h, 'locked', begin)}, status {h.status:#06x}")
+    finish(h)

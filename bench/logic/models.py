@@ -1,0 +1,82 @@
+"""Fits and oscillator for the plant, and the made-up oscillators of the special cases."""
+
+import math
+
+import standin
+
+CORNERS = ("typical", "slow", "fast", "hot", "cold")
+VHOLD = 0.72
+
+
+def load_fit(corner):
+    return standin.load(corner)
+
+
+def oscillator(fit):
+    return standin.Oscillator(fit)
+
+
+def corners():
+    """The corners that the fits carry."""
+    found = []
+    for corner in CORNERS:
+        try:
+            load_fit(corner)
+        except (KeyError, ValueError):
+            continue
+        found.append(corner)
+    return found
+
+
+class Scaled:
+    """A fit whose frequency is scaled, and optionally given its own linear gain.
+
+    With GAIN set, the frequency at vhold is the fit's and the vctrl slope is GAIN Hz/V.
+    DRIFT multiplies the frequency and may be changed while the plant runs.
+    """
+
+    def __init__(self, fit, scale=1.0, gain=None):
+        self.fit = fit
+        self.scale = scale
+        self.gain = gain
+        self.drift = 1.0
+
+    def __getattr__(self, name):
+        return getattr(self.fit, name)
+
+    def frequency(self, band, trim, vctrl):
+        factor = self.scale * self.drift
+        if self.gain is None:
+            return factor * self.fit.frequency(band, trim, vctrl)
+        return factor * self.fit.frequency(band, trim, VHOLD) + self.gain * (vctrl - VHOLD)
+
+
+class Ladder:
+    """Made-up oscillator whose every band and trim code lies on one geometric ladder.
+
+    Code (band, trim) runs at BASE x STEP^(trim - 16 + 8 band), so each band moves the
+    frequency by eight trim codes and a target placed between two rungs stays there
+    whichever codes the search tries. GAIN is the vctrl slope in Hz/V.
+    """
+
+    STEP = 1.02
+
+    def __init__(self, fit, base, gain):
+        self.fit = fit
+        self.base = base
+        self.gain = gain
+
+    def __getattr__(self, name):
+        return getattr(self.fit, name)
+
+    @classmethod
+    def between_rungs(cls, fit, target, rung, gain):
+        """A ladder with TARGET at RUNG (fractional) steps above band 7, trim 16."""
+        return cls(fit, target / cls.STEP ** (rung + 56), gain)
+
+    def frequency(self, band, trim, vctrl):
+        rung = trim - 16 + 8 * band
+        return self.base * math.pow(self.STEP, rung) + self.gain * (vctrl - VHOLD)
+
+    def kvco(self, band, trim, vctrl):
+        return self.gain

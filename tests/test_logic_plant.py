@@ -1,0 +1,245 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench" / "logic"))
+
+import models  # noqa: E402
+from loop import LoopParams  # noqa: E402
+from plant import NEVER, Divider, LoopNode, Monitor, Pfd, Plant, Reference  # noqa: E402
+
+RESET = 370
+THRESHOLD = 3000
+
+
+class LinearFit:
+    """1.0 GHz at vctrl 0.85 V in band 7, trim 16, 2% a trim code and 120 MHz/V."""
+
+    params = LoopParams(icp=50e-6, kvco=120e6)
+    vgm_tau_s = 16e-6
+    fast_tau_s = 40e-9
+    fast_injection_codes = 0.0
+    bias_start_s = 1e-6
+    pfd_reset_s = RESET * 1e-12
+    phase_err_threshold_s = THRESHOLD * 1e-12
+    vhold_v = 0.72
+
+    def frequency(self, band, trim, vctrl):
+        return 1e9 * (1 + 0.02 * (trim - 16)) * 1.1 ** (band - 7) + 120e6 * (vctrl - 0.85)
+
+    def kvco(self, band, trim, vctrl):
+        return 120e6
+
+
+def pulse(first, second, gap):
+    """PFD after FIRST's edge at 1000 ps and SECOND's GAP ps later, until its reset."""
+    pfd = Pfd(RESET, THRESHOLD)
+    getattr(pfd, f"{first}_edge")(1000)
+    rise = {first: 1000}
+    getattr(pfd, f"{second}_edge")(1000 + gap)
+    rise[second] = 1000 + gap
+    fall = pfd.reset_at
+    pfd.reset(fall)
+    return pfd, fall - rise["ref"], fall - rise["div"]
+
+
+# PFD timing of up and dn
+def test_late_divider_widens_up():
+    pfd, up, dn = pulse("ref", "div", 1200)
+    assert (up, dn) == (1200 + RESET, RESET)
+    assert pfd.xor_ps == 1200 and not pfd.flag
+
+
+def test_early_divider_widens_dn():
+    pfd, up, dn = pulse("div", "ref", 2700)
+    assert (up, dn) == (RESET, 2700 + RESET)
+    assert pfd.xor_ps == 2700 and not pfd.flag
+
+
+def test_both_outputs_fall_together_after_the_reset_delay():
+    pfd = Pfd(RESET, THRESHOLD)
+    pfd.ref_edge(0)
+    assert pfd.reset_at == NEVER
+    pfd.div_edge(500)
+    assert pfd.reset_at == 500 + RESET
+    pfd.ref_edge(600)
+    assert pfd.reset_at == 500 + RESET
+    pfd.reset(pfd.reset_at)
+    assert not pfd.up and not pfd.dn and pfd.reset_at == NEVER
+
+
+# phase_err threshold
+@pytest.mark.parametrize("first,second", [("ref", "div"), ("div", "ref")])
+def test_flag_clear_below_and_set_above_the_threshold(first, second):
+    below, _, _ = pulse(first, second, THRESHOLD - 100)
+    above, _, _ = pulse(first, second, THRESHOLD + 100)
+    assert not below.flag
+    assert above.flag
+
+
+def test_flag_set_time_is_the_threshold_after_the_first_edge():
+    pfd = Pfd(RESET, THRESHOLD)
+    pfd.div_edge(2000)
+    assert pfd.flag_time() == 2000 + THRESHOLD
+    pfd.advance(2000 + THRESHOLD - 1)
+    assert not pfd.flag
+    pfd.advance(2000 + THRESHOLD)
+    assert pfd.flag
+
+
+def test_flag_holds_until_clear_and_clear_holds_it_low():
+    pfd, _, _ = pulse("ref", "div", 4000)
+    pfd.advance(20000)
+    assert pfd.flag
+    pfd.set_clear(1, 30000)
+    assert not pfd.flag and pfd.xor_ps == 0
+    pfd.div_edge(31000)
+    pfd.advance(31000 + 2 * THRESHOLD)
+    assert not pfd.flag and pfd.flag_time() == NEVER
+    pfd.set_clear(0, 40000)
+    pfd.advance(40000 + THRESHOLD)
+    assert pfd.flag
+
+
+def test_flag_ramp_adds_pulses_until_clear():
+    pfd, _, _ = pulse("ref", "div", 2000)
+    assert not pfd.flag
+    pfd.ref_edge(20000)
+    pfd.div_edge(21500)
+    assert pfd.flag
+
+
+# monitor hysteresis
+def test_monitor_high_threshold_and_hysteresis():
+    monitor = Monitor()
+    steps = [1.20, 1.249, 1.251, 1.22, 1.211, 1.209, 1.24]
+    assert [monitor.update(v)[0] for v in steps] == [False, False, True, True, True, False, False]
+
+
+def test_monitor_low_threshold_and_hysteresis():
+    monitor = Monitor()
+    steps = [0.50, 0.451, 0.449, 0.48, 0.489, 0.491, 0.46]
+    assert [monitor.update(v)[1] for v in steps] == [False, False, True, True, True, False, False]
+
+
+def test_monitor_outputs_are_independent():
+    monitor = Monitor()
+    assert monitor.update(1.3) == (True, False)
+    assert monitor.update(0.4) == (False, True)
+
+
+# pump, filter and hold
+def test_pump_up_raises_and_dn_lowers_vctrl():
+    node = LoopNode(LinearFit(), 0.72)
+    node.advance(1e-9, True, False, True, False)
+    assert 0.72 + 0.020 < node.vctrl < 0.72 + 0.025
+    node = LoopNode(LinearFit(), 0.72)
+    node.advance(2e-9, False, True, True, False)
+    assert 0.72 - 0.050 < node.vctrl < 0.72 - 0.040
+
+
+def test_pump_disabled_and_at_compliance_gives_no_current():
+    node = LoopNode(LinearFit(), 0.72)
+    assert node.current(True, False, False) == 0
+    node.filter.v1 = node.filter.v2 = 1.36
+    assert node.current(True, False, True) == 0
+    assert node.current(False, True, True) == pytest.approx(-50e-6)
+
+
+def test_hold_pulls_vctrl_to_vhold():
+    node = LoopNode(LinearFit(), 0.72)
+    node.filter.v1 = node.filter.v2 = 1.2
+    node.advance(node.HOLD_TAU, True, False, True, True)
+    assert node.vctrl == pytest.approx(0.72 + 0.48 / math.e)
+    node.advance(10 * node.HOLD_TAU, True, False, True, True)
+    assert node.vctrl == pytest.approx(0.72, abs=1e-4)
+
+
+# divider
+def test_divider_loads_the_ratio_late_for_the_next_period():
+    divider = Divider(p=4)
+    assert divider.next_event() == (10, "fall")
+    divider.count = 10
+    divider.fire("fall", 1)
+    divider.p = 3
+    assert divider.next_event() == (6, "load")
+    divider.count = 16
+    divider.fire("load", 2)
+    divider.p = 7
+    divider.count = 20.25
+    divider.fire("rise", 3)
+    assert divider.ratio == 19
+    assert divider.count == pytest.approx(0.25)
+    assert divider.loads == [(2, 3)]
+
+
+def test_divider_adds_the_dither():
+    divider = Divider(p=4)
+    divider.dither = iter([2, -3])
+    for expected in (22, 17):
+        divider.count = divider.ratio
+        divider.fire("rise", 0)
+        assert divider.ratio == expected
+
+
+# reference
+def test_reference_pause_and_shift():
+    ref = Reference(period_ps=20000, first_ps=5000)
+    assert ref.edge_after(0) == 5000
+    assert ref.edge_after(5000) == 25000
+    ref.pause(25000, 85000)
+    assert ref.edge_after(5000) == 85000
+    ref.shift(300)
+    assert ref.edge_after(85300) == 105300
+
+
+# the plant on its own: the divider's edges and the closed loop
+def run(plant, stop, inputs=None):
+    if inputs:
+        plant.set_inputs(plant.now, inputs)
+    while plant.now < stop:
+        plant.step(plant.next_time())
+
+
+@pytest.mark.parametrize("p,period", [(4, 20000), (0, 16000), (11, 27000)])
+def test_open_loop_divider_period_is_16_plus_p_cycles(p, period):
+    fit = LinearFit()
+    plant = Plant(fit, models.oscillator(fit))
+    run(plant, 5_000_000, dict(bias_en=1, fast=0, hold=0, cp_en=0, band=7, trim=16, p=p))
+    plant.node.filter.v1 = plant.node.filter.v2 = 0.85
+    start = len(plant.div_rises)
+    run(plant, 6_000_000)
+    rises = plant.div_rises[start:]
+    periods = [b - a for a, b in zip(rises, rises[1:])]
+    assert len(periods) > 30 and all(abs(t - period) <= 1 for t in periods)
+
+
+def test_no_divider_edges_before_the_bias_has_started():
+    fit = LinearFit()
+    plant = Plant(fit, models.oscillator(fit))
+    run(plant, 900_000, dict(bias_en=1, hold=0, band=7, trim=16))
+    assert plant.div_rises == []
+    run(plant, 1_200_000)
+    assert plant.div_rises
+
+
+def test_closed_loop_settles_on_the_reference():
+    fit = LinearFit()
+    plant = Plant(fit, models.oscillator(fit))
+    run(plant, 10_000_000, dict(bias_en=1, fast=0, hold=0, cp_en=1, band=7, trim=16, p=4))
+    assert plant.vctrl == pytest.approx(0.85, abs=0.01)
+    refs = [t for t, _ in plant.ref_edges[-20:]]
+    last = plant.div_rises[-20:]
+    errors = [min(abs(d - r) for r in refs) for d in last]
+    assert max(errors) < 20
+
+
+def test_phase_err_pin_follows_the_flag_and_the_clear():
+    fit = LinearFit()
+    plant = Plant(fit, models.oscillator(fit))
+    run(plant, 5_000_000, dict(bias_en=1, fast=0, hold=0, cp_en=0, band=7, trim=20, p=4))
+    assert plant.pins["phase_err"] == 1
+    plant.set_inputs(plant.now, dict(pfd_clear=1))
+    assert plant.pins["phase_err"] == 0
