@@ -2,8 +2,6 @@
 
 import json
 import os
-import re
-import subprocess
 import sys
 import tempfile
 import xml.etree.ElementTree as ElementTree
@@ -13,7 +11,6 @@ import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "bench" / "logic"
-RESET_TB = ROOT / "tests" / "tb" / "sscg_logic_reset_tb.sv"
 TOP = "sscg_logic"
 MODULE = "logic_cases"
 TESTS = (
@@ -22,14 +19,12 @@ TESTS = (
     "dr3_lock_timeout", "dr9_reference_stop", "p1_watchdog_offset", "p4_ratio_write",
     "dr11_drift_high", "dr11_drift_low", "dr14_pause_in_trim_search", "dr2_spread_held",
 )
-SIM_MINUTES = 20
 
 
 def sources():
-    files = sorted((ROOT / "rtl").glob("*.sv"))
-    if not any(f.name == f"{TOP}.sv" for f in files):
-        raise measure.MeasureError(f"rtl/{TOP}.sv is missing")
-    return files
+    import logic_reset
+
+    return logic_reset.sources()
 
 
 def read_junit(path, tests=TESTS):
@@ -100,29 +95,6 @@ def run_cases(workdir, tests=TESTS):
     return results
 
 
-def parse_reset(text):
-    found = re.findall(r"^reset_unknowns = (\d+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise measure.MeasureError("the reset test printed no single reset_unknowns line")
-    return int(found[0])
-
-
-def reset_test(workdir):
-    if not RESET_TB.exists():
-        raise measure.MeasureError(f"{RESET_TB.relative_to(ROOT)} is missing")
-    image = workdir / "sscg_logic_reset_tb.vvp"
-    compile_ = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "sscg_logic_reset_tb",
-                               str(RESET_TB), *map(str, sources())], capture_output=True, text=True)
-    if compile_.returncode:
-        raise measure.MeasureError(f"iverilog failed: {compile_.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                         timeout=SIM_MINUTES * 60)
-    (workdir / "reset_test.log").write_text(run.stdout + run.stderr)
-    if run.returncode:
-        raise measure.MeasureError(f"the reset test exited with {run.returncode}")
-    return parse_reset(run.stdout)
-
-
 def main(env):
     workdir = Path(env["SIGNOFF_DIR"]) if env.get("SIGNOFF_DIR") else Path(tempfile.mkdtemp(prefix="logic_"))
     workdir.mkdir(parents=True, exist_ok=True)
@@ -133,7 +105,9 @@ def main(env):
         print(f"check {name}: {row['count']} run, {state}")
     for name, values in sorted(json.loads(results.read_text()).get("notes", {}).items()):
         print(f"note {name}: {values}")
-    unknowns = reset_test(workdir)
+    import logic_reset
+
+    unknowns = logic_reset.unknowns(workdir=workdir)
     print(f"checks = {checks}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")

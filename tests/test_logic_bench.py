@@ -43,16 +43,6 @@ def test_junit_with_a_failed_or_missing_test_fails():
         bench_logic.read_junit(CASES / "logic_junit_missing.xml", TWO)
 
 
-def test_reset_count_is_read_once():
-    assert bench_logic.parse_reset((CASES / "logic_reset_good.log").read_text()) == 2
-    with pytest.raises(measure.MeasureError):
-        bench_logic.parse_reset((CASES / "logic_reset_garbled.log").read_text())
-    with pytest.raises(measure.MeasureError):
-        bench_logic.parse_reset("reset_unknowns = 0\nreset_unknowns = 0\n")
-    with pytest.raises(measure.MeasureError):
-        bench_logic.parse_reset("")
-
-
 def test_every_cocotb_test_is_listed():
     source = (bench_logic.LOGIC / f"{bench_logic.MODULE}.py").read_text()
     tests = [node.name for node in ast.walk(ast.parse(source))
