@@ -208,9 +208,11 @@ async def cold_start_fast(dut):
 
 @cocotb.test()
 async def cold_start_crossings(dut):
-    for corner in models.corners():
-        if corner in ("hot", "cold"):
-            await cold_start_case(dut, corner)
+    crossings = [corner for corner in models.corners() if corner in ("hot", "cold")]
+    CHECKS.notes["cold_start_crossings.fits"] = crossings
+    for corner in crossings:
+        await cold_start_case(dut, corner)
+    CHECKS.finish_case("cold_start_crossings", RESULTS)
 
 
 @cocotb.test()
