@@ -1,6 +1,6 @@
 """Fits and oscillator for the plant, and the made-up oscillators of the special cases."""
 
-import math
+import numpy as np
 
 import standin
 
@@ -76,7 +76,7 @@ class Ladder:
 
     def frequency(self, band, trim, vctrl):
         rung = trim - 16 + 8 * band
-        return self.base * math.pow(self.STEP, rung) + self.gain * (vctrl - VHOLD)
+        return self.base * np.power(self.STEP, rung) + self.gain * (vctrl - VHOLD)
 
     def kvco(self, band, trim, vctrl):
         return self.gain

@@ -237,6 +237,7 @@ class Plant:
         self.pin_rise = self.next_ref - self.reference.skew
         self.pin_fall = NEVER
         self.cycles = 0.0
+        self._frequency = None
         self.div_rises = []
         self.ref_edges = []
         self.listeners = []
@@ -250,12 +251,16 @@ class Plant:
         return self.inputs["bias_en"] and t >= self.osc_start
 
     def frequency(self):
-        return float(self.osc.frequency(self.vctrl)) if self.running(self.now) else 0.0
+        """The oscillator's frequency now, kept until the state moves."""
+        if self._frequency is None:
+            self._frequency = float(self.osc.frequency(self.vctrl)) if self.running(self.now) else 0.0
+        return self._frequency
 
     def advance(self, t):
         if t < self.now:
             raise ValueError(f"time runs backwards: {t} < {self.now}")
         seconds = (t - self.now) * PS
+        self._frequency = None
         v0 = self.vctrl
         self.node.advance(seconds, self.pfd.up, self.pfd.dn, self.inputs["cp_en"], self.inputs["hold"])
         v1 = self.vctrl
@@ -338,6 +343,7 @@ class Plant:
         changed = {name: value for name, value in values.items() if self.inputs.get(name) != value}
         if not changed:
             return changed
+        self._frequency = None
         if "bias_en" in changed:
             self.osc_start = t + round(self.fit.bias_start_s / PS) if changed["bias_en"] else NEVER
         self.inputs.update(changed)
