@@ -278,18 +278,24 @@ async def dr3_target_sweep(dut):
 
 @cocotb.test()
 async def dr3_lock_timeout(dut):
-    # 1.0 GHz halfway between two rungs and no tuning gain: the loop can never lock
-    fit = models.Ladder.between_rungs(models.load_fit("typical"), TARGET_HZ, 0.5, 0.0)
-    h = await start(dut, "dr3_lock_timeout", fit)
-    t = await h.run_until(lambda h: h.status_bit(CAL_FAIL), CAL_LIMIT)
-    release = h.first_change("cp_en", 1, h.released)
-    h.check("search_ends_inside", release is not None, "the hold was never released")
-    h.check("cal_fail_set", t is not None, f"no cal_fail within {CAL_LIMIT / US:.0f} us")
-    if release is not None and t is not None:
-        cycles = (t - release) / CYCLE
-        h.check("cal_fail_after_400_cycles", 400 <= cycles <= 410, f"cal_fail {cycles:.1f} cycles after release")
-    h.check("never_locked", not h.first_change("locked", 1, h.released), "locked rose")
-    finish(h)
+    # 1.0 GHz halfway between two rungs and no tuning gain, so the loop can never lock.
+    # The search leaves the oscillator 1% slow; the second run moves it 1% fast at the
+    # release, so that the divider leads the reference.
+    for case, step in (("dr3_lock_timeout_slow", 1.0), ("dr3_lock_timeout_fast", 1.02)):
+        ladder = models.Ladder.between_rungs(models.load_fit("typical"), TARGET_HZ, 0.5, 0.0)
+        fit = models.Scaled(ladder)
+        h = await start(dut, case, fit)
+        release = await h.run_until(lambda h: h.outputs.get("cp_en") or h.status_bit(CAL_FAIL), CAL_LIMIT)
+        h.check("search_ends_inside", release is not None and h.outputs["cp_en"], "the hold was never released")
+        fit.drift = step
+        t = await h.run_until(lambda h: h.status_bit(CAL_FAIL), CAL_LIMIT)
+        h.check("cal_fail_set", t is not None, f"no cal_fail within {CAL_LIMIT / US:.0f} us")
+        if release is not None and t is not None:
+            cycles = (t - release) / CYCLE
+            h.check("cal_fail_after_400_cycles", 400 <= cycles <= 410, f"cal_fail {cycles:.1f} cycles after release")
+        h.check("never_locked", not h.first_change("locked", 1, h.released),
+                f"locked rose {(h.first_change('locked', 1, h.released) or 0) / US:.2f} us into the run")
+        finish(h)
 
 
 # design review 9: the reference stops for 2 us while locked
