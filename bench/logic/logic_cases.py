@@ -49,6 +49,7 @@ def watch(h):
     h.frequency_check = True
     h.ratio = 20
     last = {}
+    released = {"hold": 0}
 
     def outputs(h):
         state = {name: h.outputs.get(name, 0) for name in ("hold", "cp_en", "fast", "locked")}
@@ -61,6 +62,14 @@ def watch(h):
                 f"fast high with cp_en at {h.plant.now} ps")
         h.check("locked_only_with_pump", not state["locked"] or state["cp_en"],
                 f"locked without cp_en at {h.plant.now} ps")
+        if released["hold"] and not state["hold"]:
+            # fast opens here, so vgm must already sit at the search's final code, less
+            # the switch's own charge injection
+            osc = h.plant.osc
+            kick = getattr(h.plant.fit, "fast_injection_codes", 0.0)
+            h.check("vgm_settled_at_release", abs(osc.level - kick - osc.trim) < 0.1,
+                    f"vgm at code {osc.level - kick:.2f} for trim {osc.trim} when the hold fell")
+        released["hold"] = state["hold"]
 
     seen = [0]
 
@@ -226,9 +235,20 @@ async def register_reset_values(dut):
 
 
 # calibration that cannot succeed: the oscillator's range misses 1.0 GHz
-async def cal_fail_case(dut, case, scale, end_band):
-    fit = models.Scaled(models.load_fit("typical"), scale=scale)
-    h = await start(dut, case, fit)
+async def cal_fail_case(dut, case, end_band):
+    """The typical fit scaled so that its end setting misses 1.0 GHz by 10%.
+
+    Only that much: the search tries mid codes of high bands first, and far above the
+    oscillator's range ck_div would outrun the reference watchdog's six cycles.
+    """
+    base = models.load_fit("typical")
+    vhold = getattr(base, "vhold_v", models.VHOLD)
+    if end_band:
+        scale = 0.9 * TARGET_HZ / float(base.frequency(15, 31, vhold))
+    else:
+        scale = 1.1 * TARGET_HZ / float(base.frequency(0, 0, vhold))
+    h = await start(dut, case, models.Scaled(base, scale=scale))
+    h.note("scale", round(scale, 3))
     t = await h.run_until(lambda h: h.status_bit(CAL_FAIL), CAL_LIMIT)
     h.check("cal_fail_set", t is not None, f"no cal_fail within {CAL_LIMIT / US:.0f} us")
     h.check("never_locked", not h.first_change("locked", 1, h.released), "locked rose")
@@ -245,12 +265,12 @@ async def cal_fail_case(dut, case, scale, end_band):
 
 @cocotb.test()
 async def cal_fail_too_slow(dut):
-    await cal_fail_case(dut, "cal_fail_too_slow", 0.45, 15)
+    await cal_fail_case(dut, "cal_fail_too_slow", 15)
 
 
 @cocotb.test()
 async def cal_fail_too_fast(dut):
-    await cal_fail_case(dut, "cal_fail_too_fast", 2.5, 0)
+    await cal_fail_case(dut, "cal_fail_too_fast", 0)
 
 
 # design review 3: targets across a band at 80 MHz/V, and the lock timeout
@@ -293,8 +313,8 @@ async def dr3_lock_timeout(dut):
         if release is not None and t is not None:
             cycles = (t - release) / CYCLE
             h.check("cal_fail_after_400_cycles", 400 <= cycles <= 410, f"cal_fail {cycles:.1f} cycles after release")
-        h.check("never_locked", not h.first_change("locked", 1, h.released),
-                f"locked rose {(h.first_change('locked', 1, h.released) or 0) / US:.2f} us into the run")
+        rose = h.first_change("locked", 1, h.released)
+        h.check("never_locked", rose is None, f"locked rose {((rose or 0) - h.released) / US:.2f} us after reset")
         finish(h)
 
 
@@ -388,7 +408,6 @@ async def p4_ratio_write(dut):
 
 # design review 11: slow drift across each monitor threshold
 APPROACH_RATE = 1e-2 / 250     # a ref cycle, until 0.1 V from the threshold
-DRIFT_RATE = 1e-2 / 1600       # a ref cycle, 1% in 32 us: back past the threshold within the hold-off
 HOLDOFF = 4000
 REPORTS = 16
 
@@ -412,6 +431,14 @@ async def drift_case(dut, case, sign):
 
     plant.listeners.append(monitor)
     await h.ref_cycles(100)
+
+    # One trim step a quarter of the hold-off short of the drift: vctrl is back past the
+    # threshold three quarters into the hold-off, and a quarter step beyond it at its end.
+    band, trim, v = h.outputs["band"], h.outputs["trim"], plant.vctrl
+    step = abs(float(fit.frequency(band, trim + sign, v) / fit.frequency(band, trim, v)) - 1)
+    rate = step / (0.75 * HOLDOFF)
+    h.note("trim_step_pct", round(100 * step, 3))
+    h.note("step_mv", round(1000 * step * TARGET_HZ / float(fit.kvco(band, trim, v)), 1))
     near = 1.15 if sign > 0 else 0.55
     for _ in range(4000):
         if (plant.vctrl - near) * sign >= 0:
@@ -422,7 +449,7 @@ async def drift_case(dut, case, sign):
 
     async def drift_until(predicate, cycles):
         for _ in range(cycles):
-            fit.drift *= 1 - sign * DRIFT_RATE
+            fit.drift *= 1 - sign * rate
             await h.ref_cycles(1)
             if predicate():
                 return True
@@ -447,8 +474,11 @@ async def drift_case(dut, case, sign):
     await drift_until(lambda: plant.now > first + HOLDOFF * CYCLE, HOLDOFF + 10)
     early = changes(h, "trim", first, first + HOLDOFF * CYCLE)
     h.check("holdoff_4000_cycles", not early, f"trim stepped again {[(t - first) / CYCLE for t, _ in early]} cycles after")
-    reporting = [t for t, v in reports if v and first < t < first + (HOLDOFF - 2 * REPORTS) * CYCLE]
-    h.check("report_during_holdoff", bool(reporting), "the monitor never reported again within the hold-off")
+    # the hold-off is only exercised if the monitor reports inside it for more than 16 cycles
+    window = (first + 2 * REPORTS * CYCLE, first + (HOLDOFF - 2 * REPORTS) * CYCLE)
+    level = max(((t, v) for t, v in reports if t <= window[0]), default=(0, 0))[1]
+    reporting = level or any(v for t, v in reports if window[0] < t < window[1])
+    h.check("report_during_holdoff", reporting, "the monitor did not report inside the hold-off")
 
     await drift_until(lambda: len(changes(h, "trim", first)) > 0, 200)
     second = changes(h, "trim", first)

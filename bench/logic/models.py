@@ -13,7 +13,7 @@ def load_fit(corner):
 
 
 def oscillator(fit):
-    return standin.Oscillator(fit)
+    return standin.Oscillator(fit, running=False)
 
 
 def corners():
@@ -48,7 +48,13 @@ class Scaled:
         factor = self.scale * self.drift
         if self.gain is None:
             return factor * self.fit.frequency(band, trim, vctrl)
-        return factor * self.fit.frequency(band, trim, VHOLD) + self.gain * (vctrl - VHOLD)
+        vhold = getattr(self.fit, "vhold_v", VHOLD)
+        return factor * self.fit.frequency(band, trim, vhold) + self.gain * (vctrl - vhold)
+
+    def kvco(self, band, trim, vctrl):
+        if self.gain is None:
+            return self.scale * self.drift * self.fit.kvco(band, trim, vctrl)
+        return self.gain
 
 
 class Ladder:
@@ -76,7 +82,8 @@ class Ladder:
 
     def frequency(self, band, trim, vctrl):
         rung = trim - 16 + 8 * band
-        return self.base * np.power(self.STEP, rung) + self.gain * (vctrl - VHOLD)
+        vhold = getattr(self.fit, "vhold_v", VHOLD)
+        return self.base * np.power(self.STEP, rung) + self.gain * (vctrl - vhold)
 
     def kvco(self, band, trim, vctrl):
         return self.gain

@@ -265,14 +265,16 @@ class Plant:
         self.node.advance(seconds, self.pfd.up, self.pfd.dn, self.inputs["cp_en"], self.inputs["hold"])
         v1 = self.vctrl
         # the oscillator's start is an event, so it never falls inside an interval
-        self.osc.running = self.running(self.now)
         if seconds > 0:
             cycles = self.osc.advance(seconds, lambda x: v0 + (v1 - v0) * x / seconds)
             self.divider.count += cycles
             self.cycles += cycles
         self.pfd.advance(t)
         self.now = t
-        self.osc.running = self.running(t)
+        if self.running(t) and not self.osc.running:
+            self.osc.start()
+        elif not self.running(t):
+            self.osc.running = False
 
     # events
     def div_time(self):

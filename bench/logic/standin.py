@@ -47,6 +47,9 @@ class Oscillator:
         self.fast = True
         self.running = running
 
+    def start(self):
+        self.running = True
+
     def set_fast(self, fast):
         self.fast = fast
 
