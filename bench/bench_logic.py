@@ -7,6 +7,7 @@ import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+import logic_reset
 import measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,12 +20,6 @@ TESTS = (
     "dr3_lock_timeout", "dr9_reference_stop", "p1_watchdog_offset", "p4_ratio_write",
     "dr11_drift_high", "dr11_drift_low", "dr14_pause_in_trim_search", "dr2_spread_held",
 )
-
-
-def sources():
-    import logic_reset
-
-    return logic_reset.sources()
 
 
 def read_junit(path, tests=TESTS):
@@ -85,7 +80,7 @@ def run_cases(workdir, tests=TESTS):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
     runner = get_runner("icarus")
-    runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"),
+    runner.build(sources=logic_reset.sources(), hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"),
                  always=True, log_file=workdir / "logic_build.log")
     runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=workdir,
                 results_xml=str(junit), testcase=list(tests), seed=1,
@@ -105,8 +100,6 @@ def main(env):
         print(f"check {name}: {row['count']} run, {state}")
     for name, values in sorted(json.loads(results.read_text()).get("notes", {}).items()):
         print(f"note {name}: {values}")
-    import logic_reset
-
     unknowns = logic_reset.unknowns(workdir=workdir)
     print(f"checks = {checks}")
     print(f"failures = {failures}")

@@ -2,27 +2,27 @@
 
 import numpy as np
 
-import standin
+import fits
+import loop
 
-CORNERS = ("typical", "slow", "fast", "hot", "cold")
 VHOLD = 0.72
 
 
 def load_fit(corner):
-    return standin.load(corner)
+    return fits.load(corner)
 
 
 def oscillator(fit):
-    return standin.Oscillator(fit, running=False)
+    return loop.Oscillator(fit, running=False)
 
 
 def corners():
     """The corners that the fits carry."""
     found = []
-    for corner in CORNERS:
+    for corner in fits.CORNERS:
         try:
             load_fit(corner)
-        except (KeyError, ValueError):
+        except fits.FitError:
             continue
         found.append(corner)
     return found
