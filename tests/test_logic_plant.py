@@ -21,6 +21,7 @@ class LinearFit:
     vgm_tau_s = 16e-6
     fast_tau_s = 40e-9
     fast_injection_codes = 0.0
+    vgm_zero_code = 16.0
     bias_start_s = 1e-6
     pfd_reset_s = RESET * 1e-12
     phase_err_threshold_s = THRESHOLD * 1e-12
