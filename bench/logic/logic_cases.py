@@ -27,6 +27,7 @@ LOCK_LIMIT = 20 * US           # lock from reset, band search included
 CAL_LIMIT = 30 * US
 WINDOW = (0.45, 1.20)          # locked vctrl after calibration at 80 MHz/V
 COMPLIANCE = (0.35, 1.35)      # pump
+AVERAGE = 4                    # reference cycles in the locked frequency
 
 
 def now_ps():
@@ -78,13 +79,14 @@ def watch(h):
         if len(edges) == seen[0]:
             return
         seen[0] = len(edges)
-        if len(edges) < 2 or not h.frequency_check or not h.locked:
+        if len(edges) <= AVERAGE or not h.frequency_check or not h.locked:
             return
-        (t0, c0), (t1, c1) = edges[-2], edges[-1]
+        # over a few cycles, so that the ripple of single pump pulses averages out
+        (t0, c0), (t1, c1) = edges[-AVERAGE - 1], edges[-1]
         f = (c1 - c0) / ((t1 - t0) * 1e-12)
         target = h.ratio * 50e6
         h.check("locked_frequency_within_1pct", abs(f / target - 1) <= 0.01,
-                f"{f / 1e9:.4f} GHz over the reference cycle ending {t1} ps, locked high")
+                f"{f / 1e9:.4f} GHz over the {AVERAGE} reference cycles ending {t1} ps, locked high")
 
     h.observers.append(outputs)
     h.plant.listeners.append(frequency)
@@ -183,7 +185,8 @@ async def cold_start_case(dut, corner):
             "hold fell at another time than cp_en rose")
     h.check("status_after_lock", h.status_bit(CAL_DONE) and not h.status_bit(CAL_FAIL),
             f"status {h.status:#06x}")
-    if t is None:
+    if not h.locked:
+        h.note("codes_without_lock", [h.outputs["band"], h.outputs["trim"], round(h.plant.frequency() / 1e9, 4)])
         finish(h)
         return
 
@@ -372,7 +375,12 @@ async def p1_watchdog_offset(dut):
     # divide by 19 + y, y from a MASH 1-1-1 at 0.95: a mean of 19.95 and up to 2 ns of phase error
     dither = mash111(round(0.95 * (1 << 24)), cycles=cycles * (len(offsets) + 1)) - 1
     h.plant.divider.dither = iter(int(y) for y in dither)
+    h.ratio = 19.95
+
+    # the dither's start from cleared accumulators is a step that the bench makes
+    h.frequency_check = False
     await h.ref_cycles(200)
+    h.frequency_check = True
     for offset in offsets:
         h.plant.reference.skew = offset
         begin = h.plant.now
