@@ -19,6 +19,7 @@ TESTS = (
     "register_reset_values", "cal_fail_too_slow", "cal_fail_too_fast", "dr3_target_sweep",
     "dr3_lock_timeout", "dr9_reference_stop", "p1_watchdog_offset", "p4_ratio_write",
     "dr11_drift_high", "dr11_drift_low", "dr14_pause_in_trim_search", "dr2_spread_held",
+    "dr9_resume_recalibrates", "lost_lock_relock",
 )
 
 

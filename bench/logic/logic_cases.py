@@ -143,8 +143,8 @@ async def lock_at(dut, case, fit, oscillator=None):
     t = await cold_start(h)
     h.check("locks_within_20us", t is not None and h.locked,
             f"not locked {LOCK_LIMIT / US:.0f} us after reset, status {h.status:#06x}")
-    h.lock_time = t
-    if t is not None:
+    h.lock_time = t if h.locked else None
+    if h.locked:
         h.note("lock_us", round((t - h.released) / US, 2))
     return h
 
@@ -174,7 +174,7 @@ async def cold_start_case(dut, corner):
     t = await cold_start(h)
     h.check("locks_within_20us", t is not None and h.locked,
             f"not locked {LOCK_LIMIT / US:.0f} us after reset, status {h.status:#06x}")
-    if t is not None:
+    if h.locked:
         h.note("lock_us", round((t - released) / US, 2))
     search = changes(h, "band", released) + changes(h, "trim", released)
     first_trial = min((t for t, _ in search), default=None)
@@ -556,4 +556,70 @@ async def dr2_spread_held(dut):
     h.check("spread_active", len(codes) >= 3, f"p took {sorted(codes)} with spread_en set")
     h.check("lock_held_with_spread", not changes(h, "locked", begin) and not h.status_bit(LOST_LOCK),
             f"locked {changes(h, 'locked', begin)}, status {h.status:#06x}")
+    finish(h)
+
+
+# a resume at the hold release that cannot lock runs one full calibration
+@cocotb.test()
+async def dr9_resume_recalibrates(dut):
+    fit = models.Scaled(models.load_fit("typical"))
+    h = await locked_start(dut, "dr9_resume_recalibrates", fit)
+    if h is None:
+        return
+    await h.ref_cycles(100)
+    plant = h.plant
+    edge = plant.next_ref
+    plant.reference.pause(edge, edge + 2 * US)
+
+    # the oscillator moves 10% slow while the reference is away, beyond what vctrl can pull
+    await h.run_until(lambda h: not h.locked, US)
+    fit.drift = 0.9
+    back = edge + 2 * US
+    await h.run_until(lambda h: h.plant.now >= back, 3 * US)
+    t = await h.run_until(lambda h: h.locked or h.status_bit(CAL_FAIL), 40 * US)
+    resumed = h.first_change("cp_en", 1, back)
+    again = h.first_change("hold", 1, back)
+    h.check("resumes_at_step_4_first", resumed is not None and (again is None or resumed < again),
+            f"cp_en {changes(h, 'cp_en', back)[:2]}, hold {changes(h, 'hold', back)[:2]}")
+    h.check("recalibrates_after_failed_resume", again is not None and not h.status_bit(CAL_FAIL),
+            f"hold {changes(h, 'hold', back)}, status {h.status:#06x}")
+    if resumed is not None and again is not None:
+        h.note("cycles_from_resume_to_recalibration", (again - resumed) / CYCLE)
+        h.check("resume_given_400_cycles", (again - resumed) / CYCLE >= 400,
+                f"calibration restarted {(again - resumed) / CYCLE:.0f} cycles after the resume")
+    h.check("locks_after_recalibration", t is not None and h.locked, f"status {h.status:#06x}")
+    finish(h)
+
+
+# loss of lock: three failing windows, the sticky bit and the relock
+@cocotb.test()
+async def lost_lock_relock(dut):
+    fit = models.Scaled(models.load_fit("typical"))
+    h = await locked_start(dut, "lost_lock_relock", fit)
+    if h is None:
+        return
+    await h.ref_cycles(100)
+    jump = h.plant.now
+
+    # locked stays high for the three windows that it takes to see the jump
+    h.frequency_check = False
+    fit.drift = 0.9
+    t = await h.run_until(lambda h: h.status_bit(LOST_LOCK), 20 * US)
+    h.check("lost_lock_set", t is not None, "lost_lock never set")
+    if t is not None:
+        # the window under way at the jump is the first to fail
+        cycles = (t - jump) / CYCLE
+        h.note("cycles_to_lost_lock", cycles)
+        h.check("lost_after_three_windows", 2 * 64 < cycles <= 3 * 64 + 8, f"lost_lock {cycles:.0f} cycles after the jump")
+    dropped = h.first_change("locked", 0, jump)
+    h.check("locked_drops_with_lost_lock", dropped is not None and t is not None and dropped <= t + 4 * CYCLE,
+            f"locked fell at {dropped}, lost_lock at {t}")
+    h.frequency_check = True
+    relocked = await h.run_until(lambda h: h.locked, 30 * US)
+    h.check("relocks_from_step_1", relocked is not None and h.first_change("hold", 1, jump) is not None,
+            f"locked {relocked}, hold {changes(h, 'hold', jump)}")
+    h.check("lost_lock_sticky", h.status_bit(LOST_LOCK), f"status {h.status:#06x}")
+    await h.write(STATUS, 1 << LOST_LOCK)
+    await h.ref_cycles(4)
+    h.check("lost_lock_cleared_by_writing_1", not h.status_bit(LOST_LOCK), f"status {h.status:#06x}")
     finish(h)
