@@ -5,11 +5,8 @@ from pathlib import Path
 
 from cocotb.triggers import ReadOnly, Timer
 
-from plant import Plant
-
 OUTPUTS = ("bias_en", "fast", "hold", "cp_en", "pfd_clear", "band", "trim", "p", "locked")
 STATUS = 1
-REF_PERIOD = 20000
 P_SETTLE = 1000        # p must change within 1 ns of ck_div rising
 
 

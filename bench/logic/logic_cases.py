@@ -19,7 +19,7 @@ US = 1000 * NS
 CYCLE = 20 * NS
 TARGET_HZ = 1.0e9
 
-# status bits
+# status bits and registers
 LOCKED, CAL_DONE, CAL_FAIL, LOST_LOCK = 0, 1, 2, 3
 CTRL, STATUS, CODES, RATIO, SPREAD_STEP, SPREAD_HALF = range(6)
 
@@ -82,11 +82,10 @@ def watch(h):
         if len(edges) <= AVERAGE or not h.frequency_check or not h.locked:
             return
         # over a few cycles, so that the ripple of single pump pulses averages out
-        (t0, c0), (t1, c1) = edges[-AVERAGE - 1], edges[-1]
-        f = (c1 - c0) / ((t1 - t0) * 1e-12)
+        f = mean_frequency(plant, AVERAGE)
         target = h.ratio * 50e6
         h.check("locked_frequency_within_1pct", abs(f / target - 1) <= 0.01,
-                f"{f / 1e9:.4f} GHz over the {AVERAGE} reference cycles ending {t1} ps, locked high")
+                f"{f / 1e9:.4f} GHz over the {AVERAGE} reference cycles ending {edges[-1][0]} ps, locked high")
 
     h.observers.append(outputs)
     h.plant.listeners.append(frequency)
@@ -177,8 +176,8 @@ async def cold_start_case(dut, corner):
     if h.locked:
         h.note("lock_us", round((t - released) / US, 2))
     search = changes(h, "band", released) + changes(h, "trim", released)
-    first_trial = min((t for t, _ in search), default=None)
-    h.check("startup_wait_100_cycles", first_trial is None or first_trial - released >= 100 * CYCLE,
+    first_trial = min((t for t, _ in search), default=released + 100 * CYCLE)
+    h.check("startup_wait_100_cycles", first_trial - released >= 100 * CYCLE,
             f"first code change {(first_trial - released) / CYCLE:.1f} cycles after reset")
     release = h.first_change("cp_en", 1, released)
     h.check("hold_until_release", h.first_change("hold", 0, released) == release,
@@ -399,6 +398,8 @@ async def p4_ratio_write(dut):
     h = await locked_start(dut, "p4_ratio_write", models.load_fit("typical"))
     if h is None:
         return
+
+    # a new ratio moves the target by 5%, which the lock detector needs its windows to see
     h.frequency_check = False
     for old, new in ((20, 19), (19, 20)):
         begin = h.plant.now
@@ -440,8 +441,8 @@ async def drift_case(dut, case, sign):
     plant.listeners.append(monitor)
     await h.ref_cycles(100)
 
-    # One trim step a quarter of the hold-off short of the drift: vctrl is back past the
-    # threshold three quarters into the hold-off, and a quarter step beyond it at its end.
+    # The drift makes up one trim step in three quarters of the hold-off, so vctrl is back
+    # past the threshold before the hold-off ends, and a quarter step beyond it at its end.
     band, trim, v = h.outputs["band"], h.outputs["trim"], plant.vctrl
     step = abs(float(fit.frequency(band, trim + sign, v) / fit.frequency(band, trim, v)) - 1)
     rate = step / (0.75 * HOLDOFF)
@@ -481,7 +482,8 @@ async def drift_case(dut, case, sign):
 
     await drift_until(lambda: plant.now > first + HOLDOFF * CYCLE, HOLDOFF + 10)
     early = changes(h, "trim", first, first + HOLDOFF * CYCLE)
-    h.check("holdoff_4000_cycles", not early, f"trim stepped again {[(t - first) / CYCLE for t, _ in early]} cycles after")
+    h.check("holdoff_4000_cycles", not early,
+            f"trim stepped again {[(t - first) / CYCLE for t, _ in early]} cycles after")
     # the hold-off is only exercised if the monitor reports inside it for more than 16 cycles
     window = (first + 2 * REPORTS * CYCLE, first + (HOLDOFF - 2 * REPORTS) * CYCLE)
     level = max(((t, v) for t, v in reports if t <= window[0]), default=(0, 0))[1]
@@ -610,7 +612,8 @@ async def lost_lock_relock(dut):
         # the window under way at the jump is the first to fail
         cycles = (t - jump) / CYCLE
         h.note("cycles_to_lost_lock", cycles)
-        h.check("lost_after_three_windows", 2 * 64 < cycles <= 3 * 64 + 8, f"lost_lock {cycles:.0f} cycles after the jump")
+        h.check("lost_after_three_windows", 2 * 64 < cycles <= 3 * 64 + 8,
+                f"lost_lock {cycles:.0f} cycles after the jump")
     dropped = h.first_change("locked", 0, jump)
     h.check("locked_drops_with_lost_lock", dropped is not None and t is not None and dropped <= t + 4 * CYCLE,
             f"locked fell at {dropped}, lost_lock at {t}")
