@@ -90,17 +90,28 @@ def test_flag_set_time_is_the_threshold_after_the_first_edge():
     assert pfd.flag
 
 
-def test_flag_holds_until_clear_and_clear_holds_it_low():
+def test_flag_holds_until_the_rising_edge_of_clear():
     pfd, _, _ = pulse("ref", "div", 4000)
     pfd.advance(20000)
     assert pfd.flag
+    pfd.set_clear(0, 25000)
+    assert pfd.flag
     pfd.set_clear(1, 30000)
     assert not pfd.flag and pfd.xor_ps == 0
-    pfd.div_edge(31000)
-    pfd.advance(31000 + 2 * THRESHOLD)
-    assert not pfd.flag and pfd.flag_time() == NEVER
-    pfd.set_clear(0, 40000)
-    pfd.advance(40000 + THRESHOLD)
+    assert pfd.clear_until == 30000 + Pfd.CLEAR_PS
+
+
+def test_clear_pulse_blanks_the_ramp_and_a_high_level_does_not():
+    pfd = Pfd(RESET, THRESHOLD)
+    pfd.set_clear(1, 10000)
+    pfd.div_edge(10000)
+    assert pfd.flag_time() == NEVER
+    pfd.end_clear(10000 + Pfd.CLEAR_PS)
+    # clear is still high, but the ramp counts again from the end of the pulse
+    assert pfd.flag_time() == 10000 + Pfd.CLEAR_PS + THRESHOLD
+    pfd.advance(10000 + Pfd.CLEAR_PS + THRESHOLD)
+    assert pfd.flag
+    pfd.set_clear(1, 40000)
     assert pfd.flag
 
 
@@ -244,3 +255,5 @@ def test_phase_err_pin_follows_the_flag_and_the_clear():
     assert plant.pins["phase_err"] == 1
     plant.set_inputs(plant.now, dict(pfd_clear=1))
     assert plant.pins["phase_err"] == 0
+    run(plant, plant.now + 100_000)
+    assert plant.pins["phase_err"] == 1

@@ -45,9 +45,12 @@ class Pfd:
     """Tri-state PFD of two flip-flops with a delayed reset, and the phase_err flag.
 
     The flag's ramp integrates the time that up and dn differ and holds it until
-    clear, so the flag is set once that time since the last clear reaches the
-    threshold. clear is a level: it empties the ramp and holds the flag low.
+    cleared, so the flag is set once that time since the last clear reaches the
+    threshold. The PFD's own one-shot turns the rising edge of clear into a pulse of
+    CLEAR_PS, which empties the ramp and resets the flag; a high level does nothing more.
     """
+
+    CLEAR_PS = 700
 
     def __init__(self, reset_ps, threshold_ps):
         self.reset_ps = reset_ps
@@ -57,11 +60,16 @@ class Pfd:
         self.reset_at = NEVER
         self.xor_ps = 0
         self.flag = False
-        self.clear = False
+        self.clear_level = False
+        self.clear_until = NEVER
         self.since = 0
 
+    @property
+    def clearing(self):
+        return self.clear_until != NEVER
+
     def advance(self, t):
-        if self.up != self.dn and not self.clear:
+        if self.up != self.dn and not self.clearing:
             self.xor_ps += t - self.since
             if self.xor_ps >= self.threshold_ps:
                 self.flag = True
@@ -69,7 +77,7 @@ class Pfd:
 
     def flag_time(self):
         """When the flag will be set if nothing else changes."""
-        if self.flag or self.clear or self.up == self.dn:
+        if self.flag or self.clearing or self.up == self.dn:
             return NEVER
         return self.since + max(self.threshold_ps - self.xor_ps, 0)
 
@@ -94,10 +102,15 @@ class Pfd:
 
     def set_clear(self, level, t):
         self.advance(t)
-        self.clear = bool(level)
-        if self.clear:
+        if level and not self.clear_level:
+            self.clear_until = t + self.CLEAR_PS
             self.xor_ps = 0
             self.flag = False
+        self.clear_level = bool(level)
+
+    def end_clear(self, t):
+        self.advance(t)
+        self.clear_until = NEVER
 
 
 class Monitor:
@@ -289,7 +302,7 @@ class Plant:
         return self.now + max(1, math.ceil(cycles / f / PS - self.EDGE_TOLERANCE)), name
 
     def next_time(self):
-        return min(self.next_ref, self.pin_rise, self.pin_fall, self.pfd.reset_at,
+        return min(self.next_ref, self.pin_rise, self.pin_fall, self.pfd.reset_at, self.pfd.clear_until,
                    self.pfd.flag_time(), self.div_time()[0], self.now + self.MAX_STEP)
 
     def step(self, t):
@@ -299,6 +312,8 @@ class Plant:
 
         if self.pfd.reset_at <= t:
             self.pfd.reset(t)
+        if self.pfd.clear_until <= t:
+            self.pfd.end_clear(t)
 
         if self.pin_fall <= t:
             self.pins["ref_clk"] = 0
