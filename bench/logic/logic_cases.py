@@ -337,8 +337,9 @@ async def dr9_reference_stop(dut):
     dropped = await h.run_until(lambda h: not h.locked, US)
     late = [t for t in plant.div_rises if last_edge < t <= (dropped or plant.now)]
     h.note("div_cycles_to_drop", len(late))
-    # two synchroniser cycles, and one reference cycle for a toggle on every second edge
-    h.check("drop_within_6_div_cycles_of_last_toggle", dropped is not None and len(late) - 3 <= 6,
+    # Before the six quiet cycles come two synchroniser flops and the edge detector's, and
+    # up to one reference cycle since the toggle flips on every second edge.
+    h.check("drop_within_6_div_cycles_of_last_toggle", dropped is not None and len(late) - 4 <= 6,
             f"locked fell {len(late)} ck_div cycles after the last reference edge")
     cp_off = h.first_change("cp_en", 0, last_edge)
     h.check("cp_en_drops_with_locked", cp_off is not None and dropped is not None and abs(cp_off - dropped) < NS,
