@@ -6,7 +6,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench" / "logic"))
 
+import bench_logic  # noqa: E402
+import logic_cases  # noqa: E402
 import models  # noqa: E402
+from harness import Checks  # noqa: E402
 from loop import LoopParams  # noqa: E402
 from plant import NEVER, Divider, LoopNode, Monitor, Pfd, Plant, Reference  # noqa: E402
 
@@ -257,3 +260,35 @@ def test_phase_err_pin_follows_the_flag_and_the_clear():
     assert plant.pins["phase_err"] == 0
     run(plant, plant.now + 100_000)
     assert plant.pins["phase_err"] == 1
+
+
+# measurements and bookkeeping of the cases
+class Edges:
+    def __init__(self, refs, divs, cycles=None):
+        self.ref_edges = [(t, c) for t, c in zip(refs, cycles or [0] * len(refs))]
+        self.div_rises = divs
+
+
+def test_phase_errors_take_the_nearest_reference_edge_either_side():
+    plant = Edges([0, 20000, 40000, 60000], [1500, 18800, 40000, 61900])
+    assert logic_cases.phase_errors(plant, 0) == [1500, -1200, 0, 1900]
+    assert logic_cases.phase_errors(plant, 30000) == [0, 1900]
+
+
+def test_mean_frequency_over_the_last_cycles():
+    plant = Edges([0, 20000, 40000, 60000], [], [0.0, 20.0, 40.5, 60.5])
+    assert logic_cases.mean_frequency(plant, 1) == pytest.approx(1.0e9)
+    assert logic_cases.mean_frequency(plant, 2) == pytest.approx(1.0125e9)
+
+
+def test_checks_count_and_write_what_the_bench_reads(tmp_path):
+    checks = Checks()
+    for ok in (True, False, True):
+        checks.check("case.one", ok, "second run failed")
+    checks.check("case.two", True)
+    checks.notes["case.figure"] = [1.5]
+    path = tmp_path / "results.json"
+    checks.finish_case("case", path)
+    failures, count, table = bench_logic.read_results(path)
+    assert (failures, count) == (1, 4)
+    assert table["case.one"]["first"] == "second run failed"
