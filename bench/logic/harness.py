@@ -30,14 +30,6 @@ class Checks:
                     self.log.warning("check %s failed: %s", name, detail)
         return ok
 
-    @property
-    def failures(self):
-        return sum(row["failures"] for row in self.table.values())
-
-    @property
-    def count(self):
-        return sum(row["count"] for row in self.table.values())
-
     def finish_case(self, case, path):
         """Record CASE as complete and rewrite the results file."""
         self.cases.append(case)
@@ -185,15 +177,6 @@ class Harness:
 
     def status_bit(self, bit):
         return (self.status >> bit) & 1
-
-    def last_change(self, name, value=None, after=0):
-        """Time of the last change of NAME (to VALUE) after AFTER, or None."""
-        for t, v in reversed(self.history[name]):
-            if t <= after:
-                return None
-            if value is None or v == value:
-                return t
-        return None
 
     def first_change(self, name, value=None, after=0):
         for t, v in self.history[name]:
