@@ -1,7 +1,7 @@
 """Model bench: block fits measured at this corner, then the loop model from reset to lock."""
 
+import csv
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -14,12 +14,18 @@ import bench_vgm
 import fits
 import loop
 import measure
+import noise
 import sequencer
 import spice
 from bench_tuning import MID_TRIM, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core
 
 TARGET_HZ = 1.0e9
 TRIM_SWEEP = (0, 8, 16, 24, 31)
+COARSE_BANDS = (0, 5, 10, 15)
+PUMP_SWEEP = (0.05, 1.75, 0.1)   # vctrl from, to and step, V
+SOURCES = 12            # noise sources listed
+JITTER_CORNER = "slow"  # the specification's jitter corner
+NEAR = 0.12             # bands this close to the target are measured, not interpolated
 BATCH = 15              # tuning points a run, so that a run is one ngspice process
 
 # filter impedance probe
@@ -30,7 +36,7 @@ AC_TOLERANCE = 0.03     # fitted against measured |Z|
 
 # PFD: three cycles at zero, then the divider late by each offset, in steps of 0.25 ns
 PFD_ZERO = 3
-PFD_SWEEP = (2.0e-9, 2.25e-9, 2.5e-9, 2.75e-9, 3.0e-9, 3.25e-9, 3.5e-9)
+PFD_SWEEP = tuple(k * 0.25e-9 for k in range(8, 19))     # 2.0 to 4.5 ns
 
 
 def core_points(core, points):
@@ -71,11 +77,33 @@ def band_frequencies(core, bands):
     return [found[b] for b in bands]
 
 
+def near_bands(codes, frequencies, bands, target, share=NEAR):
+    """Bands whose frequency, interpolated in log f from the running CODES, lies within SHARE
+    of TARGET, with the two bands either side of it; every band if fewer than two run."""
+    running = [(c, f) for c, f in zip(codes, frequencies) if f > 0]
+    if len(running) < 2:
+        return list(bands)
+    known, values = zip(*sorted(running))
+    logs = np.interp(bands, known, np.log(values))
+    near = {b for b, log in zip(bands, logs) if abs(log - np.log(target)) <= np.log(1 + share)}
+    below = [b for b, log in zip(bands, logs) if log <= np.log(target)]
+    above = [b for b, log in zip(bands, logs) if log > np.log(target)]
+    near |= {max(below)} if below else set()
+    near |= {min(above)} if above else set()
+    return sorted(near)
+
+
 def measure_core(env, workdir):
-    """Every band at mid trim, a trim sweep in the band nearest the target, and vctrl there."""
+    """A few bands at mid trim, then those near the target, a trim sweep in the band nearest
+    the target, and vctrl there."""
     core = Core(env, workdir)
     bands = list(bench_tuning.BANDS)
-    band_hz = band_frequencies(core, bands)
+    coarse = [b for b in COARSE_BANDS if b in bands]
+    found = dict(zip(coarse, band_frequencies(core, coarse)))
+    near = [b for b in near_bands(coarse, [found[b] for b in coarse], bands, TARGET_HZ) if b not in found]
+    found.update(zip(near, band_frequencies(core, near)))
+    bands = sorted(found)
+    band_hz = [found[b] for b in bands]
     band = nearest_code(bands, band_hz, TARGET_HZ)
 
     trim_hz = core_points(core, [(band, t, VCTRL_MID) for t in TRIM_SWEEP])
@@ -92,16 +120,30 @@ def measure_core(env, workdir):
     }
 
 
-def pump_currents(env, workdir):
-    """Up and dn current of the pump at vctrl 0.85 V, from its DC deck."""
-    spice.run(bench_pump.mismatch_deck(env), workdir, "mismatch")
-    points = len(bench_pump.MISMATCH_AT)
-    up = bench_pump.load_dc(workdir / "up.dat", points)
-    dn = bench_pump.load_dc(workdir / "dn.dat", points)
-    middle = bench_pump.MISMATCH_AT.index(VCTRL_MID)
-    if up[middle] <= 0 or dn[middle] <= 0:
+def pump_curve(volts, up, dn):
+    """Up and dn current against vctrl, with the values at VCTRL_MID; both must flow their way there."""
+    volts, up, dn = (np.asarray(x, float) for x in (volts, up, dn))
+    if volts.size < 3 or volts.shape != up.shape or volts.shape != dn.shape or np.any(np.diff(volts) <= 0):
+        raise measure.MeasureError("the pump sweep is short, garbled or does not rise")
+    if not (volts[0] <= VCTRL_MID <= volts[-1]) or not np.all(np.isfinite(up) & np.isfinite(dn)):
+        raise measure.MeasureError("the pump sweep misses the middle of the window or is not finite")
+    up_mid, dn_mid = np.interp(VCTRL_MID, volts, up), np.interp(VCTRL_MID, volts, dn)
+    if up_mid <= 0 or dn_mid <= 0:
         raise measure.MeasureError("a pump current is zero or flows the wrong way")
-    return {"icp_up_a": float(up[middle]), "icp_dn_a": float(dn[middle])}
+    return {"icp_up_a": float(up_mid), "icp_dn_a": float(dn_mid), "pump_v": [float(v) for v in volts],
+            "pump_up_a": [float(max(i, 0.0)) for i in up], "pump_dn_a": [float(max(i, 0.0)) for i in dn]}
+
+
+def pump_currents(env, workdir):
+    """Up and dn current of the pump over vctrl, from a DC deck."""
+    spice.run(bench_pump.mismatch_deck(env, PUMP_SWEEP), workdir, "pump")
+    volts, (up,) = measure.load_wrdata(workdir / "up.dat", 1)
+    again, (dn,) = measure.load_wrdata(workdir / "dn.dat", 1)
+    low, high, step = PUMP_SWEEP
+    points = int(round((high - low) / step)) + 1
+    if volts.size != points or again.size != points or not np.allclose(volts, again):
+        raise measure.MeasureError(f"the pump sweep has {volts.size} and {again.size} points, expected {points}")
+    return pump_curve(volts, up, dn)
 
 
 def filter_deck(env):
@@ -224,7 +266,7 @@ def measure_pfd(env, workdir):
 
 
 def measure_blocks(env):
-    """Every figure of the fit table at this corner, from two ngspice runs at a time."""
+    """Every figure of the fit table at this corner: the core's runs beside the other blocks'."""
     where = spice.corner(env)["dir"]
     figures = {}
 
@@ -232,10 +274,8 @@ def measure_blocks(env):
         for job in (pump_currents, measure_filter, measure_vgm, measure_bias, measure_pfd):
             figures.update(job(env, where / job.__name__))
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(measure_core, env, where / "tuning"), pool.submit(others)]
-        figures.update(jobs[0].result())
-        jobs[1].result()
+    core, _ = spice.side_by_side([lambda: measure_core(env, where / "tuning"), others])
+    figures.update(core)
     return figures
 
 
@@ -253,6 +293,28 @@ def write_figures(path, corner, figures):
             text = repr(float(value))
         lines.append(f"{key} = {text}")
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_spectra(path, spectra):
+    groups = [name for name in spectra if name != "offsets"]
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["offset_hz", *groups])
+        for k, f in enumerate(spectra["offsets"]):
+            out.writerow([f"{f:.6e}", *(f"{spectra[g][k]:.6e}" for g in groups)])
+
+
+def print_jitter(where, figures, top=SOURCES):
+    """The noise estimate's figures, its spectra to a file and its leading sources as comments."""
+    write_spectra(where / "noise_spectra.csv", figures.pop("spectra"))
+    print("# random jitter estimate from simulated sensitivities and device noise (schematic), not a noisy run")
+    for group, device, share in figures.pop("sources")[:top]:
+        print(f"# {device}: {share:.1f}% of the jitter power ({group})")
+    for name, value in figures.items():
+        if isinstance(value, list):
+            print(f"# {name} = {', '.join(f'{v:.4g}' for v in value)}")
+        else:
+            print(f"{name} = {value:.4g}")
 
 
 def loop_figures(fit):
@@ -278,6 +340,10 @@ def main(env):
     write_figures(c["dir"] / "fit.toml", c["name"], figures)
     fit = fits.Fit(c["name"], figures)
 
+    # random jitter at the measured codes, an estimate that runs its own simulations
+    if c["name"] == JITTER_CORNER:
+        print_jitter(c["dir"], noise.estimate(env, fit.kvco_band, fit.kvco_trim, fit.params))
+
     print(f"icp_ua = {fit.icp_a * 1e6:.3f}")
     print(f"icp_mismatch_pct = {200 * (fit.icp_up_a - fit.icp_dn_a) / (fit.icp_up_a + fit.icp_dn_a):.2f}")
     print(f"r_kohm = {fit.r_ohm / 1e3:.3f}")
@@ -302,7 +368,9 @@ def main(env):
     print(f"lock_trim = {worst.trim}")
     print(f"lock_vctrl_v = {worst.vctrl:.4f}")
     print(f"crossover_mhz = {loop.crossover(fit.loop_params(worst.vctrl))[0] / 1e6:.3f}")
-    print(f"vctrl_peak_v = {max(o.vctrl_peak for o in outcomes):.4f}")
+    peaks = [o.vctrl_peak for o in outcomes if np.isfinite(o.vctrl_peak)]
+    if peaks:
+        print(f"vctrl_peak_v = {max(peaks):.4f}")
     failed = sum(not o.locked for o in outcomes)
     print(f"lock_failures = {failed}")
     if lock is None:

@@ -61,6 +61,21 @@ def test_nearest_code_takes_the_highest_slow_code_in_either_order():
         bench_model.nearest_code([0, 1], [0.0, 0.0], 1e9)
 
 
+def test_near_bands_bracket_the_target():
+    # 0.7 GHz at band 0 to 1.6 GHz at band 15, log-linear: 1.0 GHz lies at band 6.5
+    codes = [0, 5, 10, 15]
+    values = [0.7e9 * (1.6 / 0.7) ** (c / 15) for c in codes]
+    near = bench_model.near_bands(codes, values, range(16), 1.0e9)
+    assert 6 in near and 7 in near
+    assert all(abs(np.log(0.7e9 * (1.6 / 0.7) ** (b / 15) / 1e9)) <= np.log(1.12) + 1e-9 or b in (6, 7)
+               for b in near)
+    assert 0 not in near and 15 not in near
+    # the target above every band: the top band is kept
+    assert bench_model.near_bands(codes, values, range(16), 3e9) == [15]
+    # too few bands run to interpolate: all are measured
+    assert bench_model.near_bands(codes, [0.0, 0.0, 1e9, 0.0], range(16), 1e9) == list(range(16))
+
+
 class DeadBands:
     """A core whose bands in DEAD do not oscillate, measured in order as bench_tuning.Core does."""
 
@@ -191,3 +206,36 @@ def test_slowest_takes_the_latest_lock_in_either_order():
     assert bench_model.slowest([outcome(True, 15e-6), outcome(True, 14e-6)]) == 15e-6
     assert bench_model.slowest([outcome(True, 14e-6), outcome(False, 20e-6)]) is None
     assert bench_model.slowest([]) is None
+
+
+def test_pump_curve_known_answers_and_garbled_input():
+    volts = np.arange(0.05, 1.76, 0.1)
+    up = np.where(volts < 1.4, 50e-6, 10e-6)
+    dn = np.where(volts > 0.3, 49e-6, 5e-6)
+    found = bench_model.pump_curve(volts, up, dn)
+    assert found["icp_up_a"] == pytest.approx(50e-6)
+    assert found["icp_dn_a"] == pytest.approx(49e-6)
+    assert found["pump_up_a"][-1] == pytest.approx(10e-6)
+    with pytest.raises(measure.MeasureError):
+        bench_model.pump_curve(volts, -up, dn)
+    with pytest.raises(measure.MeasureError):
+        bench_model.pump_curve(volts[::-1], up, dn)
+    with pytest.raises(measure.MeasureError):
+        bench_model.pump_curve(volts[:2], up[:2], dn[:2])
+    with pytest.raises(measure.MeasureError):
+        bench_model.pump_curve(volts, np.where(volts > 1, np.nan, up), dn)
+
+
+def test_print_jitter_lists_figures_and_writes_spectra(tmp_path, capsys):
+    figures = {"jitter_ps": 7.28, "share_oscillator_pct": 73.5, "corners_hz": [1e4, 2.5e7],
+               "spectra": {"offsets": [1e4, 1e5], "oscillator": [1e-30, 2e-31]},
+               "sources": [("oscillator", "xmxt", 60.0), ("tails", "xmt", 20.0)]}
+    bench_model.print_jitter(tmp_path, figures, top=1)
+    out = capsys.readouterr().out.splitlines()
+    assert "jitter_ps = 7.28" in out
+    assert "share_oscillator_pct = 73.5" in out
+    assert any(line.startswith("# xmxt: 60.0%") for line in out)
+    assert not any("xmt:" in line for line in out)
+    assert all(line.startswith("#") for line in out if "corners_hz" in line)
+    rows = (tmp_path / "noise_spectra.csv").read_text().splitlines()
+    assert rows[0] == "offset_hz,oscillator" and len(rows) == 3
