@@ -155,14 +155,13 @@ XMi0n trimb0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 XMgm vgmr vgmr vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ one OTA tail unit at 20 uA
 XMdump dump dump vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ a quarter of XMgm: at about 5 uA it sits at vgmr, so a bit node hardly moves when it toggles
 
-* vgm filter, 3.5 MOhm into 2.5 pF and the OTA tails' 3 pF of gates, tau about 17 us
+* vgm filter, 2.1 MOhm into 2.5 pF and the OTA tails' 3 pF of gates: tau 9.8 us at typical
+* and 13.0 us at the slow corner (vgm bench), under the 16 us limit
 * With fast high, vgm settles with 1/gm of XMgm (7.5 kOhm) times this cap. 2.5 pF keeps that
 * near 5 reference cycles at every corner, but the filter's own noise falls as the cap grows.
 XRf1 vgmr rf1 vss sky130_fd_pr__res_high_po_0p35 l=700
 XRf2 rf1 rf2 vss sky130_fd_pr__res_high_po_0p35 l=700
-XRf3 rf2 rf3 vss sky130_fd_pr__res_high_po_0p35 l=700
-XRf4 rf3 rf4 vss sky130_fd_pr__res_high_po_0p35 l=700
-XRf5 rf4 vgm vss sky130_fd_pr__res_high_po_0p35 l=700
+XRf3 rf2 vgm vss sky130_fd_pr__res_high_po_0p35 l=700
 XCf vgm vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * fast switch
