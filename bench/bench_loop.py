@@ -370,8 +370,7 @@ def main(env):
     blocks.update(bench_model.pump_currents(env, workdir / "model_pump"))
     blocks.update(bench_model.measure_pfd(env, workdir / "model_pfd"))
     model = fits.from_curve(c["name"], coefficients, VCTRL_MID, blocks)
-    model_times, model_errors = loop_model.step_response(model, vlock, SHIFT, round(SETTLE_STOP * REFERENCE_HZ),
-                                                         divider_phase=0.0)
+    model_times, model_errors = loop_model.step_response(model, vlock, SHIFT, round(SETTLE_STOP * REFERENCE_HZ))
     step_error = loop_model.agreement_pct(settle_times - settle_errors, settle_errors, model_times, model_errors,
                                           SHIFT)
 

@@ -342,7 +342,7 @@ def step_response(fit, vctrl, shift=1e-9, cycles=150, divider_phase=1.0, band=0,
     The loop starts with vctrl and the zero's node at VCTRL, the PFD cleared, the pump on and
     the first reference edge at SHIFT. DIVIDER_PHASE is the share of a divider period already
     run at time zero: 1 puts the first divider edge at zero, so the PFD first sees a clean step
-    of SHIFT, and 0 puts it a whole period later, after the first reference edge. Returns the
+    of SHIFT, as in the loop bench's settling run, and 0 puts it a whole period later. Returns the
     time of each reference edge and the error of the divider edge nearest it (t_div - t_ref,
     late positive).
     """
