@@ -1,15 +1,17 @@
 """Closed loop: the settling run and ten reference cycles on transistors.
 
-The whole loop on transistors runs at about 1.8 s of CPU a nanosecond, so a settling run
-of 3 us would take about 90 minutes a corner. As the specification allows, two runs
-serve instead:
+The whole loop on transistors costs about 1.1 s of CPU a simulated nanosecond even with
+trtol 7 and KLU, so a settling run of 3 us would take about an hour a corner. As the
+specification allows, two runs serve instead, side by side where a core is free:
 
 * settle: reference buffer, bias, PFD, pump, filter, monitor and logic on transistors,
   with the oscillator and divider behavioural and fitted to the tuning bench at this
   corner. It gives lock_phase_ps.
-* cycles: every block on transistors, started in lock with the reference 1 ns late,
-  for ten reference cycles. It shows the divider count and the sign of the first
-  correction, and gives power_mw.
+* free, then cycles: every block on transistors. The first run, with the pump off, finds
+  the divider's first edge after the warm-up; the second starts in lock with the reference
+  1 ns after that edge, for ten reference cycles. They show the divider count and the
+  first correction against the one that the pump current and the filter predict, and
+  give power_mw.
 """
 
 from pathlib import Path
@@ -30,10 +32,11 @@ WARMUP = 60e-9           # oscillator and divider start with the pump off
 CYCLES = 10
 STEP_MAX = 20e-12        # 50 points a VCO cycle
 
-# The d_cosim devices make ngspice drop trtol to 1, and the loop decks crawl at 1.2 to
-# 1.8 s of CPU a ns. trtol 7 with KLU runs at 0.71 s/ns, with the same edges within 5 ps
-# over 40 ns. KLU stays out of .noise decks, which it breaks, and bypass or a coarser step
-# limit moved the oscillator's period by 0.25 to 0.43%.
+# The d_cosim devices make ngspice drop trtol to 1, so the transistor decks run with
+# trtol 7 and KLU, at under half the CPU. The settling deck takes KLU alone: its divider
+# edge is a step placed at time points, and trtol 7 lets them spread to the 50 ps limit,
+# which moved lock_phase_ps from 30 to 53 at typical. KLU stays out of .noise decks, which
+# it breaks, and bypass or a coarser step limit moved the oscillator's period by 0.25 to 0.43%.
 XTRTOL = 7
 
 FILTER_HZ = (270e3, 1e9)  # near the zero, where R shows, and where C2 alone does
@@ -231,7 +234,6 @@ xdivider_buffer divider_in 0 0 vdd vdd ck_div sky130_fd_sc_hd__buf_2
 .options method=trap klu
 .control
 set num_threads=1
-set xtrtol={XTRTOL}
 set wr_singlescale
 save v(ref) v(ck_div) v(vctrl) i(Vdd)
 tran 10p {SETTLE_STOP:.6e} 0 50p
