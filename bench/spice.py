@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FATAL = re.compile(
     r"^(?:.*\berror\b(?! *= *0)|.*\bfatal\b|.*timestep too small|.*singular matrix"
     r"|.*no such vector|.*could not find|.*unknown subckt|.*unknown model"
-    r"|.*measure .* failed|.*simulation\(s\) aborted)",
+    r"|.*measure .* failed|.*simulation\(s\) aborted|.*mismatched xspice/co-simulator)",
     re.IGNORECASE | re.MULTILINE,
 )
 

@@ -155,3 +155,10 @@ def test_run_many_gives_each_log_in_order(pool, tmp_path):
 def test_broken_deck_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="ngspice failed"):
         spice.run(DIVIDER.replace("R2 b 0 1k", "X2 b 0 nosuchcell"), tmp_path, "divider")
+
+
+def test_fatal_lines():
+    stale = "Warning: mismatched XSPICE/co-simulator input counts: 41/40\n"
+    assert spice.FATAL.search(stale)
+    assert spice.FATAL.search("Error: no such vector v(foo)\n")
+    assert not spice.FATAL.search("Override trtol to 7 for xspice 'A' devices\nerror = 0\n")
