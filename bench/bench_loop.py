@@ -1,7 +1,7 @@
 """Closed loop: the settling run and ten reference cycles on transistors.
 
-The whole loop on transistors costs about 1.1 s of CPU a simulated nanosecond even with
-trtol 7 and KLU, so a settling run of 3 us would take about an hour a corner. As the
+The whole loop on transistors costs over a second of CPU a simulated nanosecond even with
+trtol 7 and KLU, so a settling run of 3 us would take an hour or more a corner. As the
 specification allows, two runs serve instead, side by side where a core is free:
 
 * settle: reference buffer, bias, PFD, pump, filter, monitor and logic on transistors,

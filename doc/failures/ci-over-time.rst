@@ -1,0 +1,114 @@
+CI ran over its time
+====================
+
+What failed
+-----------
+
+A clean-clone CI run took 37 to 41 minutes on 8 cores, against the plan's 30,
+and 209 minutes of CPU. A machine with 2 cores would need about 105 minutes
+for that CPU alone, too close to CI's limit of 120.
+
+Cause
+-----
+
+signoff runs each bench at each corner as one job. It runs as many jobs at
+once as it has cores (``-j``, every core by default), starts the next one as
+soon as one ends, and hands a job nothing but ``OMP_NUM_THREADS=1``. We saw
+this with a throw-away configuration of ten command benches that only slept:
+eight jobs ran at a time by default and four with ``-j 4``, each new job
+starting as another ended. A bench can therefore count on one core only.
+
+The tuning bench started four ngspice runs at each corner on top of that, so
+16 processes shared the 8 cores and every bench's wall time stretched. The loop
+bench ran its settling run, the run with the pump off and the ten transistor
+cycles one after another, and each of them crawled, because ngspice drops
+trtol to 1 for the d_cosim devices.
+
+Fix
+---
+
+The ngspice runner has one way to run jobs side by side. The cores are a pool
+of lock files in the machine's temporary folder. A bench holds one for as long
+as its process lives, and a run beside its first starts only on a core that it
+can lock, otherwise it waits for the bench's own core. When signoff fills
+every core, each bench runs its jobs one after another, and as the run drains
+the long benches spread out. ``SSCG_CORES`` caps the pool, for a machine that
+is shared.
+
+The loop bench runs its settling run beside the two transistor runs, and the
+divider bench runs its grid trials side by side. The transistor decks run with
+``set xtrtol=7`` and KLU. The settling deck takes KLU alone, because its
+behavioural divider edge is a step placed at time points, and trtol 7 let the
+steps spread to the 50 ps limit.
+
+Figures of the loop bench at typical, each from one ``signoff sim`` run while
+other work loaded the machine (load average 7 to 10 on 8 cores), so its CPU
+minutes are higher than on a quiet machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop bench
+     - lock_phase_ps
+     - count min / max
+     - fall of vctrl (mV)
+     - power_mw
+     - CPU min
+     - wall min
+   * - runs one after another, trtol 1 (3-bit core)
+     - 30.37
+     - 20 / 20
+     - 20.00
+     - 7.722
+     - 29.2
+     - 37.1
+   * - runs side by side (3-bit core)
+     - 30.37
+     - 20 / 20
+     - 20.00
+     - 7.722
+     - 30.9
+     - 25.1
+   * - trtol 7 and KLU in all three decks (3-bit core)
+     - 53.41
+     - 20 / 20
+     - 20.12
+     - 7.722
+     - 15.9
+     - 10.6
+   * - KLU alone in the settling deck (4-bit core)
+     - 30.22
+     - 20 / 20
+     - 19.98
+     - 7.138
+     - 18.4
+     - 11.4
+   * - the same, with the whole logic top through d_cosim
+     - 30.12
+     - 20 / 20
+     - 20.01
+     - 7.411
+     - 29.1
+     - 19.9
+
+The settling deck alone, run three ways from one deck, took 630 s of CPU with
+trtol 1, 509 s with KLU (both 30.37 ps) and 445 s with trtol 7 and KLU
+(53.41 ps). The runs with the pump off (90 ns) and the ten cycles (274 ns)
+took 114 s and 310 to 330 s with trtol 7 and KLU, 1.1 to 1.3 s of CPU a
+simulated nanosecond on the loaded machine.
+
+With the whole logic top the settling run became the longest part of the
+bench (972 s of CPU at typical and 894 s at slow, against 569 s with the
+preset top), and at slow it needs most of its 3 us, since the phase error
+stays under 100 ps only after 120 reference cycles. trtol 7 does not pay
+there: over its first 600 ns it cut the CPU from 186 s to 133 s but put the
+divider edges up to 42 ps off, and with a 20 ps step limit the edges came
+within 17 ps at 346 s. The oscillator search before the runs costs about
+2 minutes of CPU, and its single points gain nothing from batching, because
+each ngspice run starts in under a second and a point's transient takes about
+10 s.
+
+This is still over the plan's budget. The loop bench took 29.1 minutes of CPU
+at typical and 26.4 at slow on the loaded machine, against 35 for its three
+corners, and the divider bench 14.6 at typical, most of it in its two grid
+trials of about 7 minutes each.
