@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.setup
 
-.PHONY: all loop test unit signoff cosim tables setup clean lint
+.PHONY: all loop test unit signoff cosim tables crossings setup clean lint
 
 all: loop
 
@@ -23,6 +23,10 @@ signoff: setup cosim
 		signoff run $$config || exit 1; \
 	done
 	@echo "== pending"; cat signoff/pending
+
+# each block's shortest bench at the corner crossings outside CI, recorded in doc/crossings.rst
+crossings: setup cosim
+	$(PYTHON) scripts/crossings.py -j 2
 
 # control logic: Verilator lint and a generic synthesis that must hold no latch
 LOGIC_RTL := $(addprefix rtl/,$(shell cat rtl/sscg_logic.f))

@@ -179,16 +179,19 @@ wrdata vctrl.dat v(vctrl) i(Vsense)
     return text
 
 
-def mismatch_deck(env):
+def mismatch_deck(env, sweep=None):
     """DC currents of one pump with only up, then only dn, steered to a forced vctrl.
 
     One pump and one bias serve both sweeps, so that a mismatch sample compares the
-    up and dn sources of the same devices.
+    up and dn sources of the same devices. SWEEP is (from, to, step) of vctrl; the
+    default covers MISMATCH_AT.
     """
     vdd = spice.corner(env)["vdd"]
     text = spice.head(env, "pump bench, up and dn currents")
     low, high = MISMATCH_AT[0], MISMATCH_AT[-1]
     step = MISMATCH_AT[1] - MISMATCH_AT[0]
+    if sweep is not None:
+        low, high, step = sweep
     text += f"""
 Vdd vdd 0 {{vdd}}
 {bias_lines()}

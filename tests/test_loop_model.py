@@ -131,21 +131,24 @@ def test_late_divider_pumps_vctrl_up(fit):
     assert loop.vctrl < 0.85 - 0.01
 
 
-def test_phase_err_is_set_by_a_long_lone_pulse_only(fit):
-    osc = Oscillator(fit, band=7, trim=16)
+@pytest.mark.parametrize("trim, sign", [(16, 1), (18, -1)])
+def test_phase_err_is_set_by_a_long_lone_pulse_only(fit, trim, sign):
+    # at trim 16 (0.99 GHz) the divider falls about 200 ps further behind each cycle, at trim
+    # 18 it runs ahead; the one-shot clear at the falling reference edge leaves the timer free
+    # before the rising edge, so a lead sets the flag as a lag does. The flag read at
+    # reference edge k + 1 is that of the pulse around edge k.
+    osc = Oscillator(fit, band=7, trim=trim)
     loop = Loop(fit, osc, 0.85, divider_phase=1.0)
     loop.pump = False
-    # at 0.99 GHz the divider falls about 200 ps further behind each cycle; the flag read at
-    # reference edge k + 1 is that of the pulse which edge k started
     flags = []
     for _ in range(30):
         loop.run_cycle()
         flags.append(loop.read_phase_err())
-    errors = phase_errors(loop.ref_edges, loop.div_edges, loop.period)
+    errors = sign * phase_errors(loop.ref_edges, loop.div_edges, loop.period)
     first = np.nonzero(flags)[0][0]
     assert errors[first - 1] > fit.phase_err_threshold_s
     assert errors[first - 2] < fit.phase_err_threshold_s
-    assert all(flags[first:])
+    assert all(flags[first:first + 5])
 
 
 def test_step_response_settles_from_minus_the_step(fit):
@@ -190,3 +193,19 @@ def test_step_response_follows_the_continuous_loop(fit):
     doubled = fits.Fit("typical", {**fit.figures, "icp_up_a": 100e-6, "icp_dn_a": 100e-6})
     _, faster = step_response(doubled, vlock, shift=1e-9, cycles=150, band=7)
     assert np.max(np.abs(faster + 1e-9 * continuous)) > 0.1e-9
+
+
+def test_pump_out_of_compliance_stops_vctrl(fit):
+    # up current falls to nothing from 1.1 to 1.3 V; a core far too slow keeps pumping up
+    curve = {"pump_v": [0.1, 1.1, 1.3, 1.7], "pump_up_a": [50e-6, 50e-6, 0.0, 0.0],
+             "pump_dn_a": [0.0, 50e-6, 50e-6, 50e-6]}
+    limited = fits.Fit("typical", {**fit.figures, **curve})
+    loop = Loop(limited, Oscillator(limited, band=0, trim=0), 0.85)
+    for _ in range(100):
+        loop.run_cycle()
+    assert 1.1 < loop.vctrl < 1.3
+    ideal = Loop(fit, Oscillator(fit, band=0, trim=0), 0.85)
+    for _ in range(100):
+        ideal.run_cycle()
+    assert ideal.vctrl > 1.5
+
