@@ -39,10 +39,11 @@ Blocks
    * - ``vctrl_mon``
      - two comparators with about 40 mV of hysteresis at 1.25 V and 0.45 V
 
-The parents ``mmd`` and ``sscg_analog`` only wire these together. The loop logic in the
-transistor runs is the MASH 1-1-1 (``rtl/mash111.sv``) and a top that holds preset band,
-trim and ratio codes (``rtl/sscg_loop_top.sv``), run by Icarus through ngspice's d_cosim.
-Every logic output reaches the analog blocks through a kit buf_2.
+The parents ``mmd`` and ``sscg_analog`` only wire these together. The transistor runs use
+the whole control logic ``sscg_logic`` through ngspice's d_cosim on Icarus. A simulation
+wrapper writes manual mode and the preset band, trim and ratio codes through its register
+port after each reset, so the sequencer starts at the hold release with those codes. Every
+logic output reaches the analog blocks through a kit buf_2.
 
 Changes from the 0.13 um reference
 ----------------------------------

@@ -45,8 +45,11 @@ Faults
        start from ``en`` and from the supply ramp (``bias``). The vgm filter,
        its switch and the bias start-up in the model, with lock_time at every
        corner (``model``).
-     - ``vgm`` (row vgm_settle) and ``bias`` (bias_start) run at every
-       corner. ``model``: not built yet (pending).
+     - ``vgm`` (vgm_settle) and ``bias`` (bias_start) run at every corner.
+       ``model`` carries the vgm filter, the ``fast`` switch with its
+       measured charge injection and the bias start from ``en``, and prints
+       lock_us at every corner and at hot and cold. With the filter left slow
+       during the search, every start ends in ``cal_fail`` in the model.
    * - 2
      - phase_ok was never true at the slow corner or with the spread on. Up
        and dn last as long as the reset path (1.1 to 1.3 ns at ss), which
@@ -58,9 +61,9 @@ Faults
      - PFD at zero and at 3.5 ns phase error at the three corners (``pfd``).
        Lock held with the spread on for two triangle periods without
        lost_lock (``logic``).
-     - ``pfd`` (rows pfd_clear_at_zero, pfd_set_at_3p5ns and
-       pfd_clear_at_2ns) runs at every corner. ``logic``: not
-       built yet (pending).
+     - ``pfd`` (pfd_clear_at_zero, pfd_set_at_3p5ns, pfd_clear_at_2ns) runs
+       at every corner. The logic case dr2_spread_held runs and fails,
+       because the triangle profile and the spread are not built (pending).
    * - 3
      - The trim residual did not fit the vctrl window. A truncating search
        over 4% codes with a 1.56% count resolution ended up to 5.6% slow,
@@ -73,7 +76,9 @@ Faults
        cycles, and a 400-cycle lock timeout sets ``cal_fail``.
      - Targets swept across a band with the model at 80 MHz/V, the locked
        vctrl within 0.45 to 1.20 V, and the lock timeout (``logic``).
-     - not built yet (pending)
+     - ``logic``: dr3_target_sweep (12 targets across a band at 80 MHz/V,
+       locked vctrl 0.76 to 1.00 V) and dr3_lock_timeout (``cal_fail`` 400 to
+       410 cycles after release) pass against the model's typical fit.
    * - 4
      - The varactor never inverted inside the vctrl window. With its gates on
        the tank (0.7 to 0.9 V) and vctrl on source and drain, a channel needed
@@ -85,9 +90,9 @@ Faults
        window with a positive Kvco.
      - Kvco and its sign at vctrl of 0.45, 0.85 and 1.25 V at every corner
        (``tuning``).
-     - ``tuning`` (rows kvco_045, kvco_085 and kvco_125) runs at every
-       corner. The gain is positive everywhere, and the fast corner misses the
-       plan's 80 to 160 MHz/V at 1.25 V (pending).
+     - ``tuning`` (kvco_045, kvco_085, kvco_125) runs at every corner. The
+       gain is positive everywhere. Kvco at 0.45 V at the fast corner and at
+       1.25 V at the slow corner miss the plan's 80 MHz/V (pending).
    * - 5
      - The jitter budget understated the oscillator. At -92 dBc/Hz at 1 MHz,
        the loop leaves 8.2 ps at 120 MHz/V and 9.7 ps at 80 MHz/V. That fails
@@ -152,7 +157,10 @@ Faults
        after three cycles without a reference toggle, and vctrl holds on C1.
        The sequencer resumes when the reference returns (see 14 for where).
      - ref_clk stopped for 2 us while locked (``logic``).
-     - not built yet (pending)
+     - ``logic``: dr9_reference_stop (locked and the pump enable fall 8 to 9
+       ck_div edges after the last reference edge, and the loop relocks at
+       step 4) and dr9_resume_recalibrates pass against the model's typical
+       fit.
    * - 10
      - clk_out carried the search trials. Calibration and every relock run
        the core up to the top band, up to 1.6 GHz at the fast corner, and
@@ -176,7 +184,9 @@ Faults
        time constants (about 4000 reference cycles), and then 16 new
        consecutive reports are needed for the next step.
      - A slow drift across each threshold (``logic``).
-     - not built yet (pending)
+     - ``logic``: dr11_drift_high and dr11_drift_low pass. One step comes 18
+       cycles after the report begins, and the next 4016 cycles after the
+       first.
    * - 12
      - Turning the spread off could hang. At 20.000 the MASH input is zero, so
        the first accumulator's residue e1 is frozen and the running phase
@@ -217,7 +227,8 @@ Faults
        restarts at step 1 otherwise. If lock then fails within 400 cycles of
        a resume, one full calibration is run before ``cal_fail`` is set.
      - A ten-cycle reference pause during the trim search (``logic``).
-     - not built yet (pending)
+     - ``logic``: dr14_pause_in_trim_search passes. The sequencer restarts at
+       step 1 and locks without ``cal_fail``.
    * - 15
      - The bias start-up bench did not test the start the sequencer uses. In
        use, vdd has been stable for milliseconds with the bias off when step 1
@@ -232,8 +243,8 @@ Faults
        slower of the two starts, and the model takes the start from ``en``.
      - Both starts at every corner (``bias``), and the start from ``en`` in
        the model (``model``).
-     - ``bias`` runs both starts at every corner. ``model``: not
-       built yet (pending).
+     - ``bias`` runs both starts at every corner and at hot and cold.
+       ``model`` takes the start from ``en``, inside the 100-cycle wait.
 
 Review of the first loop
 ------------------------
@@ -266,7 +277,13 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        capacitor.
      - range_low, range_high and bias_start at the crossings hot and cold
        (crossings configuration), and the crossings make target.
-     - not built yet (pending as review_R1)
+     - ``crossings`` (range_low, range_high, bias_start, and own rows for
+       coverage, trim folds and the tails' margin) runs at hot and cold.
+       ``make crossings`` records the tuning, bias and vgm benches at six
+       more crossings in the generated table "Corner crossings": all met but
+       the tails' margin at ss, 1.71 V, 125 C with low R and C (pending as
+       vco_tail_ss_low_hot). The pfd, pump, monitor, gate and divider benches
+       have not run there (pending as crossings).
    * - R2
      - Trim codes folded back at the slow corner. Trim 31 ran slower than
        trim 24 in several bands because the OTA2 tail had left saturation,
@@ -276,7 +293,9 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        taken as extremes over every simulated point.
      - A tuning row counting the trim codes that do not raise the frequency,
        at every corner, and the tails' Vds margin printed (``tuning``).
-     - not built yet (pending as review_R2)
+     - ``tuning`` prints trim_folds (at most 0) and tail_margin (at least 50
+       mV) at every corner, and range figures are extremes over every point.
+       Met.
    * - R3
      - Extraction will take most of the top margin. 30 fF a side on cp/cn
        cost 6.5% at slow, and a moderate extraction took range_high from
@@ -286,7 +305,9 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        loads estimated from that floorplan, and its top is 1.27 GHz or more.
      - core_range_high on the extracted core, and range_high with the layout
        in the loop.
-     - not built yet (pending as review_R3)
+     - Schematic part built: cp/cn carry 15 fF a side, the tank 20 fF and
+       bp/bn 8 fF, estimated from a floorplan with the Rf bank against OTA2's
+       drains. The extracted core is not built yet (pending as review_R3).
    * - R4
      - The output duty cycle had no margin at the fast corner: 48.2% with no
        mismatch and 47.05% at the worst of twelve samples, from a single-
@@ -296,7 +317,7 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        by one side and reset by the other.
      - duty and duty_mismatch from the buffer bench driven by the extracted
        core.
-     - not built yet (pending as review_R4)
+     - not built yet, waits for the drawn core (pending as review_R4)
    * - R5
      - The hold bench's stand-in load halved its figure. With the real pump
        and filter the hold settled in 1.97 us at typical and 2.87 us at slow,
@@ -305,7 +326,9 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - Every bench loads its block with the next stage, and the hold path is
        mended.
      - bias_hold with the real ``cp`` and ``lpf`` (``bias``).
-     - not built yet (pending as review_R5)
+     - ``bias`` (bias_hold) holds the real ``cp`` and ``lpf``. vhold has its
+       own resistor string and the pump's hold switch is 8 um wide. Met at
+       every corner.
    * - R6
      - Own rows would pass a broken block. A pump at a twentieth of its
        current passed the 1 mV correction row, nothing held the pump current,
@@ -317,14 +340,20 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        against the fall that the measured current predicts.
      - Those rows (``pump``, ``vgm``, ``vctrl_mon``, ``pfd``, ``loop``) and
        the circuit fault that moves a model row.
-     - not built yet (pending as review_R6)
+     - Rows pump_current (33.2 to 83.8 uA, derived from the model's margin
+       and crossover rows), vgm_tau and vgm_tau_fast, vctrl_mon_high and
+       vctrl_mon_low (nominal and 8 mismatch samples), pfd_reset_pulse as the
+       shorter of up and dn, and loop_correction_ratio (measured over
+       predicted fall, 0.7 to 1.3). The planted faults cp_weak_mirror and
+       lpf_short_resistor.
    * - R7
      - The spur used the plan's 120 MHz/V, not the oscillator's 147 to 171
        MHz/V, about 2 to 3 dB optimistic.
      - moderate
      - The pump bench measures Kvco itself.
      - spur and spur_stretch at every corner (``pump``).
-     - not built yet (pending as review_R7)
+     - ``pump`` measures Kvco at the codes the search picks near 1.0 GHz, and
+       spur and spur_stretch use it at every corner.
    * - R8
      - CI took 37 to 41 minutes against 30. Sixteen ngspice processes ran on
        8 cores, the loop bench's runs went one after another, and the d_cosim
@@ -333,7 +362,11 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - The CPU budget of the plan, side-by-side runs capped at the free
        cores, and xtrtol with KLU in the transient loop decks.
      - The measured time of a clean-clone CI run, in the README.
-     - not built yet (pending as review_R8)
+     - Partly built. The ngspice runner starts runs beside a bench's first
+       only on cores no other bench holds, the loop bench runs its settling
+       run beside the transistor runs, and KLU with trtol 7 is in the
+       transistor decks. The CI time and CPU of a clean clone are over the
+       plan's budget (pending as review_R8).
    * - R9
      - The MASH missed the shortest ck_div period. Three chained 24-bit adds
        took 12.15 to 23.4 ns at the slow corner, against 11.1 ns.
@@ -342,7 +375,9 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        it bit for bit.
      - The MASH test against the model, and the flow's ck_div constraint (see
        13).
-     - not built yet (pending as review_R9)
+     - RTL part built: ``sscg_mash`` has one 24-bit adder a stage and the
+       Python MASH follows it bit for bit (MASH test on Icarus). The flow's
+       ck_div constraint is not built (pending as review_R9).
    * - R10
      - The logic had no reset or crossing synchronisers, although locked
        ck_ref and ck_div edges coincide, and the MASH had no running phase
@@ -351,7 +386,9 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - A reset synchroniser in each domain and two-flop synchronisers on
        every crossing.
      - The Icarus reset test and the cases of the logic bench (``logic``).
-     - not built yet (pending as review_R10)
+     - Built. The Icarus reset test finds no unknown output bit (``logic``).
+       The cocotb cases run. logic_failures still carries the misses of the
+       cold fit and the spread (pending).
    * - R11
      - The loop gain spread past the plan. The pump current followed the bias
        (28 to 100 uA over the crossings) and Kvco spanned 80 to 171 MHz/V,
@@ -361,7 +398,8 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        current needs a trim of its own.
      - Phase margin of at least 45 degrees and crossover within 0.5 to 2 MHz
        (``model``).
-     - not built yet (pending as review_R11)
+     - ``model`` prints phase_margin, crossover_low and crossover_high at
+       every corner and at hot and cold.
    * - R12
      - Noise on vgm is the second jitter source. vgm moves the frequency by
        2.16 GHz/V, 13 times Kvco.
@@ -369,7 +407,7 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - A second pole or a larger capacitor in the vgm filter if the estimate
        asks for it.
      - Jitter at slow by source (``model``).
-     - not built yet (pending as review_R12)
+     - ``model`` prints the jitter at slow with the share of each source.
    * - P1
      - The reference watchdog fired with the reference present. A toggle on
        every ck_ref edge, sampled on ck_div edges that the MASH moves by
@@ -380,7 +418,9 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        after six quiet ck_div cycles.
      - ck_div edges carrying the MASH phase error with the clock-tree offset
        swept over 2 ns either way (``logic``).
-     - not built yet (pending as review_P1)
+     - ``logic``: p1_watchdog_offset passes (no false watchdog over the
+       offsets), and the planted fault watchdog_toggle_every_edge fails 8 of
+       9 offsets.
    * - P2
      - The added crossings would have pushed CI further past 30 minutes. A
        full tuning scan at two more corners adds 40 to 70 CPU minutes.
@@ -388,7 +428,8 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - A short tuning mode of about 20 points at the crossings, and the CPU
        budget of the plan.
      - The measured CI time.
-     - not built yet (pending as review_P2)
+     - The short tuning mode is built (2.6 and 3.0 CPU minutes at hot and
+       cold). The measured CI time is over 30 minutes (pending as review_P2).
    * - P3
      - A wider trim cannot add range at the slow corner, because the tail has
        no headroom for 1.6 times the mid current at 125 C.
@@ -396,14 +437,17 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - Extra range goes into the band bank or a switched gyrator capacitor,
        never the trim.
      - The tails' Vds margin printed by the tuning bench at slow.
-     - not built yet (pending as review_P3)
+     - ``tuning`` prints the tails' margin at the top trim code at every
+       corner. 51.4 mV at slow. Met.
    * - P4
      - A ratio crossing bit by bit shows wrong ratios. A write from 19 to 20
        can show 16 or 23 for one ck_div cycle.
      - moderate
      - The ratio crosses with the spread settings' request and acknowledge.
      - A ratio written while locked (``logic``).
-     - not built yet (pending as review_P4)
+     - ``logic``: p4_ratio_write passes (every MMD load is the old or the new
+       ratio). The RTL has no delays, so the case shows the handshake's
+       order, not per-bit skew.
    * - P5
      - The spread stop can take up to 19 us with the 2^-10 fraction, 400
        cycles on average over 200 triangles.

@@ -16,46 +16,70 @@ sscg is a charge-pump PLL on SKY130 at 1.8 V that makes the 1.0 GHz fabric clock
 ## Results
 
 Every figure below is a schematic figure (transistor circuits with junction areas and
-estimated wire loads, not yet a layout) from the named bench at the corner named. The loop rows come from the two runs of the
-`loop` bench described in the design notes, section "Closing the loop": the settling run has a behavioural
-oscillator and divider fitted to the tuning bench at that corner, and the ten-cycle run
-has every block on transistors. Rows that are not met or not built stand in
-`signoff/pending`.
+estimated wire loads, not yet a layout) or a model figure, as its row says, from the named
+bench at the corner named. The corners are typical (tt, 1.80 V, 27 C), slow (ss, 1.71 V,
+125 C, high R and C) and fast (ff, 1.89 V, -40 C, low R and C), and the crossings hot (ff,
+1.71 V, 125 C, low R and C) and cold (ff, 1.89 V, -40 C, high R and C). The loop rows come
+from the two runs of the `loop` bench described in the design notes, section "Closing the
+loop": the settling run has a behavioural oscillator and divider fitted at that corner, and
+the ten-cycle run has every block on transistors with the control logic through d_cosim.
+The model rows come from the `model` bench, which measures the blocks at its corner and
+runs the loop model from reset (see "Loop model"). Rows that are not met or not built stand
+in `signoff/pending`.
 
-| Row | Limit | typical | slow | fast | Bench, run |
-|---|---|---|---|---|---|
-| range_low (GHz) | at most 0.85 | 0.689 | 0.650 | 0.570 | `tuning` |
-| range_high (GHz) | at least 1.10 | 1.791 | 1.400 | 1.897 | `tuning` |
-| band_overlap (%) | at least 1.0 | 7.39 | 8.75 | 7.54 | `tuning` |
-| divider_margin (%) | at least 10 | 50 | 50 | 50 | `divider`, against the oscillator maximum it measures (1.79, 1.41, 1.90 GHz); 50% is the top of its grid, so a lower bound |
-| bias_start (us) | at most 2 | 1.15 | 1.47 | 0.91 | `bias`, slower of supply ramp and `en` |
-| spur (dBc) | at most -35 | -70.3 | -69.5 | -67.8 | `pump`, with 120 MHz/V |
-| lock_typical, lock_corners (ps) | at most 100 | 30.4 | 25.8 | 42.7 | `loop`, settling run |
-| power_analog (mW) | at most 24 | 7.72 | | | `loop`, ten cycles on transistors |
-| duty, duty_mismatch | 47 to 53% | not built | | | waits for the extracted core |
-| spread, jitter, lock_time, step_agreement | | not built | | | loop model |
-| logic and flow rows | | not built | | | control logic, cocotb bench, flow |
+The figures were taken from `signoff sim` runs of each bench at each corner while the
+blocks were finished, on the commits that the design notes and the failure notes name. The
+final clean-clone run of `make test` is described at the end of this section.
+
+| Row | Limit | typical | slow | fast | hot | cold | Bench, kind |
+|---|---|---|---|---|---|---|---|
+| range_low (GHz) | at most 0.85 | 0.401 | 0.295 | 0.500 | 0.546 | 0.305 | `tuning`, schematic |
+| range_high (GHz) | at least 1.10 | 1.911 | 1.360 | 2.485 | 2.274 | 1.713 | `tuning`, schematic |
+| band_overlap (%) | at least 1.0 | 9.29 | 8.58 | 8.49 | | | `tuning`, schematic |
+| divider_margin (%) | at least 10 | | 50 | 50 | | | `divider`, against the oscillator maximum it measures; 50% is the top of its grid, so a lower bound |
+| bias_start (us) | at most 2 | 1.155 | 1.469 | 0.907 | 0.990 | 1.429 | `bias`, slower of supply ramp and `en`, schematic |
+| spur (dBc) | at most -35 | -69.5 | -68.8 | -67.1 | | | `pump`, with the Kvco it measures (131 MHz/V), schematic |
+| lock_time (us) | at most 20 | 13.92 | 13.86 | 14.86 | 14.58 | 13.96 | `model`, model from the measured blocks |
+| jitter (ps rms, 10 kHz to 25 MHz) | at most 10 (stretch 8), slow only | | 7.34 | | | | `model`, estimate from the simulated ISF, device noise and measured loop gain of the schematic |
+| lock_typical, lock_corners (ps) | at most 100 | 30.1 | 36.4 | 42.8 | | | `loop`, settling run, schematic |
+| step_agreement (%) | at most 20 | not met | | | | | `loop` against `model` (pending) |
+| power_analog (mW) | at most 24 | 7.41 | | | | | `loop`, ten cycles on transistors |
+| logic_failures | 0 | 3 | | | | | `logic`, RTL on Icarus against the model's fits (pending: spread not built, cold fit) |
+| logic_reset_unknowns | 0 | 0 | | | | | `logic`, RTL on Icarus |
+| duty, duty_mismatch | 47 to 53% | not built | | | | | waits for the extracted core |
+| spread_down, spread_up, spread_rate | | not built | | | | | triangle profile |
+| slack, route_violations, power_logic | | not built | | | | | flow |
 
 The project's own rows, from the plan and the design review:
 
-| Row | Limit | typical | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Kvco at vctrl 0.45 / 0.85 / 1.25 V (MHz/V) | 80 to 160, positive | 121 / 157 / 140 | 139 / 159 / 108 | 80 / 159 / **171** | `tuning` |
-| Sweep over bands and trims (GHz) | 0.70 to 1.60 at typical | 0.689 to 1.791 | | | `tuning` |
-| vgm settling after a 4-code step, `fast` high (cycles) | at most 8 | 4.6 | 6.6 | 3.3 | `vgm` |
-| phase_err at zero / at 3.5 ns | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | `pfd` |
-| Shortest clk_out pulse with `en` toggling (% of period) | at least 45 | 49.3 | 49.0 | 48.3 | `gate` |
-| Oscillator cycles in each reference cycle | exactly 20 | 20 | 20 | 20 | `loop`, ten cycles on transistors |
-| Fall of vctrl 10 ns after a 1 ns late reference (mV) | at least 1 | 20.0 | 20.5 | 17.3 | `loop`, ten cycles on transistors |
-| Residual error, behavioural loop (ps) | at most 100 | 3 | 9 | 1 | `loop_behavioural` (model, with the kit filter) |
+| Row | Limit | typical | slow | fast | hot | cold | Bench |
+|---|---|---|---|---|---|---|---|
+| Kvco at vctrl 0.45 / 0.85 / 1.25 V (MHz/V) | 80 to 160, positive | 121 / 134 / 115 | 141 / 137 / **75** | **63** / 125 / 135 | | | `tuning` |
+| Sweep over bands and trims (GHz) | 0.70 to 1.60 at typical | 0.401 to 1.911 | | | | | `tuning` |
+| Trim codes that do not raise the frequency | 0 | 0 | 0 | 0 | 0 | 0 | `tuning` |
+| Coverage of 0.85 to 1.10 GHz by the search (%) | 100 | 100 | 100 | 100 | 100 | 100 | `tuning` |
+| Tails' Vds margin at trim 31 (mV) | at least 50 | 286 | 51 | 517 | 87 | 556 | `tuning` |
+| Hold of the filter onto vhold (us) | at most 2 | 0.96 | 1.25 | 0.71 | | | `bias`, real pump and filter |
+| vgm settling after a 4-code step, `fast` high (cycles) | at most 8 | 3.5 | 4.5 | 3.0 | | | `vgm` |
+| vgm time constant, `fast` low (us) | 1.44 to 16 | 9.8 | 13.0 | 8.0 | | | `vgm` |
+| vgm time constant, `fast` high (ns) | at most 50 | 22.3 | 31.9 | 16.2 | | | `vgm` |
+| Monitor thresholds referred to 1.8 V (V) | 1.25 and 0.45, within 0.04 | 1.255, 0.447 | 1.254, 0.446 | 1.255, 0.448 | | | `vctrl_mon` (8 mismatch samples at typical: 1.249 to 1.261, 0.436 to 0.456) |
+| phase_err at zero / at 3.5 ns | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | | | `pfd` |
+| Reset pulse, shorter of up and dn (ps) | at least 250 | 532 | 585 | 355 | | | `pfd` (8 mismatch samples at typical: 505 to 548) |
+| Pump current (uA) | 33.2 to 83.8 | 53.2 | 58.8 | 49.3 | | | `pump_match` |
+| Pump up against dn (%) | within 5 | -2.8 | -3.0 | -3.4 | | | `pump`; 8 mismatch samples at typical: -4.84 to 2.38 (`pump_match`) |
+| Phase margin (degrees) | at least 45 | 60.1 | 54.1 | 55.1 | 55.0 | 60.1 | `model` |
+| Crossover over vctrl 0.45 to 1.25 V (MHz) | 0.5 to 2 | 0.99 to 1.04 | 1.04 to 1.57 | 0.71 to 0.98 | 0.64 to 1.01 | 0.76 to 0.84 | `model` |
+| Shortest clk_out pulse with `en` toggling (% of period) | at least 45 | 49.3 | 49.0 | 48.3 | | | `gate` |
+| Oscillator cycles in each reference cycle | exactly 20 | 20 | 20 | 20 | | | `loop`, ten cycles on transistors |
+| First correction over the fall that the dn current and filter predict | 0.7 to 1.3 | 0.873 | 0.793 | 0.790 | | | `loop`, ten cycles on transistors |
 
-The figures were read from a whole `make test` on a clean clone, with an empty HOME,
-made after the ngspice runner was fixed to write its `.spiceinit` atomically (design
-failure "Parallel ngspice runs lost their settings"). It took 41 minutes on 8 cores, of
-which the spec check took 40.7, and none of the ngspice logs of its spec check says that
-it ran without the kit's compatibility modes. Its verdict is
-SIGNOFF OPEN: everything that fails is on the pending list, so nothing here is signed off
-yet.
+Bold figures miss their row and stand in `signoff/pending`. The jitter estimate comes from
+32 charge kicks and `.noise` at eight points of the cycle (see "Noise"), and at slow 73% of
+it is the oscillator's own device noise. The slow corner is not the worst for this core:
+the same estimate gives 11.5 ps at typical and 15.4 ps at fast, where the noise of the
+OTA tails through vgm is larger. The specification holds the row at slow only, so that is
+recorded and not gated.
 
 ## Using it
 
@@ -66,9 +90,11 @@ Two commands do everything on a fresh machine, set-up included:
 | `make` | the main job: the closed loop on transistors at the typical corner, with its results printed |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints at the end. The configuration is `signoff/sscg.toml`. It includes the locked limits `signoff/sscg.limits.toml`, which are a copy of the specification's and are never edited here.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints at the end. The configurations are `signoff/sscg.toml` (the three corners) and `signoff/crossings.toml` (the crossings hot and cold). Each includes its locked limits (`signoff/sscg.limits.toml`, `signoff/crossings.limits.toml`), which are copies of the specification's and are never edited here. `signoff/vco_core.limits.toml` waits for the drawn core.
 
-The other tools come with the machine: ngspice 45, Icarus Verilog 13 and the SKY130 PDK under `$PDK_ROOT`. `scripts/setup.sh` checks for them and installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest and cocotb).
+The other tools come with the machine: ngspice 45, Icarus Verilog 13, Verilator, yosys and the SKY130 PDK under `$PDK_ROOT`. `scripts/setup.sh` checks for them and installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest and cocotb).
+
+Two more targets are not part of CI. `make crossings` runs the shortest benches at six more corner crossings and writes the generated table in `doc/crossings.rst`. `make lint` runs Verilator's lint and a latch-free yosys synthesis of the control logic (the unit tests run it too).
 
 ## Layout of the project
 
