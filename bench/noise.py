@@ -40,6 +40,10 @@ HOLD_HENRY = 1e9         # DC hold of an inner node that is open from 1 kHz up
 NOISE_PER_DECADE = 6
 NOISE_FREQS = 10 ** (4 + np.arange(4 * NOISE_PER_DECADE + 1) / NOISE_PER_DECADE)   # 10 kHz to 100 MHz
 PUMP_WHITE_HZ = 100e6     # well above the pump's flicker corner
+IDLE_VDS = 0.01           # V, a tail leg whose band switch is open
+
+
+BIASES = ("vgm", "vpair")   # the tails' gate ports: trimmed OTA tails, untrimmed pair tail
 
 
 class NoiseError(RuntimeError):
@@ -166,8 +170,9 @@ def flatten(cells, cell, portmap, prefix="c", path=()):
 class Core:
     elements: list
     ports: dict
-    tails: list          # FETs whose gate is on vgm, each on its own net here
+    tails: list          # FETs whose gate is on vgm or vpair, each on its own net here
     inner: list          # nets that are no port
+    biases: list = field(default_factory=list)   # the port of each tail's gate
 
 
 def core_from(netlist_text, band_pins):
@@ -175,7 +180,7 @@ def core_from(netlist_text, band_pins):
     if "vco_core" not in cells:
         raise NoiseError("no vco_core in the netlist")
     ports = cells["vco_core"][0]
-    known = {"vdd", "vss", "vctrl", "vgm", "vvar", "outp", "outn", *band_pins}
+    known = {"vdd", "vss", "vctrl", *BIASES, "vvar", "outp", "outn", *band_pins}
     if set(ports) != known:
         raise NoiseError(f"vco_core ports {ports} differ from {sorted(known)}")
     portmap = {p: p for p in ports}
@@ -184,16 +189,20 @@ def core_from(netlist_text, band_pins):
 
     # split the tails' gates so that each has its own source
     tails = []
+    biases = []
     for element in elements:
-        if element.terminals.get("g") == "vgm":
-            gate = f"vgm_t{len(tails)}"
+        bias = element.terminals.get("g")
+        if bias in BIASES:
+            gate = f"{bias}_t{len(tails)}"
             element.nodes[1] = gate
             element.terminals["g"] = gate
             tails.append(element)
-    if not tails:
-        raise NoiseError("no FET gate on vgm in vco_core")
+            biases.append(bias)
+    for bias in BIASES:
+        if bias not in biases:
+            raise NoiseError(f"no FET gate on {bias} in vco_core")
     inner = sorted({n for e in elements for n in e.nodes if n.startswith("c_")})
-    return Core(elements, portmap, tails, inner)
+    return Core(elements, portmap, tails, inner, biases)
 
 
 # decks
@@ -204,6 +213,7 @@ class Setting:
     core: Core
     band: int
     vgm: float
+    vpair: float
     vvar: float
     vctrl: float
     band_pins: tuple
@@ -211,16 +221,21 @@ class Setting:
 
 
 def levels(env, workdir, trim):
-    """vgm and vvar that the bias and the trim DAC settle to at TRIM."""
+    """vgm, vpair and vvar that the bias and the trim DAC settle to at TRIM."""
     core = tuning.Core(env, workdir)
     core.settle([trim])
     return core.levels[trim]
 
 
+def bias_level(at, bias):
+    return {"vgm": at.vgm, "vpair": at.vpair}[bias]
+
+
 def core_lines(at, vdd):
-    text = f"Vdd vdd 0 {vdd}\nVgm vgm 0 {at.vgm:.6f}\nVvar vvar 0 {at.vvar:.6f}\nVctrl vctrl 0 {at.vctrl:.6f}\n"
-    for index in range(len(at.core.tails)):
-        text += f"Vgm_t{index} vgm_t{index} 0 {at.vgm:.6f}\n"
+    text = (f"Vdd vdd 0 {vdd}\nVgm vgm 0 {at.vgm:.6f}\nVpair vpair 0 {at.vpair:.6f}\n"
+            f"Vvar vvar 0 {at.vvar:.6f}\nVctrl vctrl 0 {at.vctrl:.6f}\n")
+    for index, bias in enumerate(at.core.biases):
+        text += f"V{bias}_t{index} {bias}_t{index} 0 {bias_level(at, bias):.6f}\n"
     for name, level in zip(at.band_pins, tuning.bits(at.band, len(at.band_pins))):
         text += f"V{name} {name} 0 {vdd * level:.3f}\n"
     text += "\n".join(e.line() for e in at.core.elements) + "\n"
@@ -294,20 +309,22 @@ def isf_deck(env, at, times, stop, step_v, save, side="outp"):
 
 
 def frequency_deck(env, at, cases):
-    """Short runs at the vgm offsets of CASES, one list of tail offsets a run."""
-    text = spice.head(env, "vco_core, frequency against vgm of each tail")
+    """Short runs at the gate offsets of CASES, one list of tail offsets a run."""
+    text = spice.head(env, "vco_core, frequency against the gate of each tail")
     text += fixture(env, at)
     for index, offsets in enumerate(cases):
-        for tail, offset in enumerate(offsets):
-            text += f"alter Vgm_t{tail} dc = {at.vgm + offset:.6f}\n"
+        for tail, (bias, offset) in enumerate(zip(at.core.biases, offsets)):
+            text += f"alter V{bias}_t{tail} dc = {bias_level(at, bias) + offset:.6f}\n"
         text += f"tran {tuning.STEP:.3g} {tuning.STOP:.3g} 0 {tuning.STEP:.3g}\n"
         text += f"wrdata freq{index}.dat v(outp) v(outn)\n"
     return text + ".endc\n.end\n"
 
 
-def sensitivity_cases(tails):
-    """No offset, every tail up by VGM_STEP, then each tail alone."""
-    cases = [[0.0] * tails, [VGM_STEP] * tails]
+def sensitivity_cases(biases):
+    """No offset, the tails of each bias port in BIASES up by VGM_STEP, then each tail alone."""
+    tails = len(biases)
+    cases = [[0.0] * tails]
+    cases += [[VGM_STEP if b == bias else 0.0 for b in biases] for bias in BIASES]
     return cases + [[VGM_STEP if k == j else 0.0 for k in range(tails)] for j in range(tails)]
 
 
@@ -348,12 +365,22 @@ def core_noise_deck(env, at, point, f0):
     return text
 
 
-def tail_noise_deck(env, core, point, vgm):
-    """Each tail device alone, at the cycle's mean bias, its noise referred to its gate."""
+def idle(tail, point, vdd):
+    """True for a tail with next to no drain-source voltage at POINT, such as a band leg whose
+    switch is open: it carries no current, and its gate-referred noise would be noise over nothing."""
+    level = {"0": 0.0, "vdd": vdd, **point}
+    return abs(level[tail.terminals["d"]] - level[tail.terminals["s"]]) < IDLE_VDS
+
+
+def tail_noise_deck(env, at, point):
+    """Each tail device that carries current alone, at the cycle's mean bias, its noise referred to its gate."""
+    vdd = spice.corner(env)["vdd"]
     text = spice.head(env, "vco_core tails, gate-referred noise")
-    text += f"Vdd vdd 0 {spice.corner(env)['vdd']}\n"
+    text += f"Vdd vdd 0 {vdd}\n"
     control = NOISE_START
-    for index, tail in enumerate(core.tails):
+    for index, (tail, bias) in enumerate(zip(at.core.tails, at.core.biases)):
+        if idle(tail, point, vdd):
+            continue
         nets = {}
         for pin in "dsb":
             net = tail.terminals[pin]
@@ -364,7 +391,7 @@ def tail_noise_deck(env, core, point, vgm):
             else:
                 nets[pin] = f"t{index}{pin}"
                 text += f"Vt{index}{pin} t{index}{pin} 0 {point[net]:.6f}\n"
-        text += f"Vg{index} g{index} 0 dc {vgm:.6f} ac 1\n"
+        text += f"Vg{index} g{index} 0 dc {bias_level(at, bias):.6f} ac 1\n"
         if nets["d"] in ("0", "vdd"):
             raise NoiseError(f"tail {tail.path} has its drain on a supply")
         text += f"Ht{index} sense{index} 0 Vt{index}d 1\n"
@@ -375,7 +402,7 @@ def tail_noise_deck(env, core, point, vgm):
 
 
 def vgm_noise_deck(env, trim, core):
-    """Bias and trim DAC with the filter in (fast low), loaded by copies of the core's tails: noise on vgm."""
+    """Bias and trim DAC with the filters in (fast low), loaded by copies of the core's tails: noise on vgm and vpair."""
     vdd = spice.corner(env)["vdd"]
     text = spice.head(env, "vgm path noise")
     text += f"""
@@ -385,13 +412,14 @@ Vfast fast 0 dc 0 ac 1
 Xbias vdd 0 en i_cp i_dac i_buf vhold vvar bias
 Xcpload i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbufload i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vgm_dac
+Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
 """
     for name, level in zip(tuning.TRIM_PINS, tuning.bits(trim, 5)):
         text += f"V{name} {name} 0 {vdd * level:.3f}\n"
-    for index, tail in enumerate(core.tails):
-        text += " ".join([f"Xload{index}", "vdd", "vgm", "0", "0", tail.model, *tail.params]) + "\n"
-    return text + NOISE_START + noise_sweep("vgm", "Vfast", "vgm", offset_sweep()) + ".endc\n.end\n"
+    for index, (tail, bias) in enumerate(zip(core.tails, core.biases)):
+        text += " ".join([f"Xload{index}", "vdd", bias, "0", "0", tail.model, *tail.params]) + "\n"
+    control = "".join(noise_sweep(bias, "Vfast", bias, offset_sweep()) for bias in BIASES)
+    return text + NOISE_START + control + ".endc\n.end\n"
 
 
 def pump_noise_deck(env, vctrl, on):
@@ -636,15 +664,17 @@ def frequencies(workdir, count):
 
 
 def vgm_sensitivity(freqs, tails):
-    """df/dvgm of every tail together, and of each tail alone, in Hz/V, from the runs of
-    sensitivity_cases."""
-    if len(freqs) != 2 + tails:
+    """df/dV of each bias port's tails together (by port), and of each tail alone, in Hz/V,
+    from the runs of sensitivity_cases."""
+    if len(freqs) != 1 + len(BIASES) + tails:
         raise measure.MeasureError(f"{len(freqs)} runs for {tails} tails")
     base = freqs[0]
-    together = (freqs[1] - base) / VGM_STEP
-    each = [(f - base) / VGM_STEP for f in freqs[2:]]
-    if together <= 0:
+    together = {bias: (f - base) / VGM_STEP for bias, f in zip(BIASES, freqs[1:])}
+    each = [(f - base) / VGM_STEP for f in freqs[1 + len(BIASES):]]
+    if together["vgm"] <= 0:
         raise measure.MeasureError("the frequency does not rise with vgm")
+    if together["vpair"] == 0:
+        raise measure.MeasureError("the frequency does not move with vpair")
     return together, each
 
 
@@ -681,9 +711,9 @@ def estimate(env, band, trim, params):
     core = core_from(Path(spice.corner(env)["netlist"]).read_text(), band_pins)
 
     # vctrl at lock, from the frequency at mid vctrl and the loop's Kvco
-    vgm, vvar = levels(env, workdir, trim)
+    vgm, vpair, vvar = levels(env, workdir, trim)
     vdd = spice.corner(env)["vdd"]
-    at = Setting(core, band, vgm, vvar, tuning.VCTRL_MID, band_pins, vdd / 2 + 0.35)
+    at = Setting(core, band, vgm, vpair, vvar, tuning.VCTRL_MID, band_pins, vdd / 2 + 0.35)
     spice.run(frequency_deck(env, at, [[0.0] * len(core.tails)]), workdir / "mid", "mid")
     f_mid = frequencies(workdir / "mid", 1)[0]
     vctrl = float(np.clip(tuning.VCTRL_MID + (TARGET_HZ - f_mid) / params.kvco,
@@ -703,16 +733,16 @@ def estimate(env, band, trim, params):
     points, mean = bias_points(t, columns, save, kicks["rises"], kicks["times"][0])
 
     # df/dvgm, then .noise at each bias point, the tails, the vgm path and the pump
-    cases = sensitivity_cases(len(core.tails))
+    cases = sensitivity_cases(core.biases)
     jobs = [(frequency_deck(env, at, cases), workdir / "freq", "freq")]
     jobs += [(core_noise_deck(env, at, point, f0), workdir / f"bias{k}", f"bias{k}") for k, point in enumerate(points)]
-    jobs += [(tail_noise_deck(env, core, mean, vgm), workdir / "tails", "tails"),
+    jobs += [(tail_noise_deck(env, at, mean), workdir / "tails", "tails"),
              (vgm_noise_deck(env, trim, core), workdir / "vgm", "vgm"),
              (pump_noise_deck(env, vctrl, True), workdir / "pump_on", "pump_on"),
              (pump_noise_deck(env, vctrl, False), workdir / "pump_off", "pump_off")]
     tasks = [lambda job=job: spice.run(*job) for job in jobs]
     on_time = spice.side_by_side(tasks + [lambda: pulse_on_time(env, workdir / "pfd")])[-1]
-    k_vgm, k_tails = vgm_sensitivity(frequencies(workdir / "freq", len(cases)), len(core.tails))
+    k_bias, k_tails = vgm_sensitivity(frequencies(workdir / "freq", len(cases)), len(core.tails))
 
     # oscillator: noise into the tank at each bias point, differential and common
     tails = {e.name.lower() for e in core.tails}
@@ -728,13 +758,18 @@ def estimate(env, band, trim, params):
     symmetry = phase_noise.mirror_error(isf, mirror_phases, mirror_steps / mirror_charges)
     oscillator = phase_noise.oscillator_phase_noise(isf, low, carrier, offsets, f0, exclude_low=tails)
 
-    # vgm path: the DAC and filter through df/dvgm, each tail through its own
-    vgm_devices = offset_devices(workdir / "vgm" / "vgm.raw")
-    vgm_noise = {d: phase_noise.frequency_to_phase(k_vgm, s, offsets) for d, s in vgm_devices.items()}
-    for index, (tail, k_tail) in enumerate(zip(core.tails, k_tails)):
+    # bias paths: the DAC and filters through df/dvgm and df/dvpair, each tail through its own
+    bias_noise = {}
+    for bias in BIASES:
+        devices = offset_devices(workdir / "vgm" / f"{bias}.raw")
+        bias_noise[bias] = {f"{bias} {d}": phase_noise.frequency_to_phase(k_bias[bias], s, offsets)
+                            for d, s in devices.items()}
+    for index, (tail, bias, k_tail) in enumerate(zip(core.tails, core.biases, k_tails)):
+        if idle(tail, mean, vdd):
+            continue
         offset_devices(workdir / "tails" / f"tail{index}.raw")
         density = read_raw(workdir / "tails" / f"tail{index}.raw")["inoise_spectrum"]
-        vgm_noise[tail.path] = phase_noise.frequency_to_phase(k_tail, density, offsets)
+        bias_noise[bias][f"tail {tail.path}"] = phase_noise.frequency_to_phase(k_tail, density, offsets)
 
     # pump and filter resistor, on for the reset pulse of each cycle
     share = on_time * params.ref_hz
@@ -749,28 +784,31 @@ def estimate(env, band, trim, params):
     names = {e.name.lower(): e.path for e in core.elements}
     groups = {
         "oscillator": {f"core {names.get(d, d)}": v for d, v in oscillator.items()},
-        "vgm": {(f"tail {d}" if d in {t.path for t in core.tails} else f"vgm {d}"): v for d, v in vgm_noise.items()},
+        **bias_noise,
         "pump": {f"pump {d}": v for d, v in pump.items()},
     }
     result = phase_noise.jitter(params, offsets, groups)
-    tails_share = sum(share for group, device, share in result["sources"]
-                      if group == "vgm" and device.startswith("tail "))
-    result["share_vgm_tails_pct"] = tails_share
-    result["share_vgm_dac_pct"] = result["share_vgm_pct"] - tails_share
+    for bias in BIASES:
+        tails_share = sum(share for group, device, share in result["sources"]
+                          if group == bias and device.startswith("tail "))
+        result[f"share_{bias}_tails_pct"] = tails_share
+        result[f"share_{bias}_dac_pct"] = result[f"share_{bias}_pct"] - tails_share
     at_1mhz = int(np.argmin(np.abs(offsets - 1e6)))
-    for group in ("oscillator", "vgm"):
+    for group in ("oscillator", *BIASES):
         free = sum(groups[group].values())
         result["spectra"][f"{group}_free"] = free
         result[f"{group}_free_dbc_1mhz"] = 10 * math.log10(free[at_1mhz] / 2)
     result.update({
         "f0_ghz": f0 / 1e9,
         "vctrl_v": vctrl,
-        "kvgm_ghz_per_v": k_vgm / 1e9,
+        "kvgm_ghz_per_v": k_bias["vgm"] / 1e9,
+        "kvpair_ghz_per_v": k_bias["vpair"] / 1e9,
         "kvgm_tails_ghz_per_v": [k / 1e9 for k in k_tails],
         "isf_rms_rad_per_fc": isf.rms * 1e-15,
         "isf_dc_rad_per_fc": isf.dc * 1e-15,
         "isf_linearity_pct": linearity,
         "isf_symmetry_pct": symmetry,
+        "idle_tails": sum(idle(tail, mean, vdd) for tail in core.tails),
         "kick_charge_fc": float(np.mean(charges)) * 1e15,
         "pump_on_ps": on_time * 1e12,
         "kicks": len(h),

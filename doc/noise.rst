@@ -4,9 +4,9 @@ Random jitter estimate
 ngspice has no periodic noise analysis, and its devices are silent in a transient,
 so the integer-mode random jitter of the locked loop is an estimate. We measure how
 sensitive the oscillator's phase is to charge on its tank, take every device's noise
-from ``.noise`` runs at bias points of the cycle, refer the noise of the vgm path to
-frequency through the measured vgm sensitivity, and shape each source by the closed
-loop. ``bench/noise.py`` runs the decks (``estimate(env, band, trim, params)``), and
+from ``.noise`` runs at bias points of the cycle, refer the noise of the two tail
+bias paths (vgm and vpair) to frequency through the measured sensitivities, and
+shape each source by the closed loop. ``bench/noise.py`` runs the decks (``estimate(env, band, trim, params)``), and
 ``model/phase_noise.py`` holds the equations. Every figure on this page is a model
 estimate from schematic sensitivities and device noise, not a noisy simulation.
 
@@ -65,22 +65,32 @@ The first term is the slow noise at the offset, upconverted through the DC of th
 weighted ISF (this is how flicker noise enters), and the second is the noise near
 the carrier and its harmonics, taken as flat there, through the rest of the ISF.
 The free-running phase noise is ``S_phidot / (2 pi f)^2``. The tails (every FET whose
-gate is on vgm) keep only their carrier term here, since their slow noise moves
-the frequency through the tail current and is counted in the vgm path.
+gate is on vgm or vpair) keep only their carrier term here, since their slow noise
+moves the frequency through the tail current and is counted in the bias paths.
 
-vgm path and tails
-------------------
+Bias paths and tails
+--------------------
 
-Five short runs of the same fixture measure df/dvgm: no offset, every tail's gate
-10 mV up, and each tail alone 10 mV up. The tails' gates are split onto their own
-sources for this. At the slow corner the three single-tail slopes add up to 6% more
-than the joint one, a measure of how far the slopes are from linear over 10 mV.
+The OTA tails sit on vgm, which the trim DAC sets, and the cross-coupled pair's tail
+units sit on vpair, the untrimmed bias that the same DAC cell makes and filters from
+the same reference current. The estimate takes both levels from one operating point
+of the bias and the DAC at the trim code, as the tuning bench does.
 
-The bias and the trim DAC, with the filter in (``fast`` low) and the oscillator's
-tail gates as load, give the noise voltage on vgm from ``.noise``. It reaches the
-phase through the joint slope, ``S_phi = (df/dvgm)^2 S_vgm / f^2``. Each tail device,
-alone at its mean bias over the cycle, gives its gate-referred noise, which reaches
-the phase through its own slope.
+Short runs of the same fixture measure the frequency slopes: no offset, every vgm
+tail's gate 10 mV up, every vpair tail's gate 10 mV up, and each tail alone 10 mV
+up. The tails' gates are split onto their own sources for this. The frequency
+falls as vpair rises, because a stronger pair adds negative conductance and loads
+the gyrator, so df/dvpair is negative and only its size matters for the noise.
+
+The bias and the DAC, with both filters in (``fast`` low) and the oscillator's tail
+gates as load, give the noise voltage on vgm and on vpair from two ``.noise``
+sweeps. Each reaches the phase through its joint slope, for example
+``S_phi = (df/dvgm)^2 S_vgm / f^2``. Each tail device, alone at its mean bias over
+the cycle, gives its gate-referred noise, which reaches the phase through its own
+slope. The vpair sources are listed as their own group (``share_vpair_pct``, split
+into tails and DAC), with the same loop shaping as the vgm group. The reference
+mirror of the DAC drives both vgm and vpair, and its two paths are added as if
+independent, because ``.noise`` gives the size of each but not their relative sign.
 
 Pump and filter resistor
 ------------------------
@@ -105,7 +115,7 @@ With ``L`` from ``model.loop.open_loop`` at the measured pump current and Kvco, 
 
    * - Source
      - Transfer to the output phase (power)
-   * - oscillator, vgm path, tails
+   * - oscillator, vgm and vpair paths, tails
      - ``|1 / (1 + L)|^2``
    * - pump and filter resistor (A^2/Hz)
      - ``|N L / (1 + L) / Kpd|^2``

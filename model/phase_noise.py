@@ -133,12 +133,13 @@ def gated_current(share, on, on_high, off, off_high):
 
 
 def shaping(params, offsets):
-    """Power transfers to the output phase: oscillator-side sources and pump current (rad^2/A^2)."""
+    """Power transfers to the output phase: oscillator-side sources (the bias paths vgm and vpair
+    among them) and pump current (rad^2/A^2)."""
     loop = open_loop(offsets, params)
     error = np.abs(1 / (1 + loop)) ** 2
     k_pd = params.icp / (2 * math.pi)
     pump = np.abs(params.ratio * loop / (1 + loop) / k_pd) ** 2
-    return {"oscillator": error, "vgm": error, "pump": pump}
+    return {"oscillator": error, "vgm": error, "vpair": error, "pump": pump}
 
 
 def integrate(offsets, density, band=BAND):
@@ -172,7 +173,7 @@ def integrate(offsets, density, band=BAND):
 def jitter(params, offsets, groups):
     """rms jitter of the locked output from every group's sources, and each group's share.
 
-    GROUPS maps "oscillator" and "vgm" to {device: free-running S_phi} and "pump" to
+    GROUPS maps "oscillator", "vgm" and "vpair" to {device: free-running S_phi} and "pump" to
     {device: noise current into vctrl in A^2/Hz}.
     """
     transfer = shaping(params, offsets)

@@ -20,8 +20,9 @@ NETLIST = """
 XM1 d g vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 XR1 vdd d vss sky130_fd_pr__res_high_po_1p41 l=2.1
 .ends leaf
-.subckt vco_core vdd vss vctrl vgm vvar band1 band0 outp outn
+.subckt vco_core vdd vss vctrl vgm vpair vvar band1 band0 outp outn
 Xa vdd vss vgm outp leaf
+Xp vdd vss vpair outn leaf
 Xb vdd vss outp inner leaf
 Cw inner vss 5f
 + $ wire load
@@ -37,15 +38,19 @@ def test_flatten_names_nets_and_finds_the_tail():
     core = noise.core_from(NETLIST, ("band1", "band0"))
     lines = [e.line() for e in core.elements]
     assert "Xc_xa_XM1 outp vgm_t0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
+    assert "Xc_xp_XM1 outn vpair_t1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
     assert "Xc_xb_XM1 c_inner outp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
     assert "Cc_Cw c_inner 0 5f" in lines
-    assert [t.path for t in core.tails] == ["xa.xm1"]
+    assert [t.path for t in core.tails] == ["xa.xm1", "xp.xm1"]
+    assert core.biases == ["vgm", "vpair"]
     assert core.inner == ["c_inner"]
 
 
 def test_flatten_rejects_a_changed_port_list():
     with pytest.raises(noise.NoiseError):
         noise.core_from(NETLIST, ("band2", "band1", "band0"))
+    with pytest.raises(noise.NoiseError):
+        noise.core_from(NETLIST.replace(" vpair vvar", " vvar"), ("band1", "band0"))
 
 
 def test_flatten_rejects_unknown_elements_and_broken_cells():
@@ -57,6 +62,9 @@ def test_flatten_rejects_unknown_elements_and_broken_cells():
         noise.subcircuits(NETLIST + NETLIST.replace("l=2.1", "l=3").split(".ends vco_core")[1])
     with pytest.raises(noise.NoiseError):
         noise.core_from(NETLIST.replace("Xa vdd vss vgm outp leaf", "Xa vdd vss outp outp leaf"),
+                        ("band1", "band0"))
+    with pytest.raises(noise.NoiseError):
+        noise.core_from(NETLIST.replace("Xp vdd vss vpair outn leaf", "Xp vdd vss outn outn leaf"),
                         ("band1", "band0"))
 
 
@@ -163,11 +171,19 @@ def write_tank(path, freq):
 
 
 def test_vgm_sensitivity_of_each_tail(tmp_path):
-    for index, freq in enumerate([1.00e9, 1.02e9, 1.008e9, 0.996e9]):
+    for index, freq in enumerate([1.00e9, 1.02e9, 0.99e9, 1.008e9, 0.996e9]):
         write_tank(tmp_path / f"freq{index}.dat", freq)
-    together, each = noise.vgm_sensitivity(noise.frequencies(tmp_path, 4), 2)
-    assert together == pytest.approx(0.02e9 / noise.VGM_STEP, rel=1e-2)
+    together, each = noise.vgm_sensitivity(noise.frequencies(tmp_path, 5), 2)
+    assert together["vgm"] == pytest.approx(0.02e9 / noise.VGM_STEP, rel=1e-2)
+    assert together["vpair"] == pytest.approx(-0.01e9 / noise.VGM_STEP, rel=2e-2)
     assert each == pytest.approx([0.008e9 / noise.VGM_STEP, -0.004e9 / noise.VGM_STEP], rel=2e-2)
+
+
+def test_sensitivity_cases_step_each_port_then_each_tail():
+    cases = noise.sensitivity_cases(["vgm", "vpair", "vgm"])
+    step = noise.VGM_STEP
+    assert cases == [[0, 0, 0], [step, 0, step], [0, step, 0],
+                     [step, 0, 0], [0, step, 0], [0, 0, step]]
 
 
 def test_common_mode_of_the_tank(tmp_path):
@@ -182,9 +198,11 @@ def test_vgm_sensitivity_needs_every_run_and_a_rising_frequency(tmp_path):
     with pytest.raises(measure.MeasureError):
         noise.frequencies(tmp_path, 2)
     with pytest.raises(measure.MeasureError):
-        noise.vgm_sensitivity([1e9, 1.01e9, 1.005e9], 2)
+        noise.vgm_sensitivity([1e9, 1.01e9, 0.99e9, 1.005e9], 2)
     with pytest.raises(measure.MeasureError):
-        noise.vgm_sensitivity([1e9, 0.99e9, 1e9], 1)
+        noise.vgm_sensitivity([1e9, 0.99e9, 1.01e9, 1e9], 1)
+    with pytest.raises(measure.MeasureError):
+        noise.vgm_sensitivity([1e9, 1.01e9, 1e9, 1e9], 1)
 
 
 # decks
@@ -195,7 +213,7 @@ ENV = {"SIGNOFF_DIR": "run", "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST"
 
 def setting():
     core = noise.core_from(NETLIST, ("band1", "band0"))
-    return noise.Setting(core, 2, 0.85, 1.5, 0.9, ("band1", "band0"), 1.2)
+    return noise.Setting(core, 2, 0.85, 0.62, 1.5, 0.9, ("band1", "band0"), 1.2)
 
 
 def test_frozen_core_deck_holds_every_inner_net_and_senses_the_tank():
@@ -205,6 +223,7 @@ def test_frozen_core_deck_holds_every_inner_net_and_senses_the_tank():
     assert "Vsp outp 0 dc 1.300000 ac 1" in deck and "Vsn outn 0 1.100000" in deck
     assert "Vh0 h0 0 0.700000" in deck and f"Lh0 h0 c_inner {noise.HOLD_HENRY:g}" in deck
     assert "Vband1 band1 0 1.710" in deck and "Vband0 band0 0 0.000" in deck
+    assert "Vvgm_t0 vgm_t0 0 0.850000" in deck and "Vvpair_t1 vpair_t1 0 0.620000" in deck
     for mode in ("dm", "cm"):
         assert f"noise v({mode}) Vsp dec {noise.NOISE_PER_DECADE}" in deck
         assert f"write {mode}_carrier.raw" in deck
@@ -213,7 +232,7 @@ def test_frozen_core_deck_holds_every_inner_net_and_senses_the_tank():
 def test_noise_decks_never_use_klu():
     at = setting()
     decks = [noise.core_noise_deck(ENV, at, {"outp": 1.3, "outn": 1.1, "c_inner": 0.7}, 1e9),
-             noise.tail_noise_deck(ENV, at.core, {"outp": 1.3, "c_inner": 0.7}, 0.85),
+             noise.tail_noise_deck(ENV, at, {"outp": 1.3, "outn": 1.1, "c_inner": 0.7}),
              noise.vgm_noise_deck(ENV, 16, at.core),
              noise.pump_noise_deck(ENV, 0.9, True), noise.pump_noise_deck(ENV, 0.9, False)]
     for deck in decks:
@@ -225,3 +244,26 @@ def test_staircase_steps_once_a_kick():
     text = noise.staircase([20e-9, 30e-9], 0.1).split()
     values = [float(v) for v in text[1::2]]
     assert values == pytest.approx([0, 0, 0.1, 0.1, 0.2])
+
+
+def test_tail_and_bias_decks_follow_each_tail_port():
+    at = setting()
+    tails = noise.tail_noise_deck(ENV, at, {"outp": 1.3, "outn": 1.1})
+    assert "Vg0 g0 0 dc 0.850000 ac 1" in tails and "Vg1 g1 0 dc 0.620000 ac 1" in tails
+    bias = noise.vgm_noise_deck(ENV, 16, at.core)
+    assert "fast vgm vpair vgm_dac" in bias
+    assert "Xload0 vdd vgm 0 0" in bias and "Xload1 vdd vpair 0 0" in bias
+    assert "write vgm.raw" in bias and "write vpair.raw" in bias
+    runs = noise.frequency_deck(ENV, at, [[0.0, 0.0], [0.0, noise.VGM_STEP]])
+    assert "wrdata freq1.dat" in runs
+    assert "alter Vvgm_t0 dc = 0.850000" in runs and "alter Vvpair_t1 dc = 0.630000" in runs
+
+
+def test_tail_with_an_open_switch_is_left_out():
+    at = setting()
+    tails = noise.tail_noise_deck(ENV, at, {"outp": 1.3, "outn": 0.004})
+    assert "Vg0 g0 0 dc 0.850000 ac 1" in tails and "Vg1 " not in tails
+    assert noise.idle(at.core.tails[1], {"outn": 0.004}, 1.71)
+    assert not noise.idle(at.core.tails[1], {"outn": 0.02}, 1.71)
+    with pytest.raises(KeyError):
+        noise.idle(at.core.tails[1], {}, 1.71)
