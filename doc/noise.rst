@@ -87,7 +87,9 @@ gates as load, give the noise voltage on vgm and on vpair from two ``.noise``
 sweeps. Each reaches the phase through its joint slope, for example
 ``S_phi = (df/dvgm)^2 S_vgm / f^2``. Each tail device, alone at its mean bias over
 the cycle, gives its gate-referred noise, which reaches the phase through its own
-slope. The vpair sources are listed as their own group (``share_vpair_pct``, split
+slope. A band leg whose switch is open has under 10 mV across its tail and carries
+no current, so it is left out of the slow noise (its gate-referred noise would divide
+by a gm of nearly zero). The vpair sources are listed as their own group (``share_vpair_pct``, split
 into tails and DAC), with the same loop shaping as the vgm group. The reference
 mirror of the DAC drives both vgm and vpair, and its two paths are added as if
 independent, because ``.noise`` gives the size of each but not their relative sign.
@@ -128,12 +130,12 @@ included.
 Results at the slow corner
 --------------------------
 
-The figures below come from ``signoff sim signoff/sscg.toml noise --corner slow`` at
-commit 4cff126, on the schematic with the 4-bit band core as first merged (ss,
-1.71 V, 125 C, high R and C). The bench found its own codes and measured its own
-pump current and Kvco. They are model estimates from schematic sensitivities and
-device noise. The jitter row itself reads ``model.jitter_ps``, which the model bench
-computes with the same estimate from its own block fits.
+The figures below come from ``signoff sim signoff/sscg.toml model --corner slow`` at
+commit 9e4d35d, on the schematic of the core with the vpair port (ss, 1.71 V, 125 C,
+high R and C). The model bench found its own codes and measured its own pump current
+and Kvco. They are model estimates from schematic sensitivities and device noise, not
+a noisy run. The bench took 11.7 CPU minutes (6.6 minutes of wall time on two
+cores), of which the estimate was 383 s.
 
 .. list-table::
    :header-rows: 1
@@ -141,28 +143,29 @@ computes with the same estimate from its own block fits.
    * - Quantity
      - Value
    * - Codes, lock vctrl
-     - band 3, trim 21, 0.908 V (0.9998 GHz under the kicks)
-   * - Pump current, Kvco at 0.85 V
-     - 54.8 uA, 131 MHz/V
+     - band 9, trim 16, 0.999 V (0.992 GHz under the kicks)
+   * - vgm and vpair
+     - from the DAC operating point at trim 16 (vpair 0.691 V)
    * - ISF rms and DC (outp)
-     - 10.7 and -0.85 mrad/fC
+     - 8.53 and 0.69 mrad/fC
    * - Linearity, twice the charge
-     - 0.75% of the ISF rms
+     - 1.4% of the ISF rms
    * - outn kicks against the outp ISF half a cycle on
-     - 2.8% of the ISF rms
-   * - df/dvgm, all tails (OTA1, OTA2, pair tail alone)
-     - 1.14 GHz/V (0.38, 1.65, -0.82)
+     - 6.6% of the ISF rms
+   * - df/dvgm, OTA tails together (OTA1, OTA2)
+     - 7.28 GHz/V (3.12, 3.92)
+   * - df/dvpair, pair tails together (XMxt, band 3 leg, band 0 leg)
+     - -9.23 GHz/V (-5.94, -2.93, -0.37), the band 2 and band 1 legs idle
    * - Pump on-time in lock
      - 605 ps a cycle
    * - Oscillator alone, free running, at 1 MHz
-     - -93.7 dBc/Hz
-   * - vgm path and tails, free running, at 1 MHz
-     - -98.4 dBc/Hz
+     - -91.7 dBc/Hz
+   * - vgm path, free running, at 1 MHz
+     - -93.4 dBc/Hz
+   * - vpair path, free running, at 1 MHz
+     - -78.9 dBc/Hz
    * - **Random jitter, 10 kHz to 25 MHz**
-     - **7.28 ps rms** (limit 10, stretch 8)
-   * - CPU of the estimate
-     - 226 s (3.8 min), plus about 1 min for the bench's own search and pump current;
-       169 to 367 s over eight runs at slow, as the machine's load varied
+     - **44.1 ps rms** (limit 10, stretch 8), not met
 
 .. list-table:: By source
    :header-rows: 1
@@ -170,39 +173,46 @@ computes with the same estimate from its own block fits.
    * - Source
      - ps rms
      - Share of the jitter power
+   * - vpair path (DAC, bias and filter 89.5%, pair tails 3.8%)
+     - 42.6
+     - 93.3%
+   * - vgm path (DAC, bias and filter 2.9%, OTA tails 0.8%)
+     - 8.46
+     - 3.7%
    * - Oscillator devices through the ISF
-     - 6.24
-     - 73.5%
-   * - Tails' slow noise through df/dvgm
-     - 3.50
-     - 23.1%
-   * - Bias, trim DAC and vgm filter
-     - 0.98
-     - 1.8%
+     - 7.64
+     - 3.0%
    * - Pump, its bias and the filter resistor
-     - 0.94
-     - 1.7%
+     - 0.93
+     - 0.04%
    * - Sum of squares
-     - 7.28
+     - 44.1
      - 100%
 
-The largest single sources are the pair tail's slow noise (15.6%), OTA1's tail at
-the carrier (9.0%), OTA2's tail through df/dvgm (7.1%) and the cross-coupled pair
-(7.0% and 6.8%). The plot shows each group's phase noise, free running and in the
-loop.
+The vpair filter itself leads. Its resistor ``XRp`` gives 49.9% of the jitter power
+and the diode ``XMpd`` 29.4%, then the bias cell's mirrors (1 to 2% each) and the
+pair tail ``XMxt`` (2.5%). The RC filter passes the resistor's thermal noise in full
+below its pole near 400 kHz, and the loop only removes the noise well below its
+crossover near 1 MHz, so the band between the two reaches the output through a
+df/dvpair of 9.2 GHz/V. As a check of the order of size, ``XRp`` is about 215 kOhm
+(the vgm filter's three 700 um segments make 2.1 MOhm), whose thermal noise at 125 C
+is 69 nV/rtHz on vpair and 0.63 kHz/rtHz of frequency noise.
 
 .. figure:: figures/phase_noise_by_source.png
 
-   Phase noise by source at the slow corner (model estimate from the run above, drawn by
+   Phase noise by source at the slow corner, on the core before the vpair port (model
+   estimate from the noise bench at commit 4cff126, drawn by
    ``doc/figures/phase_noise_by_source.py`` from the bench's ``noise_spectra.csv``).
+   It has not been redrawn from the run above.
 
 Other corners
 ~~~~~~~~~~~~~
 
 The specification holds the jitter at the slow corner only, but the same bench at
 the other two corners gives more, because the vgm sensitivity at the locking codes
-grows fourfold to sixfold there. These are estimates of the same kind, from
-``signoff sim signoff/sscg.toml noise`` at commit 91630b9:
+grows fourfold to sixfold there. These are estimates of the same kind on the core
+before the vpair port, from ``signoff sim signoff/sscg.toml noise`` at commit 91630b9,
+and have not been repeated since:
 
 .. list-table::
    :header-rows: 1
@@ -273,12 +283,11 @@ is shared by the pump and the DAC and is counted in each as if independent.
 Margin and what would lower it
 ------------------------------
 
-The estimate meets the 10 ps row and the 8 ps stretch row at this corner, with
-0.72 ps to spare against the stretch. The vgm filter is not where the noise comes
-from: the DAC, bias and filter give 1.8% of the jitter power, so a second pole there
-(the fix the design review held in reserve) would save under 0.07 ps. The tails' own
-slow noise is 23.1%, and most of it comes from the pair tail ``XMxt`` (W=16 L=1),
-whose frequency slope is opposite to the OTA tails'. Four times its gate area at the
-same W/L would cut its flicker power by four and, by the arithmetic of the table (not
-simulated), bring the total to about 6.8 ps. The oscillator's own devices are the
-rest, spread over the tails, the cross-coupled pair and the OTA input pairs.
+With the vpair port the estimate misses the 10 ps row at the slow corner by a factor
+of 4.4. Without the vpair path the other three groups would give 11.4 ps (sum of
+squares of the table, not simulated), so the vpair filter is the first thing to
+change, and the vgm path, now at 7.3 GHz/V against 1.14 on the earlier core, comes
+next. Because the resistor's noise density on vpair grows with R while the pole
+falls with RC, a smaller resistor with a larger capacitor (or a pole well below
+100 kHz, under the loop's reach) lowers the vpair noise, and so does a smaller
+df/dvpair. Neither has been simulated here.
