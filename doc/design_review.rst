@@ -105,7 +105,10 @@ Faults
        closed-loop -3 dB bandwidth is 1.56 MHz.
      - The jitter row at the slow corner from measured gain and noise, with
        the oscillator's noise shown by source (``model``).
-     - not built yet (pending)
+     - ``model`` prints jitter_ps and each source's share at slow (estimate
+       from the simulated ISF, device noise and measured loop gain). 44.1 ps
+       on the redesigned core, 93% of it through vpair (design failure "Noise
+       on vpair"), so the row is not met (pending).
    * - 6
      - The tuning range sat too low. A top of 1.40 GHz at typical, less 15%
        after extraction, gives 1.19 GHz, and the slow corner loses as much
@@ -388,7 +391,7 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - The Icarus reset test and the cases of the logic bench (``logic``).
      - Built. The Icarus reset test finds no unknown output bit (``logic``).
        The cocotb cases run. logic_failures still carries the misses of the
-       cold fit and the spread (pending).
+       spread case and of the too-fast calibration case (pending).
    * - R11
      - The loop gain spread past the plan. The pump current followed the bias
        (28 to 100 uA over the crossings) and Kvco spanned 80 to 171 MHz/V,
@@ -407,7 +410,9 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - A second pole or a larger capacitor in the vgm filter if the estimate
        asks for it.
      - Jitter at slow by source (``model``).
-     - ``model`` prints the jitter at slow with the share of each source.
+     - ``model`` prints the jitter at slow by source. On the redesigned core
+       the vgm path is 3.7% and the new vpair path 93.3% of the jitter power,
+       so the fix moves to the vpair filter (pending as sscg:spec:jitter).
    * - P1
      - The reference watchdog fired with the reference present. A toggle on
        every ck_ref edge, sampled on ck_div edges that the MASH moves by

@@ -40,11 +40,11 @@ final clean-clone run of `make test` is described at the end of this section.
 | bias_start (us) | at most 2 | 1.155 | 1.469 | 0.907 | 0.990 | 1.429 | `bias`, slower of supply ramp and `en`, schematic |
 | spur (dBc) | at most -35 | -69.5 | -68.8 | -67.1 | | | `pump`, with the Kvco it measures (131 MHz/V), schematic |
 | lock_time (us) | at most 20 | 13.92 | 13.86 | 14.86 | 14.58 | 13.96 | `model`, model from the measured blocks |
-| jitter (ps rms, 10 kHz to 25 MHz) | at most 10 (stretch 8), slow only | | 7.34 | | | | `model`, estimate from the simulated ISF, device noise and measured loop gain of the schematic |
+| jitter (ps rms, 10 kHz to 25 MHz) | at most 10 (stretch 8), slow only | | **44.1** | | | | `model`, estimate from the simulated ISF, device noise and measured loop gain of the schematic |
 | lock_typical, lock_corners (ps) | at most 100 | 30.1 | 36.4 | 42.8 | | | `loop`, settling run, schematic |
 | step_agreement (%) | at most 20 | not met | | | | | `loop` against `model` (pending) |
 | power_analog (mW) | at most 24 | 7.41 | | | | | `loop`, ten cycles on transistors |
-| logic_failures | 0 | 3 | | | | | `logic`, RTL on Icarus against the model's fits (pending: spread not built, cold fit) |
+| logic_failures | 0 | 4 | | | | | `logic`, RTL on Icarus against the model's fits (pending: the spread is not built, and the too-fast calibration case runs ck_div past the watchdog) |
 | logic_reset_unknowns | 0 | 0 | | | | | `logic`, RTL on Icarus |
 | duty, duty_mismatch | 47 to 53% | not built | | | | | waits for the extracted core |
 | spread_down, spread_up, spread_rate | | not built | | | | | triangle profile |
@@ -75,11 +75,12 @@ The project's own rows, from the plan and the design review:
 | First correction over the fall that the dn current and filter predict | 0.7 to 1.3 | 0.873 | 0.793 | 0.790 | | | `loop`, ten cycles on transistors |
 
 Bold figures miss their row and stand in `signoff/pending`. The jitter estimate comes from
-32 charge kicks and `.noise` at eight points of the cycle (see "Noise"), and at slow 73% of
-it is the oscillator's own device noise. The slow corner is not the worst for this core:
-the same estimate gives 11.5 ps at typical and 15.4 ps at fast, where the noise of the
-OTA tails through vgm is larger. The specification holds the row at slow only, so that is
-recorded and not gated.
+32 charge kicks and `.noise` at eight points of the cycle (see "Noise"). On the redesigned
+core it is 44.1 ps at slow, and 93% of it comes through vpair, the new bias of the
+cross-coupled pair's tail: the thermal noise of the vpair filter's resistor and of the
+DAC's output device passes below the filter's pole near 400 kHz and reaches the frequency
+through -9.2 GHz/V (design failure "Noise on vpair"). The first-cut core, whose pair tail
+sat on vgm, gave 7.3 ps at slow.
 
 ## Using it
 
