@@ -71,21 +71,21 @@ def test_flatten_rejects_unknown_elements_and_broken_cells():
 # ngspice noise results
 
 def test_raw_file_by_device():
-    frequency, devices = noise.by_device(noise.read_raw(CASES / "noise_good.raw"))
+    frequency, devices = noise.by_device(noise.read_raw(CASES / "noise_good.txt"))
     assert np.allclose(frequency, [1e3, 1e9])
     assert sorted(devices) == ["xm1", "xr1"]
     assert np.allclose(devices["xm1"], [4.0e-22, 1.0e-24])
     assert np.allclose(devices["xr1"], [3.0e-24, 3.0e-24])
 
 
-@pytest.mark.parametrize("name", ["noise_garbled.raw", "noise_short.raw", "no_such.raw"])
+@pytest.mark.parametrize("name", ["noise_garbled.txt", "noise_short.txt", "no_such.txt"])
 def test_raw_file_garbled_or_missing(name):
     with pytest.raises(noise.NoiseError):
         noise.read_raw(CASES / name)
 
 
 def test_devices_must_add_up():
-    vectors = noise.read_raw(CASES / "noise_good.raw")
+    vectors = noise.read_raw(CASES / "noise_good.txt")
     vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 2
     with pytest.raises(noise.NoiseError):
         noise.by_device(vectors)
