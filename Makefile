@@ -17,12 +17,14 @@ test: unit signoff
 unit: setup cosim
 	$(PYTHON) -m pytest -q tests
 
+# every configuration runs, so that one run shows every failure; any failure fails the target
 signoff: setup cosim
-	@for config in $(CONFIGS); do \
+	@failed=""; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "== pending"; cat signoff/pending
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	echo "== pending"; cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
 # each block's shortest bench at the corner crossings outside CI, recorded in doc/crossings.rst
 crossings: setup cosim
