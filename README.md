@@ -27,23 +27,23 @@ The model rows come from the `model` bench, which measures the blocks at its cor
 runs the loop model from reset (see "Loop model"). Rows that are not met or not built stand
 in `signoff/pending`.
 
-The figures were taken from `signoff sim` runs of each bench at each corner while the
-blocks were finished, on the commits that the design notes and the failure notes name. The
-final clean-clone run of `make test` is described at the end of this section.
+Every figure in the two tables comes from one clean-clone run of `make test` at commit
+a5b1de3, made by the CI script with an empty HOME and a copy of the locked limits beside
+the clone (see the end of this section), unless its row names another run.
 
 | Row | Limit | typical | slow | fast | hot | cold | Bench, kind |
 |---|---|---|---|---|---|---|---|
 | range_low (GHz) | at most 0.85 | 0.401 | 0.295 | 0.500 | 0.546 | 0.305 | `tuning`, schematic |
 | range_high (GHz) | at least 1.10 | 1.911 | 1.360 | 2.485 | 2.274 | 1.713 | `tuning`, schematic |
-| band_overlap (%) | at least 1.0 | 9.29 | 8.58 | 8.49 | | | `tuning`, schematic |
-| divider_margin (%) | at least 10 | | 50 | 50 | | | `divider`, against the oscillator maximum it measures; 50% is the top of its grid, so a lower bound |
-| bias_start (us) | at most 2 | 1.155 | 1.469 | 0.907 | 0.990 | 1.429 | `bias`, slower of supply ramp and `en`, schematic |
-| spur (dBc) | at most -35 | -69.5 | -68.8 | -67.1 | | | `pump`, with the Kvco it measures (131 MHz/V), schematic |
+| band_overlap (%) | at least 1.0 | 9.30 | 8.58 | 8.49 | | | `tuning`, schematic |
+| divider_margin (%) | at least 10 | 50 | 50 | 50 | | | `divider`, against the oscillator maximum it measures; 50% is the top of its grid, so a lower bound |
+| bias_start (us) | at most 2 | 1.142 | 1.449 | 0.898 | 0.979 | 1.416 | `bias`, slower of supply ramp and `en`, schematic |
+| spur (dBc) | at most -35 | -69.0 | -68.0 | -67.3 | | | `pump`, with the Kvco it measures, schematic |
 | lock_time (us) | at most 20 | 13.92 | 13.86 | 14.86 | 14.58 | 13.96 | `model`, model from the measured blocks |
 | jitter (ps rms, 10 kHz to 25 MHz) | at most 10 (stretch 8), slow only | | **44.1** | | | | `model`, estimate from the simulated ISF, device noise and measured loop gain of the schematic |
-| lock_typical, lock_corners (ps) | at most 100 | 30.1 | 36.4 | 42.8 | | | `loop`, settling run, schematic |
-| step_agreement (%) | at most 20 | not met | | | | | `loop` against `model` (pending) |
-| power_analog (mW) | at most 24 | 7.41 | | | | | `loop`, ten cycles on transistors |
+| lock_typical, lock_corners (ps) | at most 100 | 31.6 | 36.4 | 46.6 | | | `loop`, settling run, schematic |
+| step_agreement (%) | at most 20 | **20.15** | **1015** | **20.06** | | | `loop` settling run against `model` |
+| power_analog (mW) | at most 24 | 8.56 | | | | | `loop`, ten cycles on transistors |
 | logic_failures | 0 | 4 | | | | | `logic`, RTL on Icarus against the model's fits (pending: the spread is not built, and the too-fast calibration case runs ck_div past the watchdog) |
 | logic_reset_unknowns | 0 | 0 | | | | | `logic`, RTL on Icarus |
 | duty, duty_mismatch | 47 to 53% | not built | | | | | waits for the extracted core |
@@ -59,20 +59,20 @@ The project's own rows, from the plan and the design review:
 | Trim codes that do not raise the frequency | 0 | 0 | 0 | 0 | 0 | 0 | `tuning` |
 | Coverage of 0.85 to 1.10 GHz by the search (%) | 100 | 100 | 100 | 100 | 100 | 100 | `tuning` |
 | Tails' Vds margin at trim 31 (mV) | at least 50 | 286 | 51 | 517 | 87 | 556 | `tuning` |
-| Hold of the filter onto vhold (us) | at most 2 | 0.96 | 1.25 | 0.71 | | | `bias`, real pump and filter |
+| Hold of the filter onto vhold (us) | at most 2 | 0.85 | 1.26 | 0.55 | | | `bias`, real pump and filter |
 | vgm settling after a 4-code step, `fast` high (cycles) | at most 8 | 3.5 | 4.5 | 3.0 | | | `vgm` |
 | vgm time constant, `fast` low (us) | 1.44 to 16 | 9.8 | 13.0 | 8.0 | | | `vgm` |
-| vgm time constant, `fast` high (ns) | at most 50 | 22.3 | 31.9 | 16.2 | | | `vgm` |
+| vgm time constant, `fast` high (ns) | at most 50 | 19.5 | 24.2 | 16.0 | | | `vgm` |
 | Monitor thresholds referred to 1.8 V (V) | 1.25 and 0.45, within 0.04 | 1.255, 0.447 | 1.254, 0.446 | 1.255, 0.448 | | | `vctrl_mon` (8 mismatch samples at typical: 1.249 to 1.261, 0.436 to 0.456) |
 | phase_err at zero / at 3.5 ns | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | | | `pfd` |
 | Reset pulse, shorter of up and dn (ps) | at least 250 | 532 | 585 | 355 | | | `pfd` (8 mismatch samples at typical: 505 to 548) |
 | Pump current (uA) | 33.2 to 83.8 | 53.2 | 58.8 | 49.3 | | | `pump_match` |
-| Pump up against dn (%) | within 5 | -2.8 | -3.0 | -3.4 | | | `pump`; 8 mismatch samples at typical: -4.84 to 2.38 (`pump_match`) |
+| Pump up against dn (%) | within 5 | -2.7 | -3.0 | -3.4 | | | `pump`; 8 mismatch samples at typical: -4.84 to 2.38 (`pump_match`) |
 | Phase margin (degrees) | at least 45 | 60.1 | 54.1 | 55.1 | 55.0 | 60.1 | `model` |
 | Crossover over vctrl 0.45 to 1.25 V (MHz) | 0.5 to 2 | 0.99 to 1.04 | 1.04 to 1.57 | 0.71 to 0.98 | 0.64 to 1.01 | 0.76 to 0.84 | `model` |
 | Shortest clk_out pulse with `en` toggling (% of period) | at least 45 | 49.3 | 49.0 | 48.3 | | | `gate` |
-| Oscillator cycles in each reference cycle | exactly 20 | 20 | 20 | 20 | | | `loop`, ten cycles on transistors |
-| First correction over the fall that the dn current and filter predict | 0.7 to 1.3 | 0.873 | 0.793 | 0.790 | | | `loop`, ten cycles on transistors |
+| Oscillator cycles in each reference cycle | exactly 20 | 20 | **20 to 21** | 20 | | | `loop`, ten cycles on transistors |
+| First correction over the fall that the dn current and filter predict | 0.7 to 1.3 | 0.792 | 0.822 | 0.779 | | | `loop`, ten cycles on transistors |
 
 Bold figures miss their row and stand in `signoff/pending`. The jitter estimate comes from
 32 charge kicks and `.noise` at eight points of the cycle (see "Noise"). On the redesigned
@@ -81,6 +81,13 @@ cross-coupled pair's tail: the thermal noise of the vpair filter's resistor and 
 DAC's output device passes below the filter's pole near 400 kHz and reaches the frequency
 through -9.2 GHz/V (design failure "Noise on vpair"). The first-cut core, whose pair tail
 sat on vgm, gave 7.3 ps at slow.
+
+The clean-clone run took 42.4 minutes of wall time on 8 cores and about 255 CPU minutes
+(603% of a core on average), against the plan's 30 minutes and 200 CPU minutes (pending).
+The crossings configuration ended SIGNOFF PASS. The main configuration ended SIGNOFF FAIL
+on two items that were not on the pending list at that commit: loop_count_max at slow
+(21) and a pending row for the stretch jitter row, which gates nothing. The pending list
+was corrected after the run, and the run was not repeated.
 
 ## Using it
 
