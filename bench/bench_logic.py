@@ -4,23 +4,29 @@ import json
 import os
 import sys
 import tempfile
+import tomllib
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 import logic_reset
 import measure
+import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LOGIC = ROOT / "bench" / "logic"
 TOP = "sscg_logic"
 MODULE = "logic_cases"
-TESTS = (
-    "cold_start_typical", "cold_start_slow", "cold_start_fast", "cold_start_crossings",
-    "register_reset_values", "cal_fail_too_slow", "cal_fail_too_fast", "dr3_target_sweep",
-    "dr3_lock_timeout", "dr9_reference_stop", "p1_watchdog_offset", "p4_ratio_write",
-    "dr11_drift_high", "dr11_drift_low", "dr14_pause_in_trim_search", "dr2_spread_held",
-    "dr9_resume_recalibrates", "lost_lock_relock",
+MISSES = LOGIC / "misses.toml"
+
+# Icarus runs that can go side by side, of about equal length
+GROUPS = (
+    ("dr3_target_sweep", "dr9_resume_recalibrates", "dr3_lock_timeout", "register_reset_values"),
+    ("dr11_drift_low", "dr2_spread_held", "cold_start_typical", "cal_fail_too_slow"),
+    ("dr11_drift_high", "cal_fail_too_fast", "lost_lock_relock", "cold_start_fast"),
+    ("p1_watchdog_offset", "cold_start_crossings", "dr14_pause_in_trim_search", "dr9_reference_stop",
+     "p4_ratio_write", "cold_start_slow", "cal_fail_too_fast_in_range"),
 )
+TESTS = tuple(name for group in GROUPS for name in group)
 
 
 def read_junit(path, tests=TESTS):
@@ -67,43 +73,120 @@ def read_results(path):
     return failures, checks, table
 
 
-def run_cases(workdir, tests=TESTS):
-    """Build the logic and run the cocotb cases; returns the results file."""
+def read_misses(path=MISSES):
+    """Listed misses as {case.check: reason}; a garbled or incomplete list raises."""
+    path = Path(path)
+    try:
+        entries = tomllib.loads(path.read_text())["miss"]
+        misses = {}
+        for entry in entries:
+            if set(entry) != {"case", "check", "reason"} or not all(isinstance(v, str) and v.strip()
+                                                                    for v in entry.values()):
+                raise ValueError(f"entry {entry!r} needs case, check and reason, and nothing else")
+            key = f"{entry['case']}.{entry['check']}"
+            if key in misses:
+                raise ValueError(f"{key} is listed twice")
+            misses[key] = " ".join(entry["reason"].split())
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    return misses
+
+
+def judge(table, misses):
+    """(failures not listed, failures listed, a line for each listed miss).
+
+    A listed check that did not run raises, so a miss can never drop out unseen.
+    """
+    absent = sorted(key for key in misses if key not in table)
+    if absent:
+        raise measure.MeasureError(f"listed misses not run: {', '.join(absent)}")
+    unlisted = sum(row["failures"] for name, row in table.items() if name not in misses)
+    listed = 0
+    lines = []
+    for key, reason in sorted(misses.items()):
+        row = table[key]
+        listed += row["failures"]
+        if row["failures"]:
+            outcome = f"still fails, {row['failures']} of {row['count']} ({row['first']})"
+        else:
+            outcome = f"passes now, {row['count']} run"
+        lines.append(f"listed miss {key}: {outcome}. {reason}")
+    return unlisted, listed, lines
+
+
+def merge(parts):
+    """One results table from the tables of several runs."""
+    table, notes = {}, {}
+    for part_table, part_notes in parts:
+        for name, row in part_table.items():
+            into = table.setdefault(name, {"count": 0, "failures": 0, "first": ""})
+            into["count"] += row["count"]
+            into["failures"] += row["failures"]
+            into["first"] = into["first"] or row["first"]
+        for name, values in part_notes.items():
+            notes.setdefault(name, []).extend(values)
+    return table, notes
+
+
+def runners(workdir, count):
+    """COUNT cocotb runners of the logic, compiled once."""
     from cocotb_tools.runner import get_runner
 
-    build = workdir / "cocotb_build"
-    results = workdir / "logic_results.json"
-    junit = workdir / "logic_results.xml"
+    made = []
+    for k in range(count):
+        runner = get_runner("icarus")
+        # the runner keeps its sources from the build, so each one builds, and only the first compiles
+        runner.build(sources=logic_reset.sources(), hdl_toplevel=TOP, build_dir=workdir / "cocotb_build",
+                     timescale=("1ns", "1ps"), always=not made, log_file=workdir / f"logic_build{k}.log")
+        made.append(runner)
+    return made
+
+
+def run_cases(runner, workdir, tests, name="cases"):
+    """Run the cocotb TESTS in one Icarus process; returns the results file."""
+    results = workdir / f"logic_{name}.json"
+    junit = workdir / f"logic_{name}.xml"
     for stale in (results, junit):
         stale.unlink(missing_ok=True)
+    runner.test(test_module=MODULE, hdl_toplevel=TOP, test_dir=workdir, results_xml=str(junit),
+                testcase=list(tests), seed=1, extra_env={"LOGIC_RESULTS": str(results)},
+                log_file=workdir / f"logic_{name}.log")
+    read_junit(junit, tests)
+    return results
+
+
+def run_groups(workdir, groups=GROUPS):
+    """Every group in its own Icarus process, side by side on the cores that are free."""
     # the runner hands its own sys.path to the simulator's Python
     for folder in (ROOT / "model", ROOT / "bench", LOGIC):
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
-    runner = get_runner("icarus")
-    runner.build(sources=logic_reset.sources(), hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"),
-                 always=True, log_file=workdir / "logic_build.log")
-    runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=workdir,
-                results_xml=str(junit), testcase=list(tests), seed=1,
-                extra_env={"LOGIC_RESULTS": str(results)},
-                log_file=workdir / "logic_cases.log")
-    read_junit(junit, tests)
-    return results
+    tasks = [lambda k=k, runner=runner, tests=tests: run_cases(runner, workdir, tests, f"group{k}")
+             for k, (runner, tests) in enumerate(zip(runners(workdir, len(groups)), groups))]
+    parts = []
+    for results in spice.side_by_side(tasks):
+        _, _, table = read_results(results)
+        parts.append((table, json.loads(results.read_text()).get("notes", {})))
+    return merge(parts)
 
 
 def main(env):
     workdir = Path(env["SIGNOFF_DIR"]) if env.get("SIGNOFF_DIR") else Path(tempfile.mkdtemp(prefix="logic_"))
     workdir.mkdir(parents=True, exist_ok=True)
-    results = run_cases(workdir)
-    failures, checks, table = read_results(results)
+    misses = read_misses()
+    table, notes = run_groups(workdir)
+    unlisted, listed, lines = judge(table, misses)
     for name, row in sorted(table.items()):
         state = "ok" if not row["failures"] else f"FAILED {row['failures']}: {row['first']}"
         print(f"check {name}: {row['count']} run, {state}")
-    for name, values in sorted(json.loads(results.read_text()).get("notes", {}).items()):
+    for name, values in sorted(notes.items()):
         print(f"note {name}: {values}")
+    for line in lines:
+        print(line)
     unknowns = logic_reset.unknowns(workdir=workdir)
-    print(f"checks = {checks}")
-    print(f"failures = {failures}")
+    print(f"checks = {sum(row['count'] for row in table.values())}")
+    print(f"listed_failures = {listed}")
+    print(f"failures = {unlisted}")
     print(f"reset_unknowns = {unknowns}")
     return 0
 

@@ -43,6 +43,11 @@ class Outcome:
     cycles: int
     vctrl_peak: float      # highest vctrl after the release
 
+    @property
+    def cal_done(self):
+        """STATUS cal_done at the end: set at the release, and cleared when the lock timeout sets cal_fail."""
+        return not self.cal_fail and self.release_s == self.release_s
+
 
 class Sequencer:
     """Steps of the logic, one reference edge at a time.
@@ -57,7 +62,7 @@ class Sequencer:
     5. locked at the end of a window of LOCK_CYCLES readings with phase_err clear whose
        divider count lies within LOCK_SLACK of LOCK_CYCLES; a set phase_err, or a window
        that counts wrong, starts a new window; cal_fail if lock has not come within TIMEOUT
-       cycles of the release.
+       cycles of the release, which also clears the cal_done of the release.
 
     The band starts at its top bit, as the logic's does. phase_err is sampled and cleared at
     each falling reference edge, and reaches the decisions SYNC_CYCLES later through the

@@ -268,7 +268,9 @@ module sscg_sequencer (
                                 // one full calibration before giving up
                                 state <= IDLE;
                             end else begin
+                                // the codes did not lock, so calibration counts as failed, not done
                                 state    <= FAIL;
+                                cal_done <= 1'b0;
                                 cal_fail <= 1'b1;
                             end
                         end

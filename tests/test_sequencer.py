@@ -24,7 +24,7 @@ def test_steps_take_their_cycle_counts(fit):
     # reset edge, 100-cycle start, 4 band trials of 8 + 32, 5 trim trials of 8 + 64, one
     # cycle in the release state
     assert done.release_s == pytest.approx((100 + 4 * 40 + 5 * 72 + 1) * PERIOD)
-    assert done.locked and not done.cal_fail
+    assert done.locked and done.cal_done and not done.cal_fail
     assert done.lock_s >= done.release_s + 64 * PERIOD - 1e-12
     assert done.lock_s < 20e-6
     assert done.vctrl_peak >= done.vctrl > fit.vhold_v
@@ -50,7 +50,7 @@ def test_every_start_phase_locks(fit):
 def test_too_fast_a_core_ends_in_cal_fail(fit):
     fast = changed(fit, band_hz=[f * 2.0 for f in fit.figures["band_hz"]])
     done = sequencer.Sequencer(fast).run()
-    assert done.cal_fail and not done.locked
+    assert done.cal_fail and not done.locked and not done.cal_done
     assert (done.band, done.trim) == (0, 0)
     assert done.release_s != done.release_s       # the hold is never released
 
@@ -58,7 +58,7 @@ def test_too_fast_a_core_ends_in_cal_fail(fit):
 def test_a_dead_pump_times_out(fit):
     dead = changed(fit, icp_up_a=1e-12, icp_dn_a=1e-12)
     done = sequencer.Sequencer(dead).run()
-    assert done.cal_fail and not done.locked
+    assert done.cal_fail and not done.locked and not done.cal_done
     assert done.lock_s == pytest.approx(done.release_s + 400 * PERIOD)
 
 

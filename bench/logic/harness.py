@@ -59,6 +59,8 @@ class Harness:
         self.unknown = []
         self.last_ref_rise = None
         self.observers = []
+        self.handles = {name: getattr(dut, name) for name in OUTPUTS + ("reg_rdata",)}
+        self.simulated = plant.now
 
     def check(self, name, ok, detail=""):
         return self.checks.check(f"{self.case}.{name}", ok, detail)
@@ -83,13 +85,15 @@ class Harness:
         t = self.plant.now
         values = {}
         for name in OUTPUTS + ("reg_rdata",):
-            value = getattr(self.dut, name).value
-            if not value.is_resolvable:
+            # The simulator's bit string is read directly, because building a LogicArray
+            # for every read took a third of the bench's time.
+            bits = self.handles[name]._handle.get_signal_val_binstr()
+            if bits.strip("01"):
                 if self.bus["rst_n"]:
-                    self.unknown.append((t, name, str(value)))
+                    self.unknown.append((t, name, bits))
                 values[name] = 0
             else:
-                values[name] = int(value)
+                values[name] = int(bits, 2)
         rdata = values.pop("reg_rdata")
         for name, value in values.items():
             if self.outputs.get(name) != value:
@@ -107,14 +111,29 @@ class Harness:
         for observer in self.observers:
             observer(self)
 
-    async def tick(self):
-        """Wait for the plant's next event, fire it and read the logic."""
-        pending = any(self.written.get(name) != value for name, value in self.plant.pins.items())
-        t = self.plant.now + 1 if pending else self.plant.next_time()
-        await Timer(t - self.plant.now, "ps")
-        before = self.plant.pins["ref_clk"]
-        self.plant.step(t)
-        if self.plant.pins["ref_clk"] and not before:
+    def _pending(self):
+        wanted = dict(self.plant.pins, **self.bus)
+        return any(self.written.get(name) != value for name, value in wanted.items())
+
+    async def tick(self, until=None):
+        """Fire the plant's events up to the next one that moves a pin, and read the logic.
+
+        Events that move no pin (the PFD's reset, the divider's load) cannot change the
+        logic, so they run without the simulator, but never past UNTIL.
+        """
+        plant = self.plant
+        before = plant.pins["ref_clk"]
+        if self._pending():
+            t = plant.now + 1
+            plant.step(t)
+        else:
+            while True:
+                t = plant.next_time()
+                if plant.step(t) or (until is not None and t >= until):
+                    break
+        await Timer(t - self.simulated, "ps")
+        self.simulated = t
+        if plant.pins["ref_clk"] and not before:
             self.last_ref_rise = t
         if self._drive() or not self.outputs:
             await ReadOnly()
@@ -124,13 +143,13 @@ class Harness:
     async def run_for(self, ps):
         stop = self.plant.now + ps
         while self.plant.now < stop:
-            await self.tick()
+            await self.tick(stop)
 
     async def run_until(self, predicate, limit_ps):
         """Run until PREDICATE(self) holds; returns the time or None at the limit."""
         stop = self.plant.now + limit_ps
         while self.plant.now < stop:
-            await self.tick()
+            await self.tick(stop)
             if predicate(self):
                 return self.plant.now
         return None

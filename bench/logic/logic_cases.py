@@ -237,20 +237,14 @@ async def register_reset_values(dut):
 
 
 # calibration that cannot succeed: the oscillator's range misses 1.0 GHz
-async def cal_fail_case(dut, case, end_band):
-    """The typical fit scaled so that its end setting misses 1.0 GHz by 10%.
+# Six ck_div cycles must outlast the 40 ns between two flips of the watchdog toggle, so
+# the search at ratio 20 sees no false alarm below 3.0 GHz.
+WATCHDOG_TOP_HZ = 20 * 6 / (2 * CYCLE * 1e-12)
+CORE_TOP_HZ = 2.5e9            # highest range_high over the corners, rounded up
 
-    Only that much: the search tries mid codes of high bands first, and far above the
-    oscillator's range ck_div would outrun the reference watchdog's six cycles.
-    """
-    base = models.load_fit("typical")
-    vhold = getattr(base, "vhold_v", models.VHOLD)
-    if end_band:
-        scale = 0.9 * TARGET_HZ / float(base.frequency(15, 31, vhold))
-    else:
-        scale = 1.1 * TARGET_HZ / float(base.frequency(0, 0, vhold))
-    h = await start(dut, case, models.Scaled(base, scale=scale))
-    h.note("scale", round(scale, 3))
+
+async def cal_fail_case(dut, case, fit, end_band):
+    h = await start(dut, case, fit)
     t = await h.run_until(lambda h: h.status_bit(CAL_FAIL), CAL_LIMIT)
     h.check("cal_fail_set", t is not None, f"no cal_fail within {CAL_LIMIT / US:.0f} us")
     h.check("never_locked", not h.first_change("locked", 1, h.released), "locked rose")
@@ -262,17 +256,45 @@ async def cal_fail_case(dut, case, end_band):
             f"hold {h.outputs['hold']}")
     h.check("pump_off_after_cal_fail", h.outputs["cp_en"] == 0, "cp_en high")
     h.check("cal_fail_stays", h.status_bit(CAL_FAIL) and not h.status_bit(LOCKED), f"status {h.status:#06x}")
+    h.check("cal_done_low_with_cal_fail", not h.status_bit(CAL_DONE), f"status {h.status:#06x}")
     finish(h)
+
+
+def scaled_to_miss(end_band):
+    """The typical fit scaled so that its end setting misses 1.0 GHz by 10%."""
+    base = models.load_fit("typical")
+    vhold = getattr(base, "vhold_v", models.VHOLD)
+    if end_band:
+        return models.Scaled(base, scale=0.9 * TARGET_HZ / float(base.frequency(15, 31, vhold)))
+    return models.Scaled(base, scale=1.1 * TARGET_HZ / float(base.frequency(0, 0, vhold)))
 
 
 @cocotb.test()
 async def cal_fail_too_slow(dut):
-    await cal_fail_case(dut, "cal_fail_too_slow", 15)
+    fit = scaled_to_miss(15)
+    CHECKS.notes["cal_fail_too_slow.scale"] = [round(fit.scale, 3)]
+    await cal_fail_case(dut, "cal_fail_too_slow", fit, 15)
 
 
+# Scaled whole, the fit puts band 8 at 3.14 GHz, above any corner's core and above the
+# watchdog's bound, so ck_div outruns the reference toggle (a listed miss).
 @cocotb.test()
 async def cal_fail_too_fast(dut):
-    await cal_fail_case(dut, "cal_fail_too_fast", 0)
+    fit = scaled_to_miss(0)
+    CHECKS.notes["cal_fail_too_fast.scale"] = [round(fit.scale, 3)]
+    await cal_fail_case(dut, "cal_fail_too_fast", fit, 0)
+
+
+# the same miss from above on a core whose range the corners allow
+@cocotb.test()
+async def cal_fail_too_fast_in_range(dut):
+    fit = models.Squeezed(models.load_fit("typical"), 1.1 * TARGET_HZ, CORE_TOP_HZ)
+    vhold = getattr(fit, "vhold_v", models.VHOLD)
+    top = float(fit.frequency(15, 31, vhold))
+    CHECKS.notes["cal_fail_too_fast_in_range.top_ghz"] = [round(top / 1e9, 3)]
+    CHECKS.check("cal_fail_too_fast_in_range.core_under_watchdog_bound", top < WATCHDOG_TOP_HZ,
+                 f"top setting {top / 1e9:.3f} GHz")
+    await cal_fail_case(dut, "cal_fail_too_fast_in_range", fit, 0)
 
 
 # design review 3: targets across a band at 80 MHz/V, and the lock timeout
@@ -312,6 +334,8 @@ async def dr3_lock_timeout(dut):
         fit.drift = step
         t = await h.run_until(lambda h: h.status_bit(CAL_FAIL), CAL_LIMIT)
         h.check("cal_fail_set", t is not None, f"no cal_fail within {CAL_LIMIT / US:.0f} us")
+        h.check("cal_done_cleared_by_timeout", h.status_bit(CAL_FAIL) and not h.status_bit(CAL_DONE),
+                f"status {h.status:#06x}")
         if release is not None and t is not None:
             cycles = (t - release) / CYCLE
             h.check("cal_fail_after_400_cycles", 400 <= cycles <= 410, f"cal_fail {cycles:.1f} cycles after release")

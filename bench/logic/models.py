@@ -1,5 +1,7 @@
 """Fits and oscillator for the plant, and the made-up oscillators of the special cases."""
 
+import math
+
 import numpy as np
 
 import fits
@@ -87,3 +89,24 @@ class Ladder:
 
     def kvco(self, band, trim, vctrl):
         return self.gain
+
+
+class Squeezed:
+    """A fit whose range is mapped onto LOW to HIGH Hz on a log scale, every setting in its order."""
+
+    def __init__(self, fit, low, high):
+        self.fit = fit
+        vhold = getattr(fit, "vhold_v", VHOLD)
+        self.bottom = float(fit.frequency(0, 0, vhold))
+        self.low = low
+        self.power = math.log(high / low) / math.log(float(fit.frequency(15, 31, vhold)) / self.bottom)
+
+    def __getattr__(self, name):
+        return getattr(self.fit, name)
+
+    def frequency(self, band, trim, vctrl):
+        return self.low * np.power(self.fit.frequency(band, trim, vctrl) / self.bottom, self.power)
+
+    def kvco(self, band, trim, vctrl):
+        f = self.fit.frequency(band, trim, vctrl)
+        return self.power * self.frequency(band, trim, vctrl) / f * self.fit.kvco(band, trim, vctrl)

@@ -273,7 +273,8 @@ class Plant:
         if t < self.now:
             raise ValueError(f"time runs backwards: {t} < {self.now}")
         seconds = (t - self.now) * PS
-        self._frequency = None
+        if seconds > 0:
+            self._frequency = None
         v0 = self.vctrl
         self.node.advance(seconds, self.pfd.up, self.pfd.dn, self.inputs["cp_en"], self.inputs["hold"])
         v1 = self.vctrl
