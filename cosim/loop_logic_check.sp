@@ -28,7 +28,18 @@ Cp0 p0 0 2f
 
 .control
 set num_threads=1
-tran 20p 2.07u 0 20p
+
+* The step may grow to 250 ps between edges, because every source and bridge edge is a
+* breakpoint and the codes are read 1 ns before each clock edge. A 20 ps limit cost four
+* times the CPU for the same codes.
+tran 20p 2.07u 0 250p
+
+* a run that stops early leaves the measures below on old values, so it gives no figure
+let tend = time[length(time) - 1]
+if tend < 2.07u - 1p
+  echo "transient stopped at $&tend s"
+  quit 1
+end
 
 let pcode = (8*v(p3) + 4*v(p2) + 2*v(p1) + v(p0))/vdd
 let bcode = (8*v(band3) + 4*v(band2) + 2*v(band1) + v(band0))/vdd

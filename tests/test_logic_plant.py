@@ -108,10 +108,10 @@ def test_clear_pulse_blanks_the_ramp_and_a_high_level_does_not():
     pfd = Pfd(RESET, THRESHOLD)
     pfd.set_clear(1, 10000)
     pfd.div_edge(10000)
-    assert pfd.flag_time() == NEVER
-    pfd.end_clear(10000 + Pfd.CLEAR_PS)
-    # clear is still high, but the ramp counts again from the end of the pulse
+    # clear stays high, but the ramp counts again from the end of the pulse
     assert pfd.flag_time() == 10000 + Pfd.CLEAR_PS + THRESHOLD
+    pfd.advance(10000 + Pfd.CLEAR_PS + THRESHOLD - 1)
+    assert not pfd.flag and pfd.xor_ps == THRESHOLD - 1
     pfd.advance(10000 + Pfd.CLEAR_PS + THRESHOLD)
     assert pfd.flag
     pfd.set_clear(1, 40000)
@@ -179,10 +179,14 @@ def test_divider_loads_the_ratio_late_for_the_next_period():
     divider.count = 10
     divider.fire("fall", 1)
     divider.p = 3
-    assert divider.next_event() == (6, "load")
-    divider.count = 16
-    divider.fire("load", 2)
+    assert divider.next_event() == (10, "rise")
+    divider.count = 15.9
+    divider.take_load(2)
+    assert not divider.loads
+    divider.count = 16.5
+    divider.take_load(2)
     divider.p = 7
+    divider.take_load(3)
     divider.count = 20.25
     divider.fire("rise", 3)
     assert divider.ratio == 19

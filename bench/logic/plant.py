@@ -48,6 +48,7 @@ class Pfd:
     cleared, so the flag is set once that time since the last clear reaches the
     threshold. The PFD's own one-shot turns the rising edge of clear into a pulse of
     CLEAR_PS, which empties the ramp and resets the flag; a high level does nothing more.
+    The end of the pulse needs no event of its own: the ramp counts again from there.
     """
 
     CLEAR_PS = 700
@@ -69,6 +70,9 @@ class Pfd:
         return self.clear_until != NEVER
 
     def advance(self, t):
+        if self.clear_until <= t:
+            self.since = max(self.since, self.clear_until)
+            self.clear_until = NEVER
         if self.up != self.dn and not self.clearing:
             self.xor_ps += t - self.since
             if self.xor_ps >= self.threshold_ps:
@@ -77,9 +81,10 @@ class Pfd:
 
     def flag_time(self):
         """When the flag will be set if nothing else changes."""
-        if self.flag or self.clearing or self.up == self.dn:
+        if self.flag or self.up == self.dn:
             return NEVER
-        return self.since + max(self.threshold_ps - self.xor_ps, 0)
+        start = self.clear_until if self.clearing else self.since
+        return start + max(self.threshold_ps - self.xor_ps, 0)
 
     def _arm(self, t):
         if self.up and self.dn and self.reset_at == NEVER:
@@ -107,10 +112,6 @@ class Pfd:
             self.xor_ps = 0
             self.flag = False
         self.clear_level = bool(level)
-
-    def end_clear(self, t):
-        self.advance(t)
-        self.clear_until = NEVER
 
 
 class Monitor:
@@ -178,7 +179,9 @@ class Divider:
     """MMD counting oscillator cycles: 16 + p a period, p loaded late in each period.
 
     ck_div rises at the start of a period and falls halfway. The ratio for the next
-    period is loaded LOAD_BEFORE cycles before its start, as the 2/3 chain does.
+    period is loaded LOAD_BEFORE cycles before its start, as the 2/3 chain does. The
+    load needs no event of its own, because p only changes at a step of the plant:
+    it is taken at the first step past its point.
     `dither` adds an integer to each period's ratio (a MASH sequence), zero otherwise.
     """
 
@@ -195,14 +198,17 @@ class Divider:
         self.loads = []
 
     def targets(self):
-        """(cycles, name) of the events still to come in this period."""
+        """(cycles, name) of the edges still to come in this period."""
         pending = []
         if not self.fallen:
             pending.append((self.ratio // 2, "fall"))
-        if not self.load_done:
-            pending.append((self.ratio - self.LOAD_BEFORE, "load"))
         pending.append((self.ratio, "rise"))
         return pending
+
+    def take_load(self, t):
+        """Load p at T if the count has passed the load point since the last step."""
+        if not self.load_done and self.count >= self.ratio - self.LOAD_BEFORE:
+            self.fire("load", t)
 
     def next_event(self):
         cycles, name = min(self.targets())
@@ -282,6 +288,7 @@ class Plant:
         if seconds > 0:
             cycles = self.osc.advance(seconds, lambda x: v0 + (v1 - v0) * x / seconds)
             self.divider.count += cycles
+            self.divider.take_load(t)
             self.cycles += cycles
         self.pfd.advance(t)
         self.now = t
@@ -303,8 +310,8 @@ class Plant:
         return self.now + max(1, math.ceil(cycles / f / PS - self.EDGE_TOLERANCE)), name
 
     def next_time(self):
-        return min(self.next_ref, self.pin_rise, self.pin_fall, self.pfd.reset_at, self.pfd.clear_until,
-                   self.pfd.flag_time(), self.div_time()[0], self.now + self.MAX_STEP)
+        return min(self.next_ref, self.pin_rise, self.pin_fall, self.pfd.reset_at, self.pfd.flag_time(),
+                   self.div_time()[0], self.now + self.MAX_STEP)
 
     def step(self, t):
         """Advance to T and fire every event due there; returns the pins that changed."""
@@ -313,8 +320,6 @@ class Plant:
 
         if self.pfd.reset_at <= t:
             self.pfd.reset(t)
-        if self.pfd.clear_until <= t:
-            self.pfd.end_clear(t)
 
         if self.pin_fall <= t:
             self.pins["ref_clk"] = 0
