@@ -142,7 +142,7 @@ def runners(workdir, count):
     return made
 
 
-def run_cases(runner, workdir, tests, name="cases"):
+def run_cases(runner, workdir, tests, name):
     """Run the cocotb TESTS in one Icarus process; returns the results file."""
     results = workdir / f"logic_{name}.json"
     junit = workdir / f"logic_{name}.xml"
