@@ -14,12 +14,18 @@ VCTRL_HIGH = 1.25
 BANDS = range(16)
 TRIMS = range(32)
 
-STOP = 18e-9
-SETTLE = 7e-9           # start-up and kick die out before the count
 STEP = 10e-12           # 50 steps a cycle at 2 GHz
-KICK = 0.3              # differential start kick on the tank, V
+COUNT_START = 3e-9      # the kick's start-up is over by then
+COUNT_TIME = 4e-9
+COUNT_CYCLES = 3        # a point with fewer whole periods in its count runs again, longer
+KICK_A = 0.3e-3         # differential start current into the tank, 0.3 ns long
 MIN_SWING = 0.1         # differential peak below this is no oscillation, V
 LOAD = 20e-15           # cml2cmos input, each side, until its netlist is there
+
+# the noise bench's frequency decks start from a voltage kick on the tank
+STOP = 18e-9
+SETTLE = 7e-9
+KICK = 0.3
 RUNS = 2                # ngspice runs side by side for a long list of points
 
 WINDOW = (0.85e9, 1.10e9)
@@ -27,7 +33,9 @@ COVERAGE_STEP = 25e6    # coverage targets across WINDOW, both ends included
 SHORT_STEP = 125e6      # the same in the short mode: both ends and the middle
 BAND_PINS = ("band3", "band2", "band1", "band0")
 TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
-FOLD_TRIM = 24          # every band also runs here at the top of the window, where folds began
+FOLD_TRIM = 24          # the top band also runs here at the top of the window, where folds began
+LOCK_HZ = 1.0e9
+KVCO_POINTS = (VCTRL_LOW, VCTRL_LOW + 0.1, VCTRL_MID - 0.1, VCTRL_MID + 0.1, VCTRL_HIGH - 0.1, VCTRL_HIGH)
 TAILS = (("ota1", "xota1.xmt"), ("ota2", "xota2.xmt"), ("pair", "xmxt"))
 
 
@@ -67,7 +75,7 @@ Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
     return text
 
 
-def deck(env, points, title, prefix="point"):
+def deck(env, points, title, prefix="point", stop=COUNT_START + COUNT_TIME):
     """One ngspice run over POINTS, a list of (band, vgm, vpair, vvar, vctrl), one data file each.
 
     The band bits come from 50 ohm sources through kit buffers. vgm, vpair and vvar are the
@@ -103,10 +111,14 @@ Cln outn 0 {LOAD}
         text += f"V{name} {name}_src 0 0\nR{name} {name}_src {name}_in 50\n"
         text += f"X{name}buf {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1\n"
 
-    common = vdd / 2 + 0.35
+    # The kick is a current pulse from the operating point, not an .ic on the tank. An .ic
+    # puts the tank's common mode off its own, and the 16 ns of each varactor's gate bias then
+    # hold the error through the count: the frequency crept up by 0.1 to 2% over 7 to 18 ns.
     text += f"""
-.ic v(outp)={common + KICK / 2:.3f} v(outn)={common - KICK / 2:.3f}
-.options method=trap
+* start kick
+Ikick outp outn pwl(0 0 0.1n {KICK_A:.3g} 0.4n {KICK_A:.3g} 0.5n 0)
+
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -116,7 +128,7 @@ set wr_singlescale
             text += f"alter V{name} dc = {vdd * level:.3f}\n"
         text += f"alter Vgm dc = {vgm:.5f}\nalter Vpair dc = {vpair:.5f}\nalter Vvar dc = {vvar:.5f}\n"
         text += f"alter Vctrl dc = {vctrl:.3f}\n"
-        text += f"tran {STEP:.3g} {STOP:.3g} 0 {STEP:.3g}\n"
+        text += f"tran {STEP:.3g} {stop:.3g} 0 {STEP:.3g}\n"
         text += f"wrdata {prefix}{index}.dat v(outp) v(outn) i(Vdd)\n"
     text += ".endc\n.end\n"
     return text
@@ -142,6 +154,21 @@ def tank_frequency(t, outp, outn, after=SETTLE):
         raise measure.MeasureError(f"differential swing {swing * 1e3:.1f} mV: no oscillation")
     diff = np.asarray(outp, float) - np.asarray(outn, float)
     return measure.frequency(t, diff, 0.0, after)
+
+
+def count_period(t, outp, outn):
+    """Rough period from the zero crossings after COUNT_START, both edges, to size a longer run.
+
+    A swing below MIN_SWING raises, as in tank_frequency.
+    """
+    if tank_swing(t, outp, outn, COUNT_START) < MIN_SWING:
+        raise measure.MeasureError("no oscillation in the count")
+    diff = np.asarray(outp, float) - np.asarray(outn, float)
+    edges = np.sort(np.concatenate([measure.crossings(t, diff, 0.0, kind) for kind in ("rise", "fall")]))
+    edges = edges[edges >= COUNT_START]
+    if edges.size < 2:
+        return 2 * (t[-1] - COUNT_START)
+    return 2 * (edges[-1] - edges[0]) / (edges.size - 1)
 
 
 class Core:
@@ -171,26 +198,45 @@ class Core:
         todo = [p for p in dict.fromkeys(points) if p not in self.known]
         if todo:
             self.settle(trim for _, trim, _ in todo)
-            # long lists go to up to RUNS ngspice runs, side by side where cores are free, 8 points or more each
-            count = max(1, min(RUNS, len(todo) // 8))
-            batches = [todo[k::count] for k in range(count)]
-            names = [f"tuning{self.runs + k}" for k in range(len(batches))]
-            self.runs += len(batches)
-            spice.run_many([(deck(self.env, [(b, *self.levels[t], v) for b, t, v in batch],
-                                  f"vco_core tuning, {name}", f"{name}_"), self.workdir, name)
-                            for batch, name in zip(batches, names)])
-            for batch, name in zip(batches, names):
-                for index, point in enumerate(batch):
-                    data = self.workdir / f"{name}_{index}.dat"
-                    t, (outp, outn, supply) = measure.load_wrdata(data, 3)
-                    try:
-                        self.known[point] = tank_frequency(t, outp, outn)
-                        self.swing[point] = tank_swing(t, outp, outn)
-                        self.current[point] = -measure.average(t, supply, SETTLE, t[-1])
-                    except measure.MeasureError as error:
-                        band, trim, vctrl = point
-                        raise measure.MeasureError(f"band {band} trim {trim} vctrl {vctrl}: {error}")
+            slow = self.simulate(todo, COUNT_START + COUNT_TIME)
+            if slow:
+                again = self.simulate(list(slow), max(slow.values()))
+                if again:
+                    band, trim, vctrl = next(iter(again))
+                    raise measure.MeasureError(f"band {band} trim {trim} vctrl {vctrl}: "
+                                               f"fewer than {COUNT_CYCLES} periods in the longer run")
         return [self.known[p] for p in points]
+
+    def simulate(self, points, stop):
+        """Run POINTS for STOP and keep each one with COUNT_CYCLES periods or more in its count.
+
+        Returns the others with the stop time that would give them enough.
+        """
+        # long lists go to up to RUNS ngspice runs, side by side where cores are free, 8 points or more each
+        count = max(1, min(RUNS, len(points) // 8))
+        batches = [points[k::count] for k in range(count)]
+        names = [f"tuning{self.runs + k}" for k in range(len(batches))]
+        self.runs += len(batches)
+        spice.run_many([(deck(self.env, [(b, *self.levels[t], v) for b, t, v in batch],
+                              f"vco_core tuning, {name}", f"{name}_", stop), self.workdir, name)
+                        for batch, name in zip(batches, names)])
+        short = {}
+        for batch, name in zip(batches, names):
+            for index, point in enumerate(batch):
+                data = self.workdir / f"{name}_{index}.dat"
+                t, (outp, outn, supply) = measure.load_wrdata(data, 3)
+                try:
+                    period = count_period(t, outp, outn)
+                    if period * COUNT_CYCLES > t[-1] - COUNT_START:
+                        short[point] = COUNT_START + (COUNT_CYCLES + 1) * period
+                        continue
+                    self.known[point] = tank_frequency(t, outp, outn, COUNT_START)
+                    self.swing[point] = tank_swing(t, outp, outn, COUNT_START)
+                    self.current[point] = -measure.average(t, supply, COUNT_START, t[-1])
+                except measure.MeasureError as error:
+                    band, trim, vctrl = point
+                    raise measure.MeasureError(f"band {band} trim {trim} vctrl {vctrl}: {error}")
+        return short
 
     def frequency(self, band, trim, vctrl):
         return self.frequencies([(band, trim, vctrl)])[0]
@@ -377,64 +423,72 @@ def tail_margin(core, trim=max(TRIMS)):
 
 
 def main(env, short=False):
-    """Full scan at a main corner; SHORT runs the search path and the end settings only."""
+    """Search, Kvco, coverage and overlap at a main corner; SHORT leaves out Kvco and overlap."""
     where = spice.corner(env)["dir"]
     core = Core(env, where)
 
-    # end settings of every band, or of the bank in the short mode
+    # every target through the search, 1.0 GHz among them
+    step = SHORT_STEP if short else COVERAGE_STEP
+    targets = list(np.linspace(*WINDOW, round((WINDOW[1] - WINDOW[0]) / step) + 1))
+    lock = LOCK_HZ if short else targets[int(np.argmin([abs(t - LOCK_HZ) for t in targets]))]
+    if lock != LOCK_HZ:
+        raise measure.MeasureError(f"the coverage targets miss {LOCK_HZ / 1e9:g} GHz")
+    asked = targets + [LOCK_HZ] if short else targets
+    bands = band_search(core, asked)
+    trims = trim_search(core, asked, bands)
+    band, trim = bands[asked.index(LOCK_HZ)], trims[asked.index(LOCK_HZ)]
+    codes = list(zip(bands, trims))[:len(targets)]
+
+    # The lowest band and trim at the low end and the highest band at the high end are the
+    # extremes, at trims 24 and 31 because the top codes folded there once.
     ends = [(min(BANDS), min(TRIMS), VCTRL_LOW), (max(BANDS), max(TRIMS), VCTRL_HIGH),
             (max(BANDS), FOLD_TRIM, VCTRL_HIGH)]
-    if not short:
-        ends = [(b, t, v) for b in BANDS for t, v in ((min(TRIMS), VCTRL_LOW), (FOLD_TRIM, VCTRL_HIGH),
-                                                      (max(TRIMS), VCTRL_HIGH))]
-        core.frequencies([(b, MID_TRIM, VCTRL_MID) for b in BANDS] + ends)
-    sweep = core.frequencies(ends)
 
-    # search for 1.0 GHz and the gain there
-    band, trim, f_lock, k_mid = find_codes(env, where, core=core)
+    # the rest in one batch: ends, curves of the searched codes and their neighbours, Kvco
+    pairs = set()
+    slopes = []
+    if not short:
+        pairs = {(b, t + d) for b, t in codes for d in (-1, 1) if min(TRIMS) <= t + d <= max(TRIMS)}
+        slopes = [(band, trim, v) for v in KVCO_POINTS]
+    curves = [(b, t, v) for b, t in sorted(set(codes) | pairs) for v in (VCTRL_LOW, VCTRL_HIGH)]
+    core.frequencies(ends + curves + slopes)
+
+    f_lock = core.frequency(band, trim, VCTRL_MID)
     print(f"lock_band = {band}")
     print(f"lock_trim = {trim}")
     print(f"lock_freq_ghz = {f_lock / 1e9:.4f}")
     if not short:
         for vctrl, name in ((VCTRL_LOW, "045"), (VCTRL_MID, "085"), (VCTRL_HIGH, "125")):
-            slope = k_mid if vctrl == VCTRL_MID else kvco(core, band, trim, vctrl)
-            print(f"kvco_{name}_mhz_per_v = {slope / 1e6:.2f}")
+            print(f"kvco_{name}_mhz_per_v = {kvco(core, band, trim, vctrl) / 1e6:.2f}")
 
-    # targets across the window, each through the search and then the vctrl window
-    step = SHORT_STEP if short else COVERAGE_STEP
-    targets = list(np.linspace(*WINDOW, round((WINDOW[1] - WINDOW[0]) / step) + 1))
-    bands = band_search(core, targets)
-    trims = trim_search(core, targets, bands)
-    codes = list(zip(bands, trims))
-    core.frequencies([(b, t, v) for b, t in set(codes) for v in (VCTRL_LOW, VCTRL_HIGH)])
-    curves = {code: (core.known[(*code, VCTRL_LOW)], core.known[(*code, VCTRL_HIGH)]) for code in set(codes)}
-    print(f"coverage_pct = {coverage_pct(targets, codes, curves):.1f}")
+    # targets reached through the search and then the vctrl window
+    ranges = {code: (core.known[(*code, VCTRL_LOW)], core.known[(*code, VCTRL_HIGH)]) for code in set(codes)}
+    print(f"coverage_pct = {coverage_pct(targets, codes, ranges):.1f}")
 
     # overlap of each searched code with its neighbours
     if not short:
-        pairs = {(b, t + d) for b, t in codes for d in (-1, 1) if min(TRIMS) <= t + d <= max(TRIMS)}
-        core.frequencies([(b, t, v) for b, t in pairs for v in (VCTRL_LOW, VCTRL_HIGH)])
         overlaps = []
-        for searched in sorted(set(bands)):
+        for searched in sorted(set(b for b, _ in codes)):
             known = sorted(t for b, t in pairs | set(codes) if b == searched)
-            curves = {t: (core.known[(searched, t, VCTRL_LOW)], core.known[(searched, t, VCTRL_HIGH)])
+            ranges = {t: (core.known[(searched, t, VCTRL_LOW)], core.known[(searched, t, VCTRL_HIGH)])
                       for t in known}
             runs = np.split(np.array(known), np.nonzero(np.diff(known) != 1)[0] + 1)
             for run in runs:
                 if run.size > 1:
                     try:
-                        overlaps.append(overlap_pct({int(t): curves[int(t)] for t in run}))
+                        overlaps.append(overlap_pct({int(t): ranges[int(t)] for t in run}))
                     except measure.MeasureError:
                         continue
         if not overlaps:
             raise measure.MeasureError("no searched band reaches the overlap window")
         print(f"band_overlap_pct = {min(overlaps):.2f}")
-        print(f"overlap_bands = {len(set(bands))}")
+        print(f"overlap_bands = {len(set(b for b, _ in codes))}")
 
     low, high = extremes(core.known)
     print(f"range_low_ghz = {low / 1e9:.4f}")
     print(f"range_high_ghz = {high / 1e9:.4f}")
     if not short:
+        sweep = core.frequencies(ends)
         print(f"sweep_low_ghz = {min(sweep) / 1e9:.4f}")
         print(f"sweep_high_ghz = {max(sweep) / 1e9:.4f}")
     print(f"trim_folds = {trim_folds(core.known)}")

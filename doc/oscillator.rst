@@ -101,12 +101,23 @@ Results
 
 The figures come from the tuning bench (``python3 bench/sscg.py tuning``, and ``--short`` at
 the crossings) run by ``signoff sim`` on the schematic with estimated wire loads, the output
-buffer as the load and the kit buffers driving the band bits, at commit 8d67ffd. The bench
-gets vgm, vpair and vvar from an operating point of the bias and the trim DAC at each code,
-because the DAC's 170 devices make each transient ten times slower and all three nodes are
-filtered to DC. Frequencies are counted from 7 to 18 ns of a transient started with a 0.3 V
-kick. The crossings run the short mode: the search path for 1.0 GHz, the end settings, and
-the search for 0.85, 0.975 and 1.10 GHz.
+buffer as the load and the kit buffers driving the band bits. They were made on the circuits
+of commit 4504477 with the bench of the commit that brought the current-pulse start. The
+bench gets vgm, vpair and vvar from an operating point of the
+bias and the trim DAC at each code, because the DAC's 170 devices make each transient ten
+times slower and all three nodes are filtered to DC.
+
+Each point starts from its operating point, and a 0.3 ns differential current pulse into
+the tank starts the oscillation. The frequency is counted from 3 to 7 ns, or over three
+periods where these take longer. We do not start from an ``.ic`` on the tank, because its
+common mode is then wrong and the varactor gates take tens of ns to recover (design failure
+"Tuning bench read the oscillator before it had settled"). The bench first searches all
+coverage targets side by side, 1.0 GHz among them, as the logic would, with the band at mid
+trim and then the trim, at vctrl 0.85 V. One batch then runs the extremes (band 0 and trim 0
+at vctrl 0.45 V, band 15 at trims 24 and 31 at 1.25 V), every searched code and its two
+neighbours at both ends of the window, and the Kvco points of the codes for 1.0 GHz. The
+crossings run the short mode, without Kvco and overlap and with targets at 0.85, 0.975 and
+1.10 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -122,23 +133,23 @@ the search for 0.85, 0.975 and 1.10 GHz.
      - 9, 17
      - 1, 18
      - 1, 21
-     - 6, 17
+     - 6, 16
    * - Kvco at vctrl 0.45, 0.85, 1.25 V (MHz/V)
-     - 121, 134, 115
-     - 141, 137, 75
-     - 63, 125, 135
+     - 140, 129, 107
+     - 135, 143, 95
+     - 136, 111, 135
      - not run
      - not run
    * - Lowest and highest frequency over every point (GHz)
-     - 0.401 to 1.911
-     - 0.295 to 1.360
-     - 0.500 to 2.485
-     - 0.546 to 2.274
-     - 0.305 to 1.713
+     - 0.416 to 1.910
+     - 0.305 to 1.349
+     - 0.520 to 2.491
+     - 0.549 to 2.266
+     - 0.336 to 1.721
    * - Least overlap of adjacent trim curves at the searched codes (%)
-     - 9.29
-     - 8.58
-     - 8.49
+     - 9.17
+     - 9.52
+     - 8.46
      - not run
      - not run
    * - Coverage of the targets by the search and the vctrl window (%)
@@ -159,52 +170,44 @@ the search for 0.85, 0.975 and 1.10 GHz.
      - 517
      - 87
      - 556
-   * - Least differential swing over all runs, at the locking codes (mV)
-     - 164, 280
-     - 284, 378
-     - 114, 198
-     - 236, 293
-     - 159, 194
+   * - Least differential swing over all points, at the locking codes (mV)
+     - 229, 281
+     - 330, 376
+     - 154, 201
+     - 235, 291
+     - 160, 196
    * - Core current at the locking codes (mA)
      - 3.63
-     - 3.98
-     - 3.32
+     - 3.99
+     - 3.31
      - 5.19
-     - 2.49
+     - 2.45
    * - Points simulated, CPU minutes of the bench
-     - 160, 18.9
-     - 206, 23.3
-     - 144, 11.0
-     - 31, 2.6
-     - 37, 3.0
+     - 100, 4.5
+     - 122, 6.2
+     - 81, 4.9
+     - 29, 1.6
+     - 34, 1.9
 
-The typical, slow and fast columns took coverage targets every 10 MHz. The bench now takes
-them every 25 MHz; at commit d987f2a the typical run then took 152 points and 16.1 CPU
-minutes, with the same figures but an overlap of 9.30%. The CPU minutes were measured on
-a machine shared with other runs, where the same points cost 4.6 s each at the fast corner and
-7 s at the slow one.
+The CPU minutes were measured with ``/usr/bin/time`` on a machine that other runs kept about
+7 of 8 cores busy. Kvco is repeatable to about 1.5%: at the slow corner a count from 20 to
+30 ns gave 95.9 MHz/V at 1.25 V against 94.6.
 
 The other crossings of the specification (slow and cold, fast and hot at 1.71 V, and the
 passives against the transistors at both temperatures) are recorded in the corner crossings
-table, made by ``make crossings``. Every tuning row holds there except the tails' margin at
-ss, 1.71 V, 125 C with low R and C, 16.2 mV.
+table, made by ``make crossings`` with the earlier bench. Every tuning row holds there except
+the tails' margin at ss, 1.71 V, 125 C with low R and C, 16.2 mV.
 
 Known limits
 ------------
 
-- Kvco at vctrl 0.45 V is 63 MHz/V at the fast corner, under the 80 MHz/V that the loop
-  design assumes. The low bands at ff follow the tank weakly below vctrl 0.65 V. The switched
-  Cb raised the figure from 6 MHz/V, and a larger Cb in the low bands is the next step.
-- Kvco at vctrl 1.25 V is 75 MHz/V at the slow corner (band 9, trim 17), where the high
-  varactor group, biased from the 1.71 V supply, has turned over by then.
-- The least swing, 114 mV at the fast corner in the top bands at low trim codes, is under the
-  200 mV that the output converter was designed for. The swing at the locking codes is 194 to
-  293 mV.
+- The least swing, 154 mV at the fast corner, is under the 200 mV that the output converter
+  was designed for. The swing at the locking codes is 196 to 376 mV.
 - The top reaches 2.49 GHz at the fast corner. The divider bench (``signoff sim``, fast and
   slow, commit 8d67ffd) measured its own maximum of 2.485 and 1.360 GHz and passed its top
   grid step, 1.5 times that, at both, so its margin is 50% or more.
 - The figures are schematic figures. The extracted core will run slower; the slow corner's
-  top of 1.360 GHz leaves 7% over the 1.27 GHz that the plan asks of the schematic.
+  top of 1.349 GHz leaves 6% over the 1.27 GHz that the plan asks of the schematic.
 - The tails' margin at trim 31 is 16.2 mV at ss, 1.71 V, 125 C with low R and C, where the
   bias current is highest and the thresholds high. It is 51 mV at the slow corner.
 - Phase noise is estimated by the noise bench, not here.

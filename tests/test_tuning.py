@@ -258,3 +258,58 @@ def test_a_ring_that_dies_late_is_no_oscillation():
     t, outp, outn = tank(1.0e9, 1.0, decay=6e-9)
     with pytest.raises(measure.MeasureError, match="no oscillation"):
         tuning.tank_frequency(t, outp, outn)
+
+
+# count by periods
+
+def test_count_period_of_a_known_tank():
+    for freq in (0.5e9, 1.0e9):
+        t, outp, outn = tank(freq, 0.3, stop=7e-9, steps_per_cycle=100)
+        assert tuning.count_period(t, outp, outn) == pytest.approx(1 / freq, rel=1e-2)
+
+
+def test_count_period_of_a_flat_tank_fails():
+    t = np.linspace(0, 7e-9, 701)
+    with pytest.raises(measure.MeasureError, match="no oscillation"):
+        tuning.count_period(t, np.full_like(t, 1.3), np.full_like(t, 1.3))
+
+
+def fake_env(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt vco_core vdd vss\n.ends\n.subckt cml2cmos a\n.ends\n")
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_CORNER": "typical", "SIGNOFF_VDD": "1.8"}
+
+
+def fake_runs(frequency, seen, longest=None):
+    """Stands in for spice.run_many: writes a tank at FREQUENCY(vctrl) for each point of a deck."""
+    def run_many(jobs):
+        for text, workdir, name in jobs:
+            stop = float(text.split("\ntran ")[1].split()[1])
+            seen.append(stop)
+            vctrls = [float(line.split("=")[1]) for line in text.splitlines() if line.startswith("alter Vctrl")]
+            for index, vctrl in enumerate(vctrls):
+                t, outp, outn = tank(frequency(vctrl), 0.3, stop=min(stop, longest or stop), steps_per_cycle=100)
+                write_wrdata(Path(workdir) / f"{name}_{index}.dat", t, outp, outn, np.full_like(t, -3e-3))
+        return ["" for _ in jobs]
+    return run_many
+
+
+def test_a_slow_point_runs_again_for_its_periods(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(spice, "run_many", fake_runs(lambda v: 0.3e9 if v < 0.5 else 1.0e9, seen))
+    core = tuning.Core(fake_env(tmp_path), tmp_path)
+    core.levels = {trim: (0.7, 0.7, 1.5) for trim in tuning.TRIMS}
+    found = core.frequencies([(0, 0, 0.45), (3, 19, 0.85)])
+    assert found == [pytest.approx(0.3e9, rel=1e-3), pytest.approx(1.0e9, rel=1e-3)]
+    assert len(seen) == 2 and seen[1] > seen[0]
+    assert (seen[1] - tuning.COUNT_START) * 0.3e9 >= tuning.COUNT_CYCLES
+
+
+def test_a_point_still_short_after_its_rerun_fails(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(spice, "run_many", fake_runs(lambda v: 0.3e9, seen, longest=7e-9))
+    core = tuning.Core(fake_env(tmp_path), tmp_path)
+    core.levels = {trim: (0.7, 0.7, 1.5) for trim in tuning.TRIMS}
+    with pytest.raises(measure.MeasureError, match="periods"):
+        core.frequencies([(0, 0, 0.45)])
