@@ -27,7 +27,7 @@ Blocks
      - two OTAs, Cb with its switched part, two Rf banks, cross-coupled pair and its tail, eight varactors, low varactor bias
    * - ``vco_ota``
      - vdd vss vgm inp inn outp outn
-     - nfet_01v8_lvt pair W=80 L=0.15, tail of 70 vgm units (W=5 L=0.5), 610 ohm loads
+     - nfet_01v8_lvt pair W=80 L=0.15, tail of 70 vgm units (W=5 L=0.5), 600 ohm loads
    * - ``vco_rf_bank``
      - vdd vss a b band3 band2 band1 band0
      - one side of Rf: a fixed 2.0 kOhm leg and four binary legs with pfet switches
@@ -71,10 +71,18 @@ Headroom
 --------
 
 The constant-gm bias holds gm times the load, but the load drop is that over gm/ID, which
-falls about 25% from 27 C to 125 C. At the slow corner the top trim code drops 0.77 V across
-the 610 ohm OTA1 load from 1.71 V. The tails are W/L = 10 units (Vdsat near 0.18 V there), and
+falls about 25% from 27 C to 125 C. At the slow corner the top trim code drops 0.68 V across
+the 600 ohm OTA1 load from 1.71 V. The tails are W/L = 10 units (Vdsat near 0.18 V there), and
 the trim spans 0.75 to 1.23 of the mid current. The tuning bench prints the least Vds over
 Vdsat of the OTA and pair tails at trim 31 in every band (tail_margin_mv).
+
+The tightest case is ss, 1.71 V, 125 C with low R and C, where the bias current is highest
+(2.65 mA in an OTA tail at trim 31) and the thresholds are high. OTA1 drops 0.71 V there, so
+OTA2's tail is the one that runs short, in band 0. In band 15 the pair's largest current
+through its 1.3 kOhm loads takes the tank down to 1.03 V, and the pair's own tail and OTA1's
+are the ones to watch. With 660 ohm OTA loads and 1.5 kOhm pair loads this case had 16 mV
+(design failure "Oscillator: tails short of headroom at ss, 1.71 V, 125 C with low R and C").
+The lower loads cost about a tenth of the swing.
 
 Wire loads
 ----------
@@ -101,8 +109,8 @@ Results
 
 The figures come from the tuning bench (``python3 bench/sscg.py tuning``, and ``--short`` at
 the crossings) run by ``signoff sim`` on the schematic with estimated wire loads, the output
-buffer as the load and the kit buffers driving the band bits. They were made on the circuits
-of commit 4504477 with the bench of the commit that brought the current-pulse start. The
+buffer as the load and the kit buffers driving the band bits, with the circuits and the
+bench of the commit that lowered the OTA and pair loads. The
 bench gets vgm, vpair and vvar from an operating point of the
 bias and the trim DAC at each code, because the DAC's 170 devices make each transient ten
 times slower and all three nodes are filtered to DC.
@@ -128,31 +136,37 @@ crossings run the short mode, without Kvco and overlap and with targets at 0.85,
      - fast
      - hot
      - cold
+     - ss, 1.71 V, 125 C, low R and C
    * - Codes nearest 1.0 GHz at vctrl 0.85 V (band, trim)
-     - 3, 19
-     - 9, 17
-     - 1, 18
-     - 1, 21
-     - 6, 16
+     - 3, 16
+     - 8, 17
+     - 1, 15
+     - 1, 16
+     - 5, 17
+     - 2, 15
    * - Kvco at vctrl 0.45, 0.85, 1.25 V (MHz/V)
-     - 140, 129, 107
-     - 135, 143, 95
-     - 136, 111, 135
+     - 129, 120, 101
+     - 135, 144, 95
+     - 117, 101, 127
+     - not run
      - not run
      - not run
    * - Lowest and highest frequency over every point (GHz)
-     - 0.416 to 1.910
-     - 0.305 to 1.349
-     - 0.520 to 2.491
-     - 0.549 to 2.266
-     - 0.336 to 1.721
+     - 0.437 to 2.024
+     - 0.311 to 1.466
+     - 0.551 to 2.600
+     - 0.596 to 2.449
+     - 0.352 to 1.786
+     - 0.486 to 1.964
    * - Least overlap of adjacent trim curves at the searched codes (%)
-     - 9.17
-     - 9.52
-     - 8.46
+     - 8.81
+     - 8.78
+     - 7.43
+     - not run
      - not run
      - not run
    * - Coverage of the targets by the search and the vctrl window (%)
+     - 100
      - 100
      - 100
      - 100
@@ -164,52 +178,60 @@ crossings run the short mode, without Kvco and overlap and with targets at 0.85,
      - 0
      - 0
      - 0
+     - 0
    * - Least tail Vds over Vdsat at trim 31 (mV)
-     - 286
-     - 51
-     - 517
-     - 87
-     - 556
+     - 340
+     - 107
+     - 564
+     - 147
+     - 601
+     - 68
    * - Least differential swing over all points, at the locking codes (mV)
-     - 229, 281
-     - 330, 376
-     - 154, 201
-     - 235, 291
-     - 160, 196
+     - 200, 249
+     - 297, 342
+     - 136, 177
+     - 190, 250
+     - 144, 180
+     - 287, 338
    * - Core current at the locking codes (mA)
-     - 3.63
-     - 3.99
-     - 3.31
-     - 5.19
-     - 2.45
+     - 3.51
+     - 4.00
+     - 3.20
+     - 4.93
+     - 2.47
+     - 5.01
    * - Points simulated, CPU minutes of the bench
-     - 100, 4.5
-     - 122, 6.2
-     - 81, 4.9
-     - 29, 1.6
-     - 34, 1.9
+     - 98, 4.5
+     - 122, 5.6
+     - 84, 4.5
+     - 30, 1.6
+     - 34, 2.0
+     - 28, 1.6
 
 The CPU minutes were measured with ``/usr/bin/time`` on a machine that other runs kept about
 7 of 8 cores busy. Kvco is repeatable to about 1.5%: at the slow corner a count from 20 to
 30 ns gave 95.9 MHz/V at 1.25 V against 94.6.
 
-The other crossings of the specification (slow and cold, fast and hot at 1.71 V, and the
-passives against the transistors at both temperatures) are recorded in the corner crossings
-table, made by ``make crossings`` with the earlier bench. Every tuning row holds there except
-the tails' margin at ss, 1.71 V, 125 C with low R and C, 16.2 mV.
+The last column is the short mode at that crossing, run through the configuration that
+``scripts/crossings.py`` writes. The other crossings of the specification (slow and cold,
+fast and hot at 1.71 V, and the passives against the transistors at both temperatures) are
+recorded in the corner crossings table, made by ``make crossings``.
 
 Known limits
 ------------
 
-- The least swing, 154 mV at the fast corner, is under the 200 mV that the output converter
-  was designed for. The swing at the locking codes is 196 to 376 mV.
-- The top reaches 2.49 GHz at the fast corner. The divider bench (``signoff sim``, fast and
-  slow, commit 8d67ffd) measured its own maximum of 2.485 and 1.360 GHz and passed its top
-  grid step, 1.5 times that, at both, so its margin is 50% or more.
+- The least swing over the bench's points, 136 mV at the fast corner, is under the 200 mV
+  that the output converter was designed for, and the swing at the locking codes is 177 to
+  342 mV. Band 15 at trim 0 and vctrl 0.45 V, which the bench does not run, swings 100 mV at
+  the fast corner (a 20 ns run outside CI), and clk_out still toggled there with a duty cycle
+  of 47.7%.
+- The top reaches 2.60 GHz at the fast corner. The divider bench (``signoff sim``, fast and
+  slow, commit 8d67ffd) measured its own maximum of 2.485 and 1.360 GHz then and passed its
+  top grid step, 1.5 times that, at both. It has not run on the lower loads, but 3.73 GHz is
+  1.43 times the new top.
 - The figures are schematic figures. The extracted core will run slower; the slow corner's
-  top of 1.349 GHz leaves 6% over the 1.27 GHz that the plan asks of the schematic.
-- The tails' margin at trim 31 is 16.2 mV at ss, 1.71 V, 125 C with low R and C, where the
-  bias current is highest and the thresholds high. It is 51 mV at the slow corner.
+  top of 1.466 GHz leaves 15% over the 1.27 GHz that the plan asks of the schematic.
+- The tails' least margin at trim 31 is 68 mV, at ss, 1.71 V, 125 C with low R and C.
 - Phase noise is estimated by the noise bench, not here.
 
 Changes from the 0.13 um reference

@@ -52,12 +52,14 @@ XI1n bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 XI0p bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI0n bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* cross-coupled pair; its 1.5 kOhm loads hold the tank near the OTA2 outputs, so little DC
+* cross-coupled pair; its 1.3 kOhm loads hold the tank near the OTA2 outputs, so little DC
 * flows in the Rf bank
+* With 1.5 kOhm the pair's current in band 15 pulled the tank down to 0.97 V at ss, 1.71 V,
+* 125 C with low R and C, which left the pair's and OTA1's tails under 50 mV.
 XMxa outn outp xtail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 XMxb outp outn xtail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-XRxa vdd outp vss sky130_fd_pr__res_high_po_1p41 l=5.3
-XRxb vdd outn vss sky130_fd_pr__res_high_po_1p41 l=5.3
+XRxa vdd outp vss sky130_fd_pr__res_high_po_1p41 l=4.4
+XRxb vdd outn vss sky130_fd_pr__res_high_po_1p41 l=4.4
 
 * pair tail: 20 units on vpair and four legs of 1.25, 2.5, 5 and 10 units that follow the band,
 * 0.40 mA in band 0 and 0.78 mA in band 15 at typical
