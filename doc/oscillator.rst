@@ -209,13 +209,17 @@ crossings run the short mode, without Kvco and overlap and with targets at 0.85,
      - 28, 1.6
 
 The CPU minutes were measured with ``/usr/bin/time`` on a machine that other runs kept about
-7 of 8 cores busy. Kvco is repeatable to about 1.5%: at the slow corner a count from 20 to
-30 ns gave 95.9 MHz/V at 1.25 V against 94.6.
+7 of 8 cores busy. The short count costs Kvco about 1.5%: at the slow corner, on the
+circuits before the load change (band 9, trim 17), a count from 20 to 30 ns gave 95.9 MHz/V
+at 1.25 V against 94.6 from the bench's count.
 
 The last column is the short mode at that crossing, run through the configuration that
-``scripts/crossings.py`` writes. The other crossings of the specification (slow and cold,
-fast and hot at 1.71 V, and the passives against the transistors at both temperatures) are
-recorded in the corner crossings table, made by ``make crossings``.
+``scripts/crossings.py`` writes. A run of that script for the tuning bench alone, at all six
+crossings of the specification (slow and cold, fast and hot at 1.71 V, and the passives
+against the transistors at both temperatures), met every tuning row with the circuits of
+this table: the lowest frequency at most 0.509 GHz, the highest at least 1.780 GHz, coverage
+100%, no trim folds and a least tail margin of 68.3 mV. The corner crossings table, made by
+``make crossings``, still shows the run before the load change.
 
 Known limits
 ------------
