@@ -65,7 +65,8 @@ move together, -15% to +14% and -11% to +11%) and the device capacitances. The b
 Each band bit switches in an Rf leg (0.185 mS times 2^k) and takes 2^k units of 21 fF a side
 off Cb, so both move in step with the code and the code stays monotonic. The large Cb of the
 low bands keeps the gyrator's Q up where the fast corner locks: with one fixed 0.26 pF Cb the
-low bands there stopped following the tank below vctrl 0.65 V (Kvco of 6 MHz/V at 0.45 V).
+low bands there stopped following the tank below vctrl 0.65 V (Kvco of 6 MHz/V at 0.45 V in
+the tuning bench before 8d67ffd, which still started from an ``.ic``).
 
 Headroom
 --------
