@@ -110,11 +110,10 @@ Results
 
 The figures come from the tuning bench (``python3 bench/sscg.py tuning``, and ``--short`` at
 the crossings) run by ``signoff sim`` on the schematic with estimated wire loads, the output
-buffer as the load and the kit buffers driving the band bits, with the circuits and the
-bench of the commit that lowered the OTA and pair loads. The
-bench gets vgm, vpair and vvar from an operating point of the
-bias and the trim DAC at each code, because the DAC's 170 devices make each transient ten
-times slower and all three nodes are filtered to DC.
+buffer as the load and the kit buffers driving the band bits, at commit 66bac36. The bench
+gets vgm, vpair and vvar from an operating point of the bias and the trim DAC at each code,
+because the DAC's 170 devices make each transient ten times slower and all three nodes are
+filtered to DC.
 
 Each point starts from its operating point, and a 0.3 ns differential current pulse into
 the tank starts the oscillation. The frequency is counted from 3 to 7 ns, or over three
