@@ -238,13 +238,13 @@ def measure_bias(env, workdir):
 
 
 def pfd_figures(t, up, dn, flag, vdd):
-    """Reset pulse as the shorter of the mean up and mean dn widths at zero phase error, and
-    the phase_err threshold, halfway between the last divider delay of the sweep that leaves it
-    clear and the first that sets it."""
+    """Reset pulse as the shorter of the mean up and mean dn widths at zero phase error, the
+    pump's mean on-time there, and the phase_err threshold, halfway between the last divider
+    delay of the sweep that leaves it clear and the first that sets it."""
     settle = bench_pfd.START + bench_pfd.PERIOD
     zero = (t > settle) & (t < bench_pfd.START + PFD_ZERO * bench_pfd.PERIOD)
-    up_width = bench_pfd.pulse_widths(t[zero], up[zero], vdd / 2, settle).mean()
-    dn_width = bench_pfd.pulse_widths(t[zero], dn[zero], vdd / 2, settle).mean()
+    up_widths = bench_pfd.pulse_widths(t[zero], up[zero], vdd / 2, settle)
+    dn_widths = bench_pfd.pulse_widths(t[zero], dn[zero], vdd / 2, settle)
     flags = bench_pfd.flags(t, flag, vdd, PFD_ZERO + len(PFD_SWEEP))
     if flags[1:PFD_ZERO].any():
         raise measure.MeasureError("phase_err is set at zero phase error")
@@ -255,7 +255,8 @@ def pfd_figures(t, up, dn, flag, vdd):
         raise measure.MeasureError(f"phase_err already set at {first * 1e9:.2f} ns, the bottom of the sweep")
     # halfway between the last offset that left it clear and the first that set it
     threshold = first - (PFD_SWEEP[1] - PFD_SWEEP[0]) / 2
-    return {"pfd_reset_s": float(min(up_width, dn_width)), "phase_err_threshold_s": threshold}
+    return {"pfd_reset_s": float(min(up_widths.mean(), dn_widths.mean())), "phase_err_threshold_s": threshold,
+            "pfd_on_s": float(np.concatenate([up_widths, dn_widths]).mean())}
 
 
 def measure_pfd(env, workdir):
@@ -337,12 +338,13 @@ def slowest(outcomes):
 def main(env):
     c = spice.corner(env)
     figures = measure_blocks(env)
+    on_time = figures.pop("pfd_on_s")
     write_figures(c["dir"] / "fit.toml", c["name"], figures)
     fit = fits.Fit(c["name"], figures)
 
     # random jitter at the measured codes, an estimate that runs its own simulations
     if c["name"] == JITTER_CORNER:
-        print_jitter(c["dir"], noise.estimate(env, fit.kvco_band, fit.kvco_trim, fit.params))
+        print_jitter(c["dir"], noise.estimate(env, fit.kvco_band, fit.kvco_trim, fit.params, on_time))
 
     print(f"icp_ua = {fit.icp_a * 1e6:.3f}")
     print(f"icp_mismatch_pct = {200 * (fit.icp_up_a - fit.icp_dn_a) / (fit.icp_up_a + fit.icp_dn_a):.2f}")

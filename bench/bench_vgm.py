@@ -13,7 +13,9 @@ SCHEDULE = [(0.0, 14), (1e-6, 18), (2e-6, 16), (2.5e-6, 15), (3e-6, 16), (4e-6, 
 STEP_AT = 1e-6
 FAST_OFF = 3.5e-6
 SLOW_AT = 4e-6
-STOP = 44e-6
+# The slow time constant is read against vgmr, so the run only has to pass 63% of the step,
+# which it does up to a 20 us filter.
+STOP = 24e-6
 
 
 def code_source(bit, vdd):
@@ -57,7 +59,7 @@ Xdut vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
 * oscillator tail gates: both OTA tails on vgm, the pair's tail in band 15 on vpair
 Xtail1 vdd vgm 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=70 ad=101.5 as=101.5 pd=740.6 ps=740.6
 Xtail2 vdd vgm 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=70 ad=101.5 as=101.5 pd=740.6 ps=740.6
-Xpair vdd vpair 0 0 sky130_fd_pr__nfet_01v8 w=310 l=0.5 nf=38 ad=89.9 as=89.9 pd=642 ps=642
+Xpair vdd vpair 0 0 sky130_fd_pr__nfet_01v8 w=620 l=1 nf=38 ad=179.8 as=179.8 pd=1262 ps=1262
 """
     text += f"""
 .options method=trap
@@ -66,6 +68,7 @@ set num_threads=1
 set wr_singlescale
 tran 0.5n {STOP} 0 5n
 wrdata vgm.dat v(vgm) v(xdut.vgmr)
+wrdata vpair.dat v(vpair)
 .endc
 .end
 """
@@ -126,6 +129,11 @@ def figures(t, vgm, vgmr):
     }
 
 
+def vpair_jump(t, vpair):
+    """Jump of vpair when fast falls, V."""
+    return level_at(t, vpair, FAST_OFF + 300e-9) - level_at(t, vpair, FAST_OFF)
+
+
 def read(path):
     """Time, vgm and the unfiltered vgmr."""
     t, (vgm, vgmr) = measure.load_wrdata(path, 2)
@@ -137,4 +145,6 @@ def main(env):
     spice.run(deck(env), where, "vgm")
     for name, value in figures(*read(where / "vgm.dat")).items():
         print(f"{name} = {value:.4g}")
+    t, (vpair,) = measure.load_wrdata(where / "vpair.dat", 1)
+    print(f"vpair_injection_mv = {1e3 * vpair_jump(t, vpair):.4g}")
     return 0

@@ -24,7 +24,7 @@ TARGET_HZ = 1.0e9
 
 # kicks into outp through a kit capacitor from a 50 ohm staircase source
 KICKS = 32
-CHECK_KICKS = 8          # kicks of the linearity run, twice the size
+CHECK_KICKS = 8          # kicks of each check: twice the size into outp, then into outn
 KICK_STEP_V = 0.1
 KICK_EDGE = 10e-12
 KICK_GAP_CYCLES = 5      # cycles between kicks, for the amplitude to settle
@@ -298,10 +298,9 @@ set wr_singlescale
 """
 
 
-def isf_deck(env, at, times, stop, step_v, save, side="outp"):
-    text = spice.head(env, f"vco_core ISF, kicks of {step_v} V into {side} through a kit capacitor")
-    stairs = staircase(times, step_v)
-    text += fixture(env, at, stairs, QUIET) if side == "outp" else fixture(env, at, QUIET, stairs)
+def isf_deck(env, at, stop, save=None, kicks_p=QUIET, kicks_n=QUIET):
+    text = spice.head(env, "vco_core ISF, kicks through a kit capacitor on each side")
+    text += fixture(env, at, kicks_p, kicks_n)
     text += f"tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}\nwrdata kick.dat v(outp) v(outn) i(Vkick) i(Vkickn)\n"
     if save:
         text += "wrdata nodes.dat " + " ".join(f"v({n})" for n in save) + "\n"
@@ -320,12 +319,13 @@ def frequency_deck(env, at, cases):
     return text + ".endc\n.end\n"
 
 
-def sensitivity_cases(biases):
-    """No offset, the tails of each bias port in BIASES up by VGM_STEP, then each tail alone."""
+def sensitivity_cases(biases, idle=()):
+    """No offset, the tails of each bias port in BIASES up by VGM_STEP, then each tail alone
+    except the IDLE ones (indices), whose slope no source uses."""
     tails = len(biases)
     cases = [[0.0] * tails]
     cases += [[VGM_STEP if b == bias else 0.0 for b in biases] for bias in BIASES]
-    return cases + [[VGM_STEP if k == j else 0.0 for k in range(tails)] for j in range(tails)]
+    return cases + [[VGM_STEP if k == j else 0.0 for k in range(tails)] for j in range(tails) if j not in idle]
 
 
 def noise_sweep(output, source, name, sweep):
@@ -597,17 +597,23 @@ def kick_charges(t, ref_current, kicked_current, times, period):
 
 
 def run_kicks(env, at, workdir, frequency, save):
+    """The reference run, the 32 kicks, and one check run: CHECK_KICKS kicks of twice the
+    size into outp, then as many of the normal size into outn, each at the times of the
+    kicks run so that both read against the same reference."""
     period = 1 / frequency
     times, gap = kick_times(period)
     stop = times[-1] + gap
-    check_times = times[:CHECK_KICKS]
-    check_stop = check_times[-1] + gap
-    jobs = [("isf_ref", 0.0, times, stop, save, "outp"), ("isf_kick", KICK_STEP_V, times, stop, None, "outp"),
-            ("isf_check", 2 * KICK_STEP_V, check_times, check_stop, None, "outp"),
-            ("isf_mirror", KICK_STEP_V, check_times, check_stop, None, "outn")]
-    spice.run_many([(isf_deck(env, at, kicks, end, step, keep, side), workdir / name, name)
-                    for name, step, kicks, end, keep, side in jobs])
-    runs = {name: measure.load_wrdata(workdir / name / "kick.dat", 4) for name, *_ in jobs}
+    check_p = times[:CHECK_KICKS]
+    check_n = times[CHECK_KICKS:2 * CHECK_KICKS]
+    check_stop = check_n[-1] + gap
+    decks = {
+        "isf_ref": isf_deck(env, at, stop, save),
+        "isf_kick": isf_deck(env, at, stop, kicks_p=staircase(times, KICK_STEP_V)),
+        "isf_check": isf_deck(env, at, check_stop, kicks_p=staircase(check_p, 2 * KICK_STEP_V),
+                              kicks_n=staircase(check_n, KICK_STEP_V)),
+    }
+    spice.run_many([(deck, workdir / name, name) for name, deck in decks.items()])
+    runs = {name: measure.load_wrdata(workdir / name / "kick.dat", 4) for name in decks}
     t_ref, (outp, outn, current_p, current_n) = runs["isf_ref"]
     ref_edges = zero_crossings(t_ref, outp, outn)
     diff = outp - outn
@@ -620,14 +626,20 @@ def run_kicks(env, at, workdir, frequency, save):
     if abs(late - early) > SETTLED * late:
         raise measure.MeasureError(f"the swing moves from {early:.4f} to {late:.4f} V: not settled before the kicks")
     result = {"frequency": f_ref, "rises": rises, "times": times}
-    for name, kicks in (("isf_kick", times), ("isf_check", check_times), ("isf_mirror", check_times)):
-        t, (kp, kn, kc_p, kc_n) = runs[name]
-        steps = phase_steps(ref_edges, zero_crossings(t, kp, kn), kicks, f_ref)
-        if name == "isf_mirror":
-            charges = kick_charges(t, (t_ref, current_n), kc_n, kicks, 1 / f_ref)
-        else:
-            charges = kick_charges(t, (t_ref, current_p), kc_p, kicks, 1 / f_ref)
-        result[name] = (kick_phases(rises, kicks, f_ref), steps, charges)
+
+    t, (kp, kn, kc_p, kc_n) = runs["isf_kick"]
+    steps = phase_steps(ref_edges, zero_crossings(t, kp, kn), times, f_ref)
+    charges = kick_charges(t, (t_ref, current_p), kc_p, times, 1 / f_ref)
+    result["isf_kick"] = (kick_phases(rises, times, f_ref), steps, charges)
+
+    t, (kp, kn, kc_p, kc_n) = runs["isf_check"]
+    both = np.concatenate([check_p, check_n])
+    steps = phase_steps(ref_edges, zero_crossings(t, kp, kn), both, f_ref)
+    for name, kicks, part, ref_current, current in (
+            ("isf_check", check_p, slice(0, CHECK_KICKS), current_p, kc_p),
+            ("isf_mirror", check_n, slice(CHECK_KICKS, None), current_n, kc_n)):
+        charges = kick_charges(t, (t_ref, ref_current), current, kicks, 1 / f_ref)
+        result[name] = (kick_phases(rises, kicks, f_ref), steps[part], charges)
 
     if save:
         result["nodes"] = measure.load_wrdata(workdir / "isf_ref" / "nodes.dat", len(save))
@@ -663,14 +675,15 @@ def frequencies(workdir, count):
     return found
 
 
-def vgm_sensitivity(freqs, tails):
-    """df/dV of each bias port's tails together (by port), and of each tail alone, in Hz/V,
-    from the runs of sensitivity_cases."""
-    if len(freqs) != 1 + len(BIASES) + tails:
-        raise measure.MeasureError(f"{len(freqs)} runs for {tails} tails")
+def vgm_sensitivity(freqs, tails, idle=()):
+    """df/dV of each bias port's tails together (by port), and of each tail alone (None for
+    the IDLE ones), in Hz/V, from the runs of sensitivity_cases."""
+    if len(freqs) != 1 + len(BIASES) + tails - len(set(idle)):
+        raise measure.MeasureError(f"{len(freqs)} runs for {tails} tails, {len(set(idle))} of them idle")
     base = freqs[0]
     together = {bias: (f - base) / VGM_STEP for bias, f in zip(BIASES, freqs[1:])}
-    each = [(f - base) / VGM_STEP for f in freqs[1 + len(BIASES):]]
+    alone = iter(freqs[1 + len(BIASES):])
+    each = [None if j in idle else (next(alone) - base) / VGM_STEP for j in range(tails)]
     if together["vgm"] <= 0:
         raise measure.MeasureError("the frequency does not rise with vgm")
     if together["vpair"] == 0:
@@ -700,10 +713,12 @@ def isf_harmonics(phases, most=phase_noise.HARMONICS):
     return harmonics
 
 
-def estimate(env, band, trim, params):
+def estimate(env, band, trim, params, on_time=None):
     """Integer-mode random jitter at the corner of ENV at codes BAND and TRIM, as an estimate.
 
-    PARAMS is the loop's LoopParams (pump current and Kvco). Returns a dict of figures.
+    PARAMS is the loop's LoopParams (pump current and Kvco). ON_TIME is the pump's mean on-time
+    a cycle in lock where the caller has measured it; without it a PFD run measures it here.
+    Returns a dict of figures.
     """
     started = cpu_seconds()
     workdir = spice.corner(env)["dir"] / "noise"
@@ -733,7 +748,8 @@ def estimate(env, band, trim, params):
     points, mean = bias_points(t, columns, save, kicks["rises"], kicks["times"][0])
 
     # df/dvgm, then .noise at each bias point, the tails, the vgm path and the pump
-    cases = sensitivity_cases(core.biases)
+    idle_tails = {k for k, tail in enumerate(core.tails) if idle(tail, mean, vdd)}
+    cases = sensitivity_cases(core.biases, idle_tails)
     jobs = [(frequency_deck(env, at, cases), workdir / "freq", "freq")]
     jobs += [(core_noise_deck(env, at, point, f0), workdir / f"bias{k}", f"bias{k}") for k, point in enumerate(points)]
     jobs += [(tail_noise_deck(env, at, mean), workdir / "tails", "tails"),
@@ -741,8 +757,11 @@ def estimate(env, band, trim, params):
              (pump_noise_deck(env, vctrl, True), workdir / "pump_on", "pump_on"),
              (pump_noise_deck(env, vctrl, False), workdir / "pump_off", "pump_off")]
     tasks = [lambda job=job: spice.run(*job) for job in jobs]
-    on_time = spice.side_by_side(tasks + [lambda: pulse_on_time(env, workdir / "pfd")])[-1]
-    k_bias, k_tails = vgm_sensitivity(frequencies(workdir / "freq", len(cases)), len(core.tails))
+    if on_time is None:
+        tasks.append(lambda: pulse_on_time(env, workdir / "pfd"))
+    found = spice.side_by_side(tasks)
+    on_time = found[-1] if on_time is None else on_time
+    k_bias, k_tails = vgm_sensitivity(frequencies(workdir / "freq", len(cases)), len(core.tails), idle_tails)
 
     # oscillator: noise into the tank at each bias point, differential and common
     tails = {e.name.lower() for e in core.tails}
@@ -765,7 +784,7 @@ def estimate(env, band, trim, params):
         bias_noise[bias] = {f"{bias} {d}": phase_noise.frequency_to_phase(k_bias[bias], s, offsets)
                             for d, s in devices.items()}
     for index, (tail, bias, k_tail) in enumerate(zip(core.tails, core.biases, k_tails)):
-        if idle(tail, mean, vdd):
+        if index in idle_tails:
             continue
         offset_devices(workdir / "tails" / f"tail{index}.raw")
         density = read_raw(workdir / "tails" / f"tail{index}.raw")["inoise_spectrum"]
@@ -803,12 +822,12 @@ def estimate(env, band, trim, params):
         "vctrl_v": vctrl,
         "kvgm_ghz_per_v": k_bias["vgm"] / 1e9,
         "kvpair_ghz_per_v": k_bias["vpair"] / 1e9,
-        "kvgm_tails_ghz_per_v": [k / 1e9 for k in k_tails],
+        "kvgm_tails_ghz_per_v": [k / 1e9 for k in k_tails if k is not None],
         "isf_rms_rad_per_fc": isf.rms * 1e-15,
         "isf_dc_rad_per_fc": isf.dc * 1e-15,
         "isf_linearity_pct": linearity,
         "isf_symmetry_pct": symmetry,
-        "idle_tails": sum(idle(tail, mean, vdd) for tail in core.tails),
+        "idle_tails": len(idle_tails),
         "kick_charge_fc": float(np.mean(charges)) * 1e15,
         "pump_on_ps": on_time * 1e12,
         "kicks": len(h),

@@ -163,6 +163,13 @@ def test_pfd_reset_is_the_shorter_pulse_in_either_order():
     assert found["pfd_reset_s"] == pytest.approx(150e-12, abs=10e-12)
 
 
+def test_pfd_on_time_is_the_mean_of_both_pulses():
+    found = bench_model.pfd_figures(*pfd_waves(400e-12, 150e-12))
+    assert found["pfd_on_s"] == pytest.approx(275e-12, abs=10e-12)
+    found = bench_model.pfd_figures(*pfd_waves(150e-12, 150e-12))
+    assert found["pfd_on_s"] == pytest.approx(150e-12, abs=10e-12)
+
+
 def test_pfd_threshold_known_answer():
     found = bench_model.pfd_figures(*pfd_waves(300e-12, 300e-12, 3.25e-9))
     assert found["phase_err_threshold_s"] == pytest.approx(3.125e-9)

@@ -184,6 +184,17 @@ def test_sensitivity_cases_step_each_port_then_each_tail():
     step = noise.VGM_STEP
     assert cases == [[0, 0, 0], [step, 0, step], [0, step, 0],
                      [step, 0, 0], [0, step, 0], [0, 0, step]]
+    assert noise.sensitivity_cases(["vgm", "vpair", "vgm"], {1}) == cases[:4] + cases[5:]
+
+
+def test_idle_tail_has_no_slope_and_the_others_keep_their_order(tmp_path):
+    for index, freq in enumerate([1.00e9, 1.02e9, 0.99e9, 0.996e9]):
+        write_tank(tmp_path / f"freq{index}.dat", freq)
+    _, each = noise.vgm_sensitivity(noise.frequencies(tmp_path, 4), 2, {0})
+    assert each[0] is None
+    assert each[1] == pytest.approx(-0.004e9 / noise.VGM_STEP, rel=2e-2)
+    with pytest.raises(measure.MeasureError):
+        noise.vgm_sensitivity(noise.frequencies(tmp_path, 4), 2)
 
 
 def test_common_mode_of_the_tank(tmp_path):

@@ -57,6 +57,13 @@ def test_injection_keeps_its_sign():
     assert figures["vgm_injection_steps"] == pytest.approx(0.12, rel=0.02)
 
 
+def test_vpair_jump_keeps_its_sign():
+    t = np.arange(0, bench_vgm.STOP, 1e-9)
+    vpair = np.where(t >= bench_vgm.FAST_OFF, 0.6502, 0.65)
+    assert bench_vgm.vpair_jump(t, vpair) == pytest.approx(0.2e-3, rel=0.03)
+    assert bench_vgm.vpair_jump(t, 1.3 - vpair) == pytest.approx(-0.2e-3, rel=0.03)
+
+
 def test_vgm_falling_with_code_fails():
     with pytest.raises(measure.MeasureError):
         bench_vgm.figures(*waveform(sign=-1))

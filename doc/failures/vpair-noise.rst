@@ -6,15 +6,48 @@ output of the Vgm DAC, so that the pair's gm tracks the OTAs' over the corners. 
 estimate at slow (``model`` bench, schematic, model estimate) rose from 7.3 ps on the
 first-cut core to 44.1 ps, against the specification's 10 ps.
 
-Cause: the frequency moves with vpair by -9.2 GHz/V at the locking codes, and vpair is
-filtered by a single RC with its pole near 400 kHz. Below that pole the filter passes the
-full thermal noise of its resistor (XRp, 49.9% of the jitter power) and the noise of the
-DAC's output device (XMpd, 29.4%). The loop suppresses oscillator-like noise only well
-below its crossover of about 1 MHz, so the band from a few hundred kHz to a few MHz reaches
-the output. The vgm slope also rose, from 1.14 to 7.3 GHz/V, and without the vpair group
-the estimate would still be about 11 ps (arithmetic from the shares, not simulated).
+Cause
+-----
 
-Fix: not made yet. The candidates are a smaller resistor with a larger capacitor, a
-vpair filter shorted by ``fast`` during the search (as vgm's is) so that its pole can sit
-far below the loop's crossover without slowing the start, and a pair tail that moves the
-frequency less per volt. Each must keep vgm_settle, lock_time and the tails' margin.
+The frequency moves with vpair by -9.2 GHz/V at the locking codes, and vpair was filtered
+by a single RC with its pole near 400 kHz. Below that pole the filter passed the full
+thermal noise of its 215 kOhm resistor (XRp, 49.9% of the jitter power) and the noise of
+the DAC's output device (XMpd, 29.4%). The loop removes oscillator-like noise only well
+below its crossover of about 1.4 MHz, so the band from a few hundred kHz to a few MHz
+reached the output. The vgm slope also rose, from 1.14 to 7.3 GHz/V, and the tail devices
+of the pair, whose current noise moves the frequency directly, came next.
+
+Fix
+---
+
+The vpair filter now has its pole at a few kHz (4.2 MOhm into 7.2 pF and the pair tails'
+gates), where the loop removes what it passes, and ``fast`` shorts its resistor during the
+search as it does vgm's, so that vpair still settles at the start. The pair tail units are
+twice as long at the same W/L, for a quarter of the flicker noise at the same Vds margin.
+The DAC runs at twice the unit current into a two-unit vgm diode, which halves the
+impedance that charges the vgm filter while ``fast`` is high, so the filter can take twice
+the capacitance with half the resistor at the same time constant. The estimate at slow fell
+to 11.85 ps. It still misses the 10 ps row, and the row stays pending.
+
+Attempts
+--------
+
+Every figure is the ``jitter`` row at the slow corner, a model estimate from schematic
+sensitivities and device noise.
+
+1. vpair filter moved from 215 kOhm and 2 pF to six 700 um res_high_po segments (4.2 MOhm)
+   into a 60 um square MIM capacitor, with an lvt switch on ``fast`` across it. Run:
+   ``signoff sim signoff/sscg.toml model --corner slow`` on the schematic. 14.81 ps, of
+   which the vpair path gave 40.4% (pair tails 33.7%, DAC and filter 6.7%), the vgm path
+   32.7% and the oscillator's devices 26.6%.
+2. Pair tail units from W=8 L=0.5 to W=16 L=1, with the vpair diode to match. Run: the
+   bias-path decks of the estimate (sensitivities, tail and DAC ``.noise``) at slow, with the
+   oscillator and pump groups taken from attempt 1, so a partial estimate. 13.0 ps, with
+   the pair tails' slow noise down from 73.8 to 36.5 ps^2 and the DAC and filter on vpair
+   from 14.7 to 9.0 ps^2. The tails' Vds margin at trim 31 stayed at 51.6 mV (51.4 before).
+3. On top of attempt 2, the DAC at twice the unit current (16 reference units instead of
+   32, a two-unit vgm diode, switches twice as wide) and the vgm filter at 1.05 MOhm into a
+   63 um square MIM capacitor. Run: ``model`` bench at slow, schematic. 11.85 ps: oscillator
+   devices 40.8%, vpair path 32.2% (tails 25.9%), vgm path 26.5% (DAC and filter 15.7%,
+   OTA tails 10.8%), pump 0.6%. The vgm rows hold at the three corners (settling 4.8 cycles,
+   time constant 14.5 us and 27 ns at slow).

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws phase_noise_by_source.png from a noise bench run's noise_spectra.csv: phase_noise_by_source.py CSV PNG."""
+"""Draws phase_noise_by_source.png from the model bench's noise_spectra.csv: phase_noise_by_source.py CSV PNG."""
 
 import csv
 import math
@@ -12,10 +12,12 @@ import matplotlib.pyplot as plt   # noqa: E402
 
 LABELS = {
     "oscillator": "oscillator, in loop",
-    "vgm": "vgm path and tails, in loop",
+    "vgm": "vgm path and OTA tails, in loop",
+    "vpair": "vpair path and pair tails, in loop",
     "pump": "pump and filter R, in loop",
     "oscillator_free": "oscillator, free running",
-    "vgm_free": "vgm path and tails, free running",
+    "vgm_free": "vgm path and OTA tails, free running",
+    "vpair_free": "vpair path and pair tails, free running",
 }
 
 
