@@ -59,7 +59,7 @@ Xdut vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
 * oscillator tail gates: both OTA tails on vgm, the pair's tail in band 15 on vpair
 Xtail1 vdd vgm 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=70 ad=101.5 as=101.5 pd=740.6 ps=740.6
 Xtail2 vdd vgm 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=70 ad=101.5 as=101.5 pd=740.6 ps=740.6
-Xpair vdd vpair 0 0 sky130_fd_pr__nfet_01v8 w=620 l=1 nf=38 ad=179.8 as=179.8 pd=1262 ps=1262
+Xpair vdd vpair 0 0 sky130_fd_pr__nfet_01v8 w=1240 l=2 nf=38 ad=359.6 as=359.6 pd=2502 ps=2502
 """
     text += f"""
 .options method=trap

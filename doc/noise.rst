@@ -6,8 +6,9 @@ so the integer-mode random jitter of the locked loop is an estimate. We measure 
 sensitive the oscillator's phase is to charge on its tank, take every device's noise
 from ``.noise`` runs at bias points of the cycle, refer the noise of the two tail
 bias paths (vgm and vpair) to frequency through the measured sensitivities, and
-shape each source by the closed loop. ``bench/noise.py`` runs the decks (``estimate(env, band, trim, params)``), and
-``model/phase_noise.py`` holds the equations. Every figure on this page is a model
+shape each source by the closed loop. ``bench/noise.py`` runs the decks
+(``estimate(env, band, trim, params)``), ``model/phase_noise.py`` holds the equations, and
+the ``model`` bench calls the estimate at the slow corner once it has found its codes. Every figure on this page is a model
 estimate from schematic sensitivities and device noise, not a noisy simulation.
 
 Oscillator
@@ -31,10 +32,11 @@ zero crossings of outp - outn until the first kick, and each kick's phase step i
 the change in the mean crossing delay, read over the two cycles just before the
 next kick. The kick spacing includes a golden-ratio fraction of a cycle, so the
 kicks fall all over the cycle, and the charge of each kick is the extra source
-current integrated over one whole cycle. A third run repeats the first eight kicks
-with twice the charge, and the two readings must agree (linearity below). A fourth
-run puts the same eight kicks into outn, to check the symmetry that the next
-paragraph relies on.
+current integrated over one whole cycle. A third run checks the method. It repeats
+the first eight kicks with twice the charge, and the two readings must agree (linearity
+below), then puts eight kicks of the normal size into outn at the times of the next
+eight, to check the symmetry that the next paragraph relies on. Both halves read against
+the same reference run.
 
 A Fourier series of up to eight harmonics is fitted to the 32 readings of
 rad per coulomb. Half a cycle apart the two sides are alike, so the ISF of outn is
@@ -78,11 +80,17 @@ of the bias and the DAC at the trim code, as the tuning bench does.
 
 Short runs of the same fixture measure the frequency slopes: no offset, every vgm
 tail's gate 10 mV up, every vpair tail's gate 10 mV up, and each tail alone 10 mV
-up. The tails' gates are split onto their own sources for this. The frequency
+up. The tails' gates are split onto their own sources for this. A band leg whose
+switch is open gets no run of its own, because its slope is not used (see below). The frequency
 falls as vpair rises, because a stronger pair adds negative conductance and loads
 the gyrator, so df/dvpair is negative and only its size matters for the noise.
 
-The bias and the DAC, with both filters in (``fast`` low) and the oscillator's tail
+Both filters keep the DAC's noise away from the tails. The vgm filter's time constant
+must stay under 16 us for the tracking hold-off, so its resistor's noise above the pole
+falls only as its capacitor grows. The vpair filter has no such bound, since vpair does
+not follow the trim, so its pole sits at a few kHz, where the loop removes almost all of
+what it passes, and ``fast`` shorts it during the search so that vpair settles at the
+start. The bias and the DAC, with both filters in (``fast`` low) and the oscillator's tail
 gates as load, give the noise voltage on vgm and on vpair from two ``.noise``
 sweeps. Each reaches the phase through its joint slope, for example
 ``S_phi = (df/dvgm)^2 S_vgm / f^2``. Each tail device, alone at its mean bias over
@@ -99,9 +107,9 @@ Pump and filter resistor
 
 The bias, pump and loop filter run two ``.noise`` decks with vctrl held and sensed:
 one with up and dn both steered to vctrl, as during the reset pulse in lock, and one
-with both steered to the dummy. The reset pulse at zero phase error comes from the
-PFD deck of the ``pfd`` bench, and it sets the share ``d`` of each reference cycle
-that the pump is on. White noise (read at 100 MHz) passes the gating as ``d``, and
+with both steered to the dummy. The mean width of up and dn at zero phase error, from
+the zero-error cycles of the model bench's own PFD run, sets the share ``d`` of each
+reference cycle that the pump is on. White noise (read at 100 MHz) passes the gating as ``d``, and
 the slow rest as ``d^2``, since it is averaged rather than folded. The filter
 resistor's noise, with vctrl held, is a current into vctrl, so it goes the pump's
 way.
@@ -130,12 +138,14 @@ included.
 Results at the slow corner
 --------------------------
 
-The figures below come from ``signoff sim signoff/sscg.toml model --corner slow`` at
-commit 9e4d35d, on the schematic of the core with the vpair port (ss, 1.71 V, 125 C,
-high R and C). The model bench found its own codes and measured its own pump current
-and Kvco. They are model estimates from schematic sensitivities and device noise, not
-a noisy run. The bench took 11.7 CPU minutes (6.6 minutes of wall time on two
-cores), of which the estimate was 383 s.
+The figures below come from one run of ``signoff sim signoff/sscg.toml model --corner
+slow`` on the schematic of the core with the vpair port (ss, 1.71 V, 125 C, high R and
+C), with the pair tail units at W=32 L=2, the vpair filter at 4.2 MOhm and the DAC at
+twice the unit current (attempt 5 of the design failure note on vpair noise). The model
+bench found its own codes and measured its own pump current and Kvco. They are model
+estimates from schematic sensitivities and device noise, not a noisy run. The bench took
+11.2 CPU minutes (10.8 minutes of wall time, one ngspice at a time), of which the estimate
+was 367 s.
 
 .. list-table::
    :header-rows: 1
@@ -143,29 +153,29 @@ cores), of which the estimate was 383 s.
    * - Quantity
      - Value
    * - Codes, lock vctrl
-     - band 9, trim 16, 0.999 V (0.992 GHz under the kicks)
+     - band 10, trim 17, 0.948 V (0.992 GHz under the kicks)
    * - vgm and vpair
-     - from the DAC operating point at trim 16 (vpair 0.691 V)
+     - 0.725 V and 0.616 V, from the DAC operating point at trim 17
    * - ISF rms and DC (outp)
-     - 8.53 and 0.69 mrad/fC
+     - 8.34 and 0.97 mrad/fC
    * - Linearity, twice the charge
-     - 1.4% of the ISF rms
+     - 1.9% of the ISF rms
    * - outn kicks against the outp ISF half a cycle on
-     - 6.6% of the ISF rms
+     - 8.9% of the ISF rms
    * - df/dvgm, OTA tails together (OTA1, OTA2)
-     - 7.28 GHz/V (3.12, 3.92)
-   * - df/dvpair, pair tails together (XMxt, band 3 leg, band 0 leg)
-     - -9.23 GHz/V (-5.94, -2.93, -0.37), the band 2 and band 1 legs idle
+     - 7.00 GHz/V (3.06, 3.72)
+   * - df/dvpair, pair tails together (XMxt, band 3 leg, band 1 leg)
+     - -9.88 GHz/V (-6.14, -3.09, -0.78), the band 2 and band 0 legs idle
    * - Pump on-time in lock
      - 605 ps a cycle
    * - Oscillator alone, free running, at 1 MHz
-     - -91.7 dBc/Hz
+     - -91.9 dBc/Hz
    * - vgm path, free running, at 1 MHz
-     - -93.4 dBc/Hz
+     - -95.6 dBc/Hz
    * - vpair path, free running, at 1 MHz
-     - -78.9 dBc/Hz
+     - -94.8 dBc/Hz
    * - **Random jitter, 10 kHz to 25 MHz**
-     - **44.1 ps rms** (limit 10, stretch 8), not met
+     - **11.02 ps rms** (limit 10, stretch 8), not met
 
 .. list-table:: By source
    :header-rows: 1
@@ -173,100 +183,50 @@ cores), of which the estimate was 383 s.
    * - Source
      - ps rms
      - Share of the jitter power
-   * - vpair path (DAC, bias and filter 89.5%, pair tails 3.8%)
-     - 42.6
-     - 93.3%
-   * - vgm path (DAC, bias and filter 2.9%, OTA tails 0.8%)
-     - 8.46
-     - 3.7%
    * - Oscillator devices through the ISF
-     - 7.64
-     - 3.0%
+     - 7.44
+     - 45.6%
+   * - vgm path (DAC, bias and filter 17.3%, OTA tails 11.8%)
+     - 5.95
+     - 29.2%
+   * - vpair path (pair tails 22.1%, DAC, bias and filter 2.4%)
+     - 5.46
+     - 24.5%
    * - Pump, its bias and the filter resistor
      - 0.93
-     - 0.04%
+     - 0.7%
    * - Sum of squares
-     - 44.1
+     - 11.02
      - 100%
 
-The vpair filter itself leads. Its resistor ``XRp`` gives 49.9% of the jitter power
-and the diode ``XMpd`` 29.4%, then the bias cell's mirrors (1 to 2% each) and the
-pair tail ``XMxt`` (2.5%). The RC filter passes the resistor's thermal noise in full
-below its pole near 400 kHz, and the loop only removes the noise well below its
-crossover near 1 MHz, so the band between the two reaches the output through a
-df/dvpair of 9.2 GHz/V. As a check of the order of size, ``XRp`` is about 215 kOhm
-(the vgm filter's three 700 um segments make 2.1 MOhm), whose thermal noise at 125 C
-is 69 nV/rtHz on vpair and 0.63 kHz/rtHz of frequency noise.
+No single device leads now. The pair tail ``XMxt`` gives 13.5% of the jitter power
+through its slow noise and ``XMx3`` 6.8%. The OTA tails give 9.6% (OTA2) and 6.6% (OTA1)
+through their noise near the carrier and 7.1% and 4.8% through their slow noise. The three
+segments of the vgm filter's resistor give 5.0% each, and the pair tail's noise near the
+carrier 6.6%. The vpair filter, which led with 89.5% before the redesign, is down to 2.4%.
+Its pole sits near 1.5 kHz at this corner, so its resistors give 50 nV/rtHz at 10 kHz and
+0.6 nV/rtHz at 1 MHz, where the loop no longer helps.
 
 .. figure:: figures/phase_noise_by_source.png
 
-   Phase noise by source at the slow corner, on the core before the vpair port (model
-   estimate from the noise bench at commit 4cff126, drawn by
+   Phase noise by source at the slow corner, from the run above (model estimate, drawn by
    ``doc/figures/phase_noise_by_source.py`` from the bench's ``noise_spectra.csv``).
-   It has not been redrawn from the run above.
 
-Other corners
-~~~~~~~~~~~~~
-
-The specification holds the jitter at the slow corner only, but the same bench at
-the other two corners gives more, because the vgm sensitivity at the locking codes
-grows fourfold to sixfold there. These are estimates of the same kind on the core
-before the vpair port, from ``signoff sim signoff/sscg.toml noise`` at commit 91630b9,
-and have not been repeated since:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Codes
-     - df/dvgm (GHz/V)
-     - Jitter (ps)
-     - Oscillator
-     - Tails' slow noise
-     - DAC, bias, filter
-     - Pump
-   * - slow
-     - band 3, trim 21
-     - 1.14
-     - 7.28
-     - 73.5%
-     - 23.1%
-     - 1.8%
-     - 1.7%
-   * - typical
-     - band 2, trim 14
-     - 4.29
-     - 11.5
-     - 54.1%
-     - 33.9%
-     - 11.5%
-     - 0.6%
-   * - fast
-     - band 1, trim 18
-     - 7.14
-     - 15.4
-     - 34.9%
-     - 45.4%
-     - 19.5%
-     - 0.2%
-
-At the fast corner the tails of the pair (``XMxt``, 21.4%) and of OTA2 (20.1%) lead.
-A lower vgm sensitivity at the low bands (tails with a lower gm/ID, so that a trim
-step takes a larger vgm step), tails with more gate area, and a second pole in the
-vgm filter would each help there, the last by up to 1.6 ps at fast.
+The specification holds the jitter at the slow corner only, and the model bench runs the
+estimate there alone. An earlier table for typical and fast came from the first-cut core
+and has been dropped. No figure for those corners exists on the present core.
 
 Checks
 ~~~~~~
 
-A run of the same estimate with half the time step (2.5 ps) and kicks eight cycles
-apart, made once outside the bench before the kick spacing took the predicted lock
-frequency, gave an ISF rms of 10.70 against 10.76 mrad/fC and 7.35 against 7.38 ps. The unit tests (``tests/test_noise.py``,
-``tests/test_phase_noise.py``) hold the equations to known cases: the ISF of a
-sinusoid, white noise through the ISF rms and flicker through its DC with the
-factor of the differential and common split, power-law integrals, the loop's
-transfers well inside and outside its band, phase steps of both signs, kick
-charges with a phase-shifted tank current, and garbled or missing results, which
-fail.
+On the first-cut core a run of the same estimate with half the time step (2.5 ps) and
+kicks eight cycles apart, made once outside the bench, gave an ISF rms of 10.70 against
+10.76 mrad/fC and 7.35 against 7.38 ps. It has not been repeated on the present core. The
+unit tests (``tests/test_noise.py``, ``tests/test_phase_noise.py``) hold the equations to
+known cases: the ISF of a sinusoid, white noise through the ISF rms and flicker through its
+DC with the factor of the differential and common split, power-law integrals, the loop's
+transfers well inside and outside its band, phase steps of both signs, kick charges with a
+phase-shifted tank current, and garbled or missing results, which fail.
 
 Limits of the estimate
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -274,20 +234,21 @@ Limits of the estimate
 The carrier term uses the size of each device's noise over the cycle but not its
 sign. For the tails, whose noise changes sign in the differential current from one
 half cycle to the other, this moves power from the weighted ISF's DC into its
-harmonics, so their carrier term (21.9% together) is on the high side. If both the
-ISF and the tail's transfer followed a sine over the cycle, the signed sum would
-keep a third of it, and the total would fall to about 6.7 ps (arithmetic, not
-simulated). Noise at the harmonics is taken equal to noise at the carrier. The bias
-is shared by the pump and the DAC and is counted in each as if independent.
+harmonics, so their carrier term (at least 22.8% together in the run above) is on the
+high side. If both the ISF and the tail's transfer followed a sine over the cycle, the
+signed sum would keep a third of it, and the total would fall to about 10.1 ps
+(arithmetic, not simulated). Noise at the harmonics is taken equal to noise at the
+carrier. The bias is shared by the pump and the DAC and is counted in each as if
+independent.
 
 Margin and what would lower it
 ------------------------------
 
-With the vpair port the estimate misses the 10 ps row at the slow corner by a factor
-of 4.4. Without the vpair path the other three groups would give 11.4 ps (sum of
-squares of the table, not simulated), so the vpair filter is the first thing to
-change, and the vgm path, now at 7.3 GHz/V against 1.14 on the earlier core, comes
-next. Because the resistor's noise density on vpair grows with R while the pole
-falls with RC, a smaller resistor with a larger capacitor (or a pole well below
-100 kHz, under the loop's reach) lowers the vpair noise, and so does a smaller
-df/dvpair. Neither has been simulated here.
+The estimate misses the 10 ps row at the slow corner by 10%, or 21% in jitter power. The
+blocks that feed vgm and vpair now give under a fifth of the power, and the rest comes from
+the oscillator's own devices and the tails. The OTA tails (28% together, carrier and slow
+noise) are the next step, for example longer tail devices as on the pair. The tails'
+thermal noise near the carrier only falls with a lower gm, which the Vds margin of the pair
+tail (68 mV at trim 31 at this corner) does not leave room for. A higher loop crossover
+would lower every oscillator-side source at once, and the crossover row allows up to 2 MHz
+against 1.0 to 1.6 MHz now. None of these has been simulated here.

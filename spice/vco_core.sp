@@ -64,17 +64,17 @@ XRxb vdd outn vss sky130_fd_pr__res_high_po_1p41 l=5.3
 * vpair is the mid-trim unit current without the trim, so the pair's gm tracks the OTAs' over
 * the corners. The pair's strength sets the frequency as much as the gyrator does, so a pair
 * on vgm cancelled the trim. The tail's current noise moves the frequency directly, so each unit
-* is W=16 L=1: the W/L of the earlier W=8 L=0.5 unit, which keeps the Vds margin, with four times
-* the gate area for a quarter of the flicker noise.
-XMxt xtail vpair vss vss sky130_fd_pr__nfet_01v8 w=320 l=1 nf=20 ad=92.8 as=92.8 pd=651.6 ps=651.6
+* is W=32 L=2: the W/L of the earlier W=8 L=0.5 unit, which keeps the Vds margin, with sixteen
+* times the gate area for low flicker noise.
+XMxt xtail vpair vss vss sky130_fd_pr__nfet_01v8 w=640 l=2 nf=20 ad=185.6 as=185.6 pd=1291.6 ps=1291.6
 XSx3 xtail band3 xd3 vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
-XMx3 xd3 vpair vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=10 ad=46.4 as=46.4 pd=325.8 ps=325.8
+XMx3 xd3 vpair vss vss sky130_fd_pr__nfet_01v8 w=320 l=2 nf=10 ad=92.8 as=92.8 pd=645.8 ps=645.8
 XSx2 xtail band2 xd2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.2 ps=17.2
-XMx2 xd2 vpair vss vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=5 ad=23.2 as=23.2 pd=162.9 ps=162.9
+XMx2 xd2 vpair vss vss sky130_fd_pr__nfet_01v8 w=160 l=2 nf=5 ad=46.4 as=46.4 pd=322.9 ps=322.9
 XSx1 xtail band1 xd1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMx1 xd1 vpair vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XMx1 xd1 vpair vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=2 ad=23.2 as=23.2 pd=161.16 ps=161.16
 XSx0 xtail band0 xd0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMx0 xd0 vpair vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMx0 xd0 vpair vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * varactors in three groups whose C-V midpoints fall at vctrl 0.45, 0.85 and 1.15 V,
 * because one group alone turns over in 0.35 V and leaves the ends of the window flat

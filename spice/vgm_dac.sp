@@ -164,7 +164,7 @@ XMdummy vgm fastb vgm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74
 * loop's crossover, where the loop removes what the filter passes. fast shorts the resistor so
 * that vpair still settles within the bias start.
 XMpair vpr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=8 nf=32 ad=18.6 as=18.6 pd=146.6 ps=146.6
-XMpd vpr vpr vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMpd vpr vpr vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XRp1 vpr rp1 vss sky130_fd_pr__res_high_po_0p35 l=700
 XRp2 rp1 rp2 vss sky130_fd_pr__res_high_po_0p35 l=700
 XRp3 rp2 rp3 vss sky130_fd_pr__res_high_po_0p35 l=700

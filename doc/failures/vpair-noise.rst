@@ -23,11 +23,14 @@ Fix
 The vpair filter now has its pole at a few kHz (4.2 MOhm into 7.2 pF and the pair tails'
 gates), where the loop removes what it passes, and ``fast`` shorts its resistor during the
 search as it does vgm's, so that vpair still settles at the start. The pair tail units are
-twice as long at the same W/L, for a quarter of the flicker noise at the same Vds margin.
-The DAC runs at twice the unit current into a two-unit vgm diode, which halves the
+four times as long at the same W/L (W=32 L=2), for low flicker noise at the same Vds
+margin. The DAC runs at twice the unit current into a two-unit vgm diode, which halves the
 impedance that charges the vgm filter while ``fast`` is high, so the filter can take twice
 the capacitance with half the resistor at the same time constant. The estimate at slow fell
-to 11.85 ps. It still misses the 10 ps row, and the row stays pending.
+to 11.02 ps. It still misses the 10 ps row, and the row stays pending. What is left comes
+from the oscillator's own devices (45.6%, the OTA tails and the pair tail near the carrier
+first), the tails' slow noise (34%) and the vgm filter (17%), as "Random jitter estimate",
+section "Results at the slow corner", breaks down.
 
 Attempts
 --------
@@ -51,3 +54,14 @@ sensitivities and device noise.
    devices 40.8%, vpair path 32.2% (tails 25.9%), vgm path 26.5% (DAC and filter 15.7%,
    OTA tails 10.8%), pump 0.6%. The vgm rows hold at the three corners (settling 4.8 cycles,
    time constant 14.5 us and 27 ns at slow).
+4. On top of attempt 3, pair tail units at W=32 L=2 (the vpair diode to match) and a 32 um
+   square MIM capacitor from the pair's tail node to ground, to take the tails' noise near
+   the carrier away from the pair. Run: ``model`` bench at slow, schematic. 11.39 ps. The
+   pair tails' slow noise fell to 21.3% and the vpair filter to 2.4%, but the capacitor
+   only moved noise near the carrier from the tail to the pair devices (XMxa and XMxb
+   from 2.8% to 6.2% each), and the codes moved from band 9 to band 11.
+5. Attempt 4 without the tail node capacitor. Run: ``model`` bench at slow, schematic.
+   11.02 ps: oscillator devices 45.6%, vgm path 29.2% (DAC and filter 17.3%, OTA tails
+   11.8%), vpair path 24.5% (pair tails 22.1%, DAC and filter 2.4%), pump 0.7%. The short
+   tuning run at slow gives range 0.333 to 1.312 GHz and a tail margin of 67.6 mV. This is
+   the design in place.
