@@ -8,8 +8,9 @@ from ``.noise`` runs at bias points of the cycle, refer the noise of the two tai
 bias paths (vgm and vpair) to frequency through the measured sensitivities, and
 shape each source by the closed loop. ``bench/noise.py`` runs the decks
 (``estimate(env, band, trim, params)``), ``model/phase_noise.py`` holds the equations, and
-the ``model`` bench calls the estimate at the slow corner once it has found its codes. Every figure on this page is a model
-estimate from schematic sensitivities and device noise, not a noisy simulation.
+the ``model`` bench calls the estimate at the slow corner once it has found its codes.
+Every figure on this page is a model estimate from schematic sensitivities and device
+noise, not a noisy simulation.
 
 Oscillator
 ----------
@@ -81,8 +82,8 @@ of the bias and the DAC at the trim code, as the tuning bench does.
 Short runs of the same fixture measure the frequency slopes: no offset, every vgm
 tail's gate 10 mV up, every vpair tail's gate 10 mV up, and each tail alone 10 mV
 up. The tails' gates are split onto their own sources for this. A band leg whose
-switch is open gets no run of its own, because its slope is not used (see below). The frequency
-falls as vpair rises, because a stronger pair adds negative conductance and loads
+switch is open gets no run of its own, because its slope is not used (see below). The
+frequency falls as vpair rises, because a stronger pair adds negative conductance and loads
 the gyrator, so df/dvpair is negative and only its size matters for the noise.
 
 Both filters keep the DAC's noise away from the tails. The vgm filter's time constant
@@ -90,7 +91,10 @@ must stay under 16 us for the tracking hold-off, so its resistor's noise above t
 falls only as its capacitor grows. The vpair filter has no such bound, since vpair does
 not follow the trim, so its pole sits at a few kHz, where the loop removes almost all of
 what it passes, and ``fast`` shorts it during the search so that vpair settles at the
-start. The bias and the DAC, with both filters in (``fast`` low) and the oscillator's tail
+start. A one-off run outside the benches (bias and DAC started by ``en`` at the slow
+corner, ``fast`` high, trim 16, the tails' gates as load) puts vpair within 0.14 mV of its
+final level 2 us after ``en``, when the band search starts, and vgm within 0.02 mV. At
+-9.9 GHz/V that is 0.14% of the frequency. The bias and the DAC, with both filters in (``fast`` low) and the oscillator's tail
 gates as load, give the noise voltage on vgm and on vpair from two ``.noise``
 sweeps. Each reaches the phase through its joint slope, for example
 ``S_phi = (df/dvgm)^2 S_vgm / f^2``. Each tail device, alone at its mean bias over
