@@ -22,7 +22,7 @@ XMref15 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4
 XMref16 i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fixed part, 48 units (0.75 of the mid-code current)
-* Code 31 is then 1.23 times mid, which leaves the OTA tails 50 mV at the slow corner.
+* Code 31 is then 1.23 times mid. The tuning bench checks the tails' Vds margin there.
 XMfix1 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfix2 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMfix3 vgmr i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
