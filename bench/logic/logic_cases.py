@@ -240,7 +240,7 @@ async def register_reset_values(dut):
 # Six ck_div cycles must outlast the 40 ns between two flips of the watchdog toggle, so
 # the search at ratio 20 sees no false alarm below 3.0 GHz.
 WATCHDOG_TOP_HZ = 20 * 6 / (2 * CYCLE * 1e-12)
-CORE_TOP_HZ = 2.5e9            # highest range_high over the corners, rounded up
+CORE_TOP_HZ = 2.6e9            # highest range_high over the corners, rounded up
 
 
 async def cal_fail_case(dut, case, fit, end_band):
@@ -276,8 +276,9 @@ async def cal_fail_too_slow(dut):
     await cal_fail_case(dut, "cal_fail_too_slow", fit, 15)
 
 
-# Scaled whole, the fit puts band 8 at 3.14 GHz, above any corner's core and above the
-# watchdog's bound, so ck_div outruns the reference toggle (a listed miss).
+# Scaled whole, the fit puts the upper bands above any corner's core. Band 8, the first
+# trial, must stay under the watchdog's bound of 3.0 GHz, or ck_div outruns the reference
+# toggle and the search restarts (see the design failure note on the fast search).
 @cocotb.test()
 async def cal_fail_too_fast(dut):
     fit = scaled_to_miss(0)

@@ -27,7 +27,9 @@ four times as long at the same W/L (W=32 L=2), for low flicker noise at the same
 margin. The DAC runs at twice the unit current into a two-unit vgm diode, which halves the
 impedance that charges the vgm filter while ``fast`` is high, so the filter can take twice
 the capacitance with half the resistor at the same time constant. The estimate at slow fell
-to 11.02 ps. It still misses the 10 ps row, and the row stays pending. What is left comes
+to 11.02 ps, and to 11.66 ps once the oscillator's lower loads (design failure "Oscillator: tails short of
+headroom at ss, 1.71 V, 125 C with low R and C") took about a tenth of the swing. It still misses the 10 ps row, and the row stays
+pending. What is left comes
 from the oscillator's own devices (45.6%, the OTA tails and the pair tail near the carrier
 first), the tails' slow noise (34%) and the vgm filter (17%), as "Random jitter estimate",
 section "Results at the slow corner", breaks down.
@@ -65,3 +67,9 @@ sensitivities and device noise.
    11.8%), vpair path 24.5% (pair tails 22.1%, DAC and filter 2.4%), pump 0.7%. The short
    tuning run at slow gives range 0.333 to 1.312 GHz and a tail margin of 67.6 mV. This is
    the design in place.
+
+With the lower OTA and pair loads that restore the tails' margin at ss, 1.71 V, 125 C, the
+same bench at slow gives 11.66 ps (run at commit 7eaf000, schematic): oscillator devices
+46.3%, vgm path 33.0% (DAC and filter 18.9%, OTA tails 14.0%), vpair path 20.1% (pair tails
+18.2%, filter 1.9%), pump 0.6%. This is not a further attempt, since nothing in the bias
+path changed.
