@@ -12,8 +12,7 @@ TOP_CODES = ((15, 31), (15, 24), (14, 31))   # the top trims of the top bands, w
 BAR = 1.10                            # the first cell must work 10% above the VCO
 GRID = (BAR, 1.50)                    # coarse steps over the VCO maximum
 REFINE = 1                            # bisection steps after the first failure
-STEPS_PER_CYCLE = 50
-EDGE_SHARE = 0.1                      # source edge as a share of the input period
+STEPS_PER_CYCLE = 20                  # at 10 the ck_div edges came 18 ps late, at 5 ratios went wrong
 WARM_UP = 2                           # output cycles skipped after reset
 SETTLE_NS = 3.0                       # counter release after the start
 SEQUENCE = sum(range(16, 32))         # input cycles in one pass through every ratio
@@ -33,15 +32,15 @@ def deck(env, f_in, data="mmd.dat"):
     """
     vdd = spice.corner(env)["vdd"]
     period = 1 / f_in
-    edge = EDGE_SHARE * period
     stop = SETTLE_NS * 1e-9 + (SEQUENCE + (WARM_UP + 1) * 31) * period
     text = spice.head(env, f"mmd bench, input {f_in / 1e9:.3f} GHz", parents=("mmd",))
     text += f"""
 Vdd vdd 0 {{vdd}}
 Vmmd vddmmd 0 {{vdd}}
 
-* input clock, 50 ohm source through kit inverters
-Vin src 0 pulse(0 {vdd} 0 {edge:.4g} {edge:.4g} {period / 2 - edge:.4g} {period:.6g})
+* input clock, a sine as from the tank, squared by kit inverters
+* A pulse source cost twice the time points, because ngspice cuts its step at each of its corners.
+Vin src 0 sin({vdd / 2} {vdd / 2} {f_in:.6g} 0 0 0)
 Rin src in 50
 Xdrv1 in 0 0 vdd vdd in1 sky130_fd_sc_hd__inv_2
 Xdrv2 in1 0 0 vdd vdd fin sky130_fd_sc_hd__inv_4
@@ -74,7 +73,7 @@ Xb1 q1 0 0 vdd vdd p1 sky130_fd_sc_hd__buf_1
 Xb0 q0 0 0 vdd vdd p0 sky130_fd_sc_hd__buf_1
 
 .save v(fin) v(ckdiv) v(p3) v(p2) v(p1) v(p0) i(Vmmd)
-.options method=trap
+.options method=trap klu bypass=1
 .control
 set num_threads=1
 set wr_singlescale
@@ -151,9 +150,9 @@ def search(passes_at, grid=GRID, refine=REFINE, low=0.5):
     """Highest passing share of the oscillator maximum: the grid, then bisection.
 
     PASSES_AT(factors) tells for each factor whether the divider works there, and is given
-    the whole grid at once so that its trials can run side by side. A grid step past the
-    first failure does not count. Returns the last factor that passed and the first that
-    failed, which is None when every grid step passed (the result is then a lower bound).
+    the whole grid at once. A grid step past the first failure does not count. Returns the
+    last factor that passed and the first that failed, which is None when every grid step
+    passed (the result is then a lower bound).
     """
     def check(factors):
         results = list(passes_at(list(factors)))
@@ -190,7 +189,7 @@ def main(env):
     powers = {}
 
     def passes_at(factors):
-        results = spice.side_by_side([lambda f=f: trial(env, f * vco_max, workdir) for f in factors])
+        results = [trial(env, f * vco_max, workdir) for f in factors]
         for factor, (_, watts) in zip(factors, results):
             powers[factor] = watts
         return [ok for ok, _ in results]

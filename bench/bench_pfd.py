@@ -1,5 +1,7 @@
 """PFD bench: reset pulse width, and the phase_err flag over a sweep of phase error in both signs."""
 
+from pathlib import Path
+
 import numpy as np
 
 import measure
@@ -13,6 +15,7 @@ START = 2e-9
 CLEAR_AT = START + PERIOD / 2       # clear as the logic drives it, over the second half of each cycle
 CLEAR_WIDTH = PERIOD / 2 - 2 * EDGE  # falls as the next reference edge rises
 STEP = 10e-12
+SWEEP_MAX_STEP = 100e-12    # the flags need no finer step; the reset pulse runs at STEP
 
 
 def divider_pwl(offsets, vdd):
@@ -25,15 +28,16 @@ def divider_pwl(offsets, vdd):
     return " ".join(f"{t:.4e} {v:g}" for t, v in points)
 
 
-def deck(env, offsets):
+def deck(env, offsets, max_step=STEP, stop=None):
     """Reference and divider from 50 ohm sources with 100 ps edges through kit buffers.
 
-    A positive offset makes the divider edge late, so up is the wide pulse.
+    A positive offset makes the divider edge late, so up is the wide pulse. The run
+    ends after the last cycle unless STOP says otherwise.
     """
     vdd = spice.corner(env)["vdd"]
     text = spice.head(env, "pfd bench")
     high = PERIOD / 2 - EDGE
-    cycles = len(offsets)
+    stop = stop or len(offsets) * PERIOD
     text += f"""
 Vdd vdd 0 {{vdd}}
 
@@ -58,11 +62,11 @@ Cupb upb 0 12f
 Cdn dn 0 12f
 Cdnb dnb 0 12f
 
-.options method=trap
+.options method=trap klu bypass=1
 .control
 set num_threads=1
 set wr_singlescale
-tran {STEP} {cycles * PERIOD}
+tran {STEP} {stop:.6g} 0 {max_step}
 wrdata pfd.dat v(up) v(dn) v(phase_err) v(clear)
 .endc
 .end
@@ -116,32 +120,59 @@ def threshold(offsets, set_flags):
     return float(offsets[first])
 
 
+def reset_at_zero(env, workdir):
+    """Reset pulse at zero phase error at STEP, in its own short run.
+
+    The first cycle settles the flip-flops and the second is measured; later cycles
+    repeat its pulses to a femtosecond.
+    """
+    vdd = spice.corner(env)["vdd"]
+    spice.run(deck(env, [0.0, 0.0], stop=START + 1.25 * PERIOD), workdir, "zero")
+    t, (up, dn, _, _) = measure.load_wrdata(Path(workdir) / "pfd.dat", 4)
+    return reset_pulse(t, up, dn, vdd / 2, START + PERIOD)
+
+
+def sweep_offsets():
+    """Zero cycles, then the late sweep, then the early one, all in one run."""
+    return [0.0] * ZERO_CYCLES + list(SWEEP) + [-x for x in SWEEP]
+
+
+def sweep_figures(found, sweep=SWEEP):
+    """Flags at zero, at 2 ns and at 3.5 ns, and the threshold, from one flag a cycle.
+
+    FOUND follows sweep_offsets(). The flag rows take the worse sign and the threshold
+    the larger one.
+    """
+    found = np.asarray(found)
+    count = len(sweep)
+    if found.size != ZERO_CYCLES + 2 * count:
+        raise measure.MeasureError(f"{found.size} flags for {ZERO_CYCLES + 2 * count} cycles")
+    at_2ns = int(np.argmin(np.abs(np.array(sweep) - 2.0e-9)))
+    at_3p5ns = int(np.argmin(np.abs(np.array(sweep) - 3.5e-9)))
+    late = found[ZERO_CYCLES:ZERO_CYCLES + count]
+    early = found[ZERO_CYCLES + count:]
+    return {
+        "at_zero": int(found[1:ZERO_CYCLES].max()),
+        "at_2ns": int(max(late[at_2ns], early[at_2ns])),
+        "at_3p5ns": int(min(late[at_3p5ns], early[at_3p5ns])),
+        "threshold": max(threshold(sweep, late), threshold(sweep, early)),
+    }
+
+
 def main(env):
     vdd = spice.corner(env)["vdd"]
-    settle = START + PERIOD
-    width_end = START + ZERO_CYCLES * PERIOD
-    thresholds, at_zero, at_2ns, at_3p5ns = [], [], [], []
+    workdir = spice.corner(env)["dir"]
+    width = reset_at_zero(env, workdir / "zero")
 
-    for sign, name in ((1, "late"), (-1, "early")):
-        offsets = [0.0] * ZERO_CYCLES + [sign * x for x in SWEEP]
-        workdir = spice.corner(env)["dir"] / name
-        spice.run(deck(env, offsets), workdir, name)
-        t, (up, dn, flag, _) = measure.load_wrdata(workdir / "pfd.dat", 4)
-        found = flags(t, flag, vdd, len(offsets))
-
-        if name == "late":
-            zero = (t > settle) & (t < width_end)
-            width = reset_pulse(t[zero], up[zero], dn[zero], vdd / 2, settle)
-        at_zero.append(found[1:ZERO_CYCLES].max())
-        swept = found[ZERO_CYCLES:]
-        at_2ns.append(swept[np.argmin(np.abs(np.array(SWEEP) - 2.0e-9))])
-        at_3p5ns.append(swept[np.argmin(np.abs(np.array(SWEEP) - 3.5e-9))])
-        thresholds.append(threshold(SWEEP, swept))
+    offsets = sweep_offsets()
+    spice.run(deck(env, offsets, max_step=SWEEP_MAX_STEP), workdir / "sweep", "sweep")
+    t, (_, _, flag, _) = measure.load_wrdata(workdir / "sweep" / "pfd.dat", 4)
+    figures = sweep_figures(flags(t, flag, vdd, len(offsets)))
 
     print(f"reset_pulse_ps = {width * 1e12:.1f}")
-    print(f"phase_err_at_zero = {max(at_zero)}")
-    print(f"phase_err_at_2ns = {max(at_2ns)}")
-    print(f"phase_err_at_3p5ns = {min(at_3p5ns)}")
-    if np.isfinite(max(thresholds)):
-        print(f"phase_err_threshold_ns = {max(thresholds) * 1e9:.2f}")
+    print(f"phase_err_at_zero = {figures['at_zero']}")
+    print(f"phase_err_at_2ns = {figures['at_2ns']}")
+    print(f"phase_err_at_3p5ns = {figures['at_3p5ns']}")
+    if np.isfinite(figures["threshold"]):
+        print(f"phase_err_threshold_ns = {figures['threshold'] * 1e9:.2f}")
     return 0

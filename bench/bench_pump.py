@@ -14,9 +14,9 @@ PERIOD = 1 / F_REF
 EDGE = 100e-12
 START = 2e-9
 CLEAR_AT = 12e-9            # mid-cycle, clear of the PFD pulses
-SETTLE_CYCLES = 3           # 6 and 8 cost twice the CPU for 0.4% of ripple and 0.5 ps of offset
-MEASURE_CYCLES = 4
-STEP = 10e-12               # 2000 points a reference cycle
+SETTLE_CYCLES = 2           # against 3 and 4, 0.8 ps less offset and 1.6% less ripple
+MEASURE_CYCLES = 2          # a single cycle cannot tell the ripple from the drift
+STEP = 20e-12               # 1000 points a reference cycle; 10 ps reads 2.5% less offset and ripple
 VCTRL_PRESET = 0.85
 MISMATCH_AT = (0.35, 0.85, 1.35)
 KVCO_RANGE = (80e6, 160e6)  # Hz/V, the oscillator's allowed gain
@@ -154,7 +154,7 @@ def locked_deck(env):
     """
     vdd = spice.corner(env)["vdd"]
     text = spice.head(env, "pump bench, locked")
-    stop = (SETTLE_CYCLES + MEASURE_CYCLES) * PERIOD + START
+    stop = START + (SETTLE_CYCLES + MEASURE_CYCLES - 0.25) * PERIOD + EDGE   # just past the measured window
     text += f"""
 Vdd vdd 0 {{vdd}}
 {bias_lines()}
@@ -167,7 +167,7 @@ Xlpf vctrl 0 lpf
 Cvco vctrl 0 0.2p
 
 .ic v(vctrl)={VCTRL_PRESET} v(vpump)={VCTRL_PRESET} v(xlpf.nzero)={VCTRL_PRESET} v(xcp.dummy)={VCTRL_PRESET}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale

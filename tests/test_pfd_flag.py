@@ -92,3 +92,44 @@ def test_reset_pulse_with_one_side_missing_fails():
         bench_pfd.reset_pulse(t, up, np.zeros_like(t), VDD / 2, 10e-9)
     with pytest.raises(measure.MeasureError):
         bench_pfd.reset_pulse(t, np.zeros_like(t), up, VDD / 2, 10e-9)
+
+
+def sweep_flags(late_first, early_first):
+    """Flags of sweep_offsets() with the late and early sweeps setting from the given offsets on."""
+    sweep = np.array(bench_pfd.SWEEP)
+    late = (sweep >= late_first - 1e-12).astype(int)
+    early = (sweep >= early_first - 1e-12).astype(int)
+    return np.concatenate([np.zeros(bench_pfd.ZERO_CYCLES, int), late, early])
+
+
+def test_sweep_figures_of_known_thresholds():
+    figures = bench_pfd.sweep_figures(sweep_flags(3.0e-9, 2.75e-9))
+    assert figures == {"at_zero": 0, "at_2ns": 0, "at_3p5ns": 1, "threshold": pytest.approx(3.0e-9)}
+
+
+@pytest.mark.parametrize("late, early", [(3.75e-9, 2.0e-9), (2.0e-9, 3.75e-9)])
+def test_sweep_figures_take_the_worse_sign(late, early):
+    figures = bench_pfd.sweep_figures(sweep_flags(late, early))
+    assert figures["at_2ns"] == 1
+    assert figures["at_3p5ns"] == 0
+    assert figures["threshold"] == pytest.approx(3.75e-9)
+
+
+def test_sweep_figures_see_a_flag_at_zero():
+    found = sweep_flags(3.0e-9, 3.0e-9)
+    found[2] = 1
+    assert bench_pfd.sweep_figures(found)["at_zero"] == 1
+
+
+def test_sweep_figures_need_one_flag_a_cycle():
+    found = sweep_flags(3.0e-9, 3.0e-9)
+    with pytest.raises(measure.MeasureError):
+        bench_pfd.sweep_figures(found[:-1])
+
+
+def test_sweep_offsets_hold_both_signs():
+    offsets = bench_pfd.sweep_offsets()
+    count = len(bench_pfd.SWEEP)
+    assert offsets[:bench_pfd.ZERO_CYCLES] == [0.0] * bench_pfd.ZERO_CYCLES
+    assert offsets[bench_pfd.ZERO_CYCLES:bench_pfd.ZERO_CYCLES + count] == list(bench_pfd.SWEEP)
+    assert offsets[-count:] == [-x for x in bench_pfd.SWEEP]
