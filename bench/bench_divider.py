@@ -32,7 +32,8 @@ def deck(env, f_in, data="mmd.dat"):
     """
     vdd = spice.corner(env)["vdd"]
     period = 1 / f_in
-    stop = SETTLE_NS * 1e-9 + (SEQUENCE + (WARM_UP + 1) * 31) * period
+    # the first edge comes within 16 input cycles, and the skipped ones divide by 17 and 18
+    stop = SETTLE_NS * 1e-9 + (SEQUENCE + (WARM_UP + 1) * 18) * period
     text = spice.head(env, f"mmd bench, input {f_in / 1e9:.3f} GHz", parents=("mmd",))
     text += f"""
 Vdd vdd 0 {{vdd}}
