@@ -189,11 +189,15 @@ def main(env):
 
     powers = {}
 
+    # grid steps after the first failure do not count, so they are not run
     def passes_at(factors):
-        results = [trial(env, f * vco_max, workdir) for f in factors]
-        for factor, (_, watts) in zip(factors, results):
-            powers[factor] = watts
-        return [ok for ok, _ in results]
+        results = []
+        for factor in factors:
+            ok, powers[factor] = trial(env, factor * vco_max, workdir)
+            results.append(ok)
+            if not ok:
+                break
+        return results + [False] * (len(factors) - len(results))
 
     passed, failed = search(passes_at, refine=refine)
     if failed is None:

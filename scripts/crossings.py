@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import subprocess
 import sys
 import tomllib
@@ -151,6 +152,21 @@ def fresh_values(run_lines, benches, rows, run_commit):
     return list(found.values())
 
 
+def logged_figure(log, bench, figure):
+    """FIGURE as BENCH printed it in LOG, or None when the log is missing or the bench failed.
+
+    signoff leaves a row out of its values when any corner failed, so the corners that ran
+    are read back from their own logs.
+    """
+    if not Path(log).exists():
+        return None
+    text = Path(log).read_text(errors="replace")
+    if re.search(rf"^{re.escape(bench)}: \w+: ", text, re.MULTILINE):
+        return None
+    found = re.findall(rf"^{re.escape(figure)} = ([-+0-9.eE]+)$", text, re.MULTILINE)
+    return found[-1] if len(found) == 1 else None
+
+
 def merge(recorded, fresh, benches):
     """Recorded values of the benches that did not run, then the fresh ones."""
     return [line for line in recorded if line["bench"] not in benches] + list(fresh)
@@ -202,6 +218,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", type=int, default=3, help="cores for the runs")
     parser.add_argument("--table-only", action="store_true", help="rewrite the table from the recorded values")
+    parser.add_argument("--last-run", action="store_true",
+                        help="merge the values of the last run of the benches again, without running them")
     parser.add_argument("--bench", action="append", choices=BENCHES,
                         help="run only these benches and keep the recorded values of the others")
     args = parser.parse_args(argv)
@@ -216,17 +234,31 @@ def main(argv):
         check = subprocess.run(["signoff", "validate", str(CONFIG.relative_to(ROOT))], cwd=ROOT)
         if check.returncode:
             return check.returncode
-        run_commit = commit()
-        # a failing row is recorded, not fatal; a bench that cannot run leaves its cells empty
         values = OUT / "spec" / "values.csv"
-        values.unlink(missing_ok=True)
-        subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), *benches, "-j", str(args.j),
-                        "--out", str(OUT.relative_to(ROOT))], cwd=ROOT)
+        recorded_commit = OUT.parent / "crossings_sweep.commit"
+        if args.last_run:
+            if not recorded_commit.exists():
+                print(f"no last run in {OUT.relative_to(ROOT)}", file=sys.stderr)
+                return 1
+            run_commit = recorded_commit.read_text().strip()
+        else:
+            run_commit = commit()
+            OUT.mkdir(parents=True, exist_ok=True)
+            recorded_commit.write_text(run_commit + "\n")
+            # a failing row is recorded, not fatal; a bench that cannot run leaves its cells empty
+            values.unlink(missing_ok=True)
+            subprocess.run(["signoff", "sim", str(CONFIG.relative_to(ROOT)), *benches, "-j", str(args.j),
+                            "--out", str(OUT.relative_to(ROOT))], cwd=ROOT)
         run_lines = []
         if values.exists():
             with open(values, newline="") as file:
                 run_lines = list(csv.DictReader(file))
         fresh = fresh_values(run_lines, benches, rows, run_commit)
+        for line in fresh:
+            if line["value"] == "":
+                bench, figure = rows[line["row"]]["figure"].split(".", 1)
+                value = logged_figure(OUT / "spec" / bench / line["where"] / "command.log", bench, figure)
+                line["value"] = value or ""
         failed = sorted({(line["bench"], line["where"]) for line in fresh if line["value"] == ""})
         for bench, where in failed:
             print(f"{bench} at {where}: no figure, the run failed", file=sys.stderr)

@@ -74,3 +74,14 @@ def test_table_marks_misses_and_failed_runs():
     pfd = text.split("   * - pfd_reset_pulse\n")[1].splitlines()
     assert pfd[:3] == ["     - at least 250 ps", "     - 600", "     -"]
     assert "abc1234" in text
+
+
+def test_figure_read_back_from_a_run_log():
+    assert crossings.logged_figure(CASES / "crossings_gate_good.log", "gate", "gate_min_pulse_pct") == "49.25"
+    assert crossings.logged_figure(CASES / "crossings_gate_good.log", "gate", "duty_pct") == "49.416"
+
+
+def test_failed_or_missing_run_log_gives_no_figure(tmp_path):
+    assert crossings.logged_figure(CASES / "crossings_gate_failed.log", "gate", "gate_min_pulse_pct") is None
+    assert crossings.logged_figure(CASES / "crossings_gate_good.log", "gate", "power_mw") is None
+    assert crossings.logged_figure(tmp_path / "none.log", "gate", "gate_min_pulse_pct") is None
