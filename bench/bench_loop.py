@@ -1,45 +1,42 @@
-"""Closed loop: the settling run and ten reference cycles on transistors.
+"""Closed loop: a settling run with a behavioural oscillator, and ten reference cycles on transistors."""
 
-The whole loop on transistors costs over a second of CPU a simulated nanosecond even with
-trtol 7 and KLU, so a settling run of 3 us would take an hour or more a corner. As the
-specification allows, two runs serve instead, side by side where a core is free:
-
-* settle: reference buffer, bias, PFD, pump, filter, monitor and logic on transistors,
-  with the oscillator and divider behavioural and fitted to the tuning bench at this
-  corner. It gives lock_phase_ps.
-* free, then cycles: every block on transistors. The first run, with the pump off, finds
-  the divider's first edge after the warm-up; the second starts in lock with the reference
-  1 ns after that edge, for ten reference cycles. They show the divider count and the
-  first correction against the one that the pump current and the filter predict, and
-  give power_mw.
-"""
-
+import math
 from pathlib import Path
 
 import numpy as np
 
 import bench_model
+import bench_pfd
 import cosim
 import fits
 import loop as loop_model
 import measure
 import spice
-from bench_tuning import VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core, find_codes
+from bench_tuning import MID_TRIM, TRIM_PINS, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core, band_search
 
 REFERENCE_HZ = 50e6
 RATIO = 20
 SHIFT = 1e-9
 EDGE = 100e-12
-SETTLE_STOP = 3.0e-6
-WARMUP = 60e-9           # oscillator and divider start with the pump off
+SETTLE_STOP = 1.6e-6
+SETTLE_STEP_MAX = 50e-12
+STEP_AT = 25e-9          # first compared divider edge of the settling run; the reference moves late here
+PRIME_WIDTH = 1e-9       # reference pulses that clear the PFD before the step
+DIVIDER_SHARPNESS = 100
+STEP_TOLERANCE = 0.3e-9  # first compared error of the settling run against -SHIFT
+WARMUP = 6e-9            # oscillator and divider start with the pump off
+FAST_OFF = 5e-9          # vgm starts at its level, so its filter opens early
+FREE_STOP = 25e-9        # the run with the pump off
+FREE_WINDOW = 15e-9      # its end, where the frequency is taken
+KICK = 0.2               # differential start of the tank, V
 CYCLES = 10
 STEP_MAX = 20e-12        # 50 points a VCO cycle
 
 # The d_cosim devices make ngspice drop trtol to 1, so the transistor decks run with
-# trtol 7 and KLU, at under half the CPU. The settling deck takes KLU alone: its divider
-# edge is a step placed at time points, and trtol 7 lets them spread to the 50 ps limit,
-# which moved lock_phase_ps from 30 to 53 at typical. KLU stays out of .noise decks, which
-# it breaks, and bypass or a coarser step limit moved the oscillator's period by 0.25 to 0.43%.
+# trtol 7 and KLU, at under half the CPU. bypass or a coarser step limit moved the
+# oscillator's period there by 0.25 to 0.43%. The settling deck takes KLU alone: against a
+# run with a 20 ps limit its phase-error samples stayed within 4 ps at 50 ps, but moved by
+# up to 20 ps at 100 or 200 ps, 26 ps with bypass and 60 ps with trtol 7.
 XTRTOL = 7
 
 FILTER_HZ = (270e3, 1e9)  # near the zero, where R shows, and where C2 alone does
@@ -49,16 +46,27 @@ CORRECTION_AFTER = 10e-9  # after the first divider edge, before the next one
 CELL_PORTS = "band3 band2 band1 band0 trim4 trim3 trim2 trim1 trim0 p3 p2 p1 p0"
 
 
-def sources(vdd, reference_delay, pump_on, fast_off):
-    """Supplies, the reference and the sequencer's levels, all behind kit cells."""
+def sources(vdd, reference_delay, pump_on, fast_off, prime=()):
+    """Supplies, the reference and the sequencer's levels, all behind kit cells.
+
+    The reference runs from REFERENCE_DELAY on, after a short pulse at each time in PRIME.
+    """
     period = 1 / REFERENCE_HZ
+    reference = f"pulse(0 {vdd} {reference_delay - EDGE / 2:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})"
+    if not prime:
+        stimulus = f"Vref ref_source 0 {reference}\n"
+    else:
+        corners = ["0 0"]
+        for at in prime:
+            corners += [f"{at - EDGE / 2:.6e} 0", f"{at + EDGE / 2:.6e} {vdd}", f"{at + PRIME_WIDTH:.6e} {vdd}",
+                        f"{at + PRIME_WIDTH + EDGE:.6e} 0"]
+        stimulus = f"Vref_prime ref_source ref_late pwl({' '.join(corners)})\nVref ref_late 0 {reference}\n"
     return f"""
 Vdd vdd 0 {vdd}
 Vdd_logic vdd_logic 0 {vdd}
 
 * reference: 50 ohm source, 100 ps edges
-Vref ref_source 0 pulse(0 {vdd} {reference_delay:.6e} {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e})
-Rref ref_source ref_clk 50
+{stimulus}Rref ref_source ref_clk 50
 
 * sequencer levels from kit cells: bias on, hold off, output on, no clear
 xtie 0 0 vdd_logic vdd_logic tie_high tie_low sky130_fd_sc_hd__conb_1
@@ -71,7 +79,7 @@ xclear tie_low 0 0 vdd_logic vdd_logic clear sky130_fd_sc_hd__buf_2
 Vfast fast_source 0 pwl(0 {vdd} {fast_off:.6e} {vdd} {fast_off + EDGE:.6e} 0)
 Rfast fast_source fast_in 50
 xfast fast_in 0 0 vdd_logic vdd_logic fast sky130_fd_sc_hd__buf_2
-Vpump pump_source 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + EDGE:.6e} {vdd})
+Vpump pump_source 0 pulse(0 {vdd} {pump_on:.6e} {EDGE} {EDGE} 1 2)
 Rpump pump_source pump_in 50
 xpump pump_in 0 0 vdd_logic vdd_logic cp_en sky130_fd_sc_hd__buf_2
 
@@ -85,6 +93,48 @@ def logic(band, trim):
     return f"""xlogic vdd_logic 0 ref_clk ck_div rst_n {CELL_PORTS} loop_logic
 + band={band} trim={trim} ratio={RATIO} frac=0
 """
+
+
+def nearest_code(measure_code, width, target, start):
+    """Code whose frequency lies nearest TARGET, for a MEASURE_CODE that rises with the code.
+
+    A secant on log f from START, ended when two neighbouring codes bracket the target (or
+    an end code is passed). On the trim's smooth curve it asks three or four codes where a
+    bit-by-bit search asks six. The bands' steps are too uneven for it.
+    """
+    top = (1 << width) - 1
+    found = {}
+
+    def frequency(code):
+        if code not in found:
+            found[code] = measure_code(code)
+            if not found[code] > 0:
+                raise measure.MeasureError(f"code {code} gives {found[code]:g} Hz")
+        return found[code]
+
+    low, high = -1, top + 1           # codes known to lie below and above the target
+    code = start
+    for _ in range(2 * width + 2):
+        if frequency(code) <= target:
+            low = max(low, code)
+        else:
+            high = min(high, code)
+        if high - low == 1:
+            break
+        # secant through the two measured codes nearest the target, else a step of one code
+        a, b = (sorted(found, key=lambda k: abs(math.log(found[k] / target))) + [None])[:2]
+        if b is not None and found[a] != found[b]:
+            guess = a + math.log(target / found[a]) * (b - a) / math.log(found[b] / found[a])
+        else:
+            guess = code + (1 if found[code] < target else -1)
+        code = int(min(max(math.floor(guess + 0.5), low + 1), high - 1))
+    else:
+        raise measure.MeasureError("the code search did not close: the frequency does not rise with the code")
+    if low < 0:
+        return 0
+    if high > top:
+        return top
+    return high if found[high] - target < target - found[low] else low
 
 
 def fit(core, band, trim):
@@ -104,16 +154,17 @@ def lock_voltage(coefficients, target):
     return float(inside[np.argmin(np.abs(inside - VCTRL_MID))])
 
 
-def operating_point(env, workdir, vlock):
-    """Bias levels to preset the loop decks, the pump's dn current and the filter, in one run.
+def operating_point(env, workdir, vlock, band, vgm, vpair):
+    """Bias levels to preset the loop decks, the tank's resting level and the filter, in one run.
 
     The loop decks start from preset voltages: found by the whole deck, the operating point
     can take the beta multiplier's zero-current state, and the start-up leg then spends
-    some 150 ns in the run. The pump has a bias of its own and steers dn into a source at
-    the lock voltage. The filter's admittance at FILTER_HZ gives its R, C1 and C2.
+    some 150 ns in the run. The core rests at the DAC's levels, where the runs kick its tank
+    apart. The filter's admittance at FILTER_HZ gives its R, C1 and C2.
     """
     vdd = spice.corner(env)["vdd"]
-    text = spice.head(env, "bias, pump current and filter for the loop decks")
+    text = spice.head(env, "bias, tank and filter for the loop decks")
+    bits = "\n".join(f"Vband{k} band{k} 0 {vdd * ((band >> k) & 1)}" for k in range(4))
     text += f"""
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -122,12 +173,13 @@ xcp_load i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xdac_load i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbuf_load i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* pump with dn held on, into vctrl at the lock voltage
-xbias_pump vdd 0 en i_cp_pump i_dac_pump i_buf_pump vhold_pump vvar_pump bias
-xdac_load_pump i_dac_pump i_dac_pump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbuf_load_pump i_buf_pump i_buf_pump vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcp vdd 0 i_cp_pump 0 vdd vdd 0 vdd 0 vhold_pump vctrl_pump cp
-Vctrl_pump vctrl_pump 0 {vlock:.4f}
+* core at rest on the DAC's levels
+Vgm vgm 0 {vgm:.5f}
+Vpair vpair 0 {vpair:.5f}
+Vctrl vctrl 0 {vlock:.4f}
+{bits}
+xcore vdd 0 vctrl vgm vpair vvar band3 band2 band1 band0 tank_p tank_n vco_core
+
 
 * filter behind a source, for its admittance
 xlpf vfilter 0 lpf
@@ -139,12 +191,14 @@ let bias_ng = v(xbias.ng)
 let bias_pg = v(xbias.pg)
 let bias_vhold = v(vhold)
 let bias_vvar = v(vvar)
-let pump_dn = -i(Vctrl_pump)
+let tank_p = v(tank_p)
+let tank_n = v(tank_n)
+echo "tank_p = $&tank_p"
+echo "tank_n = $&tank_n"
 echo "bias_ng = $&bias_ng"
 echo "bias_pg = $&bias_pg"
 echo "bias_vhold = $&bias_vhold"
 echo "bias_vvar = $&bias_vvar"
-echo "pump_dn = $&pump_dn"
 """
     for index, hertz in enumerate(FILTER_HZ):
         text += f"""ac lin 1 {hertz:.6e} {hertz:.6e}
@@ -155,7 +209,7 @@ echo "y_im{index} = $&y_im{index}"
 """
     text += ".endc\n.end\n"
     log = spice.run(text, workdir, "operating_point")
-    names = ["bias_ng", "bias_pg", "bias_vhold", "bias_vvar", "pump_dn"]
+    names = ["bias_ng", "bias_pg", "bias_vhold", "bias_vvar", "tank_p", "tank_n"]
     names += [f"y_{part}{k}" for k in range(len(FILTER_HZ)) for part in ("re", "im")]
     levels = spice.measures(log, names)
     if not 0.3 < levels["bias_ng"] < vdd - 0.3:
@@ -201,16 +255,19 @@ def predicted_fall(current, width, after, r, c1, c2):
 def presets(levels, prefix):
     """.ic values of the bias nodes under instance path PREFIX."""
     return (f"v({prefix}xbias.ng)={levels['bias_ng']:.4f} v({prefix}xbias.pg)={levels['bias_pg']:.4f} "
-            f"v({prefix}vhold)={levels['bias_vhold']:.4f} v({prefix}vvar)={levels['bias_vvar']:.4f}")
+            f"v({prefix}vhold)={levels['bias_vhold']:.4f}")
 
 
-def settle_deck(env, band, trim, coefficients, vlock, levels):
+def settle_deck(env, band, trim, coefficients, vlock, levels, stop=SETTLE_STOP, step_max=SETTLE_STEP_MAX):
     c = spice.corner(env)
     vdd = c["vdd"]
     f0, k1, k2 = coefficients
+    period = 1 / REFERENCE_HZ
     text = spice.head(env, "sscg settling run: behavioural oscillator and divider fitted at this corner")
     text += cosim.subcircuit()
-    text += sources(vdd, reference_delay=SHIFT, pump_on=0.5e-9, fast_off=1e-9)
+    divider_start = STEP_AT - period
+    text += sources(vdd, reference_delay=STEP_AT + SHIFT, pump_on=STEP_AT - period / 2, fast_off=1e-9,
+                    prime=(divider_start - 4e-9, divider_start - 2e-9))
     text += logic(band, trim)
     text += f"""
 * reference buffer, bias, PFD, pump, filter and monitor on transistors
@@ -228,61 +285,137 @@ xmonitor vdd 0 vctrl vmon_high vmon_low vctrl_mon
 Bdivider 0 divider_phase I = ({f0:.6e} + {k1:.6e}*(v(vctrl)-{VCTRL_MID}) + {k2:.6e}*(v(vctrl)-{VCTRL_MID})**2)
 + / (16 + floor((8*v(p3) + 4*v(p2) + 2*v(p1) + v(p0))/{vdd} + 0.5))
 Cdivider divider_phase 0 1
-Bedge divider_out 0 V = (v(divider_phase) - floor(v(divider_phase))) < 0.5 ? {vdd} : 0
+
+* The divider output rises as the phase passes a whole cycle, through a tanh about 70 ps wide.
+* A hard step would land on whatever time point comes next, up to the step limit late.
+Bedge divider_out 0 V = {vdd / 2} * (1 + tanh({DIVIDER_SHARPNESS} * sin({2 * np.pi:.9f} * v(divider_phase))))
 Rdivider divider_out divider_in 50
 xdivider_buffer divider_in 0 0 vdd vdd ck_div sky130_fd_sc_hd__buf_2
 
-.ic v(vctrl)={vlock:.4f} v(xcp.dummy)={vlock:.4f} v(divider_phase)=0
-.ic {presets(levels, "")}
+* Two reference pulses and then the divider's first edge leave the PFD cleared, whatever
+* state its operating point took, before the pump turns on. A lone pair of edges cannot:
+* from up set it leaves up set again.
+.ic v(vctrl)={vlock:.4f} v(xcp.dummy)={vlock:.4f} v(divider_phase)={1 - divider_start / period:.6f}
+.ic {presets(levels, "")} v(vvar)={levels['bias_vvar']:.4f}
 .options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
-save v(ref) v(ck_div) v(vctrl) i(Vdd)
-tran 10p {SETTLE_STOP:.6e} 0 50p
-wrdata settle.txt v(ref) v(ck_div) v(vctrl) i(Vdd)
+save v(ref) v(ck_div) v(vctrl) i(Vdd) v(up) v(dn)
+tran 10p {stop:.6e} 0 {step_max:.3e}
+wrdata settle.txt v(ref) v(ck_div) v(vctrl) i(Vdd) v(up) v(dn)
 .endc
 .end
 """
     return text
 
 
-def cycles_deck(env, band, trim, vgm, vlock, levels, reference_delay, pump_on, stop, data):
+def code_presets(band, trim, vdd):
+    """.ic values of the band and trim lines: the logic drives them only once the run starts."""
+    lines = [f"band{3 - k}" for k in range(4)] + [f"trim{4 - k}" for k in range(5)]
+    levels = [(band >> (3 - k)) & 1 for k in range(4)] + [(trim >> (4 - k)) & 1 for k in range(5)]
+    return " ".join(f"v({line})={vdd * level:.3f}" for line, level in zip(lines, levels))
+
+
+def transistor_deck(env, band, trim, vctrl, nodes, levels, tank, stop, data, divider_period=None):
+    """Every block on transistors from preset levels, the tank kicked apart about TANK.
+
+    The run goes to STOP with the pump off throughout or, given DIVIDER_PERIOD, with the
+    reference and the pump placed on the divider once it runs. The PFD starts cleared, so
+    after WARMUP the run pauses at the next rising divider edge, which sets dn. A reference
+    edge 1 ns later clears it with the pump still off, the pump turns on half a cycle
+    before the next divider edge, the first compared one, and the reference stays 1 ns late
+    for CYCLES cycles.
+    """
     c = spice.corner(env)
     vdd = c["vdd"]
+    period = 1 / REFERENCE_HZ
+    idle = 1.0
     text = spice.head(env, "sscg ten reference cycles, every block on transistors",
                       parents=("mmd", "sscg_analog"))
     text += cosim.subcircuit()
-    text += sources(vdd, reference_delay, pump_on, fast_off=WARMUP / 2)
+    text += sources(vdd, idle, idle, fast_off=FAST_OFF)
     text += logic(band, trim)
+
+    # The kick starts the tank from its operating point. A kick about another common mode
+    # leaves the varactor gates' 16 ns filters off, and the frequency creeps for tens of ns.
+    kick = f".ic v(xip.outp)={tank[0] + KICK / 2:.4f} v(xip.outn)={tank[1] - KICK / 2:.4f}\n"
     text += f"""
 xip vdd 0 ref_clk en fast hold cp_en clk_en clear {CELL_PORTS}
 + clk_out ck_div phase_err vmon_high vmon_low vctrl sscg_analog
 Cclk_out clk_out 0 100f
 
-* vctrl at lock, vgm at the trim's level, and a kick to start the tank
-.ic v(vctrl)={vlock:.4f} v(xip.xcp.dummy)={vlock:.4f} v(xip.vgm)={vgm:.4f}
-.ic v(xip.outp)={vdd * 0.6:.3f} v(xip.outn)={vdd * 0.4:.3f}
-.ic {presets(levels, "xip.")}
+* vctrl, the codes, the DAC's outputs and the bias at their levels
+{kick}.ic v(vctrl)={vctrl:.4f} v(xip.xcp.dummy)={vctrl:.4f} {code_presets(band, trim, vdd)}
+.ic {" ".join(f"v(xip.{name})={level:.5f}" for name, level in nodes.items())}
+.ic {presets(levels, "xip.")} v(xip.xpfd.qup)=0 v(xip.xpfd.qdn)=0
 .options method=trap klu
 .control
 set num_threads=1
 set xtrtol={XTRTOL}
 set wr_singlescale
 save v(xip.ref) v(ck_div) v(vctrl) v(xip.clk_fb) i(Vdd)
+"""
+    if divider_period is None:
+        text += f"tran 1p {stop:.6e} 0 {STEP_MAX:.3e}\n"
+    else:
+        text += f"""stop when time = {WARMUP:.6e}
 tran 1p {stop:.6e} 0 {STEP_MAX:.3e}
-wrdata {data} v(xip.ref) v(ck_div) v(vctrl) v(xip.clk_fb) i(Vdd)
+let level = v(ck_div)[length(v(ck_div)) - 1]
+delete all
+if level > {vdd / 2}
+  stop when v(ck_div) < {vdd / 2}
+  resume
+  delete all
+end
+stop when v(ck_div) > {vdd / 2}
+resume
+delete all
+meas tran divider_last when v(ck_div)={vdd / 2} rise=last
+let first_edge = divider_last + {divider_period:.6e}
+let reference_delay = first_edge - {period - SHIFT + EDGE / 2:.6e}
+let pump_delay = first_edge - {period / 2:.6e}
+let run_end = first_edge + {(CYCLES + 0.25) * period:.6e}
+alter @Vref[pulse] = [ 0 {vdd} $&reference_delay {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e} ]
+alter @Vpump[pulse] = [ 0 {vdd} $&pump_delay {EDGE} {EDGE} 1 2 ]
+stop when time = $&run_end
+echo "first_edge = $&first_edge"
+resume
+"""
+    text += f"""wrdata {data} v(xip.ref) v(ck_div) v(vctrl) v(xip.clk_fb) i(Vdd)
 .endc
 .end
 """
     return text
 
 
-def phase_error_samples(t, ref, div, vdd, least=100):
+def free_running(workdir, vdd):
+    """Oscillator frequency over the last FREE_WINDOW of the run with the pump off."""
+    t, (_, _, _, fast, _) = measure.load_wrdata(Path(workdir) / "free.txt", 5)
+    return measure.frequency(t, fast, vdd / 2, t[-1] - FREE_WINDOW)
+
+
+def loop_lock(coefficients, vctrl, measured, target):
+    """vctrl at which the whole loop's oscillator runs at TARGET, given that it ran at MEASURED
+    at VCTRL: the fitted curve scaled to pass through that point.
+
+    The tuning bench's ideal DAC and bias levels leave vgm a few mV high against the whole
+    loop, where the start-up of the tank pulls it down. A trim acts on the frequency as a
+    factor, so the loop's curve is the fit's times a constant.
+    """
+    f0, k1, k2 = coefficients
+    scale = measured / (f0 + k1 * (vctrl - VCTRL_MID) + k2 * (vctrl - VCTRL_MID) ** 2)
+    if not scale > 0:
+        raise measure.MeasureError(f"the whole loop's oscillator runs at {measured:g} Hz")
+    return lock_voltage((scale * f0, scale * k1, scale * k2), target)
+
+
+def phase_error_samples(t, ref, div, vdd, least=SETTLED_CYCLES):
     """Phase error at each divider rising edge, once a reference cycle: times and errors.
 
     The error is t_div - t_ref against the nearest reference edge, so a divider edge that
-    comes late is positive. The divider's first edge is its start from reset and is left out.
+    comes late is positive. The divider's first edge meets the priming reference edge before
+    the step and is left out.
     """
     level = vdd / 2
     div_edges = measure.crossings(t, div, level, "rise")[1:]
@@ -292,11 +425,13 @@ def phase_error_samples(t, ref, div, vdd, least=100):
     return div_edges, errors
 
 
-def settling(workdir, vdd):
-    """Phase-error samples of the settling run (times, errors) and the locked vctrl."""
-    t, (ref, div, vctrl, _) = measure.load_wrdata(Path(workdir) / "settle.txt", 4)
-    times, errors = phase_error_samples(t, ref, div, vdd)
-    return times, errors, float(np.mean(vctrl[t > t[-1] - 200e-9]))
+def settling(workdir, vdd, least=SETTLED_CYCLES):
+    """Phase-error samples of the settling run (times, errors), the locked vctrl and the PFD's
+    reset pulse over the run's last SETTLED_CYCLES reference cycles."""
+    t, (ref, div, vctrl, _, up, dn) = measure.load_wrdata(Path(workdir) / "settle.txt", 6)
+    times, errors = phase_error_samples(t, ref, div, vdd, least)
+    reset = bench_pfd.reset_pulse(t, up, dn, vdd / 2, t[-1] - SETTLED_CYCLES / REFERENCE_HZ)
+    return times, errors, float(np.mean(vctrl[t > t[-1] - 200e-9])), reset
 
 
 def lock_phase(errors, cycles=SETTLED_CYCLES):
@@ -321,16 +456,6 @@ def counts(fast_edges, div_edges):
                      for a, b in zip(div_edges[:-1], div_edges[1:])])
 
 
-def first_edge(workdir, vdd):
-    """First divider edge after the warm-up of the run with the pump off."""
-    t, (_, div, _, _, _) = measure.load_wrdata(workdir / "free.txt", 5)
-    edges = measure.crossings(t, div, vdd / 2, "rise")
-    edges = edges[edges > WARMUP]
-    if edges.size < 1:
-        raise measure.MeasureError("no divider edge after the warm-up: oscillator or divider does not run")
-    return float(edges[0])
-
-
 def main(env):
     c = spice.corner(env)
     vdd = c["vdd"]
@@ -339,58 +464,70 @@ def main(env):
     target = RATIO * REFERENCE_HZ
     period = 1 / REFERENCE_HZ
 
+    # codes nearest the target at mid vctrl, and the oscillator there
     core = Core(env, workdir / "tuning")
-    band, trim, _, gain = find_codes(env, workdir / "tuning", target_hz=target, core=core)
-    if gain <= 0:
-        raise measure.MeasureError(f"oscillator gain {gain:g} Hz/V is not positive: the loop cannot lock")
+    band = band_search(core, [target])[0]
+    trim = nearest_code(lambda code: core.frequency(band, code, VCTRL_MID), len(TRIM_PINS), target, MID_TRIM)
     coefficients = fit(core, band, trim)
     vlock = lock_voltage(coefficients, target)
-    vgm = core.levels[trim][0]
-    levels = operating_point(env, workdir, vlock)
+    gain = coefficients[1] + 2 * coefficients[2] * (vlock - VCTRL_MID)
+    if gain <= 0:
+        raise measure.MeasureError(f"oscillator gain {gain:g} Hz/V is not positive: the loop cannot lock")
+    vgm, vpair, _ = core.levels[trim]
+    levels = operating_point(env, workdir, vlock, band, vgm, vpair)
+    nodes = {"vgm": vgm, "vpair": vpair, "vvar": levels["bias_vvar"]}
     r, c1, c2 = filter_values(levels)
+    pump = bench_model.pump_currents(env, workdir / "pump")
 
-    # settling run beside the two transistor runs, which go one after the other
+    # The whole loop's oscillator runs a few percent off the tuning bench. The run with the
+    # pump off measures it, and the ten cycles start at the vctrl that gives the target.
     def transistor_runs():
-        free_stop = WARMUP + 30e-9
-        spice.run(cycles_deck(env, band, trim, vgm, vlock, levels, 2 * free_stop, 2 * free_stop, free_stop,
-                              "free.txt"), workdir, "free")
-        first = first_edge(workdir, vdd)
-        stop = first + (CYCLES + 0.25) * period
-        spice.run(cycles_deck(env, band, trim, vgm, vlock, levels, (first + SHIFT) % period, first - period / 2,
-                              stop, "cycles.txt"), workdir, "cycles")
-        return first
+        tank = levels["tank_p"], levels["tank_n"]
+        spice.run(transistor_deck(env, band, trim, vlock, nodes, levels, tank, FREE_STOP, "free.txt"), workdir, "free")
+        free_hz = free_running(workdir, vdd)
+        start = loop_lock(coefficients, vlock, free_hz, target)
+        log = spice.run(transistor_deck(env, band, trim, start, nodes, levels, tank,
+                                        WARMUP + (CYCLES + 2.5) * period, "cycles.txt",
+                                        divider_period=period), workdir, "cycles")
+        return free_hz, start, spice.measures(log, ["first_edge"])["first_edge"]
 
     settle_run = lambda: spice.run(settle_deck(env, band, trim, coefficients, vlock, levels), workdir, "settle")
-    _, first = spice.side_by_side([settle_run, transistor_runs])
+    _, (free_hz, start, first) = spice.side_by_side([settle_run, transistor_runs])
 
     # settling run: phase error once a reference cycle
-    settle_times, settle_errors, vctrl_end = settling(workdir, vdd)
+    settle_times, settle_errors, vctrl_end, reset = settling(workdir, vdd)
     np.savetxt(workdir / "settle_phase_error.txt", np.column_stack([settle_times, settle_errors]))
+    if abs(settle_errors[0] + SHIFT) > STEP_TOLERANCE:
+        raise measure.MeasureError(f"the settling run starts {settle_errors[0] * 1e12:.0f} ps off, not with the "
+                                   f"{SHIFT * 1e9:g} ns step")
 
-    # the model's response to the same step, from this corner's pump, filter, PFD and oscillator
-    blocks = {"r_ohm": r, "c1_f": c1, "c2_f": c2}
-    blocks.update(bench_model.pump_currents(env, workdir / "model_pump"))
-    blocks.update(bench_model.measure_pfd(env, workdir / "model_pfd"))
+    # The model gets the step that the PFD first saw in the run: the divider's start and the
+    # two buffers put it some 100 ps off SHIFT. Its time axis starts at that divider edge.
+    blocks = {"r_ohm": r, "c1_f": c1, "c2_f": c2, "pfd_reset_s": reset, **pump}
     model = fits.from_curve(c["name"], coefficients, VCTRL_MID, blocks)
-    model_times, model_errors = loop_model.step_response(model, vlock, SHIFT, round(SETTLE_STOP * REFERENCE_HZ))
-    step_error = loop_model.agreement_pct(settle_times - settle_errors, settle_errors, model_times, model_errors,
-                                          SHIFT)
+    model_times, model_errors = loop_model.step_response(model, vlock, -settle_errors[0], settle_errors.size)
+    step_error = loop_model.agreement_pct(settle_times - settle_errors, settle_errors, model_times + settle_times[0],
+                                          model_errors, SHIFT)
 
     # ten cycles on transistors, started in lock with the reference 1 ns late
     t, (ref, div, vctrl, fast, supply) = measure.load_wrdata(workdir / "cycles.txt", 5)
     div_edges = measure.crossings(t, div, vdd / 2, "rise")
     div_edges = div_edges[div_edges > first - 1e-9]
+    if div_edges.size == 0 or abs(div_edges[0] - first) > 0.5e-9:
+        raise measure.MeasureError(f"no divider edge within 0.5 ns of the predicted {first * 1e9:.2f} ns")
     ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
     cycle_counts = counts(measure.crossings(t, fast, vdd / 2, "rise"), div_edges)
     errors = measure.phase_errors(ref_edges, div_edges)
     if cycle_counts.size < CYCLES - 1:
         raise measure.MeasureError(f"only {cycle_counts.size} divider periods in the transistor run")
-    fall = np.interp(first - 1e-9, t, vctrl) - np.interp(first + CORRECTION_AFTER, t, vctrl)
-    predicted = predicted_fall(levels["pump_dn"], -errors[0], first + CORRECTION_AFTER - div_edges[0], r, c1, c2)
+    before = np.interp(first - 1e-9, t, vctrl)
+    dn = float(np.interp(before, pump["pump_v"], pump["pump_dn_a"]))
+    fall = before - np.interp(first + CORRECTION_AFTER, t, vctrl)
+    predicted = predicted_fall(dn, -errors[0], first + CORRECTION_AFTER - div_edges[0], r, c1, c2)
 
     print(f"band = {band}")
     print(f"trim = {trim}")
-    print(f"kvco_mhz_per_v = {coefficients[1] / 1e6:.1f}")
+    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
     print(f"vctrl_preset_v = {vlock:.4f}")
     print(f"settle_first_error_ps = {settle_errors[0] * 1e12:.1f}")
     print(f"vctrl_locked_v = {vctrl_end:.4f}")
@@ -399,11 +536,14 @@ def main(env):
     settled = settle_cycle(settle_errors, 100e-12)
     if settled is not None:
         print(f"settle_cycles_100ps = {settled}")
+    print(f"pfd_reset_ps = {reset * 1e12:.1f}")
+    print(f"free_running_ghz = {free_hz / 1e9:.4f}")
+    print(f"cycles_vctrl_preset_v = {start:.4f}")
     print(f"cycles_first_error_ps = {errors[0] * 1e12:.1f}")
     print(f"cycles_last_error_ps = {errors[-1] * 1e12:.1f}")
     print(f"count_min = {cycle_counts.min()}")
     print(f"count_max = {cycle_counts.max()}")
-    print(f"pump_dn_ua = {levels['pump_dn'] * 1e6:.2f}")
+    print(f"pump_dn_ua = {dn * 1e6:.2f}")
     print(f"filter_r_kohm = {r / 1e3:.2f}")
     print(f"filter_c1_pf = {c1 * 1e12:.2f}")
     print(f"filter_c2_pf = {c2 * 1e12:.3f}")

@@ -203,7 +203,7 @@ def load(corner, path=TABLE):
 def from_curve(corner, coefficients, vmid, blocks):
     """A fit of one band and trim: f = f0 + k1 (v - VMID) + k2 (v - VMID)^2 from COEFFICIENTS,
     as the loop bench fits its behavioural oscillator, with the pump, filter and PFD figures of
-    BLOCKS. The vgm filter and the bias play no part in it."""
+    BLOCKS. The vgm filter, the bias and phase_err play no part in it."""
     f0, k1, k2 = coefficients
     volts = [vmid - 0.4, vmid, vmid + 0.4]
     figures = {
@@ -212,7 +212,7 @@ def from_curve(corner, coefficients, vmid, blocks):
         "kvco_band": 0, "kvco_trim": MID_TRIM, "vctrl_v": volts,
         "vctrl_hz": [f0 + k1 * (v - vmid) + k2 * (v - vmid) ** 2 for v in volts],
         "vgm_tau_s": 1.0, "fast_tau_s": 1.0, "fast_injection_codes": 0.0, "vgm_zero_code": float(MID_TRIM),
-        "bias_start_s": 1e-12, "vhold_v": vmid,
+        "bias_start_s": 1e-12, "vhold_v": vmid, "phase_err_threshold_s": 1.0,
     }
     figures.update(blocks)
     return Fit(corner, figures)

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import bench_loop
+import bench_tuning as tuning
 import measure
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -95,16 +96,47 @@ def test_phase_error_samples_swapped_inputs_flip_the_sign():
 def test_phase_error_samples_too_few_cycles_fail():
     t, ref, div, _, _ = settling_waves(cycles=50)
     with pytest.raises(measure.MeasureError, match="only"):
-        bench_loop.phase_error_samples(t, ref, div, VDD)
+        bench_loop.phase_error_samples(t, ref, div, VDD, least=60)
+
+
+def pulses(t, ref_edges, errors, reset):
+    """up and dn of a PFD whose pulses both end RESET after the later of each edge pair."""
+    up, dn = np.zeros_like(t), np.zeros_like(t)
+    for ref_edge, error in zip(ref_edges, errors):
+        div_edge = ref_edge + error
+        end = max(ref_edge, div_edge) + reset
+        up[(t >= ref_edge) & (t < end)] = VDD
+        dn[(t >= div_edge) & (t < end)] = VDD
+    return up, dn
 
 
 def test_settling_reads_the_run(tmp_path):
-    t, ref, div, _, errors = settling_waves()
+    t, ref, div, edges, errors = settling_waves()
     vctrl = np.full_like(t, 0.9)
-    np.savetxt(tmp_path / "settle.txt", np.column_stack([t, ref, div, vctrl, -np.ones_like(t) * 4e-3]))
-    times, found, locked = bench_loop.settling(tmp_path, VDD)
+    up, dn = pulses(t, edges - errors, errors, 400e-12)
+    np.savetxt(tmp_path / "settle.txt", np.column_stack([t, ref, div, vctrl, -np.ones_like(t) * 4e-3, up, dn]))
+    times, found, locked, reset = bench_loop.settling(tmp_path, VDD)
     assert found == pytest.approx(errors, abs=0.5e-12)
     assert locked == pytest.approx(0.9)
+    assert reset == pytest.approx(400e-12, abs=2 * STEP)
+
+
+def test_settling_reset_is_the_shorter_pulse_either_way(tmp_path):
+    # divider early, so dn is the long pulse, and then late, so up is
+    for sign in (-1, 1):
+        t, ref, div, edges, errors = settling_waves(start_error=sign * 1e-9)
+        up, dn = pulses(t, edges - errors, errors + sign * 300e-12, 250e-12)
+        np.savetxt(tmp_path / "settle.txt", np.column_stack([t, ref, div, np.full_like(t, 0.9), -np.ones_like(t) * 4e-3,
+                                                            up, dn]))
+        assert bench_loop.settling(tmp_path, VDD)[3] == pytest.approx(250e-12, abs=2 * STEP)
+
+
+def test_settling_without_pfd_pulses_fails(tmp_path):
+    t, ref, div, _, _ = settling_waves()
+    flat = np.zeros_like(t)
+    np.savetxt(tmp_path / "settle.txt", np.column_stack([t, ref, div, np.full_like(t, 0.9), flat, flat, flat]))
+    with pytest.raises(measure.MeasureError, match="no complete pulse"):
+        bench_loop.settling(tmp_path, VDD)
 
 
 def test_settling_missing_run_fails(tmp_path):
@@ -198,3 +230,89 @@ def test_predicted_fall_rejects_a_wrong_pulse():
         bench_loop.predicted_fall(-50e-6, 1e-9, 10e-9, R, C1, C2)
     with pytest.raises(measure.MeasureError):
         bench_loop.predicted_fall(50e-6, 1e-9, 0.5e-9, R, C1, C2)
+
+
+# code search
+
+def line(code):
+    return 0.8e9 + 0.02e9 * code
+
+
+def bent(code):
+    return 0.8e9 * 1.03 ** code + 1e6 * code * code
+
+
+@pytest.mark.parametrize("curve", [line, bent])
+def test_nearest_code_matches_the_bit_search(curve):
+    for target in np.linspace(0.85e9, 1.5e9, 40):
+        assert bench_loop.nearest_code(curve, 5, target, 16) == tuning.search(curve, 5, target)
+
+
+def test_nearest_code_takes_the_nearer_neighbour_either_way():
+    assert bench_loop.nearest_code(line, 5, 1.009e9, 16) == 10
+    assert bench_loop.nearest_code(line, 5, 1.011e9, 16) == 11
+    assert bench_loop.nearest_code(line, 5, 1.009e9, 2) == 10
+    assert bench_loop.nearest_code(line, 5, 1.011e9, 30) == 11
+
+
+def test_nearest_code_stops_at_the_end_codes():
+    assert bench_loop.nearest_code(line, 5, 0.5e9, 16) == 0
+    assert bench_loop.nearest_code(line, 5, 5.0e9, 16) == 31
+
+
+def test_nearest_code_asks_few_codes():
+    asked = []
+    bench_loop.nearest_code(lambda code: asked.append(code) or bent(code), 5, 1.1e9, 16)
+    assert len(set(asked)) <= 4
+
+
+def test_nearest_code_of_a_falling_or_dead_curve_fails():
+    with pytest.raises(measure.MeasureError):
+        bench_loop.nearest_code(lambda code: 2e9 - 0.02e9 * code, 5, 1.5e9, 16)
+    with pytest.raises(measure.MeasureError):
+        bench_loop.nearest_code(lambda code: 0.0, 5, 1.0e9, 16)
+
+
+# whole loop's lock voltage
+
+def test_free_running_reads_the_end_of_the_run(tmp_path):
+    t = np.arange(0, 25e-9, 10e-12)
+    fast = np.where(np.sin(2 * np.pi * 0.964e9 * t) > 0, VDD, 0.0)
+    fast[t < 10e-9] = np.where(np.sin(2 * np.pi * 0.5e9 * t[t < 10e-9]) > 0, VDD, 0.0)
+    flat = np.zeros_like(t)
+    np.savetxt(tmp_path / "free.txt", np.column_stack([t, flat, flat, flat, fast, -np.ones_like(t) * 4e-3]))
+    assert bench_loop.free_running(tmp_path, VDD) == pytest.approx(0.964e9, rel=2e-3)
+
+
+def test_free_running_without_a_clock_fails(tmp_path):
+    t = np.arange(0, 25e-9, 10e-12)
+    flat = np.zeros_like(t)
+    np.savetxt(tmp_path / "free.txt", np.column_stack([t, flat, flat, flat, flat, flat]))
+    with pytest.raises(measure.MeasureError):
+        bench_loop.free_running(tmp_path, VDD)
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        bench_loop.free_running(tmp_path / "missing", VDD)
+
+
+def test_loop_lock_scales_the_fit():
+    # the fit says 1.0 GHz at 0.85 V with 125 MHz/V; the loop ran 4% slow there
+    fit = (1.0e9, 125e6, 0.0)
+    vlock = bench_loop.loop_lock(fit, 0.85, 0.96e9, 1.0e9)
+    assert vlock == pytest.approx(0.85 + (1.0e9 / 0.96 - 1.0e9) / 125e6, abs=1e-6)
+    # and 4% fast pulls it the other way by as much, near enough
+    assert bench_loop.loop_lock(fit, 0.85, 1.04e9, 1.0e9) < 0.85 - 0.3
+    assert bench_loop.loop_lock(fit, 0.85, 1.0e9, 1.0e9) == pytest.approx(0.85, abs=1e-9)
+
+
+def test_loop_lock_out_of_reach_or_dead_fails():
+    with pytest.raises(measure.MeasureError):
+        bench_loop.loop_lock((1.0e9, 125e6, 0.0), 0.85, 0.7e9, 1.0e9)
+    with pytest.raises(measure.MeasureError):
+        bench_loop.loop_lock((1.0e9, 125e6, 0.0), 0.85, 0.0, 1.0e9)
+
+
+def test_code_presets_are_msb_first():
+    text = bench_loop.code_presets(3, 19, 1.8)
+    assert text.split() == ["v(band3)=0.000", "v(band2)=0.000", "v(band1)=1.800", "v(band0)=1.800",
+                            "v(trim4)=1.800", "v(trim3)=0.000", "v(trim2)=0.000", "v(trim1)=1.800",
+                            "v(trim0)=1.800"]
