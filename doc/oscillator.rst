@@ -27,7 +27,7 @@ Blocks
      - two OTAs, Cb with its switched part, two Rf banks, cross-coupled pair and its tail, eight varactors, low varactor bias
    * - ``vco_ota``
      - vdd vss vgm inp inn outp outn
-     - nfet_01v8_lvt pair W=80 L=0.15, tail of 70 vgm units (W=5 L=0.5), 610 ohm loads
+     - nfet_01v8_lvt pair W=80 L=0.15, tail of 70 vgm units (W=5 L=0.5), 600 ohm loads
    * - ``vco_rf_bank``
      - vdd vss a b band3 band2 band1 band0
      - one side of Rf: a fixed 2.0 kOhm leg and four binary legs with pfet switches
@@ -65,16 +65,25 @@ move together, -15% to +14% and -11% to +11%) and the device capacitances. The b
 Each band bit switches in an Rf leg (0.185 mS times 2^k) and takes 2^k units of 21 fF a side
 off Cb, so both move in step with the code and the code stays monotonic. The large Cb of the
 low bands keeps the gyrator's Q up where the fast corner locks: with one fixed 0.26 pF Cb the
-low bands there stopped following the tank below vctrl 0.65 V (Kvco of 6 MHz/V at 0.45 V).
+low bands there stopped following the tank below vctrl 0.65 V (Kvco of 6 MHz/V at 0.45 V in
+the tuning bench before 8d67ffd, which still started from an ``.ic``).
 
 Headroom
 --------
 
 The constant-gm bias holds gm times the load, but the load drop is that over gm/ID, which
-falls about 25% from 27 C to 125 C. At the slow corner the top trim code drops 0.77 V across
-the 610 ohm OTA1 load from 1.71 V. The tails are W/L = 10 units (Vdsat near 0.18 V there), and
+falls about 25% from 27 C to 125 C. At the slow corner the top trim code drops 0.68 V across
+the 600 ohm OTA1 load from 1.71 V. The tails are W/L = 10 units (Vdsat near 0.18 V there), and
 the trim spans 0.75 to 1.23 of the mid current. The tuning bench prints the least Vds over
 Vdsat of the OTA and pair tails at trim 31 in every band (tail_margin_mv).
+
+The tightest case is ss, 1.71 V, 125 C with low R and C, where the bias current is highest
+(2.65 mA in an OTA tail at trim 31) and the thresholds are high. OTA1 drops 0.71 V there, so
+OTA2's tail is the one that runs short, in band 0. In band 15 the pair's largest current
+through its 1.3 kOhm loads takes the tank down to 1.03 V, and the pair's own tail and OTA1's
+are the ones to watch. With 660 ohm OTA loads and 1.5 kOhm pair loads this case had 16 mV
+(design failure "Oscillator: tails short of headroom at ss, 1.71 V, 125 C with low R and C").
+The lower loads cost about a tenth of the swing.
 
 Wire loads
 ----------
@@ -101,12 +110,22 @@ Results
 
 The figures come from the tuning bench (``python3 bench/sscg.py tuning``, and ``--short`` at
 the crossings) run by ``signoff sim`` on the schematic with estimated wire loads, the output
-buffer as the load and the kit buffers driving the band bits, at commit 8d67ffd. The bench
+buffer as the load and the kit buffers driving the band bits, at commit 66bac36. The bench
 gets vgm, vpair and vvar from an operating point of the bias and the trim DAC at each code,
 because the DAC's 170 devices make each transient ten times slower and all three nodes are
-filtered to DC. Frequencies are counted from 7 to 18 ns of a transient started with a 0.3 V
-kick. The crossings run the short mode: the search path for 1.0 GHz, the end settings, and
-the search for 0.85, 0.975 and 1.10 GHz.
+filtered to DC.
+
+Each point starts from its operating point, and a 0.3 ns differential current pulse into
+the tank starts the oscillation. The frequency is counted from 3 to 7 ns, or over three
+periods where these take longer. We do not start from an ``.ic`` on the tank, because its
+common mode is then wrong and the varactor gates take tens of ns to recover (design failure
+"Tuning bench read the oscillator before it had settled"). The bench first searches all
+coverage targets side by side, 1.0 GHz among them, as the logic would, with the band at mid
+trim and then the trim, at vctrl 0.85 V. One batch then runs the extremes (band 0 and trim 0
+at vctrl 0.45 V, band 15 at trims 24 and 31 at 1.25 V), every searched code and its two
+neighbours at both ends of the window, and the Kvco points of the codes for 1.0 GHz. The
+crossings run the short mode, without Kvco and overlap and with targets at 0.85, 0.975 and
+1.10 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -117,31 +136,37 @@ the search for 0.85, 0.975 and 1.10 GHz.
      - fast
      - hot
      - cold
+     - ss, 1.71 V, 125 C, low R and C
    * - Codes nearest 1.0 GHz at vctrl 0.85 V (band, trim)
-     - 3, 19
-     - 9, 17
-     - 1, 18
-     - 1, 21
-     - 6, 17
+     - 3, 16
+     - 8, 17
+     - 1, 15
+     - 1, 16
+     - 5, 17
+     - 2, 15
    * - Kvco at vctrl 0.45, 0.85, 1.25 V (MHz/V)
-     - 121, 134, 115
-     - 141, 137, 75
-     - 63, 125, 135
+     - 129, 120, 101
+     - 135, 144, 95
+     - 117, 101, 127
+     - not run
      - not run
      - not run
    * - Lowest and highest frequency over every point (GHz)
-     - 0.401 to 1.911
-     - 0.295 to 1.360
-     - 0.500 to 2.485
-     - 0.546 to 2.274
-     - 0.305 to 1.713
+     - 0.437 to 2.024
+     - 0.311 to 1.466
+     - 0.551 to 2.600
+     - 0.596 to 2.449
+     - 0.352 to 1.786
+     - 0.486 to 1.964
    * - Least overlap of adjacent trim curves at the searched codes (%)
-     - 9.29
-     - 8.58
-     - 8.49
+     - 8.81
+     - 8.78
+     - 7.43
+     - not run
      - not run
      - not run
    * - Coverage of the targets by the search and the vctrl window (%)
+     - 100
      - 100
      - 100
      - 100
@@ -153,60 +178,64 @@ the search for 0.85, 0.975 and 1.10 GHz.
      - 0
      - 0
      - 0
+     - 0
    * - Least tail Vds over Vdsat at trim 31 (mV)
-     - 286
-     - 51
-     - 517
-     - 87
-     - 556
-   * - Least differential swing over all runs, at the locking codes (mV)
-     - 164, 280
-     - 284, 378
-     - 114, 198
-     - 236, 293
-     - 159, 194
+     - 340
+     - 107
+     - 564
+     - 147
+     - 601
+     - 68
+   * - Least differential swing over all points, at the locking codes (mV)
+     - 200, 249
+     - 297, 342
+     - 136, 177
+     - 190, 250
+     - 144, 180
+     - 287, 338
    * - Core current at the locking codes (mA)
-     - 3.63
-     - 3.98
-     - 3.32
-     - 5.19
-     - 2.49
+     - 3.51
+     - 4.00
+     - 3.20
+     - 4.93
+     - 2.47
+     - 5.01
    * - Points simulated, CPU minutes of the bench
-     - 160, 18.9
-     - 206, 23.3
-     - 144, 11.0
-     - 31, 2.6
-     - 37, 3.0
+     - 98, 4.5
+     - 122, 5.6
+     - 84, 4.5
+     - 30, 1.6
+     - 34, 2.0
+     - 28, 1.6
 
-The typical, slow and fast columns took coverage targets every 10 MHz. The bench now takes
-them every 25 MHz; at commit d987f2a the typical run then took 152 points and 16.1 CPU
-minutes, with the same figures but an overlap of 9.30%. The CPU minutes were measured on
-a machine shared with other runs, where the same points cost 4.6 s each at the fast corner and
-7 s at the slow one.
+The CPU minutes were measured with ``/usr/bin/time`` on a machine that other runs kept about
+7 of 8 cores busy. The short count costs Kvco about 1.5%: at the slow corner, on the
+circuits before the load change (band 9, trim 17), a count from 20 to 30 ns gave 95.9 MHz/V
+at 1.25 V against 94.6 from the bench's count.
 
-The other crossings of the specification (slow and cold, fast and hot at 1.71 V, and the
-passives against the transistors at both temperatures) are recorded in the corner crossings
-table, made by ``make crossings``. Every tuning row holds there except the tails' margin at
-ss, 1.71 V, 125 C with low R and C, 16.2 mV.
+The last column is the short mode at that crossing, run through the configuration that
+``scripts/crossings.py`` writes. A run of that script for the tuning bench alone, at all six
+crossings of the specification (slow and cold, fast and hot at 1.71 V, and the passives
+against the transistors at both temperatures), met every tuning row with the circuits of
+this table: the lowest frequency at most 0.509 GHz, the highest at least 1.780 GHz, coverage
+100%, no trim folds and a least tail margin of 68.3 mV. The corner crossings table, made by
+``make crossings``, still shows the run before the load change.
 
 Known limits
 ------------
 
-- Kvco at vctrl 0.45 V is 63 MHz/V at the fast corner, under the 80 MHz/V that the loop
-  design assumes. The low bands at ff follow the tank weakly below vctrl 0.65 V. The switched
-  Cb raised the figure from 6 MHz/V, and a larger Cb in the low bands is the next step.
-- Kvco at vctrl 1.25 V is 75 MHz/V at the slow corner (band 9, trim 17), where the high
-  varactor group, biased from the 1.71 V supply, has turned over by then.
-- The least swing, 114 mV at the fast corner in the top bands at low trim codes, is under the
-  200 mV that the output converter was designed for. The swing at the locking codes is 194 to
-  293 mV.
-- The top reaches 2.49 GHz at the fast corner. The divider bench (``signoff sim``, fast and
-  slow, commit 8d67ffd) measured its own maximum of 2.485 and 1.360 GHz and passed its top
-  grid step, 1.5 times that, at both, so its margin is 50% or more.
+- The least swing over the bench's points, 136 mV at the fast corner, is under the 200 mV
+  that the output converter was designed for, and the swing at the locking codes is 177 to
+  342 mV. Band 15 at trim 0 and vctrl 0.45 V, which the bench does not run, swings 100 mV at
+  the fast corner (a 20 ns run outside CI), and clk_out still toggled there with a duty cycle
+  of 47.7%.
+- The top reaches 2.60 GHz at the fast corner. The divider bench (``signoff sim``, fast and
+  slow, commit 8d67ffd) measured its own maximum of 2.485 and 1.360 GHz then and passed its
+  top grid step, 1.5 times that, at both. It has not run on the lower loads, but 3.73 GHz is
+  1.43 times the new top.
 - The figures are schematic figures. The extracted core will run slower; the slow corner's
-  top of 1.360 GHz leaves 7% over the 1.27 GHz that the plan asks of the schematic.
-- The tails' margin at trim 31 is 16.2 mV at ss, 1.71 V, 125 C with low R and C, where the
-  bias current is highest and the thresholds high. It is 51 mV at the slow corner.
+  top of 1.466 GHz leaves 15% over the 1.27 GHz that the plan asks of the schematic.
+- The tails' least margin at trim 31 is 68 mV, at ss, 1.71 V, 125 C with low R and C.
 - Phase noise is estimated by the noise bench, not here.
 
 Changes from the 0.13 um reference
