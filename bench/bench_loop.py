@@ -18,7 +18,7 @@ REFERENCE_HZ = 50e6
 RATIO = 20
 SHIFT = 1e-9
 EDGE = 100e-12
-SETTLE_STOP = 1.6e-6
+SETTLE_STOP = 2.0e-6
 SETTLE_STEP_MAX = 50e-12
 STEP_AT = 25e-9          # first compared divider edge of the settling run; the reference moves late here
 PRIME_WIDTH = 1e-9       # reference pulses that clear the PFD before the step
@@ -30,13 +30,14 @@ FREE_STOP = 25e-9        # the run with the pump off
 FREE_WINDOW = 15e-9      # its end, where the frequency is taken
 KICK = 0.2               # differential start of the tank, V
 CYCLES = 10
-STEP_MAX = 20e-12        # 50 points a VCO cycle
+STEP_MAX = 30e-12        # 33 points a VCO cycle
 
 # The d_cosim devices make ngspice drop trtol to 1, so the transistor decks run with
-# trtol 7 and KLU, at under half the CPU. bypass or a coarser step limit moved the
-# oscillator's period there by 0.25 to 0.43%. The settling deck takes KLU alone: against a
-# run with a 20 ps limit its phase-error samples stayed within 4 ps at 50 ps, but moved by
-# up to 20 ps at 100 or 200 ps, 26 ps with bypass and 60 ps with trtol 7.
+# trtol 7 and KLU, at under half the CPU. A 30 ps step limit moves the oscillator's period
+# by 0.1% against 20 ps, which the run with the pump off takes into the lock voltage: the
+# ten cycles' phase errors then stay within 5 ps of a 20 ps run. The settling deck takes
+# KLU alone: against a run with a 20 ps limit its phase-error samples stayed within 4 ps at
+# 50 ps, but moved by up to 20 ps at 100 or 200 ps, 26 ps with bypass and 60 ps with trtol 7.
 XTRTOL = 7
 
 FILTER_HZ = (270e3, 1e9)  # near the zero, where R shows, and where C2 alone does
