@@ -112,3 +112,49 @@ This is still over the plan's budget. The loop bench took 29.1 minutes of CPU
 at typical and 26.4 at slow on the loaded machine, against 35 for its three
 corners, and the divider bench 14.6 at typical, most of it in its two grid
 trials of about 7 minutes each.
+
+Loop bench after the settling and preset fixes
+----------------------------------------------
+
+The loop bench was then cut by runs, with each row still measured by the same run. The
+settling run lasts 2 us instead of 3 us, since its phase error comes within 100 ps by
+cycle 37 to 70 of 100. The separate PFD deck for the model is gone, because the model
+takes the reset pulse from the settling run's own up and dn. The run with the pump off
+lasts 25 ns instead of 90 ns, and the ten cycles start after a 6 ns warm-up instead of
+60 ns. The transistor runs use a 30 ps step limit, whose ten phase errors stay within 5 ps
+of a 20 ps run. The trim is found by a secant in three codes or fewer, and the two Kvco
+points of the search are gone.
+
+Figures of the loop bench at typical from ``signoff sim`` (schematic), CPU seconds by run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - before (at 4504477, load 6.6)
+     - after (at 6543fd5 with main's faster tuning points, load 3.8)
+   * - tuning points
+     - 88 (11 runs)
+     - 23 (6 runs)
+   * - pump off
+     - 173 (90 ns)
+     - 31 (25 ns)
+   * - ten cycles
+     - 585 (274 ns)
+     - 293 (about 245 ns)
+   * - settling
+     - over 861 (3 us, stopped before its end)
+     - 528 (2 us)
+   * - PFD deck for the model
+     - 97 (in an earlier run)
+     - none
+   * - whole bench, CPU and wall
+     - over 1800 s, over 18 min
+     - 883 s, 9.3 min
+
+The settling run is now the longest part and sets the bench's wall time, and the bench
+is still over its share of the plan's budget. Against a settling run with a 20 ps step
+limit (400 ns at typical), the phase-error samples moved by up to 4 ps at 50 ps, 20 ps at
+100 ps, 17 ps at 200 ps, 26 ps with bypass and 60 ps with trtol 7, so the 50 ps limit holds.
+A 1.6 us run cut about a fifth of its CPU, but at fast the error came within 100 ps only 17
+cycles before the end.

@@ -19,14 +19,16 @@ first 90 ns. Two things in the deck caused it.
 * The tank was started by an ``.ic`` of 0.6 and 0.4 of the supply on its two sides, a common
   mode of 0.9 V, while it rests at 1.35 V at typical. The varactor gates sit behind 31 kOhm
   and 0.5 pF, so they took the offset and gave it back over tens of ns.
-* The start-up of the tank pulls vgm down by about 4 mV, and vgm's filter holds that once
-  ``fast`` falls. Since a trim code is about 1.3 mV of vgm and 2% of frequency, the whole
-  loop's oscillator runs some 3 to 4% below the tuning bench, whose DAC levels are ideal
-  sources.
+* On that core the start-up of the tank pulled vgm down by about 4 mV at typical, and vgm's
+  filter holds that once ``fast`` falls. Since a trim code is about 1.3 mV of vgm and 2% of
+  frequency, the whole loop's oscillator ran some 3 to 4% below the tuning bench, whose DAC
+  levels are ideal sources.
 
 With the oscillator off its target the divider slid against the reference, the loop pulled
-on vctrl, and the period changed while the count was taken. An oscillator edge that crosses
-the divider's edge then moves from one count window to the next.
+on vctrl, and the period changed while the count was taken. The count is taken between the
+divider's edges, which follow the oscillator's by the divider's own delay, so as the period
+changes an oscillator edge can cross from one count window to the next. We did not rerun
+the failing case at a5b1de3 to see that edge.
 
 Fix
 ---
@@ -44,6 +46,36 @@ the reference 1 ns after it and the pump's enable half a cycle before the next d
 The PFD's flip-flops start cleared (an ``.ic`` on their outputs), so that edge sets dn and
 the reference edge clears it again with the pump still off.
 
-At typical the ten cycles now start at vctrl 1.175 V after a free-running 964 MHz at
-0.889 V, and count 20 in every cycle with the first error at -1.09 ns and the last at
--0.35 ns (``loop`` bench, schematic).
+Figures of the ten cycles (``loop`` bench, schematic, at 6543fd5, with main merged at 7eaf000):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - free-running (GHz)
+     - preset vctrl (V)
+     - first / last error (ns)
+     - count
+     - correction ratio
+   * - typical
+     - 0.9823 at 0.809 V
+     - 0.968
+     - -1.085 / -0.238
+     - 20 to 20
+     - 0.869
+   * - slow
+     - 0.9819 at 0.857 V
+     - 1.008
+     - -1.129 / -0.121
+     - 20 to 20
+     - 0.855
+   * - fast
+     - 0.9758 at 0.822 V
+     - 1.060
+     - -1.018 / -0.110
+     - 20 to 20
+     - 0.899
+
+With main's tuning bench, whose points now start from a current kick, the whole loop runs
+1.8% below the fit at typical and slow and 2.4% at fast, where it ran 3.6% below at
+typical and 4.3% at slow before.

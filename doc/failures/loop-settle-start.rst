@@ -41,6 +41,10 @@ The model is now given the step that the PFD first saw in the run (about 1.11 ns
 the divider's start from the logic's reset state and the two buffers' delays differ) and the
 reset pulse measured on the run's own up and dn outputs over its last ten cycles, instead of
 1 ns and a separate PFD bench. The agreement is still taken as a share of the 1 ns step.
+Over the first 400 ns at typical the measured step alone took the agreement from 11.4% to
+2.9%. What is left is mostly the static offset, which the run holds at 40 to 60 ps and the
+model, whose only source of it is the pumps' up and dn mismatch over the reset pulse, at
+about 20 ps.
 
 Figures of the ``loop`` bench (settling run against the model, schematic):
 
@@ -55,11 +59,11 @@ Figures of the ``loop`` bench (settling run against the model, schematic):
      - 20.15%
      - 1015%
      - 20.06%
-   * - divider started at three quarters with one priming pair, 2 us run
-     -
-     - 4.64%
-     -
-   * - two priming pulses, 1.6 us run
+   * - new start, 1.6 us settling run, at f4ca9b9
      - 4.15%
-     -
-     -
+     - 4.64%
+     - 8.19%
+   * - the same with a 2 us settling run, at 6543fd5, with main merged at 7eaf000
+     - 4.61%
+     - 4.48%
+     - 8.27%
