@@ -89,18 +89,24 @@ We closed the loop in three steps, each on the same filter of kit devices.
    shift settles to 3 ps at typical, 9 ps at slow and 1 ps at fast after 4 us, and vctrl
    comes back to the preset 0.85 V. This confirms the loop numbers and stays as the fallback deck.
 2. **Settling run** (bench ``loop``, run ``settle``). The reference buffer, bias, PFD,
-   pump, filter, vctrl monitor and the logic on Icarus are transistors and RTL; the
+   pump, filter, vctrl monitor and the logic on Icarus are transistors and RTL. The
    oscillator and divider are behavioural, with the oscillator's frequency against vctrl
    fitted (a parabola through 0.45, 0.85 and 1.25 V) to the tuning bench at the codes
    that the bench finds at that corner. The divider reads the ratio from the logic's p
-   outputs. The run lasts 3 us from a preset vctrl and a phase error of 1 to 3 ns, and
-   gives lock_phase_ps.
+   outputs. Its first edge comes three quarters into its period, and two reference
+   pulses clear the PFD before the pump turns on at 15 ns, so the PFD pairs the right
+   edges from the start. The reference is then 1 ns late on the compared edge at 25 ns.
+   The run lasts 2 us and gives lock_phase_ps and the step response that the model is
+   compared with (step_agreement).
 3. **Ten cycles on transistors** (bench ``loop``, run ``cycles``). Every block is a
-   transistor circuit, with the logic on Icarus through d_cosim. A short run with the
-   pump off finds the first divider edge after a 60 ns warm-up, and the real run places
-   the reference 1 ns after it and enables the pump half a cycle before. It shows the
-   divider count (20 oscillator cycles in every reference cycle) and the sign of the
-   first correction (vctrl falls when the reference is late), and gives power_mw.
+   transistor circuit, with the logic on Icarus through d_cosim. The tank is kicked
+   apart about its resting level from an operating point. A 25 ns run with the pump off
+   measures the whole loop's frequency, and the ten cycles start at the vctrl where the
+   tuning fit, scaled through that point, gives 1.0 GHz. The run pauses at the first
+   divider edge after 6 ns, and ``alter`` places the reference 1 ns after that edge and
+   the pump enable. It shows the divider count (20 oscillator cycles in every reference
+   cycle) and the first correction against the fall that the measured dn current and
+   filter predict, and gives power_mw.
 
 The whole loop on transistors runs at about 1.8 s of CPU for each nanosecond of
 simulated time (8 min for the 275 ns of the ``cycles`` run at typical), so a 3 us settling

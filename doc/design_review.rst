@@ -62,8 +62,11 @@ Faults
        Lock held with the spread on for two triangle periods without
        lost_lock (``logic``).
      - ``pfd`` (pfd_clear_at_zero, pfd_set_at_3p5ns, pfd_clear_at_2ns) runs
-       at every corner. The logic case dr2_spread_held runs and fails,
-       because the triangle profile and the spread are not built (pending).
+       at every corner. At two of the six crossings of ``make crossings`` the
+       flag leaves its window (pending as pfd_flag_crossings). The logic case
+       dr2_spread_held runs and fails, because the triangle profile and the
+       spread are not built. It is a listed miss of the logic bench (pending
+       as design_review_2).
    * - 3
      - The trim residual did not fit the vctrl window. A truncating search
        over 4% codes with a 1.56% count resolution ended up to 5.6% slow,
@@ -77,8 +80,9 @@ Faults
      - Targets swept across a band with the model at 80 MHz/V, the locked
        vctrl within 0.45 to 1.20 V, and the lock timeout (``logic``).
      - ``logic``: dr3_target_sweep (12 targets across a band at 80 MHz/V,
-       locked vctrl 0.76 to 1.00 V) and dr3_lock_timeout (``cal_fail`` 400 to
-       410 cycles after release) pass against the model's typical fit.
+       locked vctrl 0.77 to 0.94 V) and dr3_lock_timeout (``cal_fail`` 400 to
+       410 cycles after release, with cal_done cleared) pass against the
+       model's typical fit.
    * - 4
      - The varactor never inverted inside the vctrl window. With its gates on
        the tank (0.7 to 0.9 V) and vctrl on source and drain, a channel needed
@@ -91,8 +95,9 @@ Faults
      - Kvco and its sign at vctrl of 0.45, 0.85 and 1.25 V at every corner
        (``tuning``).
      - ``tuning`` (kvco_045, kvco_085, kvco_125) runs at every corner. The
-       gain is positive everywhere. Kvco at 0.45 V at the fast corner and at
-       1.25 V at the slow corner miss the plan's 80 MHz/V (pending).
+       gain is positive and within 80 to 160 MHz/V everywhere, measured from
+       a settled start (design failure "Tuning bench read the oscillator
+       before it had settled").
    * - 5
      - The jitter budget understated the oscillator. At -92 dBc/Hz at 1 MHz,
        the loop leaves 8.2 ps at 120 MHz/V and 9.7 ps at 80 MHz/V. That fails
@@ -106,9 +111,9 @@ Faults
      - The jitter row at the slow corner from measured gain and noise, with
        the oscillator's noise shown by source (``model``).
      - ``model`` prints jitter_ps and each source's share at slow (estimate
-       from the simulated ISF, device noise and measured loop gain). 44.1 ps
-       on the redesigned core, 93% of it through vpair (design failure "Noise
-       on vpair"), so the row is not met (pending).
+       from the simulated ISF, device noise and measured loop gain). 11.66 ps
+       on the present core after five recorded attempts (design failure
+       "Noise on vpair"), so the row is not met (pending).
    * - 6
      - The tuning range sat too low. A top of 1.40 GHz at typical, less 15%
        after extraction, gives 1.19 GHz, and the slow corner loses as much
@@ -282,11 +287,13 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        (crossings configuration), and the crossings make target.
      - ``crossings`` (range_low, range_high, bias_start, and own rows for
        coverage, trim folds and the tails' margin) runs at hot and cold.
-       ``make crossings`` records the tuning, bias and vgm benches at six
-       more crossings in the generated table "Corner crossings": all met but
-       the tails' margin at ss, 1.71 V, 125 C with low R and C (pending as
-       vco_tail_ss_low_hot). The pfd, pump, monitor, gate and divider benches
-       have not run there (pending as crossings).
+       ``make crossings`` records the tuning, bias, vgm, pfd, pump,
+       pump_match, vctrl_mon, gate and divider benches at six more crossings
+       in the generated table "Corner crossings". The oscillator, bias, vgm,
+       pump and monitor rows are met there. Three blocks miss and stand in the
+       pending list: the phase_err flag at two crossings
+       (pfd_flag_crossings), the divider at ss and -40 C (divider_ss_cold)
+       and the output converter at ss and -40 C (cml2cmos_ss_cold).
    * - R2
      - Trim codes folded back at the slow corner. Trim 31 ran slower than
        trim 24 in several bands because the OTA2 tail had left saturation,
@@ -389,9 +396,9 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - A reset synchroniser in each domain and two-flop synchronisers on
        every crossing.
      - The Icarus reset test and the cases of the logic bench (``logic``).
-     - Built. The Icarus reset test finds no unknown output bit (``logic``).
-       The cocotb cases run. logic_failures still carries the misses of the
-       spread case and of the too-fast calibration case (pending).
+     - Built. The Icarus reset test finds no unknown output bit, and
+       logic_failures is 0 (``logic``). The bench's one listed miss is the
+       spread case, which waits for the triangle profile.
    * - R11
      - The loop gain spread past the plan. The pump current followed the bias
        (28 to 100 uA over the crossings) and Kvco spanned 80 to 171 MHz/V,
@@ -410,9 +417,11 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - A second pole or a larger capacitor in the vgm filter if the estimate
        asks for it.
      - Jitter at slow by source (``model``).
-     - ``model`` prints the jitter at slow by source. On the redesigned core
-       the vgm path is 3.7% and the new vpair path 93.3% of the jitter power,
-       so the fix moves to the vpair filter (pending as sscg:spec:jitter).
+     - ``model`` prints the jitter at slow by source. On the present core the
+       vgm path gives 33.0% and the vpair path 20.1% of the jitter power, and
+       the vgm filter takes twice its earlier capacitance at half the
+       resistance. The row is not met at 11.66 ps (pending as
+       sscg:spec:jitter).
    * - P1
      - The reference watchdog fired with the reference present. A toggle on
        every ck_ref edge, sampled on ck_div edges that the MASH moves by
@@ -424,8 +433,9 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - ck_div edges carrying the MASH phase error with the clock-tree offset
        swept over 2 ns either way (``logic``).
      - ``logic``: p1_watchdog_offset passes (no false watchdog over the
-       offsets), and the planted fault watchdog_toggle_every_edge fails 8 of
-       9 offsets.
+       offsets). On a patched copy the planted fault
+       watchdog_toggle_every_edge fails 8 of 9 offsets and gives
+       logic_failures 11, so the fault is caught.
    * - P2
      - The added crossings would have pushed CI further past 30 minutes. A
        full tuning scan at two more corners adds 40 to 70 CPU minutes.

@@ -143,43 +143,40 @@ Results at the slow corner
 --------------------------
 
 The figures below come from one run of ``signoff sim signoff/sscg.toml model --corner
-slow`` on the schematic of the core with the vpair port (ss, 1.71 V, 125 C, high R and
-C), with the pair tail units at W=32 L=2, the vpair filter at 4.2 MOhm and the DAC at
-twice the unit current (attempt 5 of the design failure note on vpair noise). The model
-bench found its own codes and measured its own pump current and Kvco. They are model
-estimates from schematic sensitivities and device noise, not a noisy run. The bench took
-11.2 CPU minutes (10.8 minutes of wall time, one ngspice at a time), of which the estimate
-was 367 s.
+slow`` at commit 7eaf000, on the schematic of the present core (ss, 1.71 V, 125 C, high R
+and C): the pair tail units at W=32 L=2, the vpair filter at 4.2 MOhm, the DAC at twice the
+unit current, and the lower OTA and pair loads that keep the tails' margin at the hot
+crossing. The model bench found its own codes and measured its own pump current and Kvco.
+They are model estimates from schematic sensitivities and device noise, not a noisy run.
+The whole bench took 9.4 CPU minutes, of which the estimate was 346 s.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Value
-   * - Codes, lock vctrl
-     - band 10, trim 17, 0.948 V (0.992 GHz under the kicks)
-   * - vgm and vpair
-     - 0.725 V and 0.616 V, from the DAC operating point at trim 17
+   * - Codes, vctrl under the kicks
+     - band 9, trim 17, 0.927 V (0.998 GHz)
    * - ISF rms and DC (outp)
-     - 8.34 and 0.97 mrad/fC
+     - 9.07 and 0.51 mrad/fC
    * - Linearity, twice the charge
-     - 1.9% of the ISF rms
+     - 1.3% of the ISF rms
    * - outn kicks against the outp ISF half a cycle on
-     - 8.9% of the ISF rms
-   * - df/dvgm, OTA tails together (OTA1, OTA2)
-     - 7.00 GHz/V (3.06, 3.72)
-   * - df/dvpair, pair tails together (XMxt, band 3 leg, band 1 leg)
-     - -9.88 GHz/V (-6.14, -3.09, -0.78), the band 2 and band 0 legs idle
+     - 4.4% of the ISF rms
+   * - df/dvgm (OTA tails alone)
+     - 7.91 GHz/V (3.16)
+   * - df/dvpair, pair tails together
+     - -9.32 GHz/V, two legs idle
    * - Pump on-time in lock
      - 605 ps a cycle
    * - Oscillator alone, free running, at 1 MHz
-     - -91.9 dBc/Hz
+     - -91.3 dBc/Hz
    * - vgm path, free running, at 1 MHz
-     - -95.6 dBc/Hz
+     - -94.3 dBc/Hz
    * - vpair path, free running, at 1 MHz
-     - -94.8 dBc/Hz
+     - -95.0 dBc/Hz
    * - **Random jitter, 10 kHz to 25 MHz**
-     - **11.02 ps rms** (limit 10, stretch 8), not met
+     - **11.66 ps rms** (limit 10, stretch 8), not met
 
 .. list-table:: By source
    :header-rows: 1
@@ -188,28 +185,31 @@ was 367 s.
      - ps rms
      - Share of the jitter power
    * - Oscillator devices through the ISF
-     - 7.44
-     - 45.6%
-   * - vgm path (DAC, bias and filter 17.3%, OTA tails 11.8%)
-     - 5.95
-     - 29.2%
-   * - vpair path (pair tails 22.1%, DAC, bias and filter 2.4%)
-     - 5.46
-     - 24.5%
+     - 7.94
+     - 46.3%
+   * - vgm path (DAC, bias and filter 18.9%, OTA tails 14.0%)
+     - 6.70
+     - 33.0%
+   * - vpair path (pair tails 18.2%, DAC, bias and filter 1.9%)
+     - 5.22
+     - 20.1%
    * - Pump, its bias and the filter resistor
-     - 0.93
-     - 0.7%
+     - 0.94
+     - 0.6%
    * - Sum of squares
-     - 11.02
+     - 11.66
      - 100%
 
-No single device leads now. The pair tail ``XMxt`` gives 13.5% of the jitter power
-through its slow noise and ``XMx3`` 6.8%. The OTA tails give 9.6% (OTA2) and 6.6% (OTA1)
-through their noise near the carrier and 7.1% and 4.8% through their slow noise. The three
-segments of the vgm filter's resistor give 5.0% each, and the pair tail's noise near the
-carrier 6.6%. The vpair filter, which led with 89.5% before the redesign, is down to 2.4%.
-Its pole sits near 1.5 kHz at this corner, so its resistors give 50 nV/rtHz at 10 kHz and
-0.6 nV/rtHz at 1 MHz, where the loop no longer helps.
+The lower loads took about a tenth of the tank's swing at the lock codes, and the
+estimate rose from 11.02 ps (attempt 5, before the load change) to 11.66 ps, mostly
+through the oscillator's own devices. The bench prints shares by group, not by device.
+In the run of attempt 5 no single device led: the pair tail ``XMxt`` gave 13.5% of the
+jitter power through its slow noise and ``XMx3`` 6.8%, the OTA tails 9.6% (OTA2) and 6.6%
+(OTA1) through their noise near the carrier and 7.1% and 4.8% through their slow noise,
+and each of the three segments of the vgm filter's resistor 5.0%. The vpair filter, which
+led with 89.5% before the redesign, gives under 2%. Its pole sits near 1.5 kHz at this
+corner, so its resistors give 50 nV/rtHz at 10 kHz and 0.6 nV/rtHz at 1 MHz, where the
+loop no longer helps.
 
 .. figure:: figures/phase_noise_by_source.png
 
@@ -238,21 +238,22 @@ Limits of the estimate
 The carrier term uses the size of each device's noise over the cycle but not its
 sign. For the tails, whose noise changes sign in the differential current from one
 half cycle to the other, this moves power from the weighted ISF's DC into its
-harmonics, so their carrier term (at least 22.8% together in the run above) is on the
-high side. If both the ISF and the tail's transfer followed a sine over the cycle, the
-signed sum would keep a third of it, and the total would fall to about 10.1 ps
-(arithmetic, not simulated). Noise at the harmonics is taken equal to noise at the
+harmonics, so their carrier term (at least 22.8% together in the run of attempt 5) is on
+the high side. If both the ISF and the tail's transfer followed a sine over the cycle, the
+signed sum would keep a third of it, and the total of that run would fall to about
+10.1 ps (arithmetic, not simulated). Noise at the harmonics is taken equal to noise at the
 carrier. The bias is shared by the pump and the DAC and is counted in each as if
 independent.
 
 Margin and what would lower it
 ------------------------------
 
-The estimate misses the 10 ps row at the slow corner by 10%, or 21% in jitter power. The
-blocks that feed vgm and vpair now give under a fifth of the power, and the rest comes from
-the oscillator's own devices and the tails. The OTA tails (28% together, carrier and slow
-noise) are the next step, for example longer tail devices as on the pair. The tails'
+The estimate misses the 10 ps row at the slow corner by 17%, or 36% in jitter power. The
+blocks that feed vgm and vpair now give about a fifth of the power, and the rest comes from
+the oscillator's own devices and the tails. The OTA tails (28% together in the run of attempt 5,
+carrier and slow noise) are the next step, for example longer tail devices as on the pair. The tails'
 thermal noise near the carrier only falls with a lower gm, which the Vds margin of the pair
-tail (68 mV at trim 31 at this corner) does not leave room for. A higher loop crossover
+tail (68 mV at trim 31 at this corner in the short tuning run of attempt 5) does not
+leave room for. A higher loop crossover
 would lower every oscillator-side source at once, and the crossover row allows up to 2 MHz
 against 1.0 to 1.6 MHz now. None of these has been simulated here.
