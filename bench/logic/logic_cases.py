@@ -240,7 +240,7 @@ async def register_reset_values(dut):
 # Six ck_div cycles must outlast the 40 ns between two flips of the watchdog toggle, so
 # the search at ratio 20 sees no false alarm below 3.0 GHz.
 WATCHDOG_TOP_HZ = 20 * 6 / (2 * CYCLE * 1e-12)
-CORE_TOP_HZ = 2.6e9            # highest range_high over the corners, rounded up
+CORE_TOP_HZ = 2.7e9            # highest range_high over the corners, rounded up
 
 
 async def cal_fail_case(dut, case, fit, end_band):

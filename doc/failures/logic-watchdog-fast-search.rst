@@ -23,7 +23,7 @@ The logic cannot separate this from a real pause. The reference domain is frozen
 while its clock is stopped, so only the ck_div side can see a pause, and it sees
 one the same way in both cases. A quiet count that follows the ck_div rate would
 break the six-cycle rule that the P1 case needs. The core itself never gets there,
-since it reaches at most 2.6 GHz at any corner (fast), which leaves six cycles at
+since it reaches at most 2.63 GHz at any corner (fast), which leaves six cycles at
 46 ns against the 40 ns toggle period.
 
 Fix
@@ -32,7 +32,7 @@ Fix
 The logic is unchanged. The case stays in as a listed miss of the logic bench
 (``bench/logic/misses.toml``), where its three checks are printed with their
 outcome on every run and do not count in logic_failures. A new case,
-``cal_fail_too_fast_in_range``, maps the fit onto 1.1 to 2.6 GHz, so it misses 1.0
+``cal_fail_too_fast_in_range``, maps the fit onto 1.1 to 2.7 GHz, so it misses 1.0
 GHz from above with every setting below the watchdog's bound. It ends in cal_fail
 at band 0, trim 0 with the hold kept on.
 
