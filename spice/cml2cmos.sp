@@ -12,20 +12,20 @@ Cwa1 a1 vss 2f    $ wire load estimate
 Cwb1 b1 vss 2f    $ wire load estimate
 
 * Self-biased first stage
-* The stage nfets are lvt. With standard nfets the trip point at ss, 1.71 V and -40 C left
-* both devices so little overdrive that the gain at 1 GHz fell below 2, and the cross-coupled
-* pair then held a3 and b3 latched.
-XMa1p a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Both devices are lvt, the pfet at its shortest length. With standard devices the trip
+* point at ss, 1.71 V and -40 C left so little overdrive that the gain at 1 GHz fell below 2,
+* and the cross-coupled pair then held a3 and b3 latched.
+XMa1p a2 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMa1n a2 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRa a2 a1 vss sky130_fd_pr__res_high_po_0p35 l=100    $ with the coupling cap, a 75 MHz high-pass corner
-XMb1p b2 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb1p b2 b1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb1n b2 b1 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRb b2 b1 vss sky130_fd_pr__res_high_po_0p35 l=100
 
 * Second stage
-XMa2p a3 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ same devices as the first stage, so the same trip point
+XMa2p a3 a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ same devices as the first stage, so the same trip point
 XMa2n a3 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb2p b3 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb2p b3 b2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb2n b3 b2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cross-coupling pulls the two sides into antiphase

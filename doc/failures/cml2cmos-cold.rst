@@ -14,22 +14,30 @@ Cause
 The first two stages are self-biased inverters, so their overdrive is what the supply
 leaves after both thresholds. At ss, 1.71 V and -40 C the trip point sat at 0.79 V with
 little overdrive on either device. We probed the bench's 0.9 V common-mode run at
-slow_cold and found the first stage turning the 0.2 V peak-to-peak at a1 into only 0.36 V
-at a2, a gain of 1.9 at 1 GHz. The second stage then could not overdrive the cross-coupled
+slow_cold and found the first stage turning 0.2 V peak-to-peak at a1 into only 0.36 V at
+a2, a gain of 1.9 at 1 GHz. The second stage then could not overdrive the cross-coupled
 pair, which held a3 high and b3 low for the whole run. Note that this pair is bistable on
 its own at DC and relies on the stages to flip it every half period.
 
 Fix
 ---
 
-The nfets of the first two stages are nfet_01v8_lvt at the same size. The trip point
-drops to about 0.74 V, both devices gain overdrive, and the first stage's gain at
-slow_cold rises to 3.2 (0.62 V peak-to-peak at a2). In the same probe runs the converter
-still made a full-swing clock with the bench's source at 0.07 V amplitude on each side
-(0.7 of the smallest tank swing) and stopped at 0.06 V. Making the cross-coupled pair's
-devices twice as long without the lvt stages left a3 latched.
+Both devices of the first two stages are lvt at the same widths, the nfet at L=0.15 and
+the pfet at L=0.35, its shortest. We got there in two steps:
 
-The input stages keep their widths, so the load on the tank hardly changes.
+1. lvt nfets alone raised the first stage's gain at slow_cold to 3.2, and the gate bench
+   passed at every corner and crossing (47.57% at slow_cold). Driven by the oscillator core
+   at the lock codes of slow_cold (band 3, trim 18, vctrl 0.85 V, 188 mV differential peak),
+   the converter made a clean clock at 0.995 GHz. At band 8 with mid trim, the first step
+   of the band search (1.23 GHz, 168 mV), clk_fb stayed stuck, so the search would have
+   read no count there. Weakening the cross-coupled pair (minimum pfet, or twice the
+   length) left a3 and b3 short of full swing at band 8.
+2. lvt pfets as well give full-swing a3 and b3 at band 8 (clk_fb duty 47.4%).
+
+The runs driven by the core are one-off decks outside CI. They use the tuning bench's
+core, band buffers and levels at slow_cold, with 100 fF on clk_out and the first MMD cell
+on clk_fb, over 30 ns. The converter's input moves the tank's frequency at the slow_cold
+lock codes from 0.9953 GHz (lvt nfets only) to 1.0016 GHz.
 
 Results
 -------
@@ -39,19 +47,22 @@ Gate bench, schematic, shortest pulse with en toggling (gate_min_pulse_pct, at l
 ============  ===========  ==========
 Where         Before (%)   After (%)
 ============  ===========  ==========
-typical       49.25        49.30
-slow          49.03        49.23
-fast          48.33        48.37
-slow_cold     no clock     47.57
-ss_low_cold   no clock     47.53
-fast_hot      49.24        49.49
-ss_low_hot    49.01        49.20
-ff_high_cold  48.30        48.28
-ff_high_hot   49.48        49.79
+typical       49.25        48.95
+slow          49.03        49.89
+fast          48.33        48.38
+slow_cold     no clock     47.11
+ss_low_cold   no clock     46.98
+fast_hot      49.24        49.28
+ss_low_hot    49.01        49.93
+ff_high_cold  48.30        48.43
+ff_high_hot   49.48        49.53
 ============  ===========  ==========
 
 The corners come from `signoff sim` on the main configuration and the crossings from
-`scripts/crossings.py --bench gate`, before and after this change. The worst duty cycle
-at clk_out in the same runs is 47.7% at slow_cold and ss_low_cold, against 48.5 to 50.9%
-elsewhere. The converter's power rises by 2 to 10% (0.886 to 0.927 mW at typical, 1.244
-to 1.372 mW at ff_high_hot).
+`scripts/crossings.py --bench gate`, before and after this change. In the same runs the
+worst duty cycle at clk_out is 47.2% at ss_low_cold, against 48.6 to 50.1% elsewhere. The
+converter's power at typical rises from 0.886 to 1.025 mW.
+
+Driven by the core at slow_cold, clk_out has a duty cycle of 47.5% at the lock codes
+(shortest cycle 47.1%). That is close to the 47% edge of the duty row, which waits for the
+extracted core and the output latch.
