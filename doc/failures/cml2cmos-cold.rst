@@ -35,9 +35,15 @@ the pfet at L=0.35, its shortest. We got there in two steps:
 2. lvt pfets as well give full-swing a3 and b3 at band 8 (clk_fb duty 47.4%).
 
 The runs driven by the core are one-off decks outside CI. They use the tuning bench's
-core, band buffers and levels at slow_cold, with 100 fF on clk_out and the first MMD cell
-on clk_fb, over 30 ns. The converter's input moves the tank's frequency at the slow_cold
-lock codes from 0.9953 GHz (lvt nfets only) to 1.0016 GHz.
+core, band buffers and levels at slow_cold and ss_low_cold, with 100 fF on clk_out and the
+first MMD cell on clk_fb, over 30 ns. At ss_low_cold the converter follows band 8 (1.52 GHz,
+158 mV) and the lock codes (band 1, trim 17, 1.002 GHz) with clk_fb duty cycles of 46.1%
+and 48.2%.
+
+The converter's input loads the tank, so the change moves the core's frequency. At the
+slow_cold lock codes the tank ran at 0.9901 GHz with the old converter (latched there),
+0.9953 GHz with lvt nfets and 1.0011 GHz with the final stages. The oscillator fits were
+measured with the old converter and have not been measured again.
 
 Results
 -------
