@@ -38,7 +38,8 @@ The runs driven by the core are one-off decks outside CI. They use the tuning be
 core, band buffers and levels at slow_cold and ss_low_cold, with 100 fF on clk_out and the
 first MMD cell on clk_fb, over 30 ns. At ss_low_cold the converter follows band 8 (1.52 GHz,
 158 mV) and the lock codes (band 1, trim 17, 1.002 GHz) with clk_fb duty cycles of 46.1%
-and 48.2%.
+and 48.2%. At ff_high_cold the same runs at band 8 (1.097 GHz, 157 mV) and the lock codes
+(band 5, trim 16, 1.004 GHz) gave 50.0% at clk_fb and 48.8% at clk_out.
 
 The converter's input loads the tank, so the change moves the core's frequency. At the
 slow_cold lock codes the tank ran at 0.9901 GHz with the old converter (latched there),
