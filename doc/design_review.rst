@@ -111,7 +111,7 @@ Faults
      - The jitter row at the slow corner from measured gain and noise, with
        the oscillator's noise shown by source (``model``).
      - ``model`` prints jitter_ps and each source's share at slow (estimate
-       from the simulated ISF, device noise and measured loop gain). 11.66 ps
+       from the simulated ISF, device noise and measured loop gain). 11.73 ps
        on the present core after five recorded attempts (design failure
        "Noise on vpair"), so the row is not met (pending).
    * - 6
@@ -290,10 +290,11 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        ``make crossings`` records the tuning, bias, vgm, pfd, pump,
        pump_match, vctrl_mon, gate and divider benches at six more crossings
        in the generated table "Corner crossings". The oscillator, bias, vgm,
-       pump and monitor rows are met there. Three blocks miss and stand in the
-       pending list: the phase_err flag at two crossings
-       (pfd_flag_crossings), the divider at ss and -40 C (divider_ss_cold)
-       and the output converter at ss and -40 C (cml2cmos_ss_cold).
+       pump, monitor and gate rows are met there, the gate's after the output
+       converter's first stages became lvt (design failure "Output buffer: no
+       clock at ss and -40 C"). Two blocks miss and stand in the pending
+       list: the phase_err flag at two crossings (pfd_flag_crossings) and the
+       divider at ss and -40 C (divider_ss_cold).
    * - R2
      - Trim codes folded back at the slow corner. Trim 31 ran slower than
        trim 24 in several bands because the OTA2 tail had left saturation,
@@ -418,9 +419,9 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        asks for it.
      - Jitter at slow by source (``model``).
      - ``model`` prints the jitter at slow by source. On the present core the
-       vgm path gives 33.0% and the vpair path 20.1% of the jitter power, and
+       vgm path gives 33.2% and the vpair path 20.0% of the jitter power, and
        the vgm filter takes twice its earlier capacitance at half the
-       resistance. The row is not met at 11.66 ps (pending as
+       resistance. The row is not met at 11.73 ps (pending as
        sscg:spec:jitter).
    * - P1
      - The reference watchdog fired with the reference present. A toggle on

@@ -202,7 +202,10 @@ The whole bench took 9.4 CPU minutes, of which the estimate was 346 s.
 
 The lower loads took about a tenth of the tank's swing at the lock codes, and the
 estimate rose from 11.02 ps (attempt 5, before the load change) to 11.66 ps, mostly
-through the oscillator's own devices. The bench prints shares by group, not by device.
+through the oscillator's own devices. The output converter's lvt input stages, which load
+the tank a little differently, moved it to 11.73 ps in a later run of the same bench
+(oscillator 46.1%, vgm path 33.2%, vpair path 20.0%, pump 0.6%). The bench prints shares by
+group, not by device.
 In the run of attempt 5 no single device led: the pair tail ``XMxt`` gave 13.5% of the
 jitter power through its slow noise and ``XMx3`` 6.8%, the OTA tails 9.6% (OTA2) and 6.6%
 (OTA1) through their noise near the carrier and 7.1% and 4.8% through their slow noise,

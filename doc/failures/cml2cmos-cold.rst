@@ -44,7 +44,7 @@ and 48.2%. At ff_high_cold the same runs at band 8 (1.097 GHz, 157 mV) and the l
 The converter's input loads the tank, so the change moves the core's frequency. At the
 slow_cold lock codes the tank ran at 0.9901 GHz with the old converter (latched there),
 0.9953 GHz with lvt nfets and 1.0011 GHz with the final stages. The oscillator fits were
-measured with the old converter and have not been measured again.
+measured again with the final stages (``model/fits_table.toml``).
 
 Results
 -------
