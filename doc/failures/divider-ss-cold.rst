@@ -26,23 +26,68 @@ the first 193 input cycles at ss_low_cold and 2.222 GHz were run again with
 the earlier 50 ohm pulse source (52% duty) at 50 steps a cycle. Two of the
 six cycles were one long there too (19 as 20, 23 as 24).
 
+A later run of the divider bench at ss_low_cold on the same cells, after the
+oscillator had changed, measured a maximum of 2.268 GHz and gave the same
+-20% (fails at 2.494 GHz with 8 of 16 cycles one long, passes at 1.814 GHz,
+0.509 mW, 4.0 CPU minutes).
+
 Cause
 -----
 
-Not analysed yet. The pattern is the opposite of the swallow lost at the
-slow corner (see "MMD lost the first cell's swallow at the slow corner"):
-here the first cell still sees modin high on the input period after its
-swallow, so the modin pulse from the second cell probably outlasts one
-input period when the static cells are slow and cold. At ss_low_cold the
-low R and C also make the oscillator fastest, so the divider needs 2.22 GHz
-where it reaches about 1.9 GHz.
+We ran the bench's deck alone at ss_low_cold and 2.494 GHz with the nodes of
+the first two cells saved. The second cell's modout (mod1) fell 216 ps after
+its input f1 rose, and f1 rose 120 ps after fin, so modin fell 0.84 of an
+input period after the fin edge that started it. In the first cell, modin
+falling must lift ea through two pfets in series, and only while fin is low.
+With about 60 ps left before fin rose again, ea reached only 0.37 V, the
+cell still saw modin high at the next edge and swallowed a second time.
+
+Of the 216 ps, 127 ps were the two local clock inverters from f1 to ck, and
+the rest went through the slave latch and the separate modout inverter. The
+rising edge of modin only has to pull ea down through two nfets (35 ps), so
+it was not the limit.
 
 Fix
 ---
 
-Not fixed yet, and listed in ``signoff/pending`` as ``divider_ss_cold``.
+The end-of-cycle slave of the static cell now drives modout directly from
+meb, and the nfet of its pull-down stack is clocked by fin instead of ck.
+modout now falls one stage after fin rises, 47 ps after f1 at ss_low_cold,
+and rises through the pfet stack once ckb falls, 194 ps after f1 (226 ps
+before). The old output inverter became the keeper's small inverter, and
+the meb inverter was doubled to drive the larger slave stacks.
+
+Note that the slave now opens before the master closes, because the master
+is still transparent until ck rises. This is safe because de changes only
+after ck has risen, so no new value can race through.
+
+Results of the divider bench after the fix (``signoff sim``, schematic):
+
+=============  ===============  ============  =========
+Corner         Oscillator max   Margin        MMD power
+=============  ===============  ============  =========
+typical        2.019 GHz        50% (bound)   0.544 mW
+slow           1.419 GHz        50% (bound)   0.358 mW
+fast           2.628 GHz        50% (bound)   0.761 mW
+=============  ===============  ============  =========
+
+The loop bench at typical still gives 20 for loop_count_min and
+loop_count_max with the new cells.
 
 Attempts
 --------
 
-None yet.
+Each attempt was run on the divider bench's deck alone at ss_low_cold and
+2.494 GHz (1.10 times the oscillator maximum), schematic, with the first two
+cells' nodes saved.
+
+1. Local clock inverter of the static cell doubled (XMc1 to 3.36 and
+   1.68 um). f1 to ck fell from 127 to 100 ps and modin fell 0.79 instead of
+   0.84 periods after fin, but 8 of 16 cycles were still one long.
+2. First cell's ea pull-up widened (XMep1 and XMep2 to 2.52 um). 8 of 16
+   cycles were one long.
+3. Both changes together. 8 of 16 cycles were one long.
+4. Slave driving modout with a pull-down clocked by fin (the fix). Every
+   ratio passes at 2.494 GHz (17 cycles, 0.517 mW). At 2.948 GHz (1.3 times
+   the maximum) the odd ratios come out one short, because the rising edge
+   of modin is now the slower one.
