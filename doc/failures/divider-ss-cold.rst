@@ -74,6 +74,23 @@ fast           2.628 GHz        50% (bound)   0.761 mW
 The loop bench at typical still gives 20 for loop_count_min and
 loop_count_max with the new cells.
 
+``make crossings`` was run again for the divider on the new cells:
+
+============  ===============  ============  =========
+Crossing      Oscillator max   Margin        MMD power
+============  ===============  ============  =========
+slow_cold     1.891 GHz        30%           0.436 mW
+fast_hot      1.957 GHz        50% (bound)   0.512 mW
+ss_low_cold   2.268 GHz        10%           0.517 mW
+ss_low_hot    1.922 GHz        50% (bound)   0.483 mW
+ff_high_cold  1.788 GHz        50% (bound)   0.518 mW
+ff_high_hot   1.729 GHz        50% (bound)   0.569 mW
+============  ===============  ============  =========
+
+At ss_low_cold every ratio divides at 2.494 GHz and the odd ratios come out
+one short at 2.948 GHz. The rising edge of modin, which still waits for ckb,
+is now the limit there.
+
 Attempts
 --------
 
