@@ -290,11 +290,13 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        ``make crossings`` records the tuning, bias, vgm, pfd, pump,
        pump_match, vctrl_mon, gate and divider benches at six more crossings
        in the generated table "Corner crossings". The oscillator, bias, vgm,
-       pump, monitor and gate rows are met there, the gate's after the output
-       converter's first stages became lvt (design failure "Output buffer: no
-       clock at ss and -40 C"). Two blocks miss and stand in the pending
-       list: the phase_err flag at two crossings (pfd_flag_crossings) and the
-       divider at ss and -40 C (divider_ss_cold).
+       pump, monitor, gate and divider rows are met there, the gate's after
+       the output converter's first stages became lvt (design failure "Output
+       buffer: no clock at ss and -40 C") and the divider's after its static
+       cell was mended (design failure "MMD too slow for the oscillator at ss
+       and -40 C"; 10% at ss, 1.71 V, -40 C, low R and C, exactly the row).
+       The phase_err flag leaves its window at two crossings (pending as
+       pfd_flag_crossings).
    * - R2
      - Trim codes folded back at the slow corner. Trim 31 ran slower than
        trim 24 in several bands because the OTA2 tail had left saturation,
