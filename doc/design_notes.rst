@@ -108,14 +108,15 @@ We closed the loop in three steps, each on the same filter of kit devices.
    cycle) and the first correction against the fall that the measured dn current and
    filter predict, and gives power_mw.
 
-The whole loop on transistors runs at about 1.8 s of CPU for each nanosecond of
-simulated time (8 min for the 275 ns of the ``cycles`` run at typical), so a 3 us settling
-run would take about 90 minutes a corner, well over the plan's 20 minutes and over the
-30 minutes after which the specification lets two runs serve in its place. The behavioural
-oscillator and divider of the settling run are what make it fit: it takes about 5 minutes.
-The whole ``loop`` bench took 17.6 minutes of CPU at typical.
+The whole loop on transistors runs at about 1.2 s of CPU for each nanosecond of simulated
+time with trtol 7, KLU and a 30 ps step limit (293 s for the ten-cycle run of about 245 ns
+at typical), so a settling run of 2 us would take about 40 minutes a corner, over the 30 minutes after
+which the specification lets two runs serve in its place. The behavioural oscillator and
+divider of the settling run are what make it fit: it takes about 9 minutes of CPU and sets
+the bench's wall time. The whole ``loop`` bench took 14.5 to 16.9 CPU minutes a corner in
+single ``signoff sim`` runs on a shared machine (design failure "CI ran over its time").
 
-.. list-table:: Closed loop, bench ``loop`` (schematic)
+.. list-table:: Closed loop, bench ``loop`` (schematic, clean-clone CI run at commit b1593ee)
    :header-rows: 1
 
    * - Figure
@@ -123,40 +124,44 @@ The whole ``loop`` bench took 17.6 minutes of CPU at typical.
      - slow
      - fast
    * - Codes found (band, trim)
-     - 0, 21
-     - 2, 14
-     - 0, 20
+     - 3, 16
+     - 9, 16
+     - 1, 12
    * - Fitted gain at 0.85 V (MHz/V)
-     - 152.3
-     - 146.8
-     - 152.0
+     - 111.7
+     - 123.5
+     - 94.6
    * - Residual phase error, last ten cycles of ``settle`` (ps)
-     - 30.4
-     - 25.8
-     - 42.7
+     - 41.2
+     - 47.2
+     - 24.0
    * - Locked vctrl, ``settle`` (V)
-     - 0.834
-     - 0.837
-     - 0.822
+     - 0.829
+     - 0.885
+     - 0.819
+   * - Step response against the model, largest difference (% of the step)
+     - 4.45
+     - 4.16
+     - 8.25
    * - Oscillator cycles a reference cycle, ``cycles``
      - 20
      - 20
      - 20
    * - Fall of vctrl 10 ns after a 1 ns late reference, ``cycles`` (mV)
-     - 20.0
-     - 20.5
-     - 17.3
+     - 20.7
+     - 21.5
+     - 19.7
    * - Analog power in lock, ``cycles`` (mW)
+     - 7.92
+     - 8.28
      - 7.72
-     - 7.06
-     - 8.04
 
 What each step changed:
 
 - From the behavioural loop to the settling run, the residual error grew from 1 to 9 ps
-  to 26 to 43 ps. That is the pump's static offset, -33 ps at typical and slow and -46 ps
-  at fast (``pump``), which the behavioural pump does not have. The locked vctrl moved
-  from the planned 0.85 V to the fitted lock voltage (0.82 to 0.84 V).
+  to 24 to 47 ps in the run above. Most of it is the pump's static offset (-32 ps at
+  typical, ``pump``), which the behavioural pump does not have. The locked vctrl moved
+  from the planned 0.85 V to the fitted lock voltage (0.82 to 0.89 V).
 - The first settling run ran the wrong way for ten cycles, because the pump took 300 ns
   to restart after ``en`` (design failure "Pump restart after en"). The pump now keeps its
   mirrors running and steers both currents into the dummy when stopped.

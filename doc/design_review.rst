@@ -375,11 +375,13 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - The CPU budget of the plan, side-by-side runs capped at the free
        cores, and xtrtol with KLU in the transient loop decks.
      - The measured time of a clean-clone CI run, in the README.
-     - Partly built. The ngspice runner starts runs beside a bench's first
-       only on cores no other bench holds, the loop bench runs its settling
-       run beside the transistor runs, and KLU with trtol 7 is in the
-       transistor decks. The CI time and CPU of a clean clone are over the
-       plan's budget (pending as review_R8).
+     - Built. The ngspice runner starts runs beside a bench's first only on
+       cores no other bench holds, the loop bench runs its settling run
+       beside the transistor runs, KLU with trtol 7 is in the transistor
+       decks, and the tuning, loop, model, logic and block benches were cut
+       by runs and points. A clean-clone run at commit b1593ee took 25.8
+       minutes on 8 cores and 134.6 CPU minutes (design failure "CI ran over
+       its time").
    * - R9
      - The MASH missed the shortest ck_div period. Three chained 24-bit adds
        took 12.15 to 23.4 ns at the slow corner, against 11.1 ns.
@@ -446,8 +448,9 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - A short tuning mode of about 20 points at the crossings, and the CPU
        budget of the plan.
      - The measured CI time.
-     - The short tuning mode is built (2.6 and 3.0 CPU minutes at hot and
-       cold). The measured CI time is over 30 minutes (pending as review_P2).
+     - The short tuning mode is built (1.6 and 2.0 CPU minutes at hot and
+       cold). The clean-clone CI run with the crossings took 25.8 minutes
+       (see R8).
    * - P3
      - A wider trim cannot add range at the slow corner, because the tail has
        no headroom for 1.6 times the mid current at 125 C.
@@ -456,7 +459,7 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        never the trim.
      - The tails' Vds margin printed by the tuning bench at slow.
      - ``tuning`` prints the tails' margin at the top trim code at every
-       corner. 51.4 mV at slow. Met.
+       corner. 127 mV at slow. Met.
    * - P4
      - A ratio crossing bit by bit shows wrong ratios. A write from 19 to 20
        can show 16 or 23 for one ck_div cycle.

@@ -158,3 +158,16 @@ limit (400 ns at typical), the phase-error samples moved by up to 4 ps at 50 ps,
 100 ps, 17 ps at 200 ps, 26 ps with bypass and 60 ps with trtol 7, so the 50 ps limit holds.
 A 1.6 us run cut about a fifth of its CPU, but at fast the error came within 100 ps only 17
 cycles before the end.
+
+The whole run
+-------------
+
+The tuning bench, the model bench, the logic bench and the pfd, pump and divider benches
+were cut as well, each by runs and points with its rows measured the same way (their
+figures are in the commit messages and in the notes "Tuning bench read the oscillator
+before it had settled" and "Calibration-failure case faster than the reference watchdog").
+A clean-clone run of ``.ci/run`` at commit b1593ee, with an empty HOME and a read-only copy
+of the locked limits beside the clone, then took 25.8 minutes of wall time on 8 cores and
+134.6 CPU minutes (520% of a core on average), within the plan's 30 minutes and 200 CPU
+minutes. Its sign-off of the main configuration took 17.4 minutes for the rows and 4.8 for
+the planted faults.

@@ -28,23 +28,23 @@ runs the loop model from reset (see "Loop model"). Rows that are not met or not 
 in `signoff/pending`.
 
 Every figure in the two tables comes from one clean-clone run of `make test` at commit
-a5b1de3, made by the CI script with an empty HOME and a copy of the locked limits beside
+b1593ee, made by the CI script with an empty HOME and a copy of the locked limits beside
 the clone (see the end of this section), unless its row names another run.
 
 | Row | Limit | typical | slow | fast | hot | cold | Bench, kind |
 |---|---|---|---|---|---|---|---|
-| range_low (GHz) | at most 0.85 | 0.401 | 0.295 | 0.500 | 0.546 | 0.305 | `tuning`, schematic |
-| range_high (GHz) | at least 1.10 | 1.911 | 1.360 | 2.485 | 2.274 | 1.713 | `tuning`, schematic |
-| band_overlap (%) | at least 1.0 | 9.30 | 8.58 | 8.49 | | | `tuning`, schematic |
+| range_low (GHz) | at most 0.85 | 0.482 | 0.344 | 0.640 | 0.594 | 0.416 | `tuning`, schematic |
+| range_high (GHz) | at least 1.10 | 2.016 | 1.415 | 2.626 | 2.362 | 1.787 | `tuning`, schematic |
+| band_overlap (%) | at least 1.0 | 8.04 | 8.51 | 6.22 | | | `tuning`, schematic |
 | divider_margin (%) | at least 10 | 50 | 50 | 50 | | | `divider`, against the oscillator maximum it measures; 50% is the top of its grid, so a lower bound |
 | bias_start (us) | at most 2 | 1.142 | 1.449 | 0.898 | 0.979 | 1.416 | `bias`, slower of supply ramp and `en`, schematic |
-| spur (dBc) | at most -35 | -69.0 | -68.0 | -67.3 | | | `pump`, with the Kvco it measures, schematic |
-| lock_time (us) | at most 20 | 13.92 | 13.86 | 14.86 | 14.58 | 13.96 | `model`, model from the measured blocks |
-| jitter (ps rms, 10 kHz to 25 MHz) | at most 10 (stretch 8), slow only | | **44.1** | | | | `model`, estimate from the simulated ISF, device noise and measured loop gain of the schematic |
-| lock_typical, lock_corners (ps) | at most 100 | 31.6 | 36.4 | 46.6 | | | `loop`, settling run, schematic |
-| step_agreement (%) | at most 20 | **20.15** | **1015** | **20.06** | | | `loop` settling run against `model` |
-| power_analog (mW) | at most 24 | 8.56 | | | | | `loop`, ten cycles on transistors |
-| logic_failures | 0 | 4 | | | | | `logic`, RTL on Icarus against the model's fits (pending: the spread is not built, and the too-fast calibration case runs ck_div past the watchdog) |
+| spur (dBc) | at most -35 | -70.5 | -68.2 | -70.2 | | | `pump`, with the Kvco it measures, schematic |
+| lock_time (us) | at most 20 | 13.92 | 13.94 | 14.46 | 14.02 | 14.08 | `model`, model from the measured blocks |
+| jitter (ps rms, 10 kHz to 25 MHz) | at most 10 (stretch 8), slow only | | **11.73** | | | | `model`, estimate from the simulated ISF, device noise and measured loop gain of the schematic |
+| lock_typical, lock_corners (ps) | at most 100 | 41.2 | 47.2 | 24.0 | | | `loop`, settling run, schematic |
+| step_agreement (%) | at most 20 | 4.45 | 4.16 | 8.25 | | | `loop` settling run against the model |
+| power_analog (mW) | at most 24 | 7.92 | | | | | `loop`, ten cycles on transistors |
+| logic_failures | 0 | 0 | | | | | `logic`, RTL on Icarus against the model's fits; one listed miss prints with its outcome and does not count (dr2_spread_held, because the spread is not built) |
 | logic_reset_unknowns | 0 | 0 | | | | | `logic`, RTL on Icarus |
 | duty, duty_mismatch | 47 to 53% | not built | | | | | waits for the extracted core |
 | spread_down, spread_up, spread_rate | | not built | | | | | triangle profile |
@@ -54,40 +54,45 @@ The project's own rows, from the plan and the design review:
 
 | Row | Limit | typical | slow | fast | hot | cold | Bench |
 |---|---|---|---|---|---|---|---|
-| Kvco at vctrl 0.45 / 0.85 / 1.25 V (MHz/V) | 80 to 160, positive | 121 / 134 / 115 | 141 / 137 / **75** | **63** / 125 / 135 | | | `tuning` |
-| Sweep over bands and trims (GHz) | 0.70 to 1.60 at typical | 0.401 to 1.911 | | | | | `tuning` |
+| Kvco at vctrl 0.45 / 0.85 / 1.25 V (MHz/V) | 80 to 160, positive | 117 / 112 / 93 | 127 / 134 / 88 | 97 / 90 / 116 | | | `tuning` |
+| Sweep over bands and trims (GHz) | 0.70 to 1.60 at typical | 0.482 to 2.016 | | | | | `tuning` |
 | Trim codes that do not raise the frequency | 0 | 0 | 0 | 0 | 0 | 0 | `tuning` |
 | Coverage of 0.85 to 1.10 GHz by the search (%) | 100 | 100 | 100 | 100 | 100 | 100 | `tuning` |
-| Tails' Vds margin at trim 31 (mV) | at least 50 | 286 | 51 | 517 | 87 | 556 | `tuning` |
+| Tails' Vds margin at trim 31 (mV) | at least 50 | 374 | 127 | 601 | 143 | 639 | `tuning` |
 | Hold of the filter onto vhold (us) | at most 2 | 0.85 | 1.26 | 0.55 | | | `bias`, real pump and filter |
-| vgm settling after a 4-code step, `fast` high (cycles) | at most 8 | 3.5 | 4.5 | 3.0 | | | `vgm` |
-| vgm time constant, `fast` low (us) | 1.44 to 16 | 9.8 | 13.0 | 8.0 | | | `vgm` |
-| vgm time constant, `fast` high (ns) | at most 50 | 19.5 | 24.2 | 16.0 | | | `vgm` |
+| vgm settling after a 4-code step, `fast` high (cycles) | at most 8 | 3.8 | 4.8 | 2.9 | | | `vgm` |
+| vgm time constant, `fast` low (us) | 1.44 to 16 | 10.7 | 14.5 | 8.4 | | | `vgm` |
+| vgm time constant, `fast` high (ns) | at most 50 | 21.0 | 26.9 | 17.0 | | | `vgm` |
 | Monitor thresholds referred to 1.8 V (V) | 1.25 and 0.45, within 0.04 | 1.255, 0.447 | 1.254, 0.446 | 1.255, 0.448 | | | `vctrl_mon` (8 mismatch samples at typical: 1.249 to 1.261, 0.436 to 0.456) |
 | phase_err at zero / at 3.5 ns | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | | | `pfd` |
 | Reset pulse, shorter of up and dn (ps) | at least 250 | 532 | 585 | 355 | | | `pfd` (8 mismatch samples at typical: 505 to 548) |
 | Pump current (uA) | 33.2 to 83.8 | 53.2 | 58.8 | 49.3 | | | `pump_match` |
 | Pump up against dn (%) | within 5 | -2.7 | -3.0 | -3.4 | | | `pump`; 8 mismatch samples at typical: -4.84 to 2.38 (`pump_match`) |
-| Phase margin (degrees) | at least 45 | 60.1 | 54.1 | 55.1 | 55.0 | 60.1 | `model` |
-| Crossover over vctrl 0.45 to 1.25 V (MHz) | 0.5 to 2 | 0.99 to 1.04 | 1.04 to 1.57 | 0.71 to 0.98 | 0.64 to 1.01 | 0.76 to 0.84 | `model` |
-| Shortest clk_out pulse with `en` toggling (% of period) | at least 45 | 49.3 | 49.0 | 48.3 | | | `gate` |
-| Oscillator cycles in each reference cycle | exactly 20 | 20 | **20 to 21** | 20 | | | `loop`, ten cycles on transistors |
-| First correction over the fall that the dn current and filter predict | 0.7 to 1.3 | 0.792 | 0.822 | 0.779 | | | `loop`, ten cycles on transistors |
+| Phase margin (degrees) | at least 45 | 59.9 | 55.0 | 49.2 | 55.2 | 59.9 | `model` |
+| Crossover over vctrl 0.45 to 1.25 V (MHz) | 0.5 to 2 | 0.89 to 0.98 | 1.15 to 1.48 | 0.51 to 0.89 | 0.65 to 1.12 | 0.69 to 0.81 | `model` |
+| Shortest clk_out pulse with `en` toggling (% of period) | at least 45 | 48.95 | 49.89 | 48.38 | | | `gate` |
+| Oscillator cycles in each reference cycle | exactly 20 | 20 | 20 | 20 | | | `loop`, ten cycles on transistors |
+| First correction over the fall that the dn current and filter predict | 0.7 to 1.3 | 0.868 | 0.857 | 0.896 | | | `loop`, ten cycles on transistors |
 
 Bold figures miss their row and stand in `signoff/pending`. The jitter estimate comes from
-32 charge kicks and `.noise` at eight points of the cycle (see "Noise"). On the redesigned
-core it is 44.1 ps at slow, and 93% of it comes through vpair, the new bias of the
-cross-coupled pair's tail: the thermal noise of the vpair filter's resistor and of the
-DAC's output device passes below the filter's pole near 400 kHz and reaches the frequency
-through -9.2 GHz/V (design failure "Noise on vpair"). The first-cut core, whose pair tail
-sat on vgm, gave 7.3 ps at slow.
+32 charge kicks and `.noise` at eight points of the cycle (see "Noise"). On the present
+core it is 11.73 ps at slow. The oscillator's own devices give 46.1% of the jitter power,
+the vgm path 33.2%, the vpair path 20.0% and the pump 0.6%. The vpair filter, which gave
+most of the 44.1 ps of the redesigned core's first estimate, now has its pole at a few
+kHz and is shorted by `fast` during the search (design failure "Noise on vpair", which
+lists the five attempts). The crossover at fast reaches down to 0.51 MHz over the vctrl window,
+2% inside its row.
 
-The clean-clone run took 42.4 minutes of wall time on 8 cores and about 255 CPU minutes
-(603% of a core on average), against the plan's 30 minutes and 200 CPU minutes (pending).
-The crossings configuration ended SIGNOFF PASS. The main configuration ended SIGNOFF FAIL
-on two items that were not on the pending list at that commit: loop_count_max at slow
-(21) and a pending row for the stretch jitter row, which gates nothing. The pending list
-was corrected after the run, and the run was not repeated.
+The shortest benches also ran at six more crossings outside CI (`make crossings`, schematic),
+recorded in "Corner crossings". Every row is met there except the phase_err flag, which
+stays clear at 3.5 ns at ff, 1.89 V, -40 C with high R and C and is set at 2.0 ns at ss,
+1.71 V, 125 C with low R and C (pending). The divider reaches exactly its 10% at ss,
+1.71 V, -40 C with low R and C, and the gate's shortest pulse is 46.98 to 49.93%.
+
+The clean-clone run took 25.8 minutes of wall time on 8 cores and 134.6 CPU minutes (520%
+of a core on average), within the plan's 30 minutes and 200 CPU minutes. The crossings
+configuration ended SIGNOFF PASS. The main configuration ended SIGNOFF OPEN: every item
+that failed is on the pending list, and the four planted faults were caught.
 
 ## Using it
 
@@ -102,7 +107,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 The other tools come with the machine: ngspice 45, Icarus Verilog 13, Verilator, yosys and the SKY130 PDK under `$PDK_ROOT`. `scripts/setup.sh` checks for them and installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest and cocotb).
 
-Two more targets are not part of CI. `make crossings` runs the shortest benches at six more corner crossings and writes the generated table in `doc/crossings.rst`. `make lint` runs Verilator's lint and a latch-free yosys synthesis of the control logic (the unit tests run it too).
+Two more targets are not part of CI. `make crossings` runs the shortest benches at six more corner crossings, keeps their figures in the generated `doc/crossings_values.csv` and writes the generated table in `doc/crossings.rst` (`python3 scripts/crossings.py --bench NAME` runs one bench again and keeps the others' figures). `make lint` runs Verilator's lint and a latch-free yosys synthesis of the control logic (the unit tests run it too).
 
 ## Layout of the project
 
