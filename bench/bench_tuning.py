@@ -35,7 +35,6 @@ BAND_PINS = ("band3", "band2", "band1", "band0")
 TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 FOLD_TRIM = 24          # the top band also runs here at the top of the window, where folds began
 LOCK_HZ = 1.0e9
-KVCO_POINTS = (VCTRL_LOW, VCTRL_LOW + 0.1, VCTRL_MID - 0.1, VCTRL_MID + 0.1, VCTRL_HIGH - 0.1, VCTRL_HIGH)
 TAILS = (("ota1", "xota1.xmt"), ("ota2", "xota2.xmt"), ("pair", "xmxt"))
 
 
@@ -271,10 +270,14 @@ def search(measure_code, width, target):
     return search_codes(lambda asks: [measure_code(code) for _, code in asks], width, [target])[0]
 
 
+def kvco_points(vctrl, span=0.1):
+    """The two control voltages of kvco at VCTRL: centred, one-sided at the window ends."""
+    return max(vctrl - span, VCTRL_LOW), min(vctrl + span, VCTRL_HIGH)
+
+
 def kvco(core, band, trim, vctrl, span=0.1):
     """Slope in Hz/V at VCTRL from a centred difference, one-sided at the window ends."""
-    low = max(vctrl - span, VCTRL_LOW)
-    high = min(vctrl + span, VCTRL_HIGH)
+    low, high = kvco_points(vctrl, span)
     f_low, f_high = core.frequencies([(band, trim, low), (band, trim, high)])
     return (f_high - f_low) / (high - low)
 
@@ -449,7 +452,7 @@ def main(env, short=False):
     slopes = []
     if not short:
         pairs = {(b, t + d) for b, t in codes for d in (-1, 1) if min(TRIMS) <= t + d <= max(TRIMS)}
-        slopes = [(band, trim, v) for v in KVCO_POINTS]
+        slopes = [(band, trim, v) for vctrl in (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH) for v in kvco_points(vctrl)]
     curves = [(b, t, v) for b, t in sorted(set(codes) | pairs) for v in (VCTRL_LOW, VCTRL_HIGH)]
     core.frequencies(ends + curves + slopes)
 
