@@ -13,7 +13,6 @@ from pathlib import Path
 
 import numpy as np
 
-import bench_pfd
 import bench_pump
 import bench_tuning as tuning
 import measure
@@ -691,18 +690,6 @@ def vgm_sensitivity(freqs, tails, idle=()):
     return together, each
 
 
-def pulse_on_time(env, workdir):
-    """Width of up and dn at zero phase error: the share of a reference cycle the pump is on."""
-    offsets = [0.0] * bench_pfd.ZERO_CYCLES
-    spice.run(bench_pfd.deck(env, offsets), workdir, "pfd")
-    vdd = spice.corner(env)["vdd"]
-    t, (up, dn, _, _) = measure.load_wrdata(workdir / "pfd.dat", 4)
-    settle = bench_pfd.START + bench_pfd.PERIOD
-    widths = np.concatenate([bench_pfd.pulse_widths(t, up, vdd / 2, settle),
-                             bench_pfd.pulse_widths(t, dn, vdd / 2, settle)])
-    return float(widths.mean())
-
-
 def isf_harmonics(phases, most=phase_noise.HARMONICS):
     """Harmonics the kicks can pin down: none shorter than twice the widest gap between them."""
     phases = np.sort(np.mod(np.asarray(phases, float), 2 * math.pi))
@@ -713,12 +700,12 @@ def isf_harmonics(phases, most=phase_noise.HARMONICS):
     return harmonics
 
 
-def estimate(env, band, trim, params, on_time=None):
+def estimate(env, band, trim, params, on_time):
     """Integer-mode random jitter at the corner of ENV at codes BAND and TRIM, as an estimate.
 
-    PARAMS is the loop's LoopParams (pump current and Kvco). ON_TIME is the pump's mean on-time
-    a cycle in lock where the caller has measured it; without it a PFD run measures it here.
-    Returns a dict of figures.
+    PARAMS is the loop's LoopParams (pump current and Kvco), and ON_TIME the pump's mean
+    on-time a cycle in lock, as the PFD run of the model bench measured it. Returns a dict
+    of figures.
     """
     started = cpu_seconds()
     workdir = spice.corner(env)["dir"] / "noise"
@@ -756,11 +743,7 @@ def estimate(env, band, trim, params, on_time=None):
              (vgm_noise_deck(env, trim, core), workdir / "vgm", "vgm"),
              (pump_noise_deck(env, vctrl, True), workdir / "pump_on", "pump_on"),
              (pump_noise_deck(env, vctrl, False), workdir / "pump_off", "pump_off")]
-    tasks = [lambda job=job: spice.run(*job) for job in jobs]
-    if on_time is None:
-        tasks.append(lambda: pulse_on_time(env, workdir / "pfd"))
-    found = spice.side_by_side(tasks)
-    on_time = found[-1] if on_time is None else on_time
+    spice.side_by_side([lambda job=job: spice.run(*job) for job in jobs])
     k_bias, k_tails = vgm_sensitivity(frequencies(workdir / "freq", len(cases)), len(core.tails), idle_tails)
 
     # oscillator: noise into the tank at each bias point, differential and common
