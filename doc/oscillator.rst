@@ -36,7 +36,7 @@ Blocks
      - 0.49 pF coupling capacitor, 31 kOhm gate bias resistor, nfet_01v8 W=14 L=0.5
    * - ``vgm_dac``
      - vdd vss i_dac trim4..trim0 fast vgm vpair
-     - 32-step mirror of i_dac into one tail unit, the switched vgm filter, and the untrimmed pair bias vpair
+     - 32-step mirror of i_dac into a diode of two tail units, the switched vgm filter, and the untrimmed pair bias vpair with its switched filter
    * - ``bias``
      - vdd vss en i_cp i_dac i_buf vhold vvar
      - constant-gm beta multiplier, three current sinks, the vhold and vvar dividers
@@ -58,7 +58,8 @@ schematic, runs outside signoff), while the current runs from 7.1 uA (cold) to 1
 The cross-coupled pair matters as much as the OTAs. The gyrator is lossy (OTA1's load and
 Cb put a pole near the oscillation frequency), so a weaker pair runs faster. Its tail is therefore made of
 units on vpair, the mid-trim unit current without the trim, and grows with the band. A pair
-on vgm cancelled the trim. Each unit is W=8 L=0.5.
+on vgm cancelled the trim. Each unit is W=32 L=2, long for low flicker noise (design failure
+"Noise on vpair").
 
 What is left after gm tracking is the spread of the passives (res_high_po and cap_mim_m3_1
 move together, -15% to +14% and -11% to +11%) and the device capacitances. The bands cover it.
@@ -110,7 +111,8 @@ Results
 
 The figures come from the tuning bench (``python3 bench/sscg.py tuning``, and ``--short`` at
 the crossings) run by ``signoff sim`` on the schematic with estimated wire loads, the output
-buffer as the load and the kit buffers driving the band bits, at commit 66bac36. The bench
+buffer as the load and the kit buffers driving the band bits, in the clean-clone CI run at
+commit b1593ee (the last column from ``make crossings`` at commit db39640). The bench
 gets vgm, vpair and vvar from an operating point of the bias and the trim DAC at each code,
 because the DAC's 170 devices make each transient ten times slower and all three nodes are
 filtered to DC.
@@ -139,29 +141,29 @@ crossings run the short mode, without Kvco and overlap and with targets at 0.85,
      - ss, 1.71 V, 125 C, low R and C
    * - Codes nearest 1.0 GHz at vctrl 0.85 V (band, trim)
      - 3, 16
-     - 8, 17
-     - 1, 15
-     - 1, 16
-     - 5, 17
-     - 2, 15
+     - 9, 16
+     - 1, 12
+     - 1, 18
+     - 5, 16
+     - not recorded
    * - Kvco at vctrl 0.45, 0.85, 1.25 V (MHz/V)
-     - 129, 120, 101
-     - 135, 144, 95
-     - 117, 101, 127
+     - 117, 112, 93
+     - 127, 134, 88
+     - 97, 90, 116
      - not run
      - not run
      - not run
    * - Lowest and highest frequency over every point (GHz)
-     - 0.437 to 2.024
-     - 0.311 to 1.466
-     - 0.551 to 2.600
-     - 0.596 to 2.449
-     - 0.352 to 1.786
-     - 0.486 to 1.964
+     - 0.482 to 2.016
+     - 0.344 to 1.415
+     - 0.640 to 2.626
+     - 0.594 to 2.362
+     - 0.416 to 1.787
+     - 0.518 to 1.922
    * - Least overlap of adjacent trim curves at the searched codes (%)
-     - 8.81
-     - 8.78
-     - 7.43
+     - 8.04
+     - 8.51
+     - 6.22
      - not run
      - not run
      - not run
@@ -180,65 +182,59 @@ crossings run the short mode, without Kvco and overlap and with targets at 0.85,
      - 0
      - 0
    * - Least tail Vds over Vdsat at trim 31 (mV)
-     - 340
-     - 107
-     - 564
-     - 147
+     - 374
+     - 127
      - 601
-     - 68
+     - 143
+     - 639
+     - 92
    * - Least differential swing over all points, at the locking codes (mV)
-     - 200, 249
-     - 297, 342
-     - 136, 177
-     - 190, 250
-     - 144, 180
-     - 287, 338
+     - 179, 238
+     - 292, 338
+     - 114, 159
+     - 197, 262
+     - 125, 163
+     - not recorded
    * - Core current at the locking codes (mA)
-     - 3.51
-     - 4.00
-     - 3.20
-     - 4.93
-     - 2.47
-     - 5.01
-   * - Points simulated, CPU minutes of the bench
-     - 98, 4.5
-     - 122, 5.6
-     - 84, 4.5
-     - 30, 1.6
-     - 34, 2.0
-     - 28, 1.6
+     - 3.30
+     - 3.82
+     - 2.85
+     - 4.97
+     - 2.26
+     - not recorded
+   * - Points simulated
+     - 101
+     - 124
+     - 82
+     - 27
+     - 34
+     - not recorded
 
-The CPU minutes were measured with ``/usr/bin/time`` on a machine that other runs kept about
-7 of 8 cores busy. The short count costs Kvco about 1.5%: at the slow corner, on the
-circuits before the load change (band 9, trim 17), a count from 20 to 30 ns gave 95.9 MHz/V
-at 1.25 V against 94.6 from the bench's count.
+The CI run does not time each bench. In single ``signoff sim`` runs at commit 66bac36, on
+the circuits before the new pair tail and Vgm DAC and on a machine that other runs kept
+about 7 of 8 cores busy, the bench took 4.5, 5.6 and 4.5 CPU minutes at typical, slow and
+fast and 1.6 and 2.0 at hot and cold. The short count costs Kvco about 1.5%: at the slow
+corner, on the circuits before the load change (band 9, trim 17), a count from 20 to 30 ns
+gave 95.9 MHz/V at 1.25 V against 94.6 from the bench's count.
 
-The last column is the short mode at that crossing, run through the configuration that
-``scripts/crossings.py`` writes. A run of that script for the tuning bench alone, at all six
-crossings of the specification (slow and cold, fast and hot at 1.71 V, and the passives
-against the transistors at both temperatures), met every tuning row with the circuits of
-this table: the lowest frequency at most 0.509 GHz, the highest at least 1.780 GHz, coverage
-100%, no trim folds and a least tail margin of 68.3 mV. The corner crossings table, made by
-``make crossings``, still shows the run before the load change.
+The last column is the short mode at that crossing, from the recorded values of ``make
+crossings`` ("Corner crossings"), which keep the rows but not the bench's other figures.
+That run met every tuning row at all six crossings of the specification (slow and cold, fast
+and hot at 1.71 V, and the passives against the transistors at both temperatures).
 
 Known limits
 ------------
 
-- The least swing over the bench's points, 136 mV at the fast corner, is under the 200 mV
-  that the output converter was designed for, and the swing at the locking codes is 177 to
-  342 mV. Band 15 at trim 0 and vctrl 0.45 V, which the bench does not run, swings 100 mV at
-  the fast corner (a 20 ns run outside CI), and clk_out still toggled there with a duty cycle
-  of 47.7%.
-- The top reaches 2.60 GHz at the fast corner. The divider bench (``signoff sim``, fast and
-  slow, commit 8d67ffd) measured its own maximum of 2.485 and 1.360 GHz then and passed its
-  top grid step, 1.5 times that, at both. It has not run on the lower loads, but 3.73 GHz is
-  1.43 times the new top.
+- The least swing over the bench's points, 114 mV at the fast corner, is under the 200 mV
+  that the output converter was designed for, and the swing at the locking codes is 159 to
+  338 mV. The converter's lvt input stages follow these swings (design failure "Output
+  buffer: no clock at ss and -40 C"). Band 15 at trim 0 and vctrl 0.45 V, which the bench
+  does not run, swung 100 mV at the fast corner in a 20 ns run outside CI on the circuits
+  before the new pair tail, and clk_out still toggled there with a duty cycle of 47.7%.
+- The top reaches 2.626 GHz at the fast corner. The divider bench measures its own maximum
+  and passed 1.5 times it at every corner in the same CI run.
 - The figures are schematic figures. The extracted core will run slower; the slow corner's
-  top of 1.466 GHz leaves 15% over the 1.27 GHz that the plan asks of the schematic.
-- The tails' least margin at trim 31 is 68 mV, at ss, 1.71 V, 125 C with low R and C.
+  top of 1.415 GHz leaves 11% over the 1.27 GHz that the plan asks of the schematic.
+- The tails' least margin at trim 31 over the crossings is 92 mV, at ss, 1.71 V, 125 C with
+  low R and C.
 - Phase noise is estimated by the noise bench, not here.
-
-Changes from the 0.13 um reference
-----------------------------------
-
-The four changes from the 0.13 um reference and their reasons are in the design notes, section "Changes from the 0.13 um reference".
