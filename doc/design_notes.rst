@@ -17,15 +17,17 @@ Blocks
    * - Subcircuit
      - Contents
    * - ``bias``
-     - beta multiplier (K = 4, 11.9 kOhm res_high_po) with a start-up leg, three 10 uA
-       sinks, vhold at 0.395 vdd and vvar at about 1.5 V from one res_high_po string
+     - constant-gm beta multiplier (K = 4) whose gm device is an OTA input device, with
+       lvt cascodes and a start-up leg, three current sinks, and vhold and vvar (about
+       1.5 V) from res_high_po strings
    * - ``vgm_dac``
-     - 5-bit current DAC of pfet units into one nfet_01v8 W=2 L=1 reference, then a
-       5.6 MOhm and 2.5 pF filter shorted by a transmission gate while ``fast`` is high
+     - 5-bit current DAC of long pfet units into a diode of two tail units, then a
+       1.05 MOhm res_high_po and MIM filter shorted while ``fast`` is high, and the
+       untrimmed pair bias vpair behind a 4.2 MOhm filter shorted the same way
    * - ``vco_core``, ``vco_ota``, ``vco_rf_bank``, ``vco_varactor``
      - the gyrator-C oscillator (see the note "Oscillator core")
    * - ``cml2cmos``
-     - AC-coupled self-biased inverters, an antiphase latch, and a two-flop gate for
+     - AC-coupled self-biased lvt inverters, an antiphase latch, and a two-flop gate for
        clk_out on the falling edge
    * - ``mmd_cell_tspc``, ``mmd_cell``
      - Vaucher 2/3 cells, the first in TSPC logic
@@ -55,7 +57,7 @@ SKY130.
 **The OTA cutoff frequency is lower.** At the OTA's bias (8.5 uA/um, gm/ID 14) the gm/ID
 tables give fT of 28.6 GHz for nfet_01v8 at L 0.15 and 35 GHz for nfet_01v8_lvt. An OTA
 loaded by the next one cuts off at 7.9 GHz, and with the gyrator capacitor at 2.2 GHz. The
-core tops out at 1.74 GHz at typical, against the 3.72 GHz of the reference, so the whole
+first-cut core topped out at 1.74 GHz at typical, against the 3.72 GHz of the reference, so the whole
 range sits about a factor of two lower. A plain resistor-loaded pair replaces the
 reference's feedforward-regulated OTA, because at 1 GHz the pair has enough bandwidth and
 its loads set the common mode without a loop.
@@ -67,15 +69,14 @@ trim stopped raising the frequency. The cross-coupled pair, the tails and the va
 nfet_01v8.
 
 **A switched res_high_po feedback bank gives the coarse bands.** The reference tunes Rf
-continuously with a MOS in parallel. Here each side of Rf is a fixed 1.48 kOhm leg with
-three binary legs switched by pfets, because the gyrator nodes sit near 1.3 V, where an
+continuously with a MOS in parallel. Here each side of Rf is a fixed leg with four binary
+legs switched by pfets, because the gyrator nodes sit near 1.3 V, where an
 nfet switch would barely turn on. A larger Rf raises the inductance, so band 0 is the
 slowest.
 
 **A Vgm transconductance trim sets the fine bands.** The frequency follows the OTA gm, and
-gm spreads over corners, so the 5-bit trim moves the OTA tail current by about 30% either
-way and the search picks the code on each part. Near 1.0 GHz a code moves the frequency
-by 1.3% (``tuning``, typical).
+gm spreads over corners, so the 5-bit trim moves the OTA tail current from 0.75 to 1.23
+of its mid value and the search picks the code on each part.
 
 Closing the loop
 ----------------
