@@ -48,10 +48,15 @@ def has_cell(env, name):
     return netlist.exists() and f".subckt {name} " in netlist.read_text().lower()
 
 
+def absent(env, names):
+    """Blocks of NAMES missing from the netlist, to be read from their schematics."""
+    return tuple(name for name in names if not has_cell(env, name))
+
+
 def bias_deck(env, trims):
     """Operating points of the bias and the trim DAC, one for each trim code, with fast high."""
     vdd = spice.corner(env)["vdd"]
-    text = spice.head(env, "vco_core tuning, vgm and vvar at each trim")
+    text = spice.head(env, "vco_core tuning, vgm and vvar at each trim", absent(env, ("bias", "vgm_dac")))
     text += """
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -82,8 +87,7 @@ def deck(env, points, title, prefix="point", stop=COUNT_START + COUNT_TIME):
     nodes, and the DAC's 170 devices would make each transient ten times slower.
     """
     vdd = spice.corner(env)["vdd"]
-    parents = () if has_cell(env, "vco_core") else ("vco_core",)
-    text = spice.head(env, title, parents)
+    text = spice.head(env, title, absent(env, ("vco_core", "cml2cmos")))
     text += """
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -94,21 +98,19 @@ Vctrl vctrl 0 0.85
 
 Xcore vdd 0 vctrl vgm vpair vvar band3 band2 band1 band0 outp outn vco_core
 """
-    if has_cell(env, "cml2cmos"):
-        text += """Vddbuf vddbuf 0 {vdd}
+    text += """Vddbuf vddbuf 0 {vdd}
 Ibuf i_buf 0 10u
 Xbuf vddbuf 0 i_buf outp outn en clk_out clk_fb cml2cmos
 Cout clk_out 0 100f
 Cfb clk_fb 0 10f
 """
-    else:
-        text += f"""Clp outp 0 {LOAD}
-Cln outn 0 {LOAD}
-"""
+    # the drawn core's own configuration has no kit cells: its band pins come through 50 ohm alone
+    buffered = has_cell(env, "sky130_fd_sc_hd__buf_1")
     text += "\n* band from the logic\n"
     for name in BAND_PINS:
-        text += f"V{name} {name}_src 0 0\nR{name} {name}_src {name}_in 50\n"
-        text += f"X{name}buf {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1\n"
+        text += f"V{name} {name}_src 0 0\nR{name} {name}_src {name if not buffered else name + '_in'} 50\n"
+        if buffered:
+            text += f"X{name}buf {name}_in 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1\n"
 
     # The kick is a current pulse from the operating point, not an .ic on the tank. An .ic
     # puts the tank's common mode off its own, and the 16 ns of each varactor's gate bias then
@@ -385,8 +387,7 @@ def margin_deck(env, trim, levels):
     """Operating point of the core at TRIM in every band, with each tail's Vds less its Vdsat."""
     vdd = spice.corner(env)["vdd"]
     vgm, vpair, vvar = levels
-    parents = () if has_cell(env, "vco_core") else ("vco_core",)
-    text = spice.head(env, f"vco_core tails at trim {trim}", parents)
+    text = spice.head(env, f"vco_core tails at trim {trim}", absent(env, ("vco_core",)))
     text += f"""
 Vdd vdd 0 {{vdd}}
 Vgm vgm 0 {vgm:.5f}

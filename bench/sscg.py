@@ -9,7 +9,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE), str(HERE.parent / "model")]
 
-BENCHES = ("tuning", "vgm", "bias", "divider", "gate", "pfd", "pfd_match", "pump", "pump_match", "loop", "model",
+BENCHES = ("tuning", "core", "vgm", "bias", "divider", "gate", "pfd", "pfd_match", "pump", "pump_match", "loop", "model",
            "logic")
 
 
