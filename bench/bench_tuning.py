@@ -35,7 +35,7 @@ BAND_PINS = ("band3", "band2", "band1", "band0")
 TRIM_PINS = ("trim4", "trim3", "trim2", "trim1", "trim0")
 FOLD_TRIM = 24          # the top band also runs here at the top of the window, where folds began
 LOCK_HZ = 1.0e9
-TAILS = (("ota1", "xota1.xmt"), ("ota2", "xota2.xmt"), ("pair", "xmxt"))
+TAILS = (("ota1", "c_xota1_tail"), ("ota2", "c_xota2_tail"), ("pair", "c_xtail"))   # label, drain net
 
 
 def bits(code, width):
@@ -399,16 +399,28 @@ Xcore vdd 0 vctrl vgm vpair vvar band3 band2 band1 band0 outp outn vco_core
     for name in BAND_PINS:
         text += f"V{name} {name} 0 0\n"
     text += ".control\nset num_threads=1\n"
+    devices = tail_devices(Path(spice.corner(env)["netlist"]).read_text())
     for band in BANDS:
         for name, level in zip(BAND_PINS, bits(band, len(BAND_PINS))):
             text += f"alter V{name} dc = {vdd * level:.3f}\n"
         text += "op\n"
-        for label, device in TAILS:
-            vector = f"@m.xcore.{device}.msky130_fd_pr__nfet_01v8"
+        for label, _ in TAILS:
+            vector = f"@m.xcore.{devices[label]}.msky130_fd_pr__nfet_01v8"
             text += f"let {label}{band} = {vector}[vds] - {vector}[vdsat]\n"
             text += f"echo \"margin_{label}{band} = $&{label}{band}\"\n"
     text += ".endc\n.end\n"
     return text
+
+
+def tail_devices(netlist):
+    """Label to the path in vco_core of one device (or finger) of each tail in TAILS."""
+    import noise     # noise reads this module's constants at import
+
+    found = {tail.terminals["d"]: tail.fingers[0].path for tail in noise.core_from(netlist, BAND_PINS).tails}
+    missing = [drain for _, drain in TAILS if drain not in found]
+    if missing:
+        raise measure.MeasureError(f"no tail device on {', '.join(missing)} in vco_core")
+    return {label: found[drain] for label, drain in TAILS}
 
 
 def margin_from_log(log):

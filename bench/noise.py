@@ -166,10 +166,32 @@ def flatten(cells, cell, portmap, prefix="c", path=()):
 
 
 @dataclass
+class Tail:
+    """One tail device: a schematic FET, or the fingers that an extraction lists one by one."""
+    fingers: list        # Elements with the same drain, source, bulk, model and length
+
+    @property
+    def terminals(self):
+        return self.fingers[0].terminals
+
+    @property
+    def path(self):
+        if len(self.fingers) == 1:
+            return self.fingers[0].path
+        drain = self.terminals["d"].removeprefix("c_")
+        return f"{drain} ({len(self.fingers)} fingers)"
+
+    def lines(self, name, nodes):
+        """Copies of the fingers as NAME_k on NODES (drain, gate, source, bulk)."""
+        return "".join(" ".join([f"{name}_{k}", *nodes, finger.model, *finger.params]) + "\n"
+                       for k, finger in enumerate(self.fingers))
+
+
+@dataclass
 class Core:
     elements: list
     ports: dict
-    tails: list          # FETs whose gate is on vgm or vpair, each on its own net here
+    tails: list          # Tails whose gate is on vgm or vpair, each on its own net here
     inner: list          # nets that are no port
     biases: list = field(default_factory=list)   # the port of each tail's gate
 
@@ -186,17 +208,27 @@ def core_from(netlist_text, band_pins):
     portmap["vss"] = "0"
     elements = flatten(cells, "vco_core", portmap)
 
-    # split the tails' gates so that each has its own source
-    tails = []
+    # split the tails' gates so that each device has its own source; fingers share it
+    tails = {}
     biases = []
     for element in elements:
         bias = element.terminals.get("g")
         if bias in BIASES:
-            gate = f"{bias}_t{len(tails)}"
+            # an extraction may list a finger with its drain and source swapped
+            if element.terminals["d"] == "0" and element.terminals["s"] != "0":
+                element.nodes[0], element.nodes[2] = element.nodes[2], element.nodes[0]
+                element.terminals = dict(zip("dgsb", element.nodes))
+            length = [p for p in element.params if p.lower().startswith("l=")]
+            key = (bias, element.model, element.terminals["d"], element.terminals["s"],
+                   element.terminals["b"], *length)
+            if key not in tails:
+                tails[key] = Tail([])
+                biases.append(bias)
+            gate = f"{bias}_t{list(tails).index(key)}"
             element.nodes[1] = gate
             element.terminals["g"] = gate
-            tails.append(element)
-            biases.append(bias)
+            tails[key].fingers.append(element)
+    tails = list(tails.values())
     for bias in BIASES:
         if bias not in biases:
             raise NoiseError(f"no FET gate on {bias} in vco_core")
@@ -394,8 +426,7 @@ def tail_noise_deck(env, at, point):
         if nets["d"] in ("0", "vdd"):
             raise NoiseError(f"tail {tail.path} has its drain on a supply")
         text += f"Ht{index} sense{index} 0 Vt{index}d 1\n"
-        text += " ".join([f"X{index}tail", nets["d"], f"g{index}", nets["s"], nets["b"], tail.model,
-                          *tail.params]) + "\n"
+        text += tail.lines(f"X{index}tail", [nets["d"], f"g{index}", nets["s"], nets["b"]])
         control += noise_sweep(f"sense{index}", f"Vg{index}", f"tail{index}", offset_sweep())
     return text + control + ".endc\n.end\n"
 
@@ -416,7 +447,7 @@ Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
     for name, level in zip(tuning.TRIM_PINS, tuning.bits(trim, 5)):
         text += f"V{name} {name} 0 {vdd * level:.3f}\n"
     for index, (tail, bias) in enumerate(zip(core.tails, core.biases)):
-        text += " ".join([f"Xload{index}", "vdd", bias, "0", "0", tail.model, *tail.params]) + "\n"
+        text += tail.lines(f"Xload{index}", ["vdd", bias, "0", "0"])
     control = "".join(noise_sweep(bias, "Vfast", bias, offset_sweep()) for bias in BIASES)
     return text + NOISE_START + control + ".endc\n.end\n"
 
@@ -747,7 +778,7 @@ def estimate(env, band, trim, params, on_time):
     k_bias, k_tails = vgm_sensitivity(frequencies(workdir / "freq", len(cases)), len(core.tails), idle_tails)
 
     # oscillator: noise into the tank at each bias point, differential and common
-    tails = {e.name.lower() for e in core.tails}
+    tails = {e.name.lower() for tail in core.tails for e in tail.fingers}
     offsets = NOISE_FREQS
     low = {"dm": [], "cm": []}
     carrier = {"dm": [], "cm": []}

@@ -46,6 +46,34 @@ def test_flatten_names_nets_and_finds_the_tail():
     assert core.inner == ["c_inner"]
 
 
+# an extraction lists each finger as a device of its own, on the schematic's net names
+EXTRACTED = """
+.subckt vco_core vdd vss vctrl vgm vpair vvar band1 band0 outp outn
+X0 xa_tail vgm vss vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.6 w=5 l=0.5
+X1 xtail vpair vss vss sky130_fd_pr__nfet_01v8 w=32 l=2
+X2 vss vgm xa_tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5
+X3 xb_tail vgm vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5
+X4 xtail vpair vss vss sky130_fd_pr__nfet_01v8 w=32 l=2
+X5 outp xtail vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
+C0 outp vss 4.2f
+.ends
+"""
+
+
+def test_fingers_of_one_tail_share_a_gate_and_a_label():
+    core = noise.core_from(EXTRACTED, ("band1", "band0"))
+    assert [t.path for t in core.tails] == ["xa_tail (2 fingers)", "xtail (2 fingers)", "x3"]
+    lines = {e.name: e.line() for e in core.elements}
+    assert lines["Xc_X1"].split()[2] == lines["Xc_X4"].split()[2] == "vpair_t1"
+    # a finger listed with its drain and source swapped joins its device, turned round
+    assert lines["Xc_X2"].split()[1:5] == ["c_xa_tail", "vgm_t0", "0", "0"]
+    assert lines["Xc_X3"].split()[2] == "vgm_t2"
+    assert core.biases == ["vgm", "vpair", "vgm"]
+    copies = core.tails[1].lines("Xload1", ["vdd", "vpair", "0", "0"])
+    assert copies.splitlines() == ["Xload1_0 vdd vpair 0 0 sky130_fd_pr__nfet_01v8 w=32 l=2",
+                                   "Xload1_1 vdd vpair 0 0 sky130_fd_pr__nfet_01v8 w=32 l=2"]
+
+
 def test_flatten_rejects_a_changed_port_list():
     with pytest.raises(noise.NoiseError):
         noise.core_from(NETLIST, ("band2", "band1", "band0"))
@@ -263,7 +291,7 @@ def test_tail_and_bias_decks_follow_each_tail_port():
     assert "Vg0 g0 0 dc 0.850000 ac 1" in tails and "Vg1 g1 0 dc 0.620000 ac 1" in tails
     bias = noise.vgm_noise_deck(ENV, 16, at.core)
     assert "fast vgm vpair vgm_dac" in bias
-    assert "Xload0 vdd vgm 0 0" in bias and "Xload1 vdd vpair 0 0" in bias
+    assert "Xload0_0 vdd vgm 0 0" in bias and "Xload1_0 vdd vpair 0 0" in bias
     assert "write vgm.raw" in bias and "write vpair.raw" in bias
     runs = noise.frequency_deck(ENV, at, [[0.0, 0.0], [0.0, noise.VGM_STEP]])
     assert "wrdata freq1.dat" in runs

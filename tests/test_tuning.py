@@ -313,3 +313,19 @@ def test_a_point_still_short_after_its_rerun_fails(tmp_path, monkeypatch):
     core.levels = {trim: (0.7, 0.7, 1.5) for trim in tuning.TRIMS}
     with pytest.raises(measure.MeasureError, match="periods"):
         core.frequencies([(0, 0, 0.45)])
+
+
+TAIL_NETLIST = """
+.subckt vco_core vdd vss vctrl vgm vpair vvar band3 band2 band1 band0 outp outn
+X0 vss vgm xota1_tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.5
+X1 xota2_tail vgm vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5
+X2 xtail vpair vss vss sky130_fd_pr__nfet_01v8 w=32 l=2
+X3 xd0 vpair vss vss sky130_fd_pr__nfet_01v8 w=32 l=2
+.ends
+"""
+
+
+def test_tail_devices_are_found_by_their_drain_in_an_extraction():
+    assert tuning.tail_devices(TAIL_NETLIST) == {"ota1": "x0", "ota2": "x1", "pair": "x2"}
+    with pytest.raises(measure.MeasureError):
+        tuning.tail_devices(TAIL_NETLIST.replace("X2 xtail", "X2 xd1"))
