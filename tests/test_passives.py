@@ -1,0 +1,74 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+import passives  # noqa: E402
+
+
+def shapes(cell, layer):
+    found = []
+    for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append((round(x1 - x0, 3), round(y1 - y0, 3)))
+    return found
+
+
+def inside(pin, size):
+    x0, y0, x1, y1, layer = pin
+    return 0 <= x0 < x1 <= size[0] and 0 <= y0 < y1 <= size[1]
+
+
+@pytest.mark.parametrize("w, l, segments", [(0.35, 20, 1), (1.41, 4.4, 1), (1.41, 1.4, 1), (0.35, 120, 4)])
+def test_resistor_body(w, l, segments):
+    cell, pins, size = passives.res_high_po(w, l, segments)
+    assert shapes(cell, passives.POLY_RES) == [(w, l / segments)] * segments
+    assert set(pins) == {"a", "b"}
+    assert all(pin[4] == passives.MET1 and inside(pin, size) for pin in pins.values())
+
+
+def test_resistor_ends():
+    single = passives.res_high_po(0.35, 20)[1]
+    assert single["a"][3] < single["b"][1]
+    even = passives.res_high_po(0.35, 120, 4)[1]
+    assert even["a"][1] == even["b"][1] and even["a"][0] < even["b"][0]
+
+
+@pytest.mark.parametrize("w", [3.2, 10.5, 20])
+def test_mim_plates(w):
+    cell, pins, size = passives.mim(w, w)
+    assert shapes(cell, passives.CAPM) == [(w, w)]
+    top, bottom = pins["top"], pins["bottom"]
+    assert top[4] == passives.MET4 and bottom[4] == passives.MET4
+    assert 0.2 < top[0] and top[2] < 0.2 + w < bottom[0]
+    assert inside(top, size) and inside(bottom, size) and inside(pins["bottom3"], size)
+
+
+def test_rejects():
+    with pytest.raises(ValueError):
+        passives.res_high_po(0.69, 10)
+    with pytest.raises(ValueError):
+        passives.res_high_po(0.35, 10.001, 2)
+    with pytest.raises(ValueError):
+        passives.res_row(0.35, [("vss", "x", 20), ("vss", "y", 20)], 2)
+
+
+def test_cells_shared():
+    assert passives.res_high_po(0.35, 20) is passives.res_high_po(0.35, 20, 1)
+    names = [passives.res_row(1.41, [("vdd", "outp", l), ("vdd", "outn", l)])[0].name for l in (4.4, 1.4)]
+    assert names[0] != names[1]
+
+
+def test_row_joins():
+    cell, pins, size = passives.res_row(1.41, [("vdd", "outp", 4.4), ("vdd", "outn", 4.4)])
+    assert set(pins) == {"vdd", "outp", "outn"}
+    assert pins["vdd"][3] < pins["outp"][1] and pins["outp"][2] < pins["outn"][0]
+
+
+def test_cap_bank_halves():
+    cell, pins, size = passives.cap_bank()
+    assert shapes(cell, passives.CAPM).count((9.2, 9.2)) == 2
+    assert pins["bp"][2] < pins["bn"][0]
+    for bit in range(4):
+        assert pins[f"cs{bit}p"][2] < pins["bp"][2] and pins[f"cs{bit}n"][0] > pins["bn"][0]
