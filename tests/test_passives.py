@@ -15,6 +15,15 @@ def shapes(cell, layer):
     return found
 
 
+def drawn(cell, pin):
+    x0, y0, x1, y1, layer = pin
+    for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1]):
+        (a, b), (c, d) = polygon.bounding_box()
+        if a <= x0 + 1e-6 and b <= y0 + 1e-6 and x1 <= c + 1e-6 and y1 <= d + 1e-6:
+            return True
+    return False
+
+
 def inside(pin, size):
     x0, y0, x1, y1, layer = pin
     return 0 <= x0 < x1 <= size[0] and 0 <= y0 < y1 <= size[1]
@@ -25,7 +34,7 @@ def test_resistor_body(w, l, segments):
     cell, pins, size = passives.res_high_po(w, l, segments)
     assert shapes(cell, passives.POLY_RES) == [(w, l / segments)] * segments
     assert set(pins) == {"a", "b"}
-    assert all(pin[4] == passives.MET1 and inside(pin, size) for pin in pins.values())
+    assert all(pin[4] == passives.MET1 and inside(pin, size) and drawn(cell, pin) for pin in pins.values())
 
 
 def test_resistor_ends():
@@ -43,6 +52,7 @@ def test_mim_plates(w):
     assert top[4] == passives.MET4 and bottom[4] == passives.MET4
     assert 0.2 < top[0] and top[2] < 0.2 + w < bottom[0]
     assert inside(top, size) and inside(bottom, size) and inside(pins["bottom3"], size)
+    assert all(drawn(cell, pin) for pin in pins.values())
 
 
 def test_rejects():
@@ -72,3 +82,9 @@ def test_cap_bank_halves():
     assert pins["bp"][2] < pins["bn"][0]
     for bit in range(4):
         assert pins[f"cs{bit}p"][2] < pins["bp"][2] and pins[f"cs{bit}n"][0] > pins["bn"][0]
+
+
+@pytest.mark.parametrize("group", [passives.cap_bank, passives.low_divider, lambda: passives.coupler_row(4)])
+def test_group_pins_drawn(group):
+    cell, pins, size = group()
+    assert all(inside(pin, size) and drawn(cell, pin) for pin in pins.values())
