@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.setup
 
-.PHONY: all loop test unit signoff cosim tables crossings setup clean lint
+.PHONY: all loop test unit signoff cosim tables crossings setup clean lint layout
 
 all: loop
 
@@ -12,13 +12,13 @@ all: loop
 loop: setup cosim
 	signoff sim signoff/sscg.toml loop --corner typical
 
-test: unit signoff
+test: layout unit signoff
 
 unit: setup cosim
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, so that one run shows every failure; any failure fails the target
-signoff: setup cosim
+signoff: setup cosim layout
 	@failed=""; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || failed="$$failed $$config"; \
@@ -40,6 +40,11 @@ lint:
 
 cosim: setup
 	$(MAKE) -f cosim/Makefile cosim
+
+# the oscillator core's GDS, built and never committed
+layout: setup
+	@mkdir -p build/gds
+	$(PYTHON) layout/vco_core.py build/gds/vco_core.gds
 
 tables: setup
 	for corner in typical slow fast; do $(PYTHON) model/gmid.py --corner $$corner --out build/tables || exit 1; done

@@ -94,16 +94,4 @@ XRlt vdd vlow vss sky130_fd_pr__res_high_po_0p35 l=120
 XRlb vlow vss vss sky130_fd_pr__res_high_po_0p35 l=180
 XClow vlow vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* wire loads, estimated from the floorplan
-* The tank runs about 100 um past the varactors, the pair, OTA1's gates and the buffer's
-* input; bp/bn about 30 um from OTA1's drains to Cb and OTA2's gates. The Rf bank sits
-* against OTA2's drains, and cp/cn carry about 60 um of route through the bank's five legs,
-* the load resistors' bodies and the drains themselves.
-Cwop outp vss 20f
-Cwon outn vss 20f
-Cwbp bp vss 8f
-Cwbn bn vss 8f
-Cwcp cp vss 15f
-Cwcn cn vss 15f
-
 .ends vco_core
