@@ -706,7 +706,8 @@ def core():
     line = {"vctrl": 57.5, "vlow": 58.5, "vvar": 59.5, "vdd": 60.5}
     line.update({f"band{bit}": 61.5 + bit for bit in range(4)})
     side = 67.0
-    bottom = {"vctrl": -10.0, "vvar": -10.8, "vlow": -11.6, "band3": -12.4, "band2": -13.2, "band1": -14.0, "band0": -14.8}
+    bottom = {"vctrl": -10.0, "vvar": -10.8, "vlow": -11.6, "band3": -12.4, "band2": -13.2, "band1": -14.0,
+              "band0": -14.8}
     reach = {name: [y, y] for name, y in bottom.items()}
     reach["vdd"] = [127.5, 211.9]
 
@@ -738,23 +739,26 @@ def core():
             stub(biases[level], sign, edge + sign * 0.75, y + 1.5)
             plate = pins["tank"]
             middle = (plate[0] + plate[2]) / 2
-            draw.rect("met4", middle - 0.5, plate[3] - 0.2, middle + 0.5, y + 30.8)
-            draw.rect("met4", middle, y + 29.8, sign * 31.3, y + 30.8)
+            draw.rect("met4", middle - 0.3, plate[3] - 0.2, middle + 0.3, y + 30.4)
+            draw.rect("met4", middle, y + 29.8, sign * 31.5, y + 30.4)
             draw.rect("met1", sign * (side + 0.2), pins["vss"][1], pins["vss"][0] if sign < 0 else pins["vss"][2], pins["vss"][3])
 
     # tank spines from the pair's drains past OTA1's gates and the varactors to the banks' b bars
     for sign, name, gate, drain, bank in ((-1, "outp", "inp", "outp", banks[0]), (1, "outn", "inn", "outn", banks[1])):
         spine = sign * 31.8
         top = centre(bank["b"])[1]
-        draw.rect("met4", spine - 0.5, 65.8, spine + 0.5, top)
+        draw.rect("met4", spine - 0.3, 65.8, spine + 0.3, top)
         draw.via(spine, top, "met1", "met4")
         x, y = centre(pair[drain])
         draw.via(x, y, "met1", "met4")
-        draw.rect("met4", x, y - 0.5, spine, y + 0.5)
+        draw.rect("met4", x, y - 0.3, spine, y + 0.3)
         x, y = centre(ota1[gate])
         draw.rect("met2", spine, y - 0.16, sign * 23.0, y + 0.16)
         draw.via(spine, y, "met2", "met4")
-        ports[name] = ("met4", spine, 150.0)
+
+        # the output buffer's pin at the side, between the top varactor and the bank's band tracks
+        draw.rect("met4", spine, 158.7, sign * (side + 0.41), 159.3)
+        ports[name] = ("met4", sign * (side + 0.2), 159.0)
 
     # xtail from the tail's bar up to the pair
     draw.via(0.0, 74.0, "met1", "met3")
@@ -811,8 +815,16 @@ def core():
         draw.rect("met2", pin[0], y, pin[2], pin[1] + 0.1)
         draw.rect("met2", pin[0], y - 0.16, 30.6, y + 0.16)
         draw.via(30.6, y, "met2", "met3")
-    draw.rect("met3", 30.35, ota1["vgm"][1] - 0.7, 30.85, ota2["vgm"][1] - 0.7)
-    ports["vgm"] = ("met3", 30.6, 150.0)
+    draw.rect("met3", 30.35, -15.6, 30.85, ota2["vgm"][1] - 0.7)
+
+    # vgm and vpair down to the bottom edge beside the other inputs
+    x = centre(tail["vpair"])[0]
+    draw.via(x, tail["vpair"][1] + 0.3, "met2", "met3")
+    draw.rect("met3", x - 0.25, -16.4, x + 0.25, tail["vpair"][1] + 0.3)
+    for net, x, y in (("vgm", 30.6, -15.6), ("vpair", x, -16.4)):
+        draw.via(x, y, "met2", "met3")
+        draw.rect("met2", -line["band3"], y - 0.16, x, y + 0.16)
+        ports[net] = ("met2", -line["band3"] + 0.5, y)
 
     # vlow from the divider; the divider's vdd
     vlow_x, vlow_y = -47.0, low["vlow"][1] + 0.47
@@ -828,7 +840,7 @@ def core():
 
     # vdd: a rail over the top, OTA1's bar by the left, the pair and the band caps' inverters by a met4 spine
     draw.rect("met3", -line["vdd"] - 0.2, 211.5, line["vdd"] + 0.2, 212.3)
-    ports["vdd"] = ("met3", 0.0, 211.9)
+    ports["vdd"] = ("met3", -line["vdd"], 211.9)
     for x in (-10.0, 10.0):
         draw.via(x, 209.6, "met1", "met3")
         draw.rect("met3", x - 0.25, 209.6, x + 0.25, 211.9)
@@ -868,7 +880,6 @@ def core():
         draw.rect("met1", sign * 29.5, ground[1], sign * 22.9, ground[3])
         draw.rect("met1", sign * 29.5, caps_y + 25.7, sign * 29.1, ground[3])
 
-    ports["vpair"] = ("met2", centre(tail["vpair"])[0], 50.0)
     for name, (layer, x, y) in ports.items():
         draw.label(layer, name, x, y)
     return draw.cell
