@@ -86,14 +86,57 @@ are the ones to watch. With 660 ohm OTA loads and 1.5 kOhm pair loads this case 
 (design failure "Oscillator: tails short of headroom at ss, 1.71 V, 125 C with low R and C").
 The lower loads cost about a tenth of the swing.
 
-Wire loads
-----------
+Layout
+------
 
-The schematic carries wire loads estimated from the planned floorplan. The Rf bank sits
-against OTA2's drains, so cp/cn carry about 60 um of route through the bank's five legs, the
-load resistors and the drains: 15 fF a side. The tank runs about 100 um past the varactors,
-the pair, OTA1's gates and the buffer (20 fF a side), and bp/bn about 30 um (8 fF a side).
-Capacitance on cp/cn costs about twice as much frequency per fF as on the tank.
+The core is drawn by ``layout/vco_core.py`` with gdstk, and ``make layout`` writes
+``build/gds/vco_core.gds``. The centre column holds, from the bottom, the pair's tail with its
+band legs, the cross-coupled pair, OTA1, Cb with the switched capacitors, and OTA2. The
+varactors are stacked in the two side columns under the Rf banks, and each bank sits level
+with OTA2, so cp and cn run about 8 um from OTA2's drains to the bank's resistors. The two
+halves mirror each other about the centre line. Only the tail, the low varactor bias divider
+at the bottom left and the input lines are shared. A ptap ring around the core is the one
+vss, and every pfet sits in an nwell tied to vdd.
+
+The tank runs on met4. A spine at each side joins the pair's drain, OTA1's gate, the four
+coupling capacitors and the bank's switches, and it leaves at the side edge for the output
+buffer. bp and bn cross once, in Cb itself. OTA1's drains come up the middle with bn at the
+left, and bp lands on Cb's top plate and bn on its met3 bottom plate, so the switched
+capacitors of bp sit at the left and those of bn at the right, next to OTA2's gates. The inputs (vctrl,
+vvar, vgm, vpair and the band bits) enter at the bottom edge and vdd along the top.
+
+The schematic no longer carries estimated wire loads, because the extracted core replaces
+them. The table compares the extraction with the estimates it replaced (fF a side). The
+figures come from the extracted layout (Magic, capacitance only) of ``signoff run
+signoff/vco_core.toml --only drc,lvs,pex`` at commit 36bc396.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Former estimate to vss
+     - Extracted to vss
+     - Largest couplings
+   * - outp, outn
+     - 20
+     - 25.6
+     - 23.7 to each coupling capacitor's gate node, 20.1 to its bank's switch drains, 7.3 to
+       xtail, 7.9 to vdd (outp) or 5.7 to vdd and 2.7 to vgm (outn)
+   * - bp, bn
+     - 8
+     - 11.6, 14.2
+     - 13.2 to OTA1's tail, 11.6 between them, 17.2 (bp) or 17.6 (bn) to the switched
+       capacitors' bottom plates
+   * - cp, cn
+     - 15
+     - 7.6
+     - 13.2 to OTA2's tail, 1.6 to bp or bn
+
+Magic adds about 0.094 fF/um2 between a MIM's met4 top and its met3 plate beside the device
+itself, which gives most of the coupling to the gate nodes and between bp and bn. The
+couplings to the tails and to the switch drains are the devices' own interleaved source and
+drain strips. Capacitance on cp/cn costs about twice as much frequency per fF as on the tank,
+so the core bench on the extracted netlist decides core_range_high.
 
 Varactors
 ---------
