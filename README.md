@@ -103,9 +103,9 @@ Two commands do everything on a fresh machine, set-up included:
 | `make` | the main job: the closed loop on transistors at the typical corner, with its results printed |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints at the end. The configurations are `signoff/sscg.toml` (the three corners) and `signoff/crossings.toml` (the crossings hot and cold). Each includes its locked limits (`signoff/sscg.limits.toml`, `signoff/crossings.limits.toml`), which are copies of the specification's and are never edited here. `signoff/vco_core.limits.toml` waits for the drawn core.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints at the end. The configurations are `signoff/sscg.toml` (the three corners) and `signoff/crossings.toml` (the crossings hot and cold). Each includes its locked limits (`signoff/sscg.limits.toml`, `signoff/crossings.limits.toml`), which are copies of the specification's and are never edited here. `signoff/vco_core.toml` judges the drawn oscillator core (DRC, LVS, extraction and the core bench on the extracted netlist) against `signoff/vco_core.limits.toml`. `make layout` draws its GDS into `build/gds/`, and `make test` does so first.
 
-The other tools come with the machine: ngspice 45, Icarus Verilog 13, Verilator, yosys and the SKY130 PDK under `$PDK_ROOT`. `scripts/setup.sh` checks for them and installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest and cocotb).
+The other tools come with the machine: ngspice 45, Icarus Verilog 13, Verilator, yosys and the SKY130 PDK under `$PDK_ROOT`. `scripts/setup.sh` checks for them and installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb and gdstk).
 
 Two more targets are not part of CI. `make crossings` runs the shortest benches at six more corner crossings, keeps their figures in the generated `doc/crossings_values.csv` and writes the generated table in `doc/crossings.rst` (`python3 scripts/crossings.py --bench NAME` runs one bench again and keeps the others' figures). `make lint` runs Verilator's lint and a latch-free yosys synthesis of the control logic (the unit tests run it too).
 
@@ -120,4 +120,5 @@ Two more targets are not part of CI. `make crossings` runs the shortest benches 
 | `model/` | the loop model, the MASH model and the sizing tables |
 | `tests/` | unit tests; our own inputs in `tests/cases/` |
 | `doc/` | design notes, the design review and one note for each design failure in `doc/failures/` |
+| `layout/` | the gdstk scripts of the drawn oscillator core and of its resistors and MIM capacitors |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
