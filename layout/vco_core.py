@@ -207,7 +207,7 @@ def ota(outputs="top"):
     """
     draw = Drawing(f"vco_ota_{outputs}")
     tail, tail_pins, tail_box = mos("ota_tail", "nfet", 7.0, 0.5, 25)
-    pair, pair_pins, pair_box = mos("ota_pair", "lvt", 10.0, 0.15, 8)
+    pair, pair_pins, _ = mos("ota_pair", "lvt", 10.0, 0.15, 8)
     load, load_pins, load_size = passives.res_high_po(1.41, 1.40)
     pins = {}
 
@@ -226,7 +226,7 @@ def ota(outputs="top"):
     pair_y = left["d"][1] + 0.85
     inputs = mirror_pair(draw, pair, pair_pins, -5.5, pair_y)
     load_y = inputs[0]["d"][3] - 0.15
-    for side, (device, gate, drain, sign) in enumerate(((inputs[0], "inp", "outn", -1), (inputs[1], "inn", "outp", 1))):
+    for device, gate, drain, sign in ((inputs[0], "inp", "outn", -1), (inputs[1], "inn", "outp", 1)):
         x, y = centre(device["gl"])
         draw.via(x, y, "met1", "met2")
         pins[gate] = draw.rect("met2", x, y - 0.16, sign * edge, y + 0.16)
@@ -248,7 +248,7 @@ def ota(outputs="top"):
 
         # ptap beside the input device
         outer = sign * (abs(centre(device["gl"])[0]) + 1.0)
-        strip = tap(draw, "ptap", outer - 0.205, pair_y, outer + 0.205, pair_y + 10.0)
+        tap(draw, "ptap", outer - 0.205, pair_y, outer + 0.205, pair_y + 10.0)
         draw.via(outer, pair_y + 0.5, "met1", "met2")
         draw.via(outer, 0.0, "met1", "met2")
         draw.rect("met2", outer - 0.16, 0.0, outer + 0.16, pair_y + 0.5)
@@ -284,7 +284,6 @@ def rf_bank():
     draw = Drawing("vco_rf_bank")
     legs = [(0, 18.13, 8, 1, 1.0, 0.5), (1, 8.46, 8, 2, 1.0, 0.5), (2, 3.63, 8, 4, 1.0, 0.5), (3, 1.45, 8, 8, 2.0, 1.0)]
     pins = {}
-    ground = 0.0
     pfet_top = 7.5
     switch_y = pfet_top + 0.5 + 0.41 + 0.3 + 0.85
     resistor_top = switch_y + 9.6 + 22.69
@@ -297,12 +296,12 @@ def rf_bank():
         resistor = passives.res_high_po(1.41, length)
         width = max(switch[2][2] - switch[2][0], 2.73, resistor[2][0])
         left = x + 1.0
-        columns.append((left, width))
+        columns.append(left)
 
         # band inverter
         driver = inverter(draw, nmos, pmos, left, pfet_top)
-        draw.rect("met1", driver["vss"][0], ground + 0.2, driver["vss"][2], driver["vss"][3])
-        pins[f"band{bit}"] = draw.rect("met2", driver["in"][0], ground, driver["in"][2], driver["in"][1] + 0.32)
+        draw.rect("met1", driver["vss"][0], 0.2, driver["vss"][2], driver["vss"][3])
+        pins[f"band{bit}"] = draw.rect("met2", driver["in"][0], 0.0, driver["in"][2], driver["in"][1] + 0.32)
         draw.via(centre(driver["in"])[0], driver["in"][1] + 0.16, "met1", "met2")
 
         # switch, gate from the inverter on met2
@@ -329,26 +328,25 @@ def rf_bank():
     draw.place(fixed[0], fixed_x, fixed_y)
     bottom = moved(fixed[1]["a"], fixed_x, fixed_y)
     tops.append(moved(fixed[1]["b"], fixed_x, fixed_y))
-    width = fixed_x + fixed[2][0] + 0.5
     pins["b"] = draw.rect("met1", sources[0][0], sources[0][1], bottom[2], sources[0][3])
     draw.rect("met1", bottom[0], sources[0][1], bottom[2], bottom[3])
     pins["a"] = draw.rect("met1", tops[0][0], tops[0][1] + 0.6, tops[-1][2], tops[0][3])
 
     # supplies: ptap under the inverters, ntap over their pfets in the switches' nwell
-    pins["vss"] = tap(draw, "ptap", 0.3, ground, x, ground + 0.41)
+    pins["vss"] = tap(draw, "ptap", 0.3, 0.0, x, 0.41)
     well = tap(draw, "ntap", 0.5, pfet_top + 0.5, x - 0.5, pfet_top + 0.91)
-    draw.rect("nwell", 0.3, pfet_top - 0.85 - 2.2 - 0.2 + 0.0, x - 0.3, switch_y + 8.2)
-    for left, _ in columns:
+    draw.rect("nwell", 0.3, pfet_top - 3.25, x - 0.3, switch_y + 8.2)
+    for left in columns:
         draw.rect("met1", left + SD / 2 - 0.115, pfet_top - 0.5, left + SD / 2 + 0.115, well[3])
     pins["vdd"] = well
     return finished(draw, pins)
 
 
-def row(draw, devices, y, vss=True):
+def row(draw, devices, y):
     """Devices side by side, centred on x = 0, with a ptap strip in every gap and at both ends.
 
-    The strips keep every n-diffusion within reach of a substrate tap. With vss set, the sources and
-    the strips share a met1 bar at the source buses. Returns each device's pins and the row's box.
+    The strips keep every n-diffusion within 15 um of a substrate tap (LU.2). The sources and the
+    strips share a met1 bar at the source buses. Returns each device's pins, the strips' x and the bar.
     """
     gap = 1.2
     width = sum(box[2] - box[0] for _, _, box in devices) + gap * (len(devices) + 1)
@@ -364,11 +362,8 @@ def row(draw, devices, y, vss=True):
     strips.append(x - gap / 2)
     for strip in strips:
         tap(draw, "ptap", strip - 0.205, y, strip + 0.205, y + height)
-        if vss:
-            draw.rect("met1", strip - 0.175, y - 0.85, strip + 0.175, y + 0.1)
-    bar = None
-    if vss:
-        bar = draw.rect("met1", strips[0] - 0.175, y - 0.85, strips[-1] + 0.175, y - 0.35)
+        draw.rect("met1", strip - 0.175, y - 0.85, strip + 0.175, y + 0.1)
+    bar = draw.rect("met1", strips[0] - 0.175, y - 0.85, strips[-1] + 0.175, y - 0.35)
     return placed, strips, bar
 
 
@@ -406,7 +401,7 @@ def pair_tail():
     # switches on their legs' drains
     top = leg_y + 32.0 + 1.35 + 0.85 + 4.0 + 1.35
     switch_pins = []
-    for bit, ((cell, spins, box), leg) in enumerate(zip(switches, leg_pins)):
+    for (cell, spins, box), leg in zip(switches, leg_pins):
         x = centre(leg["d"])[0] - (box[0] + box[2]) / 2
         y = leg["d"][3] + 0.85
         draw.place(cell, x, y)
