@@ -697,12 +697,13 @@ def core():
     varactors = [mirror_pair(draw, varactor_cell, varactor_pins, -50.7, 36.0 + 30.0 * level) for level in range(4)]
     low = placed(draw, low_bias(), -55.0, -8.0)
 
-    # side lines on met3, joined under the core on met2
-    line = {"vctrl": 57.5, "vlow": 58.5, "vvar": 59.5, "vdd": 60.5}
-    line.update({f"band{bit}": 61.5 + bit for bit in range(4)})
-    side = 67.0
-    bottom = {"vctrl": -10.0, "vvar": -10.8, "vlow": -11.6, "band3": -12.4, "band2": -13.2, "band1": -14.0,
-              "band0": -14.8}
+    # side lines on met3, 1.5 um apart, joined under the core on met2 tracks 1.2 um apart
+    names = ["vctrl", "vlow", "vvar", "vdd", "band0", "band1", "band2", "band3"]
+    line = {name: 57.5 + 1.5 * index for index, name in enumerate(names)}
+    side = line["band3"] + 2.5
+    order = ["vctrl", "vvar", "vlow", "band3", "band2", "band1", "band0", "vgm", "vpair"]
+    track = {name: -10.0 - 1.2 * index for index, name in enumerate(order)}
+    bottom = {name: track[name] for name in order[:7]}
     reach = {name: [y, y] for name, y in bottom.items()}
     reach["vdd"] = [127.5, 211.9]
 
@@ -810,13 +811,13 @@ def core():
         draw.rect("met2", pin[0], y, pin[2], pin[1] + 0.1)
         draw.rect("met2", pin[0], y - 0.16, 30.6, y + 0.16)
         draw.via(30.6, y, "met2", "met3")
-    draw.rect("met3", 30.35, -15.6, 30.85, ota2["vgm"][1] - 0.7)
+    draw.rect("met3", 30.35, track["vgm"], 30.85, ota2["vgm"][1] - 0.7)
 
     # vgm and vpair down to the bottom edge beside the other inputs
     x = centre(tail["vpair"])[0]
     draw.via(x, tail["vpair"][1] + 0.3, "met2", "met3")
-    draw.rect("met3", x - 0.25, -16.4, x + 0.25, tail["vpair"][1] + 0.3)
-    for net, x, y in (("vgm", 30.6, -15.6), ("vpair", x, -16.4)):
+    draw.rect("met3", x - 0.25, track["vpair"], x + 0.25, tail["vpair"][1] + 0.3)
+    for net, x, y in (("vgm", 30.6, track["vgm"]), ("vpair", x, track["vpair"])):
         draw.via(x, y, "met2", "met3")
         draw.rect("met2", -line["band3"], y - 0.16, x, y + 0.16)
         ports[net] = ("met2", -line["band3"] + 0.5, y)
@@ -853,7 +854,7 @@ def core():
         stub("vdd", sign, x, centre(well)[1])
 
     # vss: a ptap ring, with every block's taps joined to it or to a neighbour
-    ring = (-side - 0.41, -18.41, side + 0.41, 214.41)
+    ring = (-side - 0.41, track["vpair"] - 2.41, side + 0.41, 214.41)
     guard_ring(draw, *ring)
     ports["vss"] = ("met1", 0.0, ring[1] + 0.2)
     for sign, bank in zip((-1, 1), banks):
