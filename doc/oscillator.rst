@@ -102,13 +102,14 @@ The tank runs on met4. A spine at each side joins the pair's drain, OTA1's gate,
 coupling capacitors and the bank's switches, and it leaves at the side edge for the output
 buffer. bp and bn cross once, in Cb itself. OTA1's drains come up the middle with bn at the
 left, and bp lands on Cb's top plate and bn on its met3 bottom plate, so the switched
-capacitors of bp sit at the left and those of bn at the right, next to OTA2's gates. The inputs (vctrl,
-vvar, vgm, vpair and the band bits) enter at the bottom edge and vdd along the top.
+capacitors of bp sit at the left and those of bn at the right, next to OTA2's gates. The
+inputs (vctrl, vvar, vgm, vpair and the band bits) enter at the bottom edge and vdd along the
+top.
 
 The schematic no longer carries estimated wire loads, because the extracted core replaces
 them. The table compares the extraction with the estimates it replaced (fF a side). The
-figures come from the extracted layout (Magic, capacitance only) of ``signoff run
-signoff/vco_core.toml --only drc,lvs,pex`` at commit 36bc396.
+figures come from the extracted layout (Magic, capacitance only) of ``signoff extract
+signoff/vco_core.toml vco_core`` at commit 0fd5f6f.
 
 .. list-table::
    :header-rows: 1
@@ -119,9 +120,9 @@ signoff/vco_core.toml --only drc,lvs,pex`` at commit 36bc396.
      - Largest couplings
    * - outp, outn
      - 20
-     - 25.6
-     - 23.7 to each coupling capacitor's gate node, 20.1 to its bank's switch drains, 7.3 to
-       xtail, 7.9 to vdd (outp) or 5.7 to vdd and 2.7 to vgm (outn)
+     - 27.0, 26.9
+     - about 23 to each coupling capacitor's gate node, 20.1 to its bank's switch drains, 7.3
+       to xtail, 7.5 to vdd (outp) or 5.8 to vdd and 2.7 to vgm (outn)
    * - bp, bn
      - 8
      - 11.6, 14.2
