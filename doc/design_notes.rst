@@ -27,8 +27,9 @@ Blocks
    * - ``vco_core``, ``vco_ota``, ``vco_rf_bank``, ``vco_varactor``
      - the gyrator-C oscillator (see the note "Oscillator core")
    * - ``cml2cmos``
-     - AC-coupled self-biased lvt inverters, an antiphase latch, and a two-flop gate for
-       clk_out on the falling edge
+     - AC-coupled self-biased lvt inverters, an antiphase latch, a two-flop enable
+       synchroniser, and an output latch that b3's rising edge sets and a3's resets, so
+       that clk_out takes one edge from each side of the tank
    * - ``mmd_cell_tspc``, ``mmd_cell``
      - Vaucher 2/3 cells, the first in TSPC logic
    * - ``pfd``
