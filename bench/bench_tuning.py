@@ -74,8 +74,9 @@ Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
     return text
 
 
-def deck(env, points, title, prefix="point", stop=COUNT_START + COUNT_TIME):
-    """One ngspice run over POINTS, a list of (band, vgm, vpair, vvar, vctrl), one data file each.
+def deck(env, points, title, prefix="point", stop=COUNT_START + COUNT_TIME, probes="v(outp) v(outn) i(Vdd)"):
+    """One ngspice run over POINTS, a list of (band, vgm, vpair, vvar, vctrl), one data file each
+    with PROBES.
 
     The band bits come from 50 ohm sources through kit buffers. vgm, vpair and vvar are the
     levels that the bias and the trim DAC settle to at the trim code: all are filtered to DC
@@ -128,7 +129,7 @@ set wr_singlescale
         text += f"alter Vgm dc = {vgm:.5f}\nalter Vpair dc = {vpair:.5f}\nalter Vvar dc = {vvar:.5f}\n"
         text += f"alter Vctrl dc = {vctrl:.3f}\n"
         text += f"tran {STEP:.3g} {stop:.3g} 0 {STEP:.3g}\n"
-        text += f"wrdata {prefix}{index}.dat v(outp) v(outn) i(Vdd)\n"
+        text += f"wrdata {prefix}{index}.dat {probes}\n"
     text += ".endc\n.end\n"
     return text
 

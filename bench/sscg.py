@@ -9,8 +9,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE), str(HERE.parent / "model")]
 
-BENCHES = ("tuning", "vgm", "bias", "divider", "gate", "pfd", "pfd_match", "pump", "pump_match", "loop", "model",
-           "logic")
+BENCHES = ("tuning", "vgm", "bias", "divider", "gate", "duty", "pfd", "pfd_match", "pump", "pump_match", "loop",
+           "model", "logic")
 
 
 def main(argv):

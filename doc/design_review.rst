@@ -330,7 +330,12 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        by one side and reset by the other.
      - duty and duty_mismatch from the buffer bench driven by the extracted
        core.
-     - not built yet, waits for the drawn core (pending as review_R4)
+     - Schematic part built: clk_out comes from a latch that b3's rising edge sets and
+       a3's resets. Driven by the schematic core at the search's codes, ``duty`` gives
+       49.77, 49.46 and 50.02% at typical, slow and fast. In the mismatch samples at
+       fast, 8 of 12 give 48.59 to 51.34% and 4 stop in the band search, where the core
+       swings below 100 mV at band 8 (pending as sscg:spec:duty_mismatch). The extracted
+       core is not built yet (pending as review_R4).
    * - R5
      - The hold bench's stand-in load halved its figure. With the real pump
        and filter the hold settled in 1.97 us at typical and 2.87 us at slow,

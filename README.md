@@ -46,7 +46,8 @@ the clone (see the end of this section), unless its row names another run.
 | power_analog (mW) | at most 24 | 7.92 | | | | | `loop`, ten cycles on transistors |
 | logic_failures | 0 | 0 | | | | | `logic`, RTL on Icarus against the model's fits; one listed miss prints with its outcome and does not count (dr2_spread_held, because the spread is not built) |
 | logic_reset_unknowns | 0 | 0 | | | | | `logic`, RTL on Icarus |
-| duty, duty_mismatch | 47 to 53% | not built | | | | | waits for the extracted core |
+| duty (%) | 47 to 53 | 49.77 | 49.46 | 50.02 | | | `duty`, the schematic core driving the converter at the search's codes, `signoff sim` at each corner |
+| duty_mismatch (%), worst of 12 samples | 47 to 53 | **1 of 12 stops**, the rest 48.08 to 50.73 | | **4 of 12 stop**, the rest 48.59 to 51.34 | | | `duty`, as above. A sample stops in the band search where the core swings below 100 mV at band 8 |
 | spread_down, spread_up, spread_rate | | not built | | | | | triangle profile |
 | slack, route_violations, power_logic | | not built | | | | | flow |
 
@@ -70,7 +71,7 @@ The project's own rows, from the plan and the design review:
 | Pump up against dn (%) | within 5 | -2.7 | -3.0 | -3.4 | | | `pump`; 8 mismatch samples at typical: -4.84 to 2.38 (`pump_match`) |
 | Phase margin (degrees) | at least 45 | 59.9 | 55.0 | 49.2 | 55.2 | 59.9 | `model` |
 | Crossover over vctrl 0.45 to 1.25 V (MHz) | 0.5 to 2 | 0.89 to 0.98 | 1.15 to 1.48 | 0.51 to 0.89 | 0.65 to 1.12 | 0.69 to 0.81 | `model` |
-| Shortest clk_out pulse with `en` toggling (% of period) | at least 45 | 48.95 | 49.89 | 48.38 | | | `gate` |
+| Shortest clk_out pulse with `en` toggling (% of period) | at least 45 | 49.74 | 49.47 | 49.59 | | | `gate`, `signoff sim` at each corner with the output latch |
 | Oscillator cycles in each reference cycle | exactly 20 | 20 | 20 | 20 | | | `loop`, ten cycles on transistors |
 | First correction over the fall that the dn current and filter predict | 0.7 to 1.3 | 0.868 | 0.857 | 0.896 | | | `loop`, ten cycles on transistors |
 
