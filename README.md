@@ -88,7 +88,7 @@ The shortest benches also ran at six more crossings outside CI (`make crossings`
 recorded in "Corner crossings". Every row is met there except the phase_err flag, which
 stays clear at 3.5 ns at ff, 1.89 V, -40 C with high R and C and is set at 2.0 ns at ss,
 1.71 V, 125 C with low R and C (pending). The divider reaches exactly its 10% at ss,
-1.71 V, -40 C with low R and C, and the gate's shortest pulse is 46.98 to 49.93%.
+1.71 V, -40 C with low R and C, and the gate's shortest pulse is 48.42 to 49.66% with the output latch (gate bench at f616a6a).
 
 The clean-clone run took 25.8 minutes of wall time on 8 cores and 134.6 CPU minutes (520%
 of a core on average), within the plan's 30 minutes and 200 CPU minutes. The crossings
