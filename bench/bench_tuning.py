@@ -417,7 +417,10 @@ def tail_devices(netlist):
     """Label to the path in vco_core of one device (or finger) of each tail in TAILS."""
     import noise     # noise reads this module's constants at import
 
-    found = {tail.terminals["d"]: tail.fingers[0].path for tail in noise.core_from(netlist, BAND_PINS).tails}
+    # a finger listed turned round would read a negative vds
+    found = {tail.terminals["d"]: next((f.path for f in tail.fingers if not f.turned), None)
+             for tail in noise.core_from(netlist, BAND_PINS).tails}
+    found = {drain: path for drain, path in found.items() if path}
     missing = [drain for _, drain in TAILS if drain not in found]
     if missing:
         raise measure.MeasureError(f"no tail device on {', '.join(missing)} in vco_core")

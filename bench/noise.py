@@ -60,6 +60,7 @@ class Element:
     params: list
     path: str            # where it sits in the core, for the table
     terminals: dict = field(default_factory=dict)
+    turned: bool = False   # drain and source swapped from the netlist's order
 
     def line(self):
         return " ".join([self.name, *self.nodes, self.model, *self.params])
@@ -218,6 +219,7 @@ def core_from(netlist_text, band_pins):
             if element.terminals["d"] == "0" and element.terminals["s"] != "0":
                 element.nodes[0], element.nodes[2] = element.nodes[2], element.nodes[0]
                 element.terminals = dict(zip("dgsb", element.nodes))
+                element.turned = True
             length = [p for p in element.params if p.lower().startswith("l=")]
             key = (bias, element.model, element.terminals["d"], element.terminals["s"],
                    element.terminals["b"], *length)

@@ -326,6 +326,10 @@ X3 xd0 vpair vss vss sky130_fd_pr__nfet_01v8 w=32 l=2
 
 
 def test_tail_devices_are_found_by_their_drain_in_an_extraction():
-    assert tuning.tail_devices(TAIL_NETLIST) == {"ota1": "x0", "ota2": "x1", "pair": "x2"}
+    assert tuning.tail_devices(TAIL_NETLIST.replace("X0 vss vgm xota1_tail", "X0 xota1_tail vgm vss")) == \
+        {"ota1": "x0", "ota2": "x1", "pair": "x2"}
+    # only a turned finger on OTA1's tail: no device whose vds reads the right way
+    with pytest.raises(measure.MeasureError):
+        tuning.tail_devices(TAIL_NETLIST)
     with pytest.raises(measure.MeasureError):
         tuning.tail_devices(TAIL_NETLIST.replace("X2 xtail", "X2 xd1"))
