@@ -106,10 +106,17 @@ capacitors of bp sit at the left and those of bn at the right, next to OTA2's ga
 inputs (vctrl, vvar, vgm, vpair and the band bits) enter at the bottom edge and vdd along the
 top.
 
+The Rf banks' pfet switches have split straps. met1 covers each source strip over the lower
+half of the finger and each drain strip over the upper half, so no strap on the tank faces a
+strap on a leg's inner node. Full straps coupled the tank to the inner nodes by 20 fF a side,
+which put an RC across Rf whenever a leg was off and halved Kvco (design failure
+"Oscillator: the extracted core lost half of its Kvco"). For the same reason the switches are
+a quarter of the width that their on-resistance would ask for, with shorter leg resistors.
+
 The schematic no longer carries estimated wire loads, because the extracted core replaces
 them. The table compares the extraction with the estimates it replaced (fF a side). The
 figures come from the extracted layout (Magic, capacitance only) of ``signoff extract
-signoff/vco_core.toml vco_core`` at commit 0fd5f6f.
+signoff/vco_core.toml vco_core`` at commit COMMIT.
 
 .. list-table::
    :header-rows: 1
@@ -120,9 +127,9 @@ signoff/vco_core.toml vco_core`` at commit 0fd5f6f.
      - Largest couplings
    * - outp, outn
      - 20
-     - 27.0, 26.9
-     - about 23 to each coupling capacitor's gate node, 20.1 to its bank's switch drains, 7.3
-       to xtail, 7.5 to vdd (outp) or 5.8 to vdd and 2.7 to vgm (outn)
+     - 26.6, 26.5
+     - about 23 to each coupling capacitor's gate node, 7.3 to xtail, 3.0 to its bank's switch
+       drains, 5.0 to vdd (outp) or 3.4 to vdd and 2.7 to vgm (outn)
    * - bp, bn
      - 8
      - 11.6, 14.2
@@ -130,14 +137,15 @@ signoff/vco_core.toml vco_core`` at commit 0fd5f6f.
        capacitors' bottom plates
    * - cp, cn
      - 15
-     - 7.6
+     - 7.1
      - 13.2 to OTA2's tail, 1.6 to bp or bn
 
 Magic adds about 0.094 fF/um2 between a MIM's met4 top and its met3 plate beside the device
 itself, which gives most of the coupling to the gate nodes and between bp and bn. The
 couplings to the tails and to the switch drains are the devices' own interleaved source and
-drain strips. Capacitance on cp/cn costs about twice as much frequency per fF as on the tank,
-so the core bench on the extracted netlist decides core_range_high.
+drain strips, and the tank's 27 fF to vss is mostly the fringe of its met4 routes.
+Capacitance on cp/cn costs about twice as much frequency per fF as on the tank, so the core
+bench on the extracted netlist decides core_range_high.
 
 Varactors
 ---------

@@ -100,9 +100,11 @@ def centre(pin):
 
 # devices
 
-def mos(name, kind, finger, length, fingers):
+def mos(name, kind, finger, length, fingers, split=False):
     """Multi-finger MOS with shared diffusion: sources on a met1 bus below, drains above, gate pads on li at both ends.
 
+    With split, met1 covers each source strip over the lower half of the finger and each drain strip
+    over the upper half, so that no source strap faces a drain strap on met1.
     Returns (cell, pins, box) with the diffusion's lower left corner at the origin.
     """
     if name in DEVICES:
@@ -143,11 +145,15 @@ def mos(name, kind, finger, length, fingers):
             draw.rect("licon", x - 0.085, low + row * 0.34, x + 0.085, low + row * 0.34 + 0.17)
         top = low + (rows - 1) * 0.34 + 0.17
         draw.rect("li", x - 0.085, low - 0.08, x + 0.085, top + 0.08)
-        draw.cuts("mcon", x - 0.085, low - 0.08, x + 0.085, top + 0.08, 0.17, 0.19)
+        lower, upper = low - 0.08, top + 0.08
+        if split:
+            middle = low + (rows // 2) * 0.34 - 0.085
+            lower, upper = (lower, middle - 0.1) if index % 2 == 0 else (middle + 0.1, upper)
+        draw.cuts("mcon", x - 0.085, lower, x + 0.085, upper, 0.17, 0.19)
         if index % 2 == 0:
-            draw.rect("met1", x - 0.115, source_bus[0], x + 0.115, top + 0.14)
+            draw.rect("met1", x - 0.115, source_bus[0], x + 0.115, upper + 0.06)
         else:
-            draw.rect("met1", x - 0.115, low - 0.14, x + 0.115, drain_bus[1])
+            draw.rect("met1", x - 0.115, lower - 0.06, x + 0.115, drain_bus[1])
     last_source = (fingers // 2 * 2) * pitch + SD / 2
     last_drain = ((fingers - 1) // 2 * 2 + 1) * pitch + SD / 2
     pins["s"] = draw.rect("met1", SD / 2 - 0.115, source_bus[0], last_source + 0.115, source_bus[1])
@@ -282,7 +288,7 @@ def rf_bank():
     inner side (fixed leg) at the right.
     """
     draw = Drawing("vco_rf_bank")
-    legs = [(0, 18.13, 8, 1, 1.0, 0.5), (1, 8.46, 8, 2, 1.0, 0.5), (2, 3.63, 8, 4, 1.0, 0.5), (3, 1.45, 8, 8, 2.0, 1.0)]
+    legs = [(0, 9.65, 2, 1, 1.0, 0.5), (1, 4.35, 4, 1, 1.0, 0.5), (2, 1.655, 4, 2, 1.0, 0.5), (3, 0.725, 5, 4, 2.0, 1.0)]
     pins = {}
     pfet_top = 7.5
     switch_y = pfet_top + 0.5 + 0.41 + 0.3 + 0.85
@@ -290,7 +296,7 @@ def rf_bank():
     x = 0.0
     tops, sources, columns = [], [], []
     for bit, length, finger, fingers, pwidth, nwidth in legs:
-        switch = mos(f"rf_switch{bit}", "pfet", finger, 0.15, fingers)
+        switch = mos(f"rf_switch{bit}", "pfet", finger, 0.15, fingers, split=True)
         nmos = (mos(f"rf_driver_n{bit}", "nfet", nwidth, 0.15, 1), nwidth)
         pmos = (mos(f"rf_driver_p{bit}", "pfet", pwidth, 0.15, 1), pwidth)
         resistor = passives.res_high_po(1.41, length)
@@ -690,9 +696,10 @@ def core():
     ota2 = placed(draw, ota("side"), 0.0, 183.0)
 
     # side columns: varactors stacked under the Rf banks, the low bias at the bottom left
+    # each bank's inner edge at x = 31.03, where cp and the tank spine land
     bank_cell, bank_pins = rf_bank()
     bank_y = 164.63
-    banks = mirror_pair(draw, bank_cell, bank_pins, -52.6, bank_y)
+    banks = mirror_pair(draw, bank_cell, bank_pins, -31.03 - bank_cell.bounding_box()[1][0], bank_y)
     varactor_cell, varactor_pins = varactor()
     varactors = [mirror_pair(draw, varactor_cell, varactor_pins, -50.7, 36.0 + 30.0 * level) for level in range(4)]
     low = placed(draw, low_bias(), -55.0, -8.0)

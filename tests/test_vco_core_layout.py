@@ -47,3 +47,20 @@ def test_mirrored_halves(tmp_path):
 
 def test_needs_an_output_path():
     assert subprocess.run([sys.executable, str(SCRIPT)], capture_output=True).returncode != 0
+
+
+def test_bank_switch_straps_never_face(tmp_path):
+    # a source strap beside a drain strap over a finger couples the tank to the leg's inner node
+    switches = [cell for cell in build(tmp_path).cells if cell.name.startswith("rf_switch")]
+    assert len(switches) == 4
+    for cell in switches:
+        (_, bottom), (_, top) = cell.get_polygons(layer=65, datatype=20)[0].bounding_box()
+        straps = []
+        for polygon in cell.get_polygons(layer=68, datatype=20):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if x1 - x0 < 0.3 and y0 < top and y1 > bottom:
+                straps.append((x0, max(y0, bottom), min(y1, top)))
+        straps.sort()
+        assert len(straps) >= 2, cell.name
+        for (_, low_a, high_a), (_, low_b, high_b) in zip(straps, straps[1:]):
+            assert min(high_a, high_b) <= max(low_a, low_b), cell.name
