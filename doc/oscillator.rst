@@ -116,7 +116,7 @@ a quarter of the width that their on-resistance would ask for, with shorter leg 
 The schematic no longer carries estimated wire loads, because the extracted core replaces
 them. The table compares the extraction with the estimates it replaced (fF a side). The
 figures come from the extracted layout (Magic, capacitance only) of ``signoff extract
-signoff/vco_core.toml vco_core`` at commit COMMIT.
+signoff/vco_core.toml vco_core`` at commit 2aba5d0.
 
 .. list-table::
    :header-rows: 1

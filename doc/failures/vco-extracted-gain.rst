@@ -53,14 +53,15 @@ We checked this by editing the extracted netlist and running the core at trim 16
      - 3
      - 97, as without
 
-The couplings alone could not win back 80 MHz/V, and larger varactors gave nothing, because
-they add as much fixed capacitance as tuning.
+The couplings alone could not win back 80 MHz/V, and larger varactors left band 3's range
+over the window as it was, so the fix has to take capacitance off the tank.
 
 Fix
 ---
 
 We made three attempts, each measured by ``signoff sim signoff/sscg.toml tuning`` on the
-extracted core. The coupling is the sum from outp to the four switch drains.
+extracted core. Attempts 1 and 2 ran from the working tree and were not committed, and attempt
+3 is commit 2aba5d0. The coupling is the sum from outp to the four switch drains.
 
 .. list-table::
    :header-rows: 1
@@ -126,12 +127,13 @@ resistor of l=0.46 failed Magic's P+ poly.1a. The on-resistance is now 35 to 48%
 against 11 to 12% before, so the legs follow the pfet corner more than they did.
 
 Note that a split strap leaves half of each li1 strip to carry its current alone. We drew the
-two larger switches with 5 and 4 um fingers to keep this to about 2% of a leg's resistance,
-which the capacitance-only extraction does not show.
+two larger switches with 5 and 4 um fingers to keep this to about 2% of a leg's resistance by
+our estimate, which the capacitance-only extraction does not show.
 
-Attempt 3 meets every tuning row at typical and slow, and ``signoff sim signoff/vco_core.toml
-core --corner slow`` gives core_range_high 1.260 GHz. At the fast corner it still misses all
-three Kvco rows. There 1.0 GHz falls in band 0, and band 0 of the extracted core is the
+Attempt 3 meets every tuning row that applies at typical and slow, and ``signoff sim
+signoff/vco_core.toml core --corner slow`` gives core_range_high 1.260 GHz. At the fast corner
+bands 0 and 1 oscillate again (110 mV least swing over the bench's points), but all three
+Kvco rows still fail. There 1.0 GHz falls in band 0, and band 0 of the extracted core is the
 flattest band at low vctrl (73 MHz/V from 0.45 to 1.25 V at typical against 116 in band 3,
 and 107 in band 0 on the schematic). The swing at the locking codes there is 133 mV.
 
