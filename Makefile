@@ -41,10 +41,13 @@ lint:
 cosim: setup
 	$(MAKE) -f cosim/Makefile cosim
 
-# the oscillator core's GDS, built and never committed
+# the oscillator core's GDS, built and never committed, and its extraction with each
+# transistor's fingers merged, which the loop's configurations simulate
 layout: setup
 	@mkdir -p build/gds
 	$(PYTHON) layout/vco_core.py build/gds/vco_core.gds
+	signoff extract signoff/vco_core.toml vco_core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
 
 tables: setup
 	for corner in typical slow fast; do $(PYTHON) model/gmid.py --corner $$corner --out build/tables || exit 1; done

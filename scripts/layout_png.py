@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH = 900     # pixels across; the height follows the cell's shape
+WIDTH = 600     # pixels across; the height follows the cell's shape
 
 
 def main(argv):

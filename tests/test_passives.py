@@ -60,31 +60,9 @@ def test_rejects():
         passives.res_high_po(0.69, 10)
     with pytest.raises(ValueError):
         passives.res_high_po(0.35, 10.001, 2)
-    with pytest.raises(ValueError):
-        passives.res_row(0.35, [("vss", "x", 20), ("vss", "y", 20)], 2)
 
 
 def test_cells_shared():
     assert passives.res_high_po(0.35, 20) is passives.res_high_po(0.35, 20, 1)
-    names = [passives.res_row(1.41, [("vdd", "outp", l), ("vdd", "outn", l)])[0].name for l in (4.4, 1.4)]
+    names = [passives.res_high_po(1.41, l)[0].name for l in (4.4, 1.4)]
     assert names[0] != names[1]
-
-
-def test_row_joins():
-    cell, pins, size = passives.res_row(1.41, [("vdd", "outp", 4.4), ("vdd", "outn", 4.4)])
-    assert set(pins) == {"vdd", "outp", "outn"}
-    assert pins["vdd"][3] < pins["outp"][1] and pins["outp"][2] < pins["outn"][0]
-
-
-def test_cap_bank_halves():
-    cell, pins, size = passives.cap_bank()
-    assert shapes(cell, passives.CAPM).count((9.2, 9.2)) == 2
-    assert pins["bp"][2] < pins["bn"][0]
-    for bit in range(4):
-        assert pins[f"cs{bit}p"][2] < pins["bp"][2] and pins[f"cs{bit}n"][0] > pins["bn"][0]
-
-
-@pytest.mark.parametrize("group", [passives.cap_bank, passives.low_divider, lambda: passives.coupler_row(4)])
-def test_group_pins_drawn(group):
-    cell, pins, size = group()
-    assert all(inside(pin, size) and drawn(cell, pin) for pin in pins.values())

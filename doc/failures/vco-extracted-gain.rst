@@ -144,3 +144,13 @@ typical) the schematic, the extraction and the extraction without its capacitors
 Splitting the schematic's res_high_po_0p35 into the extraction's 84 segments changed nothing
 (1.5 s). What is left is that Magic writes one transistor per finger, 295 against the
 schematic's 65.
+
+The slowdown is mended outside the circuit. ``make layout`` now writes a second netlist,
+``build/extracted/vco_core_merged.spice``, in which ``scripts/merge_fingers.py`` joins the
+fingers of each transistor that share all four nets, model, width and length into one
+instance with nf fingers and summed junction areas, the form the schematic uses. Every
+capacitor stays. The sscg and crossings configurations simulate that netlist. In a scratch
+run of 15 points at typical (bands 0, 3 and 15 at trim 16, five values of vctrl) on the first
+layout, it gave the frequencies of Magic's netlist within 1 MHz and the same swing within
+1 mV, in 46 s of CPU against 91 s. The two runs were made at different loads of the machine,
+so the ratio is approximate.
