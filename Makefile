@@ -4,21 +4,21 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.setup
 
-.PHONY: all loop test unit signoff cosim tables crossings setup clean lint layout
+.PHONY: all loop test unit signoff cosim tables crossings setup clean lint layout extraction
 
 all: loop
 
 # main job: the closed loop on transistors at typical
-loop: setup cosim
+loop: setup cosim extraction
 	signoff sim signoff/sscg.toml loop --corner typical
 
-test: layout unit signoff
+test: extraction unit signoff
 
 unit: setup cosim
 	$(PYTHON) -m pytest -q tests
 
 # every configuration runs, so that one run shows every failure; any failure fails the target
-signoff: setup cosim layout
+signoff: setup cosim extraction
 	@failed=""; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || failed="$$failed $$config"; \
@@ -27,7 +27,7 @@ signoff: setup cosim layout
 	if [ -n "$$failed" ]; then echo "== failed:$$failed"; exit 1; fi
 
 # each block's shortest bench at the corner crossings outside CI, recorded in doc/crossings.rst
-crossings: setup cosim
+crossings: setup cosim extraction
 	$(PYTHON) scripts/crossings.py -j 2
 
 # control logic: Verilator lint and a generic synthesis that must hold no latch
@@ -41,11 +41,13 @@ lint:
 cosim: setup
 	$(MAKE) -f cosim/Makefile cosim
 
-# the oscillator core's GDS, built and never committed, and its extraction with each
-# transistor's fingers merged, which the loop's configurations simulate
+# the oscillator core's GDS, built and never committed
 layout: setup
 	@mkdir -p build/gds
 	$(PYTHON) layout/vco_core.py build/gds/vco_core.gds
+
+# its extraction with each transistor's fingers merged, which the loop's configurations simulate
+extraction: layout
 	signoff extract signoff/vco_core.toml vco_core
 	$(PYTHON) scripts/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
 
