@@ -318,9 +318,15 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        loads estimated from that floorplan, and its top is 1.27 GHz or more.
      - core_range_high on the extracted core, and range_high with the layout
        in the loop.
-     - Schematic part built: cp/cn carry 15 fF a side, the tank 20 fF and
-       bp/bn 8 fF, estimated from a floorplan with the Rf bank against OTA2's
-       drains. The extracted core is not built yet (pending as review_R3).
+     - Built. The drawn core's core_range_high, on the core alone with the
+       converter as its load, is 1.811, 1.260 and 2.413 GHz at typical, slow and
+       fast (``signoff run signoff/vco_core.toml`` at a494b03, extracted layout).
+       In the loop's configuration the tuning bench's range_high is 1.805, 1.259
+       and 2.396 GHz (extracted, ``signoff sim`` at a494b03), so the top lost 11%
+       at slow against the schematic with estimated loads. The extraction took
+       Kvco instead of the top: the design failure "the extracted core lost half
+       of its Kvco" records the cause and three attempts, after which Kvco still
+       misses at fast (pending).
    * - R4
      - The output duty cycle had no margin at the fast corner: 48.2% with no
        mismatch and 47.05% at the worst of twelve samples, from a single-
@@ -330,12 +336,11 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        by one side and reset by the other.
      - duty and duty_mismatch from the buffer bench driven by the extracted
        core.
-     - Schematic part built: clk_out comes from a latch that b3's rising edge sets and
-       a3's resets. Driven by the schematic core at the search's codes, ``duty`` gives
-       49.77, 49.46 and 50.02% at typical, slow and fast. In the mismatch samples at
-       fast, 8 of 12 give 48.59 to 51.34% and 4 stop in the band search, where the core
-       swings below 100 mV at band 8 (pending as sscg:spec:duty_mismatch). The extracted
-       core is not built yet (pending as review_R4).
+     - Built. clk_out comes from a latch that b3's rising edge sets and a3's
+       resets. Driven by the extracted core at the search's codes, ``duty`` gives
+       DUTY_TYP% at typical, DUTY_SLOW% at slow and DUTY_FAST% at fast (``signoff sim`` at
+       a494b03). Of the twelve mismatch samples at typical, DUTY_MM
+       (pending as sscg:spec:duty_mismatch).
    * - R5
      - The hold bench's stand-in load halved its figure. With the real pump
        and filter the hold settled in 1.97 us at typical and 2.87 us at slow,
