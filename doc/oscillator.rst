@@ -63,11 +63,13 @@ on vgm cancelled the trim. Each unit is W=32 L=2, long for low flicker noise (de
 
 What is left after gm tracking is the spread of the passives (res_high_po and cap_mim_m3_1
 move together, -15% to +14% and -11% to +11%) and the device capacitances. The bands cover it.
-Each band bit switches in an Rf leg (0.185 mS times 2^k) and takes 2^k units of 21 fF a side
+Each band bit switches in an Rf leg (0.185 mS times 2^k) and takes 2^k units of 42 fF a side
 off Cb, so both move in step with the code and the code stays monotonic. The large Cb of the
 low bands keeps the gyrator's Q up where the fast corner locks: with one fixed 0.26 pF Cb the
 low bands there stopped following the tank below vctrl 0.65 V (Kvco of 6 MHz/V at 0.45 V in
-the tuning bench before 8d67ffd, which still started from an ``.ic``).
+the tuning bench before 8d67ffd, which still started from an ``.ic``). The extracted core did
+the same in band 0 with units of 21 fF, which is why the units are now twice as large (design
+failure "Oscillator: the extracted core lost half of its Kvco").
 
 Headroom
 --------
@@ -92,11 +94,13 @@ Layout
 The core is drawn by ``layout/vco_core.py`` with gdstk, and ``make layout`` writes
 ``build/gds/vco_core.gds``. The centre column holds, from the bottom, the pair's tail with its
 band legs, the cross-coupled pair, OTA1, Cb with the switched capacitors, and OTA2. The
-varactors are stacked in the two side columns under the Rf banks, and each bank sits level
-with OTA2, so cp and cn run about 8 um from OTA2's drains to the bank's resistors. The two
-halves mirror each other about the centre line. Only the tail, the low varactor bias divider
-at the bottom left and the input lines are shared. A ptap ring around the core is the one
-vss, and every pfet sits in an nwell tied to vdd.
+capacitors of bits 3 and 2 stand tall in the lower row, and those of bits 1 and 0 lie wide
+and short beside Cb in the upper row, under OTA2. The varactors are stacked in the two side
+columns under the Rf banks, and each bank sits level with OTA2, so cp and cn run about 8 um
+from OTA2's drains to the bank's resistors. The two halves mirror each other about the
+centre line. Only the tail, the low varactor bias divider at the bottom left and the input
+lines are shared. A ptap ring around the core is the one vss, and every pfet sits in an nwell
+tied to vdd.
 
 The tank runs on met4. A spine at each side joins the pair's drain, OTA1's gate, the four
 coupling capacitors and the bank's switches, and it leaves at the side edge for the output

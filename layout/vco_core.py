@@ -469,7 +469,7 @@ def cross_pair():
     return finished(draw, pins)
 
 
-def switched_cap(bit, size, finger, fingers):
+def switched_cap(bit, w, l, finger, fingers):
     """One switched capacitor over its nfet switch and bottom-plate resistor; the row below supplies the ptap.
 
     Origin at the lower left; the gate leaves on met3 at the bottom, the top plate is the met4 pin.
@@ -477,7 +477,7 @@ def switched_cap(bit, size, finger, fingers):
     draw = Drawing(f"switched_cap{bit}")
     switch, switch_pins, switch_box = mos(f"cap_switch{bit}", "nfet", finger, 0.15, fingers)
     bleed, bleed_pins, bleed_size = passives.res_high_po(0.35, 20, 4)
-    cap, cap_pins, cap_size = passives.mim(size, size)
+    cap, cap_pins, cap_size = passives.mim(w, l)
     width = max(cap_size[0], 6.6)
     pins = {}
 
@@ -515,12 +515,14 @@ def band_caps():
     top plate and bn on its met3 bottom plate, so that Cb itself makes the crossing.
     """
     draw = Drawing("band_caps")
-    units = {3: switched_cap(3, 9.2, 5.0, 2), 2: switched_cap(2, 6.5, 5.0, 1),
-             1: switched_cap(1, 4.6, 2.5, 1), 0: switched_cap(0, 3.2, 1.3, 1)}
+    # tall in the lower row, wide and short in the upper one, which sits under OTA2
+    # The outer one is kept to l=3.65 so that its plates clear the bp and bn vias at the turn.
+    units = {3: switched_cap(3, 9.2, 18.4, 5.0, 2), 2: switched_cap(2, 6.5, 13.0, 5.0, 1),
+             1: switched_cap(1, 9.2, 4.6, 2.5, 1), 0: switched_cap(0, 5.6, 3.65, 1.3, 1)}
     gap = 1.5
     pins = {}
-    tracks = {3: -1.0, 2: -1.8, 1: 22.8, 0: 23.6}
-    upper_y = 25.4
+    tracks = {3: -1.0, 2: -1.8, 1: 32.0, 0: 32.8}
+    upper_y = 34.6
     edge = 29.5
 
     # gyrator capacitor at the centre of the upper row
@@ -566,8 +568,7 @@ def band_caps():
     pins["vdd"] = tap(draw, "ntap", -6.6, 6.5, 6.0, 6.91)
     draw.rect("nwell", -7.6, 4.1, 7.0, 7.3)
     for bit, y in tracks.items():
-        reach = edge - 1.0 if bit > 1 else inner[1] + 2 * (6.6 + gap)
-        draw.rect("met2", -reach, y - 0.16, reach, y + 0.16)
+        draw.rect("met2", -edge + 1.0, y - 0.16, edge - 1.0, y + 0.16)
     pins["vss"] = draw.rect("met1", -edge, 0.03, -edge + 0.4, upper_y + 0.38)
 
     # bp and bn: top plates joined on met4, OTA1's drains brought up the middle
@@ -693,12 +694,12 @@ def core():
     ota1 = placed(draw, ota("top"), 0.0, 104.0)
     caps_y = 139.0
     caps = placed(draw, band_caps(), 0.0, caps_y)
-    ota2 = placed(draw, ota("side"), 0.0, 183.0)
+    ota2 = placed(draw, ota("side"), 0.0, 192.2)
 
     # side columns: varactors stacked under the Rf banks, the low bias at the bottom left
     # each bank's inner edge at x = 31.03, where cp and the tank spine land
     bank_cell, bank_pins = rf_bank()
-    bank_y = 164.63
+    bank_y = 173.83
     banks = mirror_pair(draw, bank_cell, bank_pins, -31.03 - bank_cell.bounding_box()[1][0], bank_y)
     varactor_cell, varactor_pins = varactor()
     varactors = [mirror_pair(draw, varactor_cell, varactor_pins, -50.7, 36.0 + 30.0 * level) for level in range(4)]
@@ -712,7 +713,7 @@ def core():
     track = {name: -10.0 - 1.2 * index for index, name in enumerate(order)}
     bottom = {name: track[name] for name in order[:7]}
     reach = {name: [y, y] for name, y in bottom.items()}
-    reach["vdd"] = [127.5, 211.9]
+    reach["vdd"] = [127.5, 221.1]
 
     def stub(net, sign, x, y):
         """met2 from (x, y) out to the net's line on one side."""
@@ -783,7 +784,7 @@ def core():
         draw.via(x, y, "met2", "met3")
         stub(f"band{bit}", -1, x, y)
     for sign, bank in zip((-1, 1), banks):
-        for bit, y in ((0, 163.8), (1, 163.0), (2, 162.2), (3, 161.4)):
+        for bit, y in ((0, 173.0), (1, 172.2), (2, 171.4), (3, 170.6)):
             pin = bank[f"band{bit}"]
             x = centre(pin)[0]
             draw.rect("met2", pin[0], y, pin[2], pin[1] + 0.1)
@@ -795,7 +796,7 @@ def core():
         draw.rect("met4", sign * 2.3 - 0.25, 131.5, sign * 2.3 + 0.25, caps_y - 2.5)
     for sign, net, gate in ((-1, "bp", "inp"), (1, "bn", "inn")):
         x, y = centre(caps[net])
-        turn = 180.8
+        turn = 190.4
         draw.wire("met4", [(x, y), (x, turn), (sign * 24.5, turn)], 1.0)
         draw.via(sign * 24.5, turn, "met3", "met4")
         gate_y = centre(ota2[gate])[1]
@@ -842,15 +843,15 @@ def core():
             draw.rect("met3", sign * line[net] - 0.2, low_y, sign * line[net] + 0.2, high_y)
 
     # vdd: a rail over the top, OTA1's bar by the left, the pair and the band caps' inverters by a met4 spine
-    draw.rect("met3", -line["vdd"] - 0.2, 211.5, line["vdd"] + 0.2, 212.3)
-    ports["vdd"] = ("met3", -line["vdd"], 211.9)
+    draw.rect("met3", -line["vdd"] - 0.2, 220.7, line["vdd"] + 0.2, 221.5)
+    ports["vdd"] = ("met3", -line["vdd"], 221.1)
     for x in (-10.0, 10.0):
-        draw.via(x, 209.6, "met1", "met3")
-        draw.rect("met3", x - 0.25, 209.6, x + 0.25, 211.9)
+        draw.via(x, 218.8, "met1", "met3")
+        draw.rect("met3", x - 0.25, 218.8, x + 0.25, 221.1)
     bar = ota1["vdd"]
     draw.rect("met1", -30.85, bar[1], bar[0], bar[3])
     draw.via(-30.6, 130.6, "met1", "met3")
-    draw.rect("met3", -30.85, 130.6, -30.35, 211.9)
+    draw.rect("met3", -30.85, 130.6, -30.35, 221.1)
     for y in (100.85, 130.6, caps_y + 6.7):
         draw.via(-4.3, y, "met1", "met4")
     draw.rect("met4", -4.55, 100.85, -4.05, caps_y + 6.7)
@@ -861,7 +862,7 @@ def core():
         stub("vdd", sign, x, centre(well)[1])
 
     # vss: a ptap ring, with every block's taps joined to it or to a neighbour
-    ring = (-side - 0.41, track["vpair"] - 2.41, side + 0.41, 214.41)
+    ring = (-side - 0.41, track["vpair"] - 2.41, side + 0.41, 223.61)
     guard_ring(draw, *ring)
     ports["vss"] = ("met1", 0.0, ring[1] + 0.2)
     for sign, bank in zip((-1, 1), banks):
@@ -881,7 +882,7 @@ def core():
     ground = ota2["vss"]
     for sign in (-1, 1):
         draw.rect("met1", sign * 29.5, ground[1], sign * 22.9, ground[3])
-        draw.rect("met1", sign * 29.5, caps_y + 25.7, sign * 29.1, ground[3])
+        draw.rect("met1", sign * 29.5, caps_y + 34.9, sign * 29.1, ground[3])
 
     for name, (layer, x, y) in ports.items():
         draw.label(layer, name, x, y)

@@ -10,25 +10,26 @@ Xrfp vdd vss cp outp band3 band2 band1 band0 vco_rf_bank
 Xrfn vdd vss cn outn band3 band2 band1 band0 vco_rf_bank
 
 * gyrator capacitor, 0.22 pF across the OTA1 outputs, and a switched part to vss
-* Each band bit takes 2^k units of 21 fF a side off bp and bn, so band 0 has 0.38 pF and band
+* Each band bit takes 2^k units of 42 fF a side off bp and bn, so band 0 has 0.54 pF and band
 * 15 0.22 pF. The bits move the Cb and Rf in step, so the band code stays monotonic. The large
 * Cb in the low bands keeps the gyrator's Q up there, because with 0.26 pF the low bands at
-* the fast corner lost their response to the tank below vctrl 0.65 V.
+* the fast corner lost their response to the tank below vctrl 0.65 V. The extracted core did
+* the same in band 0 with 21 fF units, and with 42 fF it locks in band 1 at the fast corner.
 XCb bp bn sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
-XCs3p bp cs3p sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
-XCs3n bn cs3n sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
+XCs3p bp cs3p sky130_fd_pr__cap_mim_m3_1 w=9.2 l=18.4
+XCs3n bn cs3n sky130_fd_pr__cap_mim_m3_1 w=9.2 l=18.4
 XSs3p cs3p bandb3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.45 ps=11.45
 XSs3n cs3n bandb3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.45 ps=11.45
-XCs2p bp cs2p sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
-XCs2n bn cs2n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+XCs2p bp cs2p sky130_fd_pr__cap_mim_m3_1 w=6.5 l=13.0
+XCs2n bn cs2n sky130_fd_pr__cap_mim_m3_1 w=6.5 l=13.0
 XSs2p cs2p bandb2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSs2n cs2n bandb2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XCs1p bp cs1p sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
-XCs1n bn cs1n sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+XCs1p bp cs1p sky130_fd_pr__cap_mim_m3_1 w=9.2 l=4.6
+XCs1n bn cs1n sky130_fd_pr__cap_mim_m3_1 w=9.2 l=4.6
 XSs1p cs1p bandb1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XSs1n cs1n bandb1 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XCs0p bp cs0p sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
-XCs0n bn cs0n sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+XCs0p bp cs0p sky130_fd_pr__cap_mim_m3_1 w=5.6 l=3.65
+XCs0n bn cs0n sky130_fd_pr__cap_mim_m3_1 w=5.6 l=3.65
 XSs0p cs0p bandb0 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XSs0n cs0n bandb0 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 

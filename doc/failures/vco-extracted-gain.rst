@@ -59,7 +59,7 @@ over the window as it was, so the fix has to take capacitance off the tank.
 Fix
 ---
 
-We made three attempts, each measured by ``signoff sim signoff/sscg.toml tuning`` on the
+We made four attempts, each measured by ``signoff sim signoff/sscg.toml tuning`` on the
 extracted core. Attempts 1 and 2 ran from the working tree and were not committed, and attempt
 3 is commit 2aba5d0. The coupling is the sum from outp to the four switch drains.
 
@@ -115,6 +115,27 @@ extracted core. Attempts 1 and 2 ran from the working tree and were not committe
      - 36.2, 52.0, 78.5
      - 2.68
      - 0.736 to 2.413
+   * - 4, switched units of 42 fF
+     - 3.0
+     - typical
+     - 4, 14
+     - 140.3, 125.8, 100.5
+     - 9.11
+     - 0.436 to 1.790
+   * - 4
+     - 3.0
+     - slow
+     - 12, 17
+     - 146.4, 155.0, 100.3
+     - 10.64
+     - 0.310 to 1.250
+   * - 4
+     - 3.0
+     - fast
+     - 1, 16
+     - 130.0, 99.6, 116.4
+     - 7.04
+     - 0.580 to 2.376
 
 Attempt 1 drew the bank's switches with split straps. met1 covers each source strip over
 the lower half of the finger and each drain strip over the upper half, so no source strap
@@ -136,6 +157,71 @@ bands 0 and 1 oscillate again (110 mV least swing over the bench's points), but 
 Kvco rows still fail. There 1.0 GHz falls in band 0, and band 0 of the extracted core is the
 flattest band at low vctrl (73 MHz/V from 0.45 to 1.25 V at typical against 116 in band 3,
 and 107 in band 0 on the schematic). The swing at the locking codes there is 133 mV.
+
+Attempt 4 raises the Cb of the low bands, to keep their gyrator's Q up and to move 1.0 GHz
+at the fast corner out of band 0. We first scaled the eight switched MIMs in the extracted
+netlist of attempt 3 and ran bands 0 to 2 at trim 16, at the fast corner and at ff, 1.71 V,
+125 C with low R and C (hot). The table gives the frequency at vctrl 0.85 V and the slope
+from 0.45 to 0.85 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit (fF)
+     - Corner
+     - Band 0 (MHz, MHz/V)
+     - Band 1 (MHz, MHz/V)
+     - Band 2 (MHz, MHz/V)
+   * - 21
+     - fast
+     - 992, 40
+     - 1165, 72
+     - 1302, 95
+   * - 31.5
+     - fast
+     - 901, 65
+     - 1075, 91
+     - 1212, 109
+   * - 42
+     - fast
+     - 835, 82
+     - 1008, 103
+     - 1144, 118
+   * - 21
+     - hot
+     - 858, -2
+     - 998, 29
+     - 1111, 48
+   * - 31.5
+     - hot
+     - 777, 33
+     - 922, 55
+     - 1039, 67
+   * - 42
+     - hot
+     - 722, 54
+     - 868, 70
+     - 987, 79
+
+Every band gains slope as its Cb grows, and at 42 fF the band search at the fast corner picks
+band 1. We drew that. The band bits now switch 2^k units of 42 fF a side, so band 0 has
+0.54 pF and band 15 keeps 0.22 pF. The MIMs are 9.2 by 18.4, 6.5 by 13.0, 9.2 by 4.6 and 5.6
+by 3.65 um for bits 3 to 0. The lower row's capacitors stand 9.2 um taller, so OTA2, the Rf
+banks and the top rail moved up by as much. The switches, bleed resistors and Rf legs are as
+before. DRC and LVS are clean (design failure "Oscillator layout: the bp and bn vias landed
+on the outer switched capacitors").
+
+Attempt 4 meets every Kvco, overlap, range and coverage row at typical, slow and fast on the
+extracted core. kvco_085 at slow is the closest, 155.0 MHz/V against at most 160. The slow
+corner's top fell from 1.260 to 1.250 GHz. In band 15 the larger capacitors still hang on bp
+and bn through their switches' off capacitance, and the tank spines are 9.2 um longer. We did
+not separate the two. ``signoff sim signoff/vco_core.toml core --corner slow`` gives
+core_range_high 1.251 GHz. sweep_high at slow misses 1.6 GHz as it did before this attempt.
+The short mode at the hot crossing (``signoff sim signoff/crossings.toml tuning --corner
+hot``) locks at band 2, trim 18, and meets its rows with a tail margin of 140.2 mV. That mode
+does not measure Kvco. In a scratch run of the bench's Kvco points at those codes, Kvco was
+65, 89.5 and 71 MHz/V at 0.45, 0.85 and 1.25 V, so the hot crossing is still short of
+80 MHz/V at the ends of the window.
 
 The extracted core also simulates about 2.7 times slower than the schematic, and the
 capacitors are not the cause. In a one-point run (band 3, trim 16, vctrl 0.85 V, 7 ns,
