@@ -61,7 +61,8 @@ Fix
 
 We made four attempts, each measured by ``signoff sim signoff/sscg.toml tuning`` on the
 extracted core. Attempts 1 and 2 ran from the working tree and were not committed, and attempt
-3 is commit 2aba5d0. The coupling is the sum from outp to the four switch drains.
+3 is commit 2aba5d0 and attempt 4 commit c0dcc60. The coupling is the sum from outp to the
+four switch drains.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +223,16 @@ hot``) locks at band 2, trim 18, and meets its rows with a tail margin of 140.2 
 does not measure Kvco. In a scratch run of the bench's Kvco points at those codes, Kvco was
 65, 89.5 and 71 MHz/V at 0.45, 0.85 and 1.25 V, so the hot crossing is still short of
 80 MHz/V at the ends of the window.
+
+``signoff sim signoff/sscg.toml model --corner fast`` on attempt 4 gives a phase margin of
+56.2 degrees, a crossover of 0.761 to 0.886 MHz and a lock in 14.34 us. The loop model there
+locks at band 0, trim 31 with 98.7, 108.4 and 118.2 MHz/V.
+
+Note that the schematic alone now tunes too steeply, because it lacks the extracted
+capacitance that the larger units make up for. On the schematic the tuning bench gives 203.9,
+192.1 and 160.8 MHz/V at typical (band 2, trim 17) and 217.8, 172.0 and 205.1 MHz/V at fast
+(band 1, trim 10), over the 160 MHz/V limit. The configurations simulate the extraction, so
+this matters only for runs with ``--schematic``.
 
 The extracted core also simulates about 2.7 times slower than the schematic, and the
 capacitors are not the cause. In a one-point run (band 3, trim 16, vctrl 0.85 V, 7 ns,
