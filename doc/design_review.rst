@@ -319,14 +319,14 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - core_range_high on the extracted core, and range_high with the layout
        in the loop.
      - Built. The drawn core's core_range_high, on the core alone with the
-       converter as its load, is 1.811, 1.260 and 2.413 GHz at typical, slow and
-       fast (``signoff run signoff/vco_core.toml`` at a494b03, extracted layout).
-       In the loop's configuration the tuning bench's range_high is 1.805, 1.259
-       and 2.396 GHz (extracted, ``signoff sim`` at a494b03), so the top lost 11%
-       at slow against the schematic with estimated loads. The extraction took
-       Kvco instead of the top: the design failure "the extracted core lost half
-       of its Kvco" records the cause and three attempts, after which Kvco still
-       misses at fast (pending).
+       converter as its load, is 1.795, 1.251 and 2.392 GHz at typical, slow and
+       fast (``signoff run signoff/vco_core.toml --only spec`` at 2491905,
+       extracted layout). In the loop's configuration the tuning bench's
+       range_high is 1.790, 1.250 and 2.376 GHz (extracted, ``signoff sim`` at
+       2491905), 12% under the schematic with estimated loads at slow. The
+       extraction took Kvco first: the design failure "the extracted core lost
+       half of its Kvco" records the cause and four attempts, after which every
+       Kvco row holds on the extracted core.
    * - R4
      - The output duty cycle had no margin at the fast corner: 48.2% with no
        mismatch and 47.05% at the worst of twelve samples, from a single-

@@ -214,9 +214,14 @@ led with 89.5% before the redesign, gives under 2%. Its pole sits near 1.5 kHz a
 corner, so its resistors give 50 nV/rtHz at 10 kHz and 0.6 nV/rtHz at 1 MHz, where the
 loop no longer helps.
 
+On the extracted core the same estimate gives 10.56 ps at slow (model bench under ``signoff
+sim`` at 2491905). The oscillator's own devices give 46.1% of the jitter power, the vgm path
+26.0%, the vpair path 27.1% and the pump 0.9%, and the oscillator alone is at -91.8 dBc/Hz
+at 1 MHz. The figure comes from that run.
+
 .. figure:: figures/phase_noise_by_source.png
 
-   Phase noise by source at the slow corner, from the run above (model estimate, drawn by
+   Phase noise by source at the slow corner on the extracted core (model estimate, drawn by
    ``doc/figures/phase_noise_by_source.py`` from the bench's ``noise_spectra.csv``).
 
 The specification holds the jitter at the slow corner only, and the model bench runs the
