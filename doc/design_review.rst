@@ -338,9 +338,9 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        core.
      - Built. clk_out comes from a latch that b3's rising edge sets and a3's
        resets. Driven by the extracted core at the search's codes, ``duty`` gives
-       DUTY_TYP% at typical, DUTY_SLOW% at slow and DUTY_FAST% at fast (``signoff sim`` at
-       a494b03). Of the twelve mismatch samples at typical, DUTY_MM
-       (pending as sscg:spec:duty_mismatch).
+       49.80% at typical, 49.45% at slow and 49.95% at fast, and its twelve
+       mismatch samples at typical give 49.18 to 51.91% (``signoff sim`` at
+       2491905, extracted core). Met.
    * - R5
      - The hold bench's stand-in load halved its figure. With the real pump
        and filter the hold settled in 1.97 us at typical and 2.87 us at slow,

@@ -166,9 +166,9 @@ Results
 -------
 
 The figures come from the tuning bench (``python3 bench/sscg.py tuning``, and ``--short`` at
-the crossings) run by ``signoff sim`` on the schematic with estimated wire loads, the output
-buffer as the load and the kit buffers driving the band bits, in the clean-clone CI run at
-commit b1593ee (the last column from ``make crossings`` at commit db39640). The bench
+the crossings) run by ``signoff sim`` on the extracted core (Magic, capacitance only, fingers merged), with
+the output buffer as the load and the kit buffers driving the band bits, one bench at one
+corner at commit 2491905. The bench
 gets vgm, vpair and vvar from an operating point of the bias and the trim DAC at each code,
 because the DAC's 170 devices make each transient ten times slower and all three nodes are
 filtered to DC.
@@ -194,37 +194,31 @@ crossings run the short mode, without Kvco and overlap and with targets at 0.85,
      - fast
      - hot
      - cold
-     - ss, 1.71 V, 125 C, low R and C
    * - Codes nearest 1.0 GHz at vctrl 0.85 V (band, trim)
-     - 3, 16
-     - 9, 16
-     - 1, 12
-     - 1, 18
-     - 5, 16
-     - not recorded
+     - 4, 14
+     - 12, 17
+     - 1, 16
+     - 2, 18
+     - 5, 15
    * - Kvco at vctrl 0.45, 0.85, 1.25 V (MHz/V)
-     - 117, 112, 93
-     - 127, 134, 88
-     - 97, 90, 116
-     - not run
+     - 140, 126, 101
+     - 146, 155, 100
+     - 130, 100, 116
      - not run
      - not run
    * - Lowest and highest frequency over every point (GHz)
-     - 0.482 to 2.016
-     - 0.344 to 1.415
-     - 0.640 to 2.626
-     - 0.594 to 2.362
-     - 0.416 to 1.787
-     - 0.518 to 1.922
+     - 0.436 to 1.790
+     - 0.310 to 1.250
+     - 0.580 to 2.376
+     - 0.493 to 1.867
+     - 0.383 to 1.769
    * - Least overlap of adjacent trim curves at the searched codes (%)
-     - 8.04
-     - 8.51
-     - 6.22
-     - not run
+     - 9.11
+     - 10.64
+     - 7.04
      - not run
      - not run
    * - Coverage of the targets by the search and the vctrl window (%)
-     - 100
      - 100
      - 100
      - 100
@@ -236,61 +230,44 @@ crossings run the short mode, without Kvco and overlap and with targets at 0.85,
      - 0
      - 0
      - 0
-     - 0
    * - Least tail Vds over Vdsat at trim 31 (mV)
-     - 374
-     - 127
-     - 601
-     - 143
-     - 639
-     - 92
+     - 362
+     - 123
+     - 586
+     - 140
+     - 623
    * - Least differential swing over all points, at the locking codes (mV)
-     - 179, 238
-     - 292, 338
-     - 114, 159
-     - 197, 262
-     - 125, 163
-     - not recorded
+     - 230, 253
+     - 369, 416
+     - 144, 170
+     - 229, 260
+     - 163, 178
    * - Core current at the locking codes (mA)
-     - 3.30
-     - 3.82
-     - 2.85
-     - 4.97
-     - 2.26
-     - not recorded
+     - 3.38
+     - 4.00
+     - 3.20
+     - 5.04
+     - 2.38
    * - Points simulated
-     - 101
-     - 124
-     - 82
-     - 27
-     - 34
-     - not recorded
-
-The CI run does not time each bench. In single ``signoff sim`` runs at commit 66bac36, on
-the circuits before the new pair tail and Vgm DAC and on a machine that other runs kept
-about 7 of 8 cores busy, the bench took 4.5, 5.6 and 4.5 CPU minutes at typical, slow and
-fast and 1.6 and 2.0 at hot and cold. The short count costs Kvco about 1.5%: at the slow
-corner, on the circuits before the load change (band 9, trim 17), a count from 20 to 30 ns
-gave 95.9 MHz/V at 1.25 V against 94.6 from the bench's count.
-
-The last column is the short mode at that crossing, from the recorded values of ``make
-crossings`` ("Corner crossings"), which keep the rows but not the bench's other figures.
-That run met every tuning row at all six crossings of the specification (slow and cold, fast
-and hot at 1.71 V, and the passives against the transistors at both temperatures).
+     - 107
+     - 126
+     - 87
+     - 31
+     - 32
 
 Known limits
 ------------
 
-- The least swing over the bench's points, 114 mV at the fast corner, is under the 200 mV
-  that the output converter was designed for, and the swing at the locking codes is 159 to
-  338 mV. The converter's lvt input stages follow these swings (design failure "Output
-  buffer: no clock at ss and -40 C"). Band 15 at trim 0 and vctrl 0.45 V, which the bench
-  does not run, swung 100 mV at the fast corner in a 20 ns run outside CI on the circuits
-  before the new pair tail, and clk_out still toggled there with a duty cycle of 47.7%.
-- The top reaches 2.626 GHz at the fast corner. The divider bench measures its own maximum
-  and passed 1.5 times it at every corner in the same CI run.
-- The figures are schematic figures. The extracted core will run slower; the slow corner's
-  top of 1.415 GHz leaves 11% over the 1.27 GHz that the plan asks of the schematic.
-- The tails' least margin at trim 31 over the crossings is 92 mV, at ss, 1.71 V, 125 C with
-  low R and C.
+- The least swing over the bench's points, 144 mV at the fast corner, is under the 200 mV
+  that the output converter was designed for, and the swing at the locking codes is 170 to
+  416 mV. The converter's lvt input stages follow these swings (design failure "Output
+  buffer: no clock at ss and -40 C").
+- The top reaches 2.376 GHz at the fast corner. The divider bench measures its own maximum
+  on the extracted core and passed 1.5 times it at every corner (``signoff sim`` at 2491905).
+- kvco_085 at slow is 155.0 MHz/V, 5 under its ceiling.
+- The schematic alone, without the layout's capacitance, now tunes faster than 160 MHz/V
+  at typical and fast (design failure "the extracted core lost half of its Kvco"). Only
+  ``--schematic`` runs see it, because both configurations simulate the extraction.
+- The six crossings of ``make crossings`` ("Corner crossings") still hold figures of the
+  schematic core with estimated wire loads.
 - Phase noise is estimated by the noise bench, not here.

@@ -15,39 +15,43 @@ sscg is a charge-pump PLL on SKY130 at 1.8 V that makes the 1.0 GHz fabric clock
 
 ## Results
 
-Every figure below is a schematic figure (transistor circuits with junction areas and
-estimated wire loads, not yet a layout) or a model figure, as its row says, from the named
-bench at the corner named. The corners are typical (tt, 1.80 V, 27 C), slow (ss, 1.71 V,
-125 C, high R and C) and fast (ff, 1.89 V, -40 C, low R and C), and the crossings hot (ff,
-1.71 V, 125 C, low R and C) and cold (ff, 1.89 V, -40 C, high R and C). The loop rows come
-from the two runs of the `loop` bench described in the design notes, section "Closing the
-loop": the settling run has a behavioural oscillator and divider fitted at that corner, and
-the ten-cycle run has every block on transistors with the control logic through d_cosim.
-The model rows come from the `model` bench, which measures the blocks at its corner and
-runs the loop model from reset (see "Loop model"). Rows that are not met or not built stand
-in `signoff/pending`.
+The oscillator core is drawn (see "Layout" below), and every bench that simulates it runs
+on its extracted layout: Magic's capacitance-only extraction, with each transistor's
+fingers merged into one instance. Those figures are marked "extracted". The other blocks
+are still schematics (transistor circuits with junction areas and estimated wire loads),
+and model figures are marked "model". The corners are typical (tt, 1.80 V, 27 C), slow (ss,
+1.71 V, 125 C, high R and C) and fast (ff, 1.89 V, -40 C, low R and C), and the crossings
+hot (ff, 1.71 V, 125 C, low R and C) and cold (ff, 1.89 V, -40 C, high R and C). The loop
+rows come from the two runs of the `loop` bench described in the design notes, section
+"Closing the loop": the settling run has a behavioural oscillator and divider fitted at that
+corner, and the ten-cycle run has every block on transistors, the extracted core among them,
+with the control logic through d_cosim. The model rows come from the `model` bench, which
+measures the blocks at its corner and runs the loop model from reset (see "Loop model").
+Rows that are not met or not built stand in `signoff/pending`.
 
-Every figure in the two tables comes from one clean-clone run of `make test` at commit
-b1593ee, made by the CI script with an empty HOME and a copy of the locked limits beside
-the clone (see the end of this section), unless its row names another run.
+The figures of benches that use the core come from `signoff sim`, one bench at one corner,
+at commit 2491905 (the fits at 799966c come from the same runs). Those of the benches that
+do not (bias, vgm, pfd, pump_match and vctrl_mon) come from the clean-clone CI run at commit
+b1593ee, and the gate's from `signoff sim` at f616a6a; their blocks have not changed since.
 
 | Row | Limit | typical | slow | fast | hot | cold | Bench, kind |
 |---|---|---|---|---|---|---|---|
-| range_low (GHz) | at most 0.85 | 0.482 | 0.344 | 0.640 | 0.594 | 0.416 | `tuning`, schematic |
-| range_high (GHz) | at least 1.10 | 2.016 | 1.415 | 2.626 | 2.362 | 1.787 | `tuning`, schematic |
-| band_overlap (%) | at least 1.0 | 8.04 | 8.51 | 6.22 | | | `tuning`, schematic |
-| divider_margin (%) | at least 10 | 50 | 50 | 50 | | | `divider`, against the oscillator maximum it measures; 50% is the top of its grid, so a lower bound |
+| range_low (GHz) | at most 0.85 | 0.436 | 0.310 | 0.580 | 0.493 | 0.383 | `tuning`, extracted |
+| range_high (GHz) | at least 1.10 | 1.790 | 1.250 | 2.376 | 1.867 | 1.769 | `tuning`, extracted |
+| core_range_high (GHz) | at least 1.10 | 1.795 | 1.251 | 2.392 | | | `core` in `signoff/vco_core.toml`, the core alone, extracted |
+| band_overlap (%) | at least 1.0 | 9.11 | 10.64 | 7.04 | | | `tuning`, extracted |
+| divider_margin (%) | at least 10 | 50 | 50 | 50 | | | `divider`, against the extracted core's maximum; 50% is the top of its grid, so a lower bound |
 | bias_start (us) | at most 2 | 1.142 | 1.449 | 0.898 | 0.979 | 1.416 | `bias`, slower of supply ramp and `en`, schematic |
-| spur (dBc) | at most -35 | -70.5 | -68.2 | -70.2 | | | `pump`, with the Kvco it measures, schematic |
-| lock_time (us) | at most 20 | 13.92 | 13.94 | 14.46 | 14.02 | 14.08 | `model`, model from the measured blocks |
-| jitter (ps rms, 10 kHz to 25 MHz) | at most 10 (stretch 8), slow only | | **11.73** | | | | `model`, estimate from the simulated ISF, device noise and measured loop gain of the schematic |
-| lock_typical, lock_corners (ps) | at most 100 | 41.2 | 47.2 | 24.0 | | | `loop`, settling run, schematic |
-| step_agreement (%) | at most 20 | 4.45 | 4.16 | 8.25 | | | `loop` settling run against the model |
-| power_analog (mW) | at most 24 | 7.92 | | | | | `loop`, ten cycles on transistors |
+| spur (dBc) | at most -35 | -69.5 | -67.0 | -69.3 | | | `pump`, with the Kvco that it measures on the extracted core |
+| lock_time (us) | at most 20 | 14.30 | 13.92 | 14.34 | 14.92 | 14.04 | `model`, model from the measured blocks |
+| jitter (ps rms, 10 kHz to 25 MHz) | at most 10 (stretch 8), slow only | | **10.56** | | | | `model`, estimate from the simulated ISF, device noise and measured loop gain, extracted core |
+| lock_typical, lock_corners (ps) | at most 100 | 40.5 | 46.5 | 30.6 | | | `loop`, settling run |
+| step_agreement (%) | at most 20 | 4.68 | 5.33 | 7.93 | | | `loop` settling run against the model |
+| power_analog (mW) | at most 24 | 8.29 | | | | | `loop`, ten cycles on transistors, extracted core |
 | logic_failures | 0 | 0 | | | | | `logic`, RTL on Icarus against the model's fits; one listed miss prints with its outcome and does not count (dr2_spread_held, because the spread is not built) |
 | logic_reset_unknowns | 0 | 0 | | | | | `logic`, RTL on Icarus |
-| duty (%) | 47 to 53 | 49.77 | 49.46 | 50.02 | | | `duty`, the schematic core driving the converter at the search's codes, `signoff sim` at each corner |
-| duty_mismatch (%), worst of 12 samples | 47 to 53 | **1 of 12 stops**, the rest 48.08 to 50.73 | | **4 of 12 stop**, the rest 48.59 to 51.34 | | | `duty`, as above. A sample stops in the band search where the core swings below 100 mV at band 8 |
+| duty (%) | 47 to 53 | 49.80 | 49.45 | 49.95 | | | `duty`, the extracted core driving the converter at the search's codes |
+| duty_mismatch (%), worst of 12 samples | 47 to 53 | 51.91 (the twelve give 49.18 to 51.91) | | | | | `duty`, as above, twelve fixed-seed samples at typical |
 | spread_down, spread_up, spread_rate | | not built | | | | | triangle profile |
 | slack, route_violations, power_logic | | not built | | | | | flow |
 
@@ -55,11 +59,11 @@ The project's own rows, from the plan and the design review:
 
 | Row | Limit | typical | slow | fast | hot | cold | Bench |
 |---|---|---|---|---|---|---|---|
-| Kvco at vctrl 0.45 / 0.85 / 1.25 V (MHz/V) | 80 to 160, positive | 117 / 112 / 93 | 127 / 134 / 88 | 97 / 90 / 116 | | | `tuning` |
-| Sweep over bands and trims (GHz) | 0.70 to 1.60 at typical | 0.482 to 2.016 | | | | | `tuning` |
-| Trim codes that do not raise the frequency | 0 | 0 | 0 | 0 | 0 | 0 | `tuning` |
-| Coverage of 0.85 to 1.10 GHz by the search (%) | 100 | 100 | 100 | 100 | 100 | 100 | `tuning` |
-| Tails' Vds margin at trim 31 (mV) | at least 50 | 374 | 127 | 601 | 143 | 639 | `tuning` |
+| Kvco at vctrl 0.45 / 0.85 / 1.25 V (MHz/V) | 80 to 160, positive | 140.3 / 125.8 / 100.5 | 146.4 / 155.0 / 100.3 | 130.0 / 99.6 / 116.4 | | | `tuning`, extracted |
+| Sweep over bands and trims (GHz) | 0.70 to 1.60 at typical | 0.436 to 1.790 | | | | | `tuning`, extracted |
+| Trim codes that do not raise the frequency | 0 | 0 | 0 | 0 | 0 | 0 | `tuning`, extracted |
+| Coverage of 0.85 to 1.10 GHz by the search (%) | 100 | 100 | 100 | 100 | 100 | 100 | `tuning`, extracted |
+| Tails' Vds margin at trim 31 (mV) | at least 50 | 362 | 123 | 586 | 140 | 623 | `tuning`, extracted |
 | Hold of the filter onto vhold (us) | at most 2 | 0.85 | 1.26 | 0.55 | | | `bias`, real pump and filter |
 | vgm settling after a 4-code step, `fast` high (cycles) | at most 8 | 3.8 | 4.8 | 2.9 | | | `vgm` |
 | vgm time constant, `fast` low (us) | 1.44 to 16 | 10.7 | 14.5 | 8.4 | | | `vgm` |
@@ -69,31 +73,45 @@ The project's own rows, from the plan and the design review:
 | Reset pulse, shorter of up and dn (ps) | at least 250 | 532 | 585 | 355 | | | `pfd` (8 mismatch samples at typical: 505 to 548) |
 | Pump current (uA) | 33.2 to 83.8 | 53.2 | 58.8 | 49.3 | | | `pump_match` |
 | Pump up against dn (%) | within 5 | -2.7 | -3.0 | -3.4 | | | `pump`; 8 mismatch samples at typical: -4.84 to 2.38 (`pump_match`) |
-| Phase margin (degrees) | at least 45 | 59.9 | 55.0 | 49.2 | 55.2 | 59.9 | `model` |
-| Crossover over vctrl 0.45 to 1.25 V (MHz) | 0.5 to 2 | 0.89 to 0.98 | 1.15 to 1.48 | 0.51 to 0.89 | 0.65 to 1.12 | 0.69 to 0.81 | `model` |
-| Shortest clk_out pulse with `en` toggling (% of period) | at least 45 | 49.74 | 49.47 | 49.59 | | | `gate`, `signoff sim` at each corner with the output latch |
+| Phase margin (degrees) | at least 45 | 59.8 | 53.1 | 56.2 | 55.1 | 60.0 | `model`, extracted core |
+| Crossover over vctrl 0.45 to 1.25 V (MHz) | 0.5 to 2 | 0.87 to 0.90 | 1.27 to 1.67 | 0.76 to 0.89 | 0.65 to 0.88 | 0.81 to 0.85 | `model`, extracted core |
+| Shortest clk_out pulse with `en` toggling (% of period) | at least 45 | 49.74 | 49.47 | 49.59 | | | `gate`, with the output latch, schematic |
 | Oscillator cycles in each reference cycle | exactly 20 | 20 | 20 | 20 | | | `loop`, ten cycles on transistors |
-| First correction over the fall that the dn current and filter predict | 0.7 to 1.3 | 0.868 | 0.857 | 0.896 | | | `loop`, ten cycles on transistors |
+| First correction over the fall that the dn current and filter predict | 0.7 to 1.3 | 0.844 | 0.841 | 0.870 | | | `loop`, ten cycles on transistors |
 
 Bold figures miss their row and stand in `signoff/pending`. The jitter estimate comes from
-32 charge kicks and `.noise` at eight points of the cycle (see "Noise"). On the present
-core it is 11.73 ps at slow. The oscillator's own devices give 46.1% of the jitter power,
-the vgm path 33.2%, the vpair path 20.0% and the pump 0.6%. The vpair filter, which gave
-most of the 44.1 ps of the redesigned core's first estimate, now has its pole at a few
-kHz and is shorted by `fast` during the search (design failure "Noise on vpair", which
-lists the five attempts). The crossover at fast reaches down to 0.51 MHz over the vctrl window,
-2% inside its row.
+32 charge kicks and `.noise` at eight points of the cycle (see "Noise"). On the extracted
+core it is 10.56 ps at slow, against 11.73 ps on the schematic. The oscillator's own devices
+give 46.1% of the jitter power, the vgm path 26.0%, the vpair path 27.1% and the pump 0.9%.
+The vpair filter, which gave most of the 44.1 ps of the redesigned core's first estimate,
+now has its pole at a few kHz and is shorted by `fast` during the search (design failure
+"Noise on vpair", which lists the five attempts on the schematic).
 
-The shortest benches also ran at six more crossings outside CI (`make crossings`, schematic),
-recorded in "Corner crossings". Every row is met there except the phase_err flag, which
-stays clear at 3.5 ns at ff, 1.89 V, -40 C with high R and C and is set at 2.0 ns at ss,
-1.71 V, 125 C with low R and C (pending). The divider reaches exactly its 10% at ss,
-1.71 V, -40 C with low R and C, and the gate's shortest pulse is 48.42 to 49.66% with the output latch (gate bench at f616a6a).
+The extraction first took half of Kvco, through the coupling of the Rf bank's switches to
+the tank and the tank's wiring to vss. Narrower switches and larger switched gyrator
+capacitors won it back in four recorded attempts (design failure "the extracted core lost
+half of its Kvco"). The tightest margin left is kvco_085 at slow, 155.0 against 160 MHz/V.
 
-The clean-clone run took 25.8 minutes of wall time on 8 cores and 134.6 CPU minutes (520%
-of a core on average), within the plan's 30 minutes and 200 CPU minutes. The crossings
-configuration ended SIGNOFF PASS. The main configuration ended SIGNOFF OPEN: every item
-that failed is on the pending list, and the four planted faults were caught.
+The shortest benches also ran at six more crossings outside CI (`make crossings`), recorded
+in "Corner crossings", on the schematic core with estimated wire loads and the output
+converter before its latch. They have not been run again on the extracted core. Every row
+was met there except the phase_err flag, which stays clear at 3.5 ns at ff, 1.89 V, -40 C
+with high R and C and is set at 2.0 ns at ss, 1.71 V, 125 C with low R and C (pending). The
+gate's shortest pulse there is 48.42 to 49.66% with the output latch (gate bench at
+f616a6a).
+
+## Layout
+
+The oscillator core is the one drawn block. `layout/vco_core.py` draws it with gdstk, with
+its resistors and MIM capacitors from `layout/passives.py`, and `make layout` writes
+`build/gds/vco_core.gds`. `signoff/vco_core.toml` checks it (zero DRC errors in the kit's
+KLayout deck and in Magic's full rules, an LVS match and the extraction) and holds
+core_range_high on the extracted core alone. `make extraction` also writes the netlist with
+merged fingers that the sscg and crossings configurations simulate. The picture below is
+drawn from the GDS by `scripts/layout_png.py` (run by `$PYTHON_EXE`, which has the klayout
+module); the floorplan is described in the oscillator notes, section "Layout".
+
+![vco_core layout](doc/figures/vco_core_layout.png)
 
 ## Using it
 
@@ -104,7 +122,7 @@ Two commands do everything on a fresh machine, set-up included:
 | `make` | the main job: the closed loop on transistors at the typical corner, with its results printed |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints at the end. The configurations are `signoff/sscg.toml` (the three corners) and `signoff/crossings.toml` (the crossings hot and cold). Each includes its locked limits (`signoff/sscg.limits.toml`, `signoff/crossings.limits.toml`), which are copies of the specification's and are never edited here. `signoff/vco_core.toml` judges the drawn oscillator core (DRC, LVS, extraction and the core bench on the extracted netlist) against `signoff/vco_core.limits.toml`. `make layout` draws its GDS into `build/gds/`, and `make test` does so first.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints at the end. The configurations are `signoff/sscg.toml` (the three corners) and `signoff/crossings.toml` (the crossings hot and cold). Each includes its locked limits (`signoff/sscg.limits.toml`, `signoff/crossings.limits.toml`), which are copies of the specification's and are never edited here. `signoff/vco_core.toml` judges the drawn oscillator core (DRC, LVS, extraction and the core bench on the extracted netlist) against `signoff/vco_core.limits.toml`. `make layout` draws its GDS into `build/gds/`, `make extraction` extracts it for the loop's configurations, and `make test` and `make` do both first.
 
 The other tools come with the machine: ngspice 45, Icarus Verilog 13, Verilator, yosys and the SKY130 PDK under `$PDK_ROOT`. `scripts/setup.sh` checks for them and installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb and gdstk).
 
