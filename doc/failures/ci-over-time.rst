@@ -171,3 +171,22 @@ of the locked limits beside the clone, then took 25.8 minutes of wall time on 8 
 134.6 CPU minutes (520% of a core on average), within the plan's 30 minutes and 200 CPU
 minutes. Its sign-off of the main configuration took 17.4 minutes for the rows and 4.8 for
 the planted faults.
+
+The drawn core
+--------------
+
+CI went over again once the benches simulated the extracted core and the duty bench came
+in. A clean-clone run of ``.ci/run`` at commit b18e66f took 39.8 minutes of wall time on
+8 cores and 209.6 CPU minutes (526% of a core), against the plan's 30 and 200. Its sign-off
+of the main configuration took 25.2 minutes for the rows and 9.4 for the planted faults.
+The ngspice CPU of that run's benches was 59 minutes for the loop, 27 for tuning, 23 for
+the model, 22 for duty (three corners and twelve mismatch samples), 10 for the divider and
+5 for the pump, with 12 more in the crossings configuration.
+
+The extraction alone made each core simulation about 2.7 times slower, because Magic lists
+each finger as a transistor of its own. Merging the fingers (design failure "the extracted
+core lost half of its Kvco") won most of that back, but the 733 extracted capacitors and the
+duty bench's fifteen runs remain. The configurations also run one after another, so the
+crossings run does not overlap the main run's single-core tail. This is not mended yet: the
+long loop run at fast and the model's noise estimate at slow, which the lpf fault repeats,
+set the wall time.

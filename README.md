@@ -100,6 +100,14 @@ with high R and C and is set at 2.0 ns at ss, 1.71 V, 125 C with low R and C (pe
 gate's shortest pulse there is 48.42 to 49.66% with the output latch (gate bench at
 f616a6a).
 
+A clean-clone run of `.ci/run` at commit b18e66f, with an empty HOME and a copy of the
+locked limits beside the clone, met every figure in the tables above as printed there except
+the bold one, and ended SIGNOFF PASS for the crossings and the drawn core and SIGNOFF OPEN
+for the main configuration, whose every failure is on the pending list and whose four
+planted faults were caught. It took 39.8 minutes of wall time on 8 cores and 209.6 CPU
+minutes, over the plan's 30 minutes and 200 CPU minutes (design failure "CI ran over its
+time").
+
 ## Layout
 
 The oscillator core is the one drawn block. `layout/vco_core.py` draws it with gdstk, with
