@@ -42,7 +42,7 @@ def merge(text):
     out = []
     devices = {}
     for line in text.splitlines():
-        if not line[:1].lower() == "x" or line.startswith("+"):
+        if line[:1].lower() != "x":
             out.append(line)
             continue
         name, nets, model, params = parse(line)
@@ -59,8 +59,7 @@ def merge(text):
             params["pd"], params["ps"] = params.get("ps", "0"), params.get("pd", "0")
         key = (model, drain, gate, source, bulk, params["w"], params["l"])
         if key not in devices:
-            devices[key] = {"name": name, "count": 0, **{p: 0.0 for p in SUMMED},
-                            "nf": number(params.get("nf", "1"))}
+            devices[key] = {"name": name, "count": 0, **{p: 0.0 for p in SUMMED}}
             out.append(key)
         device = devices[key]
         if number(params.get("nf", "1")) != 1 or "m" in params or "mult" in params:
