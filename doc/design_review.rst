@@ -111,9 +111,10 @@ Faults
      - The jitter row at the slow corner from measured gain and noise, with
        the oscillator's noise shown by source (``model``).
      - ``model`` prints jitter_ps and each source's share at slow (estimate
-       from the simulated ISF, device noise and measured loop gain). 11.73 ps
-       on the present core after five recorded attempts (design failure
-       "Noise on vpair"), so the row is not met (pending).
+       from the simulated ISF, device noise and measured loop gain). 10.56 ps
+       on the extracted core (CI run at ef2ccf8), after five recorded attempts
+       on the schematic (design failure "Noise on vpair"), so the row is not
+       met (pending).
    * - 6
      - The tuning range sat too low. A top of 1.40 GHz at typical, less 15%
        after extraction, gives 1.19 GHz, and the slow corner loses as much
@@ -432,11 +433,11 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - A second pole or a larger capacitor in the vgm filter if the estimate
        asks for it.
      - Jitter at slow by source (``model``).
-     - ``model`` prints the jitter at slow by source. On the present core the
-       vgm path gives 33.2% and the vpair path 20.0% of the jitter power, and
-       the vgm filter takes twice its earlier capacitance at half the
-       resistance. The row is not met at 11.73 ps (pending as
-       sscg:spec:jitter).
+     - ``model`` prints the jitter at slow by source. On the extracted core
+       (CI run at ef2ccf8) the vgm path gives 26.0% and the vpair path 27.1%
+       of the jitter power, and the vgm filter takes twice its earlier
+       capacitance at half the resistance. The row is not met at 10.56 ps
+       (pending as sscg:spec:jitter).
    * - P1
      - The reference watchdog fired with the reference present. A toggle on
        every ck_ref edge, sampled on ck_div edges that the MASH moves by

@@ -143,8 +143,8 @@ Results at the slow corner
 --------------------------
 
 The figures below come from one run of ``signoff sim signoff/sscg.toml model --corner
-slow`` at commit 7eaf000, on the schematic of the present core (ss, 1.71 V, 125 C, high R
-and C): the pair tail units at W=32 L=2, the vpair filter at 4.2 MOhm, the DAC at twice the
+slow`` at commit 7eaf000, on the schematic of the core before its layout (ss, 1.71 V, 125 C,
+high R and C): the pair tail units at W=32 L=2, the vpair filter at 4.2 MOhm, the DAC at twice the
 unit current, and the lower OTA and pair loads that keep the tails' margin at the hot
 crossing. The model bench found its own codes and measured its own pump current and Kvco.
 They are model estimates from schematic sensitivities and device noise, not a noisy run.
