@@ -41,13 +41,13 @@ module sscg_logic (
     logic        phase_err_sample, phase_err_seen;
     logic        vctrl_high_seen, vctrl_low_seen;
     logic [7:0]  edges_gray_seen, edges_seen;
-    logic        ref_lost_seen, watchdog_ack;
+    logic        alarm_seen, watchdog_ack, ref_lost_seen;
     logic [1:0]  ref_phase;
     logic        clear_en, locked_ref, cp_en_ref, cal_done, cal_fail;
 
     // ck_div domain
     logic [7:0]  edges_gray;
-    logic        ref_lost;
+    logic        alarm, ref_lost;
     logic [23:0] fraction;
     logic        mash_enable;
 
@@ -117,9 +117,12 @@ module sscg_logic (
     sscg_sync watchdog_sync (
         .clk   (ref_clk),
         .rst_n (ref_rst_n),
-        .d     (ref_lost),
-        .q     (ref_lost_seen)
+        .d     (alarm),
+        .q     (alarm_seen)
     );
+
+    // an alarm is open here until the sequencer has copied it onto the answer
+    assign ref_lost_seen = alarm_seen ^ watchdog_ack;
 
     // watchdog toggle, flipped on every second reference edge
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
@@ -208,6 +211,7 @@ module sscg_logic (
         .rst_n      (div_rst_n),
         .ref_toggle (ref_phase[1]),
         .ack        (watchdog_ack),
+        .alarm      (alarm),
         .ref_lost   (ref_lost)
     );
 

@@ -6,7 +6,8 @@
 // locked it watches 64-cycle windows for loss of lock and steps the trim toward
 // mid-window when the vctrl monitor reports for 16 cycles in a row. A reference
 // watchdog alarm from the ck_div domain parks it with the pump off until the reference
-// is back, and it then resumes at the hold release if calibration had completed.
+// is back, and it then resumes at the hold release if calibration had completed. LOST
+// and FAIL are left only through enable, with the pump off and the hold on.
 
 module sscg_sequencer (
     input  logic       clk,
@@ -76,6 +77,7 @@ module sscg_sequencer (
     logic       resumed;
     logic [11:0] holdoff;
     logic [3:0] run_high, run_low;
+    logic       parked;
 
     // window count and its comparisons
     assign count       = edges - start_edges;
@@ -85,6 +87,9 @@ module sscg_sequencer (
     assign trim_far    = count < TRIM_TARGET - 8'd2 || count > TRIM_TARGET + 8'd2;
     assign band_result = band_slow ? band_code : band_code & ~bit_sel[3:0];
     assign trim_result = trim_slow ? trim_code : trim_code & ~bit_sel;
+
+    // The watchdog's alarm is answered only where the pump and locked are already low.
+    assign parked = !cp_en && !locked && (state == PAUSE || state == IDLE || state == LOST || state == FAIL);
 
     // codes in use
     assign band = manual ? manual_band : band_code;
@@ -118,7 +123,8 @@ module sscg_sequencer (
             watchdog_ack  <= 1'b0;
         end else begin
             lost_lock_set <= 1'b0;
-            watchdog_ack  <= ref_lost && (state == PAUSE || state == IDLE);
+            if (ref_lost && parked)
+                watchdog_ack <= ~watchdog_ack;
             timer         <= timer + 9'd1;
 
             if (!enable) begin
@@ -130,7 +136,7 @@ module sscg_sequencer (
                 clear_en <= 1'b0;
                 locked   <= 1'b0;
                 cal_done <= 1'b0;
-            end else if (ref_lost && state != IDLE) begin
+            end else if (ref_lost && state != IDLE && state != LOST && state != FAIL) begin
                 // reference watchdog: pump off with vctrl held on the filter
                 state  <= PAUSE;
                 cp_en  <= 1'b0;
@@ -270,6 +276,8 @@ module sscg_sequencer (
                             end else begin
                                 // the codes did not lock, so calibration counts as failed, not done
                                 state    <= FAIL;
+                                cp_en    <= 1'b0;
+                                hold     <= 1'b1;
                                 cal_done <= 1'b0;
                                 cal_fail <= 1'b1;
                             end
@@ -289,6 +297,8 @@ module sscg_sequencer (
                             end else begin
                                 lost_lock_set <= 1'b1;
                                 locked        <= 1'b0;
+                                cp_en         <= 1'b0;
+                                hold          <= 1'b1;
                                 state         <= LOST;
                                 if (relock_en)
                                     state <= IDLE;

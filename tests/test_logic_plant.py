@@ -244,6 +244,28 @@ def test_no_divider_edges_before_the_bias_has_started():
     assert plant.div_rises
 
 
+def test_divider_stops_with_the_bias_and_starts_again_after_the_start_time():
+    fit = LinearFit()
+    plant = Plant(fit, models.oscillator(fit))
+    run(plant, 3_000_000, dict(bias_en=1, hold=0, band=7, trim=16))
+    assert plant.div_rises[-1] > 2_900_000
+    run(plant, 4_000_000, dict(bias_en=0))
+    assert plant.div_rises[-1] <= 3_000_000
+    run(plant, 6_500_000, dict(bias_en=1))
+    later = [t for t in plant.div_rises if t > 3_000_000]
+    assert later and 5_000_000 <= later[0] < 5_030_000
+
+
+def test_reference_shift_moves_the_edge_already_due():
+    fit = LinearFit()
+    plant = Plant(fit, models.oscillator(fit))
+    run(plant, 30_000)
+    assert plant.now < 45_000 and plant.next_ref == 45_000
+    plant.shift_reference(3_000)
+    run(plant, 90_000)
+    assert [t for t, _ in plant.ref_edges] == [5_000, 25_000, 48_000, 68_000, 88_000]
+
+
 def test_closed_loop_settles_on_the_reference():
     fit = LinearFit()
     plant = Plant(fit, models.oscillator(fit))

@@ -620,13 +620,8 @@ async def dr9_resume_recalibrates(dut):
 
 
 # loss of lock: three failing windows, the sticky bit and the relock
-@cocotb.test()
-async def lost_lock_relock(dut):
-    fit = models.Scaled(models.load_fit("typical"))
-    h = await locked_start(dut, "lost_lock_relock", fit)
-    if h is None:
-        return
-    await h.ref_cycles(100)
+async def lose_lock(h, fit):
+    """Move the oscillator 10% slow and run until lost_lock; returns (jump, lost_lock) times."""
     jump = h.plant.now
 
     # locked stays high for the three windows that it takes to see the jump
@@ -634,6 +629,17 @@ async def lost_lock_relock(dut):
     fit.drift = 0.9
     t = await h.run_until(lambda h: h.status_bit(LOST_LOCK), 20 * US)
     h.check("lost_lock_set", t is not None, "lost_lock never set")
+    return jump, t
+
+
+@cocotb.test()
+async def lost_lock_relock(dut):
+    fit = models.Scaled(models.load_fit("typical"))
+    h = await locked_start(dut, "lost_lock_relock", fit)
+    if h is None:
+        return
+    await h.ref_cycles(100)
+    jump, t = await lose_lock(h, fit)
     if t is not None:
         # the window under way at the jump is the first to fail
         cycles = (t - jump) / CYCLE
@@ -651,4 +657,219 @@ async def lost_lock_relock(dut):
     await h.write(STATUS, 1 << LOST_LOCK)
     await h.ref_cycles(4)
     h.check("lost_lock_cleared_by_writing_1", not h.status_bit(LOST_LOCK), f"status {h.status:#06x}")
+    finish(h)
+
+
+
+# drawn-core review L1: a reference that stutters must not leave the part paused
+FIRST_STOP = 300 * NS
+ENABLE_ON, ENABLE_OFF = 0x0005, 0x0004     # CTRL with relock_en
+
+
+async def stutter(h, fit, returning, second_stop, period, phase):
+    """Stop the reference, bring it back for RETURNING edges and stop it again for
+    SECOND_STOP, with ck_div near PERIOD meanwhile and the reference's later edges moved
+    by PHASE; returns the time at which it is back for good."""
+    plant = h.plant
+    reference = plant.reference
+    last = plant.next_ref
+    await h.run_until(lambda h: h.plant.now >= last, US)
+
+    first_back = last + phase + FIRST_STOP
+    last_back = first_back + (returning - 1) * reference.period
+    reference.pause(last + 1, first_back)
+    reference.pause(last_back + 1, last_back + second_stop)
+    plant.shift_reference(phase)
+
+    # With the pump off, vctrl settles to the filter's charge, and ck_div's period is
+    # set for that voltage.
+    await h.run_until(lambda h: not h.outputs.get("cp_en"), FIRST_STOP)
+    lpf = plant.node.filter
+    held = (lpf.c1 * lpf.v1 + lpf.c2 * lpf.v2) / (lpf.c1 + lpf.c2)
+    fit.drift = 1.0
+    fit.drift = h.ratio / (period * 1e-12) / float(plant.osc.frequency(held))
+    plant._frequency = None
+    rises = len(plant.div_rises)
+
+    back = last_back + second_stop
+    await h.run_until(lambda h: h.plant.now >= back, 2 * US)
+    fit.drift = 1.0
+    plant._frequency = None
+    stopped = plant.div_rises[rises:]
+    if len(stopped) > 1:
+        h.note("div_period_ns", [period / NS, round((stopped[-1] - stopped[0]) / (len(stopped) - 1) / NS, 2)])
+    return back
+
+
+async def stutter_sweep(dut, case, period):
+    fit = models.Scaled(models.load_fit("typical"))
+    h = await locked_start(dut, case, fit)
+    if h is None:
+        return
+    hung = []
+    for returning in range(3, 9):
+        for second_stop in (100 * NS, 200 * NS, 300 * NS, 500 * NS, 1000 * NS):
+            for quarter in range(4):
+                await h.ref_cycles(20)
+                back = await stutter(h, fit, returning, second_stop, period, quarter * period // 4)
+                t = await h.run_until(lambda h: h.locked, CAL_LIMIT)
+                point = f"{returning} edges, second stop {second_stop / NS:.0f} ns, phase {quarter}/4"
+                h.check("relocks_after_stutter", t is not None and not h.status_bit(CAL_FAIL),
+                        f"{point}: locked {h.locked}, cp_en {h.outputs['cp_en']}, status {h.status:#06x}")
+                if t is None:
+                    # a hung part needs a reset before the next point
+                    hung.append(point)
+                    finish(h)
+                    h = await locked_start(dut, case, fit)
+                    if h is None:
+                        return
+                else:
+                    h.note("relock_us", round((t - back) / US, 2))
+    h.note("hung_points", len(hung))
+    finish(h)
+
+
+@cocotb.test()
+async def l1_stutter_12ns9(dut):
+    await stutter_sweep(dut, "l1_stutter_12ns9", 12900)
+
+
+@cocotb.test()
+async def l1_stutter_16ns(dut):
+    await stutter_sweep(dut, "l1_stutter_16ns", 16000)
+
+
+@cocotb.test()
+async def l1_stutter_20ns(dut):
+    await stutter_sweep(dut, "l1_stutter_20ns", 20000)
+
+
+# drawn-core review L1: after a stutter, enable written 0 then 1 with the oscillator
+# stopped by the bias and starting 1 us after it
+@cocotb.test()
+async def l1_enable_cycle(dut):
+    fit = models.Scaled(models.load_fit("typical"))
+    fit.bias_start_s = 1e-6
+    h = await locked_start(dut, "l1_enable_cycle", fit)
+    if h is None:
+        return
+    plant = h.plant
+    await h.ref_cycles(20)
+    back = await stutter(h, fit, 5, 300 * NS, 16000, 0)
+
+    await h.write(CTRL, ENABLE_OFF)
+    await h.run_for(US)
+    await h.write(CTRL, ENABLE_ON)
+    t = await h.run_until(lambda h: h.locked, LOCK_LIMIT)
+    off = h.first_change("bias_en", 0, back)
+    on = h.first_change("bias_en", 1, back)
+    h.check("relocks_after_enable", t is not None and h.status_bit(CAL_DONE) and not h.status_bit(CAL_FAIL),
+            f"locked {h.locked}, status {h.status:#06x}, {LOCK_LIMIT / US:.0f} us after enable")
+    h.check("bias_follows_enable", off is not None and on is not None and off < on,
+            f"bias_en {changes(h, 'bias_en', back)}")
+    if off is not None and on is not None:
+        first = next((t for t in plant.div_rises if t > off), None)
+        h.check("oscillator_stopped_with_bias", first is not None and first >= on + US - NS,
+                "no ck_div edge after bias_en fell" if first is None else
+                f"first ck_div edge after bias_en fell came {(first - on) / NS:.0f} ns after it rose")
+    if t is not None:
+        h.note("lock_us_after_enable", round((t - on) / US, 2))
+        await h.ref_cycles(100)
+    finish(h)
+
+
+# drawn-core review L4: a reference pause in LOST with relock_en clear stays LOST
+PARKED = 30 * US
+
+
+def parked_outputs(h):
+    return {name: h.outputs[name] for name in ("bias_en", "hold", "cp_en", "locked", "band", "trim")}
+
+
+async def pause_reference(h, length=2 * US):
+    """Stop the reference for LENGTH from its next edge on; returns the time it is back."""
+    edge = h.plant.next_ref
+    h.plant.reference.pause(edge + 1, edge + length)
+    back = h.plant.reference.edge_after(edge + 1)
+    await h.run_until(lambda h: h.plant.now >= back, length + US)
+    return back
+
+
+def alarm_answered(h):
+    return int(h.dut.watchdog.ref_lost.value) == 0
+
+
+@cocotb.test()
+async def l4_pause_in_lost(dut):
+    fit = models.Scaled(models.load_fit("typical"))
+    h = await locked_start(dut, "l4_pause_in_lost", fit)
+    if h is None:
+        return
+    await h.write(CTRL, 0x0001)
+    await h.ref_cycles(20)
+
+    # the oscillator is back on frequency once lock is lost
+    jump, _ = await lose_lock(h, fit)
+    fit.drift = 1.0
+    await h.ref_cycles(20)
+    lost = parked_outputs(h)
+    h.check("pump_off_hold_on_in_lost", lost["cp_en"] == 0 and lost["hold"] == 1 and lost["locked"] == 0,
+            f"in LOST: {lost}")
+
+    back = await pause_reference(h)
+    await h.run_for(PARKED)
+    h.check("stays_lost_after_pause", parked_outputs(h) == lost and h.first_change("locked", 1, jump) is None,
+            f"{PARKED / US:.0f} us after the pause: {parked_outputs(h)}, was {lost}, "
+            f"locked {changes(h, 'locked', jump)}")
+    moved = {name: changes(h, name, back) for name in ("hold", "fast", "band", "trim")}
+    h.check("no_restart_after_pause", not any(moved.values()), f"changes {moved}")
+    h.check("lost_status_kept", h.status_bit(LOST_LOCK) and h.status_bit(CAL_DONE) and not h.status_bit(LOCKED),
+            f"status {h.status:#06x}")
+    h.check("alarm_answered_in_lost", alarm_answered(h), "the watchdog still holds its alarm")
+
+    # nothing hangs: enable written 0 then 1 calibrates and locks
+    h.frequency_check = True
+    await h.write(CTRL, 0x0000)
+    await h.ref_cycles(10)
+    await h.write(CTRL, 0x0001)
+    relock = await h.run_until(lambda h: h.locked, LOCK_LIMIT)
+    h.check("locks_after_enable", relock is not None, f"status {h.status:#06x}")
+    finish(h)
+
+
+# drawn-core review L4: a pause in FAIL keeps FAIL, after the search and after the lock timeout
+async def fail_then_pause(h, reason):
+    t = await h.run_until(lambda h: h.status_bit(CAL_FAIL), CAL_LIMIT)
+    h.check("cal_fail_set", t is not None, f"{reason}: no cal_fail within {CAL_LIMIT / US:.0f} us")
+    if t is None:
+        return
+    await h.ref_cycles(20)
+    failed = parked_outputs(h)
+    h.check("pump_off_hold_on_in_fail", failed["cp_en"] == 0 and failed["hold"] == 1 and failed["locked"] == 0,
+            f"{reason}: {failed}")
+
+    back = await pause_reference(h)
+    await h.run_for(PARKED)
+    moved = {name: changes(h, name, back) for name in ("hold", "fast", "band", "trim")}
+    h.check("stays_failed_after_pause", parked_outputs(h) == failed and not any(moved.values()),
+            f"{reason}: {parked_outputs(h)}, was {failed}, changes {moved}")
+    cleared = [t for t, status in changes(h, "status", back) if not (status >> CAL_FAIL) & 1]
+    h.check("cal_fail_kept", not cleared and h.status_bit(CAL_FAIL) and not h.status_bit(CAL_DONE)
+            and not h.status_bit(LOCKED), f"{reason}: status {h.status:#06x}, cal_fail cleared at {cleared[:1]}")
+    h.check("never_locked", h.first_change("locked", 1, h.released) is None, f"{reason}: locked rose")
+    h.check("alarm_answered_in_fail", alarm_answered(h), f"{reason}: the watchdog still holds its alarm")
+
+
+@cocotb.test()
+async def l4_pause_in_fail(dut):
+    h = await start(dut, "l4_pause_in_fail_search", scaled_to_miss(15))
+    await fail_then_pause(h, "search at its end code")
+    finish(h)
+
+    # 1.0 GHz between two rungs and no tuning gain: the search ends inside and the lock times out
+    ladder = models.Ladder.between_rungs(models.load_fit("typical"), TARGET_HZ, 0.5, 0.0)
+    h = await start(dut, "l4_pause_in_fail_timeout", ladder)
+    release = await h.run_until(lambda h: h.outputs.get("cp_en") or h.status_bit(CAL_FAIL), CAL_LIMIT)
+    h.check("search_ends_inside", release is not None and h.outputs["cp_en"], "the hold was never released")
+    await fail_then_pause(h, "lock timeout")
     finish(h)

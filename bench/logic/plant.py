@@ -261,6 +261,12 @@ class Plant:
         self.ref_edges = []
         self.listeners = []
 
+    def shift_reference(self, ps):
+        """Move the reference's later edges by PS, the one already due included."""
+        self.reference.shift(ps)
+        self.next_ref = self.reference.edge_after(self.now)
+        self.pin_rise = self.reference.edge_after(self.now + self.reference.skew) - self.reference.skew
+
     # analog state
     @property
     def vctrl(self):

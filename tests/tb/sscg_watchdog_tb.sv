@@ -12,7 +12,7 @@ module sscg_watchdog_tb;
     logic        ck_div = 1'b0;
     logic        rst_n = 1'b0;
     logic [1:0]  ref_phase;
-    logic        ref_lost;
+    logic        alarm, ref_lost;
     logic signed [3:0]  mash_out;
     logic signed [26:0] phase;
 
@@ -34,6 +34,7 @@ module sscg_watchdog_tb;
         .rst_n      (rst_n),
         .ref_toggle (ref_phase[1]),
         .ack        (1'b0),
+        .alarm      (alarm),
         .ref_lost   (ref_lost)
     );
 
