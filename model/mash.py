@@ -1,6 +1,7 @@
 """MASH 1-1-1 delta-sigma modulator, bit-exact with the pipelined rtl/sscg_mash.sv and its
 divider code in rtl/sscg_divider.sv."""
 
+from collections import deque
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,8 @@ import numpy as np
 WIDTH = 24
 MODULUS = 1 << WIDTH
 LATENCY = 3     # edges from a fraction code to its first effect on the output
+RATIO_DELAY = LATENCY + 1   # the integer's delay line, as long as the fraction's path to p
+RESET_RATIO = 20
 
 
 def _codes(frac, cycles, modulus):
@@ -80,6 +83,90 @@ def divider_code_from(ratio, out):
 def divider_code(ratio, frac, cycles=None):
     """The MMD code p after each rising edge of ck_div, from cleared registers."""
     return divider_code_from(ratio, mash111(frac, cycles))
+
+
+def divider_error(p, codes):
+    """Running phase of the divided clock less that asked for, in 2^-WIDTH VCO periods.
+
+    p is the code after each edge and codes the ratio x 2^WIDTH asked for before each edge.
+    A request reaches p RATIO_DELAY edges later, and the requests before the first edge
+    are ratio 20.
+    """
+    p = np.asarray(p, dtype=np.int64)
+    codes = np.asarray(codes, dtype=np.int64)
+    if p.shape != codes.shape or p.ndim != 1:
+        raise ValueError(f"p {p.shape} and codes {codes.shape} must be equal runs")
+    asked = np.concatenate([np.full(RATIO_DELAY, RESET_RATIO << WIDTH, dtype=np.int64), codes])[:p.size]
+    return np.cumsum((16 + p) * MODULUS - asked)
+
+
+class Modulator:
+    """The modulator one edge at a time, from the same sums as _unpipelined().
+
+    out and phase are the values after the last edge; clear() is the RTL's enable held low.
+    """
+
+    def __init__(self, width=WIDTH):
+        self.width = width
+        self.modulus = 1 << width
+        self.clear()
+
+    def clear(self):
+        self.residues = [0, 0, 0]
+        self.last_c2 = 0
+        self.last_c3 = [0, 0]      # c3 one and two edges back
+        self.error = 0
+        self.queue = deque([(0, 0)] * LATENCY)
+        self.out = 0
+        self.phase = 0
+
+    def step(self, frac):
+        if not 0 <= frac < self.modulus:
+            raise ValueError(f"fraction code {frac} outside 0..{self.modulus - 1}")
+
+        # three accumulators, each fed the residue of the one before
+        carries = []
+        fed = frac
+        for stage in range(3):
+            total = self.residues[stage] + fed
+            carries.append(total >> self.width)
+            self.residues[stage] = total & (self.modulus - 1)
+            fed = self.residues[stage]
+        c1, c2, c3 = carries
+
+        y = c1 + (c2 - self.last_c2) + (c3 - 2 * self.last_c3[0] + self.last_c3[1])
+        self.last_c2 = c2
+        self.last_c3 = [c3, self.last_c3[0]]
+        self.error += self.modulus * y - frac
+
+        # pipeline delay
+        self.queue.append((y, self.error))
+        self.out, self.phase = self.queue.popleft()
+
+
+class Divider:
+    """rtl/sscg_divider.sv one ck_div edge at a time: the MASH, the ratio's delay line and p.
+
+    With enable low the MASH is cleared and every stage of the line takes the ratio
+    rounded to the nearest integer, so that a MASH stopped on the feed just below the
+    ratio leaves p at the ratio itself.
+    """
+
+    def __init__(self):
+        self.mash = Modulator()
+        self.line = [RESET_RATIO] * RATIO_DELAY
+        self.p = RESET_RATIO - 16
+
+    def tick(self, ratio, frac, enable=True):
+        p = min(max(self.line[-1] - 16 + self.mash.out, 0), 15)
+        if enable:
+            self.mash.step(frac)
+            self.line = [ratio] + self.line[:-1]
+        else:
+            self.mash.clear()
+            self.line = [ratio + (frac >> (self.mash.width - 1))] * RATIO_DELAY
+        self.p = p
+        return p
 
 
 def read_dump(path, columns=2):
