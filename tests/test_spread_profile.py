@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import mash
-import profile as spread
+import spread_profile as spread
 
 TOP = 20 << mash.WIDTH
 TRIANGLE = 1600
