@@ -32,6 +32,17 @@ def sources(rtl=RTL):
     return files
 
 
+def faulty_copy(patch, workdir):
+    """A copy of the RTL in workdir/rtl with one deliberate test bug of tests/faults applied."""
+    rtl = Path(workdir) / "rtl"
+    shutil.copytree(RTL, rtl)
+    run = subprocess.run(["patch", "-p1", "-d", str(workdir), "-i", str(Path(patch).resolve())],
+                         capture_output=True, text=True, timeout=60)
+    if run.returncode != 0:
+        raise LogicError(f"{patch} does not apply:\n{run.stdout}{run.stderr}")
+    return rtl
+
+
 def icarus(testbench, files, workdir, plusargs=(), timeout=300):
     """Compile and run one testbench; the run's standard output, or LogicError."""
     for tool in ("iverilog", "vvp"):

@@ -73,11 +73,15 @@ def phase_error(frac, cycles=None, width=WIDTH):
 def divider_code_from(ratio, out):
     """The MMD code p after each rising edge of ck_div for a given MASH output sequence.
 
-    p is ratio + out - 16 of the edge before, held to 0..15; before the first edge after
-    reset it holds 4 (ratio 20).
+    ratio is one integer or one a cycle (the value before each edge). It passes a delay
+    line of RATIO_DELAY edges, so that it reaches p together with the fraction of the same
+    cycle: p is the ratio of RATIO_DELAY edges before plus out of the edge before, less 16,
+    held to 0..15. The line and p start from ratio 20 (p 4).
     """
     out = np.asarray(out, dtype=np.int64)
-    return np.clip(ratio - 16 + _delayed(out, 1), 0, 15).astype(np.int64)
+    ratio = np.broadcast_to(np.asarray(ratio, dtype=np.int64), out.shape)
+    line = np.concatenate([np.full(RATIO_DELAY, RESET_RATIO, dtype=np.int64), ratio])[:out.size]
+    return np.clip(line - 16 + _delayed(out, 1), 0, 15).astype(np.int64)
 
 
 def divider_code(ratio, frac, cycles=None):
@@ -164,7 +168,7 @@ class Divider:
             self.line = [ratio] + self.line[:-1]
         else:
             self.mash.clear()
-            self.line = [ratio + (frac >> (self.mash.width - 1))] * RATIO_DELAY
+            self.line = [(ratio + (frac >> (self.mash.width - 1))) % 32] * RATIO_DELAY
         self.p = p
         return p
 

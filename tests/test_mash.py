@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import logic_reset
 import mash
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,22 +44,25 @@ def compare_dump(path, frac, ratio, cycles, **options):
     return rows
 
 
-@pytest.fixture(scope="module")
-def testbench(tmp_path_factory):
+def compile_bench(work, sources):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
-    work = tmp_path_factory.mktemp("mash")
     image = work / "sscg_mash_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, SOURCES)],
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources)],
                    check=True, capture_output=True, text=True, timeout=60)
     return work, image
 
 
-def simulate(testbench, frac, cycles=CYCLES, ratio=20, step=0, hold_from=None, hold_cycles=0):
+@pytest.fixture(scope="module")
+def testbench(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("mash"), SOURCES)
+
+
+def simulate(testbench, frac, cycles=CYCLES, ratio=20, step=0, hold_from=None, hold_cycles=0, extra=()):
     work, image = testbench
-    dump = work / f"dump_{frac}_{ratio}_{step}_{hold_from}.txt"
+    dump = work / f"dump_{frac}_{ratio}_{step}_{hold_from}_{len(extra)}.txt"
     args = ["vvp", "-n", str(image), f"+frac={frac}", f"+cycles={cycles}", f"+ratio={ratio}",
-            f"+step={step}", f"+dump={dump}"]
+            f"+step={step}", f"+dump={dump}", *extra]
     if hold_from is not None:
         args += [f"+hold_from={hold_from}", f"+hold_cycles={hold_cycles}"]
     run = subprocess.run(args, capture_output=True, text=True, timeout=60)
@@ -99,7 +103,8 @@ def test_changing_fraction_reaches_the_output_three_edges_late():
 def test_code_follows_output_one_cycle_late():
     out = mash.mash111(HALF, 10)
     assert mash.divider_code(20, HALF, 10).tolist() == [4, *(4 + out[:9]).tolist()]
-    assert mash.divider_code(19, HALF, 10).tolist() == [3, *(3 + out[:9]).tolist()]
+    # the ratio reaches p as late as the fraction does, after a line that starts at 20
+    assert mash.divider_code(19, HALF, 10).tolist() == [4, 4, 4, 4, *(3 + out[3:9]).tolist()]
 
 
 def test_code_is_held_to_the_divider_range():
@@ -133,7 +138,7 @@ def test_rtl_matches_model_below_twenty(testbench):
 
 
 def test_rtl_matches_model_with_a_ramping_fraction(testbench):
-    # a new code every cycle, as the triangle profile will give
+    # a new code every cycle, as the triangle profile gives
     compare_dump(simulate(testbench, 1234567, step=2097), 1234567, 20, CYCLES, step=2097)
 
 
@@ -153,6 +158,55 @@ def test_mean_over_a_long_run_is_the_fraction():
 def test_full_output_range_is_reached():
     out = mash.mash111(12345678, 1 << 14)
     assert out.min() == -3 and out.max() == 4
+
+
+# integer and fraction switched together (design review L2)
+
+SWITCH_AT, SWITCH_BACK, SWITCH_CYCLES = 100, 400, 700
+BELOW_TWENTY = (19 << mash.WIDTH) + mash.MODULUS - 1
+
+# One VCO period, and 2^-12 of one for the MASH itself: after 300 cycles at 1 - 2^-24 its
+# residue keeps its phase error up to 300 LSB past one period. A path step is 4 periods.
+ONE_PERIOD = mash.MODULUS + (1 << 12)
+
+
+def switched_codes():
+    codes = np.full(SWITCH_CYCLES, 20 << mash.WIDTH, dtype=np.int64)
+    codes[SWITCH_AT:SWITCH_BACK] = BELOW_TWENTY
+    return codes
+
+
+def switch_run(testbench):
+    extra = [f"+switch_at={SWITCH_AT}", f"+switch_back={SWITCH_BACK}", "+ratio2=19",
+             f"+frac2={mash.MODULUS - 1}"]
+    rows = mash.read_dump(simulate(testbench, 0, SWITCH_CYCLES, extra=extra), columns=3)
+    assert rows.shape == (SWITCH_CYCLES, 3)
+    return rows[:, 2]
+
+
+def test_switch_below_twenty_makes_no_phase_step(testbench):
+    """20 + 0 to 19 + (1 - 2^-24) and back on the RTL divider.
+
+    The divided clock's running phase (the sum of 16 + p) stays within one VCO period of
+    the ratio asked for, lined up by the path's latency, at every cycle. It catches an
+    integer that reaches p on another edge than its fraction: the divider that added the
+    integer as it arrived left a lasting step of -4 VCO periods here, and +4 on the way back.
+    """
+    p = switch_run(testbench)
+    error = mash.divider_error(p, switched_codes())
+    assert np.abs(error).max() <= ONE_PERIOD, f"phase error up to {np.abs(error).max() / mash.MODULUS:.3f} VCO periods"
+
+    divider = mash.Divider()
+    model = [divider.tick(int(code) >> mash.WIDTH, int(code) % mash.MODULUS) for code in switched_codes()]
+    assert p.tolist() == model
+
+
+def test_switch_catches_an_undelayed_integer(tmp_path):
+    rtl = logic_reset.faulty_copy(ROOT / "tests" / "faults" / "divider_ratio_undelayed.patch", tmp_path)
+    faulty = compile_bench(tmp_path, [SOURCES[0], rtl / "sscg_divider.sv", rtl / "sscg_mash.sv"])
+    error = mash.divider_error(switch_run(faulty), switched_codes())
+    assert np.abs(error).max() > ONE_PERIOD
+    assert error[SWITCH_BACK - 1] == pytest.approx(-4 * mash.MODULUS, abs=2 * mash.MODULUS)
 
 
 # the reader and the comparison on known and broken dumps

@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// Dumps the MASH output, its phase error and the divider code p after every clock edge
+// Dumps the MASH output, its phase error and the divider code p after every clock edge.
+// From +switch_at to +switch_back the ratio and fraction are +ratio2 and +frac2.
 module sscg_mash_tb;
 
     logic        clk = 1'b0;
@@ -12,6 +13,7 @@ module sscg_mash_tb;
     logic signed [26:0] phase;
 
     integer frac_code, ratio_code, step, cycles, hold_from, hold_cycles, cycle, dump;
+    integer frac2_code, ratio2_code, switch_at, switch_back;
     string  dump_name;
 
     sscg_divider dut (
@@ -38,6 +40,14 @@ module sscg_mash_tb;
             hold_from = -1;
         if (!$value$plusargs("hold_cycles=%d", hold_cycles))
             hold_cycles = 0;
+        if (!$value$plusargs("switch_at=%d", switch_at))
+            switch_at = cycles;
+        if (!$value$plusargs("switch_back=%d", switch_back))
+            switch_back = cycles;
+        if (!$value$plusargs("ratio2=%d", ratio2_code))
+            ratio2_code = ratio_code;
+        if (!$value$plusargs("frac2=%d", frac2_code))
+            frac2_code = frac_code;
         rst_n = 1'b0;
         frac = frac_code[23:0];
         ratio = ratio_code[4:0];
@@ -57,6 +67,11 @@ module sscg_mash_tb;
         for (cycle = 0; cycle < cycles; cycle = cycle + 1) begin
             enable = !(cycle >= hold_from && cycle < hold_from + hold_cycles);
             frac = 24'(frac_code + cycle * step);
+            ratio = ratio_code[4:0];
+            if (cycle >= switch_at && cycle < switch_back) begin
+                frac = frac2_code[23:0];
+                ratio = ratio2_code[4:0];
+            end
             @(posedge clk);
             #1;
             $fdisplay(dump, "%0d %0d %0d", dut.mash.out, phase, p);
