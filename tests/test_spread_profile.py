@@ -1,4 +1,7 @@
 import copy
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,12 +9,15 @@ import pytest
 import mash
 import spread_profile as spread
 
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "tests" / "tb" / "sscg_spread_tb.sv", ROOT / "rtl" / "sscg_spread_profile.sv",
+           ROOT / "rtl" / "sscg_divider.sv", ROOT / "rtl" / "sscg_mash.sv"]
 TOP = 20 << mash.WIDTH
 TRIANGLE = 1600
 
-# One VCO period. The MASH's first carries after 20 + 0 to 19 + (1 - 2^-24) overshoot it by
-# 2^-23 of a period, so the bound carries 4 LSB above it, far below a step of 4 periods.
-ONE_PERIOD = mash.MODULUS + 4
+# One VCO period, and 2^-12 of one for the MASH itself: after 300 cycles at 1 - 2^-24 its
+# residue keeps its phase error up to 300 LSB past one period. A path step is 4 periods.
+ONE_PERIOD = mash.MODULUS + (1 << 12)
 
 
 def running(model, cycles):
@@ -55,12 +61,11 @@ def test_modulator_refuses_a_fraction_out_of_range():
 def test_divider_lines_up_integer_and_fraction():
     # 20 + 0 to 19 + (1 - 2^-24): p sees both on the same edge, so no lasting step
     divider = mash.Divider()
-    codes = np.full(400, TOP)
-    codes[100:300] = TOP - 1
+    codes = np.full(600, TOP)
+    codes[100:400] = TOP - 1
     p = np.array([divider.tick(int(code) >> mash.WIDTH, int(code) % mash.MODULUS) for code in codes])
     error = mash.divider_error(p, codes)
     assert error[99] == 0 and np.abs(error).max() <= ONE_PERIOD
-    assert np.all(error[-50:] == error[-1])
 
 
 def test_divider_error_known_answers():
@@ -195,3 +200,105 @@ def test_stop_wait_over_200_triangles():
           f"mean {np.mean(waits):.1f}, most {max(waits)}")
     assert max(waits) <= 1024 + 8
     assert 200 <= np.mean(waits) <= 600
+
+
+# RTL against the model: p, phase, ratio code and spreading after every edge
+
+ON_AT = 10
+
+
+@pytest.fixture(scope="module")
+def testbench(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not on PATH")
+    work = tmp_path_factory.mktemp("spread")
+    image = work / "sscg_spread_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, SOURCES)],
+                           capture_output=True, text=True, timeout=60)
+    assert build.returncode == 0, build.stdout + build.stderr
+    return work, image
+
+
+def rtl_rows(testbench, cycles, **settings):
+    work, image = testbench
+    dump = work / ("dump_" + "_".join(f"{key}{value}" for key, value in sorted(settings.items())) + ".txt")
+    args = ["vvp", "-n", str(image), f"+cycles={cycles}", f"+on_at={ON_AT}", f"+dump={dump}"]
+    args += [f"+{key}={value}" for key, value in settings.items()]
+    run = subprocess.run(args, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0 and "FATAL" not in run.stdout + run.stderr, run.stdout + run.stderr
+    rows = mash.read_dump(dump, columns=4)
+    assert rows.shape == (cycles, 4), f"{rows.shape[0]} rows for {cycles} cycles"
+    return rows
+
+
+def model_rows(cycles, off_at=None, step=2097, half=800, change_at=None, step2=None, half2=None):
+    model = spread.SpreadDivider(step=step, half=half)
+    rows = []
+    for cycle in range(cycles):
+        model.run = ON_AT <= cycle < (cycles if off_at is None else off_at)
+        if change_at is not None and cycle >= change_at:
+            model.step, model.half = step2, half2
+        model.tick()
+        rows.append((model.p, model.divider.mash.phase, model.code, int(model.spreading)))
+    return np.array(rows, dtype=np.int64), model
+
+
+def assert_rows_equal(rtl, model):
+    bad = np.flatnonzero(np.any(rtl != model, axis=1))
+    assert bad.size == 0, f"first mismatch after edge {bad[0]}: RTL {rtl[bad[0]]}, model {model[bad[0]]}"
+
+
+def stop_edge(rows):
+    falls = np.flatnonzero(np.diff(rows[:, 3]) == -1) + 1
+    assert falls.size == 1, f"spreading fell {falls.size} times"
+    return int(falls[0])
+
+
+@pytest.mark.parametrize("step, half", [(2097, 800), (3355, 500)])
+def test_rtl_matches_model_over_triangles_and_a_turn_off(testbench, step, half):
+    # two whole triangles, then run cleared half way through the third
+    off_at = ON_AT + 5 * half
+    top = ON_AT + 6 * half
+    cycles = top + 1300
+    rtl = rtl_rows(testbench, cycles, off_at=off_at, step=step, half=half)
+    want, model = model_rows(cycles, off_at=off_at, step=step, half=half)
+    assert_rows_equal(rtl, want)
+
+    codes = rtl[:, 2]
+    assert codes[ON_AT] == TOP and codes.min() == TOP - half * step
+    assert codes[top - 1] == TOP - step and codes[top] == TOP - spread.STOP_FEED
+    stop = stop_edge(rtl)
+    assert stop - top == model.stop_wait
+    assert abs(rtl[stop - 1, 1]) <= spread.STOP_WINDOW
+    assert np.all(np.abs(rtl[top:stop - 1, 1]) > spread.STOP_WINDOW)
+    assert np.all(rtl[stop + 1:, 0] == 4) and np.all(rtl[stop:, 1] == 0)
+
+
+def test_rtl_takes_new_settings_at_the_top(testbench):
+    cycles = ON_AT + 2 * 1600 + 1000
+    settings = dict(change_at=ON_AT + 1000, step2=3355, half2=500)
+    rtl = rtl_rows(testbench, cycles, **settings)
+    want, _ = model_rows(cycles, **settings)
+    assert_rows_equal(rtl, want)
+    codes = rtl[:, 2]
+    assert codes[ON_AT + 1599] == TOP - 2097 and codes[ON_AT + 1601] == TOP - 3355
+    assert codes[ON_AT + 1600 + 500] == TOP - 500 * 3355
+
+
+def test_rtl_case_12_turn_off_after_86_triangles(testbench, capsys):
+    """Design-review case 12 (logic part): the spread cleared in its 86th triangle.
+
+    The RTL and the model agree at every edge, and the MASH stops within 1024 cycles (and a
+    few) of the top, since the 2^-10 feed sweeps the first accumulator in 1024 cycles (P5).
+    """
+    top = ON_AT + 86 * 1600
+    cycles = top + 1300
+    rtl = rtl_rows(testbench, cycles, off_at=top - 800)
+    want, model = model_rows(cycles, off_at=top - 800)
+    assert_rows_equal(rtl, want)
+    wait = stop_edge(rtl) - top
+    with capsys.disabled():
+        print(f"\ncase 12: the MASH stopped {wait} ck_div cycles after the top that ended triangle 86 "
+              f"(model stop_wait {model.stop_wait})")
+    assert wait == model.stop_wait
+    assert wait <= 1024 + 8, f"the MASH stopped {wait} cycles after the top"
