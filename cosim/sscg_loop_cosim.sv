@@ -66,9 +66,16 @@ module sscg_loop_cosim (
 
     assign core_ref = writing ? write_clk : ref_clk;
 
-    // The triangle profile that will drive the MASH's fraction is not built, so the
-    // fraction is forced from the preset.
-    initial force core.fraction = frac;
+    // The deck checks the MASH's codes at a fixed fraction, so the profile's ratio code and
+    // the MASH's enable are forced from the presets, in place of the triangle.
+    logic [28:0] ratio_code;
+
+    assign ratio_code = {ratio, frac};
+
+    initial begin
+        force core.ratio_code  = ratio_code;
+        force core.mash_enable = 1'b1;
+    end
 
     sscg_logic core (
         .ref_clk    (core_ref),

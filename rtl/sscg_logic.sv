@@ -1,10 +1,12 @@
 `timescale 1ns / 1ps
 
 // Control logic of the clock IP, in two clock domains. The ck_ref domain holds the
-// registers and the sequencer; the ck_div domain holds the divider code with its MASH,
-// the edge counter for the frequency windows and the reference watchdog. Every signal
-// that crosses passes a two-flop synchroniser: single bits directly, the edge count as
-// a Gray code, and the ratio and spread settings as one word by request and acknowledge.
+// registers and the sequencer; the ck_div domain holds the triangle profile and the
+// divider code with its MASH, the edge counter for the frequency windows and the
+// reference watchdog. Every signal that crosses passes a two-flop synchroniser: single
+// bits directly, the edge count as a Gray code, and the ratio and spread settings as one
+// word by request and acknowledge. The spread runs while the sequencer reports lock, and
+// the sequencer waits for it to stop before a band search.
 
 module sscg_logic (
     input  logic        ref_clk,
@@ -44,19 +46,16 @@ module sscg_logic (
     logic        ref_lost_seen, watchdog_ack;
     logic [1:0]  ref_phase;
     logic        clear_en, locked_ref, cp_en_ref, cal_done, cal_fail;
+    logic        spread_allowed, spreading_seen;
 
     // ck_div domain
     logic [7:0]  edges_gray;
     logic        ref_lost;
-    logic [23:0] fraction;
-    logic        mash_enable;
-
-    // The spread settings and the MASH phase wait for the triangle profile and the stop
-    // rule, so they have no reader yet.
-    /* verilator lint_off UNUSEDSIGNAL */
     logic [37:0] settings_div;
+    logic        spread_allowed_div, spreading;
+    logic [28:0] ratio_code;
+    logic        mash_enable;
     logic signed [26:0] mash_phase;
-    /* verilator lint_on UNUSEDSIGNAL */
 
     // resets
     sscg_reset_sync ref_reset (
@@ -121,6 +120,13 @@ module sscg_logic (
         .q     (ref_lost_seen)
     );
 
+    sscg_sync spreading_sync (
+        .clk   (ref_clk),
+        .rst_n (ref_rst_n),
+        .d     (spreading),
+        .q     (spreading_seen)
+    );
+
     // watchdog toggle, flipped on every second reference edge
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n)
@@ -141,6 +147,7 @@ module sscg_logic (
         .cal_done      (cal_done),
         .cal_fail      (cal_fail),
         .lost_lock_set (lost_lock_set),
+        .spread_active (spreading_seen),
         .vctrl_high    (vctrl_high_seen),
         .vctrl_low     (vctrl_low_seen),
         .band          (band),
@@ -168,6 +175,7 @@ module sscg_logic (
         .vctrl_high    (vctrl_high_seen),
         .vctrl_low     (vctrl_low_seen),
         .edges         (edges_seen),
+        .spread_idle   (!spreading_seen),
         .ref_lost      (ref_lost_seen),
         .bias_en       (bias_en),
         .fast          (fast),
@@ -177,6 +185,7 @@ module sscg_logic (
         .band          (band),
         .trim          (trim),
         .locked        (locked_ref),
+        .spread_allowed(spread_allowed),
         .cal_done      (cal_done),
         .cal_fail      (cal_fail),
         .lost_lock_set (lost_lock_set),
@@ -211,17 +220,32 @@ module sscg_logic (
         .ref_lost   (ref_lost)
     );
 
-    // The triangle profile and the spread's on and off sequence are not built yet. Until
-    // they are, spread_en, SPREAD_STEP and SPREAD_HALF cross into ck_div and are not used,
-    // and the MASH runs on a zero fraction, so the ratio stays at its integer value.
-    assign fraction    = 24'd0;
-    assign mash_enable = 1'b1;
+    // spread: the profile runs while spread_en is set and the sequencer is locked
+    sscg_sync allowed_sync (
+        .clk   (ck_div),
+        .rst_n (div_rst_n),
+        .d     (spread_allowed),
+        .q     (spread_allowed_div)
+    );
+
+    sscg_spread_profile profile (
+        .ck_div      (ck_div),
+        .rst_n       (div_rst_n),
+        .run         (settings_div[37] & spread_allowed_div),
+        .ratio       (settings_div[4:0]),
+        .step        (settings_div[36:21]),
+        .half        (settings_div[20:5]),
+        .phase       (mash_phase),
+        .ratio_code  (ratio_code),
+        .mash_enable (mash_enable),
+        .spreading   (spreading)
+    );
 
     sscg_divider divider (
         .ck_div      (ck_div),
         .rst_n       (div_rst_n),
-        .ratio       (settings_div[4:0]),
-        .fraction    (fraction),
+        .ratio       (ratio_code[28:24]),
+        .fraction    (ratio_code[23:0]),
         .mash_enable (mash_enable),
         .p           (p),
         .phase       (mash_phase)

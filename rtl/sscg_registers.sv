@@ -17,6 +17,7 @@ module sscg_registers (
     input  logic        cal_done,
     input  logic        cal_fail,
     input  logic        lost_lock_set,
+    input  logic        spread_active,
     input  logic        vctrl_high,
     input  logic        vctrl_low,
     input  logic [3:0]  band,
@@ -79,7 +80,7 @@ module sscg_registers (
     always_comb begin
         case (reg_addr)
             CTRL:        reg_rdata = {12'd0, manual, relock_en, spread_en, enable};
-            STATUS:      reg_rdata = {10'd0, vctrl_low, vctrl_high, lost_lock, cal_fail, cal_done, locked};
+            STATUS:      reg_rdata = {9'd0, spread_active, vctrl_low, vctrl_high, lost_lock, cal_fail, cal_done, locked};
             CODES:       reg_rdata = {7'd0, band, trim};
             RATIO:       reg_rdata = {11'd0, ratio};
             SPREAD_STEP: reg_rdata = spread_step;

@@ -24,6 +24,7 @@ module sscg_sequencer (
     input  logic       vctrl_high,
     input  logic       vctrl_low,
     input  logic [7:0] edges,
+    input  logic       spread_idle,
     input  logic       ref_lost,
 
     // loop control
@@ -37,6 +38,7 @@ module sscg_sequencer (
 
     // status
     output logic       locked,
+    output logic       spread_allowed,
     output logic       cal_done,
     output logic       cal_fail,
     output logic       lost_lock_set,
@@ -153,6 +155,10 @@ module sscg_sequencer (
                             resumed   <= 1'b0;
                             band_code <= BAND_FIRST;
                             trim_code <= TRIM_MID;
+                        end else if (timer == START_LAST && !spread_idle) begin
+                            // A spread still running stops at its top and then by the stop
+                            // rule, which can take 2600 ck_div cycles, so START waits for it.
+                            timer <= START_LAST;
                         end else if (timer == START_LAST) begin
                             state     <= BAND;
                             if (manual)
@@ -338,6 +344,14 @@ module sscg_sequencer (
                 endcase
             end
         end
+    end
+
+    // spread permission, from a flop because it crosses into ck_div
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            spread_allowed <= 1'b0;
+        else
+            spread_allowed <= state == LOCKED;
     end
 
 endmodule

@@ -75,15 +75,19 @@ def test_a_listed_miss_that_did_not_run_fails():
 
 
 @pytest.mark.parametrize("name", ["logic_misses_no_reason.toml", "logic_misses_twice.toml",
-                                  "logic_misses_garbled.toml", "logic_misses_absent.toml"])
+                                  "logic_misses_garbled.toml", "logic_misses_absent.toml",
+                                  "logic_misses_keyless.toml"])
 def test_bad_miss_lists_fail(name):
     with pytest.raises(measure.MeasureError):
         bench_logic.read_misses(CASES / name)
 
 
+def test_an_empty_miss_list_lists_nothing():
+    assert bench_logic.read_misses(CASES / "logic_misses_empty.toml") == {}
+
+
 def test_the_committed_misses_name_cocotb_tests():
     misses = bench_logic.read_misses()
-    assert misses
     assert all(key.split(".")[0] in bench_logic.TESTS for key in misses)
 
 

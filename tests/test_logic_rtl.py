@@ -85,12 +85,25 @@ def test_missing_rtl_fails(tmp_path):
 
 # sequencer runs on a crude plant
 
-@pytest.mark.parametrize("scenario", ["normal", "settle", "unreachable", "no_lock", "lost"])
-def test_smoke_run_passes(scenario):
+def smoke_failures(scenario, rtl=logic_reset.RTL):
     with tempfile.TemporaryDirectory() as scratch:
-        text = logic_reset.icarus(SMOKE, logic_reset.sources(), scratch, [f"+scenario={scenario}"])
+        text = logic_reset.icarus(SMOKE, logic_reset.sources(rtl), scratch, [f"+scenario={scenario}"])
     failures = re.findall(r"^smoke_failures = (\d+)$", text, re.MULTILINE)
-    assert failures == ["0"], text
+    assert len(failures) == 1, text
+    return int(failures[0]), text
+
+
+@pytest.mark.parametrize("scenario", ["normal", "settle", "unreachable", "no_lock", "lost",
+                                      "spread_relock", "spread_search"])
+def test_smoke_run_passes(scenario):
+    failures, text = smoke_failures(scenario)
+    assert failures == 0, text
+
+
+def test_smoke_run_catches_a_search_that_does_not_wait_for_the_spread(tmp_path):
+    rtl = logic_reset.faulty_copy(ROOT / "tests" / "faults" / "sequencer_no_spread_wait.patch", tmp_path)
+    failures, text = smoke_failures("spread_relock", rtl)
+    assert failures > 0 and "FAIL" in text and "band search only after spread_idle" in text, text
 
 
 def test_smoke_run_refuses_an_unknown_scenario():

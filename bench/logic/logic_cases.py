@@ -21,6 +21,7 @@ TARGET_HZ = 1.0e9
 
 # status bits and registers
 LOCKED, CAL_DONE, CAL_FAIL, LOST_LOCK = 0, 1, 2, 3
+SPREAD_ACTIVE = 6
 CTRL, STATUS, CODES, RATIO, SPREAD_STEP, SPREAD_HALF = range(6)
 
 LOCK_LIMIT = 20 * US           # lock from reset, band search included
@@ -233,6 +234,8 @@ async def register_reset_values(dut):
     for addr, value in expected.items():
         read = await h.read(addr)
         h.check(f"reset_value_{addr}", read == value, f"register {addr} reads {read:#06x}, not {value:#06x}")
+    status = await h.read(STATUS)
+    h.check("reset_spread_idle", not (status >> SPREAD_ACTIVE) & 1, f"STATUS reads {status:#06x}")
     finish(h)
 
 

@@ -1,0 +1,3 @@
+# a list of misses with no entries
+
+miss = []

@@ -1,0 +1,1 @@
+# a list of misses whose key is missing
