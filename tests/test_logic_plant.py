@@ -318,3 +318,18 @@ def test_checks_count_and_write_what_the_bench_reads(tmp_path):
     failures, count, table = bench_logic.read_results(path)
     assert (failures, count) == (1, 4)
     assert table["case.one"]["first"] == "second run failed"
+
+
+# blend of two fits
+def test_blend_moves_from_one_fit_to_the_other():
+    slow, fast = models.Scaled(LinearFit(), scale=0.9), models.Scaled(LinearFit(), scale=1.2)
+    blend = models.Blend(slow, fast)
+    assert blend.frequency(7, 16, 0.85) == pytest.approx(0.9e9)
+    blend.weight = 1.0
+    assert blend.frequency(7, 16, 0.85) == pytest.approx(1.2e9)
+    blend.weight = 0.5
+    assert blend.frequency(7, 16, 0.85) == pytest.approx(math.sqrt(0.9 * 1.2) * 1e9)
+    step = 1e-4
+    slope = (blend.frequency(7, 16, 0.85 + step) - blend.frequency(7, 16, 0.85 - step)) / (2 * step)
+    assert blend.kvco(7, 16, 0.85) == pytest.approx(slope, rel=1e-4)
+    assert blend.params is slow.params

@@ -876,3 +876,68 @@ async def l4_pause_in_fail(dut):
     h.check("search_ends_inside", release is not None and h.outputs["cp_en"], "the hold was never released")
     await fail_then_pause(h, "lock timeout")
     finish(h)
+
+
+
+# design review 8: with the spread on, the oscillator moves from the cold fit to the hot
+# one, and neither lock nor spread_up may give
+SPREAD_UP = 0.0005
+SPREAD_WARMUP = 1600           # reference cycles, one triangle
+AVERAGE_1US = 50               # reference cycles
+DRIFT_STEP = 10                # reference cycles between moves of the blend
+
+# The fits' frequencies at the lock codes are about 23% apart, about 12 trim steps. A die
+# takes seconds for that, which the bench cannot afford; over 1.8 ms the steps come 4800
+# to 8200 cycles apart, against the hold-off of 4000, so the tracking runs near its limit.
+DRIFT_TIME = 1800 * US
+
+
+@cocotb.test()
+async def dr8_temperature_drift(dut):
+    fit = models.Blend(models.load_fit("cold"), models.load_fit("hot"))
+    h = await locked_start(dut, "dr8_temperature_drift", fit)
+    if h is None:
+        return
+    plant = h.plant
+    h.ratio = 19.95
+    codes = (h.outputs["band"], h.outputs["trim"])
+    begin = plant.now
+    peak = [0.0, begin]
+    span = [plant.vctrl, plant.vctrl]
+    seen = [len(plant.ref_edges)]
+
+    def clock(plant, changed):
+        span[0], span[1] = min(span[0], plant.vctrl), max(span[1], plant.vctrl)
+        if len(plant.ref_edges) == seen[0]:
+            return
+        seen[0] = len(plant.ref_edges)
+        f = mean_frequency(plant, AVERAGE_1US)
+        if f > peak[0]:
+            peak[:] = [f, plant.now]
+
+    plant.listeners.append(clock)
+    await h.write(CTRL, 0x0007)
+    await h.ref_cycles(SPREAD_WARMUP)
+
+    cycles = DRIFT_TIME // CYCLE
+    for k in range(0, cycles, DRIFT_STEP):
+        fit.weight = k / cycles
+        plant._frequency = None
+        await h.ref_cycles(DRIFT_STEP)
+    fit.weight = 1.0
+    await h.ref_cycles(SPREAD_WARMUP)
+
+    steps = changes(h, "trim", begin)
+    h.note("codes_and_trim_steps", [codes, [v for _, v in steps]])
+    h.note("cycles_between_steps", [round((b - a) / CYCLE) for (a, _), (b, _) in zip(steps, steps[1:])])
+    h.note("peak_1us_ghz", [round(peak[0] / 1e9, 6), round((peak[1] - begin) / US, 1)])
+    h.note("vctrl_span_v", [round(v, 3) for v in span])
+    ratios = {16 + v for _, v in changes(h, "p", begin)}
+    h.check("spread_active", len(ratios) >= 3, f"p took {sorted(ratios)} with spread_en set")
+    h.check("trim_tracks_the_drift", len(steps) >= 2, f"trim steps {steps}")
+    h.check("lock_held_through_drift", not changes(h, "locked", begin) and not h.status_bit(LOST_LOCK),
+            f"locked {changes(h, 'locked', begin)[:4]}, status {h.status:#06x}")
+    limit = 20 * 50e6 * (1 + SPREAD_UP)
+    h.check("clock_within_spread_up", peak[0] <= limit,
+            f"{peak[0] / 1e9:.6f} GHz over the 1 us ending {(peak[1] - begin) / US:.1f} us after the spread was set")
+    finish(h)

@@ -110,3 +110,29 @@ class Squeezed:
     def kvco(self, band, trim, vctrl):
         f = self.fit.frequency(band, trim, vctrl)
         return self.power * self.frequency(band, trim, vctrl) / f * self.fit.kvco(band, trim, vctrl)
+
+
+class Blend:
+    """The oscillator of fit A moving toward that of fit B as WEIGHT goes from 0 to 1.
+
+    Frequencies mix on a log scale, so every setting moves by the same factor at a
+    given weight. The pump, filter and PFD stay those of A.
+    """
+
+    def __init__(self, a, b):
+        self.fit = a
+        self.other = b
+        self.weight = 0.0
+
+    def __getattr__(self, name):
+        return getattr(self.fit, name)
+
+    def frequency(self, band, trim, vctrl):
+        f_a = self.fit.frequency(band, trim, vctrl)
+        f_b = self.other.frequency(band, trim, vctrl)
+        return f_a * np.power(f_b / f_a, self.weight)
+
+    def kvco(self, band, trim, vctrl):
+        share_a = (1 - self.weight) * self.fit.kvco(band, trim, vctrl) / self.fit.frequency(band, trim, vctrl)
+        share_b = self.weight * self.other.kvco(band, trim, vctrl) / self.other.frequency(band, trim, vctrl)
+        return self.frequency(band, trim, vctrl) * (share_a + share_b)
