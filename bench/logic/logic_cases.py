@@ -879,23 +879,23 @@ async def l4_pause_in_fail(dut):
 
 
 
-# design review 8: with the spread on, the oscillator moves from the cold fit to the hot
-# one, and neither lock nor spread_up may give
+# design review 8: with the spread on, the oscillator moves from one crossing's fit to the
+# other's, and neither lock nor spread_up may give
 SPREAD_UP = 0.0005
 SPREAD_WARMUP = 1600           # reference cycles, one triangle
 AVERAGE_1US = 50               # reference cycles
 DRIFT_STEP = 10                # reference cycles between moves of the blend
 
 # The fits' frequencies at the lock codes are about 23% apart, about 12 trim steps. A die
-# takes seconds for that, which the bench cannot afford; over 1.8 ms the steps come 4800
-# to 8200 cycles apart, against the hold-off of 4000, so the tracking runs near its limit.
+# takes seconds for that, which the bench cannot afford. Over 1.8 ms the steps from cold to
+# hot come 4800 to 8200 cycles apart, against the hold-off of 4000, so the tracking runs
+# near its limit.
 DRIFT_TIME = 1800 * US
 
 
-@cocotb.test()
-async def dr8_temperature_drift(dut):
-    fit = models.Blend(models.load_fit("cold"), models.load_fit("hot"))
-    h = await locked_start(dut, "dr8_temperature_drift", fit)
+async def temperature_drift(dut, case, start, end):
+    fit = models.Blend(models.load_fit(start), models.load_fit(end))
+    h = await locked_start(dut, case, fit)
     if h is None:
         return
     plant = h.plant
@@ -905,12 +905,20 @@ async def dr8_temperature_drift(dut):
     peak = [0.0, begin]
     span = [plant.vctrl, plant.vctrl]
     seen = [len(plant.ref_edges)]
+    locked_since = [begin]
 
+    # clk_out is held low while locked is low, so only windows locked throughout count
     def clock(plant, changed):
         span[0], span[1] = min(span[0], plant.vctrl), max(span[1], plant.vctrl)
+        if not h.locked:
+            locked_since[0] = None
+        elif locked_since[0] is None:
+            locked_since[0] = plant.now
         if len(plant.ref_edges) == seen[0]:
             return
         seen[0] = len(plant.ref_edges)
+        if locked_since[0] is None or plant.ref_edges[-AVERAGE_1US - 1][0] < locked_since[0]:
+            return
         f = mean_frequency(plant, AVERAGE_1US)
         if f > peak[0]:
             peak[:] = [f, plant.now]
@@ -941,3 +949,13 @@ async def dr8_temperature_drift(dut):
     h.check("clock_within_spread_up", peak[0] <= limit,
             f"{peak[0] / 1e9:.6f} GHz over the 1 us ending {(peak[1] - begin) / US:.1f} us after the spread was set")
     finish(h)
+
+
+@cocotb.test()
+async def dr8_temperature_drift(dut):
+    await temperature_drift(dut, "dr8_temperature_drift", "cold", "hot")
+
+
+@cocotb.test()
+async def dr8_temperature_drift_down(dut):
+    await temperature_drift(dut, "dr8_temperature_drift_down", "hot", "cold")
