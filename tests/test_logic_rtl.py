@@ -136,3 +136,31 @@ def test_watchdog_fires_when_the_reference_stops():
     alarms, text = watchdog("+cycles=2000", "+offset_ps=0", "+stop_at=1000")
     delay = re.findall(r"^alarm (\d+) ck_div cycles after the reference stopped$", text, re.MULTILINE)
     assert alarms == 1 and len(delay) == 1 and 6 <= int(delay[0]) <= 9, text
+
+
+# the watchdog's alarm and answer
+
+HANDSHAKE = ROOT / "tests" / "tb" / "sscg_watchdog_handshake_tb.sv"
+
+
+def handshake_failures(rtl=logic_reset.RTL):
+    with tempfile.TemporaryDirectory() as scratch:
+        text = logic_reset.icarus(HANDSHAKE, [Path(rtl) / "sscg_ref_watchdog.sv", Path(rtl) / "sscg_sync.sv"],
+                                  scratch)
+    failures = re.findall(r"^handshake_failures = (\d+)$", text, re.MULTILINE)
+    assert len(failures) == 1, text
+    return int(failures[0]), text
+
+
+def test_watchdog_alarm_waits_for_its_answer():
+    failures, text = handshake_failures()
+    assert failures == 0, text
+
+
+@pytest.mark.parametrize("old, new", [
+    ("if (silent && answered)", "if (silent)"),
+    ("ref_lost <= silent || !answered;", "ref_lost <= silent;"),
+])
+def test_watchdog_handshake_finds_a_broken_alarm(tmp_path, old, new):
+    failures, _ = handshake_failures(patched(tmp_path, "sscg_ref_watchdog.sv", old, new))
+    assert failures > 0
