@@ -2,6 +2,7 @@
 
 import csv
 import sys
+from dataclasses import replace
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -19,14 +20,11 @@ import sequencer
 import spice
 from bench_tuning import MID_TRIM, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core
 
-TARGET_HZ = 1.0e9
-TRIM_SWEEP = (0, 8, 16, 24, 31)
-COARSE_BANDS = (0, 5, 10, 15)
+TARGET_HZ = bench_tuning.LOCK_HZ
+KVCO_VCTRL = (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)
 PUMP_SWEEP = (0.05, 1.75, 0.1)   # vctrl from, to and step, V
 SOURCES = 12            # noise sources listed
 JITTER_CORNER = "slow"  # the specification's jitter corner
-NEAR = 0.12             # bands this close to the target are measured, not interpolated
-BATCH = 15              # tuning points a run, so that a run is one ngspice process
 
 # filter impedance probe
 AC_LOW = 1e3
@@ -39,85 +37,30 @@ PFD_ZERO = 3
 PFD_SWEEP = tuple(k * 0.25e-9 for k in range(8, 19))     # 2.0 to 4.5 ns
 
 
-def core_points(core, points):
-    """Frequencies of POINTS, at most BATCH to an ngspice run."""
-    found = []
-    for start in range(0, len(points), BATCH):
-        found += core.frequencies(points[start:start + BATCH])
-    return found
+def search_figures(core, target=TARGET_HZ):
+    """The fit's oscillator figures from the tuning bench's search for TARGET on CORE, the bands
+    either side of the band found, at mid trim, and the Kvco points at the codes found.
 
-
-def nearest_code(codes, frequencies, target):
-    """Highest running code at or below TARGET, or the lowest running code when all run fast."""
-    running = [(c, f) for c, f in zip(codes, frequencies) if f > 0]
-    if not running:
-        raise measure.MeasureError("no code runs")
-    below = [c for c, f in running if f <= target]
-    return max(below) if below else min(c for c, _ in running)
-
-
-def band_frequencies(core, bands):
-    """Each band at mid trim and 0.85 V; a band whose tank does not oscillate reads 0 Hz.
-
-    The core measures a run's points in order and stops at the first that does not
-    oscillate, so the points after it are run again without it.
+    The fit takes every point that ran: the search's bands at mid trim, its trims in the band
+    found and the control voltages there. Returns the figures, the codes' frequency and the
+    centred-difference Kvco at each of KVCO_VCTRL.
     """
-    found = {}
-    todo = list(bands)
-    while todo:
-        try:
-            found.update(zip(todo, core_points(core, [(b, MID_TRIM, VCTRL_MID) for b in todo])))
-            todo = []
-        except measure.MeasureError:
-            done = [b for b in todo if (b, MID_TRIM, VCTRL_MID) in core.known]
-            found.update((b, core.known[(b, MID_TRIM, VCTRL_MID)]) for b in done)
-            rest = [b for b in todo if b not in done]
-            found[rest[0]] = 0.0
-            todo = rest[1:]
-    return [found[b] for b in bands]
+    band, trim = bench_tuning.lock_codes(core, target)
+    sides = [(b, MID_TRIM, VCTRL_MID) for b in (band - 1, band + 1) if b in bench_tuning.BANDS]
+    slopes = [(band, trim, v) for vctrl in KVCO_VCTRL for v in bench_tuning.kvco_points(vctrl)]
+    core.frequencies(sides + slopes)
+    gains = {vctrl: bench_tuning.kvco(core, band, trim, vctrl) for vctrl in KVCO_VCTRL}
 
-
-def near_bands(codes, frequencies, bands, target, share=NEAR):
-    """Bands whose frequency, interpolated in log f from the running CODES, lies within SHARE
-    of TARGET, with the two bands either side of it; every band if fewer than two run."""
-    running = [(c, f) for c, f in zip(codes, frequencies) if f > 0]
-    if len(running) < 2:
-        return list(bands)
-    known, values = zip(*sorted(running))
-    logs = np.interp(bands, known, np.log(values))
-    near = {b for b, log in zip(bands, logs) if abs(log - np.log(target)) <= np.log(1 + share)}
-    below = [b for b, log in zip(bands, logs) if log <= np.log(target)]
-    above = [b for b, log in zip(bands, logs) if log > np.log(target)]
-    near |= {max(below)} if below else set()
-    near |= {min(above)} if above else set()
-    return sorted(near)
-
-
-def measure_core(env, workdir):
-    """A few bands at mid trim, then those near the target, a trim sweep in the band nearest
-    the target, and vctrl there."""
-    core = Core(env, workdir)
-    bands = list(bench_tuning.BANDS)
-    coarse = [b for b in COARSE_BANDS if b in bands]
-    found = dict(zip(coarse, band_frequencies(core, coarse)))
-    near = [b for b in near_bands(coarse, [found[b] for b in coarse], bands, TARGET_HZ) if b not in found]
-    found.update(zip(near, band_frequencies(core, near)))
-    bands = sorted(found)
-    band_hz = [found[b] for b in bands]
-    band = nearest_code(bands, band_hz, TARGET_HZ)
-
-    trim_hz = core_points(core, [(band, t, VCTRL_MID) for t in TRIM_SWEEP])
-    curve = np.polynomial.polynomial.polyfit(TRIM_SWEEP, trim_hz, 2)
-    every = np.polynomial.polynomial.polyval(np.arange(32), curve)
-    trim = nearest_code(list(range(32)), every, TARGET_HZ)
-
-    volts = (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)
-    vctrl_hz = core_points(core, [(band, trim, v) for v in volts])
-    return {
-        "band_codes": bands, "band_hz": band_hz,
-        "trim_band": band, "trim_codes": list(TRIM_SWEEP), "trim_hz": trim_hz,
-        "kvco_band": band, "kvco_trim": trim, "vctrl_v": list(volts), "vctrl_hz": vctrl_hz,
+    known = core.known
+    bands = sorted(b for b, t, v in known if t == MID_TRIM and v == VCTRL_MID)
+    trims = sorted(t for b, t, v in known if b == band and v == VCTRL_MID)
+    volts = sorted(v for b, t, v in known if b == band and t == trim)
+    figures = {
+        "band_codes": bands, "band_hz": [known[(b, MID_TRIM, VCTRL_MID)] for b in bands],
+        "trim_band": band, "trim_codes": trims, "trim_hz": [known[(band, t, VCTRL_MID)] for t in trims],
+        "kvco_band": band, "kvco_trim": trim, "vctrl_v": volts, "vctrl_hz": [known[(band, trim, v)] for v in volts],
     }
+    return figures, known[(band, trim, VCTRL_MID)], gains
 
 
 def pump_curve(volts, up, dn):
@@ -267,7 +210,8 @@ def measure_pfd(env, workdir):
 
 
 def measure_blocks(env):
-    """Every figure of the fit table at this corner: the core's runs beside the other blocks'."""
+    """Every figure of the fit table at this corner, the codes' frequency and their Kvco: the
+    core's runs beside the other blocks'."""
     where = spice.corner(env)["dir"]
     figures = {}
 
@@ -275,9 +219,9 @@ def measure_blocks(env):
         for job in (pump_currents, measure_filter, measure_vgm, measure_bias, measure_pfd):
             figures.update(job(env, where / job.__name__))
 
-    core, _ = spice.side_by_side([lambda: measure_core(env, where / "tuning"), others])
+    (core, f_codes, gains), _ = spice.side_by_side([lambda: search_figures(Core(env, where / "tuning")), others])
     figures.update(core)
-    return figures
+    return figures, f_codes, gains
 
 
 def write_figures(path, corner, figures):
@@ -318,9 +262,12 @@ def print_jitter(where, figures, top=SOURCES):
             print(f"{name} = {value:.4g}")
 
 
-def loop_figures(fit):
-    """Least phase margin and the crossover's span over the vctrl window at the measured codes."""
-    found = [loop.crossover(fit.loop_params(v)) for v in (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)]
+def loop_figures(fit, gains):
+    """Least phase margin and the crossover's span over the Kvco of GAINS, a value for each vctrl,
+    with the fit's pump and filter."""
+    if not gains:
+        raise measure.MeasureError("no Kvco for the loop figures")
+    found = [loop.crossover(replace(fit.params, kvco=kvco)) for kvco in gains.values()]
     return {
         "phase_margin_deg": min(margin for _, margin in found),
         "crossover_low_mhz": min(f for f, _ in found) / 1e6,
@@ -337,10 +284,11 @@ def slowest(outcomes):
 
 def main(env):
     c = spice.corner(env)
-    figures = measure_blocks(env)
+    figures, f_codes, gains = measure_blocks(env)
     on_time = figures.pop("pfd_on_s")
     write_figures(c["dir"] / "fit.toml", c["name"], figures)
     fit = fits.Fit(c["name"], figures)
+    drift, worst_figure = fits.drift_pct(figures, fits.read_table()[c["name"]])
 
     # random jitter at the measured codes, an estimate that runs its own simulations
     if c["name"] == JITTER_CORNER:
@@ -356,10 +304,16 @@ def main(env):
     print(f"bias_start_us = {fit.bias_start_s * 1e6:.3f}")
     print(f"pfd_reset_ps = {fit.pfd_reset_s * 1e12:.1f}")
     print(f"phase_err_threshold_ns = {fit.phase_err_threshold_s * 1e9:.2f}")
+    print(f"search_band = {fit.kvco_band}")
+    print(f"search_trim = {fit.kvco_trim}")
+    print(f"search_freq_ghz = {f_codes / 1e9:.4f}")
+    print(f"search_offset_pct = {100 * (f_codes / TARGET_HZ - 1):.2f}")
     for v, name in ((VCTRL_LOW, "045"), (VCTRL_MID, "085"), (VCTRL_HIGH, "125")):
-        print(f"kvco_{name}_mhz_per_v = {fit.kvco(fit.kvco_band, fit.kvco_trim, v) / 1e6:.2f}")
+        print(f"kvco_{name}_mhz_per_v = {gains[v] / 1e6:.2f}")
+    print(f"# the fresh fit's largest difference from the committed table is in {worst_figure}")
+    print(f"fit_drift_pct = {drift:.3f}")
 
-    for name, value in loop_figures(fit).items():
+    for name, value in loop_figures(fit, gains).items():
         print(f"{name} = {value:.3f}")
 
     # lock from reset, the slowest of four starting phases of the divider

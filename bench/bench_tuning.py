@@ -299,14 +299,16 @@ def trim_search(core, targets, bands):
     return search_codes(measure_codes, len(TRIM_PINS), targets)
 
 
-def find_codes(env, workdir, target_hz=1.0e9, core=None):
-    """Band at mid trim, then trim, nearest TARGET_HZ at vctrl 0.85 V.
-
-    Returns band, trim, frequency in Hz and Kvco in Hz/V there.
-    """
-    core = core or Core(env, workdir)
+def lock_codes(core, target_hz=LOCK_HZ):
+    """Band at mid trim, then trim, nearest TARGET_HZ at vctrl 0.85 V."""
     band = band_search(core, [target_hz])[0]
-    trim = trim_search(core, [target_hz], [band])[0]
+    return band, trim_search(core, [target_hz], [band])[0]
+
+
+def find_codes(env, workdir, target_hz=LOCK_HZ, core=None):
+    """lock_codes on a new core, or CORE; returns band, trim, frequency in Hz and Kvco in Hz/V there."""
+    core = core or Core(env, workdir)
+    band, trim = lock_codes(core, target_hz)
     return band, trim, core.frequency(band, trim, VCTRL_MID), kvco(core, band, trim, VCTRL_MID)
 
 

@@ -8,9 +8,10 @@ The oscillator's frequency is taken as a product of three measured curves:
 
 F[band] is the frequency at mid trim and VFIT (0.85 V) for each of the 16 bands. Bands that
 were not measured are interpolated in log f over the code, and extrapolated with the slope of
-the nearest two measured bands. A band measured at 0 Hz does not oscillate and stays at 0 Hz. T is a least-squares parabola through a trim sweep in one band,
-normalised to mid trim, and V the parabola through three vctrl points at the chosen codes,
-normalised at VFIT. So Kvco scales with the frequency of the codes, and a fractional trim (vgm
+the nearest two measured bands. A band measured at 0 Hz does not oscillate and stays at 0 Hz.
+T is a least-squares parabola through the trims measured in one band, normalised to mid trim,
+and V the least-squares parabola through the vctrl points at the chosen codes, normalised at
+VFIT. So Kvco scales with the frequency of the codes, and a fractional trim (vgm
 on its way between codes) gives a frequency between theirs. vgm_zero_code is where vgm = 0 lies
 on the trim scale, the level from which vgm rises when the bias starts. Below code 0 the fit has
 no data, and the core is taken as stopped there.
@@ -43,6 +44,8 @@ SIGNED = ("fast_injection_codes", "vgm_zero_code")
 LISTS = ("band_codes", "band_hz", "trim_codes", "trim_hz", "vctrl_v", "vctrl_hz")
 CODES = ("trim_band", "kvco_band", "kvco_trim")
 PUMP = ("pump_v", "pump_up_a", "pump_dn_a")     # optional: without them the pump is ideal
+GRIDS = ("band_codes", "trim_codes", "vctrl_v", "pump_v")
+DRIFT_FLOOR = {"fast_injection_codes": 1.0, "vgm_zero_code": float(TRIMS)}    # scale of drift_pct, in codes
 
 
 class FitError(ValueError):
@@ -179,6 +182,52 @@ class Fit:
         """The same at another vctrl."""
         return LoopParams(icp=self.icp_a, kvco=float(self.kvco(self.kvco_band, self.kvco_trim, vctrl)),
                           r=self.r_ohm, c1=self.c1_f, c2=self.c2_f)
+
+
+def _difference(name, a, b):
+    """Relative difference of figure NAME between A and B, 1 for a full miss; see drift_pct."""
+    if name in CODES or name in GRIDS:
+        return 0.0 if np.array_equal(np.asarray(a, float), np.asarray(b, float)) else 1.0
+    a, b = np.asarray(a, float), np.asarray(b, float)
+    if name in PUMP:
+        scale = max(np.max(np.abs(a)), np.max(np.abs(b)))
+    else:
+        scale = np.maximum(np.maximum(np.abs(a), np.abs(b)), DRIFT_FLOOR.get(name, 0.0))
+    gap = np.abs(a - b)
+    return float(np.max(np.divide(gap, scale, out=np.zeros_like(gap), where=gap > 0)))
+
+
+def drift_pct(fresh, committed):
+    """Largest difference between two sections of the table, in percent, and the figure it is in.
+
+    Every figure counts, and the result does not depend on which section is which. A code or a
+    grid (band_codes, trim_codes, vctrl_v, pump_v) that differs is a full miss, 100%, and so is a
+    list whose grid differs. A frequency, or any other figure that is positive, counts relative
+    to the larger of the two values, so a band that stops on one side is a full miss too. The
+    pump's currents fall to zero at the ends of the sweep, so they count against the largest
+    current of either curve. The signed figures count against the larger value or a floor in
+    their own unit, whichever is larger: one trim code for fast_injection_codes, which lies near
+    zero, and the trim range for vgm_zero_code. A section that is missing a figure, holds one
+    the table does not know (its source line aside) or does not load as a fit raises FitError.
+    """
+    names = SCALARS + LISTS + CODES + PUMP
+    for label, section in (("fresh", fresh), ("committed", committed)):
+        missing = [k for k in names if k not in section]
+        unknown = [k for k in section if k not in names and k != "source"]
+        if missing or unknown:
+            raise FitError(f"{label} fit: missing {', '.join(missing) or 'nothing'}, unknown {', '.join(unknown) or 'nothing'}")
+        Fit(label, dict(section))
+    found = {}
+    for name in names:
+        a, b = fresh[name], committed[name]
+        grid = {"band_hz": "band_codes", "trim_hz": "trim_codes", "vctrl_hz": "vctrl_v",
+                "pump_up_a": "pump_v", "pump_dn_a": "pump_v"}.get(name)
+        if grid and _difference(grid, fresh[grid], committed[grid]):
+            found[name] = 1.0
+        else:
+            found[name] = _difference(name, a, b)
+    worst = max(sorted(found), key=found.get)
+    return 100 * found[worst], worst
 
 
 def read_table(path=TABLE):

@@ -159,3 +159,74 @@ def test_pump_curve_is_interpolated_and_optional():
         fits.Fit("typical", {**figures, **curve, "pump_up_a": [52e-6, -1e-6, 0.0]})
     with pytest.raises(fits.FitError):
         fits.Fit("typical", {**figures, **curve, "pump_v": [0.1, 1.6, 0.85]})
+
+
+# drift of a fresh fit from the committed table
+
+PUMP_CURVE = {"pump_v": [0.1, 0.85, 1.6], "pump_up_a": [52e-6, 50e-6, 0.0], "pump_dn_a": [0.0, 50e-6, 51e-6]}
+
+
+def committed():
+    return {**fits.read_table(TABLE)["typical"], **PUMP_CURVE, "source": "signoff sim"}
+
+
+def fresh(**changes):
+    figures = {k: v for k, v in committed().items() if k != "source"}
+    figures.update(changes)
+    return figures
+
+
+def test_drift_of_an_unchanged_fit_is_zero():
+    assert fits.drift_pct(fresh(), committed()) == (0.0, "band_codes")
+
+
+def test_drift_known_difference_in_both_orders():
+    # 10% up is 1/11 of the larger value, from either side
+    assert fits.drift_pct(fresh(r_ohm=22.6e3 * 1.1), committed()) == (pytest.approx(100 * 0.1 / 1.1), "r_ohm")
+    assert fits.drift_pct(committed() | {"r_ohm": 22.6e3 * 1.1}, fresh()) == (pytest.approx(100 * 0.1 / 1.1), "r_ohm")
+
+
+def test_drift_takes_the_worst_figure_in_either_order():
+    one = fresh(r_ohm=22.6e3 * 1.02, c1_f=26e-12 * 1.05)
+    two = fresh(r_ohm=22.6e3 * 1.05, c1_f=26e-12 * 1.02)
+    assert fits.drift_pct(one, committed()) == (pytest.approx(100 * 0.05 / 1.05), "c1_f")
+    assert fits.drift_pct(two, committed()) == (pytest.approx(100 * 0.05 / 1.05), "r_ohm")
+
+
+def test_drift_of_a_list_is_its_worst_point():
+    trims = [0.70e9, 0.84e9, 0.99e9 * 0.97, 1.14e9, 1.28e9]
+    assert fits.drift_pct(fresh(trim_hz=trims), committed()) == (pytest.approx(3.0), "trim_hz")
+
+
+def test_codes_and_grids_that_differ_are_a_full_miss():
+    assert fits.drift_pct(fresh(kvco_trim=17), committed()) == (100.0, "kvco_trim")
+    assert fits.drift_pct(fresh(vctrl_v=[0.45, 0.85, 1.24]), committed())[0] == 100.0
+    shorter = fresh(trim_codes=[0, 16, 31], trim_hz=[0.70e9, 0.99e9, 1.28e9])
+    assert fits.drift_pct(shorter, committed())[0] == 100.0
+    stopped = fresh(band_hz=fits.read_table(TABLE)["typical"]["band_hz"][:15] + [0.0])
+    assert fits.drift_pct(stopped, committed()) == (100.0, "band_hz")
+
+
+def test_signed_and_zero_figures_have_their_own_scale():
+    # 0.12 to -0.12 codes is a quarter of a code, not 200%
+    assert fits.drift_pct(fresh(fast_injection_codes=-0.12), committed()) == (pytest.approx(24.0), "fast_injection_codes")
+    # -288 against -280 codes is 8 of 288
+    assert fits.drift_pct(fresh(vgm_zero_code=-280.0), committed()) == (pytest.approx(100 * 8 / 288), "vgm_zero_code")
+    # the pump's ends at zero count against its largest current: 1 uA of 52
+    ends = fresh(pump_up_a=[52e-6, 50e-6, 1e-6])
+    assert fits.drift_pct(ends, committed()) == (pytest.approx(100 / 52), "pump_up_a")
+
+
+@pytest.mark.parametrize("change", [
+    {"r_ohm": None}, {"vhold_v": float("nan")}, {"band_hz": "1e9"}, {"trim_band": "seven"}, {"unknown_v": 1.0},
+])
+def test_garbled_or_missing_figures_fail_the_drift(change):
+    bad = fresh()
+    for key, value in change.items():
+        if value is None:
+            del bad[key]
+        else:
+            bad[key] = value
+    for pair in ((bad, committed()), (committed(), bad)):
+        with pytest.raises((fits.FitError, ValueError)):
+            fits.drift_pct(*pair)

@@ -50,56 +50,49 @@ def test_filter_values_fail_on_garbled_or_foreign_data():
 
 # code choice
 
-def test_nearest_code_takes_the_highest_slow_code_in_either_order():
-    assert bench_model.nearest_code([0, 1, 2, 3], [0.8e9, 0.95e9, 1.05e9, 1.2e9], 1e9) == 1
-    assert bench_model.nearest_code([3, 2, 1, 0], [1.2e9, 1.05e9, 0.95e9, 0.8e9], 1e9) == 1
-    assert bench_model.nearest_code([0, 1], [1.1e9, 1.2e9], 1e9) == 0
-    # a band that does not run is never chosen
-    assert bench_model.nearest_code([0, 1, 2, 3], [0.8e9, 0.95e9, 0.0, 0.0], 1e9) == 1
-    assert bench_model.nearest_code([0, 1, 2], [0.0, 1.1e9, 1.2e9], 1e9) == 1
-    with pytest.raises(measure.MeasureError):
-        bench_model.nearest_code([0, 1], [0.0, 0.0], 1e9)
+class Bands:
+    """A core whose band frequencies at mid trim are BANDS, 2% a trim code and 10% a volt about 0.85 V."""
 
-
-def test_near_bands_bracket_the_target():
-    # 0.7 GHz at band 0 to 1.6 GHz at band 15, log-linear: 1.0 GHz lies at band 6.5
-    codes = [0, 5, 10, 15]
-    values = [0.7e9 * (1.6 / 0.7) ** (c / 15) for c in codes]
-    near = bench_model.near_bands(codes, values, range(16), 1.0e9)
-    assert 6 in near and 7 in near
-    assert all(abs(np.log(0.7e9 * (1.6 / 0.7) ** (b / 15) / 1e9)) <= np.log(1.12) + 1e-9 or b in (6, 7)
-               for b in near)
-    assert 0 not in near and 15 not in near
-    # the target above every band: the top band is kept
-    assert bench_model.near_bands(codes, values, range(16), 3e9) == [15]
-    # too few bands run to interpolate: all are measured
-    assert bench_model.near_bands(codes, [0.0, 0.0, 1e9, 0.0], range(16), 1e9) == list(range(16))
-
-
-class DeadBands:
-    """A core whose bands in DEAD do not oscillate, measured in order as bench_tuning.Core does."""
-
-    def __init__(self, dead):
-        self.dead = dead
+    def __init__(self, bands):
+        self.bands = bands
         self.known = {}
-        self.runs = 0
+        self.asked = []
 
     def frequencies(self, points):
-        self.runs += 1
-        for point in points:
-            if point[0] in self.dead:
-                raise measure.MeasureError(f"band {point[0]}: no oscillation")
-            self.known[point] = 0.8e9 + 0.05e9 * point[0]
+        self.asked += [p for p in points if p not in self.known]
+        for band, trim, vctrl in points:
+            self.known[(band, trim, vctrl)] = self.bands[band] * (1 + 0.02 * (trim - 16)) * (1 + 0.1 * (vctrl - 0.85))
         return [self.known[p] for p in points]
 
+    def frequency(self, band, trim, vctrl):
+        return self.frequencies([(band, trim, vctrl)])[0]
 
-def test_band_frequencies_mark_dead_bands_and_keep_the_rest():
-    core = DeadBands({3, 14, 15})
-    found = bench_model.band_frequencies(core, range(16))
-    assert found[3] == 0.0 and found[14] == 0.0 and found[15] == 0.0
-    assert found[4] == pytest.approx(1.0e9)
-    assert sum(f > 0 for f in found) == 13
-    assert bench_model.band_frequencies(DeadBands(set()), range(4)) == pytest.approx([0.8e9, 0.85e9, 0.9e9, 0.95e9])
+
+def test_search_takes_the_nearest_band_just_above_the_target():
+    # band 4 runs 2.1% fast at mid trim, band 3 9% slow
+    bands = [0.64e9, 0.75e9, 0.85e9, 0.91e9, 1.021e9] + [1.1e9 * 1.05 ** k for k in range(11)]
+    core = Bands(bands)
+    figures, f_codes, gains = bench_model.search_figures(core)
+    assert (figures["kvco_band"], figures["kvco_trim"]) == (4, 15)
+    assert f_codes == pytest.approx(1.021e9 * 0.98)
+    assert figures["trim_band"] == 4 and 16 in figures["trim_codes"]
+    assert {3, 4, 5} <= set(figures["band_codes"])
+    assert figures["vctrl_v"] == [0.45, 0.55, 0.75, 0.85, 0.95, 1.15, 1.25]
+    # 10% a volt of the codes' frequency, from centred and one-sided differences alike
+    assert gains[0.85] == pytest.approx(0.1 * f_codes, rel=1e-6)
+    assert gains[0.45] == pytest.approx(0.1 * f_codes, rel=1e-6)
+    # the fit rebuilt from the search's own points, nothing measured twice
+    assert len(core.asked) == len(set(core.asked)) == len(core.known)
+    fit = fits.Fit("typical", {**fits.read_table(fits.Path(__file__).parent / "cases" / "fits_table.toml")["typical"],
+                               **figures})
+    assert fit.frequency(4, 15, 0.85) == pytest.approx(f_codes, rel=1e-3)
+
+
+def test_search_takes_the_band_below_when_it_is_nearer():
+    bands = [0.64e9, 0.75e9, 0.85e9, 0.99e9, 1.10e9] + [1.2e9 * 1.05 ** k for k in range(11)]
+    figures, f_codes, _ = bench_model.search_figures(Bands(bands))
+    assert figures["kvco_band"] == 3
+    assert abs(f_codes / 1e9 - 1) < 0.01
 
 
 # vgm filter
@@ -197,11 +190,25 @@ def test_written_figures_load_as_a_fit(tmp_path):
 
 def test_loop_figures_known_answer_and_a_small_resistor():
     fit = fits.load("typical", fits.Path(__file__).parent / "cases" / "fits_table.toml")
-    rows = bench_model.loop_figures(fit)
+    gains = {0.45: 125e6, 0.85: 125e6, 1.25: 125e6}
+    rows = bench_model.loop_figures(fit, gains)
     assert 55 < rows["phase_margin_deg"] < 62
     assert 0.9 < rows["crossover_low_mhz"] <= rows["crossover_high_mhz"] < 1.3
     small = fits.Fit("typical", {**fit.figures, "r_ohm": 2.26e3})
-    assert bench_model.loop_figures(small)["phase_margin_deg"] < 45
+    assert bench_model.loop_figures(small, gains)["phase_margin_deg"] < 45
+
+
+def test_loop_figures_span_the_gains_in_either_order():
+    fit = fits.load("typical", fits.Path(__file__).parent / "cases" / "fits_table.toml")
+    low = bench_model.loop_figures(fit, {0.45: 62.5e6})
+    high = bench_model.loop_figures(fit, {0.45: 250e6})
+    for gains in ({0.45: 62.5e6, 1.25: 250e6}, {0.45: 250e6, 1.25: 62.5e6}):
+        rows = bench_model.loop_figures(fit, gains)
+        assert rows["crossover_low_mhz"] == low["crossover_low_mhz"]
+        assert rows["crossover_high_mhz"] == high["crossover_high_mhz"]
+        assert rows["phase_margin_deg"] == min(low["phase_margin_deg"], high["phase_margin_deg"])
+    with pytest.raises(measure.MeasureError):
+        bench_model.loop_figures(fit, {})
 
 
 def outcome(locked, lock_s):
