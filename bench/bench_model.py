@@ -1,7 +1,8 @@
-"""Model bench: block fits measured at this corner, then the loop model from reset to lock."""
+"""Model bench: block fits measured at this corner, the loop model from reset to lock, and the spread on it."""
 
 import csv
 import sys
+import time
 from dataclasses import replace
 
 import numpy as np
@@ -18,7 +19,9 @@ import measure
 import noise
 import sequencer
 import spice
+import spread
 from bench_tuning import MID_TRIM, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core
+from spread_profile import SpreadDivider
 
 TARGET_HZ = bench_tuning.LOCK_HZ
 KVCO_VCTRL = (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)
@@ -310,7 +313,8 @@ def main(env):
     print(f"search_offset_pct = {100 * (f_codes / TARGET_HZ - 1):.2f}")
     for v, name in ((VCTRL_LOW, "045"), (VCTRL_MID, "085"), (VCTRL_HIGH, "125")):
         print(f"kvco_{name}_mhz_per_v = {gains[v] / 1e6:.2f}")
-    print(f"# the fresh fit's largest difference from the committed table is in {worst_figure}")
+    if drift > 0:
+        print(f"# the fresh fit's largest difference from the committed table is in {worst_figure}")
     print(f"fit_drift_pct = {drift:.3f}")
 
     for name, value in loop_figures(fit, gains).items():
@@ -333,6 +337,26 @@ def main(env):
         print(f"model: {failed} of {len(outcomes)} starts did not lock", file=sys.stderr)
         return 0
     print(f"lock_us = {lock * 1e6:.3f}")
+
+    # the spread on the loop model at the slowest start's codes, and its stop after 86 triangles
+    used = time.process_time()
+    divider = SpreadDivider()
+    integer_end, bottom, top = spread.spread_cases(fit, divider, worst.band, worst.trim, worst.vctrl)
+    found = spread.spread_figures(integer_end, bottom, top, sequencer.RATIO * sequencer.REFERENCE_HZ,
+                                  2 * divider.half)
+    wait, stopped = spread.stop_after(SpreadDivider())
+    print(f"spread_down_pct = {found.down_pct:.4f}")
+    print(f"spread_up_pct = {found.up_pct:.4f}")
+    print(f"spread_rate_khz = {found.rate_khz:.3f}")
+    print(f"spread_peak_reduction_db = {found.reduction_db:.2f}")
+    print(f"spread_off_bottom_up_pct = {found.off_bottom_pct:.4f}")
+    print(f"spread_off_top_up_pct = {found.off_top_pct:.4f}")
+    print(f"spread_off_up_pct = {max(found.off_bottom_pct, found.off_top_pct):.4f}")
+    print(f"# the stop rule waited {found.stop_wait_bottom} cycles after the turn-off at the bottom "
+          f"and {found.stop_wait_top} after the one at the top")
+    print(f"spread_stop_wait_cycles = {wait}")
+    print(f"spread_mash_stopped = {int(stopped)}")
+    print(f"# the spread's runs took {time.process_time() - used:.1f} s of CPU")
 
     # the same with the bias started at once, and with vgm following the trim at once
     for piece, name in (("bias", "lock_instant_bias_us"), ("vgm", "lock_instant_vgm_us")):

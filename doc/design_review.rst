@@ -140,7 +140,11 @@ Faults
        period (see also 12).
      - Spread switched off at the bottom and at the top, held to spread_up
        (``model``).
-     - not built yet (pending)
+     - ``model`` turns the spread off at the bottom of the second triangle and
+       10 cycles before the first top, on the loop model at the corner's fit.
+       The 1 us average stays at most 0.0042, 0.0040 and 0.0049% above
+       1.000 GHz at typical, slow and fast (signoff sim of the model bench,
+       model on the extracted core's fits), against 0.05% in spread_off_up.
    * - 8
      - Temperature drift after calibration pinned vctrl. The temperature
        coefficient of res_high_po moves the constant-gm bias, and a part
@@ -209,7 +213,10 @@ Faults
        until the running phase error is within 1/32 of a period. It is then
        stopped and the fraction cleared.
      - Spread turned off after 86 triangles (``model`` and ``logic``).
-     - not built yet (pending)
+     - ``model``: after 86 triangles at the default settings the stop rule
+       waits 483 cycles and the MASH stops with p back at ratio 20 (the
+       profile model alone, rows spread_stop_wait and spread_mash_stopped).
+       The ``logic`` case is not built yet (pending).
    * - 13
      - The ck_div logic (MASH, triangle, watchdog) would be timed at 50 MHz.
        With the spread on the MASH selects ratio 16, a 16 ns cycle at
@@ -486,7 +493,8 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - note
      - Accepted. The turn-off case allows for it.
      - The turn-off case after 86 triangles with its wait printed (see 12).
-     - not built yet (pending as review_P5)
+     - ``model`` prints the wait, 483 cycles (9.7 us), held to 1028 cycles by
+       spread_stop_wait.
 
 Readings and checks
 -------------------
