@@ -33,6 +33,9 @@ The figures of benches that use the core come from `signoff sim`, one bench at o
 at commit 2491905 (the fits at 799966c come from the same runs). Those of the benches that
 do not (bias, vgm, pfd, pump_match and vctrl_mon) come from the clean-clone CI run at commit
 b1593ee, and the gate's from `signoff sim` at f616a6a; their blocks have not changed since.
+The model bench's figures (lock time, jitter, margin, crossover, the spread and its own rows)
+come from `signoff sim` at a0f225f, one corner at a time, on fits of the extracted core
+refitted at 8818d99, and the logic bench's from `signoff sim` on that table.
 
 | Row | Limit | typical | slow | fast | hot | cold | Bench, kind |
 |---|---|---|---|---|---|---|---|
@@ -43,16 +46,18 @@ b1593ee, and the gate's from `signoff sim` at f616a6a; their blocks have not cha
 | divider_margin (%) | at least 10 | 50 | 50 | 50 | | | `divider`, against the extracted core's maximum; 50% is the top of its grid, so a lower bound |
 | bias_start (us) | at most 2 | 1.142 | 1.449 | 0.898 | 0.979 | 1.416 | `bias`, slower of supply ramp and `en`, schematic |
 | spur (dBc) | at most -35 | -69.5 | -67.0 | -69.3 | | | `pump`, with the Kvco that it measures on the extracted core |
-| lock_time (us) | at most 20 | 14.30 | 13.92 | 14.34 | 14.92 | 14.04 | `model`, model from the measured blocks |
-| jitter (ps rms, 10 kHz to 25 MHz) | at most 10 (stretch 8), slow only | | **10.56** | | | | `model`, estimate from the simulated ISF, device noise and measured loop gain, extracted core |
+| lock_time (us) | at most 20 | 13.98 | 13.92 | 14.34 | 14.04 | 14.04 | `model`, model from the measured blocks |
+| jitter (ps rms, 10 kHz to 25 MHz) | at most 10 (stretch 8), slow only | | **10.36** | | | | `model`, estimate from the simulated ISF, device noise and measured loop gain, extracted core |
 | lock_typical, lock_corners (ps) | at most 100 | 40.5 | 46.5 | 30.6 | | | `loop`, settling run |
 | step_agreement (%) | at most 20 | 4.68 | 5.33 | 7.93 | | | `loop` settling run against the model |
 | power_analog (mW) | at most 24 | 8.29 | | | | | `loop`, ten cycles on transistors, extracted core |
-| logic_failures | 0 | 0 | | | | | `logic`, RTL on Icarus against the model's fits; one listed miss prints with its outcome and does not count (dr2_spread_held, because the spread is not built) |
+| logic_failures | 0 | 0 | | | | | `logic`, RTL on Icarus against the model's fits; one listed miss prints with its outcome and does not count (dr2_spread_held, because the spread is not built in the logic) |
 | logic_reset_unknowns | 0 | 0 | | | | | `logic`, RTL on Icarus |
 | duty (%) | 47 to 53 | 49.80 | 49.45 | 49.95 | | | `duty`, the extracted core driving the converter at the search's codes |
 | duty_mismatch (%), worst of 12 samples | 47 to 53 | 51.91 (the twelve give 49.18 to 51.91) | | | | | `duty`, as above, twelve fixed-seed samples at typical |
-| spread_down, spread_up, spread_rate | | not built | | | | | triangle profile |
+| spread_down (%) | 0.45 to 0.55 | 0.5014 | 0.5016 | 0.5014 | 0.5020 | 0.4998 | `model`, the spread on the loop model at the measured blocks |
+| spread_up (%) | at most 0.05 | 0.0042 | 0.0040 | 0.0049 | 0.0043 | 0.0048 | `model`, as above, the turn-offs included |
+| spread_rate (kHz) | 31.0 to 31.5 | 31.244 | 31.244 | 31.238 | 31.241 | 31.268 | `model`, as above |
 | slack, route_violations, power_logic | | not built | | | | | flow |
 
 The project's own rows, from the plan and the design review:
@@ -73,16 +78,24 @@ The project's own rows, from the plan and the design review:
 | Reset pulse, shorter of up and dn (ps) | at least 250 | 532 | 585 | 355 | | | `pfd` (8 mismatch samples at typical: 505 to 548) |
 | Pump current (uA) | 33.2 to 83.8 | 53.2 | 58.8 | 49.3 | | | `pump_match` |
 | Pump up against dn (%) | within 5 | -2.7 | -3.0 | -3.4 | | | `pump`; 8 mismatch samples at typical: -4.84 to 2.38 (`pump_match`) |
-| Phase margin (degrees) | at least 45 | 59.8 | 53.1 | 56.2 | 55.1 | 60.0 | `model`, extracted core |
-| Crossover over vctrl 0.45 to 1.25 V (MHz) | 0.5 to 2 | 0.87 to 0.90 | 1.27 to 1.67 | 0.76 to 0.89 | 0.65 to 0.88 | 0.81 to 0.85 | `model`, extracted core |
+| Phase margin (degrees) | at least 45 | 59.7 | 54.1 | 56.3 | 58.4 | 59.3 | `model`, at the search's codes with the tuning bench's Kvco, extracted core |
+| Crossover over vctrl 0.45 to 1.25 V (MHz) | 0.5 to 2 | 0.91 to 1.22 | 1.10 to 1.58 | 0.77 to 0.96 | 0.84 to 1.11 | 0.76 to 1.03 | `model`, as above |
+| Searched codes' frequency against 1.0 GHz (%) | within 3.6 | -0.32 | 0.38 | -0.05 | 0.53 | -0.08 | `model`, the tuning bench's search |
+| Fresh fit against the committed table (%) | at most 1 | 0 | 0 | 0 | 0 | 0 | `model` |
+| Spread turned off at the bottom or top, above 1.0 GHz (%) | at most 0.05 | 0.0042 | 0.0040 | 0.0049 | 0.0043 | 0.0048 | `model`, loop model |
+| Stop rule's wait after 86 triangles (cycles) | at most 1028, MASH stopped | 483, stopped | 483, stopped | 483, stopped | 483, stopped | 483, stopped | `model`, profile model |
+| Peak power in 100 kHz, spread against integer mode (dB) | | 13.52 | 13.53 | 13.48 | 13.50 | 13.54 | `model`, loop model |
 | Shortest clk_out pulse with `en` toggling (% of period) | at least 45 | 49.74 | 49.47 | 49.59 | | | `gate`, with the output latch, schematic |
 | Oscillator cycles in each reference cycle | exactly 20 | 20 | 20 | 20 | | | `loop`, ten cycles on transistors |
 | First correction over the fall that the dn current and filter predict | 0.7 to 1.3 | 0.844 | 0.841 | 0.870 | | | `loop`, ten cycles on transistors |
 
 Bold figures miss their row and stand in `signoff/pending`. The jitter estimate comes from
 32 charge kicks and `.noise` at eight points of the cycle (see "Noise"). On the extracted
-core it is 10.56 ps at slow, against 11.73 ps on the schematic. The oscillator's own devices
-give 46.1% of the jitter power, the vgm path 26.0%, the vpair path 27.1% and the pump 0.9%.
+core it is 10.36 ps at slow at the search's codes (band 12, trim 17), against 10.56 ps at
+trim 16, where the highest measured code below 1.0 GHz had put it, and 11.73 ps on the
+schematic. The oscillator's own
+devices give 46.8% of the jitter power, the vgm path 24.6%, the vpair path 27.7% and the
+pump 0.9%.
 The vpair filter, which gave most of the 44.1 ps of the redesigned core's first estimate,
 now has its pole at a few kHz and is shorted by `fast` during the search (design failure
 "Noise on vpair", which lists the five attempts on the schematic).
