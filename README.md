@@ -51,7 +51,7 @@ refitted at 8818d99, and the logic bench's from `signoff sim` on that table.
 | lock_typical, lock_corners (ps) | at most 100 | 40.5 | 46.5 | 30.6 | | | `loop`, settling run |
 | step_agreement (%) | at most 20 | 4.68 | 5.33 | 7.93 | | | `loop` settling run against the model |
 | power_analog (mW) | at most 24 | 8.29 | | | | | `loop`, ten cycles on transistors, extracted core |
-| logic_failures | 0 | 0 | | | | | `logic`, RTL on Icarus against the model's fits; one listed miss prints with its outcome and does not count (dr2_spread_held, because the spread is not built in the logic) |
+| logic_failures | 0 | 0 | | | | | `logic`, RTL on Icarus against the model's fits refitted at 8818d99, 39068 checks with no listed miss (`signoff sim` at 93eb538) |
 | logic_reset_unknowns | 0 | 0 | | | | | `logic`, RTL on Icarus |
 | duty (%) | 47 to 53 | 49.80 | 49.45 | 49.95 | | | `duty`, the extracted core driving the converter at the search's codes |
 | duty_mismatch (%), worst of 12 samples | 47 to 53 | 51.91 (the twelve give 49.18 to 51.91) | | | | | `duty`, as above, twelve fixed-seed samples at typical |
