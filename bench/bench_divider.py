@@ -10,7 +10,7 @@ from bench_tuning import VCTRL_HIGH, Core
 TOP_CODES = ((15, 31), (15, 24), (14, 31))   # the top trims of the top bands, where the maximum lies
 
 BAR = 1.10                            # the first cell must work 10% above the VCO
-GRID = (BAR, 1.50)                    # coarse steps over the VCO maximum
+GRID = (BAR,)                         # the row needs the bar alone; a step above it only raised the lower bound
 REFINE = 1                            # bisection steps after the first failure
 STEPS_PER_CYCLE = 20                  # at 10 the ck_div edges came 18 ps late, at 5 ratios went wrong
 WARM_UP = 2                           # output cycles skipped after reset

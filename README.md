@@ -40,7 +40,7 @@ b1593ee, and the gate's from `signoff sim` at f616a6a; their blocks have not cha
 | range_high (GHz) | at least 1.10 | 1.790 | 1.250 | 2.376 | 1.867 | 1.769 | `tuning`, extracted |
 | core_range_high (GHz) | at least 1.10 | 1.795 | 1.251 | 2.392 | | | `core` in `signoff/vco_core.toml`, the core alone, extracted |
 | band_overlap (%) | at least 1.0 | 9.11 | 10.64 | 7.04 | | | `tuning`, extracted |
-| divider_margin (%) | at least 10 | 50 | 50 | 50 | | | `divider`, against the extracted core's maximum; 50% is the top of its grid, so a lower bound |
+| divider_margin (%) | at least 10 | 10 | 10 | 10 | | | `divider`, against the extracted core's maximum; the bench runs the bar alone (1.10 times the maximum), so a lower bound; a second step at 1.50 times also passed at every corner at 2491905 |
 | bias_start (us) | at most 2 | 1.142 | 1.449 | 0.898 | 0.979 | 1.416 | `bias`, slower of supply ramp and `en`, schematic |
 | spur (dBc) | at most -35 | -69.5 | -67.0 | -69.3 | | | `pump`, with the Kvco that it measures on the extracted core |
 | lock_time (us) | at most 20 | 14.30 | 13.92 | 14.34 | 14.92 | 14.04 | `model`, model from the measured blocks |
