@@ -43,7 +43,7 @@ signoff: setup cosim extraction
 		sleep 5; left=""; \
 		for name in $$running; do \
 			if [ ! -f $(LOGS)/signoff-$$name.status ]; then left="$$left $$name"; continue; fi; \
-			echo "== signoff run signoff/$$name.toml"; cat $(LOGS)/signoff-$$name.log; \
+			printf '\n== signoff run signoff/%s.toml\n' $$name; cat $(LOGS)/signoff-$$name.log; \
 			[ "$$(cat $(LOGS)/signoff-$$name.status)" = 0 ] || failed="$$failed signoff/$$name.toml"; \
 		done; \
 		running="$$left"; \
