@@ -190,3 +190,144 @@ duty bench's fifteen runs remain. The configurations also run one after another,
 crossings run does not overlap the main run's single-core tail. This is not mended yet: the
 long loop run at fast and the model's noise estimate at slow, which the lpf fault repeats,
 set the wall time.
+
+Faults, configurations side by side and the start order
+--------------------------------------------------------
+
+The planted filter fault used to rerun the model bench, its noise estimate at slow included,
+at every corner. It is now aimed at loop_gain_margin, a row of the ``loop_gain`` bench
+(note "Loop model", section "Rows"), which measures the pump and the filter in a few seconds
+a corner. With the patch applied to a copy of the tree, that bench gave a margin of 11.8
+degrees at typical against the 58.8 of the clean tree, so the row fails as it should.
+
+The Makefile now runs the three configurations side by side. sscg gets all cores but two as
+jobs (``-j 6`` on 8 cores), and crossings and vco_core get one each. Once the smaller runs
+end, their cores go back to the pool from which sscg's long benches start their side-by-side
+ngspice runs. Each run's log is kept in ``build/logs`` and printed whole when the run ends,
+and CI calls ``make -j 2 test``, so that the 44 s of unit tests run beside the sign-off. A
+fault's copy of the project takes ``build/signoff`` with it. A throw-away configuration
+whose fault copied that folder 15 times while another process created and deleted files in
+it met no error, so the runs can share ``build``.
+
+The divider bench runs the bar alone (1.10 times the oscillator's maximum). The second grid
+step at 1.50 times cost about as much as the first and only raised the printed lower bound
+from 10 to 50%. Note that the divider's trials had run one after another since commit
+056793c, and not side by side as the section "Fix" says, because a step past the first
+failure does not count.
+
+signoff starts a configuration's jobs in the order of its rows, the included locked rows
+first, whatever the order of the ``[[bench]]`` tables. We saw this with a throw-away
+configuration of three command benches that only logged their start. In the locked limits of
+sscg the loop's first row follows those of tuning, divider, bias, duty, model and pump, so
+the loop's three jobs come after 30 others, some 70 CPU minutes of work in the CI run's
+terms. Most cores are still held then, and a loop job that finds none free runs its settling
+run and its transistor runs one after another, 12 to 13 minutes at a corner here against
+under 8 on two cores. This still sets the wall time and is not mended here, because only the
+owner of the locked limits can put the loop's rows first.
+
+Benches measured with ``signoff sim``, one bench at one corner, while other work loaded the
+machine (load average 2 to 8 on 8 cores), and with ``SSCG_CORES`` giving the cores that the
+bench could use. CPU is that of signoff and all its children. The loop and the benches with
+the core are on the extracted core, the others on schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Commit
+     - Cores
+     - CPU (s)
+     - Wall (m:s)
+   * - tuning
+     - typical
+     - 0b51ab7
+     - 1
+     - 321
+     - 4:08
+   * - divider, bar and 1.50
+     - typical
+     - 0b51ab7
+     - 1
+     - 147
+     - 2:28
+   * - divider, bar alone
+     - typical
+     - 76be942
+     - 1
+     - 56
+     - 0:56
+   * - duty, nominal
+     - typical
+     - 0b51ab7
+     - 1
+     - 58
+     - 0:58
+   * - loop
+     - typical
+     - 0b51ab7
+     - 2
+     - 805
+     - 7:34
+   * - loop
+     - fast
+     - e04954a
+     - 2
+     - 744
+     - 7:47
+   * - model
+     - typical
+     - 6f8c37f
+     - 2
+     - 92
+     - 1:25
+   * - model, with the noise estimate
+     - slow
+     - 6f8c37f
+     - 2
+     - 368
+     - 3:54
+   * - pump
+     - typical
+     - 6f8c37f
+     - 1
+     - 46
+     - 0:45
+   * - loop_gain
+     - typical
+     - c825d5c
+     - 1
+     - 4
+     - 0:06
+   * - gate, pfd, logic_cosim, vgm, bias, loop_behavioural
+     - typical
+     - 6f8c37f
+     - 1
+     - 26, 18, 18, 8, 5, 4
+     - under 0:30 each
+
+The bar trial alone took 42 s of CPU against 68 s in the first divider run, so the machine's
+load moves these figures by a third or more. In the loop the settling run took 404 s of CPU
+at typical and 277 s at fast, the ten transistor cycles 316 and 390 s, the run with the pump
+off 43 and 50 s, and the code search about 32 s. Each duty job is a band and trim search of
+nine single-point runs (about 35 s of CPU, 1.5 s of each being the kit's load and operating
+point) and the 12.7 s duty run, and the duty bench has fifteen of them. The model's noise
+estimate is most of its CPU at slow.
+
+The CI run at b18e66f spent about 1.5 times the CPU of these runs on the same benches (59
+minutes against about 39 for the loop's three corners with slow taken as typical, 22 against
+14.4 for duty's fifteen jobs, 10 against 7.4 for the divider). The model bench's three
+corners take about 550 s here, and its 23 minutes in that run fit the rows and the fault's
+reruns together, so the fault now saves about 12 CPU minutes. The divider's second step
+saves about 4, and the loop_gain bench with its fault adds under half a minute. We therefore
+expect about 194 CPU minutes from a clean-clone run with these changes, before the spread
+run that the model bench still lacks adds a few more.
+
+The run at b18e66f took its 39.8 minutes of wall time as about a minute of unit tests, 25.2
+minutes of sscg's rows, 9.4 of its faults and about 4 of crossings and vco_core after it.
+The unit tests and the smaller configurations now run beside sscg, which adds some 15 CPU
+minutes to the first half of its rows, about 2 minutes of wall, while the divider takes
+about one away. The faults are now set by the logic bench's rerun (223 s of CPU in four
+Icarus groups side by side) and the copies of the project, 2 to 3 minutes. We expect 27 to
+30 minutes, which leaves little room while the loop starts 30 jobs late. Neither figure has
+been measured on a whole run yet.
