@@ -270,6 +270,12 @@ the core are on the extracted core, the others on schematics:
      - 805
      - 7:34
    * - loop
+     - slow
+     - 59f6085
+     - 2
+     - 681
+     - 9:01
+   * - loop
      - fast
      - e04954a
      - 2
@@ -307,21 +313,22 @@ the core are on the extracted core, the others on schematics:
      - under 0:30 each
 
 The bar trial alone took 42 s of CPU against 68 s in the first divider run, so the machine's
-load moves these figures by a third or more. In the loop the settling run took 404 s of CPU
-at typical and 277 s at fast, the ten transistor cycles 316 and 390 s, the run with the pump
-off 43 and 50 s, and the code search about 32 s. Each duty job is a band and trim search of
-nine single-point runs (about 35 s of CPU, 1.5 s of each being the kit's load and operating
-point) and the 12.7 s duty run, and the duty bench has fifteen of them. The model's noise
-estimate is most of its CPU at slow.
+load moves these figures by a third or more. In the loop the settling run took 404, 299 and
+277 s of CPU at typical, slow and fast, the ten transistor cycles 316, 309 and 390 s, the
+run with the pump off 43, 41 and 50 s, and the code search about 32 s. At slow the second
+run waited over two minutes for a core that other work held, hence its longer wall time.
+Each duty job is a band and trim search of nine single-point runs (about 35 s of CPU, 1.5 s
+of each being the kit's load and operating point) and the 12.7 s duty run, and the duty
+bench has fifteen of them. The model's noise estimate is most of its CPU at slow.
 
 The CI run at b18e66f spent about 1.5 times the CPU of these runs on the same benches (59
-minutes against about 39 for the loop's three corners with slow taken as typical, 22 against
-14.4 for duty's fifteen jobs, 10 against 7.4 for the divider). The model bench's three
-corners take about 550 s here, and its 23 minutes in that run fit the rows and the fault's
-reruns together, so the fault now saves about 12 CPU minutes. The divider's second step
-saves about 4, and the loop_gain bench with its fault adds under half a minute. We therefore
-expect about 194 CPU minutes from a clean-clone run with these changes, before the spread
-run that the model bench still lacks adds a few more.
+minutes against 37 for the loop's three corners, 22 against 14.4 for duty's fifteen jobs, 10
+against 7.4 for the divider). The model bench's three corners take about 550 s here, and its
+23 minutes in that run fit the rows and the fault's reruns together, so the fault now saves
+about 12 CPU minutes. The divider's second step saves about 4, and the loop_gain bench with
+its fault adds under half a minute. We therefore expect about 194 CPU minutes from a
+clean-clone run with these changes, before the spread run that the model bench still lacks
+adds a few more.
 
 The run at b18e66f took its 39.8 minutes of wall time as about a minute of unit tests, 25.2
 minutes of sscg's rows, 9.4 of its faults and about 4 of crossings and vco_core after it.
