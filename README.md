@@ -43,7 +43,7 @@ refitted at 8818d99, and the logic bench's from `signoff sim` on that table.
 | range_high (GHz) | at least 1.10 | 1.790 | 1.250 | 2.376 | 1.867 | 1.769 | `tuning`, extracted |
 | core_range_high (GHz) | at least 1.10 | 1.795 | 1.251 | 2.392 | | | `core` in `signoff/vco_core.toml`, the core alone, extracted |
 | band_overlap (%) | at least 1.0 | 9.11 | 10.64 | 7.04 | | | `tuning`, extracted |
-| divider_margin (%) | at least 10 | 50 | 50 | 50 | | | `divider`, against the extracted core's maximum; 50% is the top of its grid, so a lower bound |
+| divider_margin (%) | at least 10 | 10 | 10 | 10 | | | `divider`, against the extracted core's maximum; the bench runs the bar alone (1.10 times the maximum), so a lower bound; a second step at 1.50 times also passed at every corner at 2491905 |
 | bias_start (us) | at most 2 | 1.142 | 1.449 | 0.898 | 0.979 | 1.416 | `bias`, slower of supply ramp and `en`, schematic |
 | spur (dBc) | at most -35 | -69.5 | -67.0 | -69.3 | | | `pump`, with the Kvco that it measures on the extracted core |
 | lock_time (us) | at most 20 | 13.98 | 13.92 | 14.34 | 14.04 | 14.04 | `model`, model from the measured blocks |
@@ -141,7 +141,7 @@ Two commands do everything on a fresh machine, set-up included:
 | Command | What it does |
 |---|---|
 | `make` | the main job: the closed loop on transistors at the typical corner, with its results printed |
-| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, side by side, each log printed whole as its run ends (also kept in `build/logs/`); CI runs `make -j 2 test`, so that the unit tests run beside the sign-off |
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints at the end. The configurations are `signoff/sscg.toml` (the three corners) and `signoff/crossings.toml` (the crossings hot and cold). Each includes its locked limits (`signoff/sscg.limits.toml`, `signoff/crossings.limits.toml`), which are copies of the specification's and are never edited here. `signoff/vco_core.toml` judges the drawn oscillator core (DRC, LVS, extraction and the core bench on the extracted netlist) against `signoff/vco_core.limits.toml`. `make layout` draws its GDS into `build/gds/`, `make extraction` extracts it for the loop's configurations, and `make test` and `make` do both first.
 
