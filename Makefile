@@ -12,7 +12,9 @@ all: loop
 loop: setup cosim extraction
 	signoff sim signoff/sscg.toml loop --corner typical
 
-test: extraction unit signoff
+# the unit tests run beside the sign-off runs
+test: setup cosim extraction
+	$(MAKE) -j 2 unit signoff
 
 unit: setup cosim
 	$(PYTHON) -m pytest -q tests

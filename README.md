@@ -141,7 +141,7 @@ Two commands do everything on a fresh machine, set-up included:
 | Command | What it does |
 |---|---|
 | `make` | the main job: the closed loop on transistors at the typical corner, with its results printed |
-| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, side by side, each log printed whole as its run ends (also kept in `build/logs/`); CI runs `make -j 2 test`, so that the unit tests run beside the sign-off |
+| `make test` | the unit tests, beside `signoff run` on every configuration in `signoff/`; the configurations run side by side, and each log is printed whole as its run ends (also kept in `build/logs/`) |
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints at the end. The configurations are `signoff/sscg.toml` (the three corners) and `signoff/crossings.toml` (the crossings hot and cold). Each includes its locked limits (`signoff/sscg.limits.toml`, `signoff/crossings.limits.toml`), which are copies of the specification's and are never edited here. `signoff/vco_core.toml` judges the drawn oscillator core (DRC, LVS, extraction and the core bench on the extracted netlist) against `signoff/vco_core.limits.toml`. `make layout` draws its GDS into `build/gds/`, `make extraction` extracts it for the loop's configurations, and `make test` and `make` do both first.
 
