@@ -63,10 +63,10 @@ Faults
        lost_lock (``logic``).
      - ``pfd`` (pfd_clear_at_zero, pfd_set_at_3p5ns, pfd_clear_at_2ns) runs
        at every corner. At two of the six crossings of ``make crossings`` the
-       flag leaves its window (pending as pfd_flag_crossings). The logic case
-       dr2_spread_held runs and fails, because the triangle profile and the
-       spread are not built. It is a listed miss of the logic bench (pending
-       as design_review_2).
+       flag leaves its window (pending as pfd_flag_crossings). ``logic``:
+       dr2_spread_held passes on the typical fit, with lock held over two
+       triangle periods and lost_lock clear. Its run at the worst crossing's
+       threshold waits for the counted flag (pending as review_L5).
    * - 3
      - The trim residual did not fit the vctrl window. A truncating search
        over 4% codes with a 1.56% count resolution ended up to 5.6% slow,
@@ -158,8 +158,16 @@ Faults
        (see also 11).
      - The oscillator moved from its fit at one temperature to the fit at the
        other with the spread on, with locked high and clk_out never above
-       1.000 GHz (``model``).
-     - not built yet (pending)
+       1.000 GHz (``logic``, where the tracking runs).
+     - ``logic``: dr8_temperature_drift moves the plant from the cold
+       crossing's fit to the hot one over 1.8 ms with the spread on. Lock
+       holds, the trim steps down eleven codes and the 1 us average peaks at
+       1.000017 GHz. dr8_temperature_drift_down, from the hot fit to the cold
+       one, loses lock when the trim reaches 31 in band 2, and is a listed
+       miss (design failure "Temperature drift past the trim's end"). The two
+       crossings differ in supply and passives as well as temperature, about
+       20 to 35% at equal codes against 4 to 8.5% for temperature alone.
+       Pending as design_review_8.
    * - 9
      - A stopped reference left locked high. With ref_clk stopped, dn stays
        high and vctrl falls at 1.8 V/us while the ck_ref logic freezes. When
@@ -216,7 +224,9 @@ Faults
      - ``model``: after 86 triangles at the default settings the stop rule
        waits 483 cycles and the MASH stops with p back at ratio 20 (the
        profile model alone, rows spread_stop_wait and spread_mash_stopped).
-       The ``logic`` case is not built yet (pending).
+       The logic's turn-off after 86 triangles runs in Icarus against the
+       model (``tests/test_spread_profile.py``) and stops after the same 483
+       cycles.
    * - 13
      - The ck_div logic (MASH, triangle, watchdog) would be timed at 50 MHz.
        With the spread on the MASH selects ratio 16, a 16 ns cycle at
@@ -494,7 +504,157 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - Accepted. The turn-off case allows for it.
      - The turn-off case after 86 triangles with its wait printed (see 12).
      - ``model`` prints the wait, 483 cycles (9.7 us), held to 1028 cycles by
-       spread_stop_wait.
+       spread_stop_wait. Over 200 triangles the profile model waits at most
+       961 cycles and 398.6 on average (``tests/test_spread_profile.py``).
+
+Review of the drawn core
+------------------------
+
+Once the oscillator core was drawn, extracted and back in every bench, the
+design was read again in three readings side by side: the analog circuits
+and the layout, the benches and the honesty of their figures, and the control
+logic with its readiness for the flow. Findings L1 to L5 concern the logic,
+M1 to M5 the model and the benches. The model figures below come from
+``signoff sim`` of the model bench at a0f225f, one corner at a time, on fits
+of the extracted core refitted at 8818d99. The logic cases ran in the logic
+bench (RTL on Icarus against the plant).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 28 20 12
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - L1
+     - A reference that stutters left the sequencer in PAUSE for good. The
+       reference stops, comes back for 4 to 6 edges and stops again, and
+       ref_lost falls for a few ck_div cycles that the stopped ck_ref side
+       never sees. ``ack`` stayed high, and the release waited for it to go
+       low and high again. Only rst_n cleared it.
+     - serious
+     - The alarm crosses as a toggle that the ck_div side flips once for each
+       new alarm, raised only once the last one was answered. The ck_ref side
+       echoes it on ``ack`` once PAUSE, IDLE, LOST or FAIL has dropped cp_en
+       and locked, and the alarm is released when the synchronised ``ack``
+       equals it.
+     - ``logic``: l1_stutter_12ns9, l1_stutter_16ns and l1_stutter_20ns
+       (a 300 ns stop, 3 to 8 returning edges at four phases of ck_div, a
+       second stop of 100 ns to 1 us), and l1_enable_cycle (enable written
+       0 then 1 with the oscillator stopped by the bias and starting 1 us
+       later). The handshake alone in ``tests/tb/sscg_watchdog_handshake_tb.sv``.
+     - Every point relocks. On the old RTL 37, 40 and 48 of the 120 points at
+       ck_div 12.9, 16 and 20 ns hung, and the enable case never relocked.
+   * - L2
+     - The divider's hooks could not make a down-spread, and the integer
+       reached p one ck_div edge after it was set while the fraction took
+       five. Switching 20 + 0 to 19 + (1 - 2^-24) left a lasting step of -4
+       VCO periods, and switching back +4.
+     - serious
+     - The profile supplies one ratio code, RATIO x 2^24 less the triangle's
+       offset. Its integer passes a four-stage delay line, as long as the
+       fraction's path through the MASH, and a stopped MASH clears the line
+       with it. The spread runs only while the sequencer reports lock
+       (spread_allowed through two flops), and START waits for the spread to
+       stop before any search or relock. Step, half period and ratio are taken
+       at the top of each triangle.
+     - ``tests/test_mash.py`` switches 20 + 0 to 19 + (1 - 2^-24) and back
+       and holds the divider's accumulated phase against the requested ratio
+       within one VCO period and 2^-12, the MASH's own quantisation over the run;
+       the undelayed integer, planted in a copy, fails it with -4 periods.
+       ``tests/test_spread_profile.py`` compares the RTL with the model every
+       cycle over two triangles and a turn-off, and ``tests/test_logic_rtl.py``
+       holds the search until spread_idle (a planted sequencer without the
+       wait fails it). Cases 7 and 12 of the plan's review.
+     - Met.
+   * - L3
+     - With the fraction tied to zero, synthesis folded the MASH away (242
+       flops), so the flow would have timed no MASH.
+     - serious
+     - The fraction comes from the profile and the registers, so the MASH
+       stays in the netlist, and the flow bench prints the flop count beside
+       the slack, with ck_div at its shortest period and the crossings bounded.
+     - The flow bench (``flow``).
+     - The generic synthesis of ``make lint`` now keeps 547 flops. The flow is
+       not built yet (pending as review_L3).
+   * - L4
+     - A reference pause overrode LOST and FAIL. In LOST with relock_en clear
+       a glitch resumed and relocked against the register's setting, in FAIL
+       it cleared cal_fail and recalibrated, and a FAIL from the lock timeout
+       left cp_en high and the hold off.
+     - moderate
+     - A pause does not leave LOST or FAIL, and in both cp_en is low and the
+       hold is on.
+     - ``logic``: l4_pause_in_lost (relock_en clear) and l4_pause_in_fail
+       (after a failed search and after the lock timeout).
+     - Both pass. On the old RTL LOST kept the pump on and relocked after the
+       pause, and both kinds of FAIL started a new search.
+   * - L5
+     - The RC-timed phase_err threshold sets at 2.0 ns at ss, 1.71 V, 125 C
+       with low R and C, where the MASH moves the divider edge by up to
+       2.02 ns, so lock windows would fail there with the spread on.
+     - moderate
+     - A threshold counted from clk_fb (the XOR of up and dn high over three
+       rising edges), between 2 and 3 ns at every corner.
+     - dr2_spread_held with the worst crossing's threshold (``logic``), the
+       pfd bench at 2 and 3.5 ns.
+     - not built yet (pending as review_L5 and pfd_flag_crossings)
+   * - M1
+     - The model bench evaluated the loop far below 1.0 GHz. It took the
+       highest measured band at or below the target, band 0 and trim 31
+       (771 MHz) at typical and 880 MHz at hot, so margin, crossover and
+       lock_time came from those codes.
+     - serious
+     - The model bench takes its codes from the tuning bench's search, measures
+       the bands either side of the chosen one and feeds the loop figures the
+       tuning bench's centred-difference Kvco there.
+     - ``model`` prints the codes and their frequency, held within the
+       search's 3.6% step by search_offset; ``tests/test_model_bench.py`` has
+       the nearest band just above the target.
+     - Band 4, trim 14 at 0.9968 GHz (typical), band 12, trim 17 at 1.0038 GHz
+       (slow), band 1, trim 16 at 0.9995 GHz (fast), band 2, trim 18 at 1.0053
+       GHz (hot) and band 5, trim 15 at 0.9992 GHz (cold). Margin 54.1 to 59.7
+       degrees and lock_time 13.92 to 14.34 us there.
+   * - M2
+     - step_agreement compares the model with a settling run whose oscillator
+       is the model's own fit and whose divider is ideal, so only the PFD,
+       pump and filter are compared.
+     - moderate
+     - A second agreement figure, the model's first ten cycles from the same
+       preset and step against the ten transistor cycles.
+     - An own row of 20% at every corner (``loop``).
+     - not built yet (pending as review_M2)
+   * - M3
+     - The logic bench ran on committed fits that nothing compared with CI's,
+       so a block change with a stale table still passed.
+     - moderate
+     - The model bench prints fit_drift_pct, the largest difference of its
+       fresh fit from the committed section for that corner.
+     - The own row fit_drift (at most 1%) at the five corners;
+       ``tests/test_fits.py``.
+     - 0% at every corner after the refit, 100% before it.
+   * - M4
+     - Kvco at the hot crossing lay outside the project's own window and on no
+       list (65 and 71 MHz/V at the window's ends).
+     - moderate
+     - The crossings' tuning run prints Kvco at its codes and holds it to the
+       own rows.
+     - Kvco rows at hot and cold (``crossings``).
+     - not built yet. The model bench at hot measures 65.2, 89.6 and
+       71.1 MHz/V at band 2, trim 18 (pending as review_M4).
+   * - M5
+     - Figures and records predated the drawn core: the crossings table ran on
+       the schematic core, the converter's inputs lost the wire load of the
+       route from the core, and the band capacitors' bleed resistors load bp
+       and bn by about a tenth of OTA1's load conductance in band 15.
+     - moderate
+     - Rerun ``make crossings`` on the extraction, estimate the route from the
+       floorplan and lengthen the bleeds.
+     - The regenerated crossings table.
+     - not built yet (pending as review_M5)
 
 Readings and checks
 -------------------
