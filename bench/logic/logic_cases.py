@@ -1,6 +1,7 @@
 """Cases of the logic bench; a failed check is counted and the case runs on."""
 
 import bisect
+import math
 import os
 
 import cocotb
@@ -879,22 +880,31 @@ async def l4_pause_in_fail(dut):
 
 
 
-# design review 8: with the spread on, the oscillator moves from one crossing's fit to the
-# other's, and neither lock nor spread_up may give
+# design review 8: with the spread on, the oscillator drifts after calibration, and neither
+# lock nor spread_up may give
 SPREAD_UP = 0.0005
 SPREAD_WARMUP = 1600           # reference cycles, one triangle
 AVERAGE_1US = 50               # reference cycles
-DRIFT_STEP = 10                # reference cycles between moves of the blend
+DRIFT_STEP = 10                # reference cycles between moves of the oscillator
 
-# The fits' frequencies at the lock codes are about 23% apart, about 12 trim steps. A die
+# The crossings' fits are about 23% apart at the lock codes, about 12 trim steps. A die
 # takes seconds for that, which the bench cannot afford. Over 1.8 ms the steps from cold to
 # hot come 4800 to 8200 cycles apart, against the hold-off of 4000, so the tracking runs
 # near its limit.
 DRIFT_TIME = 1800 * US
 
+# res_high_po alone makes a die 8.5% slower at 125 C than at -40 C, so cooling makes it
+# 1 / 0.915, or 9.3%, faster
+HOT_OVER_COLD = 0.915
 
-async def temperature_drift(dut, case, start, end):
-    fit = models.Blend(models.load_fit(start), models.load_fit(end))
+# Each trim step gets 1.5 hold-offs of drift. vctrl is then still a third of a step short of
+# the monitor's threshold when the hold-off ends, so the tracking keeps pace with margin.
+CYCLES_PER_STEP = 1.5 * HOLDOFF
+
+
+async def drift_with_spread(dut, case, fit, move, length):
+    """Lock on FIT, set the spread, and drift the oscillator by MOVE(share), share going from
+    0 to 1 over LENGTH(h) reference cycles."""
     h = await locked_start(dut, case, fit)
     if h is None:
         return
@@ -927,12 +937,14 @@ async def temperature_drift(dut, case, start, end):
     await h.write(CTRL, 0x0007)
     await h.ref_cycles(SPREAD_WARMUP)
 
-    cycles = DRIFT_TIME // CYCLE
+    cycles = length(h)
+    h.note("drift_us", round(cycles * CYCLE / US, 1))
     for k in range(0, cycles, DRIFT_STEP):
-        fit.weight = k / cycles
+        move(k / cycles)
         plant._frequency = None
         await h.ref_cycles(DRIFT_STEP)
-    fit.weight = 1.0
+    move(1.0)
+    plant._frequency = None
     await h.ref_cycles(SPREAD_WARMUP)
 
     steps = changes(h, "trim", begin)
@@ -948,14 +960,53 @@ async def temperature_drift(dut, case, start, end):
     limit = 20 * 50e6 * (1 + SPREAD_UP)
     h.check("clock_within_spread_up", peak[0] <= limit,
             f"{peak[0] / 1e9:.6f} GHz over the 1 us ending {(peak[1] - begin) / US:.1f} us after the spread was set")
+    h.check("vctrl_within_compliance", COMPLIANCE[0] <= span[0] and span[1] <= COMPLIANCE[1],
+            f"vctrl {span[0]:.3f} to {span[1]:.3f} V")
     finish(h)
+
+
+async def crossing_drift(dut, case, start, end):
+    """From one crossing's fit to the other's, which differ in supply and passives too."""
+    fit = models.Blend(models.load_fit(start), models.load_fit(end))
+
+    def move(share):
+        fit.weight = share
+
+    await drift_with_spread(dut, case, fit, move, lambda h: DRIFT_TIME // CYCLE)
+
+
+async def temperature_only_drift(dut, case, sign):
+    """The typical fit heated after a cold calibration (SIGN +1, slower) or cooled after a hot one."""
+    fit = models.Scaled(models.load_fit("typical"))
+    end = HOT_OVER_COLD ** sign
+
+    def move(share):
+        fit.drift = end ** share
+
+    def length(h):
+        band, trim, v = h.outputs["band"], h.outputs["trim"], h.plant.vctrl
+        step = abs(float(fit.frequency(band, trim + sign, v) / fit.frequency(band, trim, v)) - 1)
+        h.note("trim_step_pct", round(100 * step, 3))
+        return round(abs(math.log(end)) / math.log1p(step) * CYCLES_PER_STEP)
+
+    await drift_with_spread(dut, case, fit, move, length)
 
 
 @cocotb.test()
 async def dr8_temperature_drift(dut):
-    await temperature_drift(dut, "dr8_temperature_drift", "cold", "hot")
+    await crossing_drift(dut, "dr8_temperature_drift", "cold", "hot")
 
 
 @cocotb.test()
 async def dr8_temperature_drift_down(dut):
-    await temperature_drift(dut, "dr8_temperature_drift_down", "hot", "cold")
+    await crossing_drift(dut, "dr8_temperature_drift_down", "hot", "cold")
+
+
+@cocotb.test()
+async def dr8_heating_typical(dut):
+    await temperature_only_drift(dut, "dr8_heating_typical", +1)
+
+
+@cocotb.test()
+async def dr8_cooling_typical(dut):
+    await temperature_only_drift(dut, "dr8_cooling_typical", -1)

@@ -9,7 +9,10 @@ fit, sets the spread, and then moves the oscillator to the cold crossing's fit
 over 1.8 ms. Lock was lost about 1.2 ms into the move, and a recalibration found
 new codes. The case in the other direction, ``dr8_temperature_drift`` (cold to
 hot), holds lock, and both keep the 1 us average of the clock within spread_up
-(peaks of 1.000017 and 1.000039 GHz). These are model runs of the logic bench.
+(peaks of 1.000017 and 1.000039 GHz). The check that vctrl stays within the
+pump's compliance (0.35 to 1.35 V) fails as well: vctrl passes 1.35 V again and
+again from about 1.05 ms, while still locked, and reaches 1.44 V just before the
+loss. These are model runs of the logic bench.
 
 Cause
 -----
@@ -30,8 +33,17 @@ temperature alone is 4 to 8.5%, about six trim codes.
 Status
 ------
 
-The logic is unchanged. The check ``lock_held_through_drift`` of the case is a
-listed miss of the logic bench (``bench/logic/misses.toml``). A drift case at
-one process corner, with the temperature-only slope of the fits, would show
-whether the trim's range covers a real die, and stepping the band at the trim's
-end would cover the crossings.
+The logic is unchanged. The checks ``lock_held_through_drift`` and
+``vctrl_within_compliance`` of the case are listed misses of the logic bench
+(``bench/logic/misses.toml``).
+
+The plant stops the pump's current only at its next step, so a long up pulse
+that starts below 1.35 V can carry vctrl past it. A real pump would sit at its
+limit instead, and lock would be lost all the same.
+
+The cases ``dr8_heating_typical`` and ``dr8_cooling_typical`` move the typical
+fit alone by the temperature-only figure, 8.5% slower after a cold calibration
+and 9.3% faster after a hot one, with the spread on. In model runs of the logic bench
+both hold lock with four trim steps (trim 23 to 27 and 23 to 19 in band 3), so
+at typical the trim's range covers the drift that temperature alone makes.
+Stepping the band at the trim's end would cover the crossings.
