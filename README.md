@@ -159,6 +159,6 @@ Two more targets are not part of CI. `make crossings` runs the shortest benches 
 | `bench/` | the command benches (`python3 bench/sscg.py BENCH`), their measurements and ngspice runner, and the plain ngspice decks |
 | `model/` | the loop model, the MASH model and the sizing tables |
 | `tests/` | unit tests; our own inputs in `tests/cases/` |
-| `doc/` | design notes, the design review and one note for each design failure in `doc/failures/` |
+| `doc/` | design notes, the spread, the design review and one note for each design failure in `doc/failures/` |
 | `layout/` | the gdstk scripts of the drawn oscillator core and of its resistors and MIM capacitors |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
