@@ -160,17 +160,16 @@ Faults
        other with the spread on, with locked high and clk_out never above
        1.000 GHz (``logic``, where the tracking runs).
      - ``logic``: dr8_heating_typical and dr8_cooling_typical move the
-       typical fit 8.5% slower and 9.3% faster over about 840 us with the
-       spread on. Lock holds, the trim steps four codes, the 1 us average
-       peaks at 1.000062 and 1.000015 GHz and vctrl stays within 0.441 to
-       1.263 V. dr8_temperature_drift moves the plant from the cold
-       crossing's fit to the hot one over 1.8 ms and holds lock (peak
-       1.000017 GHz). dr8_temperature_drift_down, from the hot crossing's fit
-       to the cold one, runs the trim out in band 2, takes vctrl to 1.44 V and
-       loses lock: two listed misses (design failure "Temperature drift past
-       the trim's end"). The two crossings differ in supply and passives as
-       well as temperature, 20 to 35% at equal codes, against 4 to 8.5% for
-       temperature alone. Pending as design_review_8.
+       typical fit 8.5% slower and 9.3% faster over about 1.06 ms with the
+       spread on. Both lock in band 3 at trim 21 and hold lock while the trim
+       steps to 25 and to 16, with the 1 us average at most 1.000068 GHz and
+       vctrl within 0.438 to 1.262 V. dr8_temperature_drift and
+       dr8_temperature_drift_down move the plant between the cold and hot
+       crossings' fits over 1.8 ms, 20 to 35% at equal codes because supply
+       and passives move too, and hold lock (trim 21 to 8 in band 4, and 17
+       to 30 in band 2, one code from the end). Clean-clone CI run at 6c258c1.
+       On the fit table before its refit the hot-to-cold case lost lock at
+       trim 31 (design failure "Temperature drift past the trim's end").
    * - 9
      - A stopped reference left locked high. With ref_clk stopped, dn stays
        high and vctrl falls at 1.8 V/us while the ck_ref logic freezes. When

@@ -63,7 +63,8 @@ Results
 
 The ``model`` bench runs the spread on the loop model at each corner's fit (see the loop
 model's note, section "The spread"). The figures below come from ``signoff sim`` of the
-model bench at a0f225f, one corner at a time, model on the extracted core's fits.
+model bench at a0f225f, one corner at a time, model on the extracted core's fits; the
+clean-clone CI run at 6c258c1 gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -204,7 +204,7 @@ The Makefile now runs the three configurations side by side. sscg gets all cores
 jobs (``-j 6`` on 8 cores), and crossings and vco_core get one each. Once the smaller runs
 end, their cores go back to the pool from which sscg's long benches start their side-by-side
 ngspice runs. Each run's log is kept in ``build/logs`` and printed whole when the run ends,
-and CI calls ``make -j 2 test``, so that the 44 s of unit tests run beside the sign-off. A
+and ``make test`` runs the 44 s of unit tests beside the sign-off. A
 fault's copy of the project takes ``build/signoff`` with it. A throw-away configuration
 whose fault copied that folder 15 times while another process created and deleted files in
 it met no error, so the runs can share ``build``.
@@ -338,3 +338,23 @@ about one away. The faults are now set by the logic bench's rerun (223 s of CPU 
 Icarus groups side by side) and the copies of the project, 2 to 3 minutes. We expect 27 to
 30 minutes, which leaves little room while the loop starts 30 jobs late. Neither figure has
 been measured on a whole run yet.
+
+The run with the spread
+-----------------------
+
+A clean-clone run of ``.ci/run`` at commit 6c258c1, with an empty HOME and a read-only copy
+of the locked limits beside the clone, took 20.1 minutes of wall time on 8 cores and 117.6
+CPU minutes (6958.6 s of user and 99.9 s of system time, measured by ``/usr/bin/time`` over
+``.ci/run`` and everything it started). That is within the plan's 30 minutes and 200 CPU
+minutes, with the model bench's spread runs, the logic bench's new cases and the refitted
+model bench included. The unit tests took 70 s beside the sign-off. sscg's rows took 1035 s
+and its faults 160 s, crossings' rows 389 s, and vco_core's DRC 40 s and its row 62 s.
+
+The ngspice CPU that the benches log came to 89.9 minutes: 40.0 for the loop's three
+corners, 11.9 for tuning, 11.3 for the model, 9.8 for duty's fifteen jobs, 3.3 and 2.8 for
+the crossings' model and tuning, 3.1 for the divider, 2.2 for the pump and under 1.5 each
+for the rest. Most of the remaining 28 minutes is the logic bench on Icarus, which runs
+twice (its rows and the watchdog fault), the unit tests, DRC, LVS and the benches' Python.
+The estimate above came out high because its per-bench figures were taken while other work
+loaded the machine.
+

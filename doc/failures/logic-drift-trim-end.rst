@@ -12,7 +12,8 @@ hot), holds lock, and both keep the 1 us average of the clock within spread_up
 (peaks of 1.000017 and 1.000039 GHz). The check that vctrl stays within the
 pump's compliance (0.35 to 1.35 V) fails as well: vctrl passes 1.35 V again and
 again from about 1.05 ms, while still locked, and reaches 1.44 V just before the
-loss. These are model runs of the logic bench.
+loss. These are model runs of the logic bench (signoff sim at 5d6faa7), on the fit
+table as it stood before its refit at 8818d99.
 
 Cause
 -----
@@ -33,17 +34,21 @@ temperature alone is 4 to 8.5%, about six trim codes.
 Status
 ------
 
-The logic is unchanged. The checks ``lock_held_through_drift`` and
-``vctrl_within_compliance`` of the case are listed misses of the logic bench
-(``bench/logic/misses.toml``).
+The logic is unchanged. The fit table was then refitted with the model bench's
+codes taken from the tuning bench's search (design review M1), and on it the
+hot fit locks in band 2 at trim 17 instead of 20. In the clean-clone CI run at
+6c258c1 the case steps the trim from 17 to 30 and holds lock, with vctrl at
+0.826 to 1.293 V and the 1 us average at most 1.000060 GHz, so both checks pass
+and are no longer listed misses. The margin is one trim code: a part that
+locks three codes higher in band 2 would run out again. Stepping the band at
+the trim's end would remove that limit.
 
 The plant stops the pump's current only at its next step, so a long up pulse
 that starts below 1.35 V can carry vctrl past it. A real pump would sit at its
-limit instead, and lock would be lost all the same.
+limit instead.
 
 The cases ``dr8_heating_typical`` and ``dr8_cooling_typical`` move the typical
 fit alone by the temperature-only figure, 8.5% slower after a cold calibration
-and 9.3% faster after a hot one, with the spread on. In model runs of the logic bench
-both hold lock with four trim steps (trim 23 to 27 and 23 to 19 in band 3), so
+and 9.3% faster after a hot one, with the spread on. In the same CI run both
+lock in band 3 at trim 21 and hold lock, the trim stepping to 25 and to 16, so
 at typical the trim's range covers the drift that temperature alone makes.
-Stepping the band at the trim's end would cover the crossings.

@@ -29,13 +29,10 @@ with the control logic through d_cosim. The model rows come from the `model` ben
 measures the blocks at its corner and runs the loop model from reset (see "Loop model").
 Rows that are not met or not built stand in `signoff/pending`.
 
-The figures of benches that use the core come from `signoff sim`, one bench at one corner,
-at commit 2491905 (the fits at 799966c come from the same runs). Those of the benches that
-do not (bias, vgm, pfd, pump_match and vctrl_mon) come from the clean-clone CI run at commit
-b1593ee, and the gate's from `signoff sim` at f616a6a; their blocks have not changed since.
-The model bench's figures (lock time, jitter, margin, crossover, the spread and its own rows)
-come from `signoff sim` at a0f225f, one corner at a time, on fits of the extracted core
-refitted at 8818d99, and the logic bench's from `signoff sim` on that table.
+Every figure in the two tables below comes from the clean-clone CI run at commit 6c258c1
+(`.ci/run` with an empty HOME), the crossings' from its `crossings` configuration. The model
+bench's fits of the extracted core were refitted at 8818d99 with the codes of the tuning
+bench's search, and that run's fresh fits match them at every corner.
 
 | Row | Limit | typical | slow | fast | hot | cold | Bench, kind |
 |---|---|---|---|---|---|---|---|
@@ -51,11 +48,11 @@ refitted at 8818d99, and the logic bench's from `signoff sim` on that table.
 | lock_typical, lock_corners (ps) | at most 100 | 40.5 | 46.5 | 30.6 | | | `loop`, settling run |
 | step_agreement (%) | at most 20 | 4.68 | 5.33 | 7.93 | | | `loop` settling run against the model |
 | power_analog (mW) | at most 24 | 8.29 | | | | | `loop`, ten cycles on transistors, extracted core |
-| logic_failures | 0 | 0 | | | | | `logic`, RTL on Icarus against the model's fits refitted at 8818d99, 39068 checks with no listed miss (`signoff sim` at 93eb538) |
+| logic_failures | 0 | 0 | | | | | `logic`, RTL on Icarus against the model's fits, 604044 checks with no listed miss |
 | logic_reset_unknowns | 0 | 0 | | | | | `logic`, RTL on Icarus |
 | duty (%) | 47 to 53 | 49.80 | 49.45 | 49.95 | | | `duty`, the extracted core driving the converter at the search's codes |
 | duty_mismatch (%), worst of 12 samples | 47 to 53 | 51.91 (the twelve give 49.18 to 51.91) | | | | | `duty`, as above, twelve fixed-seed samples at typical |
-| spread_down (%) | 0.45 to 0.55 | 0.5014 | 0.5016 | 0.5014 | 0.5020 | 0.4998 | `model`, the spread on the loop model at the measured blocks |
+| spread_down (%) | 0.45 to 0.55 | 0.5014 | 0.5016 | 0.5014 | 0.5020 | 0.4998 | `model`, the spread on the loop model at the measured blocks (see "Spread") |
 | spread_up (%) | at most 0.05 | 0.0042 | 0.0040 | 0.0049 | 0.0043 | 0.0048 | `model`, as above, the turn-offs included |
 | spread_rate (kHz) | 31.0 to 31.5 | 31.244 | 31.244 | 31.238 | 31.241 | 31.268 | `model`, as above |
 | slack, route_violations, power_logic | | not built | | | | | flow |
@@ -80,6 +77,8 @@ The project's own rows, from the plan and the design review:
 | Pump up against dn (%) | within 5 | -2.7 | -3.0 | -3.4 | | | `pump`; 8 mismatch samples at typical: -4.84 to 2.38 (`pump_match`) |
 | Phase margin (degrees) | at least 45 | 59.7 | 54.1 | 56.3 | 58.4 | 59.3 | `model`, at the search's codes with the tuning bench's Kvco, extracted core |
 | Crossover over vctrl 0.45 to 1.25 V (MHz) | 0.5 to 2 | 0.91 to 1.22 | 1.10 to 1.58 | 0.77 to 0.96 | 0.84 to 1.11 | 0.76 to 1.03 | `model`, as above |
+| Phase margin over the whole Kvco window, 80 to 160 MHz/V (degrees) | at least 45 | 58.8 | 53.5 | 53.4 | | | `loop_gain`, model from the measured pump and filter |
+| Crossover over the whole Kvco window (MHz) | 0.5 to 2 | 0.73 to 1.38 | 0.89 to 1.63 | 0.63 to 1.17 | | | `loop_gain`, as above |
 | Searched codes' frequency against 1.0 GHz (%) | within 3.6 | -0.32 | 0.38 | -0.05 | 0.53 | -0.08 | `model`, the tuning bench's search |
 | Fresh fit against the committed table (%) | at most 1 | 0 | 0 | 0 | 0 | 0 | `model` |
 | Spread turned off at the bottom or top, above 1.0 GHz (%) | at most 0.05 | 0.0042 | 0.0040 | 0.0049 | 0.0043 | 0.0048 | `model`, loop model |
@@ -113,13 +112,12 @@ with high R and C and is set at 2.0 ns at ss, 1.71 V, 125 C with low R and C (pe
 gate's shortest pulse there is 48.42 to 49.66% with the output latch (gate bench at
 f616a6a).
 
-A clean-clone run of `.ci/run` at commit b18e66f, with an empty HOME and a copy of the
-locked limits beside the clone, met every figure in the tables above as printed there except
-the bold one, and ended SIGNOFF PASS for the crossings and the drawn core and SIGNOFF OPEN
-for the main configuration, whose every failure is on the pending list and whose four
-planted faults were caught. It took 39.8 minutes of wall time on 8 cores and 209.6 CPU
-minutes, over the plan's 30 minutes and 200 CPU minutes (design failure "CI ran over its
-time").
+The clean-clone run of `.ci/run` at commit 6c258c1, with an empty HOME and a copy of the
+locked limits beside the clone, ended SIGNOFF PASS for the crossings and the drawn core and
+SIGNOFF OPEN for the main configuration, whose every failure is on the pending list (the
+jitter and the four rows of the flow) and whose four planted faults were caught. The 542 unit
+tests passed. It took 20.1 minutes of wall time on 8 cores and 117.6 CPU minutes, within the
+plan's 30 minutes and 200 CPU minutes (design failure "CI ran over its time").
 
 ## Layout
 
