@@ -111,8 +111,9 @@ Faults
      - The jitter row at the slow corner from measured gain and noise, with
        the oscillator's noise shown by source (``model``).
      - ``model`` prints jitter_ps and each source's share at slow (estimate
-       from the simulated ISF, device noise and measured loop gain). 10.56 ps
-       on the extracted core (CI run at ef2ccf8), after five recorded attempts
+       from the simulated ISF, device noise and measured loop gain). 10.36 ps
+       on the extracted core at the searched codes (CI run at 6c258c1; 10.56
+       ps at ef2ccf8 at the earlier codes), after five recorded attempts
        on the schematic (design failure "Noise on vpair"), so the row is not
        met (pending).
    * - 6
@@ -453,9 +454,9 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        asks for it.
      - Jitter at slow by source (``model``).
      - ``model`` prints the jitter at slow by source. On the extracted core
-       (CI run at ef2ccf8) the vgm path gives 26.0% and the vpair path 27.1%
+       (CI run at 6c258c1) the vgm path gives 24.6% and the vpair path 27.7%
        of the jitter power, and the vgm filter takes twice its earlier
-       capacitance at half the resistance. The row is not met at 10.56 ps
+       capacitance at half the resistance. The row is not met at 10.36 ps
        (pending as sscg:spec:jitter).
    * - P1
      - The reference watchdog fired with the reference present. A toggle on
@@ -518,8 +519,9 @@ and the layout, the benches and the honesty of their figures, and the control
 logic with its readiness for the flow. Findings L1 to L5 concern the logic,
 M1 to M5 the model and the benches. The model figures below come from
 ``signoff sim`` of the model bench at a0f225f, one corner at a time, on fits
-of the extracted core refitted at 8818d99. The logic cases ran in the logic
-bench (RTL on Icarus against the plant).
+of the extracted core refitted at 8818d99, and the clean-clone CI run at
+6c258c1 gave the same. The logic cases ran in the logic bench (RTL on Icarus
+against the plant).
 
 .. list-table::
    :header-rows: 1

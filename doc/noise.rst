@@ -214,10 +214,12 @@ led with 89.5% before the redesign, gives under 2%. Its pole sits near 1.5 kHz a
 corner, so its resistors give 50 nV/rtHz at 10 kHz and 0.6 nV/rtHz at 1 MHz, where the
 loop no longer helps.
 
-On the extracted core the same estimate gives 10.56 ps at slow (model bench under ``signoff
-sim`` at 2491905). The oscillator's own devices give 46.1% of the jitter power, the vgm path
-26.0%, the vpair path 27.1% and the pump 0.9%, and the oscillator alone is at -91.8 dBc/Hz
-at 1 MHz. The figure comes from that run.
+On the extracted core, at the codes of the tuning bench's search (band 12, trim 17), the same
+estimate gives 10.36 ps at slow (model bench in the clean-clone CI run at 6c258c1). The
+oscillator's own devices give 46.8% of the jitter power, the vgm path 24.6%, the vpair path
+27.7% and the pump 0.9%, and the oscillator alone is at -91.85 dBc/Hz at 1 MHz. At trim 16,
+where the bench's earlier choice of codes had put it, the estimate was 10.56 ps (``signoff
+sim`` at 2491905). The figure below comes from the run at 6c258c1.
 
 .. figure:: figures/phase_noise_by_source.png
 
