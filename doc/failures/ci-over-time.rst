@@ -358,3 +358,9 @@ twice (its rows and the watchdog fault), the unit tests, DRC, LVS and the benche
 The estimate above came out high because its per-bench figures were taken while other work
 loaded the machine.
 
+A second clean-clone run, at 29d3df5, changed only docs, plots and the logic bench's list of
+misses. Its values were the same to the last digit in both configurations, and it took 15.8
+minutes of wall time and 93.5 CPU minutes (5528.8 s of user and 80.5 s of system time), with
+sscg's rows in 784 s and its faults in 148 s. The two runs differ by a fifth in CPU with the
+same work, so a run's CPU on this machine is known to about that.
+

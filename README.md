@@ -117,7 +117,10 @@ locked limits beside the clone, ended SIGNOFF PASS for the crossings and the dra
 SIGNOFF OPEN for the main configuration, whose every failure is on the pending list (the
 jitter and the four rows of the flow) and whose four planted faults were caught. The 542 unit
 tests passed. It took 20.1 minutes of wall time on 8 cores and 117.6 CPU minutes, within the
-plan's 30 minutes and 200 CPU minutes (design failure "CI ran over its time").
+plan's 30 minutes and 200 CPU minutes (design failure "CI ran over its time"). A second
+clean-clone run at 29d3df5, after changes to the docs, the plots and the logic bench's list of
+misses only, gave the same verdicts and the same figures in 15.8 minutes and 93.5 CPU
+minutes.
 
 ## Layout
 
