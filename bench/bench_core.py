@@ -1,13 +1,13 @@
 """Top of the drawn core's range: top band and trim at vctrl 1.25 V, loaded by the output converter."""
 
-import bench_tuning as tuning
+import core_deck
 import spice
 
 
 def main(env):
-    core = tuning.Core(env, spice.corner(env)["dir"])
-    band, trim = max(tuning.BANDS), max(tuning.TRIMS)
-    high = core.frequency(band, trim, tuning.VCTRL_HIGH)
+    core = core_deck.Core(env, spice.corner(env)["dir"])
+    band, trim = max(core_deck.BANDS), max(core_deck.TRIMS)
+    high = core.frequency(band, trim, core_deck.VCTRL_HIGH)
     print(f"range_high_ghz = {high / 1e9:.4f}")
-    print(f"swing_mv = {core.swing[(band, trim, tuning.VCTRL_HIGH)] * 1e3:.1f}")
+    print(f"swing_mv = {core.swing[(band, trim, core_deck.VCTRL_HIGH)] * 1e3:.1f}")
     return 0

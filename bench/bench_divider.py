@@ -4,7 +4,7 @@ import numpy as np
 
 import measure
 import spice
-from bench_tuning import VCTRL_HIGH, Core
+from core_deck import VCTRL_HIGH, Core
 
 # SSCG_DIVIDER_REFINE sets the bisection steps for a finer fmax outside CI.
 TOP_CODES = ((15, 31), (15, 24), (14, 31))   # the top trims of the top bands, where the maximum lies

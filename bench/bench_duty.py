@@ -4,7 +4,7 @@ import numpy as np
 
 import measure
 import spice
-from bench_tuning import LOCK_HZ, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core, deck, find_codes
+from core_deck import LOCK_HZ, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core, deck, find_codes
 
 SETTLE = 8e-9           # kick, tank amplitude and the coupling caps' bias
 CYCLES = 22             # whole periods counted after SETTLE

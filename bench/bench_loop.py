@@ -12,7 +12,7 @@ import fits
 import loop as loop_model
 import measure
 import spice
-from bench_tuning import MID_TRIM, TRIM_PINS, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core, band_search
+from core_deck import MID_TRIM, TRIM_PINS, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core, band_search
 
 REFERENCE_HZ = 50e6
 RATIO = 20

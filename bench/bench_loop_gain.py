@@ -7,7 +7,7 @@ import bench_pump
 import loop
 import measure
 import spice
-from bench_tuning import VCTRL_HIGH, VCTRL_LOW
+from core_deck import VCTRL_HIGH, VCTRL_LOW
 
 WINDOW = np.linspace(VCTRL_LOW, VCTRL_HIGH, 9)     # vctrl every 0.1 V, the pump sweep's own points
 

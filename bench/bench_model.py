@@ -11,8 +11,8 @@ from scipy.optimize import least_squares
 import bench_bias
 import bench_pfd
 import bench_pump
-import bench_tuning
 import bench_vgm
+import core_deck
 import fits
 import loop
 import measure
@@ -20,10 +20,10 @@ import noise
 import sequencer
 import spice
 import spread
-from bench_tuning import MID_TRIM, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core
+from core_deck import MID_TRIM, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core
 from spread_profile import SpreadDivider
 
-TARGET_HZ = bench_tuning.LOCK_HZ
+TARGET_HZ = core_deck.LOCK_HZ
 KVCO_VCTRL = (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)
 PUMP_SWEEP = (0.05, 1.75, 0.1)   # vctrl from, to and step, V
 SOURCES = 12            # noise sources listed
@@ -48,11 +48,11 @@ def search_figures(core, target=TARGET_HZ):
     found and the control voltages there. Returns the figures, the codes' frequency and the
     centred-difference Kvco at each of KVCO_VCTRL.
     """
-    band, trim = bench_tuning.lock_codes(core, target)
-    sides = [(b, MID_TRIM, VCTRL_MID) for b in (band - 1, band + 1) if b in bench_tuning.BANDS]
-    slopes = [(band, trim, v) for vctrl in KVCO_VCTRL for v in bench_tuning.kvco_points(vctrl)]
+    band, trim = core_deck.lock_codes(core, target)
+    sides = [(b, MID_TRIM, VCTRL_MID) for b in (band - 1, band + 1) if b in core_deck.BANDS]
+    slopes = [(band, trim, v) for vctrl in KVCO_VCTRL for v in core_deck.kvco_points(vctrl)]
     core.frequencies(sides + slopes)
-    gains = {vctrl: bench_tuning.kvco(core, band, trim, vctrl) for vctrl in KVCO_VCTRL}
+    gains = {vctrl: core_deck.kvco(core, band, trim, vctrl) for vctrl in KVCO_VCTRL}
 
     known = core.known
     bands = sorted(b for b, t, v in known if t == MID_TRIM and v == VCTRL_MID)

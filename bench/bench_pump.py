@@ -4,13 +4,13 @@ import math
 
 import numpy as np
 
-import bench_tuning
+import core_deck
 import loop
 import measure
 import spice
 
-F_REF = 50e6
-PERIOD = 1 / F_REF
+F_REF = core_deck.F_REF
+PERIOD = core_deck.PERIOD
 EDGE = 100e-12
 START = 2e-9
 CLEAR_AT = 12e-9            # mid-cycle, clear of the PFD pulses
@@ -121,15 +121,6 @@ def static_offset(t, current, icp, start, cycles):
     return measure.average(t, current, start, start + cycles * PERIOD) * PERIOD / icp
 
 
-def bias_lines():
-    return """
-* bias, with the other sinks returned to vdd
-Xbias vdd 0 vdd i_cp i_dac i_buf vhold vvar bias
-Vdac i_dac vdd 0
-Vbuf i_buf vdd 0
-"""
-
-
 def clocks(vdd):
     high = PERIOD / 2 - EDGE
     return f"""
@@ -157,7 +148,7 @@ def locked_deck(env):
     stop = START + (SETTLE_CYCLES + MEASURE_CYCLES - 0.25) * PERIOD + EDGE   # just past the measured window
     text += f"""
 Vdd vdd 0 {{vdd}}
-{bias_lines()}
+{core_deck.bias_lines()}
 {clocks(vdd)}
 Xcp vdd 0 i_cp up upb dn dnb vdd 0 vhold vpump cp
 Vsense vpump vctrl 0
@@ -194,7 +185,7 @@ def mismatch_deck(env, sweep=None):
         low, high, step = sweep
     text += f"""
 Vdd vdd 0 {{vdd}}
-{bias_lines()}
+{core_deck.bias_lines()}
 Vup up 0 {vdd}
 Vupb upb 0 0
 Vdn dn 0 0
@@ -232,7 +223,7 @@ def modes_deck(env):
     text = spice.head(env, "pump bench, en and hold")
     text += f"""
 Vdd vdd 0 {{vdd}}
-{bias_lines()}
+{core_deck.bias_lines()}
 Xoff vdd 0 i_cp vdd 0 vdd 0 0 0 vhold voff cp
 Voff voff 0 {VCTRL_PRESET}
 Xbias2 vdd 0 vdd i_cp2 i_dac2 i_buf2 vhold2 vvar2 bias
@@ -260,7 +251,7 @@ def load_dc(path, points):
 def main(env):
     workdir = spice.corner(env)["dir"]
 
-    band, trim, frequency, kvco = bench_tuning.find_codes(env, workdir / "kvco")
+    band, trim, frequency, kvco = core_deck.find_codes(env, workdir / "kvco")
 
     up, dn = currents(env, workdir / "mismatch")
     mismatch = worst_mismatch(up, dn)

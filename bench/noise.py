@@ -13,11 +13,11 @@ from pathlib import Path
 
 import numpy as np
 
-import bench_pump
-import bench_tuning as tuning
+import core_deck
 import measure
 import phase_noise
 import spice
+from core_deck import BIASES
 
 TARGET_HZ = 1.0e9
 
@@ -42,200 +42,10 @@ PUMP_WHITE_HZ = 100e6     # well above the pump's flicker corner
 IDLE_VDS = 0.01           # V, a tail leg whose band switch is open
 
 
-BIASES = ("vgm", "vpair")   # the tails' gate ports: trimmed OTA tails, untrimmed pair tail
 
 
 class NoiseError(RuntimeError):
     pass
-
-
-# netlist flattening
-
-@dataclass
-class Element:
-    name: str            # flat instance name
-    letter: str
-    nodes: list
-    model: str           # subcircuit or value
-    params: list
-    path: str            # where it sits in the core, for the table
-    terminals: dict = field(default_factory=dict)
-    turned: bool = False   # drain and source swapped from the netlist's order
-
-    def line(self):
-        return " ".join([self.name, *self.nodes, self.model, *self.params])
-
-
-def logical_lines(text):
-    """Netlist lines with comments dropped and continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise NoiseError("netlist starts with a continuation line")
-            lines[-1] += " " + stripped[1:].strip()
-        else:
-            lines.append(stripped)
-    return lines
-
-
-def subcircuits(text):
-    """Name to (ports, body lines) of every .subckt; a repeated name must repeat the body."""
-    found = {}
-    current = None
-    for line in logical_lines(text):
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if current is not None:
-                raise NoiseError(f"nested .subckt {words[1]}")
-            current = (words[1].lower(), [w.lower() for w in words[2:] if "=" not in w], [])
-        elif head == ".ends":
-            if current is None:
-                raise NoiseError(".ends without .subckt")
-            name, ports, body = current
-            if name in found and found[name] != (ports, body):
-                raise NoiseError(f"subcircuit {name} defined twice, differently")
-            found[name] = (ports, body)
-            current = None
-        elif current is not None:
-            current[2].append(line)
-    if current is not None:
-        raise NoiseError(f"subcircuit {current[0]} has no .ends")
-    return found
-
-
-FET = re.compile(r"^sky130_fd_pr__[np]fet_")
-
-
-def flatten(cells, cell, portmap, prefix="c", path=()):
-    """Elements of CELL at the top level, its ports named by PORTMAP and inner nets PREFIX_...
-
-    Own subcircuits are expanded; kit devices and plain R, C and L stay as they are.
-    """
-    if cell not in cells:
-        raise NoiseError(f"no subcircuit {cell} in the netlist")
-    ports, body = cells[cell]
-    if sorted(portmap) != sorted(ports):
-        raise NoiseError(f"{cell} has ports {ports}, the bench wires {sorted(portmap)}")
-    inner = "_".join([prefix, *path])
-
-    def net(node):
-        node = node.lower()
-        if node in portmap:
-            return portmap[node]
-        if node in ("0", "gnd"):
-            return "0"
-        return f"{inner}_{node}"
-
-    elements = []
-    for line in body:
-        words = line.split()
-        letter = words[0][0].lower()
-        params = [w for w in words[1:] if "=" in w]
-        plain = [w for w in words[1:] if "=" not in w]
-        if letter == "x":
-            if len(plain) < 2:
-                raise NoiseError(f"garbled instance {line!r}")
-            nodes, model = plain[:-1], plain[-1].lower()
-            if model in cells and not model.startswith("sky130_"):
-                child_ports = cells[model][0]
-                if len(child_ports) != len(nodes):
-                    raise NoiseError(f"{words[0]} gives {len(nodes)} nets to {model}")
-                elements += flatten(cells, model, {p: net(n) for p, n in zip(child_ports, nodes)},
-                                    prefix, path + (words[0].lower(),))
-                continue
-        elif letter in "rcl":
-            if len(plain) < 3:
-                raise NoiseError(f"garbled element {line!r}")
-            nodes, model = plain[:2], " ".join(plain[2:])
-        else:
-            raise NoiseError(f"element {words[0]} of {cell}: only subcircuits, R, C and L are flattened")
-        name = words[0][0] + "_".join([prefix, *path, words[0]])
-        element = Element(name, letter, [net(n) for n in nodes], model, params,
-                          ".".join([*path, words[0]]).lower())
-        if letter == "x" and FET.match(model):
-            if len(nodes) != 4:
-                raise NoiseError(f"{words[0]}: a kit FET has four terminals")
-            element.terminals = dict(zip("dgsb", element.nodes))
-        elements.append(element)
-    return elements
-
-
-@dataclass
-class Tail:
-    """One tail device: a schematic FET, or the fingers that an extraction lists one by one."""
-    fingers: list        # Elements with the same drain, source, bulk, model and length
-
-    @property
-    def terminals(self):
-        return self.fingers[0].terminals
-
-    @property
-    def path(self):
-        if len(self.fingers) == 1:
-            return self.fingers[0].path
-        drain = self.terminals["d"].removeprefix("c_")
-        return f"{drain} ({len(self.fingers)} fingers)"
-
-    def lines(self, name, nodes):
-        """Copies of the fingers as NAME_k on NODES (drain, gate, source, bulk)."""
-        return "".join(" ".join([f"{name}_{k}", *nodes, finger.model, *finger.params]) + "\n"
-                       for k, finger in enumerate(self.fingers))
-
-
-@dataclass
-class Core:
-    elements: list
-    ports: dict
-    tails: list          # Tails whose gate is on vgm or vpair, each on its own net here
-    inner: list          # nets that are no port
-    biases: list = field(default_factory=list)   # the port of each tail's gate
-
-
-def core_from(netlist_text, band_pins):
-    cells = subcircuits(netlist_text)
-    if "vco_core" not in cells:
-        raise NoiseError("no vco_core in the netlist")
-    ports = cells["vco_core"][0]
-    known = {"vdd", "vss", "vctrl", *BIASES, "vvar", "outp", "outn", *band_pins}
-    if set(ports) != known:
-        raise NoiseError(f"vco_core ports {ports} differ from {sorted(known)}")
-    portmap = {p: p for p in ports}
-    portmap["vss"] = "0"
-    elements = flatten(cells, "vco_core", portmap)
-
-    # split the tails' gates so that each device has its own source; fingers share it
-    tails = {}
-    biases = []
-    for element in elements:
-        bias = element.terminals.get("g")
-        if bias in BIASES:
-            # an extraction may list a finger with its drain and source swapped
-            if element.terminals["d"] == "0" and element.terminals["s"] != "0":
-                element.nodes[0], element.nodes[2] = element.nodes[2], element.nodes[0]
-                element.terminals = dict(zip("dgsb", element.nodes))
-                element.turned = True
-            length = [p for p in element.params if p.lower().startswith("l=")]
-            key = (bias, element.model, element.terminals["d"], element.terminals["s"],
-                   element.terminals["b"], *length)
-            if key not in tails:
-                tails[key] = Tail([])
-                biases.append(bias)
-            gate = f"{bias}_t{list(tails).index(key)}"
-            element.nodes[1] = gate
-            element.terminals["g"] = gate
-            tails[key].fingers.append(element)
-    tails = list(tails.values())
-    for bias in BIASES:
-        if bias not in biases:
-            raise NoiseError(f"no FET gate on {bias} in vco_core")
-    inner = sorted({n for e in elements for n in e.nodes if n.startswith("c_")})
-    return Core(elements, portmap, tails, inner, biases)
 
 
 # decks
@@ -243,7 +53,7 @@ def core_from(netlist_text, band_pins):
 @dataclass(frozen=True)
 class Setting:
     """Where the core runs: codes, levels, vctrl and the tank's common mode to start from."""
-    core: Core
+    core: core_deck.CoreNetlist
     band: int
     vgm: float
     vpair: float
@@ -255,7 +65,7 @@ class Setting:
 
 def levels(env, workdir, trim):
     """vgm, vpair and vvar that the bias and the trim DAC settle to at TRIM."""
-    core = tuning.Core(env, workdir)
+    core = core_deck.Core(env, workdir)
     core.settle([trim])
     return core.levels[trim]
 
@@ -269,7 +79,7 @@ def core_lines(at, vdd):
             f"Vvar vvar 0 {at.vvar:.6f}\nVctrl vctrl 0 {at.vctrl:.6f}\n")
     for index, bias in enumerate(at.core.biases):
         text += f"V{bias}_t{index} {bias}_t{index} 0 {bias_level(at, bias):.6f}\n"
-    for name, level in zip(at.band_pins, tuning.bits(at.band, len(at.band_pins))):
+    for name, level in zip(at.band_pins, core_deck.bits(at.band, len(at.band_pins))):
         text += f"V{name} {name} 0 {vdd * level:.3f}\n"
     text += "\n".join(e.line() for e in at.core.elements) + "\n"
     return text
@@ -277,14 +87,14 @@ def core_lines(at, vdd):
 
 def load_lines(env):
     """The output converter as the tank's load, or its input capacitance where it is missing."""
-    if tuning.has_cell(env, "cml2cmos"):
+    if core_deck.has_cell(env, "cml2cmos"):
         return """Ven en 0 {vdd}
 Ibuf i_buf 0 10u
 Xbuf vdd 0 i_buf outp outn en clk_out clk_fb cml2cmos
 Cout clk_out 0 100f
 Cfb clk_fb 0 10f
 """
-    return f"Clp outp 0 {tuning.LOAD}\nCln outn 0 {tuning.LOAD}\n"
+    return f"Clp outp 0 {core_deck.LOAD}\nCln outn 0 {core_deck.LOAD}\n"
 
 
 def kick_times(period, count=KICKS):
@@ -323,7 +133,7 @@ Vkickn ksrcn 0 pwl({kicks_n})
 Rkickn ksrcn kinn 50
 XCkickn outn kinn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-.ic v(outp)={common + tuning.KICK / 2:.3f} v(outn)={common - tuning.KICK / 2:.3f}
+.ic v(outp)={common + core_deck.KICK / 2:.3f} v(outn)={common - core_deck.KICK / 2:.3f}
 .options method=trap
 .control
 set num_threads=1
@@ -347,7 +157,7 @@ def frequency_deck(env, at, cases):
     for index, offsets in enumerate(cases):
         for tail, (bias, offset) in enumerate(zip(at.core.biases, offsets)):
             text += f"alter V{bias}_t{tail} dc = {bias_level(at, bias) + offset:.6f}\n"
-        text += f"tran {tuning.STEP:.3g} {tuning.STOP:.3g} 0 {tuning.STEP:.3g}\n"
+        text += f"tran {core_deck.STEP:.3g} {core_deck.STOP:.3g} 0 {core_deck.STEP:.3g}\n"
         text += f"wrdata freq{index}.dat v(outp) v(outn)\n"
     return text + ".endc\n.end\n"
 
@@ -446,7 +256,7 @@ Xcpload i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 Xbufload i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
 """
-    for name, level in zip(tuning.TRIM_PINS, tuning.bits(trim, 5)):
+    for name, level in zip(core_deck.TRIM_PINS, core_deck.bits(trim, 5)):
         text += f"V{name} {name} 0 {vdd * level:.3f}\n"
     for index, (tail, bias) in enumerate(zip(core.tails, core.biases)):
         text += tail.lines(f"Xload{index}", ["vdd", bias, "0", "0"])
@@ -461,7 +271,7 @@ def pump_noise_deck(env, vctrl, on):
     text = spice.head(env, "pump and filter noise into vctrl")
     text += f"""
 Vdd vdd 0 {{vdd}}
-{bench_pump.bias_lines()}
+{core_deck.bias_lines()}
 Vup up 0 {up}
 Vupb upb 0 {upb}
 Vdn dn 0 {dn}
@@ -703,7 +513,7 @@ def frequencies(workdir, count):
     found = []
     for index in range(count):
         t, (outp, outn) = measure.load_wrdata(workdir / f"freq{index}.dat", 2)
-        found.append(tuning.tank_frequency(t, outp, outn))
+        found.append(core_deck.tank_frequency(t, outp, outn))
     return found
 
 
@@ -742,22 +552,22 @@ def estimate(env, band, trim, params, on_time):
     """
     started = cpu_seconds()
     workdir = spice.corner(env)["dir"] / "noise"
-    band_pins = tuning.BAND_PINS
-    core = core_from(Path(spice.corner(env)["netlist"]).read_text(), band_pins)
+    band_pins = core_deck.BAND_PINS
+    core = core_deck.core_from(Path(spice.corner(env)["netlist"]).read_text(), band_pins)
 
     # vctrl at lock, from the frequency at mid vctrl and the loop's Kvco
     vgm, vpair, vvar = levels(env, workdir, trim)
     vdd = spice.corner(env)["vdd"]
-    at = Setting(core, band, vgm, vpair, vvar, tuning.VCTRL_MID, band_pins, vdd / 2 + 0.35)
+    at = Setting(core, band, vgm, vpair, vvar, core_deck.VCTRL_MID, band_pins, vdd / 2 + 0.35)
     spice.run(frequency_deck(env, at, [[0.0] * len(core.tails)]), workdir / "mid", "mid")
     f_mid = frequencies(workdir / "mid", 1)[0]
-    vctrl = float(np.clip(tuning.VCTRL_MID + (TARGET_HZ - f_mid) / params.kvco,
-                          tuning.VCTRL_LOW, tuning.VCTRL_HIGH))
+    vctrl = float(np.clip(core_deck.VCTRL_MID + (TARGET_HZ - f_mid) / params.kvco,
+                          core_deck.VCTRL_LOW, core_deck.VCTRL_HIGH))
     at = dataclasses.replace(at, vctrl=vctrl, common=common_mode(workdir / "mid"))
 
     # kicks, and the bias points of the unkicked cycle
     save = ["outp", "outn", *core.inner]
-    f_lock = f_mid + params.kvco * (vctrl - tuning.VCTRL_MID)
+    f_lock = f_mid + params.kvco * (vctrl - core_deck.VCTRL_MID)
     kicks = run_kicks(env, at, workdir, f_lock, save)
     f0 = kicks["frequency"]
     phases, steps, charges = kicks["isf_kick"]

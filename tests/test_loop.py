@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import bench_loop
-import bench_tuning as tuning
+import core_deck
 import measure
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -245,7 +245,7 @@ def bent(code):
 @pytest.mark.parametrize("curve", [line, bent])
 def test_nearest_code_matches_the_bit_search(curve):
     for target in np.linspace(0.85e9, 1.5e9, 40):
-        assert bench_loop.nearest_code(curve, 5, target, 16) == tuning.search(curve, 5, target)
+        assert bench_loop.nearest_code(curve, 5, target, 16) == core_deck.search(curve, 5, target)
 
 
 def test_nearest_code_takes_the_nearer_neighbour_either_way():

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import bench_tuning as tuning
+import core_deck
 import measure
 import spice
 
@@ -28,31 +29,31 @@ def test_frequency_of_a_known_tank(tmp_path):
     t, outp, outn = tank(1.0e9, 0.3)
     write_wrdata(tmp_path / "point0.dat", t, outp, outn, np.full_like(t, -3.3e-3))
     t, (outp, outn, _) = measure.load_wrdata(tmp_path / "point0.dat", 3)
-    assert tuning.tank_frequency(t, outp, outn) == pytest.approx(1.0e9, rel=1e-3)
+    assert core_deck.tank_frequency(t, outp, outn) == pytest.approx(1.0e9, rel=1e-3)
 
 
 def test_frequency_tells_apart_twice_the_rate():
     t, outp, outn = tank(1.6e9, 0.3)
-    assert tuning.tank_frequency(t, outp, outn) == pytest.approx(1.6e9, rel=1e-3)
+    assert core_deck.tank_frequency(t, outp, outn) == pytest.approx(1.6e9, rel=1e-3)
     t, outp, outn = tank(0.8e9, 0.3)
-    assert tuning.tank_frequency(t, outp, outn) == pytest.approx(0.8e9, rel=1e-3)
+    assert core_deck.tank_frequency(t, outp, outn) == pytest.approx(0.8e9, rel=1e-3)
 
 
 def test_swapped_outputs_give_the_same_frequency():
     t, outp, outn = tank(1.2e9, 0.3)
-    assert tuning.tank_frequency(t, outn, outp) == pytest.approx(1.2e9, rel=1e-3)
+    assert core_deck.tank_frequency(t, outn, outp) == pytest.approx(1.2e9, rel=1e-3)
 
 
 def test_a_dying_ring_is_no_oscillation():
     t, outp, outn = tank(1.0e9, 0.3, decay=2e-9)
     with pytest.raises(measure.MeasureError, match="no oscillation"):
-        tuning.tank_frequency(t, outp, outn)
+        core_deck.tank_frequency(t, outp, outn)
 
 
 def test_a_latched_core_is_no_oscillation():
     t = np.linspace(0, 30e-9, 3001)
     with pytest.raises(measure.MeasureError):
-        tuning.tank_frequency(t, np.full_like(t, 1.45), np.full_like(t, 1.05))
+        core_deck.tank_frequency(t, np.full_like(t, 1.45), np.full_like(t, 1.05))
 
 
 @pytest.mark.parametrize("name", ["tuning_garbled.txt", "tuning_short_row.txt", "tuning_missing.txt"])
@@ -68,23 +69,23 @@ def line(code):
 
 
 def test_search_lands_on_the_known_code():
-    assert tuning.search(line, 5, 1.0e9) == 10
+    assert core_deck.search(line, 5, 1.0e9) == 10
 
 
 @pytest.mark.parametrize("target, code", [(1.009e9, 10), (1.011e9, 11)])
 def test_search_takes_the_nearer_neighbour(target, code):
-    assert tuning.search(line, 5, target) == code
+    assert core_deck.search(line, 5, target) == code
 
 
 def test_search_stops_at_the_end_codes():
-    assert tuning.search(line, 5, 0.5e9) == 0
-    assert tuning.search(line, 5, 5.0e9) == 31
+    assert core_deck.search(line, 5, 0.5e9) == 0
+    assert core_deck.search(line, 5, 5.0e9) == 31
 
 
 def test_bits_are_msb_first():
-    assert tuning.bits(6, 3) == [1, 1, 0]
-    assert tuning.bits(9, 4) == [1, 0, 0, 1]
-    assert tuning.bits(1, 5) == [0, 0, 0, 0, 1]
+    assert core_deck.bits(6, 3) == [1, 1, 0]
+    assert core_deck.bits(9, 4) == [1, 0, 0, 1]
+    assert core_deck.bits(1, 5) == [0, 0, 0, 0, 1]
 
 
 # overlap of adjacent trim curves
@@ -132,7 +133,7 @@ class FakeCore:
 
 @pytest.mark.parametrize("slope", [120e6, -120e6])
 def test_kvco_keeps_its_sign(slope):
-    assert tuning.kvco(FakeCore(slope), 2, 16, 0.85) == pytest.approx(slope)
+    assert core_deck.kvco(FakeCore(slope), 2, 16, 0.85) == pytest.approx(slope)
 
 
 @pytest.mark.parametrize("vctrl", [0.45, 1.25])
@@ -144,7 +145,7 @@ def test_kvco_stays_inside_the_window(vctrl):
             seen.extend(v for _, _, v in points)
             return super().frequencies(points)
 
-    assert tuning.kvco(Recorder(80e6), 2, 16, vctrl) == pytest.approx(80e6)
+    assert core_deck.kvco(Recorder(80e6), 2, 16, vctrl) == pytest.approx(80e6)
     assert min(seen) >= 0.45 and max(seen) <= 1.25
 
 
@@ -227,12 +228,12 @@ def test_garbled_range_fails(known):
 
 
 def margin_log(values):
-    names = [f"margin_{label}{band}" for band in tuning.BANDS for label, _ in tuning.TAILS]
+    names = [f"margin_{label}{band}" for band in core_deck.BANDS for label, _ in tuning.TAILS]
     return "\n".join(f"{name} = {value:.6e}" for name, value in zip(names, values))
 
 
 def test_tail_margin_takes_the_least_in_either_order():
-    count = len(tuning.BANDS) * len(tuning.TAILS)
+    count = len(core_deck.BANDS) * len(tuning.TAILS)
     values = [0.2] * count
     values[5] = 0.061
     assert tuning.margin_from_log(margin_log(values)) == pytest.approx(0.061)
@@ -242,7 +243,7 @@ def test_tail_margin_takes_the_least_in_either_order():
 
 
 def test_a_missing_tail_margin_fails():
-    count = len(tuning.BANDS) * len(tuning.TAILS)
+    count = len(core_deck.BANDS) * len(tuning.TAILS)
     log = margin_log([0.2] * count).rsplit("\n", 1)[0]
     with pytest.raises(spice.SpiceError, match="missing"):
         tuning.margin_from_log(log)
@@ -250,14 +251,14 @@ def test_a_missing_tail_margin_fails():
 
 def test_search_side_by_side_matches_one_at_a_time():
     targets = [0.85e9, 1.009e9, 1.011e9, 5.0e9]
-    codes = tuning.search_codes(lambda asks: [line(code) for _, code in asks], 5, targets)
-    assert codes == [tuning.search(line, 5, target) for target in targets] == [2, 10, 11, 31]
+    codes = core_deck.search_codes(lambda asks: [line(code) for _, code in asks], 5, targets)
+    assert codes == [core_deck.search(line, 5, target) for target in targets] == [2, 10, 11, 31]
 
 
 def test_a_ring_that_dies_late_is_no_oscillation():
     t, outp, outn = tank(1.0e9, 1.0, decay=6e-9)
     with pytest.raises(measure.MeasureError, match="no oscillation"):
-        tuning.tank_frequency(t, outp, outn)
+        core_deck.tank_frequency(t, outp, outn)
 
 
 # count by periods
@@ -265,13 +266,13 @@ def test_a_ring_that_dies_late_is_no_oscillation():
 def test_count_period_of_a_known_tank():
     for freq in (0.5e9, 1.0e9):
         t, outp, outn = tank(freq, 0.3, stop=7e-9, steps_per_cycle=100)
-        assert tuning.count_period(t, outp, outn) == pytest.approx(1 / freq, rel=1e-2)
+        assert core_deck.count_period(t, outp, outn) == pytest.approx(1 / freq, rel=1e-2)
 
 
 def test_count_period_of_a_flat_tank_fails():
     t = np.linspace(0, 7e-9, 701)
     with pytest.raises(measure.MeasureError, match="no oscillation"):
-        tuning.count_period(t, np.full_like(t, 1.3), np.full_like(t, 1.3))
+        core_deck.count_period(t, np.full_like(t, 1.3), np.full_like(t, 1.3))
 
 
 def fake_env(tmp_path):
@@ -298,19 +299,19 @@ def fake_runs(frequency, seen, longest=None):
 def test_a_slow_point_runs_again_for_its_periods(tmp_path, monkeypatch):
     seen = []
     monkeypatch.setattr(spice, "run_many", fake_runs(lambda v: 0.3e9 if v < 0.5 else 1.0e9, seen))
-    core = tuning.Core(fake_env(tmp_path), tmp_path)
-    core.levels = {trim: (0.7, 0.7, 1.5) for trim in tuning.TRIMS}
+    core = core_deck.Core(fake_env(tmp_path), tmp_path)
+    core.levels = {trim: (0.7, 0.7, 1.5) for trim in core_deck.TRIMS}
     found = core.frequencies([(0, 0, 0.45), (3, 19, 0.85)])
     assert found == [pytest.approx(0.3e9, rel=1e-3), pytest.approx(1.0e9, rel=1e-3)]
     assert len(seen) == 2 and seen[1] > seen[0]
-    assert (seen[1] - tuning.COUNT_START) * 0.3e9 >= tuning.COUNT_CYCLES
+    assert (seen[1] - core_deck.COUNT_START) * 0.3e9 >= core_deck.COUNT_CYCLES
 
 
 def test_a_point_still_short_after_its_rerun_fails(tmp_path, monkeypatch):
     seen = []
     monkeypatch.setattr(spice, "run_many", fake_runs(lambda v: 0.3e9, seen, longest=7e-9))
-    core = tuning.Core(fake_env(tmp_path), tmp_path)
-    core.levels = {trim: (0.7, 0.7, 1.5) for trim in tuning.TRIMS}
+    core = core_deck.Core(fake_env(tmp_path), tmp_path)
+    core.levels = {trim: (0.7, 0.7, 1.5) for trim in core_deck.TRIMS}
     with pytest.raises(measure.MeasureError, match="periods"):
         core.frequencies([(0, 0, 0.45)])
 
