@@ -12,7 +12,7 @@ import fits
 import loop as loop_model
 import measure
 import spice
-from core_deck import MID_TRIM, TRIM_PINS, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core, band_search
+from core_deck import MID_TRIM, TRIM_PINS, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core, band_search, kvco
 
 REFERENCE_HZ = 50e6
 RATIO = 20
@@ -28,6 +28,7 @@ WARMUP = 6e-9            # oscillator and divider start with the pump off
 FAST_OFF = 5e-9          # vgm is preset at the DAC's level; the run with the pump off sees what start-up leaves
 FREE_STOP = 25e-9        # the run with the pump off
 FREE_WINDOW = 15e-9      # its end, where the frequency is taken
+PRESET_WINDOW = 12e-9    # before the first compared divider edge of the ten cycles, pump idle
 KICK = 0.2               # differential start of the tank, V
 CYCLES = 10
 STEP_MAX = 30e-12        # 33 points a VCO cycle
@@ -451,6 +452,47 @@ def settle_cycle(errors, bound):
     return None if outside[-1] == len(errors) - 1 else int(outside[-1]) + 1
 
 
+def preset_frequency(t, clock, level, first, window=PRESET_WINDOW):
+    """Oscillator frequency over an even number of periods of CLOCK in the WINDOW before FIRST.
+
+    The divider loads its clock unevenly, so that one period in two runs some 0.4% short,
+    and an odd count would take that into the mean.
+    """
+    t = np.asarray(t, float)
+    before = t <= first
+    edges = measure.crossings(t[before], np.asarray(clock, float)[before], level, "rise")
+    edges = edges[edges >= first - window]
+    if edges.size < 5:
+        raise measure.MeasureError(f"only {edges.size} clock edges in the {window * 1e9:g} ns before the step")
+    edges = edges[(edges.size - 1) % 2:]
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def cycles_agreement(div_edges, errors, vctrl, preset_hz, gain, blocks, corner, cycles=CYCLES):
+    """Largest difference, in percent of SHIFT, between the transistor run's phase errors at
+    DIV_EDGES and the loop model's over the step and the CYCLES cycles after it.
+
+    The model's oscillator runs at PRESET_HZ at VCTRL, as the run's did before the step, and
+    moves by GAIN in Hz/V from there. Its pump, filter and PFD are those of BLOCKS. It starts
+    from the step that the PFD first saw in the run, on the run's first compared divider edge.
+    """
+    div_edges = np.asarray(div_edges, float)
+    errors = np.asarray(errors, float)
+    if div_edges.shape != errors.shape or errors.size < cycles + 1:
+        raise measure.MeasureError(f"{errors.size} phase errors of the transistor run, "
+                                   f"fewer than the step and {cycles} cycles")
+    if not np.all(np.isfinite(errors)) or not errors[0] < 0:
+        raise measure.MeasureError(f"the transistor run starts {errors[0] * 1e12:.0f} ps off, not late")
+    if not gain > 0:
+        raise measure.MeasureError(f"oscillator gain {gain:g} Hz/V is not positive")
+    if not preset_hz > 0:
+        raise measure.MeasureError(f"the oscillator ran at {preset_hz:g} Hz before the step")
+    model = fits.from_curve(corner, (preset_hz, gain, 0.0), vctrl, blocks)
+    times, model_errors = loop_model.step_response(model, vctrl, -errors[0], cycles + 1)
+    run_edges, run_errors = div_edges[:cycles + 1], errors[:cycles + 1]
+    return loop_model.agreement_pct(run_edges - run_errors, run_errors, times + div_edges[0], model_errors, SHIFT)
+
+
 def counts(fast_edges, div_edges):
     """Oscillator cycles in each divider period."""
     return np.array([np.count_nonzero((fast_edges >= a) & (fast_edges < b))
@@ -482,6 +524,7 @@ def main(env):
 
     # The whole loop's oscillator runs a few percent off the tuning bench. The run with the
     # pump off measures it, and the ten cycles start at the vctrl that gives the target.
+    # The tuning bench's slope there goes to the model of the ten cycles.
     def transistor_runs():
         tank = levels["tank_p"], levels["tank_n"]
         spice.run(transistor_deck(env, band, trim, vlock, nodes, levels, tank, FREE_STOP, "free.txt"), workdir, "free")
@@ -490,10 +533,10 @@ def main(env):
         log = spice.run(transistor_deck(env, band, trim, start, nodes, levels, tank,
                                         WARMUP + (CYCLES + 2.5) * period, "cycles.txt",
                                         divider_period=period), workdir, "cycles")
-        return free_hz, start, spice.measures(log, ["first_edge"])["first_edge"]
+        return free_hz, start, spice.measures(log, ["first_edge"])["first_edge"], kvco(core, band, trim, start)
 
     settle_run = lambda: spice.run(settle_deck(env, band, trim, coefficients, vlock, levels), workdir, "settle")
-    _, (free_hz, start, first) = spice.side_by_side([settle_run, transistor_runs])
+    _, (free_hz, start, first, cycles_gain) = spice.side_by_side([settle_run, transistor_runs])
 
     # settling run: phase error once a reference cycle
     settle_times, settle_errors, vctrl_end, reset = settling(workdir, vdd)
@@ -525,6 +568,9 @@ def main(env):
     dn = float(np.interp(before, pump["pump_v"], pump["pump_dn_a"]))
     fall = before - np.interp(first + CORRECTION_AFTER, t, vctrl)
     predicted = predicted_fall(dn, -errors[0], first + CORRECTION_AFTER - div_edges[0], r, c1, c2)
+    preset_hz = preset_frequency(t, fast, vdd / 2, div_edges[0])
+    cycles_error = cycles_agreement(div_edges, errors, start, preset_hz, cycles_gain, blocks, c["name"])
+    offset = free_hz / np.polyval(coefficients[::-1], vlock - VCTRL_MID) - 1
 
     print(f"band = {band}")
     print(f"trim = {trim}")
@@ -542,6 +588,10 @@ def main(env):
     print(f"cycles_vctrl_preset_v = {start:.4f}")
     print(f"cycles_first_error_ps = {errors[0] * 1e12:.1f}")
     print(f"cycles_last_error_ps = {errors[-1] * 1e12:.1f}")
+    print(f"cycles_kvco_mhz_per_v = {cycles_gain / 1e6:.1f}")
+    print(f"cycles_offset_pct = {100 * offset:.2f}")
+    print(f"cycles_preset_offset_pct = {100 * (preset_hz / target - 1):.3f}")
+    print(f"cycles_agreement_pct = {cycles_error:.2f}")
     print(f"count_min = {cycle_counts.min()}")
     print(f"count_max = {cycle_counts.max()}")
     print(f"pump_dn_ua = {dn * 1e6:.2f}")

@@ -147,7 +147,7 @@ def tail_margin(core, trim=max(TRIMS)):
 
 
 def main(env, short=False):
-    """Search, Kvco, coverage and overlap at a main corner; SHORT leaves out Kvco and overlap."""
+    """Search, Kvco, coverage and overlap at a main corner; SHORT leaves out the overlap."""
     where = spice.corner(env)["dir"]
     core = Core(env, where)
 
@@ -170,10 +170,9 @@ def main(env, short=False):
 
     # the rest in one batch: ends, curves of the searched codes and their neighbours, Kvco
     pairs = set()
-    slopes = []
     if not short:
         pairs = {(b, t + d) for b, t in codes for d in (-1, 1) if min(TRIMS) <= t + d <= max(TRIMS)}
-        slopes = [(band, trim, v) for vctrl in (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH) for v in kvco_points(vctrl)]
+    slopes = [(band, trim, v) for vctrl in (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH) for v in kvco_points(vctrl)]
     curves = [(b, t, v) for b, t in sorted(set(codes) | pairs) for v in (VCTRL_LOW, VCTRL_HIGH)]
     core.frequencies(ends + curves + slopes)
 
@@ -181,9 +180,8 @@ def main(env, short=False):
     print(f"lock_band = {band}")
     print(f"lock_trim = {trim}")
     print(f"lock_freq_ghz = {f_lock / 1e9:.4f}")
-    if not short:
-        for vctrl, name in ((VCTRL_LOW, "045"), (VCTRL_MID, "085"), (VCTRL_HIGH, "125")):
-            print(f"kvco_{name}_mhz_per_v = {kvco(core, band, trim, vctrl) / 1e6:.2f}")
+    for vctrl, name in ((VCTRL_LOW, "045"), (VCTRL_MID, "085"), (VCTRL_HIGH, "125")):
+        print(f"kvco_{name}_mhz_per_v = {kvco(core, band, trim, vctrl) / 1e6:.2f}")
 
     # targets reached through the search and then the vctrl window
     ranges = {code: (core.known[(*code, VCTRL_LOW)], core.known[(*code, VCTRL_HIGH)]) for code in set(codes)}

@@ -255,11 +255,16 @@ def from_curve(corner, coefficients, vmid, blocks):
     BLOCKS. The vgm filter, the bias and phase_err play no part in it."""
     f0, k1, k2 = coefficients
     volts = [vmid - 0.4, vmid, vmid + 0.4]
+
+    # the band and trim curves hold the frequency at VFIT, where the vctrl curve is normalised
+    def curve(v):
+        return f0 + k1 * (v - vmid) + k2 * (v - vmid) ** 2
+
     figures = {
-        "band_codes": [0, BANDS - 1], "band_hz": [f0, f0],
-        "trim_band": 0, "trim_codes": [0, MID_TRIM, TRIMS - 1], "trim_hz": [f0, f0, f0],
+        "band_codes": [0, BANDS - 1], "band_hz": [curve(VFIT)] * 2,
+        "trim_band": 0, "trim_codes": [0, MID_TRIM, TRIMS - 1], "trim_hz": [curve(VFIT)] * 3,
         "kvco_band": 0, "kvco_trim": MID_TRIM, "vctrl_v": volts,
-        "vctrl_hz": [f0 + k1 * (v - vmid) + k2 * (v - vmid) ** 2 for v in volts],
+        "vctrl_hz": [curve(v) for v in volts],
         "vgm_tau_s": 1.0, "fast_tau_s": 1.0, "fast_injection_codes": 0.0, "vgm_zero_code": float(MID_TRIM),
         "bias_start_s": 1e-12, "vhold_v": vmid, "phase_err_threshold_s": 1.0,
     }

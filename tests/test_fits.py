@@ -116,6 +116,15 @@ def test_curve_fit_matches_the_loop_bench_parabola():
     assert fit.params.icp == pytest.approx(50e-6)
 
 
+def test_curve_fit_about_another_vctrl_keeps_its_frequency():
+    blocks = {k: v for k, v in fits.read_table(TABLE)["typical"].items()
+              if k in ("icp_up_a", "icp_dn_a", "r_ohm", "c1_f", "c2_f", "pfd_reset_s")}
+    fit = fits.from_curve("typical", (1.0e9, 120e6, 20e6), 0.95, blocks)
+    assert fit.frequency(0, 16, 0.95) == pytest.approx(1.0e9, rel=1e-9)
+    assert fit.frequency(0, 16, 0.75) == pytest.approx(1.0e9 - 120e6 * 0.2 + 20e6 * 0.04, rel=1e-9)
+    assert fit.kvco(0, 16, 0.95) == pytest.approx(120e6, rel=1e-9)
+
+
 def test_generator_renders_a_table_that_reads_back(tmp_path):
     import make_fits
 

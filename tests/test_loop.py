@@ -316,3 +316,116 @@ def test_code_presets_are_msb_first():
     assert text.split() == ["v(band3)=0.000", "v(band2)=0.000", "v(band1)=1.800", "v(band0)=1.800",
                             "v(trim4)=1.800", "v(trim3)=0.000", "v(trim2)=0.000", "v(trim1)=1.800",
                             "v(trim0)=1.800"]
+
+
+# ten transistor cycles against the loop model
+
+import fits  # noqa: E402
+import loop as loop_model  # noqa: E402
+
+BLOCKS = {"r_ohm": 22.6e3, "c1_f": 26e-12, "c2_f": 2.0e-12, "pfd_reset_s": 500e-12,
+          "icp_up_a": 52e-6, "icp_dn_a": 50e-6}
+PRESET = 0.93
+
+
+def model_cycles(gain, step=1.04e-9, first=37e-9, blocks=BLOCKS, cycles=11, preset_hz=1.0e9):
+    """Divider edges and phase errors of the loop model, as the transistor run would give them."""
+    fit = fits.from_curve("typical", (preset_hz, gain, 0.0), PRESET, blocks)
+    times, errors = loop_model.step_response(fit, PRESET, step, cycles)
+    return times - step + first + errors, errors
+
+
+def test_cycles_agreement_of_the_model_itself_is_zero():
+    edges, errors = model_cycles(125e6)
+    assert errors[0] == pytest.approx(-1.04e-9, abs=1e-15)
+    assert errors[-1] > -0.8e-9        # the loop has pulled in over the ten cycles
+    assert bench_loop.cycles_agreement(edges, errors, PRESET, 1.0e9, 125e6, BLOCKS, "typical") == pytest.approx(0, abs=1e-6)
+
+
+def test_cycles_agreement_takes_the_largest_difference_either_way():
+    edges, errors = model_cycles(125e6)
+    for first, second in ((0.05e-9, -0.12e-9), (0.12e-9, -0.05e-9)):
+        moved = errors.copy()
+        moved[3] += first
+        moved[7] += second
+        found = bench_loop.cycles_agreement(edges + moved - errors, moved, PRESET, 1.0e9, 125e6, BLOCKS, "typical")
+        assert found == pytest.approx(12.0, abs=0.01)
+
+
+def test_cycles_agreement_catches_a_doubled_gain_or_pump():
+    edges, errors = model_cycles(250e6)
+    assert bench_loop.cycles_agreement(edges, errors, PRESET, 1.0e9, 125e6, BLOCKS, "typical") > 20
+    doubled = {**BLOCKS, "icp_up_a": 104e-6, "icp_dn_a": 100e-6}
+    edges, errors = model_cycles(125e6, blocks=doubled)
+    assert bench_loop.cycles_agreement(edges, errors, PRESET, 1.0e9, 125e6, BLOCKS, "typical") > 20
+
+
+def test_cycles_agreement_catches_a_swapped_sign():
+    # a loop that pushes the wrong way runs off from the step
+    edges, errors = model_cycles(-125e6)
+    assert bench_loop.cycles_agreement(edges, errors, PRESET, 1.0e9, 125e6, BLOCKS, "typical") > 20
+    # errors taken as t_ref - t_div, and a gain of the wrong sign, do not run
+    edges, errors = model_cycles(125e6)
+    with pytest.raises(measure.MeasureError):
+        bench_loop.cycles_agreement(edges, -errors, PRESET, 1.0e9, 125e6, BLOCKS, "typical")
+    with pytest.raises(measure.MeasureError):
+        bench_loop.cycles_agreement(edges, errors, PRESET, 1.0e9, -125e6, BLOCKS, "typical")
+
+
+def test_cycles_agreement_with_missing_input_fails():
+    edges, errors = model_cycles(125e6)
+    with pytest.raises(measure.MeasureError):
+        bench_loop.cycles_agreement(edges[:10], errors[:10], PRESET, 1.0e9, 125e6, BLOCKS, "typical")
+    with pytest.raises(measure.MeasureError):
+        bench_loop.cycles_agreement(edges, errors[:10], PRESET, 1.0e9, 125e6, BLOCKS, "typical")
+    garbled = errors.copy()
+    garbled[4] = np.nan
+    with pytest.raises(ValueError):
+        bench_loop.cycles_agreement(edges, garbled, PRESET, 1.0e9, 125e6, BLOCKS, "typical")
+    with pytest.raises(ValueError):
+        bench_loop.cycles_agreement(edges, errors, PRESET, 1.0e9, 125e6, {k: BLOCKS[k] for k in BLOCKS if k != "r_ohm"},
+                                    "typical")
+
+
+def test_cycles_agreement_starts_the_model_at_the_preset_frequency():
+    # an oscillator 0.1% fast at the preset slides 20 ps a cycle against the reference
+    edges, errors = model_cycles(125e6, preset_hz=1.001e9)
+    assert bench_loop.cycles_agreement(edges, errors, PRESET, 1.001e9, 125e6, BLOCKS, "typical") == \
+        pytest.approx(0, abs=1e-6)
+    assert bench_loop.cycles_agreement(edges, errors, PRESET, 1.0e9, 125e6, BLOCKS, "typical") > 10
+    with pytest.raises(measure.MeasureError):
+        bench_loop.cycles_agreement(edges, errors, PRESET, 0.0, 125e6, BLOCKS, "typical")
+
+
+def uneven_clock(short, long, stop=40e-9, step=5e-12):
+    """A clock whose periods alternate between SHORT and LONG, rising first at 0.3 ns."""
+    edges = 0.3e-9 + np.cumsum([0.0] + [short if k % 2 else long for k in range(int(stop / short))])
+    t = np.arange(0, stop, step)
+    phase = np.interp(t, edges, np.arange(edges.size))
+    return t, VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+
+
+@pytest.mark.parametrize("short, long", [(0.996e-9, 1.0e-9), (1.0e-9, 0.996e-9)])
+def test_preset_frequency_takes_whole_pairs_of_uneven_periods(short, long):
+    t, clock = uneven_clock(short, long)
+    for first in (30.2e-9, 31.1e-9, 31.9e-9):
+        found = bench_loop.preset_frequency(t, clock, VDD / 2, first)
+        assert found == pytest.approx(2 / (short + long), rel=2e-5)
+
+
+def test_preset_frequency_sees_twice_the_rate_and_ignores_the_step():
+    t, clock = uneven_clock(0.5e-9, 0.5e-9)
+    assert bench_loop.preset_frequency(t, clock, VDD / 2, 30e-9) == pytest.approx(2.0e9, rel=1e-4)
+    fast = t > 30e-9
+    t2, later = uneven_clock(0.25e-9, 0.25e-9)
+    clock = np.where(fast, later, clock)
+    assert bench_loop.preset_frequency(t, clock, VDD / 2, 30e-9) == pytest.approx(2.0e9, rel=1e-3)
+
+
+def test_preset_frequency_without_a_clock_fails():
+    t = np.arange(0, 40e-9, 5e-12)
+    with pytest.raises(measure.MeasureError):
+        bench_loop.preset_frequency(t, np.zeros_like(t), VDD / 2, 30e-9)
+    t, clock = uneven_clock(1e-9, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        bench_loop.preset_frequency(t, clock, VDD / 2, 3e-9)
