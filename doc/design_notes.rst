@@ -108,7 +108,19 @@ We closed the loop in three steps, each on the same filter of kit devices.
    divider edge after 6 ns, and ``alter`` places the reference 1 ns after that edge and
    the pump enable. It shows the divider count (20 oscillator cycles in every reference
    cycle) and the first correction against the fall that the measured dn current and
-   filter predict, and gives power_mw.
+   filter predict, and gives power_mw. The loop model then runs the same ten cycles from
+   the same preset and step (cycles_agreement), with the tuning bench's centred-difference
+   Kvco at the loop's codes and the preset, the measured pump and filter, and the settling
+   run's PFD reset. Unlike the settling run's, this oscillator and divider are not the
+   model's own, so a wrong Kvco, vgm or divider shows.
+
+The whole loop's oscillator runs 2 to 3% below the tuning bench's fit with the pump off,
+and the scaled fit that sets the preset leaves it about 0.1% off lock. The model therefore
+starts at the frequency that the ten-cycle run measured over the 12 ns before the step,
+and the bench prints both offsets beside cycles_agreement (design failure "Ten transistor
+cycles against the loop model"). What is left of the difference is mostly the pump's
+charge per pulse, which loop_correction_ratio puts 13 to 16% under its DC current times
+the PFD's pulse, and which the model does not carry.
 
 The whole loop on transistors runs at about 1.2 s of CPU for each nanosecond of simulated
 time with trtol 7, KLU and a 30 ps step limit (293 s for the ten-cycle run of about 245 ns

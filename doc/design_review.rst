@@ -630,7 +630,11 @@ against the plant).
      - A second agreement figure, the model's first ten cycles from the same
        preset and step against the ten transistor cycles.
      - An own row of 20% at every corner (``loop``).
-     - not built yet (pending as review_M2)
+     - cycles_agreement 13.66, 8.36 and 12.54% at typical, slow and fast
+       (``loop`` at 0087e10, extracted core), with the model started at the
+       frequency that the run measured before the step, 0.06 to 0.11% above
+       1.0 GHz (design failure "Ten transistor cycles against the loop
+       model").
    * - M3
      - The logic bench ran on committed fits that nothing compared with CI's,
        so a block change with a stale table still passed.
@@ -647,8 +651,11 @@ against the plant).
      - The crossings' tuning run prints Kvco at its codes and holds it to the
        own rows.
      - Kvco rows at hot and cold (``crossings``).
-     - not built yet. The model bench at hot measures 65.2, 89.6 and
-       71.1 MHz/V at band 2, trim 18 (pending as review_M4).
+     - The short mode at 0087e10 (extracted core) gives 65.15, 89.61 and
+       71.12 MHz/V at hot (band 2, trim 18), so kvco_045 and kvco_125 miss
+       there (pending as review_M4), and 155.37, 110.99 and 123.37 MHz/V at
+       cold (band 5, trim 15). Design failure "Oscillator: Kvco at the hot
+       crossing".
    * - M5
      - Figures and records predated the drawn core: the crossings table ran on
        the schematic core, the converter's inputs lost the wire load of the

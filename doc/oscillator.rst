@@ -182,8 +182,8 @@ coverage targets side by side, 1.0 GHz among them, as the logic would, with the 
 trim and then the trim, at vctrl 0.85 V. One batch then runs the extremes (band 0 and trim 0
 at vctrl 0.45 V, band 15 at trims 24 and 31 at 1.25 V), every searched code and its two
 neighbours at both ends of the window, and the Kvco points of the codes for 1.0 GHz. The
-crossings run the short mode, without Kvco and overlap and with targets at 0.85, 0.975 and
-1.10 GHz.
+crossings run the short mode, without the overlap and with targets at 0.85, 0.975 and
+1.10 GHz. Its Kvco points add six points, about 5 s of CPU at hot (69.1 s against 63.9 s).
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +204,8 @@ crossings run the short mode, without Kvco and overlap and with targets at 0.85,
      - 140, 126, 101
      - 146, 155, 100
      - 130, 100, 116
-     - not run
-     - not run
+     - 65, 90, 71 (see below)
+     - 155, 111, 123 (see below)
    * - Lowest and highest frequency over every point (GHz)
      - 0.436 to 1.790
      - 0.310 to 1.250
@@ -265,6 +265,12 @@ Known limits
 - The top reaches 2.376 GHz at the fast corner. The divider bench measures its own maximum
   on the extracted core and passed 1.5 times it at every corner (``signoff sim`` at 2491905).
 - kvco_085 at slow is 155.0 MHz/V, 5 under its ceiling.
+- At the hot crossing Kvco is 65.15, 89.61 and 71.12 MHz/V at band 2, trim 18, so kvco_045
+  and kvco_125 miss their 80 MHz/V there. At cold it is 155.37, 110.99 and 123.37 MHz/V at
+  band 5, trim 15. Both come from the short mode at commit 0087e10 (``signoff sim
+  signoff/crossings.toml tuning``), which simulated 37 and 38 points, and the other figures
+  of the hot and cold columns are from the older run above (design failure "Oscillator:
+  Kvco at the hot crossing").
 - The schematic alone, without the layout's capacitance, now tunes faster than 160 MHz/V
   at typical and fast (design failure "the extracted core lost half of its Kvco"). Only
   ``--schematic`` runs see it, because both configurations simulate the extraction.
