@@ -106,6 +106,8 @@ Xcore vdd 0 vctrl vgm vpair vvar band3 band2 band1 band0 outp outn vco_core
 """
     text += """Vddbuf vddbuf 0 {vdd}
 Ibuf i_buf 0 10u
+Cwp outp 0 11f    $ route to the converter above the core, 140 um of met4 at 0.078 fF/um
+Cwn outn 0 11f
 Xbuf vddbuf 0 i_buf outp outn en clk_out clk_fb cml2cmos
 Cout clk_out 0 100f
 Cfb clk_fb 0 10f

@@ -90,6 +90,8 @@ def load_lines(env):
     if core_deck.has_cell(env, "cml2cmos"):
         return """Ven en 0 {vdd}
 Ibuf i_buf 0 10u
+Cwp outp 0 11f    $ route to the converter above the core, 140 um of met4 at 0.078 fF/um
+Cwn outn 0 11f
 Xbuf vdd 0 i_buf outp outn en clk_out clk_fb cml2cmos
 Cout clk_out 0 100f
 Cfb clk_fb 0 10f

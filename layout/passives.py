@@ -33,6 +33,7 @@ HEADS = {
 HEAD = 2.0
 MCON_ROWS = 6
 GAP = 0.4
+MIN_GAP = 0.21
 
 _names = {}
 
@@ -96,9 +97,9 @@ def _terminal(cell, w, head):
     return box(cell, MET1, x - metal / 2, y0, x + metal / 2, y1)
 
 
-def _chain(cell, w, length, count, x):
+def _chain(cell, w, length, count, x, gap):
     """count bodies in series from x to the right, linked on li1, returning the two free heads."""
-    pitch = w + GAP
+    pitch = w + gap
     for index in range(count):
         centre = x + index * pitch
         box(cell, POLY, centre - w / 2, -HEAD - 0.08, centre + w / 2, length + HEAD + 0.08)
@@ -150,14 +151,17 @@ def _origin(cell, pins):
 
 
 @cached
-def res_high_po(w, l, segments=1):
-    """sky130_fd_pr__res_high_po_0p35 or _1p41 of body length l, in straight segments."""
+def res_high_po(w, l, segments=1, gap=GAP):
+    """sky130_fd_pr__res_high_po_0p35 or _1p41 of body length l, in straight segments gap apart."""
     length = _split(w, l, segments)
+    if gap < MIN_GAP:
+        raise ValueError(f"segments {gap} um apart, under the {MIN_GAP} um of P+ poly resistor spacing")
     name = f"res_high_po_{number(w)}_l{number(l)}" + (f"_s{segments}" if segments > 1 else "")
+    name += f"_g{number(gap)}" if gap != GAP else ""
     cell = gdstk.Cell(unique(name))
-    first, last = _chain(cell, w, length, segments, 0)
+    first, last = _chain(cell, w, length, segments, 0, gap)
     pins = {"a": _terminal(cell, w, first), "b": _terminal(cell, w, last)}
-    _implants(cell, -w / 2, (segments - 1) * (w + GAP) + w / 2, length + HEAD + 0.08)
+    _implants(cell, -w / 2, (segments - 1) * (w + gap) + w / 2, length + HEAD + 0.08)
     return _origin(cell, pins)
 
 

@@ -469,14 +469,15 @@ def cross_pair():
     return finished(draw, pins)
 
 
-def switched_cap(bit, w, l, finger, fingers):
+def switched_cap(bit, w, l, finger, fingers, segments):
     """One switched capacitor over its nfet switch and bottom-plate resistor; the row below supplies the ptap.
 
     Origin at the lower left; the gate leaves on met3 at the bottom, the top plate is the met4 pin.
+    The resistor is an even number of 5 um segments, so that both of its ends are at the bottom.
     """
     draw = Drawing(f"switched_cap{bit}")
     switch, switch_pins, switch_box = mos(f"cap_switch{bit}", "nfet", finger, 0.15, fingers)
-    bleed, bleed_pins, bleed_size = passives.res_high_po(0.35, 20, 4)
+    bleed, bleed_pins, bleed_size = passives.res_high_po(0.35, 5 * segments, segments, gap=0.25)
     cap, cap_pins, cap_size = passives.mim(w, l)
     width = max(cap_size[0], 6.6)
     pins = {}
@@ -517,8 +518,9 @@ def band_caps():
     draw = Drawing("band_caps")
     # tall in the lower row, wide and short in the upper one, which sits under OTA2
     # The outer one is kept to l=3.65 so that its plates clear the bp and bn vias at the turn.
-    units = {3: switched_cap(3, 9.2, 18.4, 5.0, 2), 2: switched_cap(2, 6.5, 13.0, 5.0, 1),
-             1: switched_cap(1, 9.2, 4.6, 2.5, 1), 0: switched_cap(0, 5.6, 3.65, 1.3, 1)}
+    # bleeds of eight segments, six in the narrow bit 0 cell
+    units = {3: switched_cap(3, 9.2, 18.4, 5.0, 2, 8), 2: switched_cap(2, 6.5, 13.0, 5.0, 1, 8),
+             1: switched_cap(1, 9.2, 4.6, 2.5, 1, 8), 0: switched_cap(0, 5.6, 3.65, 1.3, 1, 6)}
     gap = 1.5
     pins = {}
     tracks = {3: -1.0, 2: -1.8, 1: 32.0, 0: 32.8}

@@ -11,6 +11,8 @@ xbias vdd vss en i_cp i_dac i_buf vhold vvar bias
 xvgm vdd vss i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
 xvco vdd vss vctrl vgm vpair vvar band3 band2 band1 band0 outp outn vco_core
 xbuffer vdd vss i_buf outp outn clk_en clk_out clk_fb cml2cmos
+Cwp outp vss 11f    $ route to the converter above the core, 140 um of met4 at 0.078 fF/um
+Cwn outn vss 11f    $ the other side's route, of the same length
 
 * feedback divider
 xmmd vdd vss clk_fb p3 p2 p1 p0 ck_div mmd

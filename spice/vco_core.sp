@@ -34,14 +34,19 @@ XSs0p cs0p bandb0 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377
 XSs0n cs0n bandb0 vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * DC paths of the switched caps' bottom plates while their switches are off
-XRs3p cs3p vss vss sky130_fd_pr__res_high_po_0p35 l=20
-XRs3n cs3n vss vss sky130_fd_pr__res_high_po_0p35 l=20
-XRs2p cs2p vss vss sky130_fd_pr__res_high_po_0p35 l=20
-XRs2n cs2n vss vss sky130_fd_pr__res_high_po_0p35 l=20
-XRs1p cs1p vss vss sky130_fd_pr__res_high_po_0p35 l=20
-XRs1n cs1n vss vss sky130_fd_pr__res_high_po_0p35 l=20
-XRs0p cs0p vss vss sky130_fd_pr__res_high_po_0p35 l=20
-XRs0n cs0n vss vss sky130_fd_pr__res_high_po_0p35 l=20
+* About 50 kOhm in eight 5 um segments, and 38 kOhm in six in bit 0's narrow cell. A floating
+* plate settles with 18 ns at typical and 24 ns at slow (bit 3), well inside the 160 ns wait
+* before each band count. In band 15 the four bleeds of a side load bp or bn with 94 uS at
+* 1 GHz, 5.6% of OTA1's 1.67 mS load, where the former 23 kOhm took 153 uS. Longer bleeds gain
+* little, because the poly's own capacitance holds a segmented one near 20 uS at 1 GHz.
+XRs3p cs3p vss vss sky130_fd_pr__res_high_po_0p35 l=40
+XRs3n cs3n vss vss sky130_fd_pr__res_high_po_0p35 l=40
+XRs2p cs2p vss vss sky130_fd_pr__res_high_po_0p35 l=40
+XRs2n cs2n vss vss sky130_fd_pr__res_high_po_0p35 l=40
+XRs1p cs1p vss vss sky130_fd_pr__res_high_po_0p35 l=40
+XRs1n cs1n vss vss sky130_fd_pr__res_high_po_0p35 l=40
+XRs0p cs0p vss vss sky130_fd_pr__res_high_po_0p35 l=30
+XRs0n cs0n vss vss sky130_fd_pr__res_high_po_0p35 l=30
 
 * band bit inverters for the cap switches
 XI3p bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -37,6 +37,18 @@ def test_resistor_body(w, l, segments):
     assert all(pin[4] == passives.MET1 and inside(pin, size) and drawn(cell, pin) for pin in pins.values())
 
 
+def test_resistor_gap():
+    cell, pins, size = passives.res_high_po(0.35, 30, 6, gap=0.25)
+    left = sorted(round(polygon.bounding_box()[0][0], 3)
+                  for polygon in cell.get_polygons(layer=passives.POLY_RES[0], datatype=passives.POLY_RES[1]))
+    assert [round(b - a, 3) for a, b in zip(left, left[1:])] == [0.6] * 5
+    assert pins["a"][1] == pins["b"][1] and pins["b"][0] - pins["a"][0] == pytest.approx(3.0)
+    wide = passives.res_high_po(0.35, 30, 6)[2]
+    assert wide[0] - size[0] == pytest.approx(5 * 0.15)
+    with pytest.raises(ValueError):
+        passives.res_high_po(0.35, 30, 6, gap=0.2)
+
+
 def test_resistor_ends():
     single = passives.res_high_po(0.35, 20)[1]
     assert single["a"][3] < single["b"][1]
