@@ -255,7 +255,7 @@ def write_spectra(path, spectra):
 def print_jitter(where, figures, top=SOURCES):
     """The noise estimate's figures, its spectra to a file and its leading sources as comments."""
     write_spectra(where / "noise_spectra.csv", figures.pop("spectra"))
-    print("# random jitter estimate from simulated sensitivities and device noise (schematic), not a noisy run")
+    print("# random jitter estimate from simulated sensitivities and device noise (extracted core), not a noisy run")
     for group, device, share in figures.pop("sources")[:top]:
         print(f"# {device}: {share:.1f}% of the jitter power ({group})")
     for name, value in figures.items():

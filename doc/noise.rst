@@ -9,8 +9,8 @@ bias paths (vgm and vpair) to frequency through the measured sensitivities, and
 shape each source by the closed loop. ``bench/noise.py`` runs the decks
 (``estimate(env, band, trim, params)``), ``model/phase_noise.py`` holds the equations, and
 the ``model`` bench calls the estimate at the slow corner once it has found its codes.
-Every figure on this page is a model estimate from schematic sensitivities and device
-noise, not a noisy simulation.
+Every figure on this page is a model estimate from simulated sensitivities and device
+noise, not a noisy simulation, and says whether the core was the schematic or the extraction.
 
 Oscillator
 ----------

@@ -184,8 +184,9 @@ def rst(values, rows):
             "   do not edit.\n\n")
     text += "Corner crossings\n================\n\n"
     text += ("Each block's shortest bench at the crossings that the sign-off corners leave out, on the\n"
-             "schematic with estimated wire loads, run by signoff sim. A figure that misses its limit is\n"
-             "marked with an asterisk, and an empty cell is a run that failed.\n\n")
+             "extracted oscillator core and the schematics of the other blocks with estimated wire loads,\n"
+             "run by signoff sim. A figure that misses its limit is marked with an asterisk, and an empty\n"
+             "cell is a run that failed.\n\n")
     text += ".. list-table::\n   :header-rows: 1\n\n   * - Corner\n     - Process\n     - Supply (V)\n"
     text += "     - Temperature (C)\n     - R and C\n"
     for name, process, vdd, temp, passives in CORNERS:
