@@ -658,7 +658,8 @@ against the plant).
      - Rerun ``make crossings`` on the extraction, estimate the route from the
        floorplan and lengthen the bleeds.
      - The regenerated crossings table.
-     - not built yet (pending as review_M5)
+     - The bleeds (40 um, 5.6% of OTA1's load in band 15) and the route's 11 fF a side are
+       built at 9e3815a. The crossings are not run again yet (pending as review_M5).
 
 Readings and checks
 -------------------

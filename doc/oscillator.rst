@@ -119,8 +119,9 @@ a quarter of the width that their on-resistance would ask for, with shorter leg 
 
 The schematic no longer carries estimated wire loads, because the extracted core replaces
 them. The table compares the extraction with the estimates it replaced (fF a side). The
-figures come from the extracted layout (Magic, capacitance only) of ``signoff extract
-signoff/vco_core.toml vco_core`` at commit 2aba5d0.
+figures are typed in from the extracted layout (Magic, capacitance only) that ``make layout
+extraction`` (``signoff extract signoff/vco_core.toml vco_core``) wrote at commit 9e3815a,
+summed over the capacitors between each pair of nets in ``build/extracted/vco_core.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -131,17 +132,17 @@ signoff/vco_core.toml vco_core`` at commit 2aba5d0.
      - Largest couplings
    * - outp, outn
      - 20
-     - 26.6, 26.5
-     - about 23 to each coupling capacitor's gate node, 7.3 to xtail, 3.0 to its bank's switch
-       drains, 5.0 to vdd (outp) or 3.4 to vdd and 2.7 to vgm (outn)
+     - 27.1, 27.1
+     - 22.4 to 23.5 to each coupling capacitor's gate node, 7.3 to xtail, 3.0 to its bank's
+       switch drains, 5.2 to vdd (outp) or 3.4 to vdd and 2.9 to vgm (outn)
    * - bp, bn
      - 8
-     - 11.6, 14.2
-     - 13.2 to OTA1's tail, 11.6 between them, 17.2 (bp) or 17.6 (bn) to the switched
+     - 11.9, 14.6
+     - 13.2 to OTA1's tail, 11.8 between them, 32.2 (bp) or 32.5 (bn) to the switched
        capacitors' bottom plates
    * - cp, cn
      - 15
-     - 7.1
+     - 7.1, 7.1
      - 13.2 to OTA2's tail, 1.6 to bp or bn
 
 Magic adds about 0.094 fF/um2 between a MIM's met4 top and its met3 plate beside the device
@@ -150,6 +151,23 @@ couplings to the tails and to the switch drains are the devices' own interleaved
 drain strips, and the tank's 27 fF to vss is mostly the fringe of its met4 routes.
 Capacitance on cp/cn costs about twice as much frequency per fF as on the tank, so the core
 bench on the extracted netlist decides core_range_high.
+
+The extraction stops at the core's edge, where the tank leaves at the two sides. We place the
+output converter above the core on its centre line, so both of its inputs get a route of about
+140 um of met4 (71 um up the side and 68 um across the top). Magic's sky130A rules give
+0.078 fF/um for a 0.6 um met4 line over field, so every deck that follows the extracted core
+with the converter (``sscg_analog``, the core deck of the tuning, noise and duty benches, and
+the core bench) adds 11 fF from each tank side to vss. The route's 11 ohm is left out.
+
+Each switched capacitor's bottom plate floats while its switch is off, and a res_high_po bleed
+to vss holds its DC level. The bleeds are 40 um long (30 um in bit 0's narrow cell), drawn as
+5 um segments 0.25 um apart beside the switch. In band 15 the four bleeds of a side load bp or
+bn with 94 uS at 1 GHz, 5.6% of OTA1's 600 ohm load, where the earlier 20 um bleeds took
+153 uS. Longer bleeds would not help much, because the poly's capacitance to the substrate
+makes a long bleed look like an RC line whose input conductance stays near 20 uS at 1 GHz.
+The largest plate settles with 18 ns at typical and 24 ns at slow, against the 160 ns that
+the sequencer waits before each band count. These figures come from AC and operating-point
+runs of the kit's models on each switched capacitor with its segmented bleed, outside signoff.
 
 Varactors
 ---------
@@ -167,8 +185,8 @@ Results
 
 The figures come from the tuning bench (``python3 bench/sscg.py tuning``, and ``--short`` at
 the crossings) run by ``signoff sim`` on the extracted core (Magic, capacitance only, fingers merged), with
-the output buffer as the load and the kit buffers driving the band bits, one bench at one
-corner at commit 2491905. The bench
+the output buffer and its 11 fF routes as the load and the kit buffers driving the band bits,
+one bench at one corner at commit 34c8f46. The bench
 gets vgm, vpair and vvar from an operating point of the bias and the trim DAC at each code,
 because the DAC's 170 devices make each transient ten times slower and all three nodes are
 filtered to DC.
@@ -195,27 +213,27 @@ crossings run the short mode, without Kvco and overlap and with targets at 0.85,
      - hot
      - cold
    * - Codes nearest 1.0 GHz at vctrl 0.85 V (band, trim)
-     - 4, 14
-     - 12, 17
-     - 1, 16
+     - 4, 15
+     - 13, 16
+     - 1, 17
      - 2, 18
-     - 5, 15
+     - 5, 16
    * - Kvco at vctrl 0.45, 0.85, 1.25 V (MHz/V)
-     - 140, 126, 101
-     - 146, 155, 100
-     - 130, 100, 116
+     - 134, 120, 96
+     - 142, 150, 97
+     - 123, 93, 109
      - not run
      - not run
    * - Lowest and highest frequency over every point (GHz)
-     - 0.436 to 1.790
-     - 0.310 to 1.250
-     - 0.580 to 2.376
-     - 0.493 to 1.867
-     - 0.383 to 1.769
+     - 0.431 to 1.762
+     - 0.305 to 1.227
+     - 0.577 to 2.342
+     - 0.491 to 1.840
+     - 0.379 to 1.743
    * - Least overlap of adjacent trim curves at the searched codes (%)
-     - 9.11
-     - 10.64
-     - 7.04
+     - 8.60
+     - 10.38
+     - 6.36
      - not run
      - not run
    * - Coverage of the targets by the search and the vctrl window (%)
@@ -237,34 +255,36 @@ crossings run the short mode, without Kvco and overlap and with targets at 0.85,
      - 140
      - 623
    * - Least differential swing over all points, at the locking codes (mV)
-     - 230, 253
-     - 369, 416
-     - 144, 170
-     - 229, 260
-     - 163, 178
+     - 227, 250
+     - 364, 414
+     - 140, 166
+     - 226, 255
+     - 162, 176
    * - Core current at the locking codes (mA)
-     - 3.38
-     - 4.00
-     - 3.20
+     - 3.42
+     - 3.98
+     - 3.24
      - 5.04
-     - 2.38
+     - 2.40
    * - Points simulated
-     - 107
-     - 126
-     - 87
-     - 31
-     - 32
+     - 110
+     - 124
+     - 88
+     - 28
+     - 34
 
 Known limits
 ------------
 
-- The least swing over the bench's points, 144 mV at the fast corner, is under the 200 mV
-  that the output converter was designed for, and the swing at the locking codes is 170 to
-  416 mV. The converter's lvt input stages follow these swings (design failure "Output
+- The least swing over the bench's points, 140 mV at the fast corner, is under the 200 mV
+  that the output converter was designed for, and the swing at the locking codes is 166 to
+  414 mV. The converter's lvt input stages follow these swings (design failure "Output
   buffer: no clock at ss and -40 C").
-- The top reaches 2.376 GHz at the fast corner. The divider bench measures its own maximum
-  on the extracted core and passed 1.5 times it at every corner (``signoff sim`` at 2491905).
-- kvco_085 at slow is 155.0 MHz/V, 5 under its ceiling.
+- The top reaches 2.342 GHz at the fast corner. The divider bench measures its own maximum
+  on the extracted core and passed 1.5 times the former 2.376 GHz at every corner (``signoff
+  sim`` at 2491905).
+- kvco_085 at fast is 93.4 MHz/V, 13 over its floor, and at slow 149.9 MHz/V, 10 under its
+  ceiling.
 - The schematic alone, without the layout's capacitance, now tunes faster than 160 MHz/V
   at typical and fast (design failure "the extracted core lost half of its Kvco"). Only
   ``--schematic`` runs see it, because both configurations simulate the extraction.
