@@ -10,7 +10,7 @@ HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE), str(HERE.parent / "model")]
 
 BENCHES = ("tuning", "core", "vgm", "bias", "divider", "gate", "duty", "pfd", "pfd_match", "pump", "pump_match",
-           "loop", "loop_gain", "model", "logic")
+           "loop", "loop_gain", "model", "logic", "flow")
 
 
 def main(argv):

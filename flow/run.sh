@@ -1,0 +1,14 @@
+#!/bin/sh
+# Stock OpenROAD flow on the control logic, then its power at typical: flow/run.sh WORK_FOLDER
+set -eu
+
+here=$(cd "$(dirname "$0")" && pwd)
+mkdir -p "$1"
+work=$(cd "$1" && pwd)/orfs
+results=$work/results/sky130hd/sscg_logic/base
+reports=$work/reports/sky130hd/sscg_logic/base
+logs=$work/logs/sky130hd/sscg_logic/base
+
+make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" "$logs/6_report.log"
+
+RESULTS_DIR=$results REPORTS_DIR=$reports openroad -no_init -exit "$here/power.tcl"
