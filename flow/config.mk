@@ -1,4 +1,4 @@
-# ORFS configuration of the control logic on sky130hd: make -C $FLOW_HOME DESIGN_CONFIG=<this file>
+# ORFS configuration of the control logic on sky130hd: make --file=$FLOW_HOME/Makefile DESIGN_CONFIG=<this file>
 
 export SSCG_FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 RTL_DIR := $(SSCG_FLOW_DIR)/../rtl

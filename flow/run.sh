@@ -9,6 +9,9 @@ results=$work/results/sky130hd/sscg_logic/base
 reports=$work/reports/sky130hd/sscg_logic/base
 logs=$work/logs/sky130hd/sscg_logic/base
 
-make -C "$FLOW_HOME" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" "$logs/6_report.log"
+# from the work folder, so that the tools' stray files land there and not in the flow's tree
+mkdir -p "$work"
+cd "$work"
+make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" "$logs/6_report.log"
 
 RESULTS_DIR=$results REPORTS_DIR=$reports openroad -no_init -exit "$here/power.tcl"
