@@ -65,9 +65,11 @@ Ibuf ibuf 0 10u
 
 Xdut vddut 0 ibuf inp inn en clk_out clk_fb cml2cmos
 
-* loads: 100 fF on clk_out, the first MMD cell on clk_fb
+* loads: 100 fF on clk_out, the first MMD cell and the PFD's clock buffer on clk_fb
 Cload clk_out 0 100f
 Xmmd vdd 0 clk_fb vdd vdd f1 mod0 mmd_cell_tspc
+Xpfdclk clk_fb 0 0 vdd vdd pfdclk sky130_fd_sc_hd__buf_1
+Cpfdclk pfdclk 0 8f
 
 .options method=trap
 .control

@@ -23,6 +23,7 @@ SETTLE_STEP_MAX = 50e-12
 STEP_AT = 25e-9          # first compared divider edge of the settling run; the reference moves late here
 PRIME_WIDTH = 1e-9       # reference pulses that clear the PFD before the step
 DIVIDER_SHARPNESS = 100
+CLOCK_SHARPNESS = 5       # edges about 70 ps wide at 1 GHz
 STEP_TOLERANCE = 0.3e-9  # first compared error of the settling run against -SHIFT
 WARMUP = 6e-9            # oscillator and divider start with the pump off
 FAST_OFF = 5e-9          # vgm is preset at the DAC's level; the run with the pump off sees what start-up leaves
@@ -276,7 +277,7 @@ xref_buffer ref_clk 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 xbias vdd 0 en i_cp i_dac i_buf vhold vvar bias
 xdac_load i_dac i_dac vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbuf_load i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpfd vdd 0 ref ck_div up upb dn dnb clear phase_err pfd
+xpfd vdd 0 ref ck_div clk_fb up upb dn dnb clear phase_err pfd
 xcp vdd 0 i_cp up upb dn dnb cp_en hold vhold vctrl cp
 xlpf vctrl 0 lpf
 xmonitor vdd 0 vctrl vmon_high vmon_low vctrl_mon
@@ -292,6 +293,14 @@ Cdivider divider_phase 0 1
 Bedge divider_out 0 V = {vdd / 2} * (1 + tanh({DIVIDER_SHARPNESS} * sin({2 * np.pi:.9f} * v(divider_phase))))
 Rdivider divider_out divider_in 50
 xdivider_buffer divider_in 0 0 vdd vdd ck_div sky130_fd_sc_hd__buf_2
+
+* clk_fb for the PFD's edge counter, a stand-in: the oscillator's phase taken as the divider's
+* times its ratio, which holds while the ratio stays put, as it does in integer mode. Its edges
+* fall on the divider's, with no MMD latency between them.
+Bclock clock_out 0 V = {vdd / 2} * (1 + tanh({CLOCK_SHARPNESS} * sin({2 * np.pi:.9f} * v(divider_phase)
++ * (16 + floor((8*v(p3) + 4*v(p2) + 2*v(p1) + v(p0))/{vdd} + 0.5)))))
+Rclock clock_out clock_in 50
+xclock_buffer clock_in 0 0 vdd vdd clk_fb sky130_fd_sc_hd__buf_2
 
 * Two reference pulses and then the divider's first edge leave the PFD cleared, whatever
 * state its operating point took, before the pump turns on. A lone pair of edges cannot:

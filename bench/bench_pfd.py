@@ -1,4 +1,4 @@
-"""PFD bench: reset pulse width, and the phase_err flag over a sweep of phase error in both signs."""
+"""PFD bench: reset pulse width, and the phase_err flag over phase error, both signs and clk_fb phases."""
 
 from pathlib import Path
 
@@ -9,7 +9,10 @@ import spice
 
 PERIOD = 20e-9
 ZERO_CYCLES = 3      # the first settles the flip-flops
-SWEEP = tuple(round(x, 2) * 1e-9 for x in np.arange(1.5, 4.51, 0.25))   # one offset a cycle
+SWEEP = tuple(float(round(x, 3)) * 1e-9 for x in np.arange(2.0, 3.51, 0.125))   # one offset a cycle
+FEEDBACK_PERIOD = 1e-9
+FEEDBACK_EDGE = 50e-12
+PHASES = tuple(k * FEEDBACK_PERIOD / 8 for k in range(8))   # of clk_fb against the reference
 EDGE = 100e-12
 START = 2e-9
 CLEAR_AT = START + PERIOD / 2       # clear as the logic drives it, over the second half of each cycle
@@ -28,8 +31,21 @@ def divider_pwl(offsets, vdd):
     return " ".join(f"{t:.4e} {v:g}" for t, v in points)
 
 
-def deck(env, offsets, max_step=STEP, stop=None):
-    """Reference and divider from 50 ohm sources with 100 ps edges through kit buffers.
+def feedback_clock(vdd, phase, start=START, period=FEEDBACK_PERIOD):
+    """clk_fb lines: a 1 GHz source of 50 ps edges through 50 ohm and a kit buffer, rising
+    PHASE after START, where the reference source rises."""
+    high = period / 2 - FEEDBACK_EDGE
+    return f"""
+* clk_fb as the output converter drives it
+Vfb fbsrc 0 pulse(0 {vdd} {start + phase:.6e} {FEEDBACK_EDGE} {FEEDBACK_EDGE} {high:.6e} {period:.6e})
+Rfb fbsrc fbin 50
+Xfbbuf fbin 0 0 vdd vdd clk_fb sky130_fd_sc_hd__buf_2
+"""
+
+
+def deck(env, offsets, phase=0.0, max_step=STEP, stop=None, feedback_period=FEEDBACK_PERIOD):
+    """Reference and divider from 50 ohm sources with 100 ps edges through kit buffers,
+    and clk_fb at PHASE.
 
     A positive offset makes the divider edge late, so up is the wide pulse. The run
     ends after the last cycle unless STOP says otherwise.
@@ -53,8 +69,8 @@ Xdivbuf divin 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 Vclr clrsrc 0 pulse(0 {vdd} {CLEAR_AT} {EDGE} {EDGE} {CLEAR_WIDTH} {PERIOD})
 Rclr clrsrc clrin 50
 Xclrbuf clrin 0 0 vdd vdd clear sky130_fd_sc_hd__buf_2
-
-Xdut vdd 0 ref div up upb dn dnb clear phase_err pfd
+{feedback_clock(vdd, phase, period=feedback_period)}
+Xdut vdd 0 ref div clk_fb up upb dn dnb clear phase_err pfd
 
 * pump switch gates
 Cup up 0 12f
@@ -132,17 +148,14 @@ def reset_at_zero(env, workdir):
     return reset_pulse(t, up, dn, vdd / 2, START + PERIOD)
 
 
-def sweep_offsets():
+def sweep_offsets(sweep=SWEEP):
     """Zero cycles, then the late sweep, then the early one, all in one run."""
-    return [0.0] * ZERO_CYCLES + list(SWEEP) + [-x for x in SWEEP]
+    return [0.0] * ZERO_CYCLES + list(sweep) + [-x for x in sweep]
 
 
 def sweep_figures(found, sweep=SWEEP):
-    """Flags at zero, at 2 ns and at 3.5 ns, and the threshold, from one flag a cycle.
-
-    FOUND follows sweep_offsets(). The flag rows take the worse sign and the threshold
-    the larger one.
-    """
+    """Flags at zero, at 2 ns and at 3.5 ns, each the worse sign, and the first offset that
+    sets the flag in each sign, from the one flag a cycle of a run of sweep_offsets()."""
     found = np.asarray(found)
     count = len(sweep)
     if found.size != ZERO_CYCLES + 2 * count:
@@ -155,24 +168,49 @@ def sweep_figures(found, sweep=SWEEP):
         "at_zero": int(found[1:ZERO_CYCLES].max()),
         "at_2ns": int(max(late[at_2ns], early[at_2ns])),
         "at_3p5ns": int(min(late[at_3p5ns], early[at_3p5ns])),
-        "threshold": max(threshold(sweep, late), threshold(sweep, early)),
+        "first": (threshold(sweep, late), threshold(sweep, early)),
     }
 
 
-def main(env):
+def worst(runs):
+    """The rows' worst over the runs of every clk_fb phase, and the lowest and highest first
+    offset that sets the flag over phases and signs."""
+    if not runs:
+        raise measure.MeasureError("no clk_fb phase was run")
+    firsts = [first for run in runs for first in run["first"]]
+    return {
+        "at_zero": max(run["at_zero"] for run in runs),
+        "at_2ns": max(run["at_2ns"] for run in runs),
+        "at_3p5ns": min(run["at_3p5ns"] for run in runs),
+        "threshold_low": min(firsts),
+        "threshold_high": max(firsts),
+    }
+
+
+def phase_run(env, workdir, index):
+    """One run of sweep_offsets() with clk_fb at PHASES[INDEX]; its sweep figures."""
     vdd = spice.corner(env)["vdd"]
+    offsets = sweep_offsets()
+    spice.run(deck(env, offsets, phase=PHASES[index], max_step=SWEEP_MAX_STEP), workdir, "sweep")
+    t, (_, _, flag, _) = measure.load_wrdata(Path(workdir) / "pfd.dat", 4)
+    return sweep_figures(flags(t, flag, vdd, len(offsets)))
+
+
+def main(env):
     workdir = spice.corner(env)["dir"]
     width = reset_at_zero(env, workdir / "zero")
+    runs = spice.side_by_side([lambda k=k: phase_run(env, workdir / f"phase{k}", k) for k in range(len(PHASES))])
+    figures = worst(runs)
 
-    offsets = sweep_offsets()
-    spice.run(deck(env, offsets, max_step=SWEEP_MAX_STEP), workdir / "sweep", "sweep")
-    t, (_, _, flag, _) = measure.load_wrdata(workdir / "sweep" / "pfd.dat", 4)
-    figures = sweep_figures(flags(t, flag, vdd, len(offsets)))
-
+    for k, run in enumerate(runs):
+        late, early = (f"{x * 1e9:.2f}" if np.isfinite(x) else "none" for x in run["first"])
+        print(f"# clk_fb at {PHASES[k] * 1e9:.3f} ns: first set at {late} ns late, {early} ns early")
     print(f"reset_pulse_ps = {width * 1e12:.1f}")
     print(f"phase_err_at_zero = {figures['at_zero']}")
     print(f"phase_err_at_2ns = {figures['at_2ns']}")
     print(f"phase_err_at_3p5ns = {figures['at_3p5ns']}")
-    if np.isfinite(figures["threshold"]):
-        print(f"phase_err_threshold_ns = {figures['threshold'] * 1e9:.2f}")
+    if np.isfinite(figures["threshold_low"]):
+        print(f"phase_err_threshold_ns = {figures['threshold_low'] * 1e9:.2f}")
+    if np.isfinite(figures["threshold_high"]):
+        print(f"phase_err_threshold_high_ns = {figures['threshold_high'] * 1e9:.2f}")
     return 0

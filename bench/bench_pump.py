@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+import bench_pfd
 import core_deck
 import loop
 import measure
@@ -134,7 +135,8 @@ Xdivbuf divin 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 Vclr clrsrc 0 pulse(0 {vdd} {CLEAR_AT} {EDGE} {EDGE} 1n {PERIOD})
 Rclr clrsrc clrin 50
 Xclrbuf clrin 0 0 vdd vdd clear sky130_fd_sc_hd__buf_2
-Xpfd vdd 0 ref div up upb dn dnb clear phase_err pfd
+{bench_pfd.feedback_clock(vdd, 0.0, start=START)}
+Xpfd vdd 0 ref div clk_fb up upb dn dnb clear phase_err pfd
 """
 
 

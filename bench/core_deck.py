@@ -112,6 +112,12 @@ Cfb clk_fb 0 10f
 """
     # the drawn core's own configuration has no kit cells: its band pins come through 50 ohm alone
     buffered = has_cell(env, "sky130_fd_sc_hd__buf_1")
+
+    # the PFD's clock buffer beside the MMD's 10 fF on clk_fb, or its input alone without kit cells
+    if buffered:
+        text += "Xfbload clk_fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__buf_1\nCfbload fb_load 0 8f\n"
+    else:
+        text += "Cfbload clk_fb 0 2f\n"
     text += "\n* band from the logic\n"
     for name in BAND_PINS:
         text += f"V{name} {name}_src 0 0\nR{name} {name}_src {name if not buffered else name + '_in'} 50\n"

@@ -16,7 +16,7 @@ xbuffer vdd vss i_buf outp outn clk_en clk_out clk_fb cml2cmos
 xmmd vdd vss clk_fb p3 p2 p1 p0 ck_div mmd
 
 * phase detector, pump and filter
-xpfd vdd vss ref ck_div up upb dn dnb clear phase_err pfd
+xpfd vdd vss ref ck_div clk_fb up upb dn dnb clear phase_err pfd
 xcp vdd vss i_cp up upb dn dnb cp_en hold vhold vctrl cp
 xlpf vctrl vss lpf
 xmonitor vdd vss vctrl vmon_high vmon_low vctrl_mon

@@ -94,9 +94,9 @@ def test_reset_pulse_with_one_side_missing_fails():
         bench_pfd.reset_pulse(t, np.zeros_like(t), up, VDD / 2, 10e-9)
 
 
-def sweep_flags(late_first, early_first):
-    """Flags of sweep_offsets() with the late and early sweeps setting from the given offsets on."""
-    sweep = np.array(bench_pfd.SWEEP)
+def sweep_flags(late_first, early_first, sweep=bench_pfd.SWEEP):
+    """Flags of sweep_offsets(SWEEP) with the late and early sweeps setting from the given offsets on."""
+    sweep = np.array(sweep)
     late = (sweep >= late_first - 1e-12).astype(int)
     early = (sweep >= early_first - 1e-12).astype(int)
     return np.concatenate([np.zeros(bench_pfd.ZERO_CYCLES, int), late, early])
@@ -104,15 +104,26 @@ def sweep_flags(late_first, early_first):
 
 def test_sweep_figures_of_known_thresholds():
     figures = bench_pfd.sweep_figures(sweep_flags(3.0e-9, 2.75e-9))
-    assert figures == {"at_zero": 0, "at_2ns": 0, "at_3p5ns": 1, "threshold": pytest.approx(3.0e-9)}
+    assert figures["at_zero"] == 0
+    assert figures["at_2ns"] == 0
+    assert figures["at_3p5ns"] == 1
+    assert figures["first"] == (pytest.approx(3.0e-9), pytest.approx(2.75e-9))
 
 
-@pytest.mark.parametrize("late, early", [(3.75e-9, 2.0e-9), (2.0e-9, 3.75e-9)])
+def test_sweep_figures_of_a_shorter_sweep():
+    sweep = (2.0e-9, 2.5e-9, 3.0e-9, 3.5e-9)
+    figures = bench_pfd.sweep_figures(sweep_flags(2.5e-9, 3.5e-9, sweep), sweep)
+    assert figures["first"] == (pytest.approx(2.5e-9), pytest.approx(3.5e-9))
+    assert figures["at_2ns"] == 0
+    assert figures["at_3p5ns"] == 1
+
+
+@pytest.mark.parametrize("late, early", [(np.inf, 2.0e-9), (2.0e-9, np.inf)])
 def test_sweep_figures_take_the_worse_sign(late, early):
     figures = bench_pfd.sweep_figures(sweep_flags(late, early))
     assert figures["at_2ns"] == 1
     assert figures["at_3p5ns"] == 0
-    assert figures["threshold"] == pytest.approx(3.75e-9)
+    assert sorted(figures["first"]) == [pytest.approx(2.0e-9), np.inf]
 
 
 def test_sweep_figures_see_a_flag_at_zero():
@@ -125,6 +136,35 @@ def test_sweep_figures_need_one_flag_a_cycle():
     found = sweep_flags(3.0e-9, 3.0e-9)
     with pytest.raises(measure.MeasureError):
         bench_pfd.sweep_figures(found[:-1])
+    with pytest.raises(measure.MeasureError):
+        bench_pfd.sweep_figures(sweep_flags(3.0e-9, 3.0e-9), bench_pfd.SWEEP[1:])
+
+
+def run_figures(at_2ns=0, at_3p5ns=1, first=(2.5e-9, 3.0e-9), at_zero=0):
+    return {"at_zero": at_zero, "at_2ns": at_2ns, "at_3p5ns": at_3p5ns, "first": first}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_phases_in_either_order(order):
+    runs = [run_figures(first=(2.5e-9, 3.0e-9)), run_figures(first=(2.25e-9, 3.25e-9), at_2ns=1, at_3p5ns=0),
+            run_figures(first=(2.75e-9, 2.625e-9), at_zero=1)][::order]
+    figures = bench_pfd.worst(runs)
+    assert figures["threshold_low"] == pytest.approx(2.25e-9)
+    assert figures["threshold_high"] == pytest.approx(3.25e-9)
+    assert figures["at_2ns"] == 1
+    assert figures["at_3p5ns"] == 0
+    assert figures["at_zero"] == 1
+
+
+def test_worst_sees_a_phase_that_never_sets():
+    figures = bench_pfd.worst([run_figures(), run_figures(first=(np.inf, 3.0e-9), at_3p5ns=0)])
+    assert figures["threshold_high"] == np.inf
+    assert figures["at_3p5ns"] == 0
+
+
+def test_worst_of_no_run_fails():
+    with pytest.raises(measure.MeasureError):
+        bench_pfd.worst([])
 
 
 def test_sweep_offsets_hold_both_signs():
@@ -133,3 +173,11 @@ def test_sweep_offsets_hold_both_signs():
     assert offsets[:bench_pfd.ZERO_CYCLES] == [0.0] * bench_pfd.ZERO_CYCLES
     assert offsets[bench_pfd.ZERO_CYCLES:bench_pfd.ZERO_CYCLES + count] == list(bench_pfd.SWEEP)
     assert offsets[-count:] == [-x for x in bench_pfd.SWEEP]
+
+
+def test_sweep_and_phases_cover_the_rows():
+    assert len(bench_pfd.PHASES) >= 8
+    assert max(bench_pfd.PHASES) < bench_pfd.FEEDBACK_PERIOD
+    assert min(bench_pfd.SWEEP) == pytest.approx(2.0e-9)
+    assert max(bench_pfd.SWEEP) == pytest.approx(3.5e-9)
+    assert np.all(np.diff(bench_pfd.SWEEP) > 0)
