@@ -35,9 +35,12 @@ AC_HIGH = 1e9
 AC_POINTS = 10          # a decade
 AC_TOLERANCE = 0.03     # fitted against measured |Z|
 
-# PFD: three cycles at zero, then the divider late by each offset, in steps of 0.25 ns
+# PFD: three cycles at zero, then the divider late and early by PFD_OFFSET while clk_fb, at
+# 0.99875 GHz, slips by a PFD_STEPS-th of its period each reference cycle
 PFD_ZERO = 3
-PFD_SWEEP = tuple(k * 0.25e-9 for k in range(8, 19))     # 2.0 to 4.5 ns
+PFD_OFFSET = 2.5e-9
+PFD_STEPS = 40
+PFD_FEEDBACK_PERIOD = bench_pfd.PERIOD / (20 - 1 / PFD_STEPS)
 
 
 def search_figures(core, target=TARGET_HZ):
@@ -183,33 +186,63 @@ def measure_bias(env, workdir):
     return {"bias_start_s": start, "vhold_v": vhold}
 
 
-def pfd_figures(t, up, dn, flag, vdd):
-    """Reset pulse as the shorter of the mean up and mean dn widths at zero phase error, the
-    pump's mean on-time there, and the phase_err threshold, halfway between the last divider
-    delay of the sweep that leaves it clear and the first that sets it."""
+def pfd_figures(t, up, dn, vdd):
+    """Reset pulse as the shorter of the mean up and mean dn widths at zero phase error, and the
+    pump's mean on-time there."""
     settle = bench_pfd.START + bench_pfd.PERIOD
     zero = (t > settle) & (t < bench_pfd.START + PFD_ZERO * bench_pfd.PERIOD)
     up_widths = bench_pfd.pulse_widths(t[zero], up[zero], vdd / 2, settle)
     dn_widths = bench_pfd.pulse_widths(t[zero], dn[zero], vdd / 2, settle)
-    flags = bench_pfd.flags(t, flag, vdd, PFD_ZERO + len(PFD_SWEEP))
-    if flags[1:PFD_ZERO].any():
-        raise measure.MeasureError("phase_err is set at zero phase error")
-    first = bench_pfd.threshold(PFD_SWEEP, flags[PFD_ZERO:])
-    if not np.isfinite(first):
-        raise measure.MeasureError(f"phase_err never set up to {PFD_SWEEP[-1] * 1e9:.2f} ns")
-    if first == PFD_SWEEP[0]:
-        raise measure.MeasureError(f"phase_err already set at {first * 1e9:.2f} ns, the bottom of the sweep")
-    # halfway between the last offset that left it clear and the first that set it
-    threshold = first - (PFD_SWEEP[1] - PFD_SWEEP[0]) / 2
-    return {"pfd_reset_s": float(min(up_widths.mean(), dn_widths.mean())), "phase_err_threshold_s": threshold,
+    return {"pfd_reset_s": float(min(up_widths.mean(), dn_widths.mean())),
             "pfd_on_s": float(np.concatenate([up_widths, dn_widths]).mean())}
 
 
+def set_run(flags):
+    """First index and length of the one cyclic run of set flags."""
+    flags = np.asarray(flags).astype(bool)
+    starts = np.nonzero(flags & ~np.roll(flags, 1))[0]
+    if starts.size != 1:
+        raise measure.MeasureError(f"the set flags form {starts.size} runs over the clk_fb phases, not one")
+    return int(starts[0]), int(flags.sum())
+
+
+def counter_figures(flags, offset=PFD_OFFSET, steps=PFD_STEPS, period=PFD_FEEDBACK_PERIOD):
+    """The counter's delay and margin from one flag a cycle: PFD_ZERO cycles at zero, then STEPS
+    with the divider OFFSET late and STEPS with it OFFSET early, clk_fb a STEPS-th of its PERIOD
+    later against the reference each cycle.
+
+    Counting runs from DELAY after a lone pulse starts to DELAY - MARGIN after it ends, so with
+    the divider late the flag is set where clk_fb's phase less DELAY, modulo the period, lies
+    within OFFSET - 2 PERIOD - MARGIN. Each figure is taken halfway across the phase step where
+    the flags change. The margin is the smaller of the two signs'.
+    """
+    flags = np.asarray(flags)
+    if flags.size != PFD_ZERO + 2 * steps:
+        raise measure.MeasureError(f"{flags.size} flags for {PFD_ZERO + 2 * steps} cycles")
+    if flags[1:PFD_ZERO].any():
+        raise measure.MeasureError("phase_err is set at zero phase error")
+    step = period / steps
+    first, late = set_run(flags[PFD_ZERO:PFD_ZERO + steps])
+    _, early = set_run(flags[PFD_ZERO + steps:])
+    phase = ((PFD_ZERO + first) % steps) * step
+    margin = offset - 2 * period - max(late, early) * step
+    if margin <= 0:
+        raise measure.MeasureError(f"release margin {margin * 1e9:.3f} ns: the counter window is not shortened")
+    return {"phase_err_delay_s": float((phase - step / 2) % period), "phase_err_margin_s": float(margin)}
+
+
 def measure_pfd(env, workdir):
-    offsets = [0.0] * PFD_ZERO + list(PFD_SWEEP)
-    spice.run(bench_pfd.deck(env, offsets), workdir, "pfd")
-    t, (up, dn, flag, _) = measure.load_wrdata(workdir / "pfd.dat", 4)
-    return pfd_figures(t, up, dn, flag, spice.corner(env)["vdd"])
+    vdd = spice.corner(env)["vdd"]
+    spice.run(bench_pfd.deck(env, [0.0] * PFD_ZERO), workdir, "pfd")
+    t, (up, dn, _, _) = measure.load_wrdata(workdir / "pfd.dat", 4)
+    figures = pfd_figures(t, up, dn, vdd)
+
+    offsets = [0.0] * PFD_ZERO + [PFD_OFFSET] * PFD_STEPS + [-PFD_OFFSET] * PFD_STEPS
+    spice.run(bench_pfd.deck(env, offsets, feedback_period=PFD_FEEDBACK_PERIOD, max_step=bench_pfd.SWEEP_MAX_STEP),
+              workdir / "counter", "counter")
+    t, (_, _, flag, _) = measure.load_wrdata(workdir / "counter" / "pfd.dat", 4)
+    figures.update(counter_figures(bench_pfd.flags(t, flag, vdd, len(offsets))))
+    return figures
 
 
 def measure_blocks(env):
@@ -306,7 +339,8 @@ def main(env):
     print(f"fast_tau_ns = {fit.fast_tau_s * 1e9:.2f}")
     print(f"bias_start_us = {fit.bias_start_s * 1e6:.3f}")
     print(f"pfd_reset_ps = {fit.pfd_reset_s * 1e12:.1f}")
-    print(f"phase_err_threshold_ns = {fit.phase_err_threshold_s * 1e9:.2f}")
+    print(f"phase_err_delay_ns = {fit.phase_err_delay_s * 1e9:.3f}")
+    print(f"phase_err_margin_ns = {fit.phase_err_margin_s * 1e9:.3f}")
     print(f"search_band = {fit.kvco_band}")
     print(f"search_trim = {fit.kvco_trim}")
     print(f"search_freq_ghz = {f_codes / 1e9:.4f}")

@@ -34,7 +34,8 @@ Blocks
      - Vaucher 2/3 cells, the first in TSPC logic
    * - ``pfd``
      - two kit dfrbp_1 flip-flops, a nand2 and a dlygate4sd3 reset path, XOR-cell drivers,
-       and the phase_err integrator and latch
+       and the phase_err flag: three dfrtp_1 count clk_fb's rising edges while up and dn
+       differ, and a fourth latches the third until clear
    * - ``cp``
      - 50 uA current-steering pump with a dummy branch held at vctrl by two small OTAs
    * - ``lpf``

@@ -38,8 +38,8 @@ VFIT = 0.85
 
 # figures of the table, with their units
 SCALARS = ("icp_up_a", "icp_dn_a", "r_ohm", "c1_f", "c2_f", "vgm_tau_s", "fast_tau_s",
-           "fast_injection_codes", "vgm_zero_code", "bias_start_s", "pfd_reset_s", "phase_err_threshold_s",
-           "vhold_v")
+           "fast_injection_codes", "vgm_zero_code", "bias_start_s", "pfd_reset_s", "phase_err_delay_s",
+           "phase_err_margin_s", "vhold_v")
 SIGNED = ("fast_injection_codes", "vgm_zero_code")
 LISTS = ("band_codes", "band_hz", "trim_codes", "trim_hz", "vctrl_v", "vctrl_hz")
 CODES = ("trim_band", "kvco_band", "kvco_trim")
@@ -261,7 +261,7 @@ def from_curve(corner, coefficients, vmid, blocks):
         "kvco_band": 0, "kvco_trim": MID_TRIM, "vctrl_v": volts,
         "vctrl_hz": [f0 + k1 * (v - vmid) + k2 * (v - vmid) ** 2 for v in volts],
         "vgm_tau_s": 1.0, "fast_tau_s": 1.0, "fast_injection_codes": 0.0, "vgm_zero_code": float(MID_TRIM),
-        "bias_start_s": 1e-12, "vhold_v": vmid, "phase_err_threshold_s": 1.0,
+        "bias_start_s": 1e-12, "vhold_v": vmid, "phase_err_delay_s": 1.0, "phase_err_margin_s": 1.0,
     }
     figures.update(blocks)
     return Fit(corner, figures)

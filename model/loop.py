@@ -188,11 +188,20 @@ class Loop:
 
     Between two events the pump current is constant, so the filter moves exactly and the
     oscillator's phase is the integral of its frequency over that vctrl. The events are the
-    reference and divider edges, the end of the PFD's reset pulse, the moment a lone up or dn
-    pulse outlives the phase_err threshold, and the start of the oscillator when the bias is up.
-    While the pump runs its current is taken again every PUMP_STEP, at the vctrl reached.
-    The logic samples phase_err at each falling reference edge, where the PFD's one-shot
-    clear then empties its timer and the flag.
+    reference and divider edges, the end of the PFD's reset pulse, the moment from which a lone
+    up or dn pulse has held three oscillator edges, and the start of the oscillator when the
+    bias is up. While the pump runs its current is taken again every PUMP_STEP, at the vctrl
+    reached. The logic samples phase_err at each falling reference edge, where the PFD's
+    one-shot clear then resets the flag.
+
+    The PFD counts the oscillator's rising edges from DELAY after a lone pulse starts until
+    DELAY - MARGIN after it ends, and sets phase_err at the third:
+
+        t_set = t_first + (p_3 - p_first) / f + MARGIN - DELAY,   p_3 = ceil(p_first + f DELAY - p_edge) + p_edge + 2
+
+    where p is the oscillator's phase in cycles, p_edge the fraction on which its edges lie and
+    f its frequency over the pulse. The flag is set if the pulse lasts to t_set. The divider's
+    edges lie on the oscillator's, as this divider has no latency of its own.
     """
 
     def __init__(self, fit, oscillator, vctrl, ref_hz=50e6, ref_delay=0.0, divider_phase=0.0,
@@ -210,11 +219,11 @@ class Loop:
         self.pump = True
         self.up = self.dn = False
         self.first_at = None
+        self.first_phase = None
         self.reset_at = None
         self.phase_err = False
         self.sample = False
         self.next_clear = ref_delay + self.period / 2
-        self.cleared_at = -math.inf
         self.ref_edges = []
         self.div_edges = []
 
@@ -258,12 +267,19 @@ class Loop:
             self.first_at = None
         else:
             self.first_at = self.t
+            self.first_phase = self.osc.phase
 
     def _flag_at(self):
-        """When a lone up or dn pulse sets phase_err, or None; the last clear empties the timer."""
-        if self.first_at is None or self.phase_err:
+        """When a lone up or dn pulse has held three oscillator edges, or None."""
+        if self.first_at is None or not self.osc.running:
             return None
-        return max(self.first_at, self.cleared_at) + self.fit.phase_err_threshold_s
+        f = float(self.osc.frequency(self.lpf.vctrl))
+        if f <= 0:
+            return None
+        delay, margin = self.fit.phase_err_delay_s, self.fit.phase_err_margin_s
+        edge = self.edge_phase % 1.0
+        third = math.ceil(self.first_phase + f * delay - edge) + edge + 2
+        return self.first_at + (third - self.first_phase) / f + margin - delay
 
     def run_cycle(self):
         """Run through the next reference edge; returns its time."""
@@ -300,9 +316,9 @@ class Loop:
                 self.reset_at = None
             elif what == "flag":
                 self.phase_err = True
+                self.first_at = None
             elif what == "clear":
                 self.sample, self.phase_err = self.phase_err, False
-                self.cleared_at = self.t
                 self.next_clear += self.period
             elif what == "pump":
                 pass

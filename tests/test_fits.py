@@ -109,7 +109,8 @@ def test_missing_or_garbled_table_or_corner_fails(tmp_path):
 
 def test_curve_fit_matches_the_loop_bench_parabola():
     blocks = {k: v for k, v in fits.read_table(TABLE)["typical"].items()
-              if k in ("icp_up_a", "icp_dn_a", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "phase_err_threshold_s")}
+              if k in ("icp_up_a", "icp_dn_a", "r_ohm", "c1_f", "c2_f", "pfd_reset_s", "phase_err_delay_s",
+                        "phase_err_margin_s")}
     fit = fits.from_curve("typical", (1.0e9, 120e6, 20e6), 0.85, blocks)
     assert fit.frequency(0, 16, 1.05) == pytest.approx(1.0e9 + 120e6 * 0.2 + 20e6 * 0.04, rel=1e-9)
     assert fit.kvco(0, 16, 0.85) == pytest.approx(120e6, rel=1e-9)

@@ -14,7 +14,8 @@ from loop import LoopParams  # noqa: E402
 from plant import NEVER, Divider, LoopNode, Monitor, Pfd, Plant, Reference  # noqa: E402
 
 RESET = 370
-THRESHOLD = 3000
+DELAY = 460
+MARGIN = 200
 
 
 class LinearFit:
@@ -27,7 +28,8 @@ class LinearFit:
     vgm_zero_code = 16.0
     bias_start_s = 1e-6
     pfd_reset_s = RESET * 1e-12
-    phase_err_threshold_s = THRESHOLD * 1e-12
+    phase_err_delay_s = DELAY * 1e-12
+    phase_err_margin_s = MARGIN * 1e-12
     vhold_v = 0.72
 
     def frequency(self, band, trim, vctrl):
@@ -37,13 +39,22 @@ class LinearFit:
         return 120e6
 
 
-def pulse(first, second, gap):
-    """PFD after FIRST's edge at 1000 ps and SECOND's GAP ps later, until its reset."""
-    pfd = Pfd(RESET, THRESHOLD)
-    getattr(pfd, f"{first}_edge")(1000)
-    rise = {first: 1000}
-    getattr(pfd, f"{second}_edge")(1000 + gap)
-    rise[second] = 1000 + gap
+def clock(t):
+    """1 GHz with its rising edges on whole nanoseconds."""
+    return t / 1000, 1e9
+
+
+def new_pfd():
+    return Pfd(RESET, DELAY, MARGIN, clock)
+
+
+def pulse(first, second, gap, start=1000):
+    """PFD after FIRST's edge at START ps and SECOND's GAP ps later, until its reset."""
+    pfd = new_pfd()
+    getattr(pfd, f"{first}_edge")(start)
+    rise = {first: start}
+    getattr(pfd, f"{second}_edge")(start + gap)
+    rise[second] = start + gap
     fall = pfd.reset_at
     pfd.reset(fall)
     return pfd, fall - rise["ref"], fall - rise["div"]
@@ -53,17 +64,17 @@ def pulse(first, second, gap):
 def test_late_divider_widens_up():
     pfd, up, dn = pulse("ref", "div", 1200)
     assert (up, dn) == (1200 + RESET, RESET)
-    assert pfd.xor_ps == 1200 and not pfd.flag
+    assert not pfd.flag
 
 
 def test_early_divider_widens_dn():
     pfd, up, dn = pulse("div", "ref", 2700)
     assert (up, dn) == (RESET, 2700 + RESET)
-    assert pfd.xor_ps == 2700 and not pfd.flag
+    assert not pfd.flag
 
 
 def test_both_outputs_fall_together_after_the_reset_delay():
-    pfd = Pfd(RESET, THRESHOLD)
+    pfd = new_pfd()
     pfd.ref_edge(0)
     assert pfd.reset_at == NEVER
     pfd.div_edge(500)
@@ -74,23 +85,40 @@ def test_both_outputs_fall_together_after_the_reset_delay():
     assert not pfd.up and not pfd.dn and pfd.reset_at == NEVER
 
 
-# phase_err threshold
+# phase_err: three clk_fb edges counted from DELAY after the pulse starts to DELAY - MARGIN after it ends
 @pytest.mark.parametrize("first,second", [("ref", "div"), ("div", "ref")])
-def test_flag_clear_below_and_set_above_the_threshold(first, second):
-    below, _, _ = pulse(first, second, THRESHOLD - 100)
-    above, _, _ = pulse(first, second, THRESHOLD + 100)
+def test_flag_clear_below_and_set_above_three_counted_edges(first, second):
+    # from 1000 ps the edges at 2, 3 and 4 ns are counted once the pulse ends past 3740 ps
+    below, _, _ = pulse(first, second, 2740 - 10)
+    above, _, _ = pulse(first, second, 2740 + 10)
     assert not below.flag
     assert above.flag
 
 
-def test_flag_set_time_is_the_threshold_after_the_first_edge():
-    pfd = Pfd(RESET, THRESHOLD)
-    pfd.div_edge(2000)
-    assert pfd.flag_time() == 2000 + THRESHOLD
-    pfd.advance(2000 + THRESHOLD - 1)
+def test_threshold_spans_a_period_over_the_clock_phase():
+    thresholds = []
+    for start in range(1000, 2000, 20):
+        pfd = new_pfd()
+        pfd.div_edge(start)
+        thresholds.append(pfd.flag_time() - start)
+    assert min(thresholds) == pytest.approx(2000 + MARGIN, abs=20)
+    assert max(thresholds) == pytest.approx(3000 + MARGIN, abs=20)
+
+
+def test_flag_set_time_is_where_the_third_edge_counts():
+    pfd = new_pfd()
+    pfd.div_edge(1500)
+    assert pfd.flag_time() == 4000 - DELAY + MARGIN
+    pfd.advance(pfd.flag_time() - 1)
     assert not pfd.flag
-    pfd.advance(2000 + THRESHOLD)
+    pfd.advance(4000 - DELAY + MARGIN)
     assert pfd.flag
+
+
+def test_stopped_clock_never_sets_the_flag():
+    pfd = Pfd(RESET, DELAY, MARGIN, lambda t: (0.0, 0.0))
+    pfd.ref_edge(1000)
+    assert pfd.flag_time() == NEVER
 
 
 def test_flag_holds_until_the_rising_edge_of_clear():
@@ -100,30 +128,29 @@ def test_flag_holds_until_the_rising_edge_of_clear():
     pfd.set_clear(0, 25000)
     assert pfd.flag
     pfd.set_clear(1, 30000)
-    assert not pfd.flag and pfd.xor_ps == 0
+    assert not pfd.flag
     assert pfd.clear_until == 30000 + Pfd.CLEAR_PS
 
 
-def test_clear_pulse_blanks_the_ramp_and_a_high_level_does_not():
-    pfd = Pfd(RESET, THRESHOLD)
-    pfd.set_clear(1, 10000)
-    pfd.div_edge(10000)
-    # clear stays high, but the ramp counts again from the end of the pulse
-    assert pfd.flag_time() == 10000 + Pfd.CLEAR_PS + THRESHOLD
-    pfd.advance(10000 + Pfd.CLEAR_PS + THRESHOLD - 1)
-    assert not pfd.flag and pfd.xor_ps == THRESHOLD - 1
-    pfd.advance(10000 + Pfd.CLEAR_PS + THRESHOLD)
-    assert pfd.flag
-    pfd.set_clear(1, 40000)
+def test_count_inside_the_clear_pulse_is_lost_and_a_high_level_does_not_blank():
+    pfd = new_pfd()
+    pfd.div_edge(7000)
+    pfd.set_clear(1, 9600)
+    pfd.advance(pfd.flag_time())
+    assert not pfd.flag
+    pfd.reset(12000)
+    # clear still high: the next count sets the flag
+    pfd.ref_edge(20000)
+    pfd.advance(pfd.flag_time())
     assert pfd.flag
 
 
-def test_flag_ramp_adds_pulses_until_clear():
+def test_pulses_do_not_add_up():
     pfd, _, _ = pulse("ref", "div", 2000)
     assert not pfd.flag
     pfd.ref_edge(20000)
-    pfd.div_edge(21500)
-    assert pfd.flag
+    pfd.div_edge(22000)
+    assert not pfd.flag
 
 
 # monitor hysteresis

@@ -131,12 +131,19 @@ def test_late_divider_pumps_vctrl_up(fit):
     assert loop.vctrl < 0.85 - 0.01
 
 
+def counted_edges(ref, div, period, delay, margin):
+    """Oscillator edges, on the divider's grid, from DELAY after the lone pulse starts to DELAY -
+    MARGIN after it ends."""
+    start, end = min(ref, div), max(ref, div)
+    k = np.arange(-10, 11)
+    edges = div + k * period
+    return int(np.count_nonzero((edges >= start + delay) & (edges < end + delay - margin)))
+
+
 @pytest.mark.parametrize("trim, sign", [(16, 1), (18, -1)])
-def test_phase_err_is_set_by_a_long_lone_pulse_only(fit, trim, sign):
+def test_phase_err_is_set_by_three_counted_edges_only(fit, trim, sign):
     # at trim 16 (0.99 GHz) the divider falls about 200 ps further behind each cycle, at trim
-    # 18 it runs ahead; the one-shot clear at the falling reference edge leaves the timer free
-    # before the rising edge, so a lead sets the flag as a lag does. The flag read at
-    # reference edge k + 1 is that of the pulse around edge k.
+    # 18 it runs ahead. The flag read at reference edge k + 1 is that of the pulse around edge k.
     osc = Oscillator(fit, band=7, trim=trim)
     loop = Loop(fit, osc, 0.85, divider_phase=1.0)
     loop.pump = False
@@ -144,11 +151,33 @@ def test_phase_err_is_set_by_a_long_lone_pulse_only(fit, trim, sign):
     for _ in range(30):
         loop.run_cycle()
         flags.append(loop.read_phase_err())
-    errors = sign * phase_errors(loop.ref_edges, loop.div_edges, loop.period)
+    period = 1 / float(osc.frequency(0.85))
+    ref = np.asarray(loop.ref_edges)
+    div = np.asarray(loop.div_edges)
+    errors = sign * phase_errors(ref, div, loop.period)
     first = np.nonzero(flags)[0][0]
-    assert errors[first - 1] > fit.phase_err_threshold_s
-    assert errors[first - 2] < fit.phase_err_threshold_s
+    counts = [counted_edges(r, d, period, fit.phase_err_delay_s, fit.phase_err_margin_s)
+              for r, d in zip(ref[:first], div[:first])]
+    assert counts[first - 1] >= 3
+    assert max(counts[:first - 1]) < 3
+    assert 2 * period < errors[first - 1] < 3 * period + fit.phase_err_margin_s + 0.25e-9
     assert all(flags[first:first + 5])
+
+
+@pytest.mark.parametrize("margin", [0.1e-9, 0.4e-9])
+def test_phase_err_window_of_2_to_3p5_ns(fit, margin):
+    # a reference held 2.0 ns early or late never sets the flag, and 3.5 ns always does
+    fit.figures["phase_err_margin_s"] = margin
+    for shift, flagged in ((2.0e-9, False), (-2.0e-9, False), (3.5e-9, True), (-3.5e-9, True)):
+        osc = Oscillator(fit, band=7, trim=16)
+        vctrl = 0.85 + (1e9 - float(osc.frequency(0.85))) / float(fit.kvco(7, 16, 0.85))
+        loop = Loop(fit, Oscillator(fit, band=7, trim=16), vctrl, ref_delay=20e-9 + shift, divider_phase=0.0)
+        loop.pump = False
+        flags = []
+        for _ in range(6):
+            loop.run_cycle()
+            flags.append(loop.read_phase_err())
+        assert any(flags[2:]) == flagged, (shift, margin)
 
 
 def test_step_response_settles_from_minus_the_step(fit):

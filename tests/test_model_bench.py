@@ -132,21 +132,16 @@ def test_vgm_figures_fail_on_a_dead_dac():
 
 # PFD
 
-def pfd_waves(up_width, dn_width, threshold=3.0e-9, vdd=1.8):
-    cycles = bench_model.PFD_ZERO + len(bench_model.PFD_SWEEP)
-    offsets = [0.0] * bench_model.PFD_ZERO + list(bench_model.PFD_SWEEP)
+def pfd_waves(up_width, dn_width, vdd=1.8):
+    cycles = bench_model.PFD_ZERO
     t = np.arange(0, cycles * bench_pfd.PERIOD, 5e-12)
     up = np.zeros_like(t)
     dn = np.zeros_like(t)
-    flag = np.zeros_like(t)
-    for k, offset in enumerate(offsets):
+    for k in range(cycles):
         edge = bench_pfd.START + k * bench_pfd.PERIOD
-        up[(t >= edge) & (t < edge + offset + up_width)] = vdd
-        dn[(t >= edge + offset) & (t < edge + offset + dn_width)] = vdd
-        clear = bench_pfd.CLEAR_AT + k * bench_pfd.PERIOD
-        if offset >= threshold:
-            flag[(t >= edge + threshold) & (t < clear)] = vdd
-    return t, up, dn, flag, vdd
+        up[(t >= edge) & (t < edge + up_width)] = vdd
+        dn[(t >= edge) & (t < edge + dn_width)] = vdd
+    return t, up, dn, vdd
 
 
 def test_pfd_reset_is_the_shorter_pulse_in_either_order():
@@ -163,18 +158,56 @@ def test_pfd_on_time_is_the_mean_of_both_pulses():
     assert found["pfd_on_s"] == pytest.approx(150e-12, abs=10e-12)
 
 
-def test_pfd_threshold_known_answer():
-    found = bench_model.pfd_figures(*pfd_waves(300e-12, 300e-12, 3.25e-9))
-    assert found["phase_err_threshold_s"] == pytest.approx(3.125e-9)
-    found = bench_model.pfd_figures(*pfd_waves(300e-12, 300e-12, 2.5e-9))
-    assert found["phase_err_threshold_s"] == pytest.approx(2.375e-9)
+def counter_flags(delay, late_margin, early_margin, offset=bench_model.PFD_OFFSET):
+    """Flags of the counter run for a PFD that counts from DELAY after a lone pulse starts to
+    DELAY - margin after it ends, one margin for each sign."""
+    steps, period = bench_model.PFD_STEPS, bench_model.PFD_FEEDBACK_PERIOD
+    step = period / steps
+    phases = ((bench_model.PFD_ZERO + np.arange(steps)) % steps) * step
+    late = ((phases - delay) % period) <= offset - 2 * period - late_margin
+    early = ((delay - early_margin - phases) % period) <= offset - 2 * period - early_margin
+    return np.concatenate([np.zeros(bench_model.PFD_ZERO, int), late, early]).astype(int)
 
 
-def test_pfd_flag_that_never_sets_or_always_sets_fails():
+@pytest.mark.parametrize("late, early", [(0.15e-9, 0.3e-9), (0.3e-9, 0.15e-9)])
+def test_counter_known_answer_takes_the_smaller_margin(late, early):
+    step = bench_model.PFD_FEEDBACK_PERIOD / bench_model.PFD_STEPS
+    found = bench_model.counter_figures(counter_flags(0.46e-9, late, early))
+    assert found["phase_err_margin_s"] == pytest.approx(0.15e-9, abs=step)
+    assert found["phase_err_delay_s"] == pytest.approx(0.46e-9, abs=step)
+
+
+def test_counter_delay_wraps_round_the_period():
+    step = bench_model.PFD_FEEDBACK_PERIOD / bench_model.PFD_STEPS
+    found = bench_model.counter_figures(counter_flags(0.93e-9, 0.2e-9, 0.2e-9))
+    assert found["phase_err_delay_s"] == pytest.approx(0.93e-9, abs=step)
+    found = bench_model.counter_figures(counter_flags(1.2e-9, 0.2e-9, 0.2e-9))
+    assert found["phase_err_delay_s"] == pytest.approx(1.2e-9 - bench_model.PFD_FEEDBACK_PERIOD, abs=step)
+
+
+def test_counter_garbled_flags_fail():
+    good = counter_flags(0.46e-9, 0.2e-9, 0.2e-9)
     with pytest.raises(measure.MeasureError):
-        bench_model.pfd_figures(*pfd_waves(300e-12, 300e-12, threshold=9e-9))
+        bench_model.counter_figures(good[:-1])
+    at_zero = good.copy()
+    at_zero[1] = 1
     with pytest.raises(measure.MeasureError):
-        bench_model.pfd_figures(*pfd_waves(300e-12, 300e-12, threshold=1.5e-9))
+        bench_model.counter_figures(at_zero)
+    split = good.copy()
+    first = bench_model.PFD_ZERO + int(np.nonzero(good[bench_model.PFD_ZERO:])[0][1])
+    split[first] = 0
+    with pytest.raises(measure.MeasureError):
+        bench_model.counter_figures(split)
+    never = good.copy()
+    never[bench_model.PFD_ZERO:bench_model.PFD_ZERO + bench_model.PFD_STEPS] = 0
+    with pytest.raises(measure.MeasureError):
+        bench_model.counter_figures(never)
+
+
+def test_counter_without_margin_fails():
+    # a window as long as the XOR spans three edges at a whole half of the phases
+    with pytest.raises(measure.MeasureError):
+        bench_model.counter_figures(counter_flags(0.46e-9, -0.05e-9, -0.05e-9))
 
 
 # figures, loop rows and the lock figure

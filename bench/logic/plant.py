@@ -44,72 +44,83 @@ class Reference:
 class Pfd:
     """Tri-state PFD of two flip-flops with a delayed reset, and the phase_err flag.
 
-    The flag's ramp integrates the time that up and dn differ and holds it until
-    cleared, so the flag is set once that time since the last clear reaches the
-    threshold. The PFD's own one-shot turns the rising edge of clear into a pulse of
-    CLEAR_PS, which empties the ramp and resets the flag; a high level does nothing more.
-    The end of the pulse needs no event of its own: the ramp counts again from there.
+    The flag's counter takes the oscillator's rising edges from DELAY after a lone up or dn
+    pulse starts to DELAY - MARGIN after it ends, and sets the flag at the third. `clock(t)`
+    gives the oscillator's phase in cycles at T, whose edges lie on whole cycles, and its
+    frequency. The PFD's own one-shot turns the rising edge of clear into a pulse of CLEAR_PS,
+    which resets the flag and holds it clear, so a count that ends inside it is lost; a high
+    level does nothing more.
     """
 
     CLEAR_PS = 700
 
-    def __init__(self, reset_ps, threshold_ps):
+    def __init__(self, reset_ps, delay_ps, margin_ps, clock):
         self.reset_ps = reset_ps
-        self.threshold_ps = threshold_ps
+        self.delay_ps = delay_ps
+        self.margin_ps = margin_ps
+        self.clock = clock
         self.up = False
         self.dn = False
         self.reset_at = NEVER
-        self.xor_ps = 0
+        self.count_at = NEVER
         self.flag = False
         self.clear_level = False
         self.clear_until = NEVER
-        self.since = 0
 
     @property
     def clearing(self):
         return self.clear_until != NEVER
 
     def advance(self, t):
+        if self.count_at <= t and self.up != self.dn:
+            self.flag = self.flag or not (self.clearing and self.clear_until > self.count_at)
+            self.count_at = NEVER
         if self.clear_until <= t:
-            self.since = max(self.since, self.clear_until)
             self.clear_until = NEVER
-        if self.up != self.dn and not self.clearing:
-            self.xor_ps += t - self.since
-            if self.xor_ps >= self.threshold_ps:
-                self.flag = True
-        self.since = t
 
     def flag_time(self):
-        """When the flag will be set if nothing else changes."""
-        if self.flag or self.up == self.dn:
-            return NEVER
-        start = self.clear_until if self.clearing else self.since
-        return start + max(self.threshold_ps - self.xor_ps, 0)
+        """When the count will set the flag if nothing else changes."""
+        return NEVER if self.up == self.dn else self.count_at
 
-    def _arm(self, t):
-        if self.up and self.dn and self.reset_at == NEVER:
-            self.reset_at = t + self.reset_ps
+    def _count(self, t):
+        """Start the count of a lone pulse at T: the time it holds three edges."""
+        cycles, frequency = self.clock(t)
+        if frequency <= 0:
+            self.count_at = NEVER
+            return
+        third = math.ceil(cycles + frequency * self.delay_ps * PS) + 2
+        self.count_at = t + math.ceil((third - cycles) / frequency / PS) + self.margin_ps - self.delay_ps
+
+    def _edge(self, t):
+        if self.up and self.dn:
+            self.count_at = NEVER
+            if self.reset_at == NEVER:
+                self.reset_at = t + self.reset_ps
+        else:
+            self._count(t)
 
     def ref_edge(self, t):
         self.advance(t)
-        self.up = True
-        self._arm(t)
+        if not self.up:
+            self.up = True
+            self._edge(t)
 
     def div_edge(self, t):
         self.advance(t)
-        self.dn = True
-        self._arm(t)
+        if not self.dn:
+            self.dn = True
+            self._edge(t)
 
     def reset(self, t):
         self.advance(t)
         self.up = self.dn = False
         self.reset_at = NEVER
+        self.count_at = NEVER
 
     def set_clear(self, level, t):
         self.advance(t)
         if level and not self.clear_level:
             self.clear_until = t + self.CLEAR_PS
-            self.xor_ps = 0
             self.flag = False
         self.clear_level = bool(level)
 
@@ -244,11 +255,11 @@ class Plant:
         self.osc = oscillator
         self.reference = Reference(first_ps=start + 5000)
         self.node = LoopNode(fit, getattr(fit, "vhold_v", 0.4 * vdd))
-        self.pfd = Pfd(round(fit.pfd_reset_s / PS), round(fit.phase_err_threshold_s / PS))
+        self.pfd = Pfd(round(fit.pfd_reset_s / PS), round(fit.phase_err_delay_s / PS),
+                       round(fit.phase_err_margin_s / PS), lambda t: (self.cycles, self.frequency()))
         self.monitor = Monitor()
         self.divider = Divider()
         self.now = start
-        self.pfd.since = start
         self.inputs = dict(bias_en=0, fast=0, hold=0, cp_en=0, pfd_clear=0, band=0, trim=16, p=4)
         self.osc_start = NEVER
         self.next_ref = self.reference.edge_after(start)

@@ -38,8 +38,9 @@ def main():
     middle.set_ylabel("vctrl (V)")
     late = edges > done.release_s
     bottom.plot(edges[late] * 1e6, errors[late] * 1e9, ".", ms=2)
-    bottom.axhline(fit.phase_err_threshold_s * 1e9, color="grey", lw=0.5)
-    bottom.axhline(-fit.phase_err_threshold_s * 1e9, color="grey", lw=0.5)
+    lowest = 2 / 1e9 + fit.phase_err_margin_s       # the lowest phase_err threshold at 1 GHz
+    bottom.axhline(lowest * 1e9, color="grey", lw=0.5)
+    bottom.axhline(-lowest * 1e9, color="grey", lw=0.5)
     bottom.set_ylabel("phase error (ns)")
     bottom.set_xlabel("time from reset (us)")
     for axis in (top, middle, bottom):

@@ -19,6 +19,7 @@ fast_tau_s = 40e-9
 fast_injection_codes = 0.12
 bias_start_s = 1.2e-6
 pfd_reset_s = 400e-12
-phase_err_threshold_s = 3.0e-9
+phase_err_delay_s = 4.5e-10
+phase_err_margin_s = 2.0e-10
 vhold_v = 0.72
 vgm_zero_code = -288.0
