@@ -360,3 +360,32 @@ def test_blend_moves_from_one_fit_to_the_other():
     slope = (blend.frequency(7, 16, 0.85 + step) - blend.frequency(7, 16, 0.85 - step)) / (2 * step)
     assert blend.kvco(7, 16, 0.85) == pytest.approx(slope, rel=1e-4)
     assert blend.params is slow.params
+
+
+@pytest.mark.parametrize("late", [True, False])
+def test_plant_flags_3p5_ns_and_not_2_ns_of_phase_error(late):
+    flagged = {}
+    for error in (2000, 3500):
+        fit = LinearFit()
+        plant = Plant(fit, models.oscillator(fit))
+        run(plant, 2_000_000, dict(bias_en=1, fast=0, hold=0, cp_en=0, band=7, trim=16, p=4))
+        plant.node.filter.v1 = plant.node.filter.v2 = 0.85
+        run(plant, 2_100_000)
+        # the reference first lands 500 ps ahead of the divider, so that the PFD pairs each
+        # divider edge with the reference edge before it, and then moves on to ERROR
+        divider = plant.div_rises[-1]
+        plant.shift_reference((divider - plant.next_ref) % 20000 - 500)
+        run(plant, plant.now + 60_000)
+        plant.shift_reference(500 - error if late else 500 + error)
+        run(plant, plant.now + 60_000)
+        plant.pfd.flag = False
+        run(plant, plant.now + 200_000)
+        flagged[error] = plant.pfd.flag
+    assert flagged == {2000: False, 3500: True}
+
+
+def test_margined_fit_sets_the_plant_margin():
+    fit = models.Margined(LinearFit(), 400e-12)
+    plant = Plant(fit, models.oscillator(fit))
+    assert plant.pfd.margin_ps == 400
+    assert plant.pfd.delay_ps == DELAY

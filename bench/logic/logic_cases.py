@@ -30,6 +30,10 @@ CAL_LIMIT = 30 * US
 WINDOW = (0.45, 1.20)          # locked vctrl after calibration at 80 MHz/V
 COMPLIANCE = (0.35, 1.35)      # pump
 AVERAGE = 4                    # reference cycles in the locked frequency
+CLOCK_PERIOD_S = 1e-9          # clk_fb in the PFD bench
+# lowest first-set phase error over the six crossings: 2.25 ns at slow_cold, ss_low_cold,
+# ff_high_cold and ff_high_hot (scripts/crossings.py --bench pfd at 9e61390, schematic)
+WORST_THRESHOLD_S = 2.25e-9
 
 
 def now_ps():
@@ -574,10 +578,13 @@ async def dr14_pause_in_trim_search(dut):
     finish(h)
 
 
-# design review 2, logic part: lock held with the spread on for two triangle periods
+# design review 2, logic part: lock held with the spread on for two triangle periods. The PFD's
+# counter takes the margin of the lowest threshold over the six crossings, WORST_THRESHOLD_S
+# less two 1 ns periods of clk_fb.
 @cocotb.test()
 async def dr2_spread_held(dut):
-    h = await locked_start(dut, "dr2_spread_held", models.load_fit("typical"))
+    fit = models.Margined(models.load_fit("typical"), WORST_THRESHOLD_S - 2 * CLOCK_PERIOD_S)
+    h = await locked_start(dut, "dr2_spread_held", fit)
     if h is None:
         return
     await h.ref_cycles(100)

@@ -59,6 +59,17 @@ class Scaled:
         return self.gain
 
 
+class Margined:
+    """A fit whose PFD counter has a release margin of its own, as measured at another corner."""
+
+    def __init__(self, fit, margin_s):
+        self.fit = fit
+        self.phase_err_margin_s = margin_s
+
+    def __getattr__(self, name):
+        return getattr(self.fit, name)
+
+
 class Ladder:
     """Made-up oscillator whose every band and trim code lies on one geometric ladder.
 
