@@ -31,9 +31,10 @@ WINDOW = (0.45, 1.20)          # locked vctrl after calibration at 80 MHz/V
 COMPLIANCE = (0.35, 1.35)      # pump
 AVERAGE = 4                    # reference cycles in the locked frequency
 CLOCK_PERIOD_S = 1e-9          # clk_fb in the PFD bench
-# lowest first-set phase error over the six crossings: 2.25 ns at slow_cold, ss_low_cold,
-# ff_high_cold and ff_high_hot (scripts/crossings.py --bench pfd at 9e61390, schematic)
-WORST_THRESHOLD_S = 2.25e-9
+# Lowest first-set phase error over the six crossings: 2.25 ns at slow_cold, ss_low_cold,
+# ff_high_cold and ff_high_hot (scripts/crossings.py --bench pfd at 9e61390, schematic). The
+# sweep steps by 0.125 ns, so the flag may first set just above 2.125 ns, and we take that.
+WORST_THRESHOLD_S = 2.125e-9
 
 
 def now_ps():
