@@ -62,11 +62,10 @@ Faults
        Lock held with the spread on for two triangle periods without
        lost_lock (``logic``).
      - ``pfd`` (pfd_clear_at_zero, pfd_set_at_3p5ns, pfd_clear_at_2ns) runs
-       at every corner. At two of the six crossings of ``make crossings`` the
-       flag leaves its window (pending as pfd_flag_crossings). ``logic``:
-       dr2_spread_held passes on the typical fit, with lock held over two
-       triangle periods and lost_lock clear. Its run at the worst crossing's
-       threshold waits for the counted flag (pending as review_L5).
+       at every corner and at the six crossings of ``make crossings``, with
+       the flag counted from clk_fb (see L5). ``logic``: dr2_spread_held
+       holds lock over two triangle periods with lost_lock clear, on the
+       typical fit with the worst crossing's threshold.
    * - 3
      - The trim residual did not fit the vctrl window. A truncating search
        over 4% codes with a 1.56% count resolution ended up to 5.6% slow,
@@ -243,7 +242,12 @@ Faults
        periods at 1.0 GHz (spread) and 20 periods at the highest oscillator
        frequency at the fast corner (search), with the p outputs included.
      - The ck_div constraint with slack_slow and slack_fast (``flow``).
-     - not built yet (pending)
+     - ck_div is constrained at 8.4 ns, 20 periods of the extracted core's
+       2.376 GHz at fast, with a 2.7 ns output delay on p. The routed netlist
+       has +0.254 ns of slack at slow and +0.080 ns at fast (``flow`` at
+       372f554, stock flow on sky130hd), after the triangle profile's add was
+       rebuilt (design failure "Spread profile too slow for the shortest
+       ck_div period").
    * - 14
      - A reference pause during calibration resumed with unfinished codes.
        With the trim search at a trial code of 24 against a correct 17, a
@@ -316,8 +320,8 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        buffer: no clock at ss and -40 C") and the divider's after its static
        cell was mended (design failure "MMD too slow for the oscillator at ss
        and -40 C"; 10% at ss, 1.71 V, -40 C, low R and C, exactly the row).
-       The phase_err flag leaves its window at two crossings (pending as
-       pfd_flag_crossings).
+       The phase_err flag, now counted from clk_fb, meets its window at all
+       six (pfd bench at 9e61390).
    * - R2
      - Trim codes folded back at the slow corner. Trim 31 ran slower than
        trim 24 in several bands because the OTA2 tail had left saturation,
@@ -422,8 +426,8 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
      - The MASH test against the model, and the flow's ck_div constraint (see
        13).
      - RTL part built: ``sscg_mash`` has one 24-bit adder a stage and the
-       Python MASH follows it bit for bit (MASH test on Icarus). The flow's
-       ck_div constraint is not built (pending as review_R9).
+       Python MASH follows it bit for bit (MASH test on Icarus). The flow
+       times it at ck_div's 8.4 ns with slack at both corners (see 13).
    * - R10
      - The logic had no reset or crossing synchronisers, although locked
        ck_ref and ck_div edges coincide, and the MASH had no running phase
@@ -582,8 +586,11 @@ against the plant).
        stays in the netlist, and the flow bench prints the flop count beside
        the slack, with ck_div at its shortest period and the crossings bounded.
      - The flow bench (``flow``).
-     - The generic synthesis of ``make lint`` now keeps 547 flops. The flow is
-       not built yet (pending as review_L3).
+     - The routed netlist keeps 564 flops (own row flow_flops, at least 400),
+       with +0.254 ns of slack at slow and +0.080 ns at fast, no route
+       violation and 4.30 mW at typical (``flow`` at 372f554, stock flow).
+       The stop rule's path from the MASH's phase register to the delay
+       line's clear is timed on ck_div, with 2.08 ns of slack at slow.
    * - L4
      - A reference pause overrode LOST and FAIL. In LOST with relock_en clear
        a glitch resumed and relocked against the register's setting, in FAIL
@@ -605,7 +612,12 @@ against the plant).
        rising edges), between 2 and 3 ns at every corner.
      - dr2_spread_held with the worst crossing's threshold (``logic``), the
        pfd bench at 2 and 3.5 ns.
-     - not built yet (pending as review_L5 and pfd_flag_crossings)
+     - The pfd bench, at eight phases of clk_fb and both signs, first sets the
+       flag between 2.25 and 3.375 ns at the three corners and the six
+       crossings (pfd bench at 9e61390, schematic), so it is clear at 2 ns and
+       set at 3.5 ns everywhere. dr2_spread_held runs with 2.125 ns, the low
+       end of the sweep's 0.125 ns step at the worst crossing, and holds lock
+       (design failure "PFD phase_err threshold at the crossings").
    * - M1
      - The model bench evaluated the loop far below 1.0 GHz. It took the
        highest measured band at or below the target, band 0 and trim 31
@@ -653,7 +665,7 @@ against the plant).
      - Kvco rows at hot and cold (``crossings``).
      - The short mode at 0087e10 (extracted core) gives 65.15, 89.61 and
        71.12 MHz/V at hot (band 2, trim 18), so kvco_045 and kvco_125 miss
-       there (pending as review_M4), and 155.37, 110.99 and 123.37 MHz/V at
+       there (pending as crossings:spec:kvco_045 and kvco_125), and 155.37, 110.99 and 123.37 MHz/V at
        cold (band 5, trim 15). Design failure "Oscillator: Kvco at the hot
        crossing".
    * - M5

@@ -90,7 +90,10 @@ corners move nothing but its wire estimates, and the crossings follow the
 transistor corners.
 
 The logic bench's ``dr2_spread_held`` runs the plant with the lowest of the
-crossings' thresholds, 2.25 ns, as its counter margin of 0.25 ns.
+crossings' thresholds. The sweep steps by 0.125 ns, so the lowest reading of
+2.25 ns means the flag may first set just above 2.125 ns, and the case takes
+2.125 ns, a counter margin of 0.125 ns. That is about the smallest margin the
+model bench measures (0.122 ns at fast and cold), and lock holds.
 
 Attempts
 --------
