@@ -11,6 +11,10 @@ logs=$work/logs/sky130hd/sscg_logic/base
 
 # from the work folder, so that the tools' stray files land there and not in the flow's tree
 mkdir -p "$work"
+
+# A parent make's -j reaches the flow through MAKEFLAGS, and under it the stock flow finds no
+# rule for its floorplan's SDC. The flow runs one job at a time, on the bench's one core.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 cd "$work"
 make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" WORK_HOME="$work" "$logs/6_report.log"
 
