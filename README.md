@@ -146,7 +146,7 @@ Two commands do everything on a fresh machine, set-up included:
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints at the end. The configurations are `signoff/sscg.toml` (the three corners) and `signoff/crossings.toml` (the crossings hot and cold). Each includes its locked limits (`signoff/sscg.limits.toml`, `signoff/crossings.limits.toml`), which are copies of the specification's and are never edited here. `signoff/vco_core.toml` judges the drawn oscillator core (DRC, LVS, extraction and the core bench on the extracted netlist) against `signoff/vco_core.limits.toml`. `make layout` draws its GDS into `build/gds/`, `make extraction` extracts it for the loop's configurations, and `make test` and `make` do both first.
 
-The other tools come with the machine: ngspice 45, Icarus Verilog 13, Verilator, yosys and the SKY130 PDK under `$PDK_ROOT`. `scripts/setup.sh` checks for them and installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb and gdstk).
+The other tools come with the machine: ngspice 45, Icarus Verilog 13, Verilator, yosys, OpenROAD-flow-scripts under `$FLOW_HOME` (the `flow` bench runs its stock flow on the control logic, see `doc/flow.rst`) and the SKY130 PDK under `$PDK_ROOT`. `scripts/setup.sh` checks for them and installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb and gdstk).
 
 Two more targets are not part of CI. `make crossings` runs the shortest benches at six more corner crossings, keeps their figures in the generated `doc/crossings_values.csv` and writes the generated table in `doc/crossings.rst` (`python3 scripts/crossings.py --bench NAME` runs one bench again and keeps the others' figures). `make lint` runs Verilator's lint and a latch-free yosys synthesis of the control logic (the unit tests run it too).
 
@@ -157,6 +157,7 @@ Two more targets are not part of CI. `make crossings` runs the shortest benches 
 | `spice/` | one hand-written subcircuit a file; `mmd` and `sscg_analog` only wire leaf blocks together |
 | `rtl/` | synthesisable SystemVerilog |
 | `cosim/` | the Icarus image of the loop logic for ngspice's d_cosim |
+| `flow/` | the stock OpenROAD flow of the control logic on sky130hd: its configuration, constraints and hooks |
 | `bench/` | the command benches (`python3 bench/sscg.py BENCH`), their measurements and ngspice runner, and the plain ngspice decks |
 | `model/` | the loop model, the MASH model and the sizing tables |
 | `tests/` | unit tests; our own inputs in `tests/cases/` |
