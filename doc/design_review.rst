@@ -110,11 +110,12 @@ Faults
      - The jitter row at the slow corner from measured gain and noise, with
        the oscillator's noise shown by source (``model``).
      - ``model`` prints jitter_ps and each source's share at slow (estimate
-       from the simulated ISF, device noise and measured loop gain). 10.36 ps
-       on the extracted core at the searched codes (CI run at 6c258c1; 10.56
-       ps at ef2ccf8 at the earlier codes), after five recorded attempts
-       on the schematic (design failure "Noise on vpair"), so the row is not
-       met (pending).
+       from the simulated ISF, device noise and measured loop gain). 10.60 ps
+       on the extracted core at the searched codes, with the converter's
+       estimated route load (CI run at ea5a2a8; 10.36 ps at 6c258c1 before
+       the route load, 10.56 ps at ef2ccf8 at the earlier codes), after five
+       recorded attempts on the schematic (design failure "Noise on vpair"),
+       so the row is not met (pending).
    * - 6
      - The tuning range sat too low. A top of 1.40 GHz at typical, less 15%
        after extraction, gives 1.19 GHz, and the slow corner loses as much
@@ -458,9 +459,9 @@ circuits and benches, P1 to P5 the plan's own changes. Figures are schematic.
        asks for it.
      - Jitter at slow by source (``model``).
      - ``model`` prints the jitter at slow by source. On the extracted core
-       (CI run at 6c258c1) the vgm path gives 24.6% and the vpair path 27.7%
+       (CI run at ea5a2a8) the vgm path gives 24.6% and the vpair path 28.1%
        of the jitter power, and the vgm filter takes twice its earlier
-       capacitance at half the resistance. The row is not met at 10.36 ps
+       capacitance at half the resistance. The row is not met at 10.60 ps
        (pending as sscg:spec:jitter).
    * - P1
      - The reference watchdog fired with the reference present. A toggle on
@@ -663,11 +664,13 @@ against the plant).
      - The crossings' tuning run prints Kvco at its codes and holds it to the
        own rows.
      - Kvco rows at hot and cold (``crossings``).
-     - The short mode at 0087e10 (extracted core) gives 65.15, 89.61 and
-       71.12 MHz/V at hot (band 2, trim 18), so kvco_045 and kvco_125 miss
-       there (pending as crossings:spec:kvco_045 and kvco_125), and 155.37, 110.99 and 123.37 MHz/V at
-       cold (band 5, trim 15). Design failure "Oscillator: Kvco at the hot
-       crossing".
+     - The short mode in the CI run at ea5a2a8 (extracted core with the
+       converter's route load) gives 59.08, 82.06 and 65.98 MHz/V at hot
+       (band 2, trim 18), so kvco_045 and kvco_125 miss there (pending as
+       crossings:spec:kvco_045 and kvco_125), and 149.67, 106.76 and 118.41
+       MHz/V at cold (band 5, trim 16). Before the route load (0087e10) hot
+       gave 65.15, 89.61 and 71.12 MHz/V. Design failure "Oscillator: Kvco
+       at the hot crossing".
    * - M5
      - Figures and records predated the drawn core: the crossings table ran on
        the schematic core, the converter's inputs lost the wire load of the
@@ -678,7 +681,11 @@ against the plant).
        floorplan and lengthen the bleeds.
      - The regenerated crossings table.
      - The bleeds (40 um, 5.6% of OTA1's load in band 15) and the route's 11 fF a side are
-       built at 9e3815a. The crossings are not run again yet (pending as review_M5).
+       built at 9e3815a. ``make crossings`` ran every block bench again at the six
+       crossings on the extracted core with the output latch and the counted phase_err
+       flag (scripts/crossings.py at a5e1a21), and every row is met there (tail margin at
+       least 87.7 mV, gate pulse 48.42 to 49.67%). The route costs about 0.3 ps of jitter
+       at slow and 4% of Kvco.
 
 Readings and checks
 -------------------

@@ -219,14 +219,16 @@ estimate gives 10.36 ps at slow (model bench in the clean-clone CI run at 6c258c
 oscillator's own devices give 46.8% of the jitter power, the vgm path 24.6%, the vpair path
 27.7% and the pump 0.9%, and the oscillator alone is at -91.85 dBc/Hz at 1 MHz. At trim 16,
 where the bench's earlier choice of codes had put it, the estimate was 10.56 ps (``signoff
-sim`` at 2491905). The figure below comes from the run at 6c258c1.
+sim`` at 2491905).
 
 With the longer bleeds on the band capacitors and the 11 fF route to the output converter on
 each tank side (commit 9e3815a), the search at slow ends on band 13, trim 16, and the same
 estimate gives 10.60 ps (``signoff sim signoff/sscg.toml model --corner slow`` at 34c8f46,
 extracted core). The oscillator gives 46.4% of the jitter power, the vgm path 24.6% and the
 vpair path 28.1%. A run at the same commit with the route's load taken out gave 10.29 ps at
-band 12, trim 17, so the bleeds gain 0.07 ps and the route costs about 0.3 ps.
+band 12, trim 17, so the bleeds gain 0.07 ps and the route costs about 0.3 ps. The clean-clone
+CI run at ea5a2a8 gives the same 10.60 ps and shares, and the figure below comes from that
+run's ``noise_spectra.csv``.
 
 .. figure:: figures/phase_noise_by_source.png
 

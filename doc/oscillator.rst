@@ -222,8 +222,8 @@ crossings run the short mode, without the overlap and with targets at 0.85, 0.97
      - 134, 120, 96
      - 142, 150, 97
      - 123, 93, 109
-     - 65, 90, 71 (see below)
-     - 155, 111, 123 (see below)
+     - 59, 82, 66 (see below)
+     - 150, 107, 118 (see below)
    * - Lowest and highest frequency over every point (GHz)
      - 0.431 to 1.762
      - 0.305 to 1.227
@@ -285,11 +285,12 @@ Known limits
   sim`` at 2491905).
 - kvco_085 at fast is 93.4 MHz/V, 13 over its floor, and at slow 149.9 MHz/V, 10 under its
   ceiling.
-- At the hot crossing Kvco was 65.15, 89.61 and 71.12 MHz/V at band 2, trim 18, so kvco_045
-  and kvco_125 miss their 80 MHz/V there. At cold it was 155.37, 110.99 and 123.37 MHz/V at
-  band 5, trim 15. Both come from the short mode at commit 0087e10 (``signoff sim
-  signoff/crossings.toml tuning``), before the longer bleeds and the converter's route load
-  (design failure "Oscillator: Kvco at the hot crossing").
+- At the hot crossing Kvco is 59.08, 82.06 and 65.98 MHz/V at band 2, trim 18, so kvco_045
+  and kvco_125 miss their 80 MHz/V there. At cold it is 149.67, 106.76 and 118.41 MHz/V at
+  band 5, trim 16. Both come from the short mode in the clean-clone CI run at ea5a2a8 (the
+  crossings configuration). Before the longer bleeds and the converter's route load, at
+  0087e10, hot gave 65.15, 89.61 and 71.12 MHz/V (design failure "Oscillator: Kvco at the
+  hot crossing").
 - The schematic alone, without the layout's capacitance, now tunes faster than 160 MHz/V
   at typical and fast (design failure "the extracted core lost half of its Kvco"). Only
   ``--schematic`` runs see it, because both configurations simulate the extraction.

@@ -63,8 +63,9 @@ Results
 
 The ``model`` bench runs the spread on the loop model at each corner's fit (see the loop
 model's note, section "The spread"). The figures below come from ``signoff sim`` of the
-model bench at a0f225f, one corner at a time, model on the extracted core's fits; the
-clean-clone CI run at 6c258c1 gave the same figures.
+model bench in the clean-clone CI run at ea5a2a8 (hot and cold from its crossings
+configuration), model on the fits of the extracted core with its route load and the counted
+phase_err flag.
 
 .. list-table::
    :header-rows: 1
@@ -78,23 +79,23 @@ clean-clone CI run at 6c258c1 gave the same figures.
      - cold
    * - spread_down (%)
      - 0.45 to 0.55
-     - 0.5014
-     - 0.5016
-     - 0.5014
-     - 0.5020
+     - 0.5012
+     - 0.5017
+     - 0.5012
+     - 0.5017
      - 0.4998
    * - spread_up (%)
      - at most 0.05
-     - 0.0042
-     - 0.0040
-     - 0.0049
      - 0.0043
+     - 0.0039
      - 0.0048
+     - 0.0042
+     - 0.0050
    * - spread_rate (kHz)
      - 31.0 to 31.5
      - 31.244
      - 31.244
-     - 31.238
+     - 31.234
      - 31.241
      - 31.268
    * - Peak power in 100 kHz against integer mode (dB)
@@ -103,7 +104,7 @@ clean-clone CI run at 6c258c1 gave the same figures.
      - 13.53
      - 13.48
      - 13.50
-     - 13.54
+     - 13.56
    * - Stop rule's wait after 86 triangles (cycles)
      - at most 1028
      - 483

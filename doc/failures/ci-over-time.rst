@@ -364,3 +364,12 @@ minutes of wall time and 93.5 CPU minutes (5528.8 s of user and 80.5 s of system
 sscg's rows in 784 s and its faults in 148 s. The two runs differ by a fifth in CPU with the
 same work, so a run's CPU on this machine is known to about that.
 
+
+The run with the flow
+---------------------
+
+The flow bench adds one serial job of about 11 CPU minutes (the stock flow, most of it in
+detailed routing), and the pfd bench now runs eight phases of clk_fb at each corner. The
+clean-clone run at ea5a2a8 took 21.4 minutes of wall time on 8 cores and 143.4 CPU minutes
+(8527.9 s of user and 78.5 s of system time), within the plan's 30 minutes and 200 CPU
+minutes. sscg's rows took 1124 s and its faults 151 s, and crossings' rows 656 s.

@@ -47,12 +47,17 @@ capacitance at this crossing.
 
 At cold the codes sit in band 5 and Kvco is 155.37 MHz/V at 0.45 V, 4.6 under the ceiling.
 
+The converter's estimated route load (11 fF a side) and the longer bleeds then took about
+4% more of Kvco. The clean-clone CI run at ea5a2a8 gives 59.08, 82.06 and 65.98 MHz/V at hot
+(band 2, trim 18) and 149.67, 106.76 and 118.41 MHz/V at cold (band 5, trim 16), extracted
+core.
+
 Fix
 ---
 
-Not fixed. kvco_045 and kvco_125 at hot are pending with the figures above. A fix has to
+Not fixed. kvco_045 and kvco_125 at hot are pending with the figures of the CI run. A fix has to
 raise the low bands' slope at the ends of the window without taking the slow corner's
-kvco_085 (155.0 MHz/V) or cold's kvco_045 over 160 MHz/V.
+kvco_085 (149.9 MHz/V in the same run) or cold's kvco_045 over 160 MHz/V.
 
 Attempts
 --------

@@ -29,40 +29,43 @@ with the control logic through d_cosim. The model rows come from the `model` ben
 measures the blocks at its corner and runs the loop model from reset (see "Loop model").
 Rows that are not met or not built stand in `signoff/pending`.
 
-Every figure in the two tables below comes from the clean-clone CI run at commit 6c258c1
+Every figure in the two tables below comes from the clean-clone CI run at commit ea5a2a8
 (`.ci/run` with an empty HOME), the crossings' from its `crossings` configuration. The model
-bench's fits of the extracted core were refitted at 8818d99 with the codes of the tuning
-bench's search, and that run's fresh fits match them at every corner.
+bench's fits of the extracted core were refitted at a5e1a21, and that run's fresh fits match
+them at every corner.
 
 | Row | Limit | typical | slow | fast | hot | cold | Bench, kind |
 |---|---|---|---|---|---|---|---|
-| range_low (GHz) | at most 0.85 | 0.436 | 0.310 | 0.580 | 0.493 | 0.383 | `tuning`, extracted |
-| range_high (GHz) | at least 1.10 | 1.790 | 1.250 | 2.376 | 1.867 | 1.769 | `tuning`, extracted |
-| core_range_high (GHz) | at least 1.10 | 1.795 | 1.251 | 2.392 | | | `core` in `signoff/vco_core.toml`, the core alone, extracted |
-| band_overlap (%) | at least 1.0 | 9.11 | 10.64 | 7.04 | | | `tuning`, extracted |
-| divider_margin (%) | at least 10 | 10 | 10 | 10 | | | `divider`, against the extracted core's maximum; the bench runs the bar alone (1.10 times the maximum), so a lower bound; a second step at 1.50 times also passed at every corner at 2491905 |
+| range_low (GHz) | at most 0.85 | 0.431 | 0.305 | 0.577 | 0.491 | 0.379 | `tuning`, extracted |
+| range_high (GHz) | at least 1.10 | 1.762 | 1.227 | 2.342 | 1.840 | 1.743 | `tuning`, extracted |
+| core_range_high (GHz) | at least 1.10 | 1.767 | 1.228 | 2.358 | | | `core` in `signoff/vco_core.toml`, the core alone, extracted |
+| band_overlap (%) | at least 1.0 | 8.60 | 10.38 | 6.36 | | | `tuning`, extracted |
+| divider_margin (%) | at least 10 | 10 | 10 | 10 | | | `divider`, against the extracted core's maximum; the bench runs the bar alone (1.10 times the maximum), so a lower bound; a second step at 1.50 times the former 2.376 GHz also passed at every corner at 2491905 |
 | bias_start (us) | at most 2 | 1.142 | 1.449 | 0.898 | 0.979 | 1.416 | `bias`, slower of supply ramp and `en`, schematic |
-| spur (dBc) | at most -35 | -69.5 | -67.0 | -69.3 | | | `pump`, with the Kvco that it measures on the extracted core |
-| lock_time (us) | at most 20 | 13.98 | 13.92 | 14.34 | 14.04 | 14.04 | `model`, model from the measured blocks |
-| jitter (ps rms, 10 kHz to 25 MHz) | at most 10 (stretch 8), slow only | | **10.36** | | | | `model`, estimate from the simulated ISF, device noise and measured loop gain, extracted core |
-| lock_typical, lock_corners (ps) | at most 100 | 40.5 | 46.5 | 30.6 | | | `loop`, settling run |
-| step_agreement (%) | at most 20 | 4.68 | 5.33 | 7.93 | | | `loop` settling run against the model |
-| power_analog (mW) | at most 24 | 8.29 | | | | | `loop`, ten cycles on transistors, extracted core |
-| logic_failures | 0 | 0 | | | | | `logic`, RTL on Icarus against the model's fits, 604044 checks with no listed miss |
+| spur (dBc) | at most -35 | -66.9 | -64.2 | -66.9 | | | `pump`, with the Kvco that it measures on the extracted core |
+| lock_time (us) | at most 20 | 14.00 | 13.92 | 14.62 | 14.06 | 14.20 | `model`, model from the measured blocks |
+| jitter (ps rms, 10 kHz to 25 MHz) | at most 10 (stretch 8), slow only | | **10.60** | | | | `model`, estimate from the simulated ISF, device noise and measured loop gain, extracted core |
+| lock_typical, lock_corners (ps) | at most 100 | 54.0 | 54.4 | 42.8 | | | `loop`, settling run |
+| step_agreement (%) | at most 20 | 6.53 | 6.50 | 10.50 | | | `loop` settling run against the model |
+| power_analog (mW) | at most 24 | 8.47 | | | | | `loop`, ten cycles on transistors, extracted core |
+| power_logic (mW) | at most 24 | 4.30 | | | | | `flow`, routed netlist at typical, every net at half the clock rate (an upper bound) |
+| power_total (mW), goal | at most 24 | 12.77 | | | | | the two above |
+| slack_slow, slack_fast (ns) | at least 0 | +0.254, +0.080 | | | | | `flow`, stock OpenROAD flow on sky130hd, 5% derate, routed netlist |
+| route_violations | 0 | 0 | | | | | `flow`, after detailed routing |
+| logic_failures | 0 | 0 | | | | | `logic`, RTL on Icarus against the model's fits, 607749 checks with no listed miss |
 | logic_reset_unknowns | 0 | 0 | | | | | `logic`, RTL on Icarus |
-| duty (%) | 47 to 53 | 49.80 | 49.45 | 49.95 | | | `duty`, the extracted core driving the converter at the search's codes |
-| duty_mismatch (%), worst of 12 samples | 47 to 53 | 51.91 (the twelve give 49.18 to 51.91) | | | | | `duty`, as above, twelve fixed-seed samples at typical |
-| spread_down (%) | 0.45 to 0.55 | 0.5014 | 0.5016 | 0.5014 | 0.5020 | 0.4998 | `model`, the spread on the loop model at the measured blocks (see "Spread") |
-| spread_up (%) | at most 0.05 | 0.0042 | 0.0040 | 0.0049 | 0.0043 | 0.0048 | `model`, as above, the turn-offs included |
-| spread_rate (kHz) | 31.0 to 31.5 | 31.244 | 31.244 | 31.238 | 31.241 | 31.268 | `model`, as above |
-| slack, route_violations, power_logic | | not built | | | | | flow |
+| duty (%) | 47 to 53 | 49.80 | 49.45 | 49.93 | | | `duty`, the extracted core driving the converter at the search's codes |
+| duty_mismatch (%), worst of 12 samples | 47 to 53 | 47.66 (the twelve give 47.66 to 51.32) | | | | | `duty`, as above, twelve fixed-seed samples at typical |
+| spread_down (%) | 0.45 to 0.55 | 0.5012 | 0.5017 | 0.5012 | 0.5017 | 0.4998 | `model`, the spread on the loop model at the measured blocks (see "Spread") |
+| spread_up (%) | at most 0.05 | 0.0043 | 0.0039 | 0.0048 | 0.0042 | 0.0050 | `model`, as above, the turn-offs included |
+| spread_rate (kHz) | 31.0 to 31.5 | 31.244 | 31.244 | 31.234 | 31.241 | 31.268 | `model`, as above |
 
 The project's own rows, from the plan and the design review:
 
 | Row | Limit | typical | slow | fast | hot | cold | Bench |
 |---|---|---|---|---|---|---|---|
-| Kvco at vctrl 0.45 / 0.85 / 1.25 V (MHz/V) | 80 to 160, positive | 140.3 / 125.8 / 100.5 | 146.4 / 155.0 / 100.3 | 130.0 / 99.6 / 116.4 | | | `tuning`, extracted |
-| Sweep over bands and trims (GHz) | 0.70 to 1.60 at typical | 0.436 to 1.790 | | | | | `tuning`, extracted |
+| Kvco at vctrl 0.45 / 0.85 / 1.25 V (MHz/V) | 80 to 160, positive | 134.5 / 120.4 / 96.1 | 141.6 / 149.9 / 97.0 | 122.5 / 93.4 / 109.5 | **59.1** / 82.1 / **66.0** | 149.7 / 106.8 / 118.4 | `tuning`, extracted (short mode at hot and cold) |
+| Sweep over bands and trims (GHz) | 0.70 to 1.60 at typical | 0.431 to 1.762 | | | | | `tuning`, extracted |
 | Trim codes that do not raise the frequency | 0 | 0 | 0 | 0 | 0 | 0 | `tuning`, extracted |
 | Coverage of 0.85 to 1.10 GHz by the search (%) | 100 | 100 | 100 | 100 | 100 | 100 | `tuning`, extracted |
 | Tails' Vds margin at trim 31 (mV) | at least 50 | 362 | 123 | 586 | 140 | 623 | `tuning`, extracted |
@@ -71,56 +74,65 @@ The project's own rows, from the plan and the design review:
 | vgm time constant, `fast` low (us) | 1.44 to 16 | 10.7 | 14.5 | 8.4 | | | `vgm` |
 | vgm time constant, `fast` high (ns) | at most 50 | 21.0 | 26.9 | 17.0 | | | `vgm` |
 | Monitor thresholds referred to 1.8 V (V) | 1.25 and 0.45, within 0.04 | 1.255, 0.447 | 1.254, 0.446 | 1.255, 0.448 | | | `vctrl_mon` (8 mismatch samples at typical: 1.249 to 1.261, 0.436 to 0.456) |
-| phase_err at zero / at 3.5 ns | 0 / 1 | 0 / 1 | 0 / 1 | 0 / 1 | | | `pfd` |
-| Reset pulse, shorter of up and dn (ps) | at least 250 | 532 | 585 | 355 | | | `pfd` (8 mismatch samples at typical: 505 to 548) |
+| phase_err at zero / at 2 ns / at 3.5 ns | 0 / 0 / 1 | 0 / 0 / 1 | 0 / 0 / 1 | 0 / 0 / 1 | | | `pfd`, at eight phases of clk_fb and both signs, schematic |
+| phase_err first set, lowest and highest over the phases (ns) | | 2.38 to 3.25 | 2.38 to 3.38 | 2.25 to 3.13 | | | `pfd`, as above |
+| Reset pulse, shorter of up and dn (ps) | at least 250 | 531 | 583 | 354 | | | `pfd` (8 mismatch samples at typical: 501 to 558) |
 | Pump current (uA) | 33.2 to 83.8 | 53.2 | 58.8 | 49.3 | | | `pump_match` |
 | Pump up against dn (%) | within 5 | -2.7 | -3.0 | -3.4 | | | `pump`; 8 mismatch samples at typical: -4.84 to 2.38 (`pump_match`) |
-| Phase margin (degrees) | at least 45 | 59.7 | 54.1 | 56.3 | 58.4 | 59.3 | `model`, at the search's codes with the tuning bench's Kvco, extracted core |
-| Crossover over vctrl 0.45 to 1.25 V (MHz) | 0.5 to 2 | 0.91 to 1.22 | 1.10 to 1.58 | 0.77 to 0.96 | 0.84 to 1.11 | 0.76 to 1.03 | `model`, as above |
+| Phase margin (degrees) | at least 45 | 59.8 | 54.5 | 55.6 | 57.5 | 59.5 | `model`, at the search's codes with the tuning bench's Kvco, extracted core |
+| Crossover over vctrl 0.45 to 1.25 V (MHz) | 0.5 to 2 | 0.87 to 1.17 | 1.06 to 1.53 | 0.73 to 0.91 | 0.78 to 1.03 | 0.74 to 0.99 | `model`, as above |
 | Phase margin over the whole Kvco window, 80 to 160 MHz/V (degrees) | at least 45 | 58.8 | 53.5 | 53.4 | | | `loop_gain`, model from the measured pump and filter |
 | Crossover over the whole Kvco window (MHz) | 0.5 to 2 | 0.73 to 1.38 | 0.89 to 1.63 | 0.63 to 1.17 | | | `loop_gain`, as above |
-| Searched codes' frequency against 1.0 GHz (%) | within 3.6 | -0.32 | 0.38 | -0.05 | 0.53 | -0.08 | `model`, the tuning bench's search |
+| Searched codes' frequency against 1.0 GHz (%) | within 3.6 | -0.31 | 0.41 | 0.34 | -0.27 | 0.00 | `model`, the tuning bench's search |
 | Fresh fit against the committed table (%) | at most 1 | 0 | 0 | 0 | 0 | 0 | `model` |
-| Spread turned off at the bottom or top, above 1.0 GHz (%) | at most 0.05 | 0.0042 | 0.0040 | 0.0049 | 0.0043 | 0.0048 | `model`, loop model |
+| Spread turned off at the bottom or top, above 1.0 GHz (%) | at most 0.05 | 0.0043 | 0.0039 | 0.0048 | 0.0042 | 0.0050 | `model`, loop model |
 | Stop rule's wait after 86 triangles (cycles) | at most 1028, MASH stopped | 483, stopped | 483, stopped | 483, stopped | 483, stopped | 483, stopped | `model`, profile model |
-| Peak power in 100 kHz, spread against integer mode (dB) | | 13.52 | 13.53 | 13.48 | 13.50 | 13.54 | `model`, loop model |
-| Shortest clk_out pulse with `en` toggling (% of period) | at least 45 | 49.74 | 49.47 | 49.59 | | | `gate`, with the output latch, schematic |
+| Peak power in 100 kHz, spread against integer mode (dB) | | 13.52 | 13.53 | 13.48 | 13.50 | 13.56 | `model`, loop model |
+| Shortest clk_out pulse with `en` toggling (% of period) | at least 45 | 49.74 | 49.47 | 49.60 | | | `gate`, with the output latch, schematic |
 | Oscillator cycles in each reference cycle | exactly 20 | 20 | 20 | 20 | | | `loop`, ten cycles on transistors |
-| First correction over the fall that the dn current and filter predict | 0.7 to 1.3 | 0.844 | 0.841 | 0.870 | | | `loop`, ten cycles on transistors |
+| First correction over the fall that the dn current and filter predict | 0.7 to 1.3 | 0.857 | 0.853 | 0.885 | | | `loop`, ten cycles on transistors |
+| Ten transistor cycles against the loop model (%) | at most 20 | 12.48 | 6.75 | 14.56 | | | `loop`, cycle by cycle from the same preset and 1 ns step, tuning bench's Kvco |
+| Flops in the routed netlist | at least 400 | 564 | | | | | `flow`; a MASH folded by a constant fraction would leave 242 |
 
 Bold figures miss their row and stand in `signoff/pending`. The jitter estimate comes from
 32 charge kicks and `.noise` at eight points of the cycle (see "Noise"). On the extracted
-core it is 10.36 ps at slow at the search's codes (band 12, trim 17), against 10.56 ps at
-trim 16, where the highest measured code below 1.0 GHz had put it, and 11.73 ps on the
-schematic. The oscillator's own
-devices give 46.8% of the jitter power, the vgm path 24.6%, the vpair path 27.7% and the
-pump 0.9%.
-The vpair filter, which gave most of the 44.1 ps of the redesigned core's first estimate,
-now has its pole at a few kHz and is shorted by `fast` during the search (design failure
-"Noise on vpair", which lists the five attempts on the schematic).
+core it is 10.60 ps at slow at the search's codes (band 13, trim 16). It was 10.36 ps before
+the route from the core to the output converter was estimated at 11 fF a side, and 11.73 ps
+on the schematic. The oscillator's own devices give 46.4% of the jitter power, the vgm path
+24.6%, the vpair path 28.1% and the pump 0.9%. The vpair filter, which gave most of the
+44.1 ps of the redesigned core's first estimate, now has its pole at a few kHz and is
+shorted by `fast` during the search (design failure "Noise on vpair", which lists the five
+attempts on the schematic).
 
 The extraction first took half of Kvco, through the coupling of the Rf bank's switches to
 the tank and the tank's wiring to vss. Narrower switches and larger switched gyrator
 capacitors won it back in four recorded attempts (design failure "the extracted core lost
-half of its Kvco"). The tightest margin left is kvco_085 at slow, 155.0 against 160 MHz/V.
+half of its Kvco"). At the hot crossing 1.0 GHz falls in band 2, whose curve flattens at
+both ends of the vctrl window, and Kvco there is 59.1 and 66.0 MHz/V at 0.45 and 1.25 V,
+below the own 80 (design failure "Oscillator: Kvco at the hot crossing"). The loop still
+keeps 57.5 degrees of margin there in the model. The band capacitors' bleeds are 40 um of
+res_high_po in eight segments, which load the tank by 5.6% of OTA1's load in band 15, where
+the 23 kOhm bleeds took 9.2% (design failure "Band capacitor bleeds: a longer bleed barely lowers the load").
 
 The shortest benches also ran at six more crossings outside CI (`make crossings`), recorded
-in "Corner crossings", on the schematic core with estimated wire loads and the output
-converter before its latch. They have not been run again on the extracted core. Every row
-was met there except the phase_err flag, which stays clear at 3.5 ns at ff, 1.89 V, -40 C
-with high R and C and is set at 2.0 ns at ss, 1.71 V, 125 C with low R and C (pending). The
-gate's shortest pulse there is 48.42 to 49.66% with the output latch (gate bench at
-f616a6a).
+in "Corner crossings", on the extracted core with its route load and the output converter
+with its latch (scripts/crossings.py at a5e1a21). Every row is met there: the tails keep at
+least 87.7 mV, the gate's shortest pulse is 48.42 to 49.67%, the divider keeps its 10% and
+the phase_err flag, now counted from three clk_fb edges, is clear at 2 ns and set at 3.5 ns
+at every phase of clk_fb.
 
-The clean-clone run of `.ci/run` at commit 6c258c1, with an empty HOME and a copy of the
-locked limits beside the clone, ended SIGNOFF PASS for the crossings and the drawn core and
-SIGNOFF OPEN for the main configuration, whose every failure is on the pending list (the
-jitter and the four rows of the flow) and whose four planted faults were caught. The 542 unit
-tests passed. It took 20.1 minutes of wall time on 8 cores and 117.6 CPU minutes, within the
-plan's 30 minutes and 200 CPU minutes (design failure "CI ran over its time"). A second
-clean-clone run at 29d3df5, after changes to the docs, the plots and the logic bench's list of
-misses only, gave the same verdicts and the same figures in 15.8 minutes and 93.5 CPU
-minutes.
+The control logic goes through the stock OpenROAD flow on sky130hd (see "Logic flow"), with
+ck_div at 8.4 ns, 20 periods of the extracted core's top at fast (2.376 GHz before the route
+load, 2.342 GHz with it), and the slow and fast
+Liberty timed in one run. The spread profile's add was rebuilt to meet that period (design
+failure "Spread profile too slow for the shortest ck_div period").
+
+The clean-clone run of `.ci/run` at commit ea5a2a8, with an empty HOME and a copy of the
+locked limits beside the clone, ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for
+the main configuration and the crossings, whose every failure is on the pending list (the
+jitter, and Kvco at the hot crossing), and the four planted faults were caught. The 590
+unit tests passed. It took 21.4 minutes of wall time on 8 cores and 143.4 CPU minutes,
+within the plan's 30 minutes and 200 CPU minutes (design failure "CI ran over its time").
 
 ## Layout
 
