@@ -369,7 +369,8 @@ The run with the flow
 ---------------------
 
 The flow bench adds one serial job of about 11 CPU minutes (the stock flow, most of it in
-detailed routing), and the pfd bench now runs eight phases of clk_fb at each corner. The
+detailed routing), and the pfd bench now runs eight phases of clk_fb at each corner, 23.2
+CPU minutes of ngspice at the three corners. The
 clean-clone run at ea5a2a8 took 21.4 minutes of wall time on 8 cores and 143.4 CPU minutes
 (8527.9 s of user and 78.5 s of system time), within the plan's 30 minutes and 200 CPU
 minutes. sscg's rows took 1124 s and its faults 151 s, and crossings' rows 656 s.
