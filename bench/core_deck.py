@@ -84,6 +84,17 @@ Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
     return text
 
 
+def converter_lines(supply):
+    """The output converter on the tank behind its route from the core, with its own loads."""
+    return f"""Ibuf i_buf 0 10u
+Cwp outp 0 11f    $ route to the converter above the core, 140 um of met4 at 0.078 fF/um
+Cwn outn 0 11f
+Xbuf {supply} 0 i_buf outp outn en clk_out clk_fb cml2cmos
+Cout clk_out 0 100f
+Cfb clk_fb 0 10f
+"""
+
+
 def deck(env, points, title, prefix="point", stop=COUNT_START + COUNT_TIME, probes="v(outp) v(outn) i(Vdd)"):
     """One ngspice run over POINTS, a list of (band, vgm, vpair, vvar, vctrl), one data file each
     with PROBES.
@@ -104,14 +115,7 @@ Vctrl vctrl 0 0.85
 
 Xcore vdd 0 vctrl vgm vpair vvar band3 band2 band1 band0 outp outn vco_core
 """
-    text += """Vddbuf vddbuf 0 {vdd}
-Ibuf i_buf 0 10u
-Cwp outp 0 11f    $ route to the converter above the core, 140 um of met4 at 0.078 fF/um
-Cwn outn 0 11f
-Xbuf vddbuf 0 i_buf outp outn en clk_out clk_fb cml2cmos
-Cout clk_out 0 100f
-Cfb clk_fb 0 10f
-"""
+    text += "Vddbuf vddbuf 0 {vdd}\n" + converter_lines("vddbuf")
     # the drawn core's own configuration has no kit cells: its band pins come through 50 ohm alone
     buffered = has_cell(env, "sky130_fd_sc_hd__buf_1")
 

@@ -88,14 +88,7 @@ def core_lines(at, vdd):
 def load_lines(env):
     """The output converter as the tank's load, or its input capacitance where it is missing."""
     if core_deck.has_cell(env, "cml2cmos"):
-        return """Ven en 0 {vdd}
-Ibuf i_buf 0 10u
-Cwp outp 0 11f    $ route to the converter above the core, 140 um of met4 at 0.078 fF/um
-Cwn outn 0 11f
-Xbuf vdd 0 i_buf outp outn en clk_out clk_fb cml2cmos
-Cout clk_out 0 100f
-Cfb clk_fb 0 10f
-"""
+        return "Ven en 0 {vdd}\n" + core_deck.converter_lines("vdd")
     return f"Clp outp 0 {core_deck.LOAD}\nCln outn 0 {core_deck.LOAD}\n"
 
 

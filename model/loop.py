@@ -278,7 +278,7 @@ class Loop:
             return None
         delay, margin = self.fit.phase_err_delay_s, self.fit.phase_err_margin_s
         edge = self.edge_phase % 1.0
-        third = math.ceil(self.first_phase + f * delay - edge) + edge + 2
+        third = third_edge(self.first_phase, f, delay, edge)
         return self.first_at + (third - self.first_phase) / f + margin - delay
 
     def run_cycle(self):
@@ -334,6 +334,14 @@ class Loop:
         """Divider edges after START up to STOP."""
         edges = np.asarray(self.div_edges)
         return int(np.count_nonzero((edges > start) & (edges <= stop)))
+
+
+def third_edge(phase, frequency, delay, edge=0.0):
+    """Phase of the third oscillator edge that the PFD counts for a lone pulse from PHASE.
+
+    The counter opens DELAY after the pulse starts, and the edges lie on EDGE plus whole cycles.
+    """
+    return math.ceil(phase + frequency * delay - edge) + edge + 2
 
 
 def phase_errors(ref_edges, div_edges, period):

@@ -2,7 +2,7 @@
 
 import math
 
-from loop import LoopFilter
+from loop import LoopFilter, third_edge
 
 PS = 1e-12
 NEVER = 1 << 62
@@ -88,7 +88,7 @@ class Pfd:
         if frequency <= 0:
             self.count_at = NEVER
             return
-        third = math.ceil(cycles + frequency * self.delay_ps * PS) + 2
+        third = third_edge(cycles, frequency, self.delay_ps * PS)
         self.count_at = t + math.ceil((third - cycles) / frequency / PS) + self.margin_ps - self.delay_ps
 
     def _edge(self, t):
