@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.setup
 
-.PHONY: all loop test unit signoff cosim tables crossings setup clean lint layout extraction
+.PHONY: all loop test unit signoff cosim tables crossings setup clean lint layout extraction plots
 
 all: loop
 
@@ -57,6 +57,10 @@ signoff: setup cosim extraction
 # each block's shortest bench at the corner crossings outside CI, recorded in doc/crossings.rst
 crossings: setup cosim extraction
 	$(PYTHON) scripts/crossings.py -j 2
+
+# the datasheet's plots from the bench output of the last run, outside CI
+plots: setup
+	$(PYTHON) doc/figures/datasheet_plots.py build/signoff doc/figures
 
 # control logic: Verilator lint and a generic synthesis that must hold no latch
 LOGIC_RTL := $(addprefix rtl/,$(shell cat rtl/sscg_logic.f))

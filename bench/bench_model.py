@@ -27,6 +27,7 @@ TARGET_HZ = core_deck.LOCK_HZ
 KVCO_VCTRL = (VCTRL_LOW, VCTRL_MID, VCTRL_HIGH)
 PUMP_SWEEP = (0.05, 1.75, 0.1)   # vctrl from, to and step, V
 SOURCES = 12            # noise sources listed
+SPECTRUM_SPAN = 10e6    # spread spectra written this far either side of 1.0 GHz, Hz
 JITTER_CORNER = "slow"  # the specification's jitter corner
 
 # filter impedance probe
@@ -285,6 +286,20 @@ def write_spectra(path, spectra):
             out.writerow([f"{f:.6e}", *(f"{spectra[g][k]:.6e}" for g in groups)])
 
 
+def write_spread(where, profile, spectra, span=SPECTRUM_SPAN):
+    """The spread's 1 us averages and the two spectra behind its peak power's reduction, as CSV files."""
+    with open(where / "spread_profile.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["time_s", "frequency_hz"])
+        out.writerows([f"{t:.6e}", f"{f:.1f}"] for t, f in zip(*profile))
+    with open(where / "spread_spectrum.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["mode", "offset_hz", "power_share"])
+        for mode, (offsets, power) in spectra.items():
+            inside = np.abs(offsets) <= span
+            out.writerows([mode, f"{f:.1f}", f"{p:.4e}"] for f, p in zip(offsets[inside], power[inside]))
+
+
 def print_jitter(where, figures, top=SOURCES):
     """The noise estimate's figures, its spectra to a file and its leading sources as comments."""
     write_spectra(where / "noise_spectra.csv", figures.pop("spectra"))
@@ -379,6 +394,7 @@ def main(env):
     found = spread.spread_figures(integer_end, bottom, top, sequencer.RATIO * sequencer.REFERENCE_HZ,
                                   2 * divider.half)
     wait, stopped = spread.stop_after(SpreadDivider())
+    write_spread(c["dir"], spread.profile(bottom), found.spectra)
     print(f"spread_down_pct = {found.down_pct:.4f}")
     print(f"spread_up_pct = {found.up_pct:.4f}")
     print(f"spread_rate_khz = {found.rate_khz:.3f}")

@@ -1,5 +1,6 @@
 """Oscillator tuning bench: band and trim search, Kvco, range, trim folds, coverage and overlap."""
 
+import csv
 from pathlib import Path
 
 import numpy as np
@@ -88,6 +89,16 @@ def extremes(known):
     if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise measure.MeasureError("no valid tuning points")
     return values.min(), values.max()
+
+
+def write_points(path, known, lock):
+    """Every simulated point of KNOWN, sorted by band, trim and vctrl, as a CSV file; the
+    points at LOCK, the searched (band, trim), are marked."""
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["band", "trim", "vctrl_v", "frequency_hz", "lock"])
+        for (band, trim, vctrl), f in sorted(known.items()):
+            out.writerow([int(band), int(trim), f"{vctrl:.4f}", f"{f:.6e}", int((band, trim) == tuple(lock))])
 
 
 def margin_deck(env, trim, levels):
@@ -219,4 +230,6 @@ def main(env, short=False):
     print(f"swing_lock_mv = {core.swing[(band, trim, VCTRL_MID)] * 1e3:.1f}")
     print(f"core_ma = {core.current[(band, trim, VCTRL_MID)] * 1e3:.3f}")
     print(f"tuning_points = {len(core.known)}")
+    if not short:
+        write_points(where / "tuning_curves.csv", core.known, (band, trim))
     return 0

@@ -1,7 +1,7 @@
 """The spread on the loop model, and the figures taken from the clock's phase."""
 
 import copy
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -110,27 +110,40 @@ def triangle_rate(times, frequencies):
     return float(1 / np.mean(np.concatenate(periods)))
 
 
-def peak_power_share(times, cycles, start, stop, nominal, rbw=RBW_HZ, sample=20e-9):
-    """Largest share of the clock's power in any RBW-wide band, from its phase between START
+def power_spectrum(times, cycles, start, stop, nominal, sample=20e-9):
+    """The clock's Hann-windowed power spectrum about NOMINAL, from its phase between START
     and STOP.
 
     The phase, less NOMINAL's, is sampled every SAMPLE and taken as exp(2 pi j phase), which
-    holds the clock's spectrum about NOMINAL as long as it stays within 1 / (2 SAMPLE). Its
-    Hann-windowed power spectrum is summed over RBW-wide runs of bins. A pure tone gives 1;
-    the record must be long enough that the window's main lobe (4 bins) fits in RBW.
+    holds the clock's spectrum about NOMINAL as long as it stays within 1 / (2 SAMPLE).
+    Returns each bin's offset from NOMINAL in Hz, rising, and its share of the power.
     """
     times, cycles = _record(times, cycles)
     if not (times[0] <= start and stop <= times[-1]):
         raise SpreadError("the spectrum's span lies outside the record")
     t = np.arange(start, stop, sample)
-    if t.size < 8 or 4 / (t.size * sample) > rbw:
-        raise SpreadError(f"{(stop - start) * 1e6:.3g} us is too short for a {rbw / 1e3:g} kHz bandwidth")
+    if t.size < 8:
+        raise SpreadError(f"{(stop - start) * 1e6:.3g} us is too short for a spectrum")
     phase = np.interp(t, times, cycles) - np.interp(start, times, cycles) - nominal * (t - start)
     power = np.abs(np.fft.fft(np.hanning(t.size) * np.exp(2j * np.pi * phase))) ** 2
-    power = np.fft.fftshift(power) / power.sum()
-    width = max(1, int(round(rbw * t.size * sample)))
-    sums = np.convolve(power, np.ones(width), mode="valid")
-    return float(sums.max())
+    return np.fft.fftshift(np.fft.fftfreq(t.size, sample)), np.fft.fftshift(power) / power.sum()
+
+
+def peak_share(power, sample=20e-9, rbw=RBW_HZ):
+    """Largest sum of POWER, a spectrum from power_spectrum at SAMPLE, over RBW-wide runs of bins.
+
+    The record must be long enough that the window's main lobe (4 bins) fits in RBW.
+    """
+    if 4 / (power.size * sample) > rbw:
+        raise SpreadError(f"{power.size * sample * 1e6:.3g} us is too short for a {rbw / 1e3:g} kHz bandwidth")
+    width = max(1, int(round(rbw * power.size * sample)))
+    return float(np.convolve(power, np.ones(width), mode="valid").max())
+
+
+def peak_power_share(times, cycles, start, stop, nominal, rbw=RBW_HZ, sample=20e-9):
+    """Largest share of the clock's power in any RBW-wide band, from its phase between START
+    and STOP. A pure tone gives 1."""
+    return peak_share(power_spectrum(times, cycles, start, stop, nominal, sample)[1], sample, rbw)
 
 
 def reduction_db(spread_share, integer_share):
@@ -260,10 +273,21 @@ class Figures:
     off_top_pct: float
     stop_wait_bottom: int
     stop_wait_top: int
+    spectra: dict = field(default=None, repr=False)
+
+
+def spectra(integer_end, bottom, nominal, triangle_cycles=1600):
+    """Power spectra of the bottom run over its first TRIANGLES whole triangles ("spread") and
+    over as many cycles at the end of integer mode ("integer"), each as power_spectrum gives it."""
+    times, cycles = bottom.times, bottom.cycles
+    spans = {"spread": (times[bottom.spread_on], times[bottom.spread_on + TRIANGLES * triangle_cycles]),
+             "integer": (times[integer_end - 1 - TRIANGLES * triangle_cycles], times[integer_end - 1])}
+    return {mode: power_spectrum(times, cycles, start, stop, nominal) for mode, (start, stop) in spans.items()}
 
 
 def spread_figures(integer_end, bottom, top, nominal, triangle_cycles=1600):
-    """The spread's figures from spread_cases' traces.
+    """The spread's figures from spread_cases' traces, with the two spectra behind the peak
+    power's reduction.
 
     The spread is judged over its first TRIANGLES whole triangles in the bottom run, and each
     turn-off from the cycle at which run fell to the end of its trace. spread_up covers them all.
@@ -274,16 +298,24 @@ def spread_figures(integer_end, bottom, top, nominal, triangle_cycles=1600):
     starts, averages = window_averages(times, cycles, start, stop)
     offs = [excess_pct(window_averages(trace.times, trace.cycles, trace.times[trace.off_at], trace.times[-1])[1],
                        nominal) for trace in (bottom, top)]
-    spread_share = peak_power_share(times, cycles, start, stop, nominal)
-    integer_start = times[integer_end - 1 - TRIANGLES * triangle_cycles]
-    integer_share = peak_power_share(times, cycles, integer_start, times[integer_end - 1], nominal)
+    found = spectra(integer_end, bottom, nominal, triangle_cycles)
     return Figures(
         down_pct=depth_pct(averages, nominal),
         up_pct=max([excess_pct(averages, nominal)] + offs),
         rate_khz=triangle_rate(starts, averages) / 1e3,
-        reduction_db=reduction_db(spread_share, integer_share),
+        reduction_db=reduction_db(peak_share(found["spread"][1]), peak_share(found["integer"][1])),
         off_bottom_pct=offs[0], off_top_pct=offs[1],
-        stop_wait_bottom=bottom.stop_wait, stop_wait_top=top.stop_wait)
+        stop_wait_bottom=bottom.stop_wait, stop_wait_top=top.stop_wait,
+        spectra=found)
+
+
+def profile(trace, before=16e-6, step=100e-9):
+    """Frequency of TRACE averaged as spread_figures averages it, from BEFORE ahead of the
+    spread's start to the trace's end, every STEP. Returns each window's middle as a time from
+    the spread's start, and its mean frequency in Hz."""
+    on = trace.times[trace.spread_on]
+    starts, averages = window_averages(trace.times, trace.cycles, on - before, trace.times[-1], step=step)
+    return starts + WINDOW_S / 2 - on, averages
 
 
 def stop_after(divider, triangles=STOP_TRIANGLES):

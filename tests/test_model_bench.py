@@ -286,3 +286,16 @@ def test_print_jitter_lists_figures_and_writes_spectra(tmp_path, capsys):
     assert all(line.startswith("#") for line in out if "corners_hz" in line)
     rows = (tmp_path / "noise_spectra.csv").read_text().splitlines()
     assert rows[0] == "offset_hz,oscillator" and len(rows) == 3
+
+
+def test_write_spread_keeps_the_span_about_the_nominal(tmp_path):
+    offsets = np.array([-20e6, -10e6, -1e6, 0.0, 15e6])
+    spectra = {"spread": (offsets, np.array([0.1, 0.2, 0.3, 0.3, 0.1])),
+               "integer": (offsets, np.array([0.0, 0.0, 0.0, 1.0, 0.0]))}
+    bench_model.write_spread(tmp_path, (np.array([-1e-6, 2e-6]), np.array([1e9, 0.995e9])), spectra)
+    rows = (tmp_path / "spread_profile.csv").read_text().splitlines()
+    assert rows == ["time_s,frequency_hz", "-1.000000e-06,1000000000.0", "2.000000e-06,995000000.0"]
+    rows = (tmp_path / "spread_spectrum.csv").read_text().splitlines()
+    assert rows[0] == "mode,offset_hz,power_share" and len(rows) == 7
+    assert rows[1] == "spread,-10000000.0,2.0000e-01"
+    assert rows[-1] == "integer,0.0,1.0000e+00"

@@ -160,6 +160,26 @@ def test_peak_power_of_a_short_or_garbled_record_fails():
         spread.reduction_db(0.5, 2.0)
 
 
+@pytest.mark.parametrize("offset", [1.234e6, -3.1e6])
+def test_spectrum_of_a_tone_peaks_at_its_offset_on_its_own_side(offset):
+    t, cycles = clock(lambda t: np.full_like(t, NOMINAL + offset), 64e-6)
+    offsets, power = spread.power_spectrum(t, cycles, 0, 64e-6, NOMINAL)
+    assert np.all(np.diff(offsets) > 0) and offsets.size == power.size == 3200
+    assert offsets[np.argmax(power)] == pytest.approx(offset, abs=offsets[1] - offsets[0])
+    assert power.sum() == pytest.approx(1.0)
+    assert spread.peak_share(power) == pytest.approx(spread.peak_power_share(t, cycles, 0, 64e-6, NOMINAL))
+
+
+def test_spectrum_of_a_garbled_or_short_record_fails():
+    t, cycles = clock(lambda t: np.full_like(t, NOMINAL), 64e-6)
+    with pytest.raises(spread.SpreadError):
+        spread.power_spectrum(t, cycles[::-1], 0, 64e-6, NOMINAL)
+    with pytest.raises(spread.SpreadError):
+        spread.power_spectrum(t, cycles, 0, 100e-9, NOMINAL)
+    with pytest.raises(spread.SpreadError):
+        spread.peak_share(spread.power_spectrum(t, cycles, 0, 30e-6, NOMINAL)[1])
+
+
 # the spread's figures from the runs' traces
 
 EDGE = 20e-9
@@ -199,6 +219,30 @@ def test_spread_figures_take_the_worse_turn_off_in_either_order(bump_in_top):
     assert bumped == pytest.approx(0.05, abs=1e-3)
     assert clean == pytest.approx(0.0, abs=1e-6)
     assert found.up_pct == pytest.approx(0.05, abs=1e-3)
+
+
+def test_spectra_behind_the_reduction_lie_below_the_nominal_in_spread():
+    bottom = trace(SPREAD_ON + TRIANGLE + TRIANGLE // 2)
+    found = spread.spread_figures(SPREAD_ON - 1, bottom, bottom, NOMINAL)
+    assert set(found.spectra) == {"spread", "integer"}
+    offsets, power = found.spectra["integer"]
+    assert offsets[np.argmax(power)] == 0.0
+    offsets, power = found.spectra["spread"]
+    assert power[(offsets > -5.1e6) & (offsets < 0.1e6)].sum() > 0.99
+    shares = [spread.peak_share(found.spectra[mode][1]) for mode in ("spread", "integer")]
+    assert spread.reduction_db(*shares) == found.reduction_db
+
+
+def test_profile_starts_in_integer_mode_and_reaches_the_bottom_half_a_triangle_on():
+    bottom = trace(SPREAD_ON + TRIANGLE + TRIANGLE // 2)
+    times, frequencies = spread.profile(bottom, before=10e-6)
+    end = bottom.times[-1] - bottom.times[SPREAD_ON] - 0.5e-6
+    assert times[0] == pytest.approx(-9.5e-6) and times[-1] == pytest.approx(end, abs=0.1e-6)
+    assert np.all(frequencies[times < -0.5e-6] == pytest.approx(NOMINAL))
+    first = times < TRIANGLE * EDGE
+    assert times[first][np.argmin(frequencies[first])] == pytest.approx(TRIANGLE * EDGE / 2, abs=0.2e-6)
+    # a 1 us average at the bottom of a 32 us triangle lies 1/64 of the depth above it
+    assert frequencies.min() == pytest.approx(NOMINAL * (1 - 0.005 * (1 - 1 / 64)), rel=1e-6)
 
 
 def test_spread_figures_of_a_short_trace_fail():

@@ -334,3 +334,11 @@ def test_tail_devices_are_found_by_their_drain_in_an_extraction():
         tuning.tail_devices(TAIL_NETLIST)
     with pytest.raises(measure.MeasureError):
         tuning.tail_devices(TAIL_NETLIST.replace("X2 xtail", "X2 xd1"))
+
+
+def test_tuning_points_written_in_order_of_band_trim_and_vctrl(tmp_path):
+    known = {(3, 16, 1.25): 1.1e9, (3, 16, 0.45): 0.95e9, (2, 31, 0.85): 1.02e9}
+    tuning.write_points(tmp_path / "points.csv", known, (3, 16))
+    assert (tmp_path / "points.csv").read_text().splitlines() == [
+        "band,trim,vctrl_v,frequency_hz,lock", "2,31,0.8500,1.020000e+09,0", "3,16,0.4500,9.500000e+08,1",
+        "3,16,1.2500,1.100000e+09,1"]
