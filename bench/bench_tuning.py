@@ -158,7 +158,8 @@ def tail_margin(core, trim=max(TRIMS)):
 
 
 def main(env, short=False):
-    """Search, Kvco, coverage and overlap at a main corner; SHORT leaves out the overlap."""
+    """Search, Kvco, coverage and overlap at a main corner, and every point to tuning_curves.csv;
+    SHORT leaves out the overlap and the file."""
     where = spice.corner(env)["dir"]
     core = Core(env, where)
 

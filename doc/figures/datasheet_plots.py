@@ -11,6 +11,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import phase_noise_by_source  # noqa: E402
@@ -20,6 +21,7 @@ WINDOW_HZ = (0.85e9, 1.10e9)
 NOMINAL_HZ = 1.0e9
 DEPTH = 0.005
 MID_TRIM = 16
+BANDS_GHZ = (0.7, 1.3)  # scale of the bands at mid trim, about the window
 SIZE = (6.4, 4.0)   # inches at 100 dpi
 DPI = 100
 
@@ -152,6 +154,7 @@ def finish(figure, target, note):
 
 def draw_tuning(tables, target):
     figure, axes = plt.subplots(2, len(CORNERS), sharex=True, sharey="row", figsize=SIZE, dpi=DPI)
+    hidden = 0
     for column, corner in enumerate(CORNERS):
         table = tables[corner]
         band, trim = table["lock_code"]
@@ -159,28 +162,36 @@ def draw_tuning(tables, target):
                 ("trim", table["band"] == band, f"trims in band {band}"))
         for axis, (key, chosen, label) in zip(axes[:, column], rows):
             codes = sorted({int(code) for code in table[key][chosen]})
+            curves = [code for code in codes if np.count_nonzero(chosen & (table[key] == code)) > 1]
             colours = plt.cm.viridis(np.linspace(0, 0.8, len(codes)))
             for code, colour in zip(codes, colours):
                 points = chosen & (table[key] == code)
                 order = np.argsort(table["vctrl_v"][points])
                 vctrl, f = table["vctrl_v"][points][order], table["frequency_hz"][points][order] / 1e9
                 locked = key == "trim" and code == trim
-                axis.plot(vctrl, f, "-o", ms=2, lw=1.4 if locked else 0.8,
-                          color="black" if locked else colour)
-                axis.annotate(str(code), (vctrl[-1], f[-1]), xytext=(2, 0), textcoords="offset points",
-                              fontsize=6, va="center", color="black" if locked else colour)
+                colour = "black" if locked else colour
+                axis.plot(vctrl, f, "-o", ms=2, lw=1.4 if locked else 0.8, color=colour)
+                # the curves between the lowest and the highest go unlabelled to keep the labels apart
+                if locked or code not in curves or code in (curves[0], curves[-1]):
+                    axis.annotate(str(code), (vctrl[-1], f[-1]), xytext=(2, 0), textcoords="offset points",
+                                  fontsize=6, va="center", color=colour)
             axis.axhspan(WINDOW_HZ[0] / 1e9, WINDOW_HZ[1] / 1e9, color="0.92", zorder=0)
             axis.tick_params(labelsize=7)
             axis.grid(True, alpha=0.3)
             axis.text(0.03, 0.95, label, transform=axis.transAxes, fontsize=6, va="top")
+        top = table["frequency_hz"][table["trim"] == MID_TRIM] / 1e9
+        hidden += np.count_nonzero((top < BANDS_GHZ[0]) | (top > BANDS_GHZ[1]))
         axes[0, column].set_title(corner, fontsize=8)
         axes[1, column].set_xlabel("vctrl (V)", fontsize=7)
         axes[1, column].set_xlim(0.4, 1.38)
+    axes[0, 0].set_ylim(*BANDS_GHZ)
     for axis in axes[:, 0]:
         axis.set_ylabel("frequency (GHz)", fontsize=7)
     figure.suptitle("Oscillator tuning (extracted core), lock trim in black", fontsize=9)
-    finish(figure, target, "Tuning bench at typical, slow and fast: extracted vco_core, schematic bias and DAC. "
-           "Shaded: 0.85 to 1.10 GHz.")
+    note = "Tuning bench: extracted vco_core, schematic bias and DAC. Shaded: 0.85 to 1.10 GHz."
+    if hidden:
+        note += f" {hidden} points at trim {MID_TRIM} off the scale."
+    finish(figure, target, note)
 
 
 def draw_profile(table, target):
@@ -225,7 +236,7 @@ def draw_transient(table, target):
     top.plot(time_ns, table["model_error_s"] * 1e9, "--s", ms=3, lw=1, label="loop model")
     top.axhline(0, color="grey", lw=0.5)
     top.set_ylabel("phase error (ns)")
-    top.set_title("Phase error after a 1 ns reference step at typical", fontsize=10)
+    top.set_title("1 ns reference step at typical, extracted core against the model", fontsize=10)
     top.legend(fontsize=8)
     bottom.plot(time_ns, table["vctrl_v"], "-o", ms=3, lw=1, color="C2")
     bottom.set_ylabel("vctrl (V)")
@@ -234,6 +245,13 @@ def draw_transient(table, target):
         axis.grid(True, alpha=0.3)
     finish(figure, target, "Loop bench at typical: extracted vco_core and schematic blocks, against the loop model. "
            "One point a divider edge.")
+
+
+def shrink(path):
+    """Rewrite the PNG at PATH with a palette of 256 colours, a third of its size."""
+    with Image.open(path) as image:
+        small = image.convert("RGB").quantize(256)
+    small.save(path, format="PNG", optimize=True)
 
 
 def draw_all(data, out):
@@ -251,6 +269,7 @@ def draw_all(data, out):
             spare = out / f".{name[:-4]}.spare.png"
             spares.append((spare, out / name))
             draw(*arguments, spare)
+            shrink(spare)
         for spare, target in spares:
             os.replace(spare, target)
     finally:
