@@ -178,7 +178,9 @@ gate-to-channel voltage and the capacitance, so Kvco is positive. One varactor t
 within about 0.35 V of vctrl, so they are split into three groups biased from 0.6 vdd (a
 local res_high_po divider with a MIM filter), from vvar and from vdd. Their C-V midpoints
 fall near vctrl = 0.45, 0.85 and 1.15 V, and the low group is doubled because it has no
-neighbour below it. vvar should sit near 1.5 V for this.
+neighbour below it. vvar should sit near 1.5 V for this. At 125 C each curve is about 1.6
+times as wide as at -40 C, which costs Kvco at the ends of the window at the hot crossing
+(design failure "Oscillator: Kvco at the hot crossing").
 
 Results
 -------
@@ -290,7 +292,8 @@ Known limits
   band 5, trim 16. Both come from the short mode in the clean-clone CI run at ea5a2a8 (the
   crossings configuration). Before the longer bleeds and the converter's route load, at
   0087e10, hot gave 65.15, 89.61 and 71.12 MHz/V (design failure "Oscillator: Kvco at the
-  hot crossing").
+  hot crossing"). Eight recorded attempts on the gate biases, the groups, the varactor
+  device and the pair did not fix it with this core.
 - The schematic alone, without the layout's capacitance, now tunes faster than 160 MHz/V
   at typical and fast (design failure "the extracted core lost half of its Kvco"). Only
   ``--schematic`` runs see it, because both configurations simulate the extraction.
