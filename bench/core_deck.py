@@ -28,7 +28,7 @@ COUNT_TIME = 4e-9
 COUNT_CYCLES = 3        # a point with fewer whole periods in its count runs again, longer
 KICK_A = 0.3e-3         # differential start current into the tank, 0.3 ns long
 MIN_SWING = 0.1         # differential peak below this is no oscillation, V
-LOAD = 20e-15           # cml2cmos input, each side, until its netlist is there
+LOAD_CELLS = ("cml2cmos", "bias", "mmd_cell_tspc")
 
 # the noise bench's frequency decks start from a voltage kick on the tank
 STOP = 18e-9
@@ -84,15 +84,27 @@ Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
     return text
 
 
-def converter_lines(supply):
-    """The output converter on the tank behind its route from the core, with its own loads."""
-    return f"""Ibuf i_buf 0 10u
+def load_lines(env, supply):
+    """The tank's loads as the whole loop has them: the output converter behind its route, on the
+    bias cell's i_buf, and clk_fb into the MMD's first cell and the PFD's clock buffer."""
+    text = f"""
+* output converter behind its route, on the bias cell's i_buf
+Xbias vdd 0 en i_cp i_dac i_buf vhold vvar_tap bias    $ the core's vvar is held at this tap's level
+Vcp i_cp vdd 0
+Vdac i_dac vdd 0
 Cwp outp 0 11f    $ route to the converter above the core, 140 um of met4 at 0.078 fF/um
 Cwn outn 0 11f
 Xbuf {supply} 0 i_buf outp outn en clk_out clk_fb cml2cmos
 Cout clk_out 0 100f
-Cfb clk_fb 0 10f
+
+* clk_fb into the MMD's first cell, which divides by two at ratio 20 (p0 low)
+Xdiv0 vdd 0 clk_fb 0 0 div1 div_mod0 mmd_cell_tspc
+Cdiv1 div1 0 2f    $ route to the second cell
 """
+    # the drawn core's own configuration has no kit cells: the PFD's buffer is then its input alone
+    if has_cell(env, "sky130_fd_sc_hd__buf_1"):
+        return text + "Xfbbuf clk_fb 0 0 vdd vdd fbclk sky130_fd_sc_hd__buf_1\nCfbclk fbclk 0 8f    $ three counter flops\n"
+    return text + "Cfbbuf clk_fb 0 2f\n"
 
 
 def deck(env, points, title, prefix="point", stop=COUNT_START + COUNT_TIME, probes="v(outp) v(outn) i(Vdd)"):
@@ -100,11 +112,15 @@ def deck(env, points, title, prefix="point", stop=COUNT_START + COUNT_TIME, prob
     with PROBES.
 
     The band bits come from 50 ohm sources through kit buffers. vgm, vpair and vvar are the
-    levels that the bias and the trim DAC settle to at the trim code: all are filtered to DC
-    nodes, and the DAC's 170 devices would make each transient ten times slower.
+    levels that the bias and the trim DAC settle to at the trim code, held by sources, since
+    the DAC's 170 devices would make each transient ten times slower.
     """
     vdd = spice.corner(env)["vdd"]
-    text = spice.head(env, title, absent(env, ("vco_core", "cml2cmos")))
+    text = spice.head(env, title, absent(env, ("vco_core", *LOAD_CELLS)))
+
+    # Each level is a filtered node that takes no DC current from the core, so in lock it sits
+    # at its operating point. The tank's start pulls vgm down by a few mV, which the DAC makes
+    # up within about 100 ns while fast is high, as it is through the calibration.
     text += """
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -115,15 +131,8 @@ Vctrl vctrl 0 0.85
 
 Xcore vdd 0 vctrl vgm vpair vvar band3 band2 band1 band0 outp outn vco_core
 """
-    text += "Vddbuf vddbuf 0 {vdd}\n" + converter_lines("vddbuf")
-    # the drawn core's own configuration has no kit cells: its band pins come through 50 ohm alone
+    text += "Vddbuf vddbuf 0 {vdd}\n" + load_lines(env, "vddbuf")
     buffered = has_cell(env, "sky130_fd_sc_hd__buf_1")
-
-    # the PFD's clock buffer beside the MMD's 10 fF on clk_fb, or its input alone without kit cells
-    if buffered:
-        text += "Xfbload clk_fb 0 0 vdd vdd fb_load sky130_fd_sc_hd__buf_1\nCfbload fb_load 0 8f\n"
-    else:
-        text += "Cfbload clk_fb 0 2f\n"
     text += "\n* band from the logic\n"
     for name in BAND_PINS:
         text += f"V{name} {name}_src 0 0\nR{name} {name}_src {name if not buffered else name + '_in'} 50\n"

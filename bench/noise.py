@@ -86,10 +86,7 @@ def core_lines(at, vdd):
 
 
 def load_lines(env):
-    """The output converter as the tank's load, or its input capacitance where it is missing."""
-    if core_deck.has_cell(env, "cml2cmos"):
-        return "Ven en 0 {vdd}\n" + core_deck.converter_lines("vdd")
-    return f"Clp outp 0 {core_deck.LOAD}\nCln outn 0 {core_deck.LOAD}\n"
+    return "Ven en 0 {vdd}\n" + core_deck.load_lines(env, "vdd")
 
 
 def kick_times(period, count=KICKS):
@@ -137,7 +134,8 @@ set wr_singlescale
 
 
 def isf_deck(env, at, stop, save=None, kicks_p=QUIET, kicks_n=QUIET):
-    text = spice.head(env, "vco_core ISF, kicks through a kit capacitor on each side")
+    text = spice.head(env, "vco_core ISF, kicks through a kit capacitor on each side",
+                      core_deck.absent(env, core_deck.LOAD_CELLS))
     text += fixture(env, at, kicks_p, kicks_n)
     text += f"tran {STEP:.3g} {stop:.6e} 0 {STEP:.3g}\nwrdata kick.dat v(outp) v(outn) i(Vkick) i(Vkickn)\n"
     if save:
@@ -147,7 +145,8 @@ def isf_deck(env, at, stop, save=None, kicks_p=QUIET, kicks_n=QUIET):
 
 def frequency_deck(env, at, cases):
     """Short runs at the gate offsets of CASES, one list of tail offsets a run."""
-    text = spice.head(env, "vco_core, frequency against the gate of each tail")
+    text = spice.head(env, "vco_core, frequency against the gate of each tail",
+                      core_deck.absent(env, core_deck.LOAD_CELLS))
     text += fixture(env, at)
     for index, offsets in enumerate(cases):
         for tail, (bias, offset) in enumerate(zip(at.core.biases, offsets)):

@@ -82,3 +82,39 @@ def test_flatten_rejects_unknown_elements_and_broken_cells():
     with pytest.raises(core_deck.NetlistError):
         core_deck.core_from(NETLIST.replace("Xp vdd vss vpair outn leaf", "Xp vdd vss outn outn leaf"),
                         ("band1", "band0"))
+
+
+# the tank's loads
+
+def cells_env(tmp_path, cells):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {name} a\n.ends\n" for name in cells))
+    return {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": str(netlist),
+            "SIGNOFF_CORNER": "typical", "SIGNOFF_VDD": "1.8"}
+
+
+def test_deck_loads_the_tank_as_the_loop_does(tmp_path):
+    env = cells_env(tmp_path, ["vco_core", "cml2cmos", "bias", "mmd_cell_tspc", "sky130_fd_sc_hd__buf_1"])
+    lines = core_deck.deck(env, [(3, 0.73, 0.64, 1.49, 0.85)], "loads").splitlines()
+    assert not [line for line in lines if line.startswith(".include") and line.endswith(".sp")]
+    assert "Xbuf vddbuf 0 i_buf outp outn en clk_out clk_fb cml2cmos" in lines
+    assert any(line.startswith("Xbias vdd 0 en i_cp i_dac i_buf ") and line.split()[9] == "bias" for line in lines)
+    assert "Xdiv0 vdd 0 clk_fb 0 0 div1 div_mod0 mmd_cell_tspc" in lines
+    assert "Xfbbuf clk_fb 0 0 vdd vdd fbclk sky130_fd_sc_hd__buf_1" in lines
+    # no ideal current or capacitor stands in for a block on the converter's pins
+    assert not [line for line in lines if line.split()[:1] and line.split()[0][0] in "IC"
+                and set(line.split()[1:3]) & {"i_buf", "clk_fb"}]
+
+
+def test_deck_reads_missing_load_cells_from_their_schematics(tmp_path):
+    env = cells_env(tmp_path, ["vco_core"])
+    text = core_deck.deck(env, [(3, 0.73, 0.64, 1.49, 0.85)], "loads")
+    for name in core_deck.LOAD_CELLS:
+        assert f"/spice/{name}.sp" in text
+    assert "Cfbbuf clk_fb 0 2f" in text and "sky130_fd_sc_hd__buf_1" not in text
+
+
+def test_noise_fixture_has_the_decks_loads(tmp_path):
+    import noise
+    env = cells_env(tmp_path, ["vco_core", "cml2cmos", "bias", "mmd_cell_tspc", "sky130_fd_sc_hd__buf_1"])
+    assert core_deck.load_lines(env, "vdd") in noise.load_lines(env)
