@@ -410,9 +410,11 @@ def loop_lock(coefficients, vctrl, measured, target):
     """vctrl at which the whole loop's oscillator runs at TARGET, given that it ran at MEASURED
     at VCTRL: the fitted curve scaled to pass through that point.
 
-    The tuning bench's ideal DAC and bias levels leave vgm a few mV high against the whole
-    loop, where the start-up of the tank pulls it down. A trim acts on the frequency as a
-    factor, so the loop's curve is the fit's times a constant.
+    The tank's start pulls vgm 2 to 3 mV below the DAC's level, and fast falls 5 ns into the
+    run, before the DAC has made that up, so vgm's filter holds it through both runs. The
+    tuning bench's core sits at the DAC's levels, as the chip's does once the calibration has
+    run with fast high. A trim acts on the frequency as a factor, so the loop's curve is the
+    fit's times a constant.
     """
     f0, k1, k2 = coefficients
     scale = measured / (f0 + k1 * (vctrl - VCTRL_MID) + k2 * (vctrl - VCTRL_MID) ** 2)
@@ -531,9 +533,10 @@ def main(env):
     r, c1, c2 = filter_values(levels)
     pump = bench_model.pump_currents(env, workdir / "pump")
 
-    # The whole loop's oscillator runs a few percent off the tuning bench. The run with the
-    # pump off measures it, and the ten cycles start at the vctrl that gives the target.
-    # The tuning bench's slope there goes to the model of the ten cycles.
+    # The whole loop's oscillator runs 2 to 3% below the tuning bench, since the tank's start
+    # leaves vgm low behind its filter once fast falls. The run with the pump off measures it,
+    # and the ten cycles start at the vctrl that gives the target. The tuning bench's slope
+    # there goes to the model of the ten cycles.
     def transistor_runs():
         tank = levels["tank_p"], levels["tank_n"]
         spice.run(transistor_deck(env, band, trim, vlock, nodes, levels, tank, FREE_STOP, "free.txt"), workdir, "free")

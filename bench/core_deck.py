@@ -85,25 +85,26 @@ Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
 
 
 def load_lines(env, supply):
-    """The tank's loads as the whole loop has them: the output converter behind its route, on the
-    bias cell's i_buf, and clk_fb into the MMD's first cell and the PFD's clock buffer."""
+    """The tank's loads as the whole loop has them, all on SUPPLY: the output converter behind its
+    route, on the bias cell's i_buf, and clk_fb into the MMD's first cell and the PFD's clock buffer."""
     text = f"""
 * output converter behind its route, on the bias cell's i_buf
-Xbias vdd 0 en i_cp i_dac i_buf vhold vvar_tap bias    $ the core's vvar is held at this tap's level
-Vcp i_cp vdd 0
-Vdac i_dac vdd 0
+Xbias {supply} 0 en i_cp i_dac i_buf vhold vvar_tap bias    $ the core's vvar is held at this tap's level
+Vcp i_cp {supply} 0
+Vdac i_dac {supply} 0
 Cwp outp 0 11f    $ route to the converter above the core, 140 um of met4 at 0.078 fF/um
 Cwn outn 0 11f
 Xbuf {supply} 0 i_buf outp outn en clk_out clk_fb cml2cmos
 Cout clk_out 0 100f
 
 * clk_fb into the MMD's first cell, which divides by two at ratio 20 (p0 low)
-Xdiv0 vdd 0 clk_fb 0 0 div1 div_mod0 mmd_cell_tspc
+Xdiv0 {supply} 0 clk_fb 0 0 div1 div_mod0 mmd_cell_tspc
 Cdiv1 div1 0 2f    $ route to the second cell
 """
     # the drawn core's own configuration has no kit cells: the PFD's buffer is then its input alone
     if has_cell(env, "sky130_fd_sc_hd__buf_1"):
-        return text + "Xfbbuf clk_fb 0 0 vdd vdd fbclk sky130_fd_sc_hd__buf_1\nCfbclk fbclk 0 8f    $ three counter flops\n"
+        return text + (f"Xfbbuf clk_fb 0 0 {supply} {supply} fbclk sky130_fd_sc_hd__buf_1\n"
+                       "Cfbclk fbclk 0 8f    $ three counter flops\n")
     return text + "Cfbbuf clk_fb 0 2f\n"
 
 

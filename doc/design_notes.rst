@@ -115,13 +115,21 @@ We closed the loop in three steps, each on the same filter of kit devices.
    run's PFD reset. Unlike the settling run's, this oscillator and divider are not the
    model's own, so a wrong Kvco, vgm or divider shows.
 
-The whole loop's oscillator runs 2 to 3% below the tuning bench's fit with the pump off,
-and the scaled fit that sets the preset leaves it about 0.1% off lock. The model therefore
-starts at the frequency that the ten-cycle run measured over the 12 ns before the step,
-and the bench prints both offsets beside cycles_agreement (design failure "Ten transistor
-cycles against the loop model"). What is left of the difference is mostly the pump's
-charge per pulse, which loop_correction_ratio puts 13 to 16% under its DC current times
-the PFD's pulse, and which the model does not carry.
+The whole loop's oscillator runs 2 to 3% below the tuning bench's fit with the pump off
+(0.9706 GHz at typical where the fit gives 1.0000 GHz, loop bench, extracted core, clean-clone
+CI run at 31e3e17). The tank's start pulls vgm 2 to 3 mV below the DAC's level, and the bench
+drops ``fast`` 5 ns into the run, before the DAC has made that up, so vgm's 11 us filter holds
+the error through both transistor runs. In the chip ``fast`` stays high through the
+calibration, and with ``fast`` held high for 150 ns and the count taken after 120 ns, the same
+deck ran within 0.3% of the fit at all three corners (design failure "Whole loop's oscillator
+ran 2 to 3% below the tuning fit"). The tuning bench's core therefore sits at the DAC's
+levels, which are the levels in lock. The scaled fit that sets the preset takes the bench's
+own offset in and leaves it about 0.1% off lock. The model therefore starts at the frequency
+that the ten-cycle run measured over the 12 ns before the step, and the bench prints both
+offsets beside cycles_agreement (design failure "Ten transistor cycles against the loop
+model"). What is left of the difference is mostly the pump's charge per pulse, which
+loop_correction_ratio puts 13 to 16% under its DC current times the PFD's pulse, and which the
+model does not carry.
 
 The whole loop on transistors runs at about 1.2 s of CPU for each nanosecond of simulated
 time with trtol 7, KLU and a 30 ps step limit (293 s for the ten-cycle run of about 245 ns

@@ -98,9 +98,12 @@ def test_deck_loads_the_tank_as_the_loop_does(tmp_path):
     lines = core_deck.deck(env, [(3, 0.73, 0.64, 1.49, 0.85)], "loads").splitlines()
     assert not [line for line in lines if line.startswith(".include") and line.endswith(".sp")]
     assert "Xbuf vddbuf 0 i_buf outp outn en clk_out clk_fb cml2cmos" in lines
-    assert any(line.startswith("Xbias vdd 0 en i_cp i_dac i_buf ") and line.split()[9] == "bias" for line in lines)
-    assert "Xdiv0 vdd 0 clk_fb 0 0 div1 div_mod0 mmd_cell_tspc" in lines
-    assert "Xfbbuf clk_fb 0 0 vdd vdd fbclk sky130_fd_sc_hd__buf_1" in lines
+    assert any(line.startswith("Xbias vddbuf 0 en i_cp i_dac i_buf ") and line.split()[9] == "bias" for line in lines)
+    assert "Xdiv0 vddbuf 0 clk_fb 0 0 div1 div_mod0 mmd_cell_tspc" in lines
+    assert "Xfbbuf clk_fb 0 0 vddbuf vddbuf fbclk sky130_fd_sc_hd__buf_1" in lines
+    # the core's supply current, which the tuning bench reports, is the core's alone
+    assert not [line for line in lines if line.startswith("X") and not line.startswith(("Xcore", "Xband"))
+                and " vdd " in f" {line} "]
     # no ideal current or capacitor stands in for a block on the converter's pins
     assert not [line for line in lines if line.split()[:1] and line.split()[0][0] in "IC"
                 and set(line.split()[1:3]) & {"i_buf", "clk_fb"}]

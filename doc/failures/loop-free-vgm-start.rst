@@ -16,8 +16,8 @@ Cause
 The tank's start pulls vgm and vpair down, and the loop bench drops ``fast`` 5 ns into its
 run, before the DAC has made that up. From then on vgm sits behind its 1.05 MOhm filter
 (about 11 us) and vpair behind a slower one, so the run with the pump off sees vgm about
-3 mV low at typical and vpair 0.25 mV low. A trim code is about 1.3 mV of vgm and 2% of
-frequency, so vgm alone takes 3.4% off, and the low vpair gives 0.4% back.
+3 mV low at typical and vpair 0.25 mV low. vgm moves the frequency by about 1.1% a mV
+there, so vgm alone takes 3.4% off, and the low vpair gives 0.4% back.
 
 Nothing else in the deck matters at this level. We took the loop bench's ``free`` deck at
 typical and changed one thing at a time towards the tuning deck, each run of 25 ns counted
@@ -69,42 +69,42 @@ no difference at all. The clk_fb load and vctrl's source move the frequency by l
 loop deck's own time step does. The current kick pulls vgm down by 0.9 mV against the
 ``.ic`` kick's 3.1 mV, so it takes back part of the offset, for the same reason.
 
-The same runs at the corners that the note on the ten-cycle run lists:
+The runs that matter, at all three corners:
 
-.. list-table:: The ``free`` run and its vgm (extracted, outside CI)
+.. list-table:: The ``free`` run, its levels against the DAC's, and the shifts (extracted, outside CI)
    :header-rows: 1
 
    * - Corner
      - ``free`` (GHz)
-     - vgm low by (mV)
+     - vgm, vpair against the DAC (mV)
      - ``ideal_vgm``
      - ``ideal_dac_bias``
      - ``fast_high_long``
    * - typical
      - 0.97064
-     - 3.06
+     - -3.06, -0.25
      - +3.41%
      - +2.86%
-     - +3.03%
+     - +3.03% (1.00006 GHz)
    * - slow
      - 0.97984
-     - 2.16
+     - -2.16, +0.39
      - +1.89%
      - +1.99%
-     - +1.79%
+     - +1.79% (0.99736 GHz)
    * - fast
      - 0.97551
-     - 2.40
+     - -2.40, -0.57
      - +3.48%
      - +2.31%
-     - FAST_HIGH_FAST
+     - +2.57% (1.00058 GHz)
 
 In ``fast_high_long`` ``fast`` stays high for 150 ns and the count is taken from 120 to
-150 ns. By then vgm is back at the DAC's level within 0.01 mV at typical and slow, and the
-whole loop's oscillator runs at 1.00006 GHz at typical and 0.99736 GHz at slow, against the
-fit's 1.0000 GHz. With ``fast`` falling at 120 ns instead (run ``fast_off_120``, counted from
-130 to 160 ns) it ran at 1.00166 GHz at typical: the fall lifts vgm by 0.08 mV and vpair was
-still 0.13 mV low.
+150 ns. By then vgm is back at the DAC's level within 0.01 mV at every corner, and the whole
+loop's oscillator runs within 0.3% of the fit's 1.0000 GHz (+0.01% at typical, -0.26% at
+slow and +0.06% at fast). With ``fast`` falling at 120 ns instead (run ``fast_off_120``,
+counted from 130 to 160 ns) it ran at 1.00166 GHz at typical: the fall lifts vgm by 0.08 mV
+and vpair was still 0.13 mV low.
 
 The tuning deck's core already sees what the whole loop's core sees in lock. The DAC's
 outputs take no DC current from the core, so once the start is made up their averages are
