@@ -19,8 +19,9 @@ Impulse sensitivity
 ~~~~~~~~~~~~~~~~~~~
 
 The core is flattened out of the netlist that signoff hands over, so every inner
-node can be saved and later held, and it runs at the locking codes with its
-output converter as load. vctrl is set where the core runs at 1.0 GHz, from a
+node can be saved and later held, and it runs at the locking codes with the tuning
+deck's loads (the output converter on the bias cell's i_buf, and clk_fb into the MMD's
+first cell and the PFD's clock buffer). vctrl is set where the core runs at 1.0 GHz, from a
 short run at 0.85 V and the loop's Kvco. A 50 ohm staircase source drives outp
 through a 4 um2 MIM capacitor. The outn side has the same capacitor behind its own
 50 ohm source, which stays quiet except in the symmetry run, so the two sides stay
@@ -228,7 +229,10 @@ extracted core). The oscillator gives 46.4% of the jitter power, the vgm path 24
 vpair path 28.1%. A run at the same commit with the route's load taken out gave 10.29 ps at
 band 12, trim 17, so the bleeds gain 0.07 ps and the route costs about 0.3 ps. The clean-clone
 CI run at ea5a2a8 gives the same 10.60 ps and shares, and the figure below comes from that
-run's ``noise_spectra.csv``.
+run's ``noise_spectra.csv``. With the MMD's first cell and the PFD's clock buffer on clk_fb
+the estimate and its shares stayed the same (10.6 ps, oscillator 46.4%, vgm path 24.6%,
+vpair path 28.1%, ``signoff sim signoff/sscg.toml model --corner slow`` at 9db035b,
+extracted core): the converter's stages keep clk_fb's load off the tank.
 
 .. figure:: figures/phase_noise_by_source.png
 
