@@ -116,12 +116,22 @@ Fix
 ---
 
 The tuning deck now loads the tank as the whole loop does: the converter on the bias cell's
-i_buf, and clk_fb into the MMD's first cell and the PFD's clock buffer. At the loop bench's
-codes the frequency did not move in the sixth digit, and with the whole MMD and PFD on
-clk_fb it did not either. The deck keeps vgm, vpair and vvar at the operating points, which
-are the levels in lock.
+i_buf, and clk_fb into the MMD's first cell and the PFD's clock buffer, all on the converter's
+supply so that the core's current stays its own. At the loop bench's codes the frequency did
+not move by 1 ppm, and with the whole MMD and PFD on clk_fb it did not either. The
+deck keeps vgm, vpair and vvar at the operating points, which are the levels in lock. The
+noise bench's fixture takes the same loads.
 
-The offset is the loop bench's own start. To compare its oscillator with the tuning fit, the
-run with the pump off must hold ``fast`` high until the start is made up (about 100 ns) and
-count after that, as ``fast_off_120`` did. The loop bench's scaled fit already takes the
-offset into the ten cycles' preset, so their figures stand as they are.
+The tuning bench at typical gave the same figures as before to the last printed digit, except
+core_ma at 3.418 mA against 3.439 (the PFD's buffer had been on the core's supply). Its
+ngspice CPU rose from 180 s to 264 s, mostly for the MMD cell's edges (``signoff sim``,
+tuning bench at 31e3e17 and at e4d48e8, extracted core, on a shared machine). The model
+bench's refit moved no frequency of the fits table by more than 0.1 ppm, and the jitter
+estimate at slow stayed at 10.6 ps with the same shares.
+
+The offset is the loop bench's own start, and the loop bench at typical still prints
+cycles_offset_pct = -2.94 with free_running_ghz = 0.9706 (``signoff sim``, loop bench at
+e4d48e8, extracted core). To compare its oscillator with the tuning fit, the run with the pump
+off must hold ``fast`` high until the start is made up (about 100 ns) and count after that, as
+``fast_off_120`` did. The loop bench's scaled fit already takes the offset into the ten
+cycles' preset, so their figures stand as they are.
