@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.setup
 
-.PHONY: all loop test unit signoff cosim tables crossings setup clean lint layout extraction plots
+.PHONY: all loop test unit signoff cosim tables crossings loop-transistors setup clean lint layout extraction plots
 
 all: loop
 
@@ -57,6 +57,11 @@ signoff: setup cosim extraction
 # each block's shortest bench at the corner crossings outside CI, recorded in doc/crossings.rst
 crossings: setup cosim extraction
 	$(PYTHON) scripts/crossings.py -j 2
+
+# the whole transistor loop's settling run at every corner outside CI, recorded in
+# doc/loop_transistors.rst
+loop-transistors: setup cosim extraction
+	$(PYTHON) scripts/loop_transistors.py -j 2
 
 # the datasheet's plots from the bench output of the last run, outside CI
 plots: setup

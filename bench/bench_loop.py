@@ -34,6 +34,25 @@ KICK = 0.2               # differential start of the tank, V
 CYCLES = 10
 STEP_MAX = 30e-12        # 33 points a VCO cycle
 
+# whole settling run: fast held high until vgm has settled with the tank running, five of its
+# fast time constants (17 to 27 ns) and more, as the sequencer holds it through the search
+FAST_HOLD = 150e-9
+SETTLE_BAND = 20e-12
+SETTLE_CAP = 120          # cycles after the step; a run that reaches it has not settled
+
+# The window spans the overshoot's crest: ten cycles there can lie within 20 ps, while the
+# error is still 200 ps out and falls with the filter zero's time constant of about 30 cycles.
+SETTLE_WINDOW = 20
+
+# Corners whose lock figures come from the whole settling run in CI; the others take them from
+# the settling run with a behavioural oscillator and divider, and the ten cycles on transistors.
+# make loop-transistors runs the whole run at every corner (--whole).
+WHOLE_RUN = {
+    "typical": False,
+    "slow": False,
+    "fast": False,
+}
+
 # The d_cosim devices make ngspice drop trtol to 1, so the transistor decks run with
 # trtol 7 and KLU, at under half the CPU. A 30 ps step limit moves the oscillator's period
 # by 0.1% against 20 ps, which the run with the pump off takes into the lock voltage: the
@@ -328,29 +347,31 @@ def code_presets(band, trim, vdd):
     return " ".join(f"v({line})={vdd * level:.3f}" for line, level in zip(lines, levels))
 
 
-def transistor_deck(env, band, trim, vctrl, nodes, levels, tank, stop, data, divider_period=None):
+def transistor_deck(env, band, trim, vctrl, nodes, levels, tank, stop, data, fast_off=FAST_OFF,
+                    warmup=WARMUP, divider_period=None, settle=False):
     """Every block on transistors from preset levels, the tank kicked apart about TANK.
 
     The run goes to STOP with the pump off throughout or, given DIVIDER_PERIOD, with the
     reference and the pump placed on the divider once it runs. The PFD starts cleared, so
     after WARMUP the run pauses at the next rising divider edge, which sets dn. A reference
     edge 1 ns later clears it with the pump still off, the pump turns on half a cycle
-    before the next divider edge, the first compared one, and the reference stays 1 ns late
-    for CYCLES cycles.
+    before the next divider edge, the first compared one, and the reference stays 1 ns late,
+    for CYCLES cycles or, with SETTLE, until the phase error has settled.
     """
     c = spice.corner(env)
     vdd = c["vdd"]
     period = 1 / REFERENCE_HZ
     idle = 1.0
-    text = spice.head(env, "sscg ten reference cycles, every block on transistors",
-                      parents=("mmd", "sscg_analog"))
+    title = "whole settling run" if settle else f"{CYCLES} reference cycles"
+    text = spice.head(env, f"sscg {title}, every block on transistors", parents=("mmd", "sscg_analog"))
     text += cosim.subcircuit()
-    text += sources(vdd, idle, idle, fast_off=FAST_OFF)
+    text += sources(vdd, idle, idle, fast_off=fast_off)
     text += logic(band, trim)
 
     # The kick starts the tank from its operating point. A kick about another common mode
     # leaves the varactor gates' 16 ns filters off, and the frequency creeps for tens of ns.
     kick = f".ic v(xip.outp)={tank[0] + KICK / 2:.4f} v(xip.outn)={tank[1] - KICK / 2:.4f}\n"
+    probes = "v(xip.ref) v(ck_div) v(vctrl) v(xip.clk_fb) i(Vdd)" + (" v(xip.up) v(xip.dn)" if settle else "")
     text += f"""
 xip vdd 0 ref_clk en fast hold cp_en clk_en clear {CELL_PORTS}
 + clk_out ck_div phase_err vmon_high vmon_low vctrl sscg_analog
@@ -365,12 +386,12 @@ Cclk_out clk_out 0 100f
 set num_threads=1
 set xtrtol={XTRTOL}
 set wr_singlescale
-save v(xip.ref) v(ck_div) v(vctrl) v(xip.clk_fb) i(Vdd)
+save {probes}
 """
     if divider_period is None:
         text += f"tran 1p {stop:.6e} 0 {STEP_MAX:.3e}\n"
     else:
-        text += f"""stop when time = {WARMUP:.6e}
+        text += f"""stop when time = {warmup:.6e}
 tran 1p {stop:.6e} 0 {STEP_MAX:.3e}
 let level = v(ck_div)[length(v(ck_div)) - 1]
 delete all
@@ -386,18 +407,49 @@ meas tran divider_last when v(ck_div)={vdd / 2} rise=last
 let first_edge = divider_last + {divider_period:.6e}
 let reference_delay = first_edge - {period - SHIFT + EDGE / 2:.6e}
 let pump_delay = first_edge - {period / 2:.6e}
-let run_end = first_edge + {(CYCLES + 0.25) * period:.6e}
 alter @Vref[pulse] = [ 0 {vdd} $&reference_delay {EDGE} {EDGE} {period / 2 - EDGE:.6e} {period:.6e} ]
 alter @Vpump[pulse] = [ 0 {vdd} $&pump_delay {EDGE} {EDGE} 1 2 ]
-stop when time = $&run_end
 echo "first_edge = $&first_edge"
+"""
+        text += settle_control(vdd, period) if settle else f"""let run_end = first_edge + {(CYCLES + 0.25) * period:.6e}
+stop when time = $&run_end
 resume
 """
-    text += f"""wrdata {data} v(xip.ref) v(ck_div) v(vctrl) v(xip.clk_fb) i(Vdd)
+    text += f"""wrdata {data} {probes}
 .endc
 .end
 """
     return text
+
+
+def settle_control(vdd, period, cap=SETTLE_CAP, window=SETTLE_WINDOW, band=SETTLE_BAND):
+    """The settling run's stop rule, checked once a reference cycle inside ngspice.
+
+    A quarter period after each compared reference edge, both edges of that cycle have
+    passed, and the error is the last divider edge less the last reference edge. The run
+    stops once the last WINDOW errors lie within BAND, or after CAP cycles, which fails.
+    settle_rule applies the same rule to the written waveforms.
+    """
+    return f"""let settle_count = 0
+let settle_errors = vector({cap})
+while settle_count < {cap}
+  let check = first_edge + {SHIFT + period / 4:.6e} + settle_count * {period:.6e}
+  stop when time = $&check
+  resume
+  delete all
+  meas tran divider_edge when v(ck_div)={vdd / 2} rise=last
+  meas tran reference_edge when v(xip.ref)={vdd / 2} rise=last
+  let settle_errors[settle_count] = divider_edge - reference_edge
+  let settle_count = settle_count + 1
+  if settle_count >= {window}
+    let recent = settle_errors[settle_count - {window}, settle_count - 1]
+    if vecmax(recent) - vecmin(recent) < {band:.3e}
+      break
+    end
+  end
+end
+echo "settle_count = $&settle_count"
+"""
 
 
 def free_running(workdir, vdd):
@@ -477,13 +529,14 @@ def preset_frequency(t, clock, level, first, window=PRESET_WINDOW):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def cycles_agreement(div_edges, errors, vctrl, preset_hz, gain, blocks, corner, cycles=CYCLES):
-    """Largest difference, in percent of SHIFT, between the transistor run's phase errors at
-    DIV_EDGES and the loop model's over the step and the CYCLES cycles after it.
+def model_run(div_edges, errors, vctrl, preset_hz, gain, blocks, corner, cycles=CYCLES):
+    """The loop model's phase errors over the step and CYCLES cycles after it, on the time axis
+    of a transistor run whose divider edges and errors are DIV_EDGES and ERRORS.
 
     The model's oscillator runs at PRESET_HZ at VCTRL, as the run's did before the step, and
     moves by GAIN in Hz/V from there. Its pump, filter and PFD are those of BLOCKS. It starts
     from the step that the PFD first saw in the run, on the run's first compared divider edge.
+    Returns the model's reference edges and errors.
     """
     div_edges = np.asarray(div_edges, float)
     errors = np.asarray(errors, float)
@@ -498,8 +551,41 @@ def cycles_agreement(div_edges, errors, vctrl, preset_hz, gain, blocks, corner, 
         raise measure.MeasureError(f"the oscillator ran at {preset_hz:g} Hz before the step")
     model = fits.from_curve(corner, (preset_hz, gain, 0.0), vctrl, blocks)
     times, model_errors = loop_model.step_response(model, vctrl, -errors[0], cycles + 1)
-    run_edges, run_errors = div_edges[:cycles + 1], errors[:cycles + 1]
-    return loop_model.agreement_pct(run_edges - run_errors, run_errors, times + div_edges[0], model_errors, SHIFT)
+    return times + div_edges[0], model_errors
+
+
+def cycles_agreement(div_edges, errors, vctrl, preset_hz, gain, blocks, corner, cycles=CYCLES):
+    """Largest difference, in percent of SHIFT, between the transistor run's phase errors at
+    DIV_EDGES and the loop model's (model_run) over the step and the CYCLES cycles after it."""
+    times, model_errors = model_run(div_edges, errors, vctrl, preset_hz, gain, blocks, corner, cycles)
+    run_edges, run_errors = np.asarray(div_edges)[:cycles + 1], np.asarray(errors)[:cycles + 1]
+    return loop_model.agreement_pct(run_edges - run_errors, run_errors, times, model_errors, SHIFT)
+
+
+def settle_rule(errors, window=SETTLE_WINDOW, band=SETTLE_BAND):
+    """Number of errors after which the last WINDOW first lie within BAND, or None if never."""
+    errors = np.asarray(errors, float)
+    if not np.all(np.isfinite(errors)):
+        raise measure.MeasureError("a phase error is not finite")
+    for count in range(window, errors.size + 1):
+        recent = errors[count - window:count]
+        if recent.max() - recent.min() < band:
+            return count
+    return None
+
+
+def transient_table(path, div_edges, errors, model_times, model_errors, t, vctrl):
+    """lock_transient.csv: one row a compared divider edge, time from the step."""
+    div_edges = np.asarray(div_edges, float)
+    errors = np.asarray(errors, float)
+    run_references = div_edges - errors
+    nearest = np.argmin(np.abs(np.asarray(model_times)[None, :] - run_references[:, None]), axis=1)
+    if np.any(np.abs(np.asarray(model_times)[nearest] - run_references) > 0.25 / REFERENCE_HZ):
+        raise measure.MeasureError("a divider edge of the run has no model sample near it")
+    rows = np.column_stack([div_edges - div_edges[0], errors, np.asarray(model_errors)[nearest],
+                            np.interp(div_edges, t, vctrl)])
+    np.savetxt(path, rows, delimiter=",", header="time_s,run_error_s,model_error_s,vctrl_v", comments="",
+               fmt="%.9e")
 
 
 def counts(fast_edges, div_edges):
@@ -508,13 +594,35 @@ def counts(fast_edges, div_edges):
                      for a, b in zip(div_edges[:-1], div_edges[1:])])
 
 
-def main(env):
+def first_correction(t, vctrl, first, div_edges, errors, pump, filter_rc):
+    """Fall of vctrl CORRECTION_AFTER the first compared divider edge, the fall that the dn
+    current and the filter predict, and that current."""
+    before = np.interp(first - 1e-9, t, vctrl)
+    dn = float(np.interp(before, pump["pump_v"], pump["pump_dn_a"]))
+    fall = before - np.interp(first + CORRECTION_AFTER, t, vctrl)
+    predicted = predicted_fall(dn, -errors[0], first + CORRECTION_AFTER - div_edges[0], *filter_rc)
+    return fall, predicted, dn
+
+
+def compared_edges(t, ref, div, fast, vdd, first):
+    """Divider edges from the first compared one, their phase errors and the counts between them."""
+    div_edges = measure.crossings(t, div, vdd / 2, "rise")
+    div_edges = div_edges[div_edges > first - 1e-9]
+    if div_edges.size == 0 or abs(div_edges[0] - first) > 0.5e-9:
+        raise measure.MeasureError(f"no divider edge within 0.5 ns of the predicted {first * 1e9:.2f} ns")
+    errors = measure.phase_errors(measure.crossings(t, ref, vdd / 2, "rise"), div_edges)
+    cycle_counts = counts(measure.crossings(t, fast, vdd / 2, "rise"), div_edges)
+    return div_edges, errors, cycle_counts
+
+
+def main(env, whole=False):
     c = spice.corner(env)
     vdd = c["vdd"]
     workdir = c["dir"] / "loop"
     workdir.mkdir(parents=True, exist_ok=True)
     target = RATIO * REFERENCE_HZ
     period = 1 / REFERENCE_HZ
+    whole = whole or WHOLE_RUN.get(c["name"], False)
 
     # codes nearest the target at mid vctrl, and the oscillator there
     core = Core(env, workdir / "tuning")
@@ -530,85 +638,112 @@ def main(env):
     nodes = {"vgm": vgm, "vpair": vpair, "vvar": levels["bias_vvar"]}
     r, c1, c2 = filter_values(levels)
     pump = bench_model.pump_currents(env, workdir / "pump")
+    tank = levels["tank_p"], levels["tank_n"]
 
     # The whole loop's oscillator runs a few percent off the tuning bench. The run with the
-    # pump off measures it, and the ten cycles start at the vctrl that gives the target.
-    # The tuning bench's slope there goes to the model of the ten cycles.
-    def transistor_runs():
-        tank = levels["tank_p"], levels["tank_n"]
-        spice.run(transistor_deck(env, band, trim, vlock, nodes, levels, tank, FREE_STOP, "free.txt"), workdir, "free")
+    # pump off measures it, and the transistor runs start at the vctrl that gives the target.
+    # The tuning bench's slope there goes to the model of those runs.
+    def free_run(fast_off):
+        spice.run(transistor_deck(env, band, trim, vlock, nodes, levels, tank, fast_off + FREE_STOP - FAST_OFF,
+                                  "free.txt", fast_off=fast_off), workdir, "free")
         free_hz = free_running(workdir, vdd)
-        start = loop_lock(coefficients, vlock, free_hz, target)
-        log = spice.run(transistor_deck(env, band, trim, start, nodes, levels, tank,
-                                        WARMUP + (CYCLES + 2.5) * period, "cycles.txt",
-                                        divider_period=period), workdir, "cycles")
-        return free_hz, start, spice.measures(log, ["first_edge"])["first_edge"], kvco(core, band, trim, start)
+        return free_hz, loop_lock(coefficients, vlock, free_hz, target)
 
-    settle_run = lambda: spice.run(settle_deck(env, band, trim, coefficients, vlock, levels), workdir, "settle")
-    _, (free_hz, start, first, cycles_gain) = spice.side_by_side([settle_run, transistor_runs])
+    figures = {"band": band, "trim": trim, "kvco_mhz_per_v": f"{gain / 1e6:.1f}", "vctrl_preset_v": f"{vlock:.4f}",
+               "filter_r_kohm": f"{r / 1e3:.2f}", "filter_c1_pf": f"{c1 * 1e12:.2f}",
+               "filter_c2_pf": f"{c2 * 1e12:.3f}"}
 
-    # settling run: phase error once a reference cycle
-    settle_times, settle_errors, vctrl_end, reset = settling(workdir, vdd)
-    np.savetxt(workdir / "settle_phase_error.txt", np.column_stack([settle_times, settle_errors]))
-    if abs(settle_errors[0] + SHIFT) > STEP_TOLERANCE:
-        raise measure.MeasureError(f"the settling run starts {settle_errors[0] * 1e12:.0f} ps off, not with the "
-                                   f"{SHIFT * 1e9:g} ns step")
+    if whole:
+        # whole settling run: every block on transistors, from the vgm start to settled lock
+        print("# lock figures from run whole: every block on transistors, extracted core")
+        free_hz, start = free_run(FAST_HOLD)
+        whole_gain = kvco(core, band, trim, start)
+        stop = FAST_HOLD + (SETTLE_CAP + 3) * period
+        log = spice.run(transistor_deck(env, band, trim, start, nodes, levels, tank, stop, "whole.txt",
+                                        fast_off=FAST_HOLD, warmup=FAST_HOLD + WARMUP - FAST_OFF,
+                                        divider_period=period, settle=True), workdir, "whole")
+        first = spice.measures(log, ["first_edge"])["first_edge"]
+        t, (ref, div, vctrl, fast, supply, up, dn_pulse) = measure.load_wrdata(workdir / "whole.txt", 7)
+        div_edges, errors, cycle_counts = compared_edges(t, ref, div, fast, vdd, first)
+        # ngspice and numpy interpolate the edges alike, but a band within femtoseconds of
+        # SETTLE_BAND may tip one cycle either way
+        settled = settle_rule(errors)
+        if settled is None or not errors.size - 1 <= settled <= errors.size:
+            raise measure.MeasureError(f"the run stopped after {errors.size} cycles, "
+                                       f"but the phase error {'never settled' if settled is None else f'settled after {settled}'}")
+        reset = bench_pfd.reset_pulse(t, up, dn_pulse, vdd / 2, t[-1] - SETTLED_CYCLES * period)
+        blocks = {"r_ohm": r, "c1_f": c1, "c2_f": c2, "pfd_reset_s": reset, **pump}
+        preset_hz = preset_frequency(t, fast, vdd / 2, div_edges[0])
+        arguments = (div_edges, errors, start, preset_hz, whole_gain, blocks, c["name"])
+        step_error = cycles_agreement(*arguments, cycles=errors.size - 1)
+        cycles_error = cycles_agreement(*arguments)
+        transient_table(workdir / "lock_transient.csv", div_edges, errors,
+                        *model_run(*arguments, cycles=errors.size - 1), t, vctrl)
+        fall, predicted, dn = first_correction(t, vctrl, first, div_edges, errors, pump, (r, c1, c2))
+        figures.update({
+            "free_running_ghz": f"{free_hz / 1e9:.4f}", "vctrl_start_v": f"{start:.4f}",
+            "preset_offset_pct": f"{100 * (preset_hz / target - 1):.3f}", "whole_kvco_mhz_per_v": f"{whole_gain / 1e6:.1f}",
+            "first_error_ps": f"{errors[0] * 1e12:.1f}", "settle_cycles": settled,
+            "lock_phase_ps": f"{lock_phase(errors) * 1e12:.2f}",
+            "vctrl_locked_v": f"{np.mean(vctrl[t > t[-1] - SETTLED_CYCLES * period]):.4f}",
+            "step_error_pct": f"{step_error:.2f}", "cycles_agreement_pct": f"{cycles_error:.2f}",
+            "pfd_reset_ps": f"{reset * 1e12:.1f}", "whole_cpu_min": f"{spice.CPU_SECONDS[(workdir / 'whole.sp').resolve()] / 60:.1f}"})
+    else:
+        # settling run with a behavioural oscillator and divider, beside ten cycles on transistors
+        print("# lock figures from run settle: behavioural oscillator and divider, other blocks on transistors")
 
-    # The model gets the step that the PFD first saw in the run: the divider's start and the
-    # two buffers put it some 100 ps off SHIFT. Its time axis starts at that divider edge.
-    blocks = {"r_ohm": r, "c1_f": c1, "c2_f": c2, "pfd_reset_s": reset, **pump}
-    model = fits.from_curve(c["name"], coefficients, VCTRL_MID, blocks)
-    model_times, model_errors = loop_model.step_response(model, vlock, -settle_errors[0], settle_errors.size)
-    step_error = loop_model.agreement_pct(settle_times - settle_errors, settle_errors, model_times + settle_times[0],
-                                          model_errors, SHIFT)
+        def transistor_runs():
+            free_hz, start = free_run(FAST_OFF)
+            log = spice.run(transistor_deck(env, band, trim, start, nodes, levels, tank,
+                                            WARMUP + (CYCLES + 2.5) * period, "cycles.txt",
+                                            divider_period=period), workdir, "cycles")
+            return free_hz, start, spice.measures(log, ["first_edge"])["first_edge"], kvco(core, band, trim, start)
 
-    # ten cycles on transistors, started in lock with the reference 1 ns late
-    t, (ref, div, vctrl, fast, supply) = measure.load_wrdata(workdir / "cycles.txt", 5)
-    div_edges = measure.crossings(t, div, vdd / 2, "rise")
-    div_edges = div_edges[div_edges > first - 1e-9]
-    if div_edges.size == 0 or abs(div_edges[0] - first) > 0.5e-9:
-        raise measure.MeasureError(f"no divider edge within 0.5 ns of the predicted {first * 1e9:.2f} ns")
-    ref_edges = measure.crossings(t, ref, vdd / 2, "rise")
-    cycle_counts = counts(measure.crossings(t, fast, vdd / 2, "rise"), div_edges)
-    errors = measure.phase_errors(ref_edges, div_edges)
-    if cycle_counts.size < CYCLES - 1:
-        raise measure.MeasureError(f"only {cycle_counts.size} divider periods in the transistor run")
-    before = np.interp(first - 1e-9, t, vctrl)
-    dn = float(np.interp(before, pump["pump_v"], pump["pump_dn_a"]))
-    fall = before - np.interp(first + CORRECTION_AFTER, t, vctrl)
-    predicted = predicted_fall(dn, -errors[0], first + CORRECTION_AFTER - div_edges[0], r, c1, c2)
-    preset_hz = preset_frequency(t, fast, vdd / 2, div_edges[0])
-    cycles_error = cycles_agreement(div_edges, errors, start, preset_hz, cycles_gain, blocks, c["name"])
-    offset = free_hz / np.polyval(coefficients[::-1], vlock - VCTRL_MID) - 1
+        settle_run = lambda: spice.run(settle_deck(env, band, trim, coefficients, vlock, levels), workdir, "settle")
+        _, (free_hz, start, first, cycles_gain) = spice.side_by_side([settle_run, transistor_runs])
 
-    print(f"band = {band}")
-    print(f"trim = {trim}")
-    print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
-    print(f"vctrl_preset_v = {vlock:.4f}")
-    print(f"settle_first_error_ps = {settle_errors[0] * 1e12:.1f}")
-    print(f"vctrl_locked_v = {vctrl_end:.4f}")
-    print(f"lock_phase_ps = {lock_phase(settle_errors) * 1e12:.2f}")
-    print(f"step_error_pct = {step_error:.2f}")
-    settled = settle_cycle(settle_errors, 100e-12)
-    if settled is not None:
-        print(f"settle_cycles_100ps = {settled}")
-    print(f"pfd_reset_ps = {reset * 1e12:.1f}")
-    print(f"free_running_ghz = {free_hz / 1e9:.4f}")
-    print(f"cycles_vctrl_preset_v = {start:.4f}")
-    print(f"cycles_first_error_ps = {errors[0] * 1e12:.1f}")
-    print(f"cycles_last_error_ps = {errors[-1] * 1e12:.1f}")
-    print(f"cycles_kvco_mhz_per_v = {cycles_gain / 1e6:.1f}")
-    print(f"cycles_offset_pct = {100 * offset:.2f}")
-    print(f"cycles_preset_offset_pct = {100 * (preset_hz / target - 1):.3f}")
-    print(f"cycles_agreement_pct = {cycles_error:.2f}")
-    print(f"count_min = {cycle_counts.min()}")
-    print(f"count_max = {cycle_counts.max()}")
-    print(f"pump_dn_ua = {dn * 1e6:.2f}")
-    print(f"filter_r_kohm = {r / 1e3:.2f}")
-    print(f"filter_c1_pf = {c1 * 1e12:.2f}")
-    print(f"filter_c2_pf = {c2 * 1e12:.3f}")
-    print(f"correction_down_mv = {fall * 1e3:.3f}")
-    print(f"correction_predicted_mv = {predicted * 1e3:.3f}")
-    print(f"correction_ratio = {fall / predicted:.3f}")
-    print(f"power_mw = {measure.supply_power(t, supply, vdd, t[-1] - 100e-9, t[-1]) * 1e3:.3f}")
+        # settling run: phase error once a reference cycle
+        settle_times, settle_errors, vctrl_end, reset = settling(workdir, vdd)
+        np.savetxt(workdir / "settle_phase_error.txt", np.column_stack([settle_times, settle_errors]))
+        if abs(settle_errors[0] + SHIFT) > STEP_TOLERANCE:
+            raise measure.MeasureError(f"the settling run starts {settle_errors[0] * 1e12:.0f} ps off, not with the "
+                                       f"{SHIFT * 1e9:g} ns step")
+
+        # The model gets the step that the PFD first saw in the run: the divider's start and the
+        # two buffers put it some 100 ps off SHIFT. Its time axis starts at that divider edge.
+        blocks = {"r_ohm": r, "c1_f": c1, "c2_f": c2, "pfd_reset_s": reset, **pump}
+        model = fits.from_curve(c["name"], coefficients, VCTRL_MID, blocks)
+        model_times, model_errors = loop_model.step_response(model, vlock, -settle_errors[0], settle_errors.size)
+        step_error = loop_model.agreement_pct(settle_times - settle_errors, settle_errors,
+                                              model_times + settle_times[0], model_errors, SHIFT)
+
+        # ten cycles on transistors, started in lock with the reference 1 ns late
+        t, (ref, div, vctrl, fast, supply) = measure.load_wrdata(workdir / "cycles.txt", 5)
+        div_edges, errors, cycle_counts = compared_edges(t, ref, div, fast, vdd, first)
+        if cycle_counts.size < CYCLES - 1:
+            raise measure.MeasureError(f"only {cycle_counts.size} divider periods in the transistor run")
+        fall, predicted, dn = first_correction(t, vctrl, first, div_edges, errors, pump, (r, c1, c2))
+        preset_hz = preset_frequency(t, fast, vdd / 2, div_edges[0])
+        cycles_error = cycles_agreement(div_edges, errors, start, preset_hz, cycles_gain, blocks, c["name"])
+        offset = free_hz / np.polyval(coefficients[::-1], vlock - VCTRL_MID) - 1
+        figures.update({
+            "settle_first_error_ps": f"{settle_errors[0] * 1e12:.1f}", "vctrl_locked_v": f"{vctrl_end:.4f}",
+            "lock_phase_ps": f"{lock_phase(settle_errors) * 1e12:.2f}", "step_error_pct": f"{step_error:.2f}"})
+        settled = settle_cycle(settle_errors, 100e-12)
+        if settled is not None:
+            figures["settle_cycles_100ps"] = settled
+        figures.update({
+            "pfd_reset_ps": f"{reset * 1e12:.1f}", "free_running_ghz": f"{free_hz / 1e9:.4f}",
+            "cycles_vctrl_preset_v": f"{start:.4f}", "cycles_first_error_ps": f"{errors[0] * 1e12:.1f}",
+            "cycles_last_error_ps": f"{errors[-1] * 1e12:.1f}", "cycles_kvco_mhz_per_v": f"{cycles_gain / 1e6:.1f}",
+            "cycles_offset_pct": f"{100 * offset:.2f}", "cycles_preset_offset_pct": f"{100 * (preset_hz / target - 1):.3f}",
+            "cycles_agreement_pct": f"{cycles_error:.2f}"})
+
+    figures.update({
+        "count_min": cycle_counts.min(), "count_max": cycle_counts.max(), "pump_dn_ua": f"{dn * 1e6:.2f}",
+        "correction_down_mv": f"{fall * 1e3:.3f}", "correction_predicted_mv": f"{predicted * 1e3:.3f}",
+        "correction_ratio": f"{fall / predicted:.3f}",
+        "power_mw": f"{measure.supply_power(t, supply, vdd, t[-1] - 100e-9, t[-1]) * 1e3:.3f}"})
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     return 0

@@ -27,6 +27,10 @@ INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 MODES = "Compatibility modes selected: hs a"
 
 
+# CPU seconds of each finished run, by deck path
+CPU_SECONDS = {}
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -93,6 +97,7 @@ def run(deck, workdir, name, max_steps=None):
                                 stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(proc.pid, 0)
     proc.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[path] = usage.ru_utime + usage.ru_stime
     print(f"# ngspice {name}: {usage.ru_utime + usage.ru_stime:.1f} s CPU, "
           f"{time.monotonic() - start:.1f} s wall", flush=True)
     text = log.read_text(errors="replace") if log.exists() else ""

@@ -13,14 +13,18 @@ BENCHES = ("tuning", "core", "vgm", "bias", "divider", "gate", "duty", "pfd", "p
            "loop", "loop_gain", "model", "logic", "flow")
 
 
+# options that a bench takes as keyword arguments of its main
+OPTIONS = {"--short": "short", "--whole": "whole"}
+
+
 def main(argv):
-    short = argv[2:] == ["--short"]
-    if len(argv) not in (2, 3) or argv[1] not in BENCHES or (len(argv) == 3 and not short):
-        print(f"usage: sscg.py {{{'|'.join(BENCHES)}}} [--short]", file=sys.stderr)
+    options = {OPTIONS[flag]: True for flag in argv[2:] if flag in OPTIONS}
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES or len(options) != len(argv) - 2:
+        print(f"usage: sscg.py {{{'|'.join(BENCHES)}}} [{'|'.join(OPTIONS)}]", file=sys.stderr)
         return 2
     bench = importlib.import_module(f"bench_{argv[1]}")
     try:
-        return bench.main(os.environ, short=True) if short else bench.main(os.environ)
+        return bench.main(os.environ, **options)
     except Exception as error:  # any failure voids the run and prints no figure
         print(f"{argv[1]}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

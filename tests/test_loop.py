@@ -429,3 +429,117 @@ def test_preset_frequency_without_a_clock_fails():
     t, clock = uneven_clock(1e-9, 1e-9)
     with pytest.raises(measure.MeasureError):
         bench_loop.preset_frequency(t, clock, VDD / 2, 3e-9)
+
+
+# whole settling run
+
+def decaying(cycles=60, start=-1e-9, ratio=0.8):
+    return start * ratio ** np.arange(cycles)
+
+
+def test_settle_rule_known_answer_either_sign():
+    # the last twenty lie within 20 ps once 0.8^(n - 20) (1 - 0.8^19) ns < 20 ps: n = 38
+    assert bench_loop.settle_rule(decaying()) == 38
+    assert bench_loop.settle_rule(-decaying()) == 38
+    assert bench_loop.settle_rule(decaying(cycles=37)) is None
+    assert bench_loop.settle_rule(decaying(), window=10) == 27
+
+
+def test_settle_rule_waits_past_the_overshoot():
+    blocks = {**BLOCKS, "icp_up_a": 50e-6, "icp_dn_a": 50e-6, "pfd_reset_s": 400e-12}
+    _, errors = loop_model.step_response(fits.from_curve("typical", (1.0e9, 90e6, 0.0), 0.86, blocks), 0.86,
+                                         1.08e-9, 130)
+    # ten cycles on the crest lie within 20 ps, 230 ps out
+    crest = bench_loop.settle_rule(errors, window=10)
+    assert crest < 40 and np.abs(errors[crest - 10:crest]).max() > 200e-12
+    settled = bench_loop.settle_rule(errors)
+    assert 90 < settled < 110 and np.abs(errors[settled - 10:settled]).max() < 20e-12
+
+
+def test_settle_rule_takes_the_band_not_the_offset():
+    offset = np.full(22, 80e-12)
+    assert bench_loop.settle_rule(offset) == 20
+    assert bench_loop.settle_rule(80e-12 + 6e-12 * np.array([1, -1] * 12)) == 20
+    assert bench_loop.settle_rule(80e-12 + 11e-12 * np.array([1, -1] * 12)) is None
+    # a late swing past the band starts the count again
+    late = np.concatenate([decaying(cycles=20), [40e-12], np.zeros(19)])
+    assert bench_loop.settle_rule(late) is None
+    assert bench_loop.settle_rule(np.append(late, 0.0)) == 41
+
+
+def test_settle_rule_of_garbled_errors_fails():
+    errors = decaying()
+    errors[30] = np.nan
+    with pytest.raises(measure.MeasureError):
+        bench_loop.settle_rule(errors)
+    assert bench_loop.settle_rule(np.zeros(19)) is None
+
+
+def settle_deck_of(errors, first=40e-9, period=20e-9):
+    """A deck whose reference and divider clocks carry ERRORS, stopped by the settling rule."""
+    def clock(edges):
+        points = ["0 0"]
+        for edge in edges:
+            points += [f"{edge - EDGE / 2:.6e} 0", f"{edge + EDGE / 2:.6e} {VDD}",
+                       f"{edge + period / 2:.6e} {VDD}", f"{edge + period / 2 + EDGE:.6e} 0"]
+        return " ".join(points)
+    references = first + bench_loop.SHIFT + period * np.arange(len(errors))
+    return f"""* settling rule on two clocks
+.subckt wrap in
+Rbuffer in ref 1
+Rload ref 0 1k
+.ends
+xip ref_source wrap
+Vref ref_source 0 pwl({clock(references)})
+Vdiv ck_div 0 pwl({clock(references + np.asarray(errors))})
+Rdiv ck_div 0 1k
+.control
+set num_threads=1
+stop when time = 10n
+tran 1p {references[-1] + period:.6e} 0 50p
+delete all
+let first_edge = {first:.6e}
+{bench_loop.settle_control(VDD, period)}
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_control_stops_ngspice_where_the_rule_does(tmp_path, sign):
+    import spice
+    errors = sign * decaying(cycles=50)
+    log = spice.run(settle_deck_of(errors), tmp_path, "settle_rule")
+    assert spice.measures(log, ["settle_count"])["settle_count"] == 38 == bench_loop.settle_rule(errors)
+
+
+def test_settle_control_runs_to_the_cap_when_the_error_swings(tmp_path):
+    import spice
+    errors = 80e-12 + 15e-12 * np.array([1, -1] * 20)
+    log = spice.run(settle_deck_of(errors).replace(f"vector({bench_loop.SETTLE_CAP})", "vector(30)")
+                    .replace(f"< {bench_loop.SETTLE_CAP}", "< 30"), tmp_path, "settle_rule")
+    assert spice.measures(log, ["settle_count"])["settle_count"] == 30
+    assert bench_loop.settle_rule(errors[:30]) is None
+
+
+def test_transient_table_rows(tmp_path):
+    edges, errors = model_cycles(125e6)
+    t = np.linspace(0, 300e-9, 301)
+    vctrl = 0.9 + t * 1e5
+    model_times = edges - errors
+    bench_loop.transient_table(tmp_path / "lock_transient.csv", edges, errors, model_times, errors * 1.1, t, vctrl)
+    lines = (tmp_path / "lock_transient.csv").read_text().splitlines()
+    assert lines[0] == "time_s,run_error_s,model_error_s,vctrl_v"
+    rows = np.loadtxt(tmp_path / "lock_transient.csv", delimiter=",", skiprows=1)
+    assert rows[:, 0] == pytest.approx(edges - edges[0], abs=1e-15)
+    assert rows[:, 1] == pytest.approx(errors, abs=1e-15)
+    assert rows[:, 2] == pytest.approx(errors * 1.1, abs=1e-15)
+    assert rows[:, 3] == pytest.approx(0.9 + edges * 1e5, abs=1e-6)
+
+
+def test_transient_table_without_model_samples_fails(tmp_path):
+    edges, errors = model_cycles(125e6)
+    t = np.linspace(0, 300e-9, 301)
+    with pytest.raises(measure.MeasureError):
+        bench_loop.transient_table(tmp_path / "lock_transient.csv", edges, errors, edges[:3] - errors[:3],
+                                   errors[:3], t, np.full_like(t, 0.9))
