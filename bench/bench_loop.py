@@ -46,11 +46,12 @@ SETTLE_WINDOW = 20
 
 # Corners whose lock figures come from the whole settling run in CI; the others take them from
 # the settling run with a behavioural oscillator and divider, and the ten cycles on transistors.
-# make loop-transistors runs the whole run at every corner (--whole).
+# make loop-transistors runs the whole run at every corner (--whole). Its CPU there, on a shared
+# machine, against the 15 minutes or so that keep the bench within 25 minutes of wall time in CI:
 WHOLE_RUN = {
-    "typical": False,
-    "slow": False,
-    "fast": False,
+    "typical": False,   # 27.0 min, 89 cycles
+    "slow": False,      # 17.1 min, 52 cycles
+    "fast": False,      # 71.1 min, 114 cycles
 }
 
 # The d_cosim devices make ngspice drop trtol to 1, so the transistor decks run with
@@ -724,7 +725,10 @@ def main(env, whole=False):
             raise measure.MeasureError(f"only {cycle_counts.size} divider periods in the transistor run")
         fall, predicted, dn = first_correction(t, vctrl, first, div_edges, errors, pump, (r, c1, c2))
         preset_hz = preset_frequency(t, fast, vdd / 2, div_edges[0])
-        cycles_error = cycles_agreement(div_edges, errors, start, preset_hz, cycles_gain, blocks, c["name"])
+        arguments = (div_edges, errors, start, preset_hz, cycles_gain, blocks, c["name"])
+        cycles_error = cycles_agreement(*arguments)
+        transient_table(workdir / "lock_transient.csv", div_edges[:CYCLES + 1], errors[:CYCLES + 1],
+                        *model_run(*arguments), t, vctrl)
         offset = free_hz / np.polyval(coefficients[::-1], vlock - VCTRL_MID) - 1
         figures.update({
             "settle_first_error_ps": f"{settle_errors[0] * 1e12:.1f}", "vctrl_locked_v": f"{vctrl_end:.4f}",

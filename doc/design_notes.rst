@@ -83,7 +83,7 @@ of its mid value and the search picks the code on each part.
 Closing the loop
 ----------------
 
-We closed the loop in three steps, each on the same filter of kit devices.
+We closed the loop in four steps, each on the same filter of kit devices.
 
 1. **Behavioural loop** (``bench/loop_behavioural.sp``, bench ``loop_behavioural``). The
    oscillator is a phase integrator at the planned 120 MHz/V, the divider a phase
@@ -113,23 +113,99 @@ We closed the loop in three steps, each on the same filter of kit devices.
    the same preset and step (cycles_agreement), with the tuning bench's centred-difference
    Kvco at the loop's codes and the preset, the measured pump and filter, and the settling
    run's PFD reset. Unlike the settling run's, this oscillator and divider are not the
-   model's own, so a wrong Kvco, vgm or divider shows.
+   model's own, so a wrong Kvco, vgm or divider shows. In CI the ten cycles and the
+   model's same ten cycles go to ``lock_transient.csv`` for the datasheet's lock plot.
+4. **Whole settling run** (bench ``loop --whole``, run ``whole``). Every block is a
+   transistor circuit, with the extracted core and the logic on Icarus, from preset codes
+   and voltages to settled lock. It starts as the product does: ``fast`` stays high for
+   150 ns with the tank running, five of vgm's fast time constants (17 to 27 ns) and more,
+   and then falls, as the sequencer drops it at the hold release. A run with the pump off
+   from the same start (``free``, 170 ns) measures the frequency over its last 15 ns and
+   places the preset vctrl as in step 3. The run then pauses at a divider edge, and the
+   reference comes 1 ns late on the next one. Once a reference cycle, a quarter period
+   after the reference edge, ngspice takes the phase error of the last divider edge against
+   the last reference edge. The run stops when the last 20 errors lie within 20 ps, and
+   fails after 120 cycles. A ten-cycle window is not enough, because ten cycles on the
+   overshoot's crest can lie within 20 ps while the error is still 200 ps out. The bench
+   prints lock_phase_ps (worst of the last ten cycles), settle_cycles, step_error_pct (the
+   loop model on the same step from the same preset over the whole run, with the inputs of
+   step 3 and this run's PFD reset), cycles_agreement_pct (its first ten cycles), the
+   counts over the run, correction_ratio (first correction) and power_mw, and writes
+   ``lock_transient.csv``.
 
-The whole loop's oscillator runs 2 to 3% below the tuning bench's fit with the pump off,
-and the scaled fit that sets the preset leaves it about 0.1% off lock. The model therefore
-starts at the frequency that the ten-cycle run measured over the 12 ns before the step,
-and the bench prints both offsets beside cycles_agreement (design failure "Ten transistor
-cycles against the loop model"). What is left of the difference is mostly the pump's
-charge per pulse, which loop_correction_ratio puts 13 to 16% under its DC current times
-the PFD's pulse, and which the model does not carry.
+The whole loop's oscillator ran 2 to 3% below the tuning bench's fit in the ten-cycle
+run, where ``fast`` falls 5 ns into the run. Most of that offset is the start. vgm is
+preset at the DAC's level from an operating point without the tank running, and with the
+tank running its level is lower. With ``fast`` low the filter takes 10 to 15 us to get
+there, so a longer run chases a slow frequency ramp. In the whole run at typical (``make
+loop-transistors`` at bc3d2f1, extracted core), the run with the pump off rose from 0.981
+to 1.000 GHz over the first 90 ns with ``fast`` high, and the fall of ``fast`` at 150 ns
+moved it up by another 0.12%. It then ran 0.15% above the fit at the fit's lock voltage,
+and the preset sat at 0.863 V. The ten-cycle run at the same codes (``loop`` at typical,
+extracted core, same commit) measured 0.9706 GHz, 2.94% below the fit, and started at
+1.131 V. After
+the step the error crossed zero at the 14th cycle, overshot to 279 ps at the 26th and fell
+with the filter zero's time constant of about 30 cycles, as the model does (step_error_pct
+9.14), to 66 ps at the 89th. The drift of the longer ten-cycle runs is gone.
 
-The whole loop on transistors runs at about 1.2 s of CPU for each nanosecond of simulated
-time with trtol 7, KLU and a 30 ps step limit (293 s for the ten-cycle run of about 245 ns
-at typical), so a settling run of 2 us would take about 40 minutes a corner, over the 30 minutes after
-which the specification lets two runs serve in its place. The behavioural oscillator and
-divider of the settling run are what make it fit: it takes about 9 minutes of CPU and sets
-the bench's wall time. The whole ``loop`` bench took 14.5 to 16.9 CPU minutes a corner in
-single ``signoff sim`` runs on a shared machine (design failure "CI ran over its time").
+In the ten-cycle run the model starts at the frequency that the run measured over the
+12 ns before the step, since the scaled fit that sets the preset leaves the oscillator
+about 0.1% off lock, and the bench prints both offsets beside cycles_agreement (design
+failure "Ten transistor cycles against the loop model"). What is left of the difference
+is mostly the pump's charge per pulse, which loop_correction_ratio puts 13 to 16% under
+its DC current times the PFD's pulse, and which the model does not carry.
+
+Where each run serves
+~~~~~~~~~~~~~~~~~~~~~
+
+The specification lets two runs serve in place of the whole settling run where that takes
+over 30 minutes of CPU a corner. ``make loop-transistors`` ran the whole run once a corner
+(``loop --whole`` at bc3d2f1, extracted core, one ``signoff sim`` a corner, two at a time on
+a machine shared with other work):
+
+.. list-table:: Whole settling run, ``make loop-transistors`` (extracted core, bc3d2f1)
+   :header-rows: 1
+
+   * - Corner
+     - CPU of run ``whole`` (min)
+     - Rate (s a simulated ns)
+     - settle_cycles
+     - lock_phase_ps
+   * - typical
+     - 27.0
+     - 0.84
+     - 89
+     - 68.35
+   * - slow
+     - 17.1
+     - 0.86
+     - 52
+     - 105.50
+   * - fast
+     - 71.1
+     - 1.74
+     - 114
+     - 22.53
+
+The runs with the pump off add 2.4 to 4.5 minutes. CI runs at 1.5 to 1.7 times the CPU of
+a quiet machine, and the loop bench must stay within about 25 minutes of wall time at a
+corner, so the whole run would have to take under about 15 minutes to serve in CI. No
+corner does, so CI keeps the settling run and the ten cycles at every corner (``WHOLE_RUN``
+in the loop bench), and the bench prints which run its lock figures come from. ``make
+loop-transistors`` runs the whole run at typical, slow, fast and the two crossings
+whatever CI does, and records its figures, failures included, in the table "Whole
+transistor loop at every corner", with a plot of each corner's transient against the model
+(``doc/figures/loop_transistors.png``).
+
+The whole run leaves two things open. At slow the error stayed near 105 ps from the 36th
+to the 45th cycle and then fell again by about 1 ps a cycle, where the model, from the same
+preset, had come down to 49 ps. Twenty cycles within 20 ps stopped the run on that plateau,
+so lock_phase_ps there (105.50 ps) is over the 100 ps of lock_corners. A plateau in a loop
+of type 2 is what a slow frequency ramp gives, so the oscillator most likely still drifts
+after the 150 ns start at slow (the run with the pump off at typical drifted by 0.01% in
+10 ns before ``fast`` fell). At fast the whole run took 71.1 minutes, over the 30
+that the specification allows, and settled six cycles before the cap. The crossings hot and
+cold have not been run yet, and their columns of the table are empty.
 
 .. list-table:: Closed loop, bench ``loop`` (schematic, clean-clone CI run at commit b1593ee)
    :header-rows: 1

@@ -138,7 +138,8 @@ def rst(lines, rows):
     text += ("The loop bench's whole settling run (every block on transistors, extracted oscillator core,\n"
              "logic on Icarus) at the sign-off corners and the two crossings, run by signoff sim whatever\n"
              "CI runs at that corner. A figure that misses the limit of its CI row is marked with an\n"
-             "asterisk, and a failed run is marked as such. CPU is that of the settling run alone.\n\n")
+             "asterisk, a failed run is marked as such, and an empty cell is a corner not run. CPU is\n"
+             "that of the settling run alone, without the run with the pump off and the code search.\n\n")
     commits = sorted({line["commit"] for line in lines.values()})
     text += f"Run at commit {', '.join(commits)}.\n\n"
     text += ".. list-table::\n   :header-rows: 1\n\n   * - Figure\n     - Limit\n"
@@ -161,7 +162,7 @@ def rst(lines, rows):
     return text
 
 
-def plot(transients, target):
+def plot(transients, lines, target):
     """Phase error against time after the step at every corner, transistors against the model."""
     import matplotlib
     matplotlib.use("Agg")
@@ -177,7 +178,8 @@ def plot(transients, target):
         axis.set_xlabel("time after step (ns)", fontsize=8)
         axis.tick_params(labelsize=7)
         if table is None:
-            axis.text(0.5, 0.5, "run failed", transform=axis.transAxes, ha="center")
+            status = "run failed" if corner in lines else "not run"
+            axis.text(0.5, 0.5, status, transform=axis.transAxes, ha="center", fontsize=8)
             continue
         time_ns = table["time_s"] * 1e9
         axis.plot(time_ns, table["run_error_s"] * 1e12, "-", lw=1, label="transistors, extracted core")
@@ -209,7 +211,7 @@ def record(lines, run_commit):
     write_values(VALUES, lines)
     read_values(VALUES)
     TABLE.write_text(rst(lines, crossings.spec_rows()))
-    plot({corner: table for corner, table in transients.items() if table is not None}, PLOT)
+    plot({corner: table for corner, table in transients.items() if table is not None}, lines, PLOT)
 
 
 def run_corner(corner, run_commit):
@@ -224,12 +226,40 @@ def run_corner(corner, run_commit):
     return line
 
 
+def record_last(corners):
+    """Record the finished runs of CORNERS from their logs again, at the commit of the last launch.
+
+    A run still going has printed neither its figures nor its failure, and is left out.
+    """
+    run_commit = (OUT / "commit").read_text().strip()
+    lines = read_values(VALUES) if VALUES.exists() else {}
+    for corner in corners:
+        log = run_dir(corner) / "spec" / "loop" / corner / "command.log"
+        try:
+            line = {"corner": corner, **read_log(log), "commit": run_commit}
+        except ValueError:
+            print(f"loop at {corner}: not finished, left out", file=sys.stderr)
+            continue
+        if line["status"] == "ok" and transient(corner) is None:
+            line = {"corner": corner, "status": "failed", "commit": run_commit}
+        lines[corner] = line
+    if not lines:
+        print("no finished run to record", file=sys.stderr)
+        return 1
+    record(lines, run_commit)
+    return 1 if any(line["status"] != "ok" for line in lines.values()) else 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", type=int, default=2, help="corners run side by side")
     parser.add_argument("--corner", action="append", choices=CORNERS,
                         help="run only these corners and keep the recorded lines of the others")
+    parser.add_argument("--record-only", action="store_true",
+                        help="rewrite the table and the plot from the recorded lines and the last runs")
     args = parser.parse_args(argv)
+    if args.record_only:
+        return record_last(args.corner or CORNERS)
 
     CONFIG.parent.mkdir(parents=True, exist_ok=True)
     CONFIG.write_text(config())
@@ -237,6 +267,8 @@ def main(argv):
     if check.returncode:
         return check.returncode
     run_commit = crossings.commit()
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "commit").write_text(run_commit + "\n")
     lines = read_values(VALUES) if VALUES.exists() else {}
     lines = {corner: line for corner, line in lines.items() if corner not in (args.corner or CORNERS)}
 
