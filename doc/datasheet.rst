@@ -333,12 +333,26 @@ sensitivity and device noise, because ngspice has no periodic noise analysis.
 Plots
 -----
 
-The plots are drawn by ``doc/figures/datasheet_plots.py`` from the bench output of the same
-run as the tables.
+The plots below are drawn by ``doc/figures/datasheet_plots.py`` from the bench output of
+the same run as the tables. The tuning curves are the tuning bench's points at typical
+(extracted core). The lock transient is the loop bench's ten reference cycles at typical,
+every block on transistors with the extracted core, after the reference has come 1 ns
+late, against the loop model from the same preset and step.
 
 .. image:: figures/tuning_curves.png
 
 .. image:: figures/lock_transient.png
+
+The whole loop on transistors settling from the same step takes 17 to 71 minutes of CPU a
+corner, so it runs outside CI (``make loop-transistors``). Its transients at typical, slow
+and fast against the model are below, from that target's run, whose figures are recorded in
+"Whole transistor loop at every corner".
+
+.. image:: figures/loop_transistors.png
+
+The phase noise by source is the model's estimate at slow, in the loop and free running.
+The spread profile and spectrum come from the loop model at typical, and the spectrum is
+compared with integer mode in the same 100 kHz bins.
 
 .. image:: figures/phase_noise_by_source.png
 

@@ -78,4 +78,5 @@ def test_every_entry_of_the_datasheet_names_a_known_corner_and_kind():
     for entries in tables.SECTIONS.values():
         for entry in entries:
             assert set(entry.corners) <= set(tables.ALL)
-            assert entry.kind in ("model", "schematic", "extracted", "routed netlist")
+            assert entry.kind in ("model", "schematic", "extracted", "routed netlist",
+                                  "behavioural oscillator and divider fitted to the extracted core")

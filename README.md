@@ -25,9 +25,13 @@ hot (ff, 1.71 V, 125 C, low R and C) and cold (ff, 1.89 V, -40 C, high R and C).
 rows come from the two runs of the `loop` bench described in the design notes, section
 "Closing the loop": the settling run has a behavioural oscillator and divider fitted at that
 corner, and the ten-cycle run has every block on transistors, the extracted core among them,
-with the control logic through d_cosim. The model rows come from the `model` bench, which
-measures the blocks at its corner and runs the loop model from reset (see "Loop model").
-Rows that are not met or not built stand in `signoff/pending`.
+with the control logic through d_cosim. The whole loop on transistors, settling from a 1 ns
+step, takes 17 to 71 minutes of CPU a corner, too long for CI's 30 minutes, so it runs
+outside CI (`make loop-transistors`) and its figures are recorded in "Whole transistor loop
+at every corner". The model rows come from the `model` bench, which measures the blocks at
+its corner and runs the loop model from reset (see "Loop model"). Rows that are not met or
+not built stand in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same
+figures as an SoC integrator reads them, with the pins, registers and programming sequence.
 
 Every figure in the two tables below comes from the clean-clone CI run at commit ea5a2a8
 (`.ci/run` with an empty HOME), the crossings' from its `crossings` configuration. The model
@@ -160,7 +164,7 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 The other tools come with the machine: ngspice 45, Icarus Verilog 13, Verilator, yosys, OpenROAD-flow-scripts under `$FLOW_HOME` (the `flow` bench runs its stock flow on the control logic, see `doc/flow.rst`) and the SKY130 PDK under `$PDK_ROOT`. `scripts/setup.sh` checks for them and installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb and gdstk).
 
-Two more targets are not part of CI. `make crossings` runs the shortest benches at six more corner crossings, keeps their figures in the generated `doc/crossings_values.csv` and writes the generated table in `doc/crossings.rst` (`python3 scripts/crossings.py --bench NAME` runs one bench again and keeps the others' figures). `make lint` runs Verilator's lint and a latch-free yosys synthesis of the control logic (the unit tests run it too).
+Four more targets are not part of CI. `make loop-transistors` runs the whole transistor loop's settling run at every corner and writes the generated `doc/loop_transistors.csv`, `doc/loop_transistors.rst` and `doc/figures/loop_transistors.png` (`python3 scripts/loop_transistors.py --corner NAME` runs one corner again and keeps the others' lines). `make plots` draws the datasheet's plots from the bench output under `build/signoff` into `doc/figures/`, and `python3 doc/datasheet_tables.py build/signoff RUN doc/datasheet_values.rst` writes its tables of characteristics from the same output. `make crossings` runs the shortest benches at six more corner crossings, keeps their figures in the generated `doc/crossings_values.csv` and writes the generated table in `doc/crossings.rst` (`python3 scripts/crossings.py --bench NAME` runs one bench again and keeps the others' figures). `make lint` runs Verilator's lint and a latch-free yosys synthesis of the control logic (the unit tests run it too).
 
 ## Layout of the project
 
@@ -173,6 +177,12 @@ Two more targets are not part of CI. `make crossings` runs the shortest benches 
 | `bench/` | the command benches (`python3 bench/sscg.py BENCH`), their measurements and ngspice runner, and the plain ngspice decks |
 | `model/` | the loop model, the MASH model and the sizing tables |
 | `tests/` | unit tests; our own inputs in `tests/cases/` |
-| `doc/` | design notes, the spread, the design review and one note for each design failure in `doc/failures/` |
+| `doc/` | the datasheet, design notes, the spread, the design review and one note for each design failure in `doc/failures/` |
 | `layout/` | the gdstk scripts of the drawn oscillator core and of its resistors and MIM capacitors |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+
+## Later work
+
+A duty-cycle corrector at the output is the next block, as the specification plans. Until
+then the output's duty cycle rests on the converter's latch, which takes one edge from each
+side of the tank. After it come the jitter with margin, more drawn blocks and more modes.
