@@ -33,10 +33,10 @@ its corner and runs the loop model from reset (see "Loop model"). Rows that are 
 not built stand in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same
 figures as an SoC integrator reads them, with the pins, registers and programming sequence.
 
-Every figure in the two tables below comes from the clean-clone CI run at commit ea5a2a8
+Every figure in the two tables below comes from the clean-clone CI run at commit 96487e2
 (`.ci/run` with an empty HOME), the crossings' from its `crossings` configuration. The model
-bench's fits of the extracted core were refitted at a5e1a21, and that run's fresh fits match
-them at every corner.
+bench's fits of the extracted core were refitted after the tuning deck took the loop's loads,
+and that run's fresh fits match them at every corner.
 
 | Row | Limit | typical | slow | fast | hot | cold | Bench, kind |
 |---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ them at every corner.
 | logic_failures | 0 | 0 | | | | | `logic`, RTL on Icarus against the model's fits, 607749 checks with no listed miss |
 | logic_reset_unknowns | 0 | 0 | | | | | `logic`, RTL on Icarus |
 | duty (%) | 47 to 53 | 49.80 | 49.45 | 49.93 | | | `duty`, the extracted core driving the converter at the search's codes |
-| duty_mismatch (%), worst of 12 samples | 47 to 53 | 47.66 (the twelve give 47.66 to 51.32) | | | | | `duty`, as above, twelve fixed-seed samples at typical |
+| duty_mismatch (%), worst of 12 samples | 47 to 53 | 47.73 (the twelve give 47.73 to 50.99) | | | | | `duty`, as above, twelve fixed-seed samples at typical |
 | spread_down (%) | 0.45 to 0.55 | 0.5012 | 0.5017 | 0.5012 | 0.5017 | 0.4998 | `model`, the spread on the loop model at the measured blocks (see "Spread") |
 | spread_up (%) | at most 0.05 | 0.0043 | 0.0039 | 0.0048 | 0.0042 | 0.0050 | `model`, as above, the turn-offs included |
 | spread_rate (kHz) | 31.0 to 31.5 | 31.244 | 31.244 | 31.234 | 31.241 | 31.268 | `model`, as above |
@@ -95,8 +95,13 @@ The project's own rows, from the plan and the design review:
 | Shortest clk_out pulse with `en` toggling (% of period) | at least 45 | 49.74 | 49.47 | 49.60 | | | `gate`, with the output latch, schematic |
 | Oscillator cycles in each reference cycle | exactly 20 | 20 | 20 | 20 | | | `loop`, ten cycles on transistors |
 | First correction over the fall that the dn current and filter predict | 0.7 to 1.3 | 0.857 | 0.853 | 0.885 | | | `loop`, ten cycles on transistors |
-| Ten transistor cycles against the loop model (%) | at most 20 | 12.48 | 6.75 | 14.56 | | | `loop`, cycle by cycle from the same preset and 1 ns step, tuning bench's Kvco |
+| Ten transistor cycles against the loop model (%) | at most 20 | 12.48 | 6.75 | 14.57 | | | `loop`, cycle by cycle from the same preset and 1 ns step, tuning bench's Kvco |
 | Flops in the routed netlist | at least 400 | 564 | | | | | `flow`; a MASH folded by a constant fraction would leave 242 |
+| Divider codes from the MASH against the model, frac 0.5 and after a second reset at frac 0x555555 (cycles differing) | 0, over at least 48 cycles each | 0 of 48, 0 of 48 | 0 of 48, 0 of 48 | 0 of 48, 0 of 48 | | | `logic_cosim`, RTL on Icarus through d_cosim at the kit buffers |
+| p while reset is low; band and trim presets at the buffers | 4; 6 and 19 | 4; 6, 19 | 4; 6, 19 | 4; 6, 19 | | | `logic_cosim`, as above |
+| Residual phase error 4 us after a 1 ns step, behavioural loop (ps) | at most 100 | 3 | 9 | 1 | | | `loop_behavioural`, model blocks in ngspice |
+| Jump of vgm when `fast` falls (trim steps at mid code) | at most 0.25 | 0.074 | 0.086 | 0.051 | | | `vgm` |
+| Hysteresis of the monitor's high and low comparators (mV) | 30 to 50 | 41.2, 39.0 | 38.5, 36.8 | 43.3, 40.0 | | | `vctrl_mon` |
 
 Bold figures miss their row and stand in `signoff/pending`. The jitter estimate comes from
 32 charge kicks and `.noise` at eight points of the cycle (see "Noise"). On the extracted
@@ -131,12 +136,13 @@ load, 2.342 GHz with it), and the slow and fast
 Liberty timed in one run. The spread profile's add was rebuilt to meet that period (design
 failure "Spread profile too slow for the shortest ck_div period").
 
-The clean-clone run of `.ci/run` at commit ea5a2a8, with an empty HOME and a copy of the
+The clean-clone run of `.ci/run` at commit 96487e2, with an empty HOME and a copy of the
 locked limits beside the clone, ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for
 the main configuration and the crossings, whose every failure is on the pending list (the
-jitter, and Kvco at the hot crossing), and the four planted faults were caught. The 590
-unit tests passed. It took 21.4 minutes of wall time on 8 cores and 143.4 CPU minutes,
+jitter, and Kvco at the hot crossing), and the four planted faults were caught. The 633
+unit tests passed. It took 28.5 minutes of wall time on 8 cores and 184.6 CPU minutes,
 within the plan's 30 minutes and 200 CPU minutes (design failure "CI ran over its time").
+The loop bench at fast sets the wall time.
 
 ## Layout
 
