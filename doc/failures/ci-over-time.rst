@@ -374,3 +374,16 @@ CPU minutes of ngspice at the three corners. The
 clean-clone run at ea5a2a8 took 21.4 minutes of wall time on 8 cores and 143.4 CPU minutes
 (8527.9 s of user and 78.5 s of system time), within the plan's 30 minutes and 200 CPU
 minutes. sscg's rows took 1124 s and its faults 151 s, and crossings' rows 656 s.
+
+The tuning deck with the loop's loads
+-------------------------------------
+
+The tuning deck now loads the tank with the MMD's first cell, the PFD's clock buffer and
+the converter on the bias cell's i_buf, as the whole loop does. That makes every run of the
+deck about 45% dearer. The clean-clone run at 96487e2 took 28.5 minutes of wall time and
+184.6 CPU minutes (10961.9 s of user and 111.6 s of system time), within the plan's 30
+minutes and 200 CPU minutes but with less room than before. The ngspice CPU that the
+benches logged came to 146.2 minutes: 52.6 for the loop's three corners, 29.7 for the model
+benches, 28.1 for the pfd, 16.5 for tuning and 10.9 for duty's fifteen jobs. sscg's rows took
+1523 s, its faults 174 s and crossings' rows 920 s. The loop bench at fast (its settling run
+alone took 1106 s of wall time) sets the end of the run.
