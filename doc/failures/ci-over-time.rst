@@ -379,8 +379,9 @@ The tuning deck with the loop's loads
 -------------------------------------
 
 The tuning deck now loads the tank with the MMD's first cell, the PFD's clock buffer and
-the converter on the bias cell's i_buf, as the whole loop does. That makes every run of the
-deck about 45% dearer. The clean-clone run at 96487e2 took 28.5 minutes of wall time and
+the converter on the bias cell's i_buf, as the whole loop does. The tuning bench's ngspice
+CPU over its five corners rose from 13.2 minutes in the clean-clone run at 31e3e17 to 16.5
+minutes. The clean-clone run at 96487e2 took 28.5 minutes of wall time and
 184.6 CPU minutes (10961.9 s of user and 111.6 s of system time), within the plan's 30
 minutes and 200 CPU minutes but with less room than before. The ngspice CPU that the
 benches logged came to 146.2 minutes: 52.6 for the loop's three corners, 29.7 for the model
