@@ -701,4 +701,8 @@ allowance against pump mismatch, the filter's MIM area and the settling of a
 would take more than 30 minutes of CPU time. The first closed loop measured it:
 the whole loop on transistors runs at about 1.8 s of CPU a simulated nanosecond,
 so the settling run uses a behavioural oscillator and divider, as the
-specification allows (see the design notes).
+specification allows (see the design notes). With trtol 7 and KLU the whole
+settling run from a 1 ns step later took 27.0, 17.1 and 71.1 CPU minutes at
+typical, slow and fast on the extracted core (``make loop-transistors`` at
+bc3d2f1), and CI runs at 1.5 to 1.7 times a quiet machine's CPU, so CI keeps
+the two runs and the make target records the whole run.
