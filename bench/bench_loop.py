@@ -34,9 +34,10 @@ KICK = 0.2               # differential start of the tank, V
 CYCLES = 10
 STEP_MAX = 30e-12        # 33 points a VCO cycle
 
-# whole settling run: fast held high until vgm has settled with the tank running, five of its
-# fast time constants (17 to 27 ns) and more, as the sequencer holds it through the search
-FAST_HOLD = 150e-9
+# whole settling run: fast held high until the DAC's outputs have settled with the tank
+# running, as the sequencer holds it through the search. 150 ns, five of vgm's fast time
+# constants, left a drift of about 1 ps a cycle in the phase error at slow.
+FAST_HOLD = 600e-9
 SETTLE_BAND = 20e-12
 SETTLE_CAP = 120          # cycles after the step; a run that reaches it has not settled
 

@@ -343,10 +343,10 @@ late, against the loop model from the same preset and step.
 
 .. image:: figures/lock_transient.png
 
-The whole loop on transistors settling from the same step takes 17 to 71 minutes of CPU a
-corner, so it runs outside CI (``make loop-transistors``). Its transients at typical, slow
-and fast against the model are below, from that target's run, whose figures are recorded in
-"Whole transistor loop at every corner".
+The whole loop on transistors settling from the same step takes 24 to 71 minutes of CPU a
+corner, so it runs outside CI (``make loop-transistors``). Its transients at typical and
+slow against the model are below, from that target's runs, whose figures are recorded in
+"Whole transistor loop at every corner" with those of fast.
 
 .. image:: figures/loop_transistors.png
 

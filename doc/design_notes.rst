@@ -118,9 +118,9 @@ We closed the loop in four steps, each on the same filter of kit devices.
 4. **Whole settling run** (bench ``loop --whole``, run ``whole``). Every block is a
    transistor circuit, with the extracted core and the logic on Icarus, from preset codes
    and voltages to settled lock. It starts as the product does: ``fast`` stays high for
-   150 ns with the tank running, five of vgm's fast time constants (17 to 27 ns) and more,
-   and then falls, as the sequencer drops it at the hold release. A run with the pump off
-   from the same start (``free``, 170 ns) measures the frequency over its last 15 ns and
+   600 ns with the tank running, so that the DAC's outputs settle, and then falls, as the
+   sequencer drops it at the hold release. A run with the pump off from the same start
+   (``free``, 620 ns) measures the frequency over its last 15 ns and
    places the preset vctrl as in step 3. The run then pauses at a divider edge, and the
    reference comes 1 ns late on the next one. Once a reference cycle, a quarter period
    after the reference edge, ngspice takes the phase error of the last divider edge against
@@ -161,52 +161,53 @@ Where each run serves
 
 The specification lets two runs serve in place of the whole settling run where that takes
 over 30 minutes of CPU a corner. ``make loop-transistors`` ran the whole run once a corner
-(``loop --whole`` at bc3d2f1, extracted core, one ``signoff sim`` a corner, two at a time on
-a machine shared with other work):
+(``loop --whole``, extracted core, one ``signoff sim`` a corner, two at a time on a machine
+shared with other work). Typical and slow ran at 5471353 with ``fast`` held for 600 ns, as
+the loop bench now sets it, and fast at bc3d2f1 with 150 ns:
 
-.. list-table:: Whole settling run, ``make loop-transistors`` (extracted core, bc3d2f1)
+.. list-table:: Whole settling run, ``make loop-transistors`` (extracted core)
    :header-rows: 1
 
    * - Corner
+     - ``fast`` held (ns)
      - CPU of run ``whole`` (min)
-     - Rate (s a simulated ns)
      - settle_cycles
      - lock_phase_ps
    * - typical
-     - 27.0
-     - 0.84
-     - 89
-     - 68.35
+     - 600
+     - 38.4
+     - 87
+     - 70.92
    * - slow
-     - 17.1
-     - 0.86
-     - 52
-     - 105.50
+     - 600
+     - 24.2
+     - 51
+     - 93.40
    * - fast
+     - 150
      - 71.1
-     - 1.74
      - 114
      - 22.53
 
-The runs with the pump off add 2.4 to 4.5 minutes. CI runs at 1.5 to 1.7 times the CPU of
-a quiet machine, and the loop bench must stay within about 25 minutes of wall time at a
-corner, so the whole run would have to take under about 15 minutes to serve in CI. No
-corner does, so CI keeps the settling run and the ten cycles at every corner (``WHOLE_RUN``
-in the loop bench), and the bench prints which run its lock figures come from. ``make
-loop-transistors`` runs the whole run at typical, slow, fast and the two crossings
-whatever CI does, and records its figures, failures included, in the table "Whole
-transistor loop at every corner", with a plot of each corner's transient against the model
-(``doc/figures/loop_transistors.png``).
+The runs with the pump off add 2.4 to 9 minutes. With 150 ns held, typical took 27.0 and
+slow 17.1 minutes, at 0.84 and 0.86 s a simulated ns, and fast ran at 1.74 s. CI runs at
+1.5 to 1.7 times the CPU of a quiet machine, and the loop bench must stay within about 25
+minutes of wall time at a corner, so the whole run would have to take under about 15
+minutes to serve in CI. No corner does, and fast takes over the 30 minutes that the
+specification allows even on a quiet machine. CI therefore keeps the settling run and the
+ten cycles at every corner (``WHOLE_RUN`` in the loop bench), and the bench prints which
+run its lock figures come from. ``make loop-transistors`` runs the whole run at typical,
+slow, fast and the two crossings whatever CI does, and records its figures, failures
+included, in "Whole transistor loop at every corner", with a plot of each corner's
+transient against the model (``doc/figures/loop_transistors.png``).
 
-The whole run leaves two things open. At slow the error stayed near 105 ps from the 36th
-to the 45th cycle and then fell again by about 1 ps a cycle, where the model, from the same
-preset, had come down to 49 ps. Twenty cycles within 20 ps stopped the run on that plateau,
-so lock_phase_ps there (105.50 ps) is over the 100 ps of lock_corners. A plateau in a loop
-of type 2 is what a slow frequency ramp gives, so the oscillator most likely still drifts
-after the 150 ns start at slow (the run with the pump off at typical drifted by 0.01% in
-10 ns before ``fast`` fell). At fast the whole run took 71.1 minutes, over the 30
-that the specification allows, and settled six cycles before the cap. The crossings hot and
-cold have not been run yet, and their columns of the table are empty.
+With ``fast`` held for 150 ns the slow corner stopped at 105.50 ps, over the 100 ps of
+lock_corners, on a drift of about 1 ps a cycle that the DAC's filters let through after the
+short hold. Held for 600 ns the error stays within 92 to 93 ps from the 33rd cycle on
+(design failure "Whole transistor loop at slow stopped on a drift"). That static offset is
+larger than the model's (49 ps and falling) and the CI settling run's (54 ps), and we have
+not yet found why. The crossings hot and cold have not been run, and their columns of the
+table are empty.
 
 .. list-table:: Closed loop, bench ``loop`` (schematic, clean-clone CI run at commit b1593ee)
    :header-rows: 1

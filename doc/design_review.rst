@@ -702,7 +702,7 @@ would take more than 30 minutes of CPU time. The first closed loop measured it:
 the whole loop on transistors runs at about 1.8 s of CPU a simulated nanosecond,
 so the settling run uses a behavioural oscillator and divider, as the
 specification allows (see the design notes). With trtol 7 and KLU the whole
-settling run from a 1 ns step later took 27.0, 17.1 and 71.1 CPU minutes at
-typical, slow and fast on the extracted core (``make loop-transistors`` at
-bc3d2f1), and CI runs at 1.5 to 1.7 times a quiet machine's CPU, so CI keeps
-the two runs and the make target records the whole run.
+settling run from a 1 ns step later took 38.4, 24.2 and 71.1 CPU minutes at
+typical, slow and fast on the extracted core (``make loop-transistors``, see
+the design notes), and CI runs at 1.5 to 1.7 times a quiet machine's CPU, so CI
+keeps the two runs and the make target records the whole run.

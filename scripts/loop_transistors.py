@@ -178,14 +178,22 @@ def plot(transients, lines, target):
         axis.set_xlabel("time after step (ns)", fontsize=8)
         axis.tick_params(labelsize=7)
         if table is None:
-            status = "run failed" if corner in lines else "not run"
+            # a corner recorded by an earlier run of the script keeps its line but not its transient
+            if corner not in lines:
+                status = "not run"
+            elif lines[corner]["status"] == "ok":
+                status = f"transient of the run\nat {lines[corner]['commit']}\nnot kept"
+            else:
+                status = "run failed"
             axis.text(0.5, 0.5, status, transform=axis.transAxes, ha="center", fontsize=8)
             continue
         time_ns = table["time_s"] * 1e9
         axis.plot(time_ns, table["run_error_s"] * 1e12, "-", lw=1, label="transistors, extracted core")
         axis.plot(time_ns, table["model_error_s"] * 1e12, "--", lw=1, label="loop model")
     axes[0].set_ylabel("phase error (ps)", fontsize=8)
-    axes[0].legend(fontsize=7, loc="lower right")
+    drawn = [axis for axis in axes if axis.get_legend_handles_labels()[0]]
+    if drawn:
+        drawn[0].legend(fontsize=7, loc="lower right")
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)

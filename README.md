@@ -26,7 +26,7 @@ rows come from the two runs of the `loop` bench described in the design notes, s
 "Closing the loop": the settling run has a behavioural oscillator and divider fitted at that
 corner, and the ten-cycle run has every block on transistors, the extracted core among them,
 with the control logic through d_cosim. The whole loop on transistors, settling from a 1 ns
-step, takes 17 to 71 minutes of CPU a corner, too long for CI's 30 minutes, so it runs
+step, takes 24 to 71 minutes of CPU a corner, too long for CI's 30 minutes, so it runs
 outside CI (`make loop-transistors`) and its figures are recorded in "Whole transistor loop
 at every corner". The model rows come from the `model` bench, which measures the blocks at
 its corner and runs the loop model from reset (see "Loop model"). Rows that are not met or
