@@ -49,8 +49,8 @@ and that run's fresh fits match them at every corner.
 | spur (dBc) | at most -35 | -66.9 | -64.2 | -66.9 | | | `pump`, with the Kvco that it measures on the extracted core |
 | lock_time (us) | at most 20 | 14.00 | 13.92 | 14.62 | 14.06 | 14.20 | `model`, model from the measured blocks |
 | jitter (ps rms, 10 kHz to 25 MHz) | at most 10 (stretch 8), slow only | | **10.60** | | | | `model`, estimate from the simulated ISF, device noise and measured loop gain, extracted core |
-| lock_typical, lock_corners (ps) | at most 100 | 54.0 | 54.4 | 42.8 | | | `loop`, settling run |
-| step_agreement (%) | at most 20 | 6.53 | 6.50 | 10.50 | | | `loop` settling run against the model |
+| lock_typical, lock_corners (ps) | at most 100 | 53.77 | 54.53 | 43.05 | | | `loop`, settling run |
+| step_agreement (%) | at most 20 | 6.49 | 6.48 | 10.54 | | | `loop` settling run against the model |
 | power_analog (mW) | at most 24 | 8.47 | | | | | `loop`, ten cycles on transistors, extracted core |
 | power_logic (mW) | at most 24 | 4.30 | | | | | `flow`, routed netlist at typical, every net at half the clock rate (an upper bound) |
 | power_total (mW), goal | at most 24 | 12.77 | | | | | the two above |
