@@ -50,9 +50,9 @@ SETTLE_WINDOW = 20
 # make loop-transistors runs the whole run at every corner (--whole). Its CPU there, on a shared
 # machine, against the 15 minutes or so that keep the bench within 25 minutes of wall time in CI:
 WHOLE_RUN = {
-    "typical": False,   # 27.0 min, 89 cycles
-    "slow": False,      # 17.1 min, 52 cycles
-    "fast": False,      # 71.1 min, 114 cycles
+    "typical": False,   # 38.4 min, 87 cycles (27.0 min, 89 cycles with fast held 150 ns)
+    "slow": False,      # 24.2 min, 51 cycles (17.1 min, 52 cycles with 150 ns)
+    "fast": False,      # 71.1 min, 114 cycles with 150 ns
 }
 
 # The d_cosim devices make ngspice drop trtol to 1, so the transistor decks run with

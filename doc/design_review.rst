@@ -641,13 +641,17 @@ against the plant).
        pump and filter are compared.
      - moderate
      - A second agreement figure, the model's first ten cycles from the same
-       preset and step against the ten transistor cycles.
-     - An own row of 20% at every corner (``loop``).
-     - cycles_agreement 13.66, 8.36 and 12.54% at typical, slow and fast
-       (``loop`` at 0087e10, extracted core), with the model started at the
-       frequency that the run measured before the step, 0.06 to 0.11% above
-       1.0 GHz (design failure "Ten transistor cycles against the loop
-       model").
+       preset and step against the ten transistor cycles, and the whole
+       transistor settling run against the model on the same step.
+     - An own row of 20% at every corner (``loop``); the whole run in ``make
+       loop-transistors``, outside CI, held to the same 20%.
+     - cycles_agreement 12.48, 6.75 and 14.57% at typical, slow and fast
+       (clean-clone CI at 96487e2, extracted core), with the model started at
+       the frequency that the run measured before the step (design failure
+       "Ten transistor cycles against the loop model"). The whole settling run
+       gave step_error_pct 8.32 and 11.27% at typical and slow (600 ns hold)
+       and 14.98% at fast (150 ns hold), extracted core (table "Whole
+       transistor loop at every corner").
    * - M3
      - The logic bench ran on committed fits that nothing compared with CI's,
        so a block change with a stale table still passed.
