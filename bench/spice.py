@@ -124,13 +124,16 @@ def measures(log, names):
 
 # Runs side by side
 #
-# signoff runs each bench at each corner as one job, as many jobs at once as it has cores
-# (-j, every core by default), starts the next job as soon as one ends, and hands a job
-# nothing but OMP_NUM_THREADS=1. A bench may therefore count on one core only. A run that
-# it starts beside its first one takes a core that another job may hold, so each one waits
-# for a core that no bench holds. The cores are lock files in the machine's temporary
-# folder: a bench holds one for as long as its process lives, and one more for each run
-# beside its first. ngspice runs of deck benches hold none, but they are short.
+# signoff runs each bench at each corner as one job, as many jobs at once as its -j allows,
+# starts the next job as soon as one ends, and hands a job nothing but OMP_NUM_THREADS=1. A
+# bench may therefore count on one core only, and a run that it starts beside its first takes
+# a core from a pool. Under make test the pool is the folder SSCG_POOL, which holds a file for
+# each core that no job of any run can use: the cores left over once the runs have their
+# job slots, and the slots of each run that has ended. A run beside a bench's first one locks
+# such a file for as long as it lasts, so jobs and runs beside them never outnumber the cores.
+# Without SSCG_POOL (signoff sim while designing) the pool is the machine's cores as lock files
+# in its temporary folder: a bench holds one for as long as its process lives, and one more
+# for each run beside its first. ngspice runs of deck benches hold none there.
 CORES_DIR = Path(tempfile.gettempdir()) / "sscg-cores"
 POLL_S = 2.0
 _own = []
@@ -148,11 +151,29 @@ def cores(env=os.environ):
     return count
 
 
+def pool_folder(env=os.environ):
+    """The folder of free cores that make test keeps, or None outside it."""
+    folder = env.get("SSCG_POOL")
+    if not folder:
+        return None
+    folder = Path(folder)
+    if not folder.is_absolute() or not folder.is_dir():
+        raise SpiceError(f"SSCG_POOL must be an existing folder given by its full path, not {str(folder)!r}")
+    return folder
+
+
+def pool_files():
+    folder = pool_folder()
+    if folder is not None:
+        return sorted(folder.glob("core*"))
+    CORES_DIR.mkdir(parents=True, exist_ok=True)
+    return [CORES_DIR / f"core{index}" for index in range(cores())]
+
+
 def take_core():
     """Lock one free core of the pool, or return None when every one is held."""
-    CORES_DIR.mkdir(parents=True, exist_ok=True)
-    for index in range(cores()):
-        handle = open(CORES_DIR / f"core{index}", "a")
+    for path in pool_files():
+        handle = open(path, "a")
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:
@@ -163,10 +184,13 @@ def take_core():
 
 
 def hold_own_core():
-    """Hold the core that signoff gave this bench, once, for the life of the process."""
+    """Hold the core that signoff gave this bench, once, for the life of the process.
+
+    Under make test that core is the job's slot, which is never in the pool.
+    """
     with _own_lock:
         if not _own:
-            _own.append(take_core())
+            _own.append(None if pool_folder() is not None else take_core())
 
 
 def side_by_side(tasks):

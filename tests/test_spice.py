@@ -60,6 +60,7 @@ def pool(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "_own", [])
     monkeypatch.setattr(spice, "POLL_S", 0.05)
     monkeypatch.setenv("SSCG_CORES", "3")
+    monkeypatch.delenv("SSCG_POOL", raising=False)
     return tmp_path / "cores"
 
 
@@ -162,3 +163,58 @@ def test_fatal_lines():
     assert spice.FATAL.search(stale)
     assert spice.FATAL.search("Error: no such vector v(foo)\n")
     assert not spice.FATAL.search("Override trtol to 7 for xspice 'A' devices\nerror = 0\n")
+
+
+@pytest.fixture
+def make_pool(tmp_path, monkeypatch):
+    """make test's pool folder with COUNT free cores."""
+    def build(count):
+        folder = tmp_path / "free"
+        folder.mkdir()
+        for index in range(count):
+            (folder / f"core.unit.{index}").touch()
+        monkeypatch.setenv("SSCG_POOL", str(folder))
+        monkeypatch.setattr(spice, "_own", [])
+        monkeypatch.setattr(spice, "POLL_S", 0.05)
+        return folder
+    return build
+
+
+def test_pool_of_make_test_takes_only_its_free_cores(make_pool):
+    make_pool(2)
+    load = Load()
+    assert spice.side_by_side([load.task(k) for k in range(5)]) == list(range(5))
+    assert load.most == 3                 # the job's own slot and the two free cores
+    assert spice._own == [None]
+
+
+def test_empty_pool_of_make_test_runs_one_after_another(make_pool):
+    make_pool(0)
+    load = Load()
+    spice.side_by_side([load.task(k) for k in range(3)])
+    assert load.most == 1
+
+
+def test_pool_of_make_test_takes_a_core_added_when_a_run_ends(make_pool):
+    folder = make_pool(0)
+    load = Load()
+    threading.Timer(0.2, (folder / "core.crossings.0").touch).start()
+    spice.side_by_side([load.task(k, seconds=0.6) for k in range(3)])
+    assert load.most == 2
+
+
+def test_pool_of_make_test_leaves_the_machine_pool_alone(make_pool, pool):
+    make_pool(1)
+    held = hold(pool, 3)                  # every core of the machine pool held elsewhere
+    load = Load()
+    spice.side_by_side([load.task(k) for k in range(2)])
+    assert load.most == 2
+    for handle in held:
+        handle.close()
+
+
+@pytest.mark.parametrize("value", ["build/cores", "/no/such/folder"])
+def test_garbled_pool_folder_fails(monkeypatch, value):
+    monkeypatch.setenv("SSCG_POOL", value)
+    with pytest.raises(spice.SpiceError, match="SSCG_POOL"):
+        spice.pool_folder()
