@@ -3,7 +3,9 @@
 
 import importlib
 import os
+import resource
 import sys
+import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -23,11 +25,21 @@ def main(argv):
         print(f"usage: sscg.py {{{'|'.join(BENCHES)}}} [{'|'.join(OPTIONS)}]", file=sys.stderr)
         return 2
     bench = importlib.import_module(f"bench_{argv[1]}")
+    start = time.monotonic()
     try:
         return bench.main(os.environ, **options)
     except Exception as error:  # any failure voids the run and prints no figure
         print(f"{argv[1]}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
+    finally:
+        print(f"# bench {argv[1]}: {cpu_seconds():.1f} s CPU, {time.monotonic() - start:.1f} s wall", flush=True)
+
+
+def cpu_seconds():
+    """CPU of this process, its threads and every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 if __name__ == "__main__":
