@@ -37,10 +37,11 @@ AC_POINTS = 10          # a decade
 AC_TOLERANCE = 0.03     # fitted against measured |Z|
 
 # PFD: three cycles at zero, then the divider late and early by PFD_OFFSET while clk_fb, at
-# 0.99875 GHz, slips by a PFD_STEPS-th of its period each reference cycle
+# 0.9975 GHz, slips by a PFD_STEPS-th of its period each reference cycle. clk_fb's edges take
+# most of the run's CPU, so the phases are 50 ps apart rather than 25 ps.
 PFD_ZERO = 3
 PFD_OFFSET = 2.5e-9
-PFD_STEPS = 40
+PFD_STEPS = 20
 PFD_FEEDBACK_PERIOD = bench_pfd.PERIOD / (20 - 1 / PFD_STEPS)
 
 
@@ -233,31 +234,36 @@ def counter_figures(flags, offset=PFD_OFFSET, steps=PFD_STEPS, period=PFD_FEEDBA
 
 
 def measure_pfd(env, workdir):
-    vdd = spice.corner(env)["vdd"]
     spice.run(bench_pfd.deck(env, [0.0] * PFD_ZERO), workdir, "pfd")
     t, (up, dn, _, _) = measure.load_wrdata(workdir / "pfd.dat", 4)
-    figures = pfd_figures(t, up, dn, vdd)
+    return pfd_figures(t, up, dn, spice.corner(env)["vdd"])
 
+
+def measure_counter(env, workdir):
     offsets = [0.0] * PFD_ZERO + [PFD_OFFSET] * PFD_STEPS + [-PFD_OFFSET] * PFD_STEPS
     spice.run(bench_pfd.deck(env, offsets, feedback_period=PFD_FEEDBACK_PERIOD, max_step=bench_pfd.SWEEP_MAX_STEP),
-              workdir / "counter", "counter")
-    t, (_, _, flag, _) = measure.load_wrdata(workdir / "counter" / "pfd.dat", 4)
-    figures.update(counter_figures(bench_pfd.flags(t, flag, vdd, len(offsets))))
-    return figures
+              workdir, "counter")
+    t, (_, _, flag, _) = measure.load_wrdata(workdir / "pfd.dat", 4)
+    return counter_figures(bench_pfd.flags(t, flag, spice.corner(env)["vdd"], len(offsets)))
 
 
 def measure_blocks(env):
     """Every figure of the fit table at this corner, the codes' frequency and their Kvco: the
-    core's runs beside the other blocks'."""
+    core's runs, the counter run and the other blocks' runs side by side."""
     where = spice.corner(env)["dir"]
-    figures = {}
 
     def others():
+        figures = {}
         for job in (pump_currents, measure_filter, measure_vgm, measure_bias, measure_pfd):
             figures.update(job(env, where / job.__name__))
+        return figures
 
-    (core, f_codes, gains), _ = spice.side_by_side([lambda: search_figures(Core(env, where / "tuning")), others])
+    # the counter run is the longest, so it starts first
+    counter, (core, f_codes, gains), figures = spice.side_by_side([
+        lambda: measure_counter(env, where / "measure_pfd" / "counter"),
+        lambda: search_figures(Core(env, where / "tuning")), others])
     figures.update(core)
+    figures.update(counter)
     return figures, f_codes, gains
 
 

@@ -28,13 +28,14 @@ KICK_STEP_V = 0.1
 KICK_EDGE = 10e-12
 KICK_GAP_CYCLES = 5      # cycles between kicks, for the amplitude to settle
 SLIP = (math.sqrt(5) - 1) / 2
-START = 20e-9            # first kick, after start-up
+START = 12e-9            # first kick, after the swing has settled (by 10 ns at slow)
 STEP = 5e-12             # 200 steps a cycle
 LOOK = 2                 # cycles averaged just before the next kick
 SETTLED = 0.01           # swing drift allowed over the unkicked run
 
 BIAS_POINTS = 8
 VGM_STEP = 0.01          # V, for df/dvgm
+FREQUENCY_PART = 3       # runs of the slope cases in one deck, so that the decks can go side by side
 HOLD_HENRY = 1e9         # DC hold of an inner node that is open from 1 kHz up
 NOISE_PER_DECADE = 6
 NOISE_FREQS = 10 ** (4 + np.arange(4 * NOISE_PER_DECADE + 1) / NOISE_PER_DECADE)   # 10 kHz to 100 MHz
@@ -126,7 +127,7 @@ Rkickn ksrcn kinn 50
 XCkickn outn kinn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .ic v(outp)={common + core_deck.KICK / 2:.3f} v(outn)={common - core_deck.KICK / 2:.3f}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -143,12 +144,13 @@ def isf_deck(env, at, stop, save=None, kicks_p=QUIET, kicks_n=QUIET):
     return text + ".endc\n.end\n"
 
 
-def frequency_deck(env, at, cases):
-    """Short runs at the gate offsets of CASES, one list of tail offsets a run."""
+def frequency_deck(env, at, cases, first=0):
+    """Short runs at the gate offsets of CASES, one list of tail offsets a run, their files
+    numbered from FIRST."""
     text = spice.head(env, "vco_core, frequency against the gate of each tail",
                       core_deck.absent(env, core_deck.LOAD_CELLS))
     text += fixture(env, at)
-    for index, offsets in enumerate(cases):
+    for index, offsets in enumerate(cases, first):
         for tail, (bias, offset) in enumerate(zip(at.core.biases, offsets)):
             text += f"alter V{bias}_t{tail} dc = {bias_level(at, bias) + offset:.6f}\n"
         text += f"tran {core_deck.STEP:.3g} {core_deck.STOP:.3g} 0 {core_deck.STEP:.3g}\n"
@@ -574,7 +576,9 @@ def estimate(env, band, trim, params, on_time):
     # df/dvgm, then .noise at each bias point, the tails, the vgm path and the pump
     idle_tails = {k for k, tail in enumerate(core.tails) if idle(tail, mean, vdd)}
     cases = sensitivity_cases(core.biases, idle_tails)
-    jobs = [(frequency_deck(env, at, cases), workdir / "freq", "freq")]
+    parts = range(0, len(cases), FREQUENCY_PART)
+    jobs = [(frequency_deck(env, at, cases[k:k + FREQUENCY_PART], k), workdir / "freq", f"freq{k // FREQUENCY_PART}")
+            for k in parts]
     jobs += [(core_noise_deck(env, at, point, f0), workdir / f"bias{k}", f"bias{k}") for k, point in enumerate(points)]
     jobs += [(tail_noise_deck(env, at, mean), workdir / "tails", "tails"),
              (vgm_noise_deck(env, trim, core), workdir / "vgm", "vgm"),

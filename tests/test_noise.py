@@ -216,6 +216,19 @@ def test_tail_and_bias_decks_follow_each_tail_port():
     assert "alter Vvgm_t0 dc = 0.850000" in runs and "alter Vvpair_t1 dc = 0.630000" in runs
 
 
+def test_slope_decks_split_keep_the_file_numbers():
+    at = setting()
+    part = noise.frequency_deck(ENV, at, [[0.0, noise.VGM_STEP], [noise.VGM_STEP, 0.0]], 3)
+    assert "wrdata freq3.dat" in part and "wrdata freq4.dat" in part and "freq0.dat" not in part
+    assert "alter Vvpair_t1 dc = 0.630000" in part and "alter Vvgm_t0 dc = 0.860000" in part
+
+
+def test_transient_decks_use_klu():
+    at = setting()
+    for deck in (noise.isf_deck(ENV, at, 50e-9), noise.frequency_deck(ENV, at, [[0.0, 0.0]])):
+        assert ".options method=trap klu" in deck
+
+
 def test_tail_with_an_open_switch_is_left_out():
     at = setting()
     tails = noise.tail_noise_deck(ENV, at, {"outp": 1.3, "outn": 0.004})
