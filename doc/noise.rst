@@ -28,7 +28,7 @@ through a 4 um2 MIM capacitor. The outn side has the same capacitor behind its o
 alike. Each step of 0.1 V with a 10 ps edge puts
 1.12 to 1.14 fC into the tank, about 1% of its charge swing.
 
-One transient carries 32 kicks, 5.6 cycles apart after 20 ns of start-up, and a
+One transient carries 32 kicks, 5.6 cycles apart after 12 ns of start-up, and a
 second, identical run without kicks is the reference. The two runs share their
 zero crossings of outp - outn until the first kick, and each kick's phase step is
 the change in the mean crossing delay, read over the two cycles just before the
@@ -233,6 +233,16 @@ run's ``noise_spectra.csv``. With the MMD's first cell and the PFD's clock buffe
 the estimate and its shares stayed the same (10.6 ps, oscillator 46.4%, vgm path 24.6%,
 vpair path 28.1%, ``signoff sim signoff/sscg.toml model --corner slow`` at 9db035b,
 extracted core): the converter's stages keep clk_fb's load off the tank.
+
+The transients of the estimate now use KLU, and the first kick comes at 12 ns instead of
+20 ns, because the swing is within 0.03% of its final value by 10 ns at slow. With both
+changes the estimate gives 10.59 ps against 10.60 ps (``signoff sim signoff/sscg.toml model
+--corner slow`` at 30371bd, extracted core, band 13, trim 16), and every group's share stays
+within 0.11 points. The frequency under the kicks reads 0.9923 GHz instead of 0.9928 GHz,
+because the period still drifts by about 0.5 ps between 12 and 20 ns. The ISF rms moved from
+8.154 to 8.139 mrad/fC and the linearity check from 3.02% to 3.03%. The symmetry check moved
+from 4.6% to 3.5%, which we take as the spread of its eight kicks against the fitted ISF. The
+estimate's own runs took 225 s of CPU instead of 361 s.
 
 .. figure:: figures/phase_noise_by_source.png
 
