@@ -4,12 +4,16 @@ import numpy as np
 
 import measure
 import spice
-from core_deck import LOCK_HZ, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core, deck, find_codes
+from core_deck import LOCK_HZ, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core, deck, kvco, lock_codes, walk_codes
 
 SETTLE = 8e-9           # kick, tank amplitude and the coupling caps' bias
 CYCLES = 22             # whole periods counted after SETTLE
 TOLERANCE = 0.01        # of LOCK_HZ, for the frequency the duty cycle is taken at
 PROBES = "v(clk_out) v(outp) v(outn)"
+
+# Band and trim that the search finds for 1.0 GHz at each corner, where the walk starts.
+# A wrong entry costs a few more points, never other codes.
+STARTS = {"typical": (4, 15), "slow": (13, 16), "fast": (1, 17)}
 
 
 def duty_over(t, clk, level, start, cycles):
@@ -51,14 +55,17 @@ def main(env):
     core = Core(env, workdir)
 
     # the search's codes, then vctrl along Kvco onto 1.0 GHz
-    band, trim, frequency, kvco = find_codes(env, workdir, LOCK_HZ, core)
-    vctrl = control_voltage(frequency, kvco)
+    start = STARTS.get(spice.corner(env)["name"])
+    band, trim = walk_codes(core, start) if start else lock_codes(core)
+    frequency = core.frequency(band, trim, VCTRL_MID)
+    slope = kvco(core, band, trim, VCTRL_MID)
+    vctrl = control_voltage(frequency, slope)
     duty, frequency = run(env, workdir, band, core.levels[trim], vctrl, "duty")
 
     # The slope is taken 0.1 V either side of 0.85 V, so a far vctrl can miss by more
     # than the tolerance. One more step from the measured frequency brings it in.
     if abs(frequency / LOCK_HZ - 1) > TOLERANCE:
-        vctrl = control_voltage(frequency, kvco, vctrl)
+        vctrl = control_voltage(frequency, slope, vctrl)
         duty, frequency = run(env, workdir, band, core.levels[trim], vctrl, "duty_again")
     if abs(frequency / LOCK_HZ - 1) > TOLERANCE:
         raise measure.MeasureError(f"clk_out at {frequency / 1e9:.4f} GHz, more than "

@@ -339,6 +339,89 @@ def find_codes(env, workdir, target_hz=LOCK_HZ, core=None):
     return band, trim, core.frequency(band, trim, VCTRL_MID), kvco(core, band, trim, VCTRL_MID)
 
 
+class Fold(measure.MeasureError):
+    pass
+
+
+def walk(found, start, top, target, step=None):
+    """search's code for TARGET from FOUND, a dict of code to frequency, walking from START.
+
+    Returns (code, None) once FOUND decides it, else (None, the next code to measure). The
+    next code lies on the line through the two known codes nearest TARGET, or STEP Hz a code
+    from a single known one, or next to it. Where the frequency rises with the code, the walk
+    ends on the code that search gives. Known codes that do not rise raise Fold.
+    """
+    codes = sorted(found)
+    for lower, upper in zip(codes[:-1], codes[1:]):
+        if found[upper] <= found[lower]:
+            raise Fold(f"code {upper} is not above code {lower}")
+    if not codes:
+        return None, start
+
+    slow = [c for c in codes if found[c] <= target]
+    fast = [c for c in codes if found[c] > target]
+    below = slow[-1] if slow else -1
+    above = fast[0] if fast else top + 1
+    if below == top:
+        return top, None
+    if above == 0:
+        return 0, None
+    if above == below + 1:
+        # the nearer of the last slow and fast codes, the slow one on a tie, as in search
+        nearer_above = found[above] - target < target - found[below]
+        return (above if nearer_above else below), None
+
+    # aim between the known codes that bracket the target
+    nearest = sorted(codes, key=lambda c: abs(found[c] - target))[:2]
+    if len(nearest) == 2:
+        low, high = sorted(nearest)
+        aim = low + (target - found[low]) * (high - low) / (found[high] - found[low])
+    elif step and step > 0:
+        aim = nearest[0] + (target - found[nearest[0]]) / step
+    else:
+        aim = nearest[0] + (1 if found[nearest[0]] <= target else -1)
+    return None, min(max(int(np.floor(aim)), below + 1), above - 1)
+
+
+def walk_codes(core, start, target_hz=LOCK_HZ):
+    """lock_codes from the band and trim of START, walking the band at mid trim and the trim in
+    the band reached so far, one point of each a run.
+
+    A fold on the way falls back to lock_codes, since the walk then need not end where the
+    search does.
+    """
+    band, trim = start
+    for _ in range(len(BANDS) + len(TRIMS)):
+        at_mid = {b: core.known[(b, MID_TRIM, VCTRL_MID)] for b in BANDS if (b, MID_TRIM, VCTRL_MID) in core.known}
+        try:
+            found_band, next_band = walk(at_mid, band, max(BANDS), target_hz)
+            here = found_band
+            if here is None:
+                here = min(at_mid, key=lambda b: abs(at_mid[b] - target_hz)) if at_mid else band
+            trims = {t: core.known[(here, t, VCTRL_MID)] for t in TRIMS if (here, t, VCTRL_MID) in core.known}
+            found_trim, next_trim = walk(trims, trim, max(TRIMS), target_hz, trim_step(core))
+        except Fold:
+            return lock_codes(core, target_hz)
+        if found_band is not None and found_trim is not None:
+            return found_band, found_trim
+        # in a band not yet decided the trim only starts or steps next to a known code
+        asks = []
+        if next_band is not None:
+            asks.append((next_band, MID_TRIM, VCTRL_MID))
+        if next_trim is not None and (found_band is not None or not trims or
+                                      {next_trim - 1, next_trim + 1} & set(trims)):
+            asks.append((here, next_trim, VCTRL_MID))
+        core.frequencies(asks)
+    raise measure.MeasureError(f"no codes for {target_hz / 1e9:g} GHz after {len(BANDS) + len(TRIMS)} steps")
+
+
+def trim_step(core):
+    """Mean frequency step of one trim code at vctrl 0.85 V over the adjacent codes known, or None."""
+    steps = [f - core.known[(b, t - 1, v)] for (b, t, v), f in core.known.items()
+             if v == VCTRL_MID and (b, t - 1, v) in core.known]
+    return sum(steps) / len(steps) if steps else None
+
+
 def bias_lines():
     """The bias cell as the pump sees it, with its other sinks returned to vdd."""
     return """

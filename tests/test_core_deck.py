@@ -121,3 +121,95 @@ def test_noise_fixture_has_the_decks_loads(tmp_path):
     import noise
     env = cells_env(tmp_path, ["vco_core", "cml2cmos", "bias", "mmd_cell_tspc", "sky130_fd_sc_hd__buf_1"])
     assert core_deck.load_lines(env, "vdd") in noise.load_lines(env)
+
+
+# walk from known codes
+
+def rising(code):
+    return 0.8e9 + 0.02e9 * code
+
+
+def walk_to_the_end(frequency, start, top, target):
+    found = {}
+    while True:
+        code, ask = core_deck.walk(found, start, top, target)
+        if code is not None:
+            return code, len(found)
+        found[ask] = frequency(ask)
+
+
+@pytest.mark.parametrize("target", [0.5e9, 0.85e9, 1.0e9, 1.009e9, 1.011e9, 1.01e9, 5.0e9])
+def test_walk_ends_where_the_search_does_from_any_start(target):
+    searched = core_deck.search(rising, 5, target)
+    for start in range(32):
+        assert walk_to_the_end(rising, start, 31, target)[0] == searched
+
+
+def test_walk_from_the_right_code_needs_two_points():
+    assert walk_to_the_end(rising, 10, 31, 1.009e9) == (10, 2)
+    assert walk_to_the_end(rising, 11, 31, 1.011e9) == (11, 2)
+    assert walk_to_the_end(rising, 11, 31, 1.009e9) == (10, 2)
+
+
+def test_walk_aims_along_the_line_of_its_points():
+    assert walk_to_the_end(rising, 0, 31, 1.009e9) == (10, 4)
+    assert core_deck.walk({0: rising(0)}, 0, 31, 1.009e9, step=0.02e9) == (None, 10)
+    assert core_deck.walk({0: rising(0)}, 0, 31, 1.009e9) == (None, 1)
+    assert core_deck.walk({30: rising(30), 31: rising(31)}, 30, 31, 1.009e9) == (None, 10)
+
+
+def test_walk_on_a_falling_line_is_a_fold():
+    with pytest.raises(core_deck.Fold):
+        walk_to_the_end(lambda code: 1.5e9 - 0.02e9 * code, 10, 31, 1.0e9)
+    with pytest.raises(core_deck.Fold):
+        core_deck.walk({4: 1.0e9, 5: 1.0e9}, 4, 15, 1.01e9)
+    with pytest.raises(core_deck.Fold):
+        core_deck.walk({5: 1.0e9, 9: 0.9e9}, 5, 15, 1.01e9)
+
+
+class LineCore:
+    """Frequencies of a core whose band and trim both raise it, counted by round."""
+
+    def __init__(self, fold_band=None):
+        self.known = {}
+        self.rounds = []
+        self.fold_band = fold_band
+
+    def frequency_of(self, band, trim, vctrl):
+        if band == self.fold_band:
+            band += 2
+        return 0.5e9 + 0.1e9 * band + 0.004e9 * trim + 0.1e9 * (vctrl - 0.85)
+
+    def frequencies(self, points):
+        todo = [p for p in dict.fromkeys(points) if p not in self.known]
+        if todo:
+            self.rounds.append(todo)
+            self.known.update((p, self.frequency_of(*p)) for p in todo)
+        return [self.known[p] for p in points]
+
+
+@pytest.mark.parametrize("start", [(4, 15), (4, 20), (7, 3), (0, 0), (15, 31)])
+@pytest.mark.parametrize("target", [0.963e9, 0.9e9, 1.3e9, 0.4e9, 2.0e9])
+def test_walk_codes_match_the_search(start, target):
+    assert core_deck.walk_codes(LineCore(), start, target) == core_deck.lock_codes(LineCore(), target)
+
+
+def test_walk_codes_from_the_right_codes_take_two_rounds():
+    core = LineCore()
+    assert core_deck.walk_codes(core, (4, 16), 0.963e9) == (4, 16)
+    assert core.rounds == [[(4, 16, 0.85)], [(3, 16, 0.85), (4, 15, 0.85)]]
+    core = LineCore()
+    assert core_deck.walk_codes(core, (4, 15), 0.963e9) == (4, 16)
+    assert core.rounds == [[(4, 16, 0.85), (4, 15, 0.85)], [(3, 16, 0.85)]]
+
+
+def test_walk_codes_take_the_trim_step_into_a_new_band():
+    core = LineCore()
+    assert core_deck.walk_codes(core, (5, 15), 0.963e9) == (4, 16)
+    assert len(core.rounds) == 3 and sum(len(points) for points in core.rounds) == 5
+
+
+def test_walk_codes_fall_back_to_the_search_on_a_fold():
+    core = LineCore(fold_band=3)
+    assert core_deck.walk_codes(core, (4, 16), 0.963e9) == core_deck.lock_codes(LineCore(fold_band=3), 0.963e9)
+    assert (8, 16, 0.85) in core.known
