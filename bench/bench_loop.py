@@ -23,7 +23,6 @@ SETTLE_STEP_MAX = 50e-12
 STEP_AT = 25e-9          # first compared divider edge of the settling run; the reference moves late here
 PRIME_WIDTH = 1e-9       # reference pulses that clear the PFD before the step
 DIVIDER_SHARPNESS = 100
-CLOCK_SHARPNESS = 5       # edges about 70 ps wide at 1 GHz
 STEP_TOLERANCE = 0.3e-9  # first compared error of the settling run against -SHIFT
 WARMUP = 6e-9            # oscillator and divider start with the pump off
 FAST_OFF = 5e-9          # vgm is preset at the DAC's level; the run with the pump off sees what start-up leaves
@@ -316,13 +315,9 @@ Bedge divider_out 0 V = {vdd / 2} * (1 + tanh({DIVIDER_SHARPNESS} * sin({2 * np.
 Rdivider divider_out divider_in 50
 xdivider_buffer divider_in 0 0 vdd vdd ck_div sky130_fd_sc_hd__buf_2
 
-* clk_fb for the PFD's edge counter, a stand-in: the oscillator's phase taken as the divider's
-* times its ratio, which holds while the ratio stays put, as it does in integer mode. Its edges
-* fall on the divider's, with no MMD latency between them.
-Bclock clock_out 0 V = {vdd / 2} * (1 + tanh({CLOCK_SHARPNESS} * sin({2 * np.pi:.9f} * v(divider_phase)
-+ * (16 + floor((8*v(p3) + 4*v(p2) + 2*v(p1) + v(p0))/{vdd} + 0.5)))))
-Rclock clock_out clock_in 50
-xclock_buffer clock_in 0 0 vdd vdd clk_fb sky130_fd_sc_hd__buf_2
+* clk_fb held low through a kit buffer. Nothing in this run reads phase_err, and a 1 GHz
+* edge here would hold the time step to tens of ps for the whole run.
+xclock_buffer tie_low 0 0 vdd vdd clk_fb sky130_fd_sc_hd__buf_2
 
 * Two reference pulses and then the divider's first edge leave the PFD cleared, whatever
 * state its operating point took, before the pump turns on. A lone pair of edges cannot:
