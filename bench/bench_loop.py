@@ -19,7 +19,15 @@ RATIO = 20
 SHIFT = 1e-9
 EDGE = 100e-12
 SETTLE_STOP = 2.0e-6
-SETTLE_STEP_MAX = 50e-12
+
+# The kit cells' gate charges are a few fC, under ngspice's default chgtol of 10 fC, so the
+# step control hardly saw the divider's edge and only the step limit resolved it. At the
+# default a 100 ps limit moved the settling run's phase-error samples by up to 20 ps against
+# a 20 ps run. With chgtol at 1 fC the step control finds the edges itself: over the first
+# 300 ns at typical, 100 ps stayed within 3 ps of a 20 ps run, at less CPU than 50 ps without.
+SETTLE_STEP_MAX = 100e-12
+SETTLE_CHGTOL = 1e-15
+
 STEP_AT = 25e-9          # first compared divider edge of the settling run; the reference moves late here
 PRIME_WIDTH = 1e-9       # reference pulses that clear the PFD before the step
 DIVIDER_SHARPNESS = 100
@@ -58,8 +66,7 @@ WHOLE_RUN = {
 # trtol 7 and KLU, at under half the CPU. A 30 ps step limit moves the oscillator's period
 # by 0.1% against 20 ps, which the run with the pump off takes into the lock voltage: the
 # ten cycles' phase errors then stay within 5 ps of a 20 ps run. The settling deck takes
-# KLU alone: against a run with a 20 ps limit its phase-error samples stayed within 4 ps at
-# 50 ps, but moved by up to 20 ps at 100 or 200 ps, 26 ps with bypass and 60 ps with trtol 7.
+# KLU alone, because bypass moved its phase-error samples by 26 ps and trtol 7 by 60 ps.
 XTRTOL = 7
 
 FILTER_HZ = (270e3, 1e9)  # near the zero, where R shows, and where C2 alone does
@@ -324,7 +331,7 @@ xclock_buffer tie_low 0 0 vdd vdd clk_fb sky130_fd_sc_hd__buf_2
 * from up set it leaves up set again.
 .ic v(vctrl)={vlock:.4f} v(xcp.dummy)={vlock:.4f} v(divider_phase)={1 - divider_start / period:.6f}
 .ic {presets(levels, "")} v(vvar)={levels['bias_vvar']:.4f}
-.options method=trap klu
+.options method=trap klu chgtol={SETTLE_CHGTOL:.0e}
 .control
 set num_threads=1
 set wr_singlescale
