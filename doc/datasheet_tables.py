@@ -34,69 +34,79 @@ class Entry:
     corners: tuple = ALL
     digits: int = 2
     scale: float = 1.0
+    limit: str = ""
+    column: str = ""            # the column of a figure that one corner's run prints for another condition
 
 
 SECTIONS = {
     "Frequency and tuning": [
         Entry("Lowest frequency, bottom band and trim", "vctrl 0.45 V", "GHz", "tuning", "range_low_ghz",
-              "extracted", digits=3),
+              "extracted", digits=3, limit="at most 0.85"),
         Entry("Highest frequency, top band and trim", "vctrl 1.25 V", "GHz", "tuning", "range_high_ghz",
-              "extracted", digits=3),
+              "extracted", digits=3, limit="at least 1.10"),
         Entry("Overlap of adjacent trim curves", "0.85 to 1.10 GHz", "%", "tuning", "band_overlap_pct",
-              "extracted", MAIN),
+              "extracted", MAIN, limit="at least 1.0"),
         Entry("Oscillator gain at the searched codes", "vctrl 0.45 V", "MHz/V", "tuning", "kvco_045_mhz_per_v",
-              "extracted", digits=1),
+              "extracted", digits=1, limit="80 to 160"),
         Entry("Oscillator gain at the searched codes", "vctrl 0.85 V", "MHz/V", "tuning", "kvco_085_mhz_per_v",
-              "extracted", digits=1),
+              "extracted", digits=1, limit="80 to 160"),
         Entry("Oscillator gain at the searched codes", "vctrl 1.25 V", "MHz/V", "tuning", "kvco_125_mhz_per_v",
-              "extracted", digits=1),
+              "extracted", digits=1, limit="80 to 160"),
         Entry("Searched codes' frequency against 1.0 GHz", "vctrl 0.85 V", "%", "model", "search_offset_pct",
-              "extracted"),
+              "extracted", limit="within 3.6"),
         Entry("Core supply current at the searched codes", "", "mA", "tuning", "core_ma", "extracted"),
     ],
     "Loop": [
-        Entry("Charge-pump current", "", "uA", "model", "icp_ua", "schematic", digits=1),
-        Entry("Phase margin", "vctrl 0.45 to 1.25 V", "degrees", "model", "phase_margin_deg", "model", digits=1),
-        Entry("Open-loop crossover, lowest", "vctrl 0.45 to 1.25 V", "MHz", "model", "crossover_low_mhz", "model"),
-        Entry("Open-loop crossover, highest", "vctrl 0.45 to 1.25 V", "MHz", "model", "crossover_high_mhz", "model"),
-        Entry("Lock time from reset, band search included", "", "us", "model", "lock_us", "model"),
+        Entry("Charge-pump current", "", "uA", "model", "icp_ua", "schematic", digits=1, limit="33.2 to 83.8"),
+        Entry("Phase margin", "vctrl 0.45 to 1.25 V", "degrees", "model", "phase_margin_deg", "model", digits=1,
+              limit="at least 45"),
+        Entry("Open-loop crossover, lowest", "vctrl 0.45 to 1.25 V", "MHz", "model", "crossover_low_mhz", "model",
+              limit="at least 0.5"),
+        Entry("Open-loop crossover, highest", "vctrl 0.45 to 1.25 V", "MHz", "model", "crossover_high_mhz", "model",
+              limit="at most 2"),
+        Entry("Lock time from reset, band search included", "", "us", "model", "lock_us", "model",
+              limit="at most 20"),
         Entry("Residual phase error after a 1 ns step", "last 10 of 100 reference cycles", "ps", "loop",
-              "lock_phase_ps", "behavioural oscillator and divider fitted to the extracted core", MAIN, digits=1),
+              "lock_phase_ps", "behavioural oscillator and divider fitted to the extracted core", MAIN, digits=1,
+              limit="at most 100"),
         Entry("vctrl monitor, high threshold", "", "V", "vctrl_mon", "row:vctrl_mon_high", "schematic", MAIN,
-              digits=3),
+              digits=3, limit="1.21 to 1.29"),
         Entry("vctrl monitor, low threshold", "", "V", "vctrl_mon", "row:vctrl_mon_low", "schematic", MAIN,
-              digits=3),
+              digits=3, limit="0.41 to 0.49"),
     ],
     "Spread": [
-        Entry("Down-spread depth", "frequency averaged over 1 us", "%", "model", "spread_down_pct", "model", digits=4),
+        Entry("Down-spread depth", "frequency averaged over 1 us", "%", "model", "spread_down_pct", "model", digits=4,
+              limit="0.45 to 0.55"),
         Entry("Excursion above 1.0 GHz", "frequency averaged over 1 us", "%", "model", "spread_up_pct", "model",
-              digits=4),
-        Entry("Triangle rate", "", "kHz", "model", "spread_rate_khz", "model", digits=3),
+              digits=4, limit="at most 0.05"),
+        Entry("Triangle rate", "", "kHz", "model", "spread_rate_khz", "model", digits=3, limit="31.0 to 31.5"),
         Entry("Peak power in 100 kHz, reduction against integer mode", "", "dB", "model", "spread_peak_reduction_db",
               "model"),
     ],
     "Noise and spurs": [
         Entry("Integer-mode random jitter, 10 kHz to 25 MHz", "estimate", "ps rms", "model", "jitter_ps", "model",
-              ("slow",)),
+              ("slow",), limit="at most 10 (stretch 8)"),
         Entry("Oscillator phase noise, free running, at 1 MHz", "estimate", "dBc/Hz", "model",
               "oscillator_free_dbc_1mhz", "model", ("slow",)),
-        Entry("Reference spur at 50 MHz offset", "", "dBc", "pump", "spur_dbc", "extracted", MAIN, digits=1),
+        Entry("Reference spur at 50 MHz offset", "", "dBc", "pump", "spur_dbc", "extracted", MAIN, digits=1,
+              limit="at most -35 (stretch -40)"),
     ],
     "Output and power": [
-        Entry("clk_out duty cycle", "1.0 GHz, 100 fF", "%", "duty", "duty_pct", "extracted", MAIN),
+        Entry("clk_out duty cycle", "1.0 GHz, 100 fF", "%", "duty", "duty_pct", "extracted", MAIN,
+              limit="47 to 53"),
         Entry("clk_out duty cycle over 12 mismatch samples", "1.0 GHz, 100 fF", "%", "duty",
-              "samples:duty_mismatch", "extracted", ("typical",)),
+              "samples:duty_mismatch", "extracted", ("typical",), limit="47 to 53"),
         Entry("Shortest clk_out pulse while the output is gated", "", "% of period", "gate", "gate_min_pulse_pct",
-              "schematic", MAIN),
+              "schematic", MAIN, limit="at least 45"),
         Entry("Bias start-up, current within 5%", "10 us supply ramp or en", "us", "bias", "start_us", "schematic",
-              digits=3),
+              digits=3, limit="at most 2"),
         Entry("Power, analog blocks, locked", "", "mW", "loop", "power_mw", "extracted", ("typical",)),
-        Entry("Power, control logic, routed", "every net at half the clock rate", "mW", "flow", "power_mw",
-              "routed netlist", ("typical",)),
-        Entry("Worst slack of the control logic, 5% derate", "ss 1.60 V 100 C", "ns", "flow", "slack_slow_ns",
-              "routed netlist", ("typical",), digits=3),
-        Entry("Worst slack of the control logic, 5% derate", "ff 1.95 V -40 C", "ns", "flow", "slack_fast_ns",
-              "routed netlist", ("typical",), digits=3),
+        Entry("Power, control logic, routed", "Liberty tt_025C_1v80, every net at half the clock rate", "mW",
+              "flow", "power_mw", "routed netlist", ("typical",)),
+        Entry("Worst slack of the control logic, setup and hold", "Liberty ss_100C_1v60, 5% derate", "ns", "flow",
+              "slack_slow_ns", "routed netlist", ("typical",), digits=3, limit="at least 0", column="slow"),
+        Entry("Worst slack of the control logic, setup and hold", "Liberty ff_n40C_1v95, 5% derate", "ns", "flow",
+              "slack_fast_ns", "routed netlist", ("typical",), digits=3, limit="at least 0", column="fast"),
     ],
 }
 
@@ -178,42 +188,35 @@ class Run:
         return value
 
 
-def spread(values):
-    """Least, typical and greatest of VALUES (corner to value); typical is None without the typical corner."""
-    if not values:
-        raise TableError("no values")
-    return min(values.values()), values.get("typical"), max(values.values())
-
-
 def cell(value, digits):
-    return "" if value is None else f"{value:.{digits}f}"
+    return f"{value:.{digits}f}"
+
+
+def figures(run, entry):
+    """The entry's cells by column: each corner's figure, or the least to the greatest of its samples."""
+    if entry.column and len(entry.corners) != 1:
+        raise TableError(f"{entry.parameter}: a column is given for {len(entry.corners)} corners")
+    if entry.figure.startswith("samples:"):
+        values = run.samples(entry, entry.corners[0])
+        text = f"{cell(min(values.values()), entry.digits)} to {cell(max(values.values()), entry.digits)}"
+        return {entry.column or entry.corners[0]: text}
+    if entry.column:
+        return {entry.column: cell(run.figure(entry, entry.corners[0]), entry.digits)}
+    return {corner: cell(run.figure(entry, corner), entry.digits) for corner in entry.corners}
 
 
 def table(run, title, entries, caption):
     lines = [f".. list-table:: {title} ({caption})", "   :header-rows: 1", "",
-             "   * - Parameter", "     - Conditions", "     - Min", "     - Typ", "     - Max", "     - Unit",
-             "     - Corners, bench, kind"]
+             "   * - Parameter", "     - Conditions", "     - Unit", "     - Limit",
+             *(f"     - {corner.capitalize()}" for corner in ALL), "     - Bench, kind"]
     for entry in entries:
-        if entry.figure.startswith("samples:"):
-            values = run.samples(entry, entry.corners[0])
-            low, typical, high = min(values.values()), None, max(values.values())
-            typical_text = ""
-        elif len(entry.corners) == 1:
-            values = {entry.corners[0]: run.figure(entry, entry.corners[0])}
-            low = high = None
-            typical = values[entry.corners[0]]
-            if entry.corners != ("typical",):
-                typical_text = f"{cell(typical, entry.digits)} ({entry.corners[0]})"
-            else:
-                typical_text = cell(typical, entry.digits)
-        else:
-            values = {corner: run.figure(entry, corner) for corner in entry.corners}
-            low, typical, high = spread(values)
-            typical_text = cell(typical, entry.digits)
-        corners = "all five" if entry.corners == ALL else ", ".join(entry.corners)
-        lines += [f"   * - {entry.parameter}", f"     - {entry.condition}", f"     - {cell(low, entry.digits)}",
-                  f"     - {typical_text}", f"     - {cell(high, entry.digits)}", f"     - {entry.unit}",
-                  f"     - {corners}; ``{entry.bench}``, {entry.kind}"]
+        cells = figures(run, entry)
+        unknown = set(cells) - set(ALL)
+        if unknown:
+            raise TableError(f"{entry.parameter}: no column {', '.join(sorted(unknown))}")
+        lines += [f"   * - {entry.parameter}", f"     - {entry.condition}", f"     - {entry.unit}",
+                  f"     - {entry.limit}", *(f"     - {cells.get(corner, '')}" for corner in ALL),
+                  f"     - ``{entry.bench}``, {entry.kind}"]
     return "\n".join(lines) + "\n"
 
 

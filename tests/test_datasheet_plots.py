@@ -3,6 +3,7 @@ import struct
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,22 +11,45 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "doc" / "figures"))
 
 import datasheet_plots as plots  # noqa: E402
+import spread  # noqa: E402
 
 # plots_tuning_curves.csv is part of the tuning bench's output at typical and
-# plots_noise_spectra.csv a model bench's at slow. The spread and loop cases are made up: a
-# triangle from the top, a flat 5 MHz spread against a tone, and a damped 1 ns step.
+# plots_noise_spectra.csv a model bench's at slow. The profile and loop cases are made up: a
+# triangle from the top and a damped 1 ns step.
 PLOTS = ("tuning_curves.png", "spread_profile.png", "spread_spectrum.png", "lock_transient.png",
          "phase_noise_by_source.png")
+
+# the model bench's grid: 3200 samples of 20 ns, 15.625 kHz bins
+SAMPLES, SAMPLE_S = 3200, 20e-9
+
+
+def made_up_spectra():
+    """A tone against a flat spread over -5 to 0 MHz (320 bins), each on the full grid."""
+    offsets = np.fft.fftshift(np.fft.fftfreq(SAMPLES, SAMPLE_S))
+    tone = np.where(offsets == 0, 1.0, 0.0)
+    flat = np.where((offsets >= -5e6) & (offsets < 0), 1 / 320, 0.0)
+    return offsets, {"integer": tone, "spread": flat}
+
+
+def write_spectra(path, low=-8e6, high=3e6):
+    offsets, spectra = made_up_spectra()
+    inside = (offsets >= low) & (offsets <= high)
+    lines = ["mode,offset_hz,power_share"]
+    for mode, power in spectra.items():
+        lines += [f"{mode},{f:.1f},{p:.4e}" for f, p in zip(offsets[inside], power[inside])]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def build_tree(root, tuning="plots_tuning_curves.csv"):
     """A build/signoff tree of case files, the same tuning file at every corner."""
-    files = {plots.PROFILE: "plots_spread_profile.csv", plots.SPECTRUM: "plots_spread_spectrum.csv",
-             plots.TRANSIENT: "plots_lock_transient.csv", plots.NOISE: "plots_noise_spectra.csv"}
+    files = {plots.PROFILE: "plots_spread_profile.csv", plots.TRANSIENT: "plots_lock_transient.csv",
+             plots.NOISE: "plots_noise_spectra.csv"}
     files.update({plots.TUNING.format(corner=corner): tuning for corner in plots.CORNERS})
     for place, case in files.items():
         (root / place).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASES / case, root / place)
+    (root / plots.SPECTRUM).parent.mkdir(parents=True, exist_ok=True)
+    write_spectra(root / plots.SPECTRUM)
     return root
 
 
@@ -80,8 +104,35 @@ def test_tuning_file_needs_exactly_one_lock_code(tmp_path):
     assert plots.read_tuning(CASES / "plots_tuning_curves.csv")["lock_code"] == (4, 15)
 
 
+def test_band_power_sums_100_khz_as_the_model_bench_does():
+    offsets, spectra = made_up_spectra()
+    middles, tone = plots.band_power(offsets, spectra["integer"])
+    _, flat = plots.band_power(offsets, spectra["spread"])
+    assert tone.max() == pytest.approx(1.0)
+    assert flat.max() == pytest.approx(6 / 320)
+    assert 10 * np.log10(tone.max() / flat.max()) == pytest.approx(17.27, abs=0.01)
+    for power in spectra.values():
+        assert plots.band_power(offsets, power)[1].max() == pytest.approx(spread.peak_share(power, SAMPLE_S))
+    # the tone's six bands are centred within 47 kHz of it, none beside it
+    assert np.all(np.abs(middles[tone > 0.5]) < 47e3)
+
+
+def test_spectrum_in_coarse_or_uneven_bins_fails(tmp_path):
+    offsets = np.arange(-8e6, 3e6 + 1, 250e3)
+    with pytest.raises(plots.InputError, match="wider than 100 kHz"):
+        plots.band_power(offsets, np.ones(offsets.size))
+    with pytest.raises(plots.InputError, match="not evenly spaced"):
+        plots.band_power(np.delete(np.arange(0, 1e6, 15625.0), 3), np.ones(63))
+    path = tmp_path / "coarse.csv"
+    path.write_text("mode,offset_hz,power_share\n" + "".join(
+        f"{mode},{f:.1f},1.0e-3\n" for mode in ("spread", "integer") for f in offsets))
+    with pytest.raises(plots.InputError, match="spread: .*wider"):
+        plots.read_spectrum(path)
+
+
 def test_spectrum_file_needs_both_modes_and_no_other(tmp_path):
-    text = (CASES / "plots_spread_spectrum.csv").read_text()
+    write_spectra(tmp_path / "both.csv")
+    text = (tmp_path / "both.csv").read_text()
     (tmp_path / "one.csv").write_text("\n".join(line for line in text.splitlines() if not line.startswith("integer")))
     with pytest.raises(plots.InputError, match="no integer spectrum"):
         plots.read_spectrum(tmp_path / "one.csv")

@@ -12,16 +12,22 @@ import datasheet_tables as tables  # noqa: E402
 CASE = ROOT / "tests" / "cases" / "datasheet_run"
 SECTIONS = {
     "Tuning": [
-        tables.Entry("Lowest frequency", "", "GHz", "tuning", "range_low_ghz", "extracted", digits=3),
+        tables.Entry("Lowest frequency", "", "GHz", "tuning", "range_low_ghz", "extracted", digits=3,
+                     limit="at most 0.85"),
         tables.Entry("Gain", "vctrl 0.45 V", "MHz/V", "tuning", "kvco_045_mhz_per_v", "extracted", digits=1),
         tables.Entry("Duty over samples", "", "%", "duty", "samples:duty_mismatch", "extracted", ("typical",)),
         tables.Entry("Duty", "", "%", "duty", "row:duty", "extracted", ("typical",)),
+        tables.Entry("Slack", "ss", "ns", "flow", "slack_slow_ns", "routed netlist", ("typical",), digits=3,
+                     column="slow"),
+        tables.Entry("Slack", "ff", "ns", "flow", "slack_fast_ns", "routed netlist", ("typical",), digits=3,
+                     column="fast"),
     ],
 }
+COLUMNS = slice(4, 9)       # typical, slow, fast, hot, cold
 
 
 def rows_of(text):
-    """Cells of each table row after the header, as lists of strings."""
+    """Cells of each table row, header included, as lists of strings."""
     rows, current = [], None
     for line in text.splitlines():
         if line.startswith("   * - "):
@@ -29,21 +35,45 @@ def rows_of(text):
             rows.append(current)
         elif line.startswith("     - ") and current is not None:
             current.append(line[7:])
-    return rows[1:]
+    return rows
 
 
-def test_least_typical_and_greatest_over_the_corners():
-    # the least lies at slow for one figure and at hot for the other, the greatest at fast and cold
+def test_each_corner_in_its_own_column():
     rows = rows_of(tables.document(CASE, "case run", SECTIONS))
-    assert rows[0][2:5] == ["0.305", "0.431", "0.577"]
-    assert rows[1][2:5] == ["59.1", "134.5", "149.7"]
-    assert "all five" in rows[0][6]
+    assert rows[0][2:] == ["Unit", "Limit", "Typical", "Slow", "Fast", "Hot", "Cold", "Bench, kind"]
+    assert rows[1][COLUMNS] == ["0.431", "0.305", "0.577", "0.491", "0.379"]
+    assert rows[2][COLUMNS] == ["134.5", "141.6", "122.5", "59.1", "149.7"]
+    assert rows[1][3] == "at most 0.85"
 
 
-def test_samples_give_their_least_and_greatest():
+def test_samples_give_their_range_under_their_corner():
     rows = rows_of(tables.document(CASE, "case run", SECTIONS))
-    assert rows[2][2:5] == ["47.66", "", "51.32"]
-    assert rows[3][2:5] == ["", "49.80", ""]
+    assert rows[3][COLUMNS] == ["47.66 to 51.32", "", "", "", ""]
+    assert rows[4][COLUMNS] == ["49.80", "", "", "", ""]
+
+
+def test_figure_read_at_one_corner_goes_under_its_own_column():
+    # both slacks come from the flow's run at typical, and neither stands under Typical
+    rows = rows_of(tables.document(CASE, "case run", SECTIONS))
+    assert rows[5][COLUMNS] == ["", "0.254", "", "", ""]
+    assert rows[6][COLUMNS] == ["", "", "0.080", "", ""]
+
+
+def test_single_corner_figure_is_never_under_typical():
+    section = {"Noise": [tables.Entry("Gain at slow", "", "MHz/V", "tuning", "kvco_045_mhz_per_v", "extracted",
+                                      ("slow",))]}
+    rows = rows_of(tables.document(CASE, "case run", section))
+    assert rows[1][COLUMNS] == ["", "141.64", "", "", ""]
+
+
+def test_unknown_column_fails():
+    section = {"Bad": [tables.Entry("Slack", "", "ns", "flow", "slack_slow_ns", "routed netlist", ("typical",),
+                                    column="hot-ish")]}
+    with pytest.raises(tables.TableError, match="no column hot-ish"):
+        tables.document(CASE, "case run", section)
+    section = {"Bad": [tables.Entry("Range", "", "GHz", "tuning", "range_low_ghz", "extracted", column="slow")]}
+    with pytest.raises(tables.TableError, match="a column is given for 5 corners"):
+        tables.document(CASE, "case run", section)
 
 
 def test_caption_names_the_run():
@@ -68,6 +98,7 @@ def broken_run(tmp_path, relative, text=None):
     ("sscg/spec/tuning/fast/command.log", "range_low_ghz = 0.577\n", "no figure kvco_045"),
     ("sscg/spec/tuning/slow/command.log", "range_low_ghz = 0.3x5\nkvco_045_mhz_per_v = 141.64\n", "no number"),
     ("sscg/spec/values.csv", "name,value\nduty,49\n", "not a values table"),
+    ("sscg/spec/flow/typical/command.log", "slack_slow_ns = 0.254\n", "no figure slack_fast"),
 ])
 def test_missing_or_garbled_output_fails(tmp_path, relative, text, message):
     with pytest.raises(tables.TableError, match=message):
@@ -78,5 +109,6 @@ def test_every_entry_of_the_datasheet_names_a_known_corner_and_kind():
     for entries in tables.SECTIONS.values():
         for entry in entries:
             assert set(entry.corners) <= set(tables.ALL)
+            assert entry.column in ("",) + tables.ALL
             assert entry.kind in ("model", "schematic", "extracted", "routed netlist",
                                   "behavioural oscillator and divider fitted to the extracted core")

@@ -20,6 +20,7 @@ CORNERS = ("typical", "slow", "fast")
 WINDOW_HZ = (0.85e9, 1.10e9)
 NOMINAL_HZ = 1.0e9
 DEPTH = 0.005
+BAND_HZ = 100e3      # the peak power's bandwidth in the datasheet's table
 MID_TRIM = 16
 BANDS_GHZ = (0.7, 1.3)  # scale of the bands at mid trim, about the window
 SIZE = (6.4, 4.0)   # inches at 100 dpi
@@ -115,6 +116,11 @@ def read_spectrum(path):
         raise InputError(f"{path}: modes {sorted(set(table['mode']) - set(spectra))} are unknown")
     if np.any(table["power_share"] < 0) or np.any(table["power_share"] > 1):
         raise InputError(f"{path}: a power share lies outside 0 to 1")
+    for mode, spectrum in spectra.items():
+        try:
+            band_power(*spectrum)
+        except InputError as error:
+            raise InputError(f"{path}, {mode}: {error}")
     return spectra
 
 
@@ -210,22 +216,40 @@ def draw_profile(table, target):
            "triangles and its stop.")
 
 
+def band_power(offsets, power, band=BAND_HZ):
+    """POWER summed over each run of bins that spans BAND, as the model bench sums it for its
+    peak power. Returns the runs' middle offsets and their sums."""
+    spacing = offsets[1] - offsets[0]
+    if not np.allclose(np.diff(offsets), spacing, rtol=1e-6, atol=1e-3):
+        raise InputError("the spectrum's bins are not evenly spaced")
+    width = int(round(band / spacing))
+    if width < 1:
+        raise InputError(f"the spectrum's {spacing / 1e3:.1f} kHz bins are wider than {band / 1e3:g} kHz")
+    window = np.ones(width)
+    return np.convolve(offsets, window / width, mode="valid"), np.convolve(power, window, mode="valid")
+
+
 def draw_spectrum(spectra, target):
     figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    peaks = {}
     for mode, colour, label in (("integer", "grey", "integer mode"), ("spread", "C0", "spread on")):
-        offsets, power = spectra[mode]
+        offsets, power = band_power(*spectra[mode])
+        peaks[mode] = power.max()
         with np.errstate(divide="ignore"):
             axis.plot(offsets / 1e6, 10 * np.log10(power), lw=0.8, color=colour, label=label)
-    offsets = spectra["spread"][0]
-    axis.set_ylim(-90, 3)
+    spacing = spectra["spread"][0][1] - spectra["spread"][0][0]
+    width = int(round(BAND_HZ / spacing))
+    axis.set_ylim(-70, 3)
     axis.set_xlim(-8, 3)
     axis.set_xlabel("offset from 1.0 GHz (MHz)")
-    axis.set_ylabel("power in each bin (dB of the total)")
+    axis.set_ylabel(f"power in {BAND_HZ / 1e3:g} kHz (dB of the total)")
     axis.set_title("Spectrum about 1.0 GHz at typical (model)", fontsize=10)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    finish(figure, target, f"Loop model at typical, Hann window, {(offsets[1] - offsets[0]) / 1e3:.1f} kHz bins "
-           "over two triangles and as long in integer mode.")
+    axis.text(0.02, 0.95, f"spread peak {10 * np.log10(peaks['integer'] / peaks['spread']):.1f} dB "
+              "under integer mode", transform=axis.transAxes, fontsize=8, va="top")
+    finish(figure, target, f"Loop model at typical, Hann window. Each point sums {width} bins of "
+           f"{spacing / 1e3:.1f} kHz. Two triangles, and as long in integer mode.")
 
 
 def draw_transient(table, target):
