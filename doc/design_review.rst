@@ -93,10 +93,13 @@ Faults
        window with a positive Kvco.
      - Kvco and its sign at vctrl of 0.45, 0.85 and 1.25 V at every corner
        (``tuning``).
-     - ``tuning`` (kvco_045, kvco_085, kvco_125) runs at every corner. The
-       gain is positive and within 80 to 160 MHz/V everywhere, measured from
+     - ``tuning`` (kvco_045, kvco_085, kvco_125) runs at every corner, from
        a settled start (design failure "Tuning bench read the oscillator
-       before it had settled").
+       before it had settled"). The gain is positive everywhere and within 80
+       to 160 MHz/V at typical, slow, fast and cold. At the hot crossing it is
+       59.1 and 66.0 MHz/V at 0.45 and 1.25 V, below the own 80, and stays
+       pending after eight attempts (row M4, design failure "Oscillator: Kvco
+       at the hot crossing").
    * - 5
      - The jitter budget understated the oscillator. At -92 dBc/Hz at 1 MHz,
        the loop leaves 8.2 ps at 120 MHz/V and 9.7 ps at 80 MHz/V. That fails

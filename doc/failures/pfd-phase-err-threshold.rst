@@ -48,3 +48,5 @@ The slow corner sets at exactly 3.5 ns and the fast corner clears at
 exactly 2.0 ns, so there is no margin left at either end. Mismatch and
 the cold and hot crossings have not been run yet. A threshold taken from
 the reference period, rather than from an RC, would remove the spread.
+
+Status: superseded by "PFD phase_err threshold at the crossings", where a counter of clk_fb edges replaced this RC detector.

@@ -23,3 +23,5 @@ Fix
 The pair's tail grows with the band: a fixed res_high_po leg, three res_high_po legs switched
 by band[2:0], and a small share of vgm units. The pair carries 0.40 mA in band 0 and 0.53 mA
 in band 7 at typical.
+
+Status: superseded by "Oscillator: the cross-coupled pair set the frequency at the crossings", where the pair's tail, band legs included, became units on vpair.

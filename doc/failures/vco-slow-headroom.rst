@@ -19,3 +19,5 @@ Fix
 
 The input pairs are nfet_01v8_lvt, whose threshold is about 0.1 V lower, and the loads are
 762 ohm. The trim now raises the frequency up to code 31 at the slow corner.
+
+Status: the lvt input pairs stand. The 762 ohm loads were superseded by 610 ohm in "Oscillator: top trim codes folded back at the slow corner" and by 600 ohm in "Oscillator: tails short of headroom at ss, 1.71 V, 125 C with low R and C".

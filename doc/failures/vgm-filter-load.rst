@@ -22,3 +22,5 @@ The bench loads vgm with both OTA tails and vpair with the pair's tail in band 1
 resistor is 2.1 MOhm (three 700 um segments), which gives 9.8 us at typical, 13.0 us at slow
 and 8.0 us at fast (vgm bench, schematic), with vgm settling in 3.0 to 4.5 reference cycles
 while fast is high.
+
+Status: superseded by "Noise on vpair", whose attempt 3 replaced the 2.1 MOhm filter with 1.05 MOhm into 8 pF.

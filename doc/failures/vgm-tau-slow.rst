@@ -28,3 +28,5 @@ typical (about 8.8 us at fast, still far above the 1.44 us that the
 tracking step allows), or the hold-off grows to about 5500 cycles. The
 first raises the filter's corner frequency and so its share of the vgm
 noise, which the jitter estimate must then confirm.
+
+Status: superseded by "vgm filter time constant under the real load", whose 2.1 MOhm filter closed this note, and since by the 1.05 MOhm filter into 8 pF of "Noise on vpair".
