@@ -1,6 +1,6 @@
 # sscg: spread-spectrum fabric clock
 
-sscg is a charge-pump PLL on SKY130 at 1.8 V that makes the 1.0 GHz fabric clock of a network-on-chip switch die from a 50 MHz reference, with an optional 0.5% triangle down-spread at 31.25 kHz, from -40 to 125 C. Its oscillator is a differential gyrator-C active inductor with a switched res_high_po feedback bank for the coarse bands, a Vgm transconductance trim for the fine bands and nfet_01v8 varactors on the loop's control voltage. Logic at the reference rate calibrates the bands, detects lock and runs the MASH 1-1-1 and the triangle profile. A sampled z-domain model in Python predicts what the transistor runs are too slow to show.
+sscg is a charge-pump PLL on SKY130 at 1.8 V that makes the 1.0 GHz fabric clock of a network-on-chip switch die from a 50 MHz reference, with an optional 0.5% triangle down-spread at 31.25 kHz, from -40 to 125 C. Its oscillator is a differential gyrator-C active inductor with a switched res_high_po feedback bank for the coarse bands, a Vgm transconductance trim for the fine bands and nfet_01v8 varactors on the loop's control voltage. Logic at the reference rate calibrates the bands, detects lock and runs the MASH 1-1-1 and the triangle profile. A sampled z-domain model in Python predicts what the transistor runs are too slow to show. The datasheet (`doc/datasheet.rst`) describes the IP as an SoC integrator uses it, with the pins, registers, programming and interface timing.
 
 ```
  ref_clk ─► ref buffer ─► PFD ─up/dn─► CP ─► LPF ── vctrl ──┬─► VCO core ─► CML-to-CMOS ─┬─► clk_out (gated until lock)
@@ -13,30 +13,41 @@ sscg is a charge-pump PLL on SKY130 at 1.8 V that makes the 1.0 GHz fabric clock
                         MASH 1-1-1, triangle profile, reference watchdog (ck_div)
 ```
 
+## Summary
+
+Every figure comes from the clean-clone CI run at commit 96487e2 (`.ci/run` with an empty HOME), the crossings' from its `crossings` configuration, except the area, which is read from the GDS that `make layout` draws at 9a327ef.
+
+| Parameter | Limit | Figure | Run | Kind |
+|---|---|---|---|---|
+| Frequency | 1.0 GHz from 50 MHz, 0.85 to 1.10 GHz reached at every corner | lowest at most 0.577 GHz, highest at least 1.227 GHz | `tuning`, five corners | extracted |
+| Spread depth | 0.45 to 0.55% down | 0.4998 to 0.5017% | `model`, five corners | model |
+| Spread rate | 31.0 to 31.5 kHz | 31.234 to 31.268 kHz | `model`, five corners | model |
+| Random jitter, 10 kHz to 25 MHz | at most 10 ps rms at slow (stretch 8) | **10.60 ps**, pending | `model`, slow | model (estimate, extracted core) |
+| Lock time from reset | at most 20 us | 13.92 to 14.62 us | `model`, five corners | model |
+| Reference spur | at most -35 dBc (stretch -40) | -64.2 dBc or lower | `pump`, three corners | extracted |
+| Duty cycle | 47 to 53% | 47.73% at the worst of 12 samples | `duty`, typical | extracted |
+| Power at typical | at most 24 mW | 12.77 mW (8.47 analog, 4.30 logic) | `loop` and `flow`, typical | analog on ten transistor cycles with the extracted core, logic on the routed netlist with every net at half the clock rate (an upper bound) |
+| Area | | oscillator core 142.07 by 245.87 um (0.0349 mm2), the routed logic not measured, the other blocks not drawn | `make layout` at 9a327ef, bounding box of the GDS | drawn layout |
+| Supply | 1.8 V, 5% either way | simulated at 1.71, 1.80 and 1.89 V | the five corners | as each row |
+| Temperature | -40 to 125 C | simulated at -40, 27 and 125 C | the five corners | as each row |
+| Model against the loop, 1 ns phase step | at most 20% | 6.48 to 10.54% | `loop`, three corners | model against the behavioural settling run |
+
+Bold figures miss their row and stand in `signoff/pending`.
+
+## Using it
+
+Two commands do everything on a fresh machine, set-up included:
+
+| Command | What it does |
+|---|---|
+| `make` | the main job: the closed loop on transistors at the typical corner, with its results printed |
+| `make test` | the unit tests, beside `signoff run` on every configuration in `signoff/`; the configurations run side by side, and each log is printed whole as its run ends (also kept in `build/logs/`) |
+
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints at the end. The configurations are `signoff/sscg.toml` (the three corners) and `signoff/crossings.toml` (the crossings hot and cold). Each includes its locked limits (`signoff/sscg.limits.toml`, `signoff/crossings.limits.toml`), which are copies of the specification's and are never edited here. `signoff/vco_core.toml` judges the drawn oscillator core (DRC, LVS, extraction and the core bench on the extracted netlist) against `signoff/vco_core.limits.toml`. `make layout` draws its GDS into `build/gds/`, `make extraction` extracts it for the loop's configurations, and `make test` and `make` do both first.
+
 ## Results
 
-The oscillator core is drawn (see "Layout" below), and every bench that simulates it runs
-on its extracted layout: Magic's capacitance-only extraction, with each transistor's
-fingers merged into one instance. Those figures are marked "extracted". The other blocks
-are still schematics (transistor circuits with junction areas and estimated wire loads),
-and model figures are marked "model". The corners are typical (tt, 1.80 V, 27 C), slow (ss,
-1.71 V, 125 C, high R and C) and fast (ff, 1.89 V, -40 C, low R and C), and the crossings
-hot (ff, 1.71 V, 125 C, low R and C) and cold (ff, 1.89 V, -40 C, high R and C). The loop
-rows come from the two runs of the `loop` bench described in the design notes, section
-"Closing the loop": the settling run has a behavioural oscillator and divider fitted at that
-corner, and the ten-cycle run has every block on transistors, the extracted core among them,
-with the control logic through d_cosim. The whole loop on transistors, settling from a 1 ns
-step, takes 24 to 71 minutes of CPU a corner, too long for CI's 30 minutes, so it runs
-outside CI (`make loop-transistors`) and its figures are recorded in "Whole transistor loop
-at every corner". The model rows come from the `model` bench, which measures the blocks at
-its corner and runs the loop model from reset (see "Loop model"). Rows that are not met or
-not built stand in `signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same
-figures as an SoC integrator reads them, with the pins, registers and programming sequence.
-
-Every figure in the two tables below comes from the clean-clone CI run at commit 96487e2
-(`.ci/run` with an empty HOME), the crossings' from its `crossings` configuration. The model
-bench's fits of the extracted core were refitted after the tuning deck took the loop's loads,
-and that run's fresh fits match them at every corner.
+The corners are typical (tt, 1.80 V, 27 C), slow (ss, 1.71 V, 125 C, high R and C) and fast (ff, 1.89 V, -40 C, low R and C), and the crossings hot (ff, 1.71 V, 125 C, low R and C) and cold (ff, 1.89 V, -40 C, high R and C). Figures marked extracted ran on the oscillator core's extracted layout with the other blocks as schematics. The loop rows come from the `loop` bench's settling run, with a behavioural oscillator and divider fitted at that corner, and its ten cycles on transistors. The whole loop on transistors runs outside CI and is recorded in "Whole transistor loop at every corner". The design history (`doc/design_history.rst`) tells how each bench is built and which attempts moved the figures. Every figure below comes from the clean-clone CI run at commit 96487e2.
 
 | Row | Limit | typical | slow | fast | hot | cold | Bench, kind |
 |---|---|---|---|---|---|---|---|
@@ -44,7 +55,7 @@ and that run's fresh fits match them at every corner.
 | range_high (GHz) | at least 1.10 | 1.762 | 1.227 | 2.342 | 1.840 | 1.743 | `tuning`, extracted |
 | core_range_high (GHz) | at least 1.10 | 1.767 | 1.228 | 2.358 | | | `core` in `signoff/vco_core.toml`, the core alone, extracted |
 | band_overlap (%) | at least 1.0 | 8.60 | 10.38 | 6.36 | | | `tuning`, extracted |
-| divider_margin (%) | at least 10 | 10 | 10 | 10 | | | `divider`, against the extracted core's maximum; the bench runs the bar alone (1.10 times the maximum), so a lower bound; a second step at 1.50 times the former 2.376 GHz also passed at every corner at 2491905 |
+| divider_margin (%) | at least 10 | 10 | 10 | 10 | | | `divider`, against the extracted core's maximum, a lower bound (see the design history) |
 | bias_start (us) | at most 2 | 1.142 | 1.449 | 0.898 | 0.979 | 1.416 | `bias`, slower of supply ramp and `en`, schematic |
 | spur (dBc) | at most -35 | -66.9 | -64.2 | -66.9 | | | `pump`, with the Kvco that it measures on the extracted core |
 | lock_time (us) | at most 20 | 14.00 | 13.92 | 14.62 | 14.06 | 14.20 | `model`, model from the measured blocks |
@@ -103,46 +114,7 @@ The project's own rows, from the plan and the design review:
 | Jump of vgm when `fast` falls (trim steps at mid code) | at most 0.25 | 0.074 | 0.086 | 0.051 | | | `vgm` |
 | Hysteresis of the monitor's high and low comparators (mV) | 30 to 50 | 41.2, 39.0 | 38.5, 36.8 | 43.3, 40.0 | | | `vctrl_mon` |
 
-Bold figures miss their row and stand in `signoff/pending`. The jitter estimate comes from
-32 charge kicks and `.noise` at eight points of the cycle (see "Noise"). On the extracted
-core it is 10.60 ps at slow at the search's codes (band 13, trim 16). It was 10.36 ps before
-the route from the core to the output converter was estimated at 11 fF a side, and 11.73 ps
-on the schematic. The oscillator's own devices give 46.4% of the jitter power, the vgm path
-24.6%, the vpair path 28.1% and the pump 0.9%. The vpair filter, which gave most of the
-44.1 ps of the redesigned core's first estimate, now has its pole at a few kHz and is
-shorted by `fast` during the search (design failure "Noise on vpair", which lists the five
-attempts on the schematic).
-
-The extraction first took half of Kvco, through the coupling of the Rf bank's switches to
-the tank and the tank's wiring to vss. Narrower switches and larger switched gyrator
-capacitors won it back in four recorded attempts (design failure "the extracted core lost
-half of its Kvco"). At the hot crossing 1.0 GHz falls in band 2, whose curve flattens at
-both ends of the vctrl window, and Kvco there is 59.1 and 66.0 MHz/V at 0.45 and 1.25 V,
-below the own 80 (design failure "Oscillator: Kvco at the hot crossing"). The loop still
-keeps 57.5 degrees of margin there in the model. The band capacitors' bleeds are 40 um of
-res_high_po in eight segments, which load the tank by 5.6% of OTA1's load in band 15, where
-the 23 kOhm bleeds took 9.2% (design failure "Band capacitor bleeds: a longer bleed barely lowers the load").
-
-The shortest benches also ran at six more crossings outside CI (`make crossings`), recorded
-in "Corner crossings", on the extracted core with its route load and the output converter
-with its latch (scripts/crossings.py at a5e1a21). Every row is met there: the tails keep at
-least 87.7 mV, the gate's shortest pulse is 48.42 to 49.67%, the divider keeps its 10% and
-the phase_err flag, now counted from three clk_fb edges, is clear at 2 ns and set at 3.5 ns
-at every phase of clk_fb.
-
-The control logic goes through the stock OpenROAD flow on sky130hd (see "Logic flow"), with
-ck_div at 8.4 ns, 20 periods of the extracted core's top at fast (2.376 GHz before the route
-load, 2.342 GHz with it), and the slow and fast
-Liberty timed in one run. The spread profile's add was rebuilt to meet that period (design
-failure "Spread profile too slow for the shortest ck_div period").
-
-The clean-clone run of `.ci/run` at commit 96487e2, with an empty HOME and a copy of the
-locked limits beside the clone, ended SIGNOFF PASS for the drawn core and SIGNOFF OPEN for
-the main configuration and the crossings, whose every failure is on the pending list (the
-jitter, and Kvco at the hot crossing), and the four planted faults were caught. The 633
-unit tests passed. It took 28.5 minutes of wall time on 8 cores and 184.6 CPU minutes,
-within the plan's 30 minutes and 200 CPU minutes (design failure "CI ran over its time").
-The loop bench at fast sets the wall time.
+Bold figures miss their row and stand in `signoff/pending`.
 
 ## Layout
 
@@ -157,16 +129,7 @@ module); the floorplan is described in the oscillator notes, section "Layout".
 
 ![vco_core layout](doc/figures/vco_core_layout.png)
 
-## Using it
-
-Two commands do everything on a fresh machine, set-up included:
-
-| Command | What it does |
-|---|---|
-| `make` | the main job: the closed loop on transistors at the typical corner, with its results printed |
-| `make test` | the unit tests, beside `signoff run` on every configuration in `signoff/`; the configurations run side by side, and each log is printed whole as its run ends (also kept in `build/logs/`) |
-
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list `signoff/pending`, which `make test` prints at the end. The configurations are `signoff/sscg.toml` (the three corners) and `signoff/crossings.toml` (the crossings hot and cold). Each includes its locked limits (`signoff/sscg.limits.toml`, `signoff/crossings.limits.toml`), which are copies of the specification's and are never edited here. `signoff/vco_core.toml` judges the drawn oscillator core (DRC, LVS, extraction and the core bench on the extracted netlist) against `signoff/vco_core.limits.toml`. `make layout` draws its GDS into `build/gds/`, `make extraction` extracts it for the loop's configurations, and `make test` and `make` do both first.
+## Other targets and tools
 
 The other tools come with the machine: ngspice 45, Icarus Verilog 13, Verilator, yosys, OpenROAD-flow-scripts under `$FLOW_HOME` (the `flow` bench runs its stock flow on the control logic, see `doc/flow.rst`) and the SKY130 PDK under `$PDK_ROOT`. `scripts/setup.sh` checks for them and installs the Python packages of `requirements.txt` (numpy, scipy, matplotlib, pytest, cocotb and gdstk).
 
@@ -183,7 +146,7 @@ Four more targets are not part of CI. `make loop-transistors` runs the whole tra
 | `bench/` | the command benches (`python3 bench/sscg.py BENCH`), their measurements and ngspice runner, and the plain ngspice decks |
 | `model/` | the loop model, the MASH model and the sizing tables |
 | `tests/` | unit tests; our own inputs in `tests/cases/` |
-| `doc/` | the datasheet, design notes, the spread, the design review and one note for each design failure in `doc/failures/` |
+| `doc/` | the datasheet, design notes, the design history, the spread, the design review and one note for each design failure in `doc/failures/` |
 | `layout/` | the gdstk scripts of the drawn oscillator core and of its resistors and MIM capacitors |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 
