@@ -27,5 +27,5 @@ the clock and 4.4 ps), and a whole 2 us run at 20 ps with the same charge tolera
 60.69 ps, where the bench now gives 60.59 ps. So the earlier 53.77 ps carried the clock's
 own error, and the figure that moved is the better one. At slow the bench gives 60.33 ps and
 at fast 44.6 ps (step_error_pct 6.23, 6.21 and 10.38). The settling run took 201.5 s of CPU
-at typical and 183.6 s at slow (single-bench runs on two cores at 8a1765a's loop branch, load
-3 to 5), and the whole bench 532 s at fast.
+at typical and 183.6 s at slow (single-bench runs on two cores at f9f3e90, load 3 to 5), and
+the whole bench took 532 s of CPU and 5.2 minutes of wall at fast at 8a1765a.
