@@ -694,6 +694,98 @@ against the plant).
        least 87.7 mV, gate pulse 48.42 to 49.67%). The route costs about 0.3 ps of jitter
        at slow and 4% of Kvco.
 
+Review of the built specification
+---------------------------------
+
+Once every part of the specification was built, the design was read again in
+three readings side by side (the analog blocks and the loop, the logic and its
+flow, the datasheet and the records), and a clean-clone CI run was timed on a
+second machine of the project's kind, where it ran 58.5 minutes and 385 CPU
+minutes and failed on the model bench's time-out at slow. Findings A1 to A3
+(the pump's static offset, the model's offset and the jitter's margin) belong to
+the next step of the build order and are not listed here. Q1 to Q5 were found in
+the plan's changes. Rows still open stand in the pending list under the key in
+the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix and what runs
+     - Status
+   * - C1, Q1
+     - CI took 58.5 minutes and 385 CPU minutes on another host, with more
+       jobs than cores and a settling run that drove 1 GHz edges that no row
+       read.
+     - serious
+     - make test gives each run job slots of its own and runs beside a
+       bench's first take only the cores of runs that have ended
+       (``scripts/test_runs.py``, unit tests). The settling run holds clk_fb
+       low, the model bench and the duty bench were cut (their failure notes
+       give the figures).
+     - Open (``review_C1``): the pfd bench, the ten transistor cycles and the
+       tuning bench are uncut, the flow and loop cannot start first under the
+       locked rows' order, and the recorded runs are not made.
+   * - B1, Q5
+     - With the spread on, RATIO 17 or 18 clamps p and turns the down-spread
+       into an up-spread; nothing reports a clamp.
+     - serious
+     - RATIO 17 to 22 (20 to 22 with the spread), SPREAD's step and half
+       period bounded, writes outside refused; STATUS bit 7 p_clamped,
+       sticky on ck_div and synchronised. The profile testbench runs the RTL
+       against the model at RATIO 17, 18, 20 to 22 and 27 open loop (910 and
+       129 clamped edges at 17 and 18, none from 20 up).
+     - Open (``review_B1``): the case through the registers in the logic
+       bench is not written.
+   * - B2
+     - A stuttering reference turns the pump back on between its stops.
+     - moderate
+     - PAUSE waits for 16 clean reference cycles.
+     - Open (``review_B2``): the stutter cases' bound on vctrl is not written.
+   * - B3, Q2
+     - A relock waits for the spread without bound when ck_div has stopped.
+     - moderate
+     - A one-shot clear of the profile, MASH and delay line from START; the
+       handshakes keep the plain reset. The smoke testbench checks that the
+       spread stops within ten cycles of START, and the planted patch
+       ``sequencer_no_spread_clear`` fails it.
+     - Open (``review_B3``): the logic bench's relock cases are not written.
+   * - B4
+     - Spread cases not run: settings during the stop rule, RATIO mid-triangle,
+       reset mid-triangle, reference stopped with the spread on.
+     - moderate
+     - Cases in the logic bench.
+     - Open (``review_B4``).
+   * - B5, Q3
+     - The logic's power rests on an activity guess, and its clock alone is over
+       budget.
+     - moderate
+     - Clock gating of the spread's own flops (enable run or spreading) and the
+       flow's own activity.
+     - Open (``review_B5``).
+   * - D1, D2
+     - The datasheet misstates the spread's timing and ranges and gives no
+       interface timing.
+     - moderate
+     - Spread timing, stop time, legal ranges and an interface-timing table
+       from the SDC, with the flow's Liberty corners named.
+     - Done in the datasheet.
+   * - D4
+     - The spread spectrum was drawn in 15.6 kHz bins under a 100 kHz caption,
+       and single-corner figures stood under Typ.
+     - moderate
+     - Plot in 100 kHz bands, figures in their corner's column.
+     - Generators fixed; the plots are not yet redrawn from a new run.
+   * - D5
+     - Stale failure notes and a long README.
+     - moderate
+     - Status lines on the superseded notes, the Kvco row at hot, a README that
+       opens with a summary, and the history in its own note.
+     - Done.
+
 Readings and checks
 -------------------
 
