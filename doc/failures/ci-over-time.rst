@@ -388,3 +388,63 @@ benches logged came to 146.2 minutes: 52.6 for the loop's three corners, 29.7 fo
 benches, 28.1 for the pfd, 16.5 for tuning and 10.9 for duty's fifteen jobs. sscg's rows took
 1523 s, its faults 174 s and crossings' rows 920 s. The loop bench at fast (its settling run
 alone took 1106 s of wall time) sets the end of the run.
+
+
+A host of the same kind
+-----------------------
+
+The clean-clone run at 9a327ef took 58.5 minutes and 385 CPU minutes on another machine of
+the project's kind and failed, because the model bench at slow passed its 20-minute time-out.
+CI then started more jobs than cores: sscg's six, one each for crossings and vco_core, the
+unit tests beside them, and every run that a bench started beside its first from a pool of
+all eight cores, which knew nothing of the jobs that held no lock.
+
+``make test`` now gives every run job slots of its own (``scripts/test_runs.py``): the unit
+tests, crossings and vco_core one each and sscg the rest, five on eight cores. On fewer cores
+the small runs share one lane, and on one core everything runs in turn. A run beside a
+bench's first takes a core only from make test's pool folder, which holds the cores that no
+run was given and the slots of each run that has ended, so jobs and the runs beside them
+never outnumber the cores. ``make test HALVE_JOBS=1`` halves sscg's slots. Every command
+bench prints its own CPU and wall time, and ``scripts/ci_shares.py build/signoff`` sums them
+by bench.
+
+signoff starts a configuration's jobs in the order of its rows, the locked rows first, so the
+flow and the loop bench still cannot start first. Only the owner of the locked limits can
+move their rows.
+
+The first cuts, each measured by ``signoff sim`` one bench at a time with other work on the
+machine (load 1 to 6 on 8 cores), CPU of signoff and all it started:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (9a327ef)
+     - After
+     - What changed
+   * - loop, settling run at typical
+     - 636 s
+     - 202 s (f9f3e90)
+     - clk_fb held low, chgtol 1 fC and a 100 ps step limit (note "Settling run lost its edge
+       resolution without the 1 GHz clock")
+   * - loop, whole bench at fast
+     - not measured alone
+     - 532 s, 5.2 min wall (8a1765a)
+     -
+   * - model, five corners
+     - 1499 s
+     - 1008 s (30371bd)
+     - KLU in the noise transients, first kick at 12 ns, the counter run beside the blocks at
+       50 ps phase steps (note "Model bench passed its time-out")
+   * - duty, one job at typical, slow, fast
+     - 61, 44, 46 s
+     - about 29, 27, 25 s (3925b52)
+     - a walk from each corner's known codes ends on the search's codes in 4 to 6 runs
+   * - logic
+     - 587 s, 9.8 min wall at load 2 to 6
+     - 495 s, 2.0 min wall (at 1fa17bd's tree, with the legal ranges and the clear)
+     -
+
+Not cut yet: the pfd bench (about 390 s at typical), whose 100 ps step limit also misjudges
+the flag's first-set figures (pending row ``pfd_flag_step``), the ten transistor cycles
+(140 to 190 s a corner), and the tuning bench (about 15.6 CPU minutes over five corners).
