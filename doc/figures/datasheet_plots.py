@@ -220,7 +220,7 @@ def band_power(offsets, power, band=BAND_HZ):
     """POWER summed over each run of bins that spans BAND, as the model bench sums it for its
     peak power. Returns the runs' middle offsets and their sums."""
     spacing = offsets[1] - offsets[0]
-    if not np.allclose(np.diff(offsets), spacing, rtol=1e-6, atol=1e-3):
+    if not np.allclose(np.diff(offsets), spacing, rtol=1e-4, atol=0):
         raise InputError("the spectrum's bins are not evenly spaced")
     width = int(round(band / spacing))
     if width < 1:
