@@ -81,8 +81,8 @@ set_input_delay -clock ref_clk -clock_fall -min 0.2 -add_delay [get_ports phase_
 # Gray code and a toggle arrive within one period of the source and the settings word
 # arrives before the request that follows it through two flops. Hold does not apply
 # across unrelated clocks.
-set into_ref [flop_pins {edges_sync.meta* watchdog_sync.meta spreading_sync.meta clamped_sync.meta settings_cdc.ack_synchroniser.meta} D]
-set into_div [flop_pins {watchdog.toggle_synchroniser.meta watchdog.ack_synchroniser.meta allowed_sync.meta clamp_clear_sync.meta settings_cdc.req_synchroniser.meta} D]
+set into_ref [flop_pins {edges_sync.meta* watchdog_sync.meta spreading_sync.meta settings_cdc.ack_synchroniser.meta} D]
+set into_div [flop_pins {watchdog.toggle_synchroniser.meta watchdog.ack_synchroniser.meta allowed_sync.meta settings_cdc.req_synchroniser.meta} D]
 set settings_sent [flop_pins {settings_cdc.sent*} CLK]
 
 set_max_delay 8.4 -ignore_clock_latency -from [get_clocks ck_div] -to $into_ref
@@ -91,11 +91,6 @@ set_max_delay 8.4 -ignore_clock_latency -from [get_clocks ref_clk] -to $into_div
 set_false_path -hold -from [get_clocks ref_clk] -to $into_div
 set_max_delay 8.4 -ignore_clock_latency -from $settings_sent -to [get_clocks ck_div]
 set_false_path -hold -from $settings_sent -to [get_clocks ck_div]
-
-# The spread's clear is asserted from ck_ref straight into the reset of its own two ck_div flops.
-set spread_clear_sync [flop_pins {spread_reset.released spread_reset.rst_sync_n} RESET_B]
-set_max_delay 8.4 -ignore_clock_latency -from [get_clocks ref_clk] -to $spread_clear_sync
-set_false_path -hold -from [get_clocks ref_clk] -to $spread_clear_sync
 
 # asynchronous inputs: the monitor's comparators and the reset, each into its synchroniser
 # Their input delays only name a clock for the report; the bounds below replace them.

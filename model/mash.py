@@ -153,32 +153,16 @@ class Divider:
 
     With enable low the MASH is cleared and every stage of the line takes the ratio
     rounded to the nearest integer, so that a MASH stopped on the feed just below the
-    ratio leaves p at the ratio itself. code is the unclamped code that the next edge
-    loads, and clamped is the sticky flag of any edge whose code left 0..15.
+    ratio leaves p at the ratio itself.
     """
 
     def __init__(self):
         self.mash = Modulator()
         self.line = [RESET_RATIO] * RATIO_DELAY
         self.p = RESET_RATIO - 16
-        self.clamped = False
-        self.clamps = 0
-
-    @property
-    def code(self):
-        return self.line[-1] - 16 + self.mash.out
-
-    def clear(self):
-        """The spread's clear: the MASH and the line to their reset values, p and the flag kept."""
-        self.mash.clear()
-        self.line = [RESET_RATIO] * RATIO_DELAY
 
     def tick(self, ratio, frac, enable=True):
-        code = self.code
-        p = min(max(code, 0), 15)
-        if p != code:
-            self.clamped = True
-            self.clamps += 1
+        p = min(max(self.line[-1] - 16 + self.mash.out, 0), 15)
         if enable:
             self.mash.step(frac)
             self.line = [ratio] + self.line[:-1]

@@ -20,25 +20,22 @@ class SpreadDivider:
     a triangle's settings are taken at its top. A cleared run takes effect at the next top.
     The MASH is then fed ratio - 2^-10 and stopped on the first edge whose running phase
     error lies within 1/32 of a VCO period, which clears it and the ratio's delay line.
-    clear() is the sequencer's one-shot clear of the profile, the MASH and the line.
     """
 
     def __init__(self, ratio=20, step=2097, half=800):
         self.ratio, self.step, self.half = ratio, step, half
         self.run = False
         self.divider = mash.Divider()
-        self.clear()
-        self.waited = 0
-        self.stop_wait = None
 
-    def clear(self):
-        """Profile registers, MASH and delay line to their reset values; p is kept."""
-        self.divider.clear()
+        # registers of the profile, at their reset values
         self.mode = OFF
         self.code = mash.RESET_RATIO << WIDTH
         self.taken = (mash.RESET_RATIO, 2097, 800)     # ratio, step and half of this triangle
         self.count = 0
         self.rising = False
+
+        self.waited = 0
+        self.stop_wait = None
 
     @property
     def spreading(self):

@@ -5,20 +5,15 @@
 // so that the integer and the fraction of one ratio code reach p on the same edge and a
 // switch from 20 + 0 to 19 + (1 - 2^-24) makes no phase step. p is registered on the
 // rising edge of ck_div, so it changes just after the divider's own edge and is stable
-// when the MMD loads it late in the cycle. clear_n resets the MASH and the delay line
-// alone; p and the sticky clamp flag keep the plain reset. Each change of the synchronised
-// clamp_clear toggle clears the flag.
+// when the MMD loads it late in the cycle.
 
 module sscg_divider (
     input  logic               ck_div,
     input  logic               rst_n,
-    input  logic               clear_n,
     input  logic [4:0]         ratio,
     input  logic [23:0]        fraction,
     input  logic               mash_enable,
-    input  logic               clamp_clear,
     output logic [3:0]         p,
-    output logic               clamped,
     output logic signed [26:0] phase
 );
 
@@ -30,11 +25,10 @@ module sscg_divider (
     logic signed [6:0]         p_next;
     logic [DELAY-1:0][4:0]     ratio_line;
     logic [4:0]                ratio_rounded;
-    logic                      outside, clamp_clear_last;
 
     sscg_mash #(.WIDTH(24)) mash (
         .clk    (ck_div),
-        .rst_n  (clear_n),
+        .rst_n  (rst_n),
         .enable (mash_enable),
         .frac   (fraction),
         .out    (mash_out),
@@ -45,8 +39,8 @@ module sscg_divider (
     // nearest integer, because the stop rule stops it on a code just below the ratio.
     assign ratio_rounded = ratio + 5'(fraction[23]);
 
-    always_ff @(posedge ck_div or negedge clear_n) begin
-        if (!clear_n)
+    always_ff @(posedge ck_div or negedge rst_n) begin
+        if (!rst_n)
             ratio_line <= {DELAY{RATIO_NOMINAL}};
         else if (!mash_enable)
             ratio_line <= {DELAY{ratio_rounded}};
@@ -55,29 +49,16 @@ module sscg_divider (
     end
 
     assign p_next = $signed({2'b00, ratio_line[DELAY-1]}) - 7'sd16 + 7'(mash_out);
-    assign outside = p_next < 0 || p_next > 7'sd15;
 
     always_ff @(posedge ck_div or negedge rst_n) begin
-        if (!rst_n) begin
-            p                <= P_NOMINAL;
-            clamped          <= 1'b0;
-            clamp_clear_last <= 1'b0;
-        end else begin
-            clamp_clear_last <= clamp_clear;
-
-            if (p_next < 0)
-                p <= 4'd0;
-            else if (p_next > 7'sd15)
-                p <= 4'd15;
-            else
-                p <= p_next[3:0];
-
-            // a clamp on the clearing edge still counts
-            if (outside)
-                clamped <= 1'b1;
-            else if (clamp_clear != clamp_clear_last)
-                clamped <= 1'b0;
-        end
+        if (!rst_n)
+            p <= P_NOMINAL;
+        else if (p_next < 0)
+            p <= 4'd0;
+        else if (p_next > 7'sd15)
+            p <= 4'd15;
+        else
+            p <= p_next[3:0];
     end
 
 endmodule

@@ -6,8 +6,7 @@
 // reference watchdog. Every signal that crosses passes a two-flop synchroniser: single
 // bits directly, the edge count as a Gray code, and the ratio and spread settings as one
 // word by request and acknowledge. The spread runs while the sequencer reports lock, and
-// a one-shot clear from the sequencer resets the profile, the MASH and the delay line at
-// the start of every search. The clear is asserted at once and released on ck_div.
+// the sequencer waits for it to stop before a band search.
 
 module sscg_logic (
     input  logic        ref_clk,
@@ -47,15 +46,13 @@ module sscg_logic (
     logic        alarm_seen, watchdog_ack, ref_lost_seen;
     logic [1:0]  ref_phase;
     logic        clear_en, locked_ref, cp_en_ref, cal_done, cal_fail;
-    logic        spread_allowed, spread_clear, spreading_seen;
-    logic        clamp_clear, p_clamped_seen;
+    logic        spread_allowed, spreading_seen;
 
     // ck_div domain
     logic [7:0]  edges_gray;
     logic        alarm, ref_lost;
     logic [37:0] settings_div;
-    logic        spread_allowed_div, spreading, spread_rst_n;
-    logic        clamp_clear_div, p_clamped;
+    logic        spread_allowed_div, spreading;
     logic [28:0] ratio_code;
     logic        mash_enable;
     logic signed [26:0] mash_phase;
@@ -133,13 +130,6 @@ module sscg_logic (
         .q     (spreading_seen)
     );
 
-    sscg_sync clamped_sync (
-        .clk   (ref_clk),
-        .rst_n (ref_rst_n),
-        .d     (p_clamped),
-        .q     (p_clamped_seen)
-    );
-
     // watchdog toggle, flipped on every second reference edge
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n)
@@ -163,7 +153,6 @@ module sscg_logic (
         .spread_active (spreading_seen),
         .vctrl_high    (vctrl_high_seen),
         .vctrl_low     (vctrl_low_seen),
-        .p_clamped     (p_clamped_seen),
         .band          (band),
         .trim          (trim),
         .enable        (enable),
@@ -174,8 +163,7 @@ module sscg_logic (
         .manual_trim   (manual_trim),
         .ratio         (ratio),
         .spread_step   (spread_step),
-        .spread_half   (spread_half),
-        .clamp_clear   (clamp_clear)
+        .spread_half   (spread_half)
     );
 
     sscg_sequencer sequencer (
@@ -190,6 +178,7 @@ module sscg_logic (
         .vctrl_high    (vctrl_high_seen),
         .vctrl_low     (vctrl_low_seen),
         .edges         (edges_seen),
+        .spread_idle   (!spreading_seen),
         .ref_lost      (ref_lost_seen),
         .bias_en       (bias_en),
         .fast          (fast),
@@ -200,7 +189,6 @@ module sscg_logic (
         .trim          (trim),
         .locked        (locked_ref),
         .spread_allowed(spread_allowed),
-        .spread_clear  (spread_clear),
         .cal_done      (cal_done),
         .cal_fail      (cal_fail),
         .lost_lock_set (lost_lock_set),
@@ -244,17 +232,9 @@ module sscg_logic (
         .q     (spread_allowed_div)
     );
 
-    // The clear reaches the profile, the MASH and the delay line alone. A one-sided reset
-    // of a toggle handshake would lose the next settings word or raise a false alarm.
-    sscg_reset_sync spread_reset (
-        .clk        (ck_div),
-        .rst_n      (rst_n & ~spread_clear),
-        .rst_sync_n (spread_rst_n)
-    );
-
     sscg_spread_profile profile (
         .ck_div      (ck_div),
-        .rst_n       (spread_rst_n),
+        .rst_n       (div_rst_n),
         .run         (settings_div[37] & spread_allowed_div),
         .ratio       (settings_div[4:0]),
         .step        (settings_div[36:21]),
@@ -265,24 +245,13 @@ module sscg_logic (
         .spreading   (spreading)
     );
 
-    // clamp flag clear, a toggle from STATUS
-    sscg_sync clamp_clear_sync (
-        .clk   (ck_div),
-        .rst_n (div_rst_n),
-        .d     (clamp_clear),
-        .q     (clamp_clear_div)
-    );
-
     sscg_divider divider (
         .ck_div      (ck_div),
         .rst_n       (div_rst_n),
-        .clear_n     (spread_rst_n),
         .ratio       (ratio_code[28:24]),
         .fraction    (ratio_code[23:0]),
         .mash_enable (mash_enable),
-        .clamp_clear (clamp_clear_div),
         .p           (p),
-        .clamped     (p_clamped),
         .phase       (mash_phase)
     );
 

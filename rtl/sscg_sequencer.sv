@@ -5,10 +5,9 @@
 // counts, releases the hold, and declares lock after a clean 64-cycle window. While
 // locked it watches 64-cycle windows for loss of lock and steps the trim toward
 // mid-window when the vctrl monitor reports for 16 cycles in a row. A reference
-// watchdog alarm parks it in PAUSE with the pump off until the reference has run clean
-// for 16 cycles, and it then resumes at the hold release if calibration had completed.
-// Every search starts with a one-shot clear of the spread. LOST and FAIL are left only
-// through enable, with the pump off and the hold on.
+// watchdog alarm from the ck_div domain parks it with the pump off until the reference
+// is back, and it then resumes at the hold release if calibration had completed. LOST
+// and FAIL are left only through enable, with the pump off and the hold on.
 
 module sscg_sequencer (
     input  logic       clk,
@@ -26,6 +25,7 @@ module sscg_sequencer (
     input  logic       vctrl_high,
     input  logic       vctrl_low,
     input  logic [7:0] edges,
+    input  logic       spread_idle,
     input  logic       ref_lost,
 
     // loop control
@@ -40,7 +40,6 @@ module sscg_sequencer (
     // status
     output logic       locked,
     output logic       spread_allowed,
-    output logic       spread_clear,
     output logic       cal_done,
     output logic       cal_fail,
     output logic       lost_lock_set,
@@ -52,7 +51,6 @@ module sscg_sequencer (
     localparam logic [8:0]  BAND_LAST     = 9'd31;     // band windows of 32 cycles
     localparam logic [8:0]  TRIM_LAST     = 9'd63;     // trim windows of 64 cycles
     localparam logic [8:0]  TIMEOUT_LAST  = 9'd399;    // lock within 400 cycles
-    localparam logic [8:0]  PAUSE_LAST    = 9'd15;     // 16 clean cycles after an alarm
     localparam logic [5:0]  WINDOW_LAST   = 6'd63;     // lock windows of 64 cycles
     localparam logic [7:0]  BAND_TARGET   = 8'd32;
     localparam logic [7:0]  TRIM_TARGET   = 8'd64;
@@ -143,7 +141,6 @@ module sscg_sequencer (
             end else if (ref_lost && state != IDLE && state != LOST && state != FAIL) begin
                 // reference watchdog: pump off with vctrl held on the filter
                 state  <= PAUSE;
-                timer  <= '0;
                 cp_en  <= 1'b0;
                 locked <= 1'b0;
             end else begin
@@ -164,6 +161,10 @@ module sscg_sequencer (
                             resumed   <= 1'b0;
                             band_code <= BAND_FIRST;
                             trim_code <= TRIM_MID;
+                        end else if (timer == START_LAST && !spread_idle) begin
+                            // A spread still running stops at its top and then by the stop
+                            // rule, which can take 2600 ck_div cycles, so START waits for it.
+                            timer <= START_LAST;
                         end else if (timer == START_LAST) begin
                             state     <= BAND;
                             if (manual)
@@ -336,14 +337,13 @@ module sscg_sequencer (
                         end
                     end
 
-                    // A reference that stutters raises a new alarm within a few edges, so
-                    // we wait for 16 clean cycles to keep the pump off between its stops.
+                    // watchdog alarm over: resume at the hold release if calibrated
                     PAUSE: begin
-                        if (timer == PAUSE_LAST) begin
-                            resumed <= cal_done;
-                            state   <= IDLE;
-                            if (cal_done)
-                                state <= RELEASE;
+                        if (cal_done) begin
+                            state   <= RELEASE;
+                            resumed <= 1'b1;
+                        end else begin
+                            state <= IDLE;
                         end
                     end
 
@@ -356,16 +356,12 @@ module sscg_sequencer (
         end
     end
 
-    // Spread permission and clear, from flops because both cross into ck_div. The clear
-    // rises on the second cycle of START, after cp_en has fallen, and lasts one cycle.
+    // spread permission, from a flop because it crosses into ck_div
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             spread_allowed <= 1'b0;
-            spread_clear   <= 1'b0;
-        end else begin
+        else
             spread_allowed <= state == LOCKED;
-            spread_clear   <= state == START && timer == '0 && !cp_en;
-        end
     end
 
 endmodule

@@ -61,7 +61,7 @@ def test_reset_leaves_no_unknown_output():
 
 
 @pytest.mark.parametrize("name, old, new, least", [
-    ("sscg_divider.sv", "p                <= P_NOMINAL;", "p                <= p;", 4),
+    ("sscg_divider.sv", "p <= P_NOMINAL;", "p <= p;", 4),
     ("sscg_sequencer.sv", "trim_code     <= TRIM_MID;\n            start_edges", "start_edges", 5),
 ])
 def test_reset_finds_a_register_left_unreset(tmp_path, name, old, new, least):
@@ -100,11 +100,10 @@ def test_smoke_run_passes(scenario):
     assert failures == 0, text
 
 
-@pytest.mark.parametrize("scenario", ["spread_relock", "spread_search"])
-def test_smoke_run_catches_a_search_without_the_spread_clear(tmp_path, scenario):
-    rtl = logic_reset.faulty_copy(ROOT / "tests" / "faults" / "sequencer_no_spread_clear.patch", tmp_path)
-    failures, text = smoke_failures(scenario, rtl)
-    assert failures > 0 and "spread cleared within ten cycles of START" in text, text
+def test_smoke_run_catches_a_search_that_does_not_wait_for_the_spread(tmp_path):
+    rtl = logic_reset.faulty_copy(ROOT / "tests" / "faults" / "sequencer_no_spread_wait.patch", tmp_path)
+    failures, text = smoke_failures("spread_relock", rtl)
+    assert failures > 0 and "FAIL" in text and "band search only after spread_idle" in text, text
 
 
 def test_smoke_run_refuses_an_unknown_scenario():

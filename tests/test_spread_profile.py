@@ -29,15 +29,6 @@ def running(model, cycles):
     return np.array(p), np.array(codes)
 
 
-def unclamped(model, cycles):
-    """The divider's code before its clamp at each of the next edges."""
-    codes = []
-    for _ in range(cycles):
-        codes.append(model.divider.code)
-        model.tick()
-    return np.array(codes)
-
-
 def stopped(model, limit=5000):
     """Ticks until the MASH stops, with run cleared."""
     model.run = False
@@ -112,25 +103,8 @@ def test_mean_ratio_and_phase_over_triangles():
     model.run = True
     p, codes = running(model, 4 * TRIANGLE)
     assert (16 + p).mean() == pytest.approx(19.95, abs=2e-3)
+    assert p.min() >= 0 and p.max() <= 15
     assert np.abs(mash.divider_error(p, codes)).max() <= 2 * mash.MODULUS
-
-    model = spread.SpreadDivider()
-    model.run = True
-    raw = unclamped(model, 4 * TRIANGLE)
-    assert raw.min() == 1 and raw.max() == 7 and not model.divider.clamped
-
-
-# Four triangles at the default depth: the known clamp counts of RATIO 17 and 18, and none
-# from 19 up to 28, where the MASH's +4 first reaches p = 15.
-@pytest.mark.parametrize("ratio, clamps, low, high", [
-    (17, 910, -2, 4), (18, 129, -1, 5), (19, 0, 0, 6), (22, 0, 3, 9), (28, 0, 4, 15),
-])
-def test_unclamped_code_and_clamp_count(ratio, clamps, low, high):
-    model = spread.SpreadDivider(ratio=ratio)
-    model.run = True
-    raw = unclamped(model, 4 * TRIANGLE)
-    assert model.divider.clamps == clamps and model.divider.clamped == (clamps > 0)
-    assert raw.min() == low and raw.max() == high
 
 
 def test_settings_taken_at_the_top():
@@ -193,27 +167,9 @@ def test_ratios_follow_run():
     ratios = model.ratios()
     assert [next(ratios) for _ in range(20)] == [20] * 20
     model.run = True
-    asked, seen = set(), set()
-    for _ in range(TRIANGLE):
-        asked.add(16 + model.divider.code)
-        seen.add(next(ratios))
-    assert len(seen) >= 3 and seen == asked and min(asked) >= 16
+    seen = {next(ratios) for _ in range(TRIANGLE)}
+    assert len(seen) >= 3 and min(seen) >= 16
     assert model.spreading
-
-
-def test_clear_returns_to_the_integer_code_and_keeps_p():
-    model = spread.SpreadDivider(ratio=21)
-    model.run = True
-    running(model, 1200)
-    p = model.p
-    model.clear()
-    assert not model.spreading and model.code == TOP and model.p == p
-    assert model.divider.line == [20] * mash.RATIO_DELAY and model.divider.mash.phase == 0
-    model.run = False
-    later, codes = running(model, 8)
-    assert codes[1:].tolist() == [21 << mash.WIDTH] * 7
-    # the line's reset value of 20 passes p for two edges before RATIO 21 arrives
-    assert later.tolist() == [4, 4] + [5] * 6
 
 
 def test_phase_is_in_vco_periods():
@@ -263,9 +219,6 @@ def testbench(tmp_path_factory):
     return work, image
 
 
-COLUMNS = 6     # p, MASH phase, ratio code, spreading, unclamped code, clamp flag
-
-
 def rtl_rows(testbench, cycles, **settings):
     work, image = testbench
     dump = work / ("dump_" + "_".join(f"{key}{value}" for key, value in sorted(settings.items())) + ".txt")
@@ -273,21 +226,20 @@ def rtl_rows(testbench, cycles, **settings):
     args += [f"+{key}={value}" for key, value in settings.items()]
     run = subprocess.run(args, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0 and "FATAL" not in run.stdout + run.stderr, run.stdout + run.stderr
-    rows = mash.read_dump(dump, columns=COLUMNS)
-    assert rows.shape == (cycles, COLUMNS), f"{rows.shape[0]} rows for {cycles} cycles"
+    rows = mash.read_dump(dump, columns=4)
+    assert rows.shape == (cycles, 4), f"{rows.shape[0]} rows for {cycles} cycles"
     return rows
 
 
-def model_rows(cycles, off_at=None, ratio=20, step=2097, half=800, change_at=None, step2=None, half2=None):
-    model = spread.SpreadDivider(ratio=ratio, step=step, half=half)
+def model_rows(cycles, off_at=None, step=2097, half=800, change_at=None, step2=None, half2=None):
+    model = spread.SpreadDivider(step=step, half=half)
     rows = []
     for cycle in range(cycles):
         model.run = ON_AT <= cycle < (cycles if off_at is None else off_at)
         if change_at is not None and cycle >= change_at:
             model.step, model.half = step2, half2
         model.tick()
-        rows.append((model.p, model.divider.mash.phase, model.code, int(model.spreading), model.divider.code,
-                     int(model.divider.clamped)))
+        rows.append((model.p, model.divider.mash.phase, model.code, int(model.spreading)))
     return np.array(rows, dtype=np.int64), model
 
 
@@ -350,28 +302,3 @@ def test_rtl_case_12_turn_off_after_86_triangles(testbench, capsys):
               f"(model stop_wait {model.stop_wait})")
     assert wait == model.stop_wait
     assert wait <= 1024 + 8, f"the MASH stopped {wait} cycles after the top"
-
-
-# The spread asked for at each RATIO, open loop: 17 and 18 clamp p (the registers refuse the
-# spread there), 20 to 22 are the legal spread ratios, and 27 is the top of the profile's
-# code range, RATIO + 4 = 31.
-@pytest.mark.parametrize("ratio", [17, 18, 20, 21, 22, 27])
-def test_rtl_matches_model_at_each_ratio(testbench, capsys, ratio):
-    off_at = ON_AT + 3 * TRIANGLE + 400
-    cycles = ON_AT + 4 * TRIANGLE + 1300
-    rtl = rtl_rows(testbench, cycles, off_at=off_at, ratio=ratio)
-    want, model = model_rows(cycles, off_at=off_at, ratio=ratio)
-    assert_rows_equal(rtl, want)
-
-    codes, flag = rtl[:, 4], rtl[:, 5]
-    clamps = int(np.count_nonzero((codes[:-1] < 0) | (codes[:-1] > 15)))
-    with capsys.disabled():
-        print(f"\nRATIO {ratio}: unclamped code {codes.min()} to {codes.max()}, {clamps} clamped edges, "
-              f"flag {flag[-1]}")
-    assert clamps == model.divider.clamps
-    if ratio < 20:
-        assert codes.min() < 0 and flag[-1] == 1
-    else:
-        assert codes.min() >= 0 and codes.max() <= 15 and not flag.any()
-        assert codes.max() == ratio - 16 + 3 or ratio == 27
-    assert np.all(rtl[-100:, 0] == ratio - 16) and np.all(rtl[-100:, 4] == ratio - 16)

@@ -6,7 +6,7 @@
 // watchdog, tracking, registers), settle (the last trim trial counts fast), unreachable
 // (every code slow), no_lock (phase_err never clears), lost (phase_err held while locked),
 // or spread_relock and spread_search (a loss of lock, or enable cleared and set again, with
-// the spread running: the clear must stop it at once).
+// the spread running: the band search must wait until the spread has stopped).
 module sscg_logic_smoke_tb;
 
     logic        ref_clk = 1'b0;
@@ -27,7 +27,7 @@ module sscg_logic_smoke_tb;
 
     integer failures = 0;
     real    release_time = -1.0, lock_time, drop_time, step_time, scale = 1.0;
-    real    trim_time = 0.0, fast_settle = -1.0, start_time = -1.0;
+    real    trim_time = 0.0, fast_settle = -1.0, start_time = -1.0, idle_time, band_time = -1.0;
     logic   stuck_err = 1'b0;
     string  scenario;
 
@@ -178,6 +178,11 @@ module sscg_logic_smoke_tb;
         check("lost_lock cleared by writing 1", reg_rdata[3] == 1'b0);
     endtask
 
+    // first band search after the restart that spread_stop() makes
+    always @(dut.sequencer.state)
+        if (start_time > 0 && band_time < 0 && dut.sequencer.state.name() == "BAND")
+            band_time = $realtime;
+
     task automatic spread_stop(input logic relock);
         wait (locked === 1'b1);
         write(3'd0, 16'h0007);
@@ -196,15 +201,23 @@ module sscg_logic_smoke_tb;
         wait (dut.sequencer.state.name() == "START");
         start_time = $realtime;
         stuck_err = 1'b0;
-        #200;
-        $display("spreading %b and p %0d ten cycles into START", dut.spreading, p);
-        check("spread cleared within ten cycles of START", dut.spreading === 1'b0);
-        check("p at the ratio after the clear", p == 4'd4 && dut.divider.ratio_line == {4{5'd20}});
+        #2100;
+        check("spread still stopping when START's 100 cycles end", dut.spreading === 1'b1);
         check("spread no longer allowed", dut.spread_allowed === 1'b0);
+        // a band search that does not wait can relock in time for the spread to run on
+        fork
+            wait (dut.spreading_seen === 1'b0);
+            #60000;
+        join_any
+        disable fork;
+        idle_time = dut.spreading_seen === 1'b0 ? $realtime : 1.0e12;
+        wait (band_time > 0);
+        $display("band search %0.0f cycles after START, %0.0f after spread_idle",
+                 (band_time - start_time) / 20.0, (band_time - idle_time) / 20.0);
+        check("band search only after spread_idle", band_time > idle_time && band_time - idle_time <= 40.0);
+        check("p at the ratio in the band search", p == 4'd4);
         wait (locked === 1'b1);
-        $display("relocked %0.2f us after START", ($realtime - start_time) / 1000.0);
         check("relocked", reg_rdata[1:0] == 2'b11);
-        check("relock within 20 us of START", $realtime - start_time < 20000.0);
     endtask
 
     initial begin

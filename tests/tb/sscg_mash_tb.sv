@@ -19,13 +19,10 @@ module sscg_mash_tb;
     sscg_divider dut (
         .ck_div      (clk),
         .rst_n       (rst_n),
-        .clear_n     (rst_n),
         .ratio       (ratio),
         .fraction    (frac),
         .mash_enable (enable),
-        .clamp_clear (1'b0),
         .p           (p),
-        .clamped     (),
         .phase       (phase)
     );
 

@@ -1,8 +1,8 @@
 `timescale 1ns / 1ps
 
-// The ck_div side of the spread, wired as in sscg_logic. run is set from +on_at to +off_at,
-// the step and half change to +step2 and +half2 at +change_at, and every edge dumps p, the
-// MASH phase, the ratio code, spreading, the unclamped code and the clamp flag.
+// The ck_div side of the spread: profile, MASH and divider wired as in sscg_logic. run is
+// set from +on_at to +off_at, the step and half change to +step2 and +half2 at +change_at,
+// and every edge dumps p, the MASH phase, the ratio code and spreading.
 module sscg_spread_tb;
 
     logic        clk = 1'b0;
@@ -13,7 +13,6 @@ module sscg_spread_tb;
     logic [28:0] ratio_code;
     logic        mash_enable, spreading;
     logic [3:0]  p;
-    logic        clamped;
     logic signed [26:0] phase;
 
     integer cycles, ratio_value, step_value, half_value, on_at, off_at;
@@ -36,13 +35,10 @@ module sscg_spread_tb;
     sscg_divider divider (
         .ck_div      (clk),
         .rst_n       (rst_n),
-        .clear_n     (rst_n),
         .ratio       (ratio_code[28:24]),
         .fraction    (ratio_code[23:0]),
         .mash_enable (mash_enable),
-        .clamp_clear (1'b0),
         .p           (p),
-        .clamped     (clamped),
         .phase       (phase)
     );
 
@@ -72,7 +68,7 @@ module sscg_spread_tb;
         dump = $fopen(dump_name, "w");
         if (dump == 0)
             $fatal(1, "cannot write %s", dump_name);
-        $fdisplay(dump, "# p phase ratio_code spreading p_next clamped");
+        $fdisplay(dump, "# p phase ratio_code spreading");
 
         #1;
         if (p !== 4'd4 || spreading !== 1'b0 || ratio_code !== {5'd20, 24'd0})
@@ -86,7 +82,7 @@ module sscg_spread_tb;
             half = cycle < change_at ? half_value[15:0] : half2[15:0];
             @(posedge clk);
             #1;
-            $fdisplay(dump, "%0d %0d %0d %0d %0d %0d", p, phase, ratio_code, spreading, divider.p_next, clamped);
+            $fdisplay(dump, "%0d %0d %0d %0d", p, phase, ratio_code, spreading);
         end
         $fclose(dump);
         $finish;
