@@ -169,13 +169,11 @@ The registers sit on ref_clk. Addresses 6 and 7 read as zero and ignore writes.
    * - 1
      - STATUS
      - [0] locked, [1] cal_done, [2] cal_fail, [3] lost_lock, [4] vctrl_high,
-       [5] vctrl_low, [6] spread_active, [7] p_clamped
-     - read; write 1 to bit 3 or 7 clears it
+       [5] vctrl_low, [6] spread_active
+     - read; write 1 to bit 3 clears it
      - 0x0000
      - lost_lock is sticky, and a loss of lock in the same cycle as the clear wins.
        spread_active is set from the spread's start until the MASH has stopped.
-       p_clamped is sticky and is set when the divider had to clamp its code to 16
-       to 31.
    * - 2
      - CODES
      - [4:0] trim, [8:5] band
@@ -187,15 +185,13 @@ The registers sit on ref_clk. Addresses 6 and 7 read as zero and ignore writes.
      - [4:0] integer ratio
      - read, write
      - 20
-     - 17 to 22 in integer mode, 20 to 22 with the spread. A write outside is
-       refused.
+     - Taken at the top of the triangle, like the two spread registers.
    * - 4
      - SPREAD_STEP
      - [15:0] step of the ratio a divider cycle, in units of 2^-24
      - read, write
      - 2097
      - The depth is step x half period / 2^24 of one ratio step, 0.49996% at reset.
-       Bounded with SPREAD_HALF so that the depth stays under 1%.
    * - 5
      - SPREAD_HALF
      - [15:0] half period of the triangle, in divider cycles
@@ -203,20 +199,9 @@ The registers sit on ref_clk. Addresses 6 and 7 read as zero and ignore writes.
      - 800
      - The rate is 50 MHz / (2 x half period), 31.25 kHz at reset.
 
-RATIO, SPREAD_STEP and SPREAD_HALF only accept values in their legal ranges. A write
-outside is refused, and the register reads back its old value. The ranges follow from
-what the oscillator is guaranteed to reach at every corner, 0.85 to 1.10 GHz, which is a
-ratio of 17 to 22 at 50 MHz. With the spread on, the divider is asked for every code from
-RATIO less the depth less 3 up to RATIO plus 4 (the MASH adds -3 to +4), and that range
-must stay inside the divider's 16 to 31, so RATIO must be 20 to 22. Take RATIO 18 with the
-spread as an example: the MASH would ask for codes as low as 14, the divider would clamp it to 16, and the
-down-spread would turn into an up-spread. SPREAD_STEP and SPREAD_HALF are bounded so that
-the depth stays under 1% at every legal ratio. If the divider ever clamps its code anyway,
-STATUS.p_clamped is set and stays set until 1 is written to its bit.
-
-Only the reset values of RATIO, SPREAD_STEP and SPREAD_HALF have been run on the closed
-loop. The range checks and the clamp flag are in the RTL, and no figure in this datasheet
-comes from a run of them.
+Only the reset values of RATIO, SPREAD_STEP and SPREAD_HALF have been run on the loop. The
+tuning window reaches 0.85 to 1.10 GHz at every corner, which is a ratio of 17 to 22 at
+50 MHz, but no other ratio has been simulated.
 
 Programming
 -----------
@@ -238,27 +223,12 @@ the sequencer steps the trim by one code toward the middle of the vctrl window w
 monitor reports vctrl high or low for 16 cycles in a row, then ignores the monitor for 4000
 cycles while the slow Vgm filter settles, so a step moves clk_out slowly.
 
-In integer mode a write to RATIO reaches the divider at once, as soon as the settings have
-crossed to the divider's clock through their handshake. One step of RATIO moves clk_out by
-50 MHz, and no such step has been run on the loop.
-
-To spread the clock, set CTRL.spread_en (write 0x0007 with the reset settings) while RATIO
-is 20 to 22. The triangle
-starts at its top once lock is declared and runs only while locked. While the spread runs,
-writes to RATIO, SPREAD_STEP and SPREAD_HALF are held and reach the profile at the next top
-of the triangle.
-
-To stop the spread, clear spread_en. The profile finishes its triangle and returns to the
-integer ratio, and the MASH then runs on until its running phase error is within 1/32 of a
-VCO period, so that stopping it is no phase step. This stop rule can take up to 1028
-divider cycles (the profile's model waits 483 cycles after 86 triangles, model bench at
-every corner in the clean-clone CI run at 96487e2). A stop therefore takes up to one triangle (1600 divider cycles, 32 us) plus
-1028 cycles, about 53 us in all. STATUS.spread_active falls when the MASH has stopped.
-
-A relock, a search or an enable cycle does not wait for the stop. The frequency is lost
-anyway, so the sequencer clears the spread at once with a one-shot clear of the profile,
-the MASH and the delay line, which returns them to the integer code of the present RATIO.
-The registers, the settings transfer and the reference watchdog are not touched by it.
+To spread the clock, set CTRL.spread_en (write 0x0007 with the reset settings). The triangle
+starts at its top once lock is declared and runs only while locked. To stop it, clear
+spread_en. The profile finishes its triangle, returns to 20.000 and stops the MASH when its
+running phase error is within 1/32 of a VCO period, which can take up to about 20 us.
+STATUS.spread_active falls when it has stopped. Writes to RATIO, SPREAD_STEP and
+SPREAD_HALF reach the divider only at the next top of the triangle.
 
 Loss of lock is three failing 64-cycle windows in a row. It sets STATUS.lost_lock, drops
 locked (clk_out stops low), opens the pump and holds vctrl. With relock_en set, the
@@ -269,9 +239,7 @@ toggled.
 
 If the reference stops for six divider cycles, the watchdog drops locked and the pump's
 enable at once, so vctrl holds on the filter. When the reference returns, the sequencer
-waits for 16 clean reference cycles, then resumes at step 4 if calibration had completed
-and at step 1 otherwise. If a wait for the divided clock sees no edge (an oscillator that
-does not restart), the calibration ends with cal_fail.
+resumes at step 4 if calibration had completed and at step 1 otherwise.
 
 To lock on fixed codes, write CTRL with manual set and enable clear, write the codes to
 CODES, and then set enable. The sequencer skips the search, and tracking is off while
@@ -350,81 +318,11 @@ The characteristics below are simulated at five corners of process, supply and t
      - -40
      - high
 
-The control logic is timed with the PDK's sky130_fd_sc_hd Liberty at ss, 100 C, 1.60 V for
-the slow corner and ff, -40 C, 1.95 V for the fast corner, and its power is taken at tt,
-25 C, 1.80 V. The PDK has no ss Liberty at 125 C for this library, so ss at 100 C and
-1.60 V stands in for the slow corner's 125 C and 1.71 V. The design review of the built
-specification found this Liberty pessimistic against ss at 125 C and 1.71 V.
-
-Interface timing
-----------------
-
-The control logic is placed and routed against the budgets below, so the integrator must
-keep the route between the two tops and the SoC's own logic within them. The clocks are
-ref_clk at 20 ns and ck_div at its shortest period of 8.4 ns (20 periods of 2.376 GHz, the
-fastest that the extracted oscillator reaches, at the fast corner, while the search runs
-at ratio 20). Every path has 0.10 ns of setup and 0.05 ns of hold uncertainty and a 5%
-derate on cells and wires, inputs are driven by a sky130_fd_sc_hd__buf_2, and every output
-is loaded with 10 fF.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Signal
-     - Direction
-     - Clock edge
-     - Budget
-   * - reg_addr, reg_wdata, reg_we
-     - in
-     - ref_clk rising
-     - Arrive at most 6 ns after the edge from the SoC's own flops, hold 0 ns.
-   * - reg_rdata
-     - out
-     - ref_clk rising
-     - Valid 14 ns after the edge, so the SoC keeps 6 ns before the next one. The read
-       multiplexer is combinational from reg_addr and gets the 8 ns between.
-   * - bias_en, fast, hold, cp_en, band[3:0], trim[4:0], locked
-     - out
-     - ref_clk rising
-     - 4 ns before the next edge are left for the route and the kit buffers at the analog
-       blocks' inputs.
-   * - cp_en, locked (reference watchdog)
-     - out
-     - ck_div rising
-     - Within 8.4 ns of the edge, no hold requirement. The watchdog drops both without
-       waiting for ref_clk.
-   * - p[3:0]
-     - out
-     - ck_div rising
-     - Valid within 5.7 ns of the edge, because the divider reads p 2.7 ns before the
-       next edge at the shortest period. p changes after the divider has read it, so it
-       has no hold requirement.
-   * - pfd_clear
-     - out
-     - ref_clk falling
-     - Rises within 2.0 ns of the falling edge and changes only in the low half of the
-       cycle, so the PFD's clear pulse of 0.6 to 0.8 ns ends long before the next rising
-       edge.
-   * - phase_err
-     - in
-     - ref_clk falling (sampled)
-     - Set at most 6 ns after the rising edge, and reset by the clear at the earliest
-       0.2 ns after the falling edge.
-   * - vctrl_high, vctrl_low, rst_n
-     - in
-     - none (asynchronous)
-     - At most 2.0 ns from the pin to its synchroniser inside the logic.
-
-The worst slacks of the routed logic against these budgets are given under "Output and
-power" below, each at its Liberty corner.
-
 Electrical characteristics
 --------------------------
 
-Each figure stands in the column of the corner that made it, beside its limit. A figure
-that only one corner gives (the jitter at slow, for example) is therefore not a typical
-value. The slack of the control logic stands under the corner whose Liberty it was timed
-with. A figure marked extracted comes from a run on the extracted layout of the
+Min and max are taken over the corners named in the last column, and typ is the typical
+corner. A figure marked extracted comes from a run on the extracted layout of the
 oscillator core with the other blocks as schematics. One marked schematic has no drawn
 block in it, and one marked model comes from the loop model on the blocks measured at that
 corner. Random jitter and phase noise are estimates from the core's simulated impulse
@@ -453,9 +351,8 @@ slow against the model are below, from that target's runs, whose figures are rec
 .. image:: figures/loop_transistors.png
 
 The phase noise by source is the model's estimate at slow, in the loop and free running.
-The spread profile and spectrum come from the loop model at typical. Each point of the
-spectrum is the power in 100 kHz about its offset, the bandwidth of the peak power in the
-table, so the gap between the two peaks is the table's reduction.
+The spread profile and spectrum come from the loop model at typical, and the spectrum is
+compared with integer mode in the same 100 kHz bins.
 
 .. image:: figures/phase_noise_by_source.png
 
