@@ -4,7 +4,7 @@ import numpy as np
 
 import measure
 import spice
-from core_deck import LOCK_HZ, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core, deck, kvco, lock_codes, walk_codes
+from core_deck import LOCK_HZ, VCTRL_HIGH, VCTRL_LOW, VCTRL_MID, Core, deck, find_codes
 
 SETTLE = 8e-9           # kick, tank amplitude and the coupling caps' bias
 CYCLES = 22             # whole periods counted after SETTLE
@@ -56,9 +56,7 @@ def main(env):
 
     # the search's codes, then vctrl along Kvco onto 1.0 GHz
     start = STARTS.get(spice.corner(env)["name"])
-    band, trim = walk_codes(core, start) if start else lock_codes(core)
-    frequency = core.frequency(band, trim, VCTRL_MID)
-    slope = kvco(core, band, trim, VCTRL_MID)
+    band, trim, frequency, slope = find_codes(env, workdir, LOCK_HZ, core, start)
     vctrl = control_voltage(frequency, slope)
     duty, frequency = run(env, workdir, band, core.levels[trim], vctrl, "duty")
 

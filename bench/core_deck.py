@@ -332,10 +332,11 @@ def lock_codes(core, target_hz=LOCK_HZ):
     return band, trim_search(core, [target_hz], [band])[0]
 
 
-def find_codes(env, workdir, target_hz=LOCK_HZ, core=None):
-    """lock_codes on a new core, or CORE; returns band, trim, frequency in Hz and Kvco in Hz/V there."""
+def find_codes(env, workdir, target_hz=LOCK_HZ, core=None, start=None):
+    """lock_codes on a new core, or CORE, walked from the band and trim of START where given;
+    returns band, trim, frequency in Hz and Kvco in Hz/V there."""
     core = core or Core(env, workdir)
-    band, trim = lock_codes(core, target_hz)
+    band, trim = walk_codes(core, start, target_hz) if start else lock_codes(core, target_hz)
     return band, trim, core.frequency(band, trim, VCTRL_MID), kvco(core, band, trim, VCTRL_MID)
 
 
