@@ -58,10 +58,15 @@ def absent(env, names):
     return tuple(name for name in names if not has_cell(env, name))
 
 
-def bias_deck(env, trims):
-    """Operating points of the bias and the trim DAC, one for each trim code, with fast high."""
+def bias_deck(env, trims, nominal=False):
+    """Operating points of the bias and the trim DAC, one for each trim code, with fast high.
+
+    NOMINAL turns the kit's mismatch off, for a sample's own reference.
+    """
     vdd = spice.corner(env)["vdd"]
     text = spice.head(env, "vco_core tuning, vgm and vvar at each trim", absent(env, ("bias", "vgm_dac")))
+    if nominal:
+        text += ".param MC_MM_SWITCH=0\n"
     text += """
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
@@ -70,7 +75,8 @@ Vfast fast 0 {vdd}
 Xbias vdd 0 en i_cp i_dac i_buf vhold vvar bias
 Xcpload i_cp i_cp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xbufload i_buf i_buf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
+Vidac i_dac_in i_dac 0
+Xdac vdd 0 i_dac_in trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
 """
     for name in TRIM_PINS:
         text += f"V{name} {name} 0 0\n"
@@ -79,7 +85,9 @@ Xdac vdd 0 i_dac trim4 trim3 trim2 trim1 trim0 fast vgm vpair vgm_dac
         for name, level in zip(TRIM_PINS, bits(trim, 5)):
             text += f"alter V{name} dc = {vdd * level:.3f}\n"
         text += f"op\nlet vgm{trim} = v(vgm)\nlet vpair{trim} = v(vpair)\nlet vvar{trim} = v(vvar)\n"
-        text += f"echo \"vgm{trim} = $&vgm{trim}\"\necho \"vpair{trim} = $&vpair{trim}\"\necho \"vvar{trim} = $&vvar{trim}\"\n"
+        text += f"let idac{trim} = i(Vidac)\n"
+        for kind in ("vgm", "vpair", "vvar", "idac"):
+            text += f"echo \"{kind}{trim} = $&{kind}{trim}\"\n"
     text += ".endc\n.end\n"
     return text
 
@@ -173,14 +181,28 @@ def tank_swing(t, outp, outn, after=SETTLE):
     return (late.max() - late.min()) / 2
 
 
+class NoOscillation(measure.MeasureError):
+    """The tank's swing fell below MIN_SWING; SWING is the swing found, in V."""
+
+    def __init__(self, message, swing):
+        super().__init__(message)
+        self.swing = swing
+
+
+def late_swing(t, outp, outn, after=SETTLE):
+    """The smaller of the tank's swing after AFTER and over the run's last 5 ns."""
+    return min(tank_swing(t, outp, outn, after), tank_swing(t, outp, outn, max(after, t[-1] - 5e-9)))
+
+
 def tank_frequency(t, outp, outn, after=SETTLE):
     """Frequency of the differential tank voltage after AFTER.
 
-    A swing below MIN_SWING, over the count or over its last 5 ns, is no oscillation and raises.
+    A swing below MIN_SWING, over the count or over its last 5 ns, is no oscillation and raises
+    NoOscillation.
     """
-    swing = min(tank_swing(t, outp, outn, after), tank_swing(t, outp, outn, max(after, t[-1] - 5e-9)))
+    swing = late_swing(t, outp, outn, after)
     if swing < MIN_SWING:
-        raise measure.MeasureError(f"differential swing {swing * 1e3:.1f} mV: no oscillation")
+        raise NoOscillation(f"differential swing {swing * 1e3:.1f} mV: no oscillation", swing)
     diff = np.asarray(outp, float) - np.asarray(outn, float)
     return measure.frequency(t, diff, 0.0, after)
 
@@ -188,10 +210,11 @@ def tank_frequency(t, outp, outn, after=SETTLE):
 def count_period(t, outp, outn):
     """Rough period from the zero crossings after COUNT_START, both edges, to size a longer run.
 
-    A swing below MIN_SWING raises, as in tank_frequency.
+    A swing below MIN_SWING raises NoOscillation, as in tank_frequency.
     """
-    if tank_swing(t, outp, outn, COUNT_START) < MIN_SWING:
-        raise measure.MeasureError("no oscillation in the count")
+    swing = tank_swing(t, outp, outn, COUNT_START)
+    if swing < MIN_SWING:
+        raise NoOscillation(f"differential swing {swing * 1e3:.1f} mV: no oscillation in the count", swing)
     diff = np.asarray(outp, float) - np.asarray(outn, float)
     edges = np.sort(np.concatenate([measure.crossings(t, diff, 0.0, kind) for kind in ("rise", "fall")]))
     edges = edges[edges >= COUNT_START]
@@ -210,6 +233,7 @@ class Core:
         self.swing = {}
         self.current = {}
         self.levels = {}
+        self.dac_current = {}
         self.runs = 0
 
     def settle(self, trims):
@@ -218,10 +242,11 @@ class Core:
             return
         todo = list(TRIMS)
         log = spice.run(bias_deck(self.env, todo), self.workdir, "tuning_levels")
-        names = [f"{kind}{trim}" for trim in todo for kind in ("vgm", "vpair", "vvar")]
+        names = [f"{kind}{trim}" for trim in todo for kind in ("vgm", "vpair", "vvar", "idac")]
         found = spice.measures(log, names)
         for trim in todo:
             self.levels[trim] = (found[f"vgm{trim}"], found[f"vpair{trim}"], found[f"vvar{trim}"])
+            self.dac_current[trim] = found[f"idac{trim}"]
 
     def frequencies(self, points):
         todo = [p for p in dict.fromkeys(points) if p not in self.known]
@@ -262,6 +287,9 @@ class Core:
                     self.known[point] = tank_frequency(t, outp, outn, COUNT_START)
                     self.swing[point] = tank_swing(t, outp, outn, COUNT_START)
                     self.current[point] = -measure.average(t, supply, COUNT_START, t[-1])
+                except NoOscillation as error:
+                    band, trim, vctrl = point
+                    raise NoOscillation(f"band {band} trim {trim} vctrl {vctrl}: {error}", error.swing)
                 except measure.MeasureError as error:
                     band, trim, vctrl = point
                     raise measure.MeasureError(f"band {band} trim {trim} vctrl {vctrl}: {error}")

@@ -70,3 +70,14 @@ def test_garbled_and_missing_waveforms_fail():
         measure.load_wrdata(CASES / "duty_garbled.dat", 3)
     with pytest.raises(measure.MeasureError):
         measure.load_wrdata(CASES / "duty_missing.dat", 3)
+
+
+def test_dac_current_ratio_both_ways():
+    assert bench_duty.current_ratio(6.3e-6, 10.5e-6) == pytest.approx(0.6)
+    assert bench_duty.current_ratio(10.5e-6, 6.3e-6) == pytest.approx(1.6667, rel=1e-4)
+
+
+@pytest.mark.parametrize("sample, nominal", [(0.0, 10e-6), (10e-6, 0.0), (-1e-6, 10e-6), (float("nan"), 10e-6)])
+def test_a_bias_that_does_not_run_fails(sample, nominal):
+    with pytest.raises(measure.MeasureError):
+        bench_duty.current_ratio(sample, nominal)

@@ -342,3 +342,49 @@ def test_tuning_points_written_in_order_of_band_trim_and_vctrl(tmp_path):
     assert (tmp_path / "points.csv").read_text().splitlines() == [
         "band,trim,vctrl_v,frequency_hz,lock", "2,31,0.8500,1.020000e+09,0", "3,16,0.4500,9.500000e+08,1",
         "3,16,1.2500,1.100000e+09,1"]
+
+
+# the swing that a failed start leaves
+
+def test_a_dying_ring_gives_its_late_swing():
+    t, outp, outn = tank(1.0e9, 0.3, decay=4e-9)
+    with pytest.raises(core_deck.NoOscillation) as caught:
+        core_deck.tank_frequency(t, outp, outn)
+    late = 0.3 * np.exp(-(t[-1] - 5e-9) / 4e-9)
+    assert caught.value.swing == pytest.approx(late, rel=0.15)
+
+
+def test_a_steady_ring_keeps_its_swing_either_way():
+    t, outp, outn = tank(1.0e9, 0.24)
+    assert core_deck.late_swing(t, outp, outn) == pytest.approx(0.24, rel=1e-2)
+    assert core_deck.late_swing(t, outn, outp) == pytest.approx(0.24, rel=1e-2)
+
+
+def test_a_flat_count_gives_a_zero_swing():
+    t = np.linspace(0, 7e-9, 701)
+    with pytest.raises(core_deck.NoOscillation) as caught:
+        core_deck.count_period(t, np.full_like(t, 1.3), np.full_like(t, 1.3))
+    assert caught.value.swing == 0
+
+
+def test_a_point_that_does_not_start_stops_the_search_with_its_swing(tmp_path, monkeypatch):
+    def run_many(jobs):
+        for text, workdir, name in jobs:
+            t, outp, outn = tank(1.0e9, 0.05, stop=7e-9, steps_per_cycle=100)
+            write_wrdata(Path(workdir) / f"{name}_0.dat", t, outp, outn, np.full_like(t, -3e-3))
+        return ["" for _ in jobs]
+    monkeypatch.setattr(spice, "run_many", run_many)
+    core = core_deck.Core(fake_env(tmp_path), tmp_path)
+    core.levels = {trim: (0.7, 0.7, 1.5) for trim in core_deck.TRIMS}
+    with pytest.raises(core_deck.NoOscillation, match="band 4 trim 16") as caught:
+        core.frequencies([(4, 16, 0.85)])
+    assert caught.value.swing == pytest.approx(0.05, rel=0.05)
+
+
+def test_the_levels_deck_probes_the_dac_current_and_can_turn_mismatch_off(tmp_path):
+    env = fake_env(tmp_path)
+    sample = core_deck.bias_deck(env, [16])
+    nominal = core_deck.bias_deck(env, [16], nominal=True)
+    assert "MC_MM_SWITCH" not in sample
+    assert nominal.index(".param MC_MM_SWITCH=0") > nominal.index(".include header.spice")
+    assert 'echo "idac16 = $&idac16"' in sample
