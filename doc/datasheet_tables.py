@@ -10,7 +10,7 @@ import csv
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 MAIN = ("typical", "slow", "fast")
@@ -36,6 +36,7 @@ class Entry:
     scale: float = 1.0
     limit: str = ""
     column: str = ""            # the column of a figure that one corner's run prints for another condition
+    sample_rows: dict = field(default_factory=dict)     # corner to the row of its samples, where not the figure's
 
 
 SECTIONS = {
@@ -96,6 +97,12 @@ SECTIONS = {
               limit="47 to 53"),
         Entry("clk_out duty cycle over 12 mismatch samples", "1.0 GHz, 100 fF", "%", "duty",
               "samples:duty_mismatch", "extracted", ("typical",), limit="47 to 53"),
+        Entry("clk_out duty cycle over mismatch samples, each at its own searched codes",
+              "1.0 GHz, 100 fF, 30 samples at typical and 8 at the others", "%", "duty", "samples:duty_samples",
+              "extracted", limit="47 to 53", sample_rows={"slow": "duty_samples_corners", "fast": "duty_samples_corners"}),
+        Entry("Bias current over its nominal, mismatch samples", "as above", "", "duty", "samples:bias_samples",
+              "schematic", digits=3, limit="0.85 to 1.15",
+              sample_rows={"slow": "bias_samples_corners", "fast": "bias_samples_corners"}),
         Entry("Shortest clk_out pulse while the output is gated", "", "% of period", "gate", "gate_min_pulse_pct",
               "schematic", MAIN, limit="at least 45"),
         Entry("Bias start-up, current within 5%", "10 us supply ramp or en", "us", "bias", "start_us", "schematic",
@@ -159,7 +166,7 @@ class Run:
 
     def samples(self, entry, corner):
         """Values of a mismatch row's samples at CORNER, keyed by sample."""
-        name = entry.figure.split(":", 1)[1]
+        name = entry.sample_rows.get(corner, entry.figure.split(":", 1)[1])
         rows = self.table_rows(CONFIG_OF[corner])
         found = {where: value for (row, where), value in rows.items()
                  if row == name and where.startswith(f"{corner} sample ")}
@@ -197,9 +204,11 @@ def figures(run, entry):
     if entry.column and len(entry.corners) != 1:
         raise TableError(f"{entry.parameter}: a column is given for {len(entry.corners)} corners")
     if entry.figure.startswith("samples:"):
-        values = run.samples(entry, entry.corners[0])
-        text = f"{cell(min(values.values()), entry.digits)} to {cell(max(values.values()), entry.digits)}"
-        return {entry.column or entry.corners[0]: text}
+        spans = {}
+        for corner in entry.corners:
+            values = run.samples(entry, corner).values()
+            spans[entry.column or corner] = f"{cell(min(values), entry.digits)} to {cell(max(values), entry.digits)}"
+        return spans
     if entry.column:
         return {entry.column: cell(run.figure(entry, entry.corners[0]), entry.digits)}
     return {corner: cell(run.figure(entry, corner), entry.digits) for corner in entry.corners}

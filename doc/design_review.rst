@@ -786,6 +786,24 @@ the last column.
        opens with a summary, and the history in its own note.
      - Done.
 
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix and what runs
+     - Status
+   * - E1
+     - Mismatch spread the bias current 0.58 to 1.36; some samples had no clock.
+     - serious
+     - Mn1 eight times wider, K = 16; duty bench's sample rows.
+     - Done.
+
 Readings and checks
 -------------------
 

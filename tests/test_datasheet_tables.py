@@ -52,6 +52,20 @@ def test_samples_give_their_range_under_their_corner():
     assert rows[4][COLUMNS] == ["49.80", "", "", "", ""]
 
 
+def test_samples_of_several_corners_each_under_their_own_and_from_their_own_row():
+    section = {"Duty": [tables.Entry("Duty", "", "%", "duty", "samples:duty_samples", "extracted",
+                                     ("typical", "slow", "cold"), sample_rows={"slow": "duty_samples_corners"})]}
+    rows = rows_of(tables.document(CASE, "case run", section))
+    assert rows[1][COLUMNS] == ["47.45 to 51.50", "48.06 to 50.55", "", "", "48.70 to 50.77"]
+
+
+def test_a_corner_without_samples_fails():
+    section = {"Duty": [tables.Entry("Duty", "", "%", "duty", "samples:duty_samples", "extracted",
+                                     ("typical", "fast"))]}
+    with pytest.raises(tables.TableError, match="no samples of duty_samples at fast"):
+        tables.document(CASE, "case run", section)
+
+
 def test_figure_read_at_one_corner_goes_under_its_own_column():
     # both slacks come from the flow's run at typical, and neither stands under Typical
     rows = rows_of(tables.document(CASE, "case run", SECTIONS))
