@@ -18,15 +18,15 @@ TOP = "sscg_logic"
 MODULE = "logic_cases"
 MISSES = LOGIC / "misses.toml"
 
-# Icarus runs that can go side by side: the two crossing drifts alone, and the rest in two
-# groups of about the same length, each with one of the drifts at typical
+# Icarus runs that can go side by side, of about the same length: each of the crossing drifts
+# with a drift at fast, and the rest in two groups, each with a drift at typical and one at slow
 GROUPS = (
-    ("dr8_temperature_drift",),
-    ("dr8_temperature_drift_down",),
-    ("dr8_heating_typical", "l1_stutter_12ns9", "l1_stutter_16ns", "dr3_target_sweep", "dr2_spread_held",
+    ("dr8_temperature_drift", "dr8_fast_cooling"),
+    ("dr8_temperature_drift_down", "dr8_fast_heating"),
+    ("dr8_slow_heating", "dr8_heating_typical", "l1_stutter_12ns9", "l1_stutter_16ns", "dr3_target_sweep", "dr2_spread_held",
      "l4_pause_in_fail", "dr3_lock_timeout", "cold_start_typical", "cal_fail_too_slow", "register_reset_values",
      "cold_start_crossings", "cal_fail_too_fast_in_range", "dr14_pause_in_trim_search"),
-    ("dr8_cooling_typical", "l1_stutter_20ns", "p1_watchdog_offset", "dr11_drift_high", "dr11_drift_low",
+    ("dr8_slow_cooling", "dr8_cooling_typical", "l1_stutter_20ns", "p1_watchdog_offset", "dr11_drift_high", "dr11_drift_low",
      "l4_pause_in_lost", "cal_fail_too_fast", "lost_lock_relock", "cold_start_fast", "dr9_reference_stop",
      "p4_ratio_write", "cold_start_slow", "dr9_resume_recalibrates", "l1_enable_cycle"),
 )

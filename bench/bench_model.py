@@ -341,11 +341,26 @@ def slowest(outcomes):
 
 def main(env):
     c = spice.corner(env)
+    section = fits.section(c["name"], c["temp"])
     figures, f_codes, gains = measure_blocks(env)
     on_time = figures.pop("pfd_on_s")
-    write_figures(c["dir"] / "fit.toml", c["name"], figures)
-    fit = fits.Fit(c["name"], figures)
-    drift, worst_figure = fits.drift_pct(figures, fits.read_table()[c["name"]])
+    write_figures(c["dir"] / "fit.toml", section, figures)
+    fit = fits.Fit(section, figures)
+    committed = fits.read_table()
+    if section not in committed:
+        raise measure.MeasureError(f"the fit table has no section {section}")
+    drift, worst_figure = fits.drift_pct(figures, committed[section])
+
+    # At the other end of a corner's temperature range only the fit is wanted, for the logic
+    # bench's drift cases.
+    if section != c["name"]:
+        print(f"search_band = {fit.kvco_band}")
+        print(f"search_trim = {fit.kvco_trim}")
+        print(f"search_freq_ghz = {f_codes / 1e9:.4f}")
+        if drift > 0:
+            print(f"# the fresh fit's largest difference from the committed table is in {worst_figure}")
+        print(f"fit_drift_pct = {drift:.3f}")
+        return 0
 
     # random jitter at the measured codes, an estimate that runs its own simulations
     if c["name"] == JITTER_CORNER:

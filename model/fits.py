@@ -31,6 +31,11 @@ from loop import LoopParams
 
 TABLE = Path(__file__).resolve().parent / "fits_table.toml"
 CORNERS = ("typical", "slow", "fast", "hot", "cold")
+# Each corner's own temperature. A fit measured at a corner's process, supply and passives but at
+# the other end of the temperature range is a section of its own, for the logic bench's drift cases.
+CORNER_TEMPS = {"typical": 27, "slow": 125, "fast": -40, "hot": 125, "cold": -40}
+OTHER_END = {"fast_125c": ("fast", 125), "slow_n40c": ("slow", -40)}
+SECTIONS = CORNERS + tuple(OTHER_END)
 BANDS = 16
 TRIMS = 32
 MID_TRIM = 16
@@ -230,6 +235,18 @@ def drift_pct(fresh, committed):
     return 100 * found[worst], worst
 
 
+def section(corner, temp):
+    """The table's section for a run at CORNER and TEMP degrees C."""
+    if corner not in CORNER_TEMPS:
+        raise FitError(f"no corner {corner!r}")
+    if round(temp) == CORNER_TEMPS[corner]:
+        return corner
+    name = f"{corner}_{'n' if temp < 0 else ''}{abs(round(temp))}c"
+    if OTHER_END.get(name) != (corner, round(temp)):
+        raise FitError(f"no section of the table for {corner} at {temp:g} C")
+    return name
+
+
 def read_table(path=TABLE):
     """Corner name to its figures; a missing or unreadable table raises."""
     path = Path(path)
@@ -242,7 +259,7 @@ def read_table(path=TABLE):
 
 
 def load(corner, path=TABLE):
-    """The fit of CORNER (typical, slow, fast, hot or cold)."""
+    """The fit of CORNER, one of SECTIONS."""
     table = read_table(path)
     if corner not in table:
         raise FitError(f"{path}: no corner {corner!r}; it holds {', '.join(table) or 'none'}")

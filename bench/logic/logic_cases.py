@@ -1018,3 +1018,48 @@ async def dr8_heating_typical(dut):
 @cocotb.test()
 async def dr8_cooling_typical(dut):
     await temperature_only_drift(dut, "dr8_cooling_typical", -1)
+
+
+# A part calibrated at one end of the temperature range and taken to the other, with the
+# same devices, supply and passives: the model bench's fits of a corner at both ends.
+async def end_to_end_drift(dut, case, start, end, delay_s=0.0):
+    blend = models.Blend(models.load_fit(start), models.load_fit(end))
+    fit = models.Late(blend, delay_s) if delay_s else blend
+
+    def move(share):
+        blend.weight = share
+
+    def length(h):
+        band, trim, v = h.outputs["band"], h.outputs["trim"], h.plant.vctrl
+        drift = float(blend.other.frequency(band, trim, v) / blend.fit.frequency(band, trim, v))
+        step = abs(float(blend.fit.frequency(band, trim + 1, v) / blend.fit.frequency(band, trim, v)) - 1)
+        h.note("drift_pct", round(100 * (drift - 1), 2))
+        h.note("trim_step_pct", round(100 * step, 3))
+        return round(abs(math.log(drift)) / math.log1p(step) * CYCLES_PER_STEP)
+
+    await drift_with_spread(dut, case, fit, move, length)
+
+
+# With the oscillator 10 ns late, a search that kept the last slow band ended at the fast fit
+# in band 0 at trim 31 (band 1 counted 32 at 0.98 GHz), and locked there at vctrl 1.12 V.
+BAND_EDGE_DELAY_S = 10e-9
+
+
+@cocotb.test()
+async def dr8_fast_heating(dut):
+    await end_to_end_drift(dut, "dr8_fast_heating", "fast", "fast_125c", BAND_EDGE_DELAY_S)
+
+
+@cocotb.test()
+async def dr8_fast_cooling(dut):
+    await end_to_end_drift(dut, "dr8_fast_cooling", "fast_125c", "fast")
+
+
+@cocotb.test()
+async def dr8_slow_heating(dut):
+    await end_to_end_drift(dut, "dr8_slow_heating", "slow_n40c", "slow")
+
+
+@cocotb.test()
+async def dr8_slow_cooling(dut):
+    await end_to_end_drift(dut, "dr8_slow_cooling", "slow", "slow_n40c")

@@ -147,3 +147,15 @@ class Blend:
         share_a = (1 - self.weight) * self.fit.kvco(band, trim, vctrl) / self.fit.frequency(band, trim, vctrl)
         share_b = self.weight * self.other.kvco(band, trim, vctrl) / self.other.frequency(band, trim, vctrl)
         return self.frequency(band, trim, vctrl) * (share_a + share_b)
+
+
+class Late:
+    """A fit whose oscillator starts DELAY_S after its own bias start, which moves the divider's
+    phase at every count of the search."""
+
+    def __init__(self, fit, delay_s):
+        self.fit = fit
+        self.bias_start_s = fit.bias_start_s + delay_s
+
+    def __getattr__(self, name):
+        return getattr(self.fit, name)
