@@ -212,7 +212,9 @@ the sequencer:
 1. turns the bias on with the loop held at vhold and the trim at mid code, and waits 100
    reference cycles (2 us);
 2. finds the band by successive approximation, each step counting divider edges over 32
-   reference cycles after 8 cycles of settling;
+   reference cycles after 8 cycles of settling, and keeps whichever of the last slow and fast
+   bands counted nearer the target, so that the trim ends near its middle with room for the
+   temperature drift;
 3. finds the trim the same way over 64-cycle counts;
 4. releases the hold and enables the pump;
 5. sets locked (and so starts clk_out) after a 64-cycle window with phase_err clear and the

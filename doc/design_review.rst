@@ -803,6 +803,11 @@ Later findings
      - serious
      - Mn1 eight times wider, K = 16; duty bench's sample rows.
      - Done.
+   * - E2
+     - A band one count fast was dropped; trim 31 at fast lost lock warming.
+     - serious
+     - Nearer of last slow and fast bands; four end-to-end drift cases.
+     - Done.
 
 Readings and checks
 -------------------

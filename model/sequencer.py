@@ -54,7 +54,9 @@ class Sequencer:
 
     1. bias on, fast and hold set, pump off, trim at mid code, wait START_CYCLES;
     2. band search by successive approximation, each trial waited WAIT_CYCLES and counted over
-       BAND_COUNT cycles, kept while the count is below BAND_COUNT (slow);
+       BAND_COUNT cycles, kept while the count is below BAND_COUNT (slow); then the nearer to
+       BAND_COUNT of the last slow and the last fast band, the slow one on a tie (band 0,
+       never counted by the search, is counted once more when the search ends there);
     3. the same for the trim over TRIM_COUNT cycles; an end code whose count is more than
        END_SLACK off is cal_fail, with the hold kept on (code 0, never counted by the search,
        is counted once more);
@@ -103,16 +105,34 @@ class Sequencer:
         return self.count(cycles)
 
     def search(self, bits, cycles, apply):
+        """Successive approximation: the last code that counted slow, its count and the count of
+        the last code that counted fast, which is the code above it (None where none was)."""
         code = 0
-        last = None
+        slow = fast = None
         for bit in range(bits - 1, -1, -1):
             trial = code | (1 << bit)
             counted = self.trial(lambda: apply(trial), cycles)
             if counted < cycles:
                 code = trial
-                last = counted
+                slow = counted
+            else:
+                fast = counted
         apply(code)
-        return code, last
+        return code, slow, fast
+
+    def band_search(self):
+        """The band whose count at mid trim lies nearer BAND_COUNT, of the last slow and fast ones.
+
+        A band decided on one count in BAND_COUNT can otherwise end up to a whole band step
+        below the target, with the trim at its top and nothing left for the tracking.
+        """
+        band, slow, fast = self.search(BAND_BITS, BAND_COUNT, self.set_band)
+        if band == 0:
+            slow = self.trial(lambda: self.set_band(0), BAND_COUNT)
+        if fast is not None and slow + fast < 2 * BAND_COUNT:
+            band += 1
+            self.set_band(band)
+        return band
 
     def set_band(self, band):
         self.osc.band = band
@@ -127,8 +147,8 @@ class Sequencer:
         self.tick()
         self.wait(START_CYCLES)
 
-        band, _ = self.search(BAND_BITS, BAND_COUNT, self.set_band)
-        trim, counted = self.search(TRIM_BITS, TRIM_COUNT, self.set_trim)
+        band = self.band_search()
+        trim, counted, _ = self.search(TRIM_BITS, TRIM_COUNT, self.set_trim)
         if trim in (0, (1 << TRIM_BITS) - 1):
             # the search never counted code 0, so it is counted once more
             if trim == 0:

@@ -2,7 +2,8 @@
 
 // Calibration and lock sequencer on ck_ref. From enable it starts the bias with the loop
 // held, finds the band and then the trim by successive approximation on ck_div edge
-// counts, releases the hold, and declares lock after a clean 64-cycle window. While
+// counts (the band whose count lies nearer the target, of the last slow and fast ones),
+// releases the hold, and declares lock after a clean 64-cycle window. While
 // locked it watches 64-cycle windows for loss of lock and steps the trim toward
 // mid-window when the vctrl monitor reports for 16 cycles in a row. A reference
 // watchdog alarm from the ck_div domain parks it with the pump off until the reference
@@ -71,6 +72,8 @@ module sscg_sequencer (
     logic [4:0] trim_code;
     logic [7:0] start_edges, count;
     logic       band_slow, trim_slow, count_near, trim_far;
+    logic [7:0] slow_count, fast_count, slow_now, fast_now;
+    logic       band_up, zero_counted;
     logic [3:0] band_result;
     logic [4:0] trim_result;
     logic [5:0] window;
@@ -88,6 +91,13 @@ module sscg_sequencer (
     assign count_near  = count >= TRIM_TARGET - 8'd1 && count <= TRIM_TARGET + 8'd1;
     assign trim_far    = count < TRIM_TARGET - 8'd2 || count > TRIM_TARGET + 8'd2;
     assign band_result = band_slow ? band_code : band_code & ~bit_sel[3:0];
+
+    // The last slow band and the one above it, the last that counted fast, are both counted
+    // by the search; the one whose count lies nearer the target is kept, the slow one on a tie.
+    // Band 0 is never counted by the search, so it gets a count of its own.
+    assign slow_now    = state == BAND && (band_slow || zero_counted) ? count : slow_count;
+    assign fast_now    = state == BAND && !band_slow && !zero_counted ? count : fast_count;
+    assign band_up     = {1'b0, slow_now} + {1'b0, fast_now} < {BAND_TARGET, 1'b0};
     assign trim_result = trim_slow ? trim_code : trim_code & ~bit_sel;
 
     // The watchdog's alarm is answered only where the pump and locked are already low.
@@ -106,6 +116,9 @@ module sscg_sequencer (
             band_code     <= BAND_FIRST;
             trim_code     <= TRIM_MID;
             start_edges   <= '0;
+            slow_count    <= '0;
+            fast_count    <= '0;
+            zero_counted  <= 1'b0;
             window        <= '0;
             window_bad    <= 1'b0;
             bad_windows   <= '0;
@@ -172,6 +185,7 @@ module sscg_sequencer (
                             timer     <= '0;
                             counting  <= 1'b0;
                             bit_sel   <= {1'b0, BAND_FIRST};
+                            zero_counted <= 1'b0;
                         end
                     end
 
@@ -184,16 +198,21 @@ module sscg_sequencer (
                                 start_edges <= edges;
                             end
                         end else if (timer == BAND_LAST) begin
-                            counting <= 1'b0;
-                            timer    <= '0;
-                            if (bit_sel[0]) begin
-                                state     <= TRIM;
-                                band_code <= band_result;
-                                bit_sel   <= TRIM_MID;
-                                trim_code <= TRIM_MID;
-                            end else begin
+                            counting   <= 1'b0;
+                            timer      <= '0;
+                            slow_count <= slow_now;
+                            fast_count <= fast_now;
+                            if (!bit_sel[0]) begin
                                 band_code <= band_result | bit_sel[4:1];
                                 bit_sel   <= bit_sel >> 1;
+                            end else if (band_result == 4'd0 && !zero_counted) begin
+                                band_code    <= 4'd0;
+                                zero_counted <= 1'b1;
+                            end else begin
+                                state     <= TRIM;
+                                band_code <= band_result + {3'd0, band_result != 4'd15 && band_up};
+                                bit_sel   <= TRIM_MID;
+                                trim_code <= TRIM_MID;
                             end
                         end
                     end

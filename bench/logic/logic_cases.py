@@ -134,6 +134,22 @@ def phase_errors(plant, start):
     return errors or [0]
 
 
+def check_band_nearest(h):
+    """The band kept lies nearest 1.0 GHz at mid trim and vhold, of it and its neighbours, within
+    one count of the band search's 32 (3.1%)."""
+    fit = h.plant.fit
+    vhold = getattr(fit, "vhold_v", models.VHOLD)
+    band = h.outputs["band"]
+
+    def off(b):
+        return abs(math.log(float(fit.frequency(b, 16, vhold)) / TARGET_HZ))
+
+    others = [off(b) for b in (band - 1, band + 1) if 0 <= b <= 15]
+    h.check("band_nearest_at_mid_trim", off(band) <= min(others) + math.log(33 / 32),
+            f"band {band} lies {100 * off(band):.1f}% from 1.0 GHz at mid trim, a neighbour "
+            f"{100 * min(others):.1f}%")
+
+
 def changes(h, name, start, stop=None):
     return [(t, v) for t, v in h.history[name] if t > start and (stop is None or t <= stop)]
 
@@ -191,6 +207,7 @@ async def cold_start_case(dut, corner):
             "hold fell at another time than cp_en rose")
     h.check("status_after_lock", h.status_bit(CAL_DONE) and not h.status_bit(CAL_FAIL),
             f"status {h.status:#06x}")
+    check_band_nearest(h)
     if not h.locked:
         h.note("codes_without_lock", [h.outputs["band"], h.outputs["trim"], round(h.plant.frequency() / 1e9, 4)])
         finish(h)
@@ -919,6 +936,7 @@ async def drift_with_spread(dut, case, fit, move, length):
     plant = h.plant
     h.ratio = 19.95
     codes = (h.outputs["band"], h.outputs["trim"])
+    check_band_nearest(h)
     begin = plant.now
     peak = [0.0, begin]
     span = [plant.vctrl, plant.vctrl]

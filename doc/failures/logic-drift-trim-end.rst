@@ -52,3 +52,8 @@ fit alone by the temperature-only figure, 8.5% slower after a cold calibration
 and 9.3% faster after a hot one, with the spread on. In the same CI run both
 lock in band 3 at trim 21 and hold lock, the trim stepping to 25 and to 16, so
 at typical the trim's range covers the drift that temperature alone makes.
+
+The band search now keeps the nearer of the last slow and fast bands, so the trim ends near
+mid code, and cases that move the fast and slow corners' fits to the other end of their
+temperature range hold lock (design failure "Band search: a band one count fast was dropped,
+and warming lost lock").

@@ -36,7 +36,8 @@ module sscg_logic_smoke_tb;
     // reference
     always #10 if (ref_running) ref_clk = ~ref_clk;
 
-    // oscillator and divider: 5% a band, 2% a trim code, 1.0 GHz between (4, 17) and (4, 18)
+    // oscillator and divider: 5% a band, 2% a trim code; at mid trim band 5 lies 2.1% above
+    // 1.0 GHz and band 4 2.8% below, so the search keeps band 5 and ends between trims 14 and 15
     function automatic real frequency(input logic [3:0] b, input logic [4:0] t);
         return scale * 0.8 * (1.05 ** b) * (1.02 ** (real'(t) - 16.0));
     endfunction
@@ -78,8 +79,8 @@ module sscg_logic_smoke_tb;
         lock_time = $realtime;
         $display("locked at %0.2f us, band %0d trim %0d, released at %0.2f us",
                  lock_time / 1000.0, band, trim, release_time / 1000.0);
-        check("band 4 after search", band == 4'd4);
-        check("trim 17 after search", trim == 5'd17);
+        check("band 5 after search", band == 4'd5);
+        check("trim 14 after search", trim == 5'd14);
         check("status locked and cal_done", reg_rdata[1:0] == 2'b11);
         check("lock within 20 us", lock_time < 20000.0);
 
@@ -96,16 +97,16 @@ module sscg_logic_smoke_tb;
         ref_running = 1'b1;
         wait (locked === 1'b1);
         $display("relocked %0.2f us after the reference returned", ($realtime - drop_time - 2000.0) / 1000.0);
-        check("codes kept over the pause", band == 4'd4 && trim == 5'd17);
+        check("codes kept over the pause", band == 4'd5 && trim == 5'd14);
         check("relock without a new search", $realtime - drop_time - 2000.0 < 4000.0);
         check("no lost_lock over the pause", reg_rdata[3] == 1'b0);
 
         // tracking: one step after 16 reports, then 4000 cycles ignored
         @(negedge ref_clk);
         vctrl_high = 1'b1;
-        wait (trim == 5'd18);
+        wait (trim == 5'd15);
         step_time = $realtime;
-        wait (trim == 5'd19);
+        wait (trim == 5'd16);
         $display("tracking steps %0.0f cycles apart", ($realtime - step_time) / 20.0);
         check("hold-off of 4000 cycles and 16 reports", ($realtime - step_time) / 20.0 > 4015.0
                && ($realtime - step_time) / 20.0 < 4020.0);
