@@ -49,18 +49,20 @@ beta multiplier whose gm-setting device is the OTA input device itself (nfet_01v
 L=0.15, 2 um fingers) at the input pairs' current density at mid trim (8.75 uA/um). Its gm is
 set by the res_high_po resistor, and every current that reaches the OTAs and the pair is a fixed
 mirror ratio of it, so all three pairs' gm goes as 1/R. The current goes as the threshold
-offset between the two sides over the resistor's drop, so Mn1 is eight fingers at 140 uA and
-the other side sixteen times as wide (K = 16), which keeps the current's mismatch sigma near 4%
-(design failure "Bias: the current's spread under mismatch stopped the oscillator"). The
-resistor still drops only about 90 mV, so both short devices of the multiplier sit under lvt
-cascodes that hold their drains within that drop of each other.
+offset between the two sides over the resistor's drop, so Mn1 is twelve fingers at 210 uA and
+the other side eight times as wide (K = 8), which keeps the current's mismatch sigma at 3 to
+5.5% (design failure "Bias: the current's spread under mismatch stopped the oscillator"). The
+resistor drops only about 70 mV, so both short devices of the multiplier sit under lvt cascodes
+that hold their drains within that drop of each other. The resistor is one wide unit, whose
+value spreads less over the process corners than a narrow one.
 
-With the earlier K = 4 bias of 2 um devices, gm times the resistor's corner factor stayed within
-6% over the three corners and the two CI crossings (operating points of the bias with its three
-loads, schematic, runs outside signoff), while the current ran from 7.1 uA (cold) to 15.6 uA
-(ss, 1.71 V, 125 C, low R and C) because gm/ID falls with temperature. The present bias gives
-the same output current within 0.8% at the three corners and at cold, and 2.3% low at hot
-(the bias bench, ``signoff sim`` of both).
+With the earlier bias of 2 um devices at K = 4 and a narrow resistor, gm times the resistor's
+corner factor stayed within 6% over the three corners and the two CI crossings (operating points
+of the bias with its three loads, schematic, runs outside signoff), while the current ran from
+7.1 uA (cold) to 15.6 uA (ss, 1.71 V, 125 C, low R and C) because gm/ID falls with temperature.
+Against that bias the present one gives the same output current at typical, 2.7% less at slow,
+3.0% more at fast, 1.7% more at hot and 3.5% more at cold (the bias bench, ``signoff sim`` of
+both).
 
 The cross-coupled pair matters as much as the OTAs. The gyrator is lossy (OTA1's load and
 Cb put a pole near the oscillation frequency), so a weaker pair runs faster. Its tail is therefore made of

@@ -37,7 +37,10 @@ def measure(section, config, run=True):
         # table is what tells a finished measurement
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         said = done.stdout + done.stderr
-    found = sorted(out.glob("spec/model/*/fit.toml"))
+    # signoff sim also runs a corner at the temperatures of the rows' at, each in a folder of its own
+    folder = corner if temp is None else f"{corner}_temp_{temp}"
+    found = [path for path in sorted(out.glob("spec/model/*/fit.toml"))
+             if path.parent.name in (folder, f"{folder}.0")]
     if len(found) != 1:
         raise RuntimeError(f"{' '.join(command)} wrote no fit table:\n{said}")
     table = tomllib.loads(found[0].read_text())

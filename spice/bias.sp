@@ -6,35 +6,31 @@ XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XMenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pmos mirror
-XMp1 ncg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=2 nf=56 ad=64.96 as=64.96 pd=480.5 ps=480.5    $ 140 uA, 56 fingers of 4 um
-XMp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=224 l=2 nf=56 ad=64.96 as=64.96 pd=480.5 ps=480.5
-XMp3 nm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3    $ four fingers: 10 uA at typical to the outputs, 7.1 to 15.6 uA over the CI corners
+XMp1 ncg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=336 l=2 nf=84 ad=97.44 as=97.44 pd=720.7 ps=720.7    $ 210 uA, 84 fingers of 4 um
+XMp2 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=336 l=2 nf=84 ad=97.44 as=97.44 pd=720.7 ps=720.7
+XMp3 nm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3    $ four fingers: 10 uA at typical to the outputs, 7.4 to 15.8 uA over the CI corners
 
-* constant-gm pair, K = 16
+* constant-gm pair, K = 8
 * Mn1 is the OTA input device (lvt, L=0.15, 2 um fingers) at the pairs' density at mid trim
-* (140 uA, 8.75 uA/um), so it has their gm/ID, and their gm is 5 times its gm, set by Rs.
-* The current goes as the threshold offset between Mn1 and Mn2 over the Rs drop (about 90 mV
-* at K = 16), so both are wide and K is large: eight times the current of a 2 um Mn1 and four
-* times its K take the current's mismatch sigma from about 20% to 4%.
-XMn1 ng ng vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
-XMn2a cas ng src vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=32 ad=18.56 as=18.56 pd=146.6 ps=146.6    $ four of the sixteen units each
-XMn2b cas ng src vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=32 ad=18.56 as=18.56 pd=146.6 ps=146.6
-XMn2c cas ng src vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=32 ad=18.56 as=18.56 pd=146.6 ps=146.6
-XMn2d cas ng src vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=32 ad=18.56 as=18.56 pd=146.6 ps=146.6
-XRs1 src vss vss sky130_fd_pr__res_high_po_0p35 l=5.35    $ eight in parallel, 2.6 kOhm in all
-XRs2 src vss vss sky130_fd_pr__res_high_po_0p35 l=5.35
-XRs3 src vss vss sky130_fd_pr__res_high_po_0p35 l=5.35
-XRs4 src vss vss sky130_fd_pr__res_high_po_0p35 l=5.35
-XRs5 src vss vss sky130_fd_pr__res_high_po_0p35 l=5.35
-XRs6 src vss vss sky130_fd_pr__res_high_po_0p35 l=5.35
-XRs7 src vss vss sky130_fd_pr__res_high_po_0p35 l=5.35
-XRs8 src vss vss sky130_fd_pr__res_high_po_0p35 l=5.35
+* (210 uA, 8.75 uA/um), so it has their gm/ID, and their gm is 3.3 times its gm, set by Rs.
+* The current follows the threshold offset of Mn1 against Mn2 over the drop on Rs, so both are
+* twelve times the 2 um unit and K is 8 (about 70 mV on Rs), for a mismatch sigma of the
+* current of 3 to 5.5%. K = 16 would halve it again but takes 2.3% off the current at the hot
+* crossing. Rs is one wide unit, which spreads less with the poly's width than narrow ones:
+* against the former narrow unit the current is 2.7% lower at slow and 3 to 3.5% higher at
+* fast and cold.
+XMn1 ng ng vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
+XMn2a cas ng src vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=24 ad=13.92 as=13.92 pd=109.92 ps=109.92    $ two units each
+XMn2b cas ng src vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=24 ad=13.92 as=13.92 pd=109.92 ps=109.92
+XMn2c cas ng src vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=24 ad=13.92 as=13.92 pd=109.92 ps=109.92
+XMn2d cas ng src vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=24 ad=13.92 as=13.92 pd=109.92 ps=109.92
+XRs src vss vss sky130_fd_pr__res_high_po_5p73 l=5.85
 
 * cascodes
 * Rs drops under 0.1 V, so the short devices' DIBL must not see different drains.
 * The cascodes hold the drain of Mn2 within the Rs drop of ng.
-XMc1 ncg ncg ng vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=16 ad=23.2 as=23.2 pd=169.3 ps=169.3
-XMc2 pg ncg cas vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=16 ad=23.2 as=23.2 pd=169.3 ps=169.3
+XMc1 ncg ncg ng vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.3 nf=24 ad=34.8 as=34.8 pd=253.9 ps=253.9
+XMc2 pg ncg cas vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.3 nf=24 ad=34.8 as=34.8 pd=253.9 ps=253.9
 
 * output mirror diode
 XMnm nm nm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ gm/ID 6.7 at 10 uA, long for a flat mirror
