@@ -1058,9 +1058,9 @@ async def end_to_end_drift(dut, case, start, end, delay_s=0.0):
     await drift_with_spread(dut, case, fit, move, length)
 
 
-# With the oscillator 10 ns late, a search that kept the last slow band ended at the fast fit
-# in band 0 at trim 31 (band 1 counted 32 at 0.98 GHz), and locked there at vctrl 1.12 V.
-BAND_EDGE_DELAY_S = 10e-9
+# With the oscillator 5 ns late band 1 counts 32 at the fast fit, so a search that kept the last
+# band counting slow would end in band 0 at trim 31.
+BAND_EDGE_DELAY_S = 5e-9
 
 
 @cocotb.test()

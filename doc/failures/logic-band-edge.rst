@@ -5,18 +5,17 @@ What failed
 -----------
 
 A part calibrated at the fast corner (ff, 1.89 V, -40 C, low R and C) could end its search in
-band 0 at trim 31 and lock there. Warmed to 125 C with the same devices, supply and passives, it
-ran out of trim, vctrl passed the pump's compliance and lock was lost. The logic bench case
-``dr8_fast_heating`` shows it: the oscillator starts 10 ns late, so the divider's phase at the
-band windows is that of the failing start, and the plant then moves from the fast fit to the
-fast_125c fit with the spread on. On the RTL before the fix the search ended in band 0 at trim
-31, vctrl reached 1.423 V and locked fell 364 us into the run, and the part recalibrated and
-locked again 15 us later. With the oscillator 7.5 ns late the same search
-ended in ``cal_fail`` on the refitted table. These are runs of the logic bench's cases on Icarus
-with the fit table of this change.
+band 0 at trim 31. The logic bench case ``dr8_fast_heating`` starts the oscillator late, so that
+the divider's phase at the band windows is that of such a start, and then moves the plant from
+the fast fit to the fast_125c fit (the same devices, supply and passives at 125 C) with the
+spread on. On the fit table at 59e3558 a start 10 ns late ended in band 0 at trim 31 and locked
+at vctrl 1.12 V; warmed, the trim ran out, vctrl reached 1.423 V and locked fell 364 us into the
+run, and the part recalibrated. On the present table a start 5 ns late ends in band 0 at trim 31
+with the count more than two short, so the search ends in ``cal_fail`` and the part never
+locks. These are runs of the case on Icarus with the RTL before the fix.
 
-The fast corner's bands lie far apart near 1.0 GHz: band 0 at mid trim runs at 0.82 GHz and
-band 1 at 0.99 GHz (17% apart), against about 1.3% a trim code. At 125 C band 1 falls by 11.7%.
+The fast corner's bands lie far apart near 1.0 GHz: at mid trim band 1 runs about 20% above
+band 0, against about 1.3% a trim code, and warming to 125 C takes 12% off band 1.
 
 Cause
 -----
@@ -38,9 +37,10 @@ search anyway. Only when the search ends in band 0, which it never counted, is b
 once more, 40 cycles. The trim search is unchanged, so its residual stays one-sided and vctrl
 still climbs from vhold. The Python sequencer of the model does the same.
 
-The trim now ends near mid code. In the logic bench on the same fits, the four cases that
-move a corner's fit to the other end of its temperature range with the spread on all hold
-lock and keep the 1 us average under the spread_up limit:
+The trim now ends near mid code. In the logic bench on the present fits (``signoff sim``, the
+fast case run alone after its start moved to 5 ns), the four cases that move a corner's fit to
+the other end of its temperature range with the spread on all hold lock and keep the 1 us
+average under the spread_up limit:
 
 .. list-table::
    :header-rows: 1
@@ -51,25 +51,25 @@ lock and keep the 1 us average under the spread_up limit:
      - Codes after calibration
      - Trim at the end
    * - dr8_fast_heating
-     - fast to fast_125c, oscillator 10 ns late
-     - -11.7%
-     - band 1, trim 16
-     - 25
+     - fast to fast_125c, oscillator 5 ns late
+     - -12.3%
+     - band 1, trim 17
+     - 26
    * - dr8_fast_cooling
      - fast_125c to fast
-     - +11.8%
+     - +12.7%
      - band 2, trim 15
      - 10
    * - dr8_slow_heating
      - slow_n40c to slow
-     - -13.2%
+     - -13.1%
      - band 9, trim 14
-     - 23
+     - 22
    * - dr8_slow_cooling
      - slow to slow_n40c
-     - +17.4%
-     - band 14, trim 14
-     - 5
+     - +17.2%
+     - band 13, trim 17
+     - 6
 
 The fits at the other end of the range come from the model bench at the fast and slow corners
 with the temperature set by the row's ``at`` (rows fit_drift_fast_125c and fit_drift_slow_n40c),
