@@ -323,8 +323,8 @@ The characteristics below are simulated at five corners of process, supply and t
 Electrical characteristics
 --------------------------
 
-Min and max are taken over the corners named in the last column, and typ is the typical
-corner. A figure marked extracted comes from a run on the extracted layout of the
+Each figure stands under the corner that gave it, beside its limit, and a row of mismatch
+samples gives the least and the greatest of its samples at each corner. A figure marked extracted comes from a run on the extracted layout of the
 oscillator core with the other blocks as schematics. One marked schematic has no drawn
 block in it, and one marked model comes from the loop model on the blocks measured at that
 corner. Random jitter and phase noise are estimates from the core's simulated impulse
