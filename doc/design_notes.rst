@@ -17,9 +17,9 @@ Blocks
    * - Subcircuit
      - Contents
    * - ``bias``
-     - constant-gm beta multiplier (K = 4) whose gm device is an OTA input device, with
-       lvt cascodes and a start-up leg, three current sinks, and vhold and vvar (about
-       1.5 V) from res_high_po strings
+     - constant-gm beta multiplier (K = 8) whose gm device is the OTA input device, twelve units wide,
+       with one wide res_high_po, lvt cascodes and a start-up leg, three current sinks, and
+       vhold and vvar (about 1.5 V) from res_high_po strings
    * - ``vgm_dac``
      - 5-bit current DAC of long pfet units into a diode of two tail units, then a
        1.05 MOhm res_high_po and MIM filter shorted while ``fast`` is high, and the

@@ -448,3 +448,20 @@ machine (load 1 to 6 on 8 cores), CPU of signoff and all it started:
 Not cut yet: the pfd bench (about 390 s at typical), whose 100 ps step limit also misjudges
 the flag's first-set figures (pending row ``pfd_flag_step``), the ten transistor cycles
 (140 to 190 s a corner), and the tuning bench (about 15.6 CPU minutes over five corners).
+
+The mismatch samples and the drift cases
+----------------------------------------
+
+The duty bench now runs each mismatch sample's own search at 30 samples at typical and 8 at
+slow, fast, hot and cold, the model bench runs at the fast and slow corners' other
+temperature for the logic bench's drift fits, and the logic bench has four more drift cases.
+The clean-clone run at c3d11c2, on a quiet machine with an empty HOME, took 23.3 minutes of
+wall time on 8 cores and 149.8 CPU minutes (8825.5 s of user and 162.8 s of system time):
+within the plan's 25 minutes, over its 120 CPU minutes. sscg's rows took 1134 s and its faults
+255 s, and crossings' rows 670 s. The benches' own CPU came to 130.8 minutes
+(``scripts/ci_shares.py``): 23.8 for the loop, 20.0 for duty's 49 jobs and 3.5 for its 8 at hot,
+18.9 for the pfd, 15.1 and 5.0 for the model, 15.0 for the logic, 11.0 and 2.7 for tuning and
+8.9 for the flow. That run's crossings rows ran their samples at hot alone. With the cold samples
+too, the clean-clone run at 1090e71 took 24.1 minutes and 155.0 CPU minutes (9128.7 s of user
+and 173.5 s of system time), with crossings' rows in 850 s and sscg's in 1170 s and its faults
+in 271 s; the benches' own CPU came to 136.0 minutes, 27.7 of them in the duty bench's 65 jobs.
