@@ -28,9 +28,9 @@ def measure(section, config, run=True):
     """The fit figures that the model bench wrote for SECTION; with RUN false, those of the last run."""
     corner, temp = fits.OTHER_END.get(section, (section, None))
     out = ROOT / "build" / "fits" / section
-    command = ["signoff", "sim", config, "model", "--corner", corner, "--out", str(out)]
-    if temp is not None:
-        command += ["--at", f"temp={temp}"]
+    at = [] if temp is None else ["--at", f"temp={temp}"]
+    source = ["signoff", "sim", config, "model", "--corner", corner, *at]
+    command = [*source, "--out", str(out)]
     said = ""
     if run:
         # signoff sim exits non-zero while rows of the bench are pending, so the bench's own
@@ -48,7 +48,7 @@ def measure(section, config, run=True):
         raise RuntimeError(f"{found[0]} holds no section {section}")
     fits.Fit(section, dict(table[section]))        # a table that does not fit fails here
     figures = dict(table[section])
-    figures["source"] = " ".join(command[:6] + command[8:])
+    figures["source"] = " ".join(source)
     return figures
 
 
@@ -86,7 +86,8 @@ def main(argv):
     failed = []
     for corner in args.corners:
         try:
-            sections[corner] = measure(corner, configs[fits.OTHER_END.get(corner, (corner,))[0]], run=not args.collect)
+            base = fits.OTHER_END.get(corner, (corner, None))[0]
+            sections[corner] = measure(corner, configs[base], run=not args.collect)
         except (RuntimeError, fits.FitError) as error:
             print(error, file=sys.stderr)
             failed.append(corner)
