@@ -372,8 +372,7 @@ Open items and later work
 The integer-mode jitter at the slow corner misses the specification's 10 ps (see the
 table), and the oscillator gain at the hot crossing falls below the project's own 80 MHz/V
 at both ends of the vctrl window. Both stand in ``signoff/pending`` with their recorded
-attempts. Over mismatch samples, each at its own searched codes, one sample of eight at slow
-gives a duty cycle of 46.84%, which the output converter's own mismatch sets. It is pending too. The loop still keeps its phase margin at the hot crossing in the model.
+attempts. The loop still keeps its phase margin at the hot crossing in the model.
 
 A duty-cycle corrector at the output is later work. Until then the duty cycle rests on the
 converter's latch, which takes one edge from each side of the tank.

@@ -801,8 +801,9 @@ Later findings
    * - E1
      - Mismatch spread the bias current 0.58 to 1.36; some samples had no clock.
      - serious
-     - Mn1 twelve times wider, K = 8, one wide Rs; duty bench's sample rows.
-     - Done but slow sample 6: its converter gives 46.84% (pending).
+     - Mn1 twelve times wider, K = 8, one wide Rs; converter's first taps three
+       times wider; duty bench's sample rows.
+     - Done.
    * - E2
      - A band one count fast was dropped; trim 31 at fast lost lock warming.
      - serious

@@ -99,12 +99,14 @@ XMt19 s2n ckb t2d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 XMt20 t2d gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Edge taps, one inverter on each side so a3 and b3 carry equal loads
-XMa5p an a3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMa5n an a3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* a3 and b3 move slowly under the cross-coupled pair, so the first tap's trip point sets each
+* side's edge time. At 1 um / 0.5 um its mismatch gave half the duty cycle's spread.
+XMa5p an a3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 3 um / 1.5 um: past this, the stages before it set the spread
+XMa5n an a3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMa6p ap an vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMa6n ap an vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb5p bn b3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMb5n bn b3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMb5p bn b3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMb5n bn b3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMb6p bp bn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMb6n bp bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwan an vss 1f    $ wire load estimate
@@ -134,15 +136,16 @@ Cwbd bd vss 1f    $ wire load estimate
 XMs1p sn bp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs2p sn bd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMs3p sn gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMs1n sn bp sx1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98    $ narrower than the reset side, see below
-XMs2n sx1 bd sx2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
-XMs3n sx2 gate vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+XMs1n sn bp sx1 vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 nf=1 ad=0.39 as=0.39 pd=3.28 ps=3.28    $ narrower than the reset side, see below
+XMs2n sx1 bd sx2 vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 nf=1 ad=0.39 as=0.39 pd=3.28 ps=3.28
+XMs3n sx2 gate vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 nf=1 ad=0.39 as=0.39 pd=3.28 ps=3.28
 
 * Reset pulse, low for a moment after a3 rises
 * The third input is tied high so that both pulses come through the same stack. A reset
 * still crosses one stage more than a set (r), and no wiring can avoid that, because clk_out
 * rises an even number of inversions after b3 and falls an odd number after a3. So the set
-* stack above is 1.2 um against 3 um here, which delays sn's fall by about r's delay.
+* stack above is 1.35 um against 3 um here, which delays sn's fall by about r's delay and
+* centres the duty cycle's mismatch samples on 50% at typical and slow.
 XMr1p rn ap vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr2p rn ad vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr3p rn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

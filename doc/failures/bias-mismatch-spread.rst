@@ -40,12 +40,10 @@ nominal at typical and 0.92 to 1.10 at the other four corners, and the duty cycl
 sample's own codes spans 47.67 to 51.05% at typical, 48.01 to 51.94% at fast, hot and cold, and
 46.84 to 51.19% at slow.
 
-Slow sample 6 misses 47% with this bias as it did with the old one (46.92%, then at trim 31).
-Its current is 1.058 of nominal, and the miss is the converter's: with the converter's devices
-alone made free of mismatch the sample gives 49.11%, against 49.44% with none. A sensitivity run
-on that deck (5 mV on each gate in turn, weighted by the kit's threshold mismatch) puts 61% of
-the converter's duty variance in its first two self-biased stages, whose lvt devices are 1 to
-2 um wide. That row stays pending.
+Slow sample 6 missed 47% with this bias as it did with the old one (46.92%, then at trim 31).
+Its current is 1.058 of nominal, and the miss was the converter's: with the converter's devices
+alone made free of mismatch the sample gave 49.11%. The design failure "Converter: the duty
+cycle's spread under mismatch" records its cause and fix.
 
 Attempts
 --------

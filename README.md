@@ -158,6 +158,6 @@ Four more targets are not part of CI. `make loop-transistors` runs the whole tra
 
 A duty-cycle corrector at the output is the next block, as the specification plans. Until
 then the output's duty cycle rests on the converter's latch, which takes one edge from each
-side of the tank, and its spread over mismatch samples on the converter's first two
-self-biased stages (design failure "Bias: the current's spread under mismatch stopped the
-oscillator"). After it come the jitter with margin, more drawn blocks and more modes.
+side of the tank, and its spread over mismatch samples on the converter's first taps and the
+stages before them (design failure "Converter: the duty cycle's spread under mismatch").
+After it come the jitter with margin, more drawn blocks and more modes.
