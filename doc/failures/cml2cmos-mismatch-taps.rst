@@ -66,8 +66,9 @@ The first taps are 3 um over 1.5 um. Past three times, the stages before the tap
 spread. The set pulse's nfet stack is 1.35 um, up from 1.2 um. That moves the set edge earlier,
 and the samples' mean moves from 49.3% at slow and 49.6% at typical to 50.0% at both.
 
-The change adds no load to the tank. The sample decks give the same frequency to 0.1 MHz, so
-the fit table holds. In the gate bench the converter draws 1.384 mW at typical, up from
+The change adds almost no load to the tank. The sample decks give the same frequency to
+0.1 MHz, and the model bench's fresh fits lie within 0.019% of the table at the five corners and
+at fast and 125 C. In the gate bench the converter draws 1.384 mW at typical, up from
 1.340 mW. clk_fb's duty cycle, which no row bounds, fell from 48.99 to 48.46% at typical.
 
 Results
@@ -83,6 +84,15 @@ and each sample at its own codes:
 - cold, 8 samples: 48.90 to 50.90%.
 
 Without mismatch, the duty cycle is 50.26% at typical, 50.18% at slow and 50.35% at fast.
+
+The first clean-clone CI on the fix (at 5e01ef4) failed fit_drift_slow_n40c at 100%. The
+converter's new load on a3 and b3 reaches the tank through the first two stages. At slow and
+-40 C it moved the search's point, band 8 at trim 16, from 999.95 to 1000.21 MHz. That is the
+other side of 1.0 GHz, so the model bench measured the bands and trims below that point rather
+than above it, and the fit's codes no longer matched the table's. The table's slow_n40c section
+was regenerated (``model/make_fits.py slow_n40c``). The other sections moved by at most 0.019%
+and were kept. On the new section the logic bench's drift case from slow at -40 C calibrates at
+band 8, trim 16 and ends at trim 26, with no failure in 1,142,200 checks (``signoff sim``).
 
 gate_pulse is 49.42% at typical, 49.60% at slow and 49.04% at fast. At slow and -40 C it is
 49.12%, against 48.56% before the fix.
