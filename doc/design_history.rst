@@ -80,10 +80,10 @@ at half the clock rate, which is an upper bound.
 The last clean-clone run
 ------------------------
 
-The clean-clone run of ``.ci/run`` at commit 1090e71, with an empty HOME and a copy of the
+The clean-clone run of ``.ci/run`` at commit 19b2927, with an empty HOME and a copy of the
 locked limits beside the clone, ended SIGNOFF PASS for the drawn core. The main
 configuration and the crossings ended SIGNOFF OPEN, because every failure there is on the
-pending list (the jitter, one duty sample at slow, and Kvco at the hot crossing). The four
-planted faults were caught and the 782 unit tests passed. The run took 24.1 minutes of wall
-time on 8 cores and 155.0 CPU minutes, within the plan's 25 minutes and over its 120 CPU
-minutes (design failure "CI ran over its time").
+pending list (the jitter, and Kvco at the hot crossing). The four planted faults were caught
+and the 782 unit tests passed. The run took 23.9 minutes of wall time on 8 cores and 151.8 CPU
+minutes, within the plan's 25 minutes and over its 120 CPU minutes. The run before it, on
+almost the same tree, took 26.1 minutes (design failure "CI ran over its time").

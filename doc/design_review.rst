@@ -778,7 +778,7 @@ the last column.
        and single-corner figures stood under Typ.
      - moderate
      - Plot in 100 kHz bands, figures in their corner's column.
-     - Done: tables and plots from the clean-clone CI run at 1090e71.
+     - Done: tables and plots from the clean-clone CI run at 19b2927.
    * - D5
      - Stale failure notes and a long README.
      - moderate

@@ -465,3 +465,10 @@ within the plan's 25 minutes, over its 120 CPU minutes. sscg's rows took 1134 s 
 too, the clean-clone run at 1090e71 took 24.1 minutes and 155.0 CPU minutes (9128.7 s of user
 and 173.5 s of system time), with crossings' rows in 850 s and sscg's in 1170 s and its faults
 in 271 s; the benches' own CPU came to 136.0 minutes, 27.7 of them in the duty bench's 65 jobs.
+The converter's wider taps changed no bench's run time. The clean-clone run at 19b2927 took
+23.9 minutes and 151.8 CPU minutes (8943.6 s of user and 167.1 s of system time), with
+crossings' rows in 841 s and sscg's in 1121 s and its faults in 308 s; the benches' own CPU came
+to 130.5 minutes. The run just before it, at 5e01ef4, differed from it only in the fit table,
+and took 26.1 minutes and 170.2 CPU minutes. Every bench there was about 10% slower, the pfd
+and flow benches too, which neither commit touched. So runs on this host differ by that much,
+and 24 minutes leaves no margin under the plan's 25.

@@ -92,7 +92,8 @@ other side of 1.0 GHz, so the model bench measured the bands and trims below tha
 than above it, and the fit's codes no longer matched the table's. The table's slow_n40c section
 was regenerated (``model/make_fits.py slow_n40c``). The other sections moved by at most 0.019%
 and were kept. On the new section the logic bench's drift case from slow at -40 C calibrates at
-band 8, trim 16 and ends at trim 26, with no failure in 1,142,200 checks (``signoff sim``).
+band 8, trim 16 and ends at trim 26, with no failure in 1,142,206 checks (clean-clone CI at
+19b2927).
 
 gate_pulse is 49.42% at typical, 49.60% at slow and 49.04% at fast. At slow and -40 C it is
 49.12%, against 48.56% before the fix.
