@@ -75,7 +75,7 @@ Results
 -------
 
 These come from ``signoff sim`` of the duty bench on the fix's tree, with the extracted core
-and each sample at its own codes:
+and each sample at its own codes. The clean-clone CI at 19b2927 gives the same figures.
 
 - typical, 30 samples: 48.72 to 51.29%;
 - slow, 8 samples: 48.50 to 50.97% (sample 6 is the worst);
@@ -85,18 +85,21 @@ and each sample at its own codes:
 
 Without mismatch, the duty cycle is 50.26% at typical, 50.18% at slow and 50.35% at fast.
 
-The first clean-clone CI on the fix (at 5e01ef4) failed fit_drift_slow_n40c at 100%. The
-converter's new load on a3 and b3 reaches the tank through the first two stages. At slow and
--40 C it moved the search's point, band 8 at trim 16, from 999.95 to 1000.21 MHz. That is the
-other side of 1.0 GHz, so the model bench measured the bands and trims below that point rather
-than above it, and the fit's codes no longer matched the table's. The table's slow_n40c section
-was regenerated (``model/make_fits.py slow_n40c``). The other sections moved by at most 0.019%
-and were kept. On the new section the logic bench's drift case from slow at -40 C calibrates at
-band 8, trim 16 and ends at trim 26, with no failure in 1,142,206 checks (clean-clone CI at
-19b2927).
-
 gate_pulse is 49.42% at typical, 49.60% at slow and 49.04% at fast. At slow and -40 C it is
 49.12%, against 48.56% before the fix.
+
+The fit table
+-------------
+
+The first clean-clone CI on the fix (at 5e01ef4) failed fit_drift_slow_n40c at 100%. At slow
+and -40 C the search's point, band 8 at trim 16, had moved from 999.95 to 1000.21 MHz, 0.026%.
+We did not trace which of the converter's loads moved it. The new point is on the other side of
+1.0 GHz, so the model bench measured the bands and trims below it rather than above it, and the
+fit's codes no longer matched the table's. The table's slow_n40c section was regenerated
+(``model/make_fits.py slow_n40c``). The other sections moved by at most 0.019% and were kept. On
+the new section, the logic bench's drift case from slow at -40 C calibrates at band 8, trim 16
+and ends at trim 26. The logic bench finds no failure in 1,142,206 checks (clean-clone CI at
+19b2927).
 
 Not applied
 -----------
