@@ -16,9 +16,7 @@ XMp3 nm pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=
 * The current follows the threshold offset of Mn1 against Mn2 over the drop on Rs, so both are
 * twelve times the 2 um unit and K is 8 (about 70 mV on Rs), for a mismatch sigma of the
 * current of 3 to 5.5%. K = 16 would halve it again but takes 2.3% off the current at the hot
-* crossing. Rs is one wide unit, which spreads less with the poly's width than narrow ones:
-* against the former narrow unit the current is 2.7% lower at slow and 3 to 3.5% higher at
-* fast and cold.
+* crossing. Rs is one wide unit, which spreads less with the poly's width than narrow ones.
 XMn1 ng ng vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=12 ad=6.96 as=6.96 pd=54.96 ps=54.96
 XMn2a cas ng src vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=24 ad=13.92 as=13.92 pd=109.92 ps=109.92    $ two units each
 XMn2b cas ng src vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=24 ad=13.92 as=13.92 pd=109.92 ps=109.92

@@ -100,8 +100,8 @@ XMt20 t2d gate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.1
 
 * Edge taps, one inverter on each side so a3 and b3 carry equal loads
 * a3 and b3 move slowly under the cross-coupled pair, so the first tap's trip point sets each
-* side's edge time. At 1 um / 0.5 um its mismatch gave half the duty cycle's spread.
-XMa5p an a3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 3 um / 1.5 um: past this, the stages before it set the spread
+* side's edge time, and its threshold mismatch spreads the duty cycle.
+XMa5p an a3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58    $ 3 um / 1.5 um: wider gains little, the stages before it then set the spread
 XMa5n an a3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XMa6p ap an vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMa6n ap an vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
