@@ -703,7 +703,8 @@ flow, the datasheet and the records), and a clean-clone CI run was timed on a
 second machine of the project's kind, where it ran 58.5 minutes and 385 CPU
 minutes and failed on the model bench's time-out at slow. Findings A1 to A3
 (the pump's static offset, the model's offset and the jitter's margin) belong to
-the next step of the build order and are not listed here. Q1 to Q5 were found in
+the next step of the build order and are not listed here; they stand in the
+pending list as review_A1 to review_A3, with Q4 as review_Q4. Q1 to Q5 were found in
 the plan's changes. Rows still open stand in the pending list under the key in
 the last column.
 
